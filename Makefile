@@ -1,0 +1,47 @@
+CORNER ?= tt
+PYTHON ?= python3
+WIRE_SCALE ?= 1
+CONFIG := signoff/lulvane.toml
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl lock behavioural test unit signoff plots model bringup wires2x datasheet clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch scripts/netlist.py xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+	WIRE_SCALE=$(WIRE_SCALE) $(PYTHON) scripts/netlist.py $<
+
+rtl: build/rtl/lulvane_logic.vvp
+
+build/rtl/lulvane_logic.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+lock: netlists rtl
+	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+behavioural:
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log 2>&1; tail -20 run.log
+
+unit: netlists rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+plots:
+	$(PYTHON) scripts/plot_lock.py build/signoff/lulvane.sim.lock/spec/lock/tt/lock.dat doc/plots/lock_tt.png
+
+model bringup wires2x datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
