@@ -1,0 +1,461 @@
+#!/usr/bin/env python3
+"""Receiver, duty-correction and buffer bench."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.waves import WaveError, crossings, finite, need, read_wrdata  # noqa: E402
+
+PERIOD = 200e-12
+START = 40e-12
+INPUT_SWING = 0.1
+INPUT_EDGE = 30e-12
+INPUT_CM = 0.375
+CMOS_EDGE = 15e-12
+TRIM_MARGIN = 0.2
+DCC_SKEW = 4e-12
+SMALL_SKEW = 0.25e-12
+BALANCE_STEP = 0.05
+RESIDUAL_SWING = 0.1
+
+RX_CYCLES = 8
+RX_SETTLE = 3
+RX_STEP = "1p"
+DCC_CYCLES = 150
+DCC_SETTLE = 100
+DCC_STEP = "2p"
+
+RX_CASES = [
+    ("low", "trim_low", INPUT_CM),
+    ("mid", "trim_mid", INPUT_CM),
+    ("high", "trim_high", INPUT_CM),
+    ("cm030", "trim_mid", 0.30),
+    ("cm045", "trim_mid", 0.45),
+]
+
+# name, ph4 high time minus T/2, trim source (None leaves trim free), hold
+DCC_CASES = [
+    ("long4", DCC_SKEW, "mid", 0),
+    ("long0", -DCC_SKEW, "mid", 0),
+    ("below", 0.0, "below", 0),
+    ("above", 0.0, "above", 0),
+    ("small", SMALL_SKEW, "below", 0),
+    ("free", DCC_SKEW, None, 0),
+    ("held", DCC_SKEW, None, 1),
+]
+
+FIGURES = {
+    "duty_pct": "{:.3f}",
+    "duty_span_pct": "{:.3f}",
+    "duty_cm030_pct": "{:.3f}",
+    "duty_cm045_pct": "{:.3f}",
+    "edge_ps": "{:.3f}",
+    "skew_ps": "{:.3f}",
+    "rx_delay_ps": "{:.3f}",
+    "rx_power_mw": "{:.4f}",
+    "dcc_sign_ok": "{:.0f}",
+    "dcc_long4_na": "{:.3f}",
+    "dcc_long0_na": "{:.3f}",
+    "dcc_balance_v": "{:.4f}",
+    "dcc_offset_ps": "{:.3f}",
+    "dcc_residual_ps": "{:.3f}",
+    "dcc_bandwidth_mhz": "{:.3f}",
+    "dcc_hold_error_mv": "{:.3f}",
+    "obuf_delay_ps": "{:.3f}",
+    "obuf_edge_ps": "{:.3f}",
+    "obuf_power_uw": "{:.3f}",
+    "detbuf_delay_ps": "{:.3f}",
+}
+
+
+def high_fraction(time, value, level, start=0.0):
+    """Share of each whole cycle after start that value spends above level."""
+    rises = crossings(time, value, level)
+    falls = crossings(time, value, level, rising=False)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise WaveError(f"{len(rises)} rising edges after {start:.3e} s, at least 3 are needed")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
+        raise WaveError("the period varies by more than 10%, so the wave has a glitch or a missing edge")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise WaveError(f"{len(inside)} falling edges in the cycle from {first:.4e} s")
+        high.append(inside[0] - first)
+    return float(np.sum(high) / (rises[-1] - rises[0]))
+
+
+def transitions(time, value, low, high, start=0.0):
+    """20-80% style rise and fall times: each edge from the last crossing of one level to the other."""
+    result = {}
+    for rising, begin, end in ((True, low, high), (False, high, low)):
+        starts = crossings(time, value, begin, rising)
+        ends = crossings(time, value, end, rising)
+        ends = ends[ends >= start]
+        times = []
+        for stop in ends:
+            before = starts[starts < stop]
+            if len(before):
+                times.append(stop - before[-1])
+        if not times:
+            raise WaveError(f"no {'rising' if rising else 'falling'} edge between {low} and {high} V")
+        result["rise" if rising else "fall"] = np.array(times)
+    return result["rise"], result["fall"]
+
+
+def worst_edge(time, values, vdd, start=0.0):
+    """Slowest 20-80% edge over several waves."""
+    return max(max(np.max(rise), np.max(fall))
+               for rise, fall in (transitions(time, value, 0.2 * vdd, 0.8 * vdd, start) for value in values))
+
+
+def nearest_after(edges, before):
+    """For each time in before, the first edge after it (nan when none)."""
+    index = np.searchsorted(edges, before, side="right")
+    found = np.full(len(before), np.nan)
+    inside = index < len(edges)
+    found[inside] = edges[index[inside]]
+    return found
+
+
+def delay(time, source, output, source_level, output_level, start=0.0, inverting=False):
+    """Mean of the rising and falling delays from source to output."""
+    delays = []
+    for rising in (True, False):
+        begin = crossings(time, source, source_level, rising)
+        begin = begin[begin >= start]
+        end = crossings(time, output, output_level, rising != inverting)
+        found = nearest_after(end, begin)
+        found = found[np.isfinite(found)] - begin[np.isfinite(found)]
+        if len(found) == 0:
+            raise WaveError("output never follows its input")
+        delays.append(np.mean(found))
+    return float(np.mean(delays))
+
+
+def skew(time, true, complement, level, start=0.0):
+    """Signed ck-to-ckb crossing offset of largest size, true edge against the opposite complement edge."""
+    worst = None
+    for rising in (True, False):
+        edges = crossings(time, true, level, rising)
+        edges = edges[edges >= start]
+        other = crossings(time, complement, level, not rising)
+        if len(edges) == 0 or len(other) == 0:
+            raise WaveError("ck or ckb has no edge to compare")
+        index = np.clip(np.searchsorted(other, edges), 1, len(other) - 1)
+        nearest = np.where(np.abs(other[index - 1] - edges) <= np.abs(other[index] - edges),
+                           other[index - 1], other[index])
+        offset = nearest - edges
+        largest = offset[np.argmax(np.abs(offset))]
+        if worst is None or abs(largest) > abs(worst):
+            worst = largest
+    return float(worst)
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a piecewise-linear wave between start and stop."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise WaveError(f"window {start:.3e} to {stop:.3e} s is outside the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, value)
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def sign_ok(long4, long0):
+    """1 when trim is pulled down for a long ph4 and up for a long ph0."""
+    return 1.0 if long4 < 0 < long0 else 0.0
+
+
+def zero_crossing(low_v, low_i, high_v, high_i):
+    """Trim voltage at which the line through two (voltage, current) points meets zero current."""
+    if high_v == low_v or high_i == low_i:
+        raise WaveError("balance points coincide, so no zero can be found")
+    return low_v - low_i * (high_v - low_v) / (high_i - low_i)
+
+
+def square(cm, amplitude, edge, cycles, start, high=None, invert=False):
+    """PWL points of a clock that rests at its mean until its first rising crossing at start.
+
+    Edges are linear with edge as the 10-90% time. The clock is high for high (T/2 by default)
+    in every period; invert mirrors it about cm, which gives the complement with the same edges.
+    """
+    high = PERIOD / 2 if high is None else high
+    ramp = edge / 0.8
+    sign = -1 if invert else 1
+    points = [(0.0, cm), (start, cm)]
+    cross = start
+    for k in range(2 * cycles):
+        level = 1 if k % 2 == 0 else -1
+        if k:
+            points.append((cross - ramp / 2, cm - level * amplitude))
+        points.append((cross + ramp / 2, cm + level * amplitude))
+        cross += high if level > 0 else PERIOD - high
+    return " ".join(f"{t * 1e12:.3f}p {cm + sign * (v - cm):.5f}" for t, v in points)
+
+
+def cmos_clock(vdd, cycles, start, high=None, invert=False):
+    """A full-swing clock as a PWL about vdd/2."""
+    return square(vdd / 2, vdd / 2, CMOS_EDGE, cycles, start, high, invert)
+
+
+def rx_deck(header, netlist, vdd):
+    lines = ["* rx bench: receivers, loads and buffers", f".include {header}", f".include {netlist}",
+             f".param trim_low={TRIM_MARGIN} trim_mid={{vdd/2}} trim_high={{vdd-{TRIM_MARGIN}}}",
+             "vload load 0 {vdd}"]
+    start = START
+
+    for name, trim, cm in RX_CASES:
+        lines += [
+            f"vdd_{name} vdd_{name} 0 {{vdd}}",
+            f"vtrim_{name} trim_{name} 0 {{{trim}}}",
+            f"vp_{name} sp_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start)})",
+            f"vn_{name} sn_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start, invert=True)})",
+            f"rp_{name} sp_{name} inp_{name} 50",
+            f"rn_{name} sn_{name} inn_{name} 50",
+            f"xrx_{name} inp_{name} inn_{name} trim_{name} ck_{name} ckb_{name} vdd_{name} 0 rx",
+        ]
+
+        # first line stage modelled as a 48+48 fin inverter with 2 fF of route on each side
+        for side in ("ck", "ckb"):
+            net = f"{side}_{name}"
+            lines += [
+                f"nload_n_{net} next_{net} {net} 0 0 nmos_rvt l=21n nfin=48",
+                f"nload_p_{net} next_{net} {net} load load pmos_rvt l=21n nfin=48",
+                f"croute_{net} {net} 0 2f",
+                f"cnext_{net} next_{net} 0 2f",
+            ]
+
+    # taps through 500 ohm with 15 ps edges
+    for block, load in (("obuf", ["cout_obuf y_obuf 0 10f"]),
+                        ("detbuf", ["nfan_n y_detbuf fan_detbuf 0 0 nmos_rvt l=21n nfin=6",
+                                    "nfan_p y_detbuf fan_detbuf load load pmos_rvt l=21n nfin=6",
+                                    "croute_detbuf y_detbuf 0 1f", "cfan_detbuf fan_detbuf 0 1f"])):
+        lines += [
+            f"vdd_{block} vdd_{block} 0 {{vdd}}",
+            f"vtap_{block} s_{block} 0 pwl({cmos_clock(vdd, RX_CYCLES, start)})",
+            f"rtap_{block} s_{block} a_{block} 500",
+            f"ctap_{block} a_{block} 0 2f",
+            f"x{block} a_{block} y_{block} vdd_{block} 0 {block}",
+            *load,
+        ]
+
+    stop = start + RX_CYCLES * PERIOD
+    vectors = []
+    for name, _, _ in RX_CASES:
+        vectors += [f"ck_{name}", f"ckb_{name}", f"inp_{name}", f"inn_{name}", f"i(vdd_{name})"]
+    for block in ("obuf", "detbuf"):
+        vectors += [f"a_{block}", f"y_{block}", f"i(vdd_{block})"]
+    lines += [
+        ".options method=trap",
+        f".tran {RX_STEP} {stop * 1e12:.0f}p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata rx.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dcc_deck(header, netlist, vdd):
+    lines = ["* rx bench: duty-correction loop", f".include {header}", f".include {netlist}"]
+    start = START
+    initial = []
+    for name, extra, trim, hold in DCC_CASES:
+        high4 = PERIOD / 2 + extra
+        lines += [
+            f"vdd_{name} vdd_{name} 0 {{vdd}}",
+            f"vph4_{name} s4_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4)})",
+            f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4, invert=True)})",
+            f"r4_{name} s4_{name} ph4_{name} 500",
+            f"r0_{name} s0_{name} ph0_{name} 500",
+            f"vhold_{name} hold_{name} 0 {vdd * hold}",
+            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} trim_{name} vdd_{name} 0 dcc",
+        ]
+        if trim is None:
+            initial.append(f"v(trim_{name})={vdd / 2}")
+        else:
+            offset = {"mid": 0.0, "below": -BALANCE_STEP, "above": BALANCE_STEP}[trim]
+            lines.append(f"vtrim_{name} trim_{name} 0 {vdd / 2 + offset}")
+
+        # start the averaging filters at their settled levels to shorten the run
+        initial.append(f"v(xdcc_{name}.low0)={vdd * high4 / PERIOD:.5f}")
+        initial.append(f"v(xdcc_{name}.low4)={vdd * (1 - high4 / PERIOD):.5f}")
+
+    stop = start + DCC_CYCLES * PERIOD
+    vectors = []
+    for name, _, trim, _ in DCC_CASES:
+        vectors += [f"ph0_{name}", f"ph4_{name}", f"xdcc_{name}.low0", f"xdcc_{name}.low4"]
+        vectors.append(f"trim_{name}" if trim is None else f"i(vtrim_{name})")
+    lines += [
+        ".ic " + " ".join(initial),
+        ".options method=trap",
+        f".tran {DCC_STEP} {stop * 1e12:.0f}p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata dcc.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rx_figures(columns, vdd):
+    time = need(columns, "time")[0]
+    level = vdd / 2
+    start = START + RX_SETTLE * PERIOD
+    duty = {}
+    for name, _, _ in RX_CASES:
+        duty[name] = 100 * high_fraction(time, need(columns, f"ck_{name}")[0], level, start)
+
+    ck, ckb, inp, inn, current = need(columns, "ck_mid", "ckb_mid", "inp_mid", "inn_mid", "i(vdd_mid)")
+    waves = need(columns, *[f"{side}_{name}" for name, _, _ in RX_CASES for side in ("ck", "ckb")])
+    rx_power = -vdd * mean_over(time, current, start, start + 4 * PERIOD)
+    if rx_power <= 0:
+        raise WaveError("the receiver draws no supply current")
+
+    a, y, obuf_current = need(columns, "a_obuf", "y_obuf", "i(vdd_obuf)")
+    obuf_power = -vdd * mean_over(time, obuf_current, start, start + 4 * PERIOD)
+    if obuf_power <= 0:
+        raise WaveError("the output buffer draws no supply current")
+    a_det, y_det = need(columns, "a_detbuf", "y_detbuf")
+
+    return {
+        "duty_pct": duty["mid"],
+        "duty_span_pct": duty["high"] - duty["low"],
+        "duty_cm030_pct": duty["cm030"],
+        "duty_cm045_pct": duty["cm045"],
+        "edge_ps": worst_edge(time, waves, vdd, start) * 1e12,
+        "skew_ps": skew(time, ck, ckb, level, start) * 1e12,
+        "rx_delay_ps": delay(time, inp - inn, ck, 0.0, level, start) * 1e12,
+        "rx_power_mw": rx_power * 1e3,
+        "obuf_delay_ps": delay(time, a, y, level, level, start) * 1e12,
+        "obuf_edge_ps": worst_edge(time, [y], vdd, start) * 1e12,
+        "obuf_power_uw": obuf_power * 1e6,
+        "detbuf_delay_ps": delay(time, a_det, y_det, level, level, start) * 1e12,
+    }
+
+
+def dcc_figures(columns, vdd, duty_span_pct):
+    time = need(columns, "time")[0]
+    start = START + DCC_SETTLE * PERIOD
+    stop = START + (DCC_CYCLES - 1) * PERIOD
+    current = {}
+    for name, _, trim, _ in DCC_CASES:
+        if trim is not None:
+            current[name] = mean_over(time, need(columns, f"i(vtrim_{name})")[0], start, stop)
+
+    # the driven high times, so a garbled stimulus cannot pass as a sign test
+    for name, extra, _, _ in DCC_CASES:
+        ph4 = need(columns, f"ph4_{name}")[0]
+        measured = high_fraction(time, ph4, vdd / 2, start) * PERIOD - PERIOD / 2
+        if abs(measured - extra) > 0.5e-12:
+            raise WaveError(f"ph4 of case {name} is high {measured * 1e12:+.2f} ps past T/2, "
+                            f"not {extra * 1e12:+.2f} ps")
+
+    # ngspice gives a source's current flowing into its positive node, which is the dcc's output
+    long4, long0 = current["long4"], current["long0"]
+    balance = zero_crossing(vdd / 2 - BALANCE_STEP, current["below"], vdd / 2 + BALANCE_STEP, current["above"])
+
+    # small-signal gain per ps of high-time difference, and the output conductance, give the error
+    # left when trim sits RESIDUAL_SWING from balance
+    gain = abs(current["below"] - current["small"]) / (2 * SMALL_SKEW)
+    if gain == 0:
+        raise WaveError("a small high-time difference gives no current")
+    output = abs(current["above"] - current["below"]) / (2 * BALANCE_STEP)
+    residual = output * RESIDUAL_SWING / gain
+    offset = (current["below"] + current["above"]) / 2 / gain
+
+    # the free run's slope at the large difference gives the integrating capacitance
+    free = need(columns, "trim_free")[0]
+    inside = (time >= start) & (time <= stop)
+    slope = np.polyfit(time[inside], free[inside], 1)[0]
+    capacitance = long4 / slope if slope else -1.0
+    if capacitance <= 0:
+        raise WaveError("the free trim moves against the current of the held case")
+    per_volt = 2 * PERIOD * duty_span_pct / 100 / (vdd - 2 * TRIM_MARGIN)
+    bandwidth = gain * per_volt / capacitance / (2 * math.pi)
+
+    held = need(columns, "trim_held")[0]
+    hold_error = mean_over(time, held, start, stop) - vdd / 2
+    return {
+        "dcc_sign_ok": sign_ok(long4, long0),
+        "dcc_long4_na": long4 * 1e9,
+        "dcc_long0_na": long0 * 1e9,
+        "dcc_balance_v": balance,
+        "dcc_residual_ps": residual * 1e12,
+        "dcc_offset_ps": offset * 1e12,
+        "dcc_bandwidth_mhz": bandwidth * 1e-6,
+        "dcc_hold_error_mv": hold_error * 1e3,
+    }
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+
+    # ngspice can abort a transient and still exit 0, so the log decides too
+    lowered = text.lower()
+    failed = [line for line in lowered.splitlines() if line.startswith("error")]
+    for sign in ("simulation interrupted", "timestep too small", "aborted"):
+        if sign in lowered:
+            failed.append(sign)
+    if result.returncode != 0 or failed:
+        raise WaveError(f"ngspice failed on {deck} ({failed[0] if failed else 'exit code'}), see {log}")
+    return read_wrdata(data)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "").strip()
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise WaveError(f"supply must be a positive voltage, not {vdd}")
+    return vdd
+
+
+def main():
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not (header and netlist and folder.is_dir()):
+            raise WaveError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        vdd = supply()
+        figures = rx_figures(run_deck(folder, "rx", rx_deck(header, netlist, vdd)), vdd)
+        figures.update(dcc_figures(run_deck(folder, "dcc", dcc_deck(header, netlist, vdd)), vdd,
+                                   figures["duty_span_pct"]))
+    except WaveError as error:
+        print(f"rx: {error}", file=sys.stderr)
+        return 1
+
+    for name, form in FIGURES.items():
+        print(f"{name} = {form.format(finite(float(figures[name]), name))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

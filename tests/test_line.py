@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.line_measure import (figures, line_delay, lock_point, overlap_pct, point_delay, read_table,
+                                  search_point, span_pct, write_table)
+from benches.waves import WaveError
+
+VDD = 0.7
+PERIOD = 200e-12
+EDGE = 15e-12
+
+
+def clock(time, delay, period=PERIOD, invert=False):
+    """Trapezoidal clock, low before its first rising edge at period/4 + delay."""
+    phase = (time - period / 4 - delay) % period
+    rising = np.clip(phase / EDGE, 0, 1)
+    falling = np.clip((phase - period / 2) / EDGE, 0, 1)
+    wave = VDD * (rising - falling)
+    wave[time < period / 4 + delay] = 0.0
+    return VDD - wave if invert else wave
+
+
+def grid(cycles=6, period=PERIOD):
+    return np.arange(0, cycles * period, 0.5e-12)
+
+
+def test_delay_of_known_shift():
+    time = grid()
+    delay = line_delay(time, clock(time, 0), clock(time, 100e-12), VDD, settle=2 * PERIOD)
+    assert delay == pytest.approx(100e-12, abs=0.2e-12)
+
+
+def test_delay_longer_than_a_period_is_counted_not_folded():
+    time = grid(8)
+    delay = line_delay(time, clock(time, 0), clock(time, 250e-12), VDD, settle=2 * PERIOD)
+    assert delay == pytest.approx(250e-12, abs=0.2e-12)
+
+
+def test_tap_ahead_of_ref_fails():
+    time = grid()
+    with pytest.raises(WaveError):
+        line_delay(time, clock(time, 40e-12), clock(time, 0), VDD, settle=2 * PERIOD)
+
+
+def test_tap_that_starts_high_fails():
+    time = grid()
+    with pytest.raises(WaveError):
+        line_delay(time, clock(time, 0), clock(time, 100e-12, invert=True), VDD, settle=2 * PERIOD)
+
+
+def test_partial_swing_gives_no_delay():
+    time = grid()
+    delay = line_delay(time, clock(time, 0), 0.6 * clock(time, 100e-12), VDD, settle=2 * PERIOD)
+    assert delay is None
+
+
+def test_missing_or_garbled_wave_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        point_delay(tmp_path / "absent.txt", VDD, 0)
+    path = tmp_path / "garbled.txt"
+    path.write_text(" time v(ckp)\n 0 0\n 1e-12 zero\n")
+    with pytest.raises(WaveError):
+        point_delay(path, VDD, 0)
+    path.write_text(" time v(ckp)\n 0 0\n 1e-12 0\n 2e-12 0\n")
+    with pytest.raises(WaveError):
+        point_delay(path, VDD, 0)
+
+
+def test_overlap_is_the_worst_pair_in_either_order():
+    spans = [(50.0, 100.0), (80.0, 160.0), (150.0, 300.0)]
+    assert overlap_pct(spans) == pytest.approx(12.5)
+    assert overlap_pct(spans[::-1]) == pytest.approx(12.5)
+    assert overlap_pct([(50.0, 100.0), (120.0, 200.0)]) == pytest.approx(-40.0)
+
+
+def test_span_is_half_width_over_centre():
+    assert span_pct([(80.0, 120.0), (100.0, 300.0)]) == pytest.approx(20.0)
+    assert span_pct([(100.0, 300.0), (80.0, 120.0)]) == pytest.approx(20.0)
+
+
+def table(slopes, offsets, vdd=VDD):
+    rows = []
+    for frequency in (5.0, 3.0):
+        for band, (slope, offset) in enumerate(zip(slopes, offsets)):
+            for vctrl in np.linspace(0.2, vdd - 0.2, 7):
+                rows.append({"frequency_ghz": frequency, "band": band, "vctrl_v": float(vctrl),
+                             "delay_ps": offset - slope * vctrl, "ibias_ua": 100 * vctrl,
+                             "icp_ref_ua": 25 * vctrl})
+    return rows
+
+
+def test_lock_point_picks_the_band_nearest_mid_window_in_either_order():
+    rows = table([300.0, 300.0], [190.0, 226.0])
+    band, vctrl, slope = lock_point(rows, 5.0, 100.0, 0.35)
+    assert (band, vctrl, slope) == (0, pytest.approx(0.3), pytest.approx(300.0))
+    rows = table([300.0, 300.0], [226.0, 190.0])
+    band, vctrl, slope = lock_point(rows, 5.0, 100.0, 0.35)
+    assert (band, vctrl, slope) == (1, pytest.approx(0.3), pytest.approx(300.0))
+
+
+def test_figures_of_a_known_table():
+    slopes = [200.0 + 20 * band for band in range(8)]
+    offsets = [150.0 + 25 * band for band in range(8)]
+    result = figures(table(slopes, offsets), VDD)
+    assert result["delay_min_ps"] == pytest.approx(150.0 - 200.0 * 0.5)
+    assert result["delay_max_ps"] == pytest.approx(325.0 - 340.0 * 0.2)
+    assert result["lock_band"] == 1
+    assert result["vctrl_at_100ps_v"] == pytest.approx(75.0 / 220.0)
+    assert result["kdl_ns_per_v"] == pytest.approx(0.22)
+    assert result["ibias_ua"] == pytest.approx(100 * 75.0 / 220.0)
+    assert result["search_band"] == 3
+    assert result["vctrl_search_v"] == pytest.approx(125.0 / 260.0)
+    assert result["kdl_search_ns_per_v"] == pytest.approx(0.26)
+
+
+def test_search_takes_the_slowest_band_that_is_early_at_the_top():
+    rows = table([300.0, 300.0, 300.0], [190.0, 240.0, 260.0])
+    band, vctrl, slope = search_point(rows, 5.0, 100.0)
+    assert (band, vctrl, slope) == (1, pytest.approx(140.0 / 300.0), pytest.approx(300.0))
+    rows = table([300.0, 300.0, 300.0], [260.0, 240.0, 190.0])
+    assert search_point(rows, 5.0, 100.0)[0] == 2
+    with pytest.raises(WaveError):
+        search_point(table([300.0], [260.0]), 5.0, 100.0)
+
+
+def test_missing_band_or_unswinging_end_fails():
+    rows = [row for row in table([300.0] * 8, [190.0] * 8) if row["band"] != 3]
+    with pytest.raises(WaveError):
+        figures(rows, VDD)
+    rows = table([300.0] * 8, [190.0] * 8)
+    for row in rows:
+        if row["band"] == 7 and row["frequency_ghz"] == 3.0 and math.isclose(row["vctrl_v"], 0.2):
+            row["delay_ps"] = math.nan
+    with pytest.raises(WaveError):
+        figures(rows, VDD)
+
+
+def test_table_round_trip_and_bad_file(tmp_path):
+    rows = table([300.0] * 8, [190.0] * 8)
+    rows[0]["delay_ps"] = None
+    write_table(tmp_path / "table.csv", rows)
+    back = read_table(tmp_path / "table.csv")
+    assert len(back) == len(rows) and math.isnan(back[0]["delay_ps"])
+    assert back[1]["delay_ps"] == pytest.approx(rows[1]["delay_ps"])
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "absent.csv")
+    (tmp_path / "bad.csv").write_text("frequency_ghz,band\n5,0\n")
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "bad.csv")
+
+
+def test_plot_needs_a_table(tmp_path):
+    from scripts.plot_tuning import plot
+    rows = table([300.0] * 8, [190.0] * 8)
+    write_table(tmp_path / "table.csv", rows)
+    plot(read_table(tmp_path / "table.csv"), tmp_path / "tuning.png", "test")
+    assert (tmp_path / "tuning.png").stat().st_size > 1000
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "missing.csv")
