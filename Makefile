@@ -20,7 +20,7 @@ rtl: build/rtl/lulvane_logic.vvp
 
 build/rtl/lulvane_logic.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s lulvane_logic -o $@ $(RTL)
 
 lock: netlists rtl
 	signoff sim $(CONFIG) lock --corner $(CORNER)

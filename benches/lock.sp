@@ -1,8 +1,9 @@
 lulvane lock run from preset codes
 
-* presets for each corner: band and a vctrl that leaves the line about 40 ps long
+* presets for each corner: band, a vctrl that leaves the line about 40 ps long, and the
+* dcc trim near its balance, because the dcc needs microseconds to settle from vdd/2
 .param preset_vctrl = {vdd > 0.72 ? 0.27 : (vdd < 0.68 ? 0.26 : 0.25)}
-.param trim_balance = {vdd/2}
+.param trim_balance = {vdd/2+0.012}
 .param period = 200p
 
 .include circuits/dline.spice
@@ -118,7 +119,7 @@ xbandstrap2 0 vddl bandstrap2 TIELOx1_ASAP7_75t_R
 + v(xdut.xcore.xdiv.x3)=0 v(xdut.xcore.xdiv.y1)=0 v(xdut.xcore.xdiv.y2)=0 v(xdut.xcore.xdiv.y3)=0
 
 .save v(ref) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7) v(out0) v(out2) v(out4) v(out6) v(sclk) v(vctrl) v(rel) v(order0) v(order1) v(order2) v(order3) v(order4) v(order5) v(order6) v(order7) i(vdd)
-.tran 1p 25n 0 1p uic
+.tran 1p 36n 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,10 +20,10 @@ The loop was first closed on behavioural blocks and then moved to transistors on
      - locked, error -7.5 ps. The detector's ref input was driven by strong bench inverters while fb came from a starved tap, so the buffers saw unequal edges (this is why the lock deck feeds ref from the receiver).
    * - 3
      - ``cp``, ``cfilt``
-     - first run (early pump): error drifting through zero to -8.6 ps with vctrl still rising. Rerun with the final pump: error +0.0 ps at 25 ns, vctrl 0.258 V, still creeping by 0.2 mV a nanosecond.
+     - first run (early pump): error drifting through zero to -8.6 ps with vctrl still rising. Rerun with the pump's 1 pF replica capacitor: error +0.0 ps at 25 ns and still creeping by 0.2 mV a nanosecond. With 200 fF: settled at -7.4 ps within about 15 ns, the same offset as step 2.
    * - 4
      - ``rx``, ``dcc``
-     - STEP4_RESULT
+     - converging as in step 3 (error +0.7 ps and vctrl 0.257 V at 6 ns) until ngspice aborted at 7.8 ns with "timestep too small" at the ideal bench source on force_top. The step was not repeated, because the lock bench carries the same blocks.
    * - 5
      - everything else (order and window flops, divider, interpolator, output buffers, logic by cosimulation): the lock bench
      - see the lock run in ``doc/loop.rst``
