@@ -1,6 +1,6 @@
 lulvane lock run from preset codes
 
-* presets for each corner: band, a vctrl that leaves the line about 40 ps long, and the
+* presets for each corner: band, a vctrl that leaves the line 40 to 60 ps long, and the
 * dcc trim near its balance, because the dcc needs microseconds to settle from vdd/2
 .param preset_vctrl = {vdd > 0.72 ? 0.27 : (vdd < 0.68 ? 0.26 : 0.25)}
 .param trim_balance = {vdd/2+0.012}

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.waves import WaveError, crossings, finite, need, read_wrdata  # noqa: E402
+from benches.waves import WaveError, crossings, finite, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
 CMOS_EDGE = 15e-12
@@ -430,17 +430,6 @@ def run_cases(simulate, first_ref):
     for case in CASES[1:]:
         readings[case[0]] = simulate(case, error - case[2])
     return readings
-
-
-def supply():
-    text = os.environ.get("SIGNOFF_VDD", "").strip()
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise WaveError(f"supply must be a positive voltage, not {vdd}")
-    return vdd
 
 
 def main():

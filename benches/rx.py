@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.waves import WaveError, crossings, finite, need, read_wrdata  # noqa: E402
+from benches.waves import WaveError, crossings, finite, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
 START = 40e-12
@@ -424,17 +424,6 @@ def run_deck(folder, name, text):
     if result.returncode != 0 or failed:
         raise WaveError(f"ngspice failed on {deck} ({failed[0] if failed else 'exit code'}), see {log}")
     return read_wrdata(data)
-
-
-def supply():
-    text = os.environ.get("SIGNOFF_VDD", "").strip()
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise WaveError(f"supply must be a positive voltage, not {vdd}")
-    return vdd
 
 
 def main():

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files and finding threshold crossings."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -60,3 +61,15 @@ def finite(value, name):
     if value is None or not math.isfinite(value):
         raise WaveError(f"{name} could not be measured")
     return value
+
+
+def supply():
+    """The corner's supply voltage, as signoff sets it in SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD", "").strip()
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise WaveError(f"supply must be a positive voltage, not {vdd}")
+    return vdd

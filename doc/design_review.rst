@@ -34,7 +34,7 @@ First review
      - 12-fin starving devices give 0.92 ps sigma a transition and a 3.8 ps median worst tap error over 30 seeds.
      - high
      - Starving devices of at least 48 fins, keepers inside the same budget.
-     - ``dstage`` sizes. The mismatch bench comes later.
+     - ``dstage`` sizes (48-fin starving devices). An exploratory shift of one device's threshold puts the stage at about 0.4 ps sigma a transition, so the budget is not met yet and stands in the pending list. The mismatch bench comes later.
    * - R5
      - A fixed ph0-first release pairs a line preset 40 ps long with the wrong ref edge and drives it to 3T/2.
      - high
@@ -49,7 +49,7 @@ First review
      - A 6 ps window floor cannot hold a legal 5 ps error plus jitter, so ACQUIRE times out and eight restarts halt.
      - medium
      - Delta 12 ps nominal and at least 9 ps at every corner, events held over each clk625 period, 512-cycle time-out.
-     - ``order`` bench prints ``delta_ps`` and the +/-10 ps cases. The time-out comes with the lock counter.
+     - ``order`` bench: the +/-10 ps and +/-20 ps cases and ``delta_ps`` (row ``window_delta``). The time-out comes with the lock counter.
    * - R8
      - A stopped forwarded clock leaves DN on, vctrl collapses and each gap ends in a false lock.
      - medium
@@ -59,7 +59,7 @@ First review
      - ph0 alone drives the PFD, retimer and window flops, so the loop aligns a more loaded tap.
      - medium
      - Matched detector buffers on ph0 and ref, a dummy on every other tap.
-     - Lock run ``tap_error_ps``.
+     - Lock run ``tap_error_ps`` (0.28 ps at tt).
    * - R10
      - A mux select and its weight that change on one edge make a 2 LSB jump or a runt at a segment boundary.
      - medium

@@ -36,4 +36,33 @@ The values below were set from the line bench, not from hand estimates.
      - about 110 MHz (a f_ref / 2 pi)
      - computed, inside the specification's 40 to 250 MHz
 
-LOCK_RUN_SECTION
+Lock run at tt
+--------------
+
+The lock bench (``benches/lock.sp``) runs the whole DLL on transistors with the logic cosimulated in Icarus: receiver, duty correction, conditioning stage, line and bias, detector buffers, detector and release retimer, pump and filter, order and window flops, divider, interpolator and the ten output buffers into 10 fF each. Band 1 and code 0 come from kit tie cells, and the start_preset strap skips the forced start. vctrl is preset to 0.25 V, which leaves ph0 55 ps late, so the release goes to the ref side. The run lasts 36 ns at a 1 ps maximum step and took 17.9 min of CPU on one thread (``signoff sim`` of the lock bench at tt, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - locked
+     - 1
+   * - lock_time_ns (release to the last entry into +/-5 ps)
+     - 4.5
+   * - static_error_ps
+     - 2.69 (ph0 early)
+   * - dj_pp_ps (noiseless run, so deterministic)
+     - 0.26
+   * - power_mw
+     - 0.84
+   * - order_ok
+     - 1
+   * - vctrl_v
+     - 0.389
+   * - tap_error_ps
+     - 0.28
+
+The error falls from 55 ps to 5 ps in about 22 cycles. The first cycles after the release are slew limited, because the pump current is set by the starving current and is low at 0.25 V, and the later cycles shrink by about 0.85 a cycle. The lock point lies at 0.389 V, 45 mV above the line bench's 100 ps point, because in the loop the line is also loaded by the detector buffers, the dcc inputs and the real samplers and interpolator. The figure ``doc/plots/lock_tt.png`` was drawn from this run by ``scripts/plot_lock.py``.
+
+The static error comes from the detector and its buffers. The pfdcp bench puts the zero-charge point of the detector and pump 2.6 ps from zero at tt, and the run settles with ph0 2.7 ps early. The window bits and the lock counter of the logic are not in this figure: the locked figure is taken from the waveforms by ``benches/lockmeas.py``.

@@ -47,3 +47,13 @@ def test_garbled_files_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveError):
         read_wrdata(tmp_path / "none.dat")
+
+
+def test_supply_from_the_environment(monkeypatch):
+    from benches.waves import supply
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert supply() == pytest.approx(0.665)
+    for text in ["", "x", "-0.7", "nan"]:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+        with pytest.raises(WaveError):
+            supply()

@@ -72,6 +72,19 @@ From `signoff run signoff/lulvane.toml` (signoff 1.6c), last line SIGNOFF FAIL. 
 
 <!-- end of results -->
 
+The pending list `signoff/pending` names every row, block and fault of the specification that is not met or not built yet, with its reason. The lock transient at tt is plotted in `doc/plots/lock_tt.png` and the line's tuning curves in `doc/plots/tuning_tt.png`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/loop.rst` | loop gain from the measured delay gain, and the lock run at tt |
+| `doc/line.rst`, `doc/rx.rst`, `doc/pfdcp.rst`, `doc/order.rst`, `doc/interp.rst`, `doc/logic.rst` | the blocks, their ports and their bench figures |
+| `doc/swaps.rst` | the loop closed on behavioural blocks and moved to transistors block by block |
+| `doc/design_review.rst` | the review findings and the test that covers each |
+| `doc/cpu_time.rst` | measured device evaluation time and bench times |
+| `doc/failures/` | one note for each design failure met, with its cause and fix |
+
 ## Set-up
 
 The project needs ngspice with OSDI, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy and Matplotlib, and `signoff`, the sign-off command of this workplace. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason.
