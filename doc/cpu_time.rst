@@ -54,3 +54,5 @@ The wall times are those of the first whole ``signoff run`` here, with every ben
      - seconds
 
 The whole run took 17.2 min of wall time and 92 min of CPU. The lock run is the longest bench, and with three corners in parallel it sets the wall time of CI. The cosimulation smoke deck ran about four times slower in the whole run than alone; the cause was not investigated. The model, compare, mismatch and flow benches are not built, so the plan's total of 290 CPU minutes could not be checked yet.
+
+The CI run of commit 2351ba5 on a fresh clone, with the lock bench at 36 ns at all three corners, spent 1544 s (25.7 min) in the spec check, which the three lock runs set.
