@@ -235,3 +235,30 @@ Not yet covered
 * No mismatch run has been made, so the effect of unit-source mismatch (3 fins at 42 nm each) on INL is not known.
 * The select-order and segment-boundary behaviour is shown only with the testbench's own timing of the controls, not with the logic's clk625 timing.
 * The corner crossings (slow and cold, fast and hot at low supply) have not been run.
+
+Interpolator in the product
+---------------------------
+
+The figures above were taken with the bare line. With the conditioning stage in front of the line and the band bits driven through 100 ohm, the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists) gives the figures below. At ff the bench loses its operating point on the band loads (``doc/failures/bandload-singular-op.rst``), so ff has no figure. At ss the line's 100 ps point in band 0 lies at 0.464 V, at the top of the compliance window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - inl_lsb
+     - 0.787
+     - 1.129
+   * - dnl_lsb
+     - 0.398
+     - 1.071
+   * - max_step_lsb
+     - 1.259
+     - 1.391
+   * - mux_skew_ps
+     - 2.48
+     - 2.19
+   * - sum_edge_ps
+     - 40.6
+     - 45.7

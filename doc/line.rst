@@ -31,7 +31,7 @@ Each stage has one PMOS and one NMOS starving device, shared by both halves. The
 Band load
 ---------
 
-A band load is three PMOS capacitors (pmos_slvt, L = 84 nm) of 6, 12 and 24 fins with their gates on the stage output and their source and drain on band0, band1 and band2. A bit at vdd lets the channel form over most of the swing and adds the gate capacitance, and a bit at 0 leaves only the overlap and fringe capacitance. Band 0 (all bits low) is the fastest. The long channel gives about 0.14 fF a fin when on against 0.023 fF when off. A switch in series with an ideal capacitor was tried first and dropped, because ten floating capacitor nodes broke the operating point.
+A band load is three PMOS capacitors (pmos_slvt, L = 84 nm) of 6, 12 and 24 fins with their gates on the stage output and their source, drain and body on band0, band1 and band2. A bit at vdd lets the channel form over most of the swing and adds the gate capacitance, and a bit at 0 leaves only the overlap and fringe capacitance. Band 0 (all bits low) is the fastest. The long channel gives about 0.14 fF a fin when on against 0.023 fF when off. A switch in series with an ideal capacitor was tried first and dropped, because ten floating capacitor nodes broke the operating point.
 
 Bias
 ----
@@ -267,3 +267,46 @@ Not covered
 -----------
 
 The bench has no receiver, duty-correction loop, interpolator, output buffer or sampler, and it was not run with input duty of 48% and 52%. The ff run does not complete (see above). The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were not run.
+
+Line in the product
+-------------------
+
+After the runs above, the line was given a conditioning stage in front of it (one more ``dstage`` with band loads, so that stage 1 sees starved edges like every other stage, see ``doc/failures/detector-slope-offset.rst``), the band loads' bodies were moved from vss to their band bit, and the bench now drives the band bits through 100 ohm. The tables above describe the bare line and were not run again. The figures below come from the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - delay_min_ps
+     - 60.82
+     - 82.27
+     - 46.25
+   * - delay_max_ps
+     - 294.99
+     - 284.04
+     - 289.08
+   * - overlap_pct
+     - 89.6
+     - 86.0
+     - 88.5
+   * - lock_band
+     - 1
+     - 0
+     - 3
+   * - vctrl_at_100ps_v
+     - 0.3425
+     - 0.3462
+     - 0.3800
+   * - kdl_ns_per_v
+     - 0.339
+     - 0.230
+     - 0.306
+   * - icp_ref_ua
+     - 10.27
+     - 9.29
+     - 16.88
+
+The ff run now completes, so band 7 is included there.

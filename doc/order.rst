@@ -221,3 +221,8 @@ A window derived from the locked line (half a stage delay) would not spread with
 The order samplers need full-swing taps. In runs of the line with reduced swing (band 5 at vctrl = 0.30 V, 0.4 V of swing, D = 169 ps at tt) some samplers read 1 although D < T, so the logic should read the order only after the line runs at full swing.
 
 The hold cell was run alone only at tt. Its timing at ss and ff is covered by the bench cases but not measured.
+
+Order bench in the product
+--------------------------
+
+The figures above were taken on the bare line. With the conditioning stage in front of the line and the band bits driven through 100 ohm, the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists) gives detect_ok = 1 at tt (order_lock_bits 0, order_long_bits 255, delta_ps 9.95). At ff detect_ok and window_ok read 0 while the order words are still right (0 in lock, 255 beyond one period), and at ss the bench stops because its vctrl staircase finds no band at T/2 with full swing. Neither cause has been found yet, see ``doc/failures/order-after-conditioning.rst``, and both stand in the pending list.

@@ -22,7 +22,7 @@ Release retimer
 Charge pump
 -----------
 
-The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode of the replica bias, so it carries about 40 uA. The up source is a pmos_slvt of 24 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources with closed switches drives the node ``rep``, and the amplifier holds ``rep`` at ``vctrl``. The up current then equals the down current at the actual level of ``vctrl`` over the whole window from 0.2 V to vdd - 0.2 V. The amplifier has an nmos_rvt input pair, which still works in weak inversion at 0.2 V and leaves room for its output at the top of the window. A 1 pF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop and holds the up gate against switch kicks. ``rep`` carries no added capacitance, so the replica needs almost no extra current to follow ``vctrl``, and the main up current does not move while ``vctrl`` ramps.
+The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode of the replica bias, so it carries about 40 uA. The up source is a pmos_slvt of 24 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources with closed switches drives the node ``rep``, and the amplifier holds ``rep`` at ``vctrl``. The up current then equals the down current at the actual level of ``vctrl`` over the whole window from 0.2 V to vdd - 0.2 V. The amplifier has an nmos_rvt input pair, which still works in weak inversion at 0.2 V and leaves room for its output at the top of the window. A 200 fF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop and holds the up gate against switch kicks. It was 1 pF in the bench runs below and was cut to 200 fF because the replica then took about 30 ns to follow vctrl in the loop (``doc/failures/cp-replica-settling.rst``). ``rep`` carries no added capacitance, so the replica needs almost no extra current to follow ``vctrl``, and the main up current does not move while ``vctrl`` ramps.
 
 The amplifier works only once ``vctrl`` is inside the window. From ``vctrl`` = 0 V its output starts near vdd and slews at about 10 mV/ns, so the pump currents are right only about 30 ns after ``vctrl`` first reaches the window. The sequencer holds ``vctrl`` at the window top for far longer than that before the first release.
 
@@ -204,3 +204,8 @@ Limitations
 -----------
 
 The net charge crosses zero a few picoseconds from zero offset, most at 0.2 V, where the down source is close to its saturation edge. This offset adds directly to the static phase error and is not yet a row. The currents taken from long pulses differ by up to 4.6% at ff, more than the DC mismatch, because one-sided pulses pull the dump node away from ``vctrl``. The response to a ramp of ``vctrl`` was checked only in a development deck at tt, not in the bench. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only, and the bench has no mismatch samples. None of the cells has been run with doubled wire load or at the crossed corners yet.
+
+Pump in the product
+-------------------
+
+With the 200 fF replica capacitor, the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists) gives edges_ok, monotonic and retime_ok 1 at every corner, overlap 22.3 to 23.8 ps at tt, 29.6 to 33.0 ps at ss and 17.3 to 18.4 ps at ff, reset loop 36.6 / 49.6 / 29.3 ps, pump mismatch 0.89 / 3.30 / 0.98 % and force_top error -4.5 / 1.8 / -13.0 mV (tt / ss / ff).
