@@ -16,11 +16,15 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: xschem/%.sch scripts/netlist.py xschem/xschemrc $(wildcard xschem/asap7/*.sym)
 	WIRE_SCALE=$(WIRE_SCALE) $(PYTHON) scripts/netlist.py $<
 
-rtl: build/rtl/lulvane_logic.vvp
+rtl: build/rtl/lulvane_logic.vvp build/rtl/lock_logic.vvp
 
 build/rtl/lulvane_logic.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s lulvane_logic -o $@ $(RTL)
+
+build/rtl/lock_logic.vvp: $(RTL) benches/lock_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s lock_logic -o $@ $(RTL) benches/lock_logic.sv
 
 lock: netlists rtl
 	signoff sim $(CONFIG) lock --corner $(CORNER)

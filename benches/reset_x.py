@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 25
-STEPS = ("held_no_clock", "held_inputs_x", "held_straps_high", "held_inputs_low",
+WIDTH = 39
+STEPS = ("held_no_clock", "held_inputs_x", "held_bus_high", "held_inputs_low",
          "released_inputs_low")
 LINE = re.compile(r"^dout (\w+) ([01xzXZ]+)$")
 

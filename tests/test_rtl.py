@@ -20,7 +20,8 @@ def run(command):
 
 def test_sources_present():
     names = {Path(path).name for path in SOURCES}
-    assert {"lulvane_logic.sv", "lulvane_seq.sv"} <= names
+    assert {"lulvane_logic.sv", "lulvane_ctrl.sv", "lulvane_seq.sv", "lulvane_regs.sv",
+            "lulvane_sync.sv"} <= names
 
 
 def test_cosimulation_image_builds(tmp_path):
@@ -31,17 +32,25 @@ def test_cosimulation_image_builds(tmp_path):
     assert result.stderr.strip() == ""
 
 
-def test_logic_testbench(tmp_path):
+def run_testbench(tmp_path, top, *extra):
     need("iverilog")
     need("vvp")
-    image = tmp_path / "tb.vvp"
-    result = run(["iverilog", "-g2012", "-s", "tb_lulvane_logic", "-o", str(image), *SOURCES,
-                  str(ROOT / "tests" / "rtl" / "tb_lulvane_logic.sv")])
+    image = tmp_path / f"{top}.vvp"
+    result = run(["iverilog", "-g2012", "-s", top, "-o", str(image), *SOURCES, *extra,
+                  str(ROOT / "tests" / "rtl" / f"{top}.sv")])
     assert result.returncode == 0, result.stderr
     result = run(["vvp", "-n", str(image)])
     counts = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
     assert counts == ["0"], result.stdout
     assert result.returncode == 0, result.stdout
+
+
+def test_logic_testbench(tmp_path):
+    run_testbench(tmp_path, "tb_lulvane_logic")
+
+
+def test_lock_wrapper(tmp_path):
+    run_testbench(tmp_path, "tb_lock_logic", str(ROOT / "benches" / "lock_logic.sv"))
 
 
 def test_verilator_lint():

@@ -8,7 +8,7 @@ import pytest
 from benches.reset_x import STEPS, ResetError, unknown_bits
 
 ROOT = Path(__file__).resolve().parent.parent
-CLEAN = "0" * 25
+CLEAN = "0" * 39
 
 
 def log(lines):
@@ -21,7 +21,7 @@ def test_clean_outputs_count_zero():
 
 
 def test_planted_unknowns_are_counted():
-    planted = {"held_no_clock": "x" + "0" * 23 + "z", "released_inputs_low": "0" * 20 + "X1x10"}
+    planted = {"held_no_clock": "x" + "0" * 37 + "z", "released_inputs_low": "0" * 34 + "X1x10"}
     counts = unknown_bits(log((name, planted.get(name, CLEAN)) for name in STEPS))
     assert counts["held_no_clock"] == 2
     assert counts["released_inputs_low"] == 2
