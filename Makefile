@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl lock behavioural test unit signoff plots model bringup wires2x datasheet clean
+.PHONY: all netlists rtl logic lock behavioural test unit signoff plots model bringup wires2x datasheet clean
 
 all: netlists rtl
 
@@ -28,6 +28,9 @@ build/rtl/lock_logic.vvp: $(RTL) benches/lock_logic.sv
 
 lock: netlists rtl
 	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+logic: rtl
+	$(PYTHON) benches/logic.py
 
 behavioural:
 	mkdir -p build/behavioural
