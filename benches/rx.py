@@ -20,35 +20,40 @@ INPUT_EDGE = 30e-12
 INPUT_CM = 0.375
 CMOS_EDGE = 15e-12
 TRIM_MARGIN = 0.2
+GAIN_STEP = 0.05
 DCC_SKEW = 4e-12
-SMALL_SKEW = 0.25e-12
-BALANCE_STEP = 0.05
-RESIDUAL_SWING = 0.1
+LOOP_STEP = 0.02
+BAND = 0
 
 RX_CYCLES = 8
 RX_SETTLE = 3
 RX_STEP = "1p"
-DCC_CYCLES = 150
-DCC_SETTLE = 100
+DCC_CYCLES = 120
+DCC_SETTLE = 80
 DCC_STEP = "2p"
+HOLD_SETTLE = 20
+RELEASE_CYCLE = 50
+RELEASE_WINDOW = 1e-9
 
 RX_CASES = [
     ("low", "trim_low", INPUT_CM),
+    ("under", "trim_under", INPUT_CM),
     ("mid", "trim_mid", INPUT_CM),
+    ("over", "trim_over", INPUT_CM),
     ("high", "trim_high", INPUT_CM),
     ("cm030", "trim_mid", 0.30),
     ("cm045", "trim_mid", 0.45),
 ]
+GAIN_CASES = ["low", "under", "mid", "over", "high"]
 
-# name, ph4 high time minus T/2, trim source (None leaves trim free), hold
+# name, trim held at the balance plus this offset (None leaves trim free), hold
 DCC_CASES = [
-    ("long4", DCC_SKEW, "mid", 0),
-    ("long0", -DCC_SKEW, "mid", 0),
-    ("below", 0.0, "below", 0),
-    ("above", 0.0, "above", 0),
-    ("small", SMALL_SKEW, "below", 0),
-    ("free", DCC_SKEW, None, 0),
-    ("held", DCC_SKEW, None, 1),
+    ("long4", 0.0, 0),
+    ("long0", 0.0, 0),
+    ("loop_lo", -LOOP_STEP, 0),
+    ("loop_hi", LOOP_STEP, 0),
+    ("free", None, 0),
+    ("release", None, 1),
 ]
 
 FIGURES = {
@@ -60,14 +65,22 @@ FIGURES = {
     "skew_ps": "{:.3f}",
     "rx_delay_ps": "{:.3f}",
     "rx_power_mw": "{:.4f}",
+    "duty_ref_pct": "{:.3f}",
+    "ref_balance_v": "{:.4f}",
+    "duty_gain_pct_per_v": "{:.3f}",
     "dcc_sign_ok": "{:.0f}",
     "dcc_long4_na": "{:.3f}",
     "dcc_long0_na": "{:.3f}",
+    "dcc_gain_na_per_ps": "{:.3f}",
+    "dcc_cap_ff": "{:.1f}",
+    "dcc_tau_ns": "{:.2f}",
+    "dcc_bw_mhz": "{:.3f}",
     "dcc_balance_v": "{:.4f}",
-    "dcc_offset_ps": "{:.3f}",
     "dcc_residual_ps": "{:.3f}",
-    "dcc_bandwidth_mhz": "{:.3f}",
+    "dcc_duty_error_pct": "{:.4f}",
     "dcc_hold_error_mv": "{:.3f}",
+    "dcc_release_step_mv": "{:.3f}",
+    "dcc_release_slope_pct": "{:.1f}",
     "obuf_delay_ps": "{:.3f}",
     "obuf_edge_ps": "{:.3f}",
     "obuf_power_uw": "{:.3f}",
@@ -208,12 +221,21 @@ def cmos_clock(vdd, cycles, start, high=None, invert=False):
     return square(vdd / 2, vdd / 2, CMOS_EDGE, cycles, start, high, invert)
 
 
-def rx_deck(header, netlist, vdd):
-    lines = ["* rx bench: receivers, loads and buffers", f".include {header}", f".include {netlist}",
+def rx_deck(header, netlist, vdd, band=BAND):
+    lines = ["* rx bench: receivers with the product's next stages, and the buffers", f".include {header}", f".include {netlist}",
              f".param trim_low={TRIM_MARGIN} trim_mid={{vdd/2}} trim_high={{vdd-{TRIM_MARGIN}}}",
+             f".param trim_under={{vdd/2-{GAIN_STEP}}} trim_over={{vdd/2+{GAIN_STEP}}}",
              "vload load 0 {vdd}"]
     start = START
 
+    # pre biased with vctrl held at mid-window, band bits from a driver of about 100 ohm
+    lines += ["vctrl vctrl 0 {vdd/2}", "xbias vctrl vbn vbp vbcp load 0 rbias",
+              "crouten vbn 0 {1f*wire_scale}", "croutep vbp 0 {1f*wire_scale}"]
+    for bit in range(3):
+        lines += [f"vband{bit} bandsource{bit} 0 {vdd if band >> bit & 1 else 0}",
+                  f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}"]
+
+    initial = []
     for name, trim, cm in RX_CASES:
         lines += [
             f"vdd_{name} vdd_{name} 0 {{vdd}}",
@@ -223,28 +245,37 @@ def rx_deck(header, netlist, vdd):
             f"rp_{name} sp_{name} inp_{name} 50",
             f"rn_{name} sn_{name} inn_{name} 50",
             f"xrx_{name} inp_{name} inn_{name} trim_{name} ck_{name} ckb_{name} vdd_{name} 0 rx",
-        ]
 
-        # first line stage modelled as a 48+48 fin inverter with 2 fF of route on each side
-        for side in ("ck", "ckb"):
-            net = f"{side}_{name}"
-            lines += [
-                f"nload_n_{net} next_{net} {net} 0 0 nmos_rvt l=21n nfin=48",
-                f"nload_p_{net} next_{net} {net} load load pmos_rvt l=21n nfin=48",
-                f"croute_{net} {net} 0 2f",
-                f"cnext_{net} next_{net} 0 2f",
-            ]
+            # the product's next stages, with the divider's dummy buffer on ckb
+            f"xpre_{name} ck_{name} ckb_{name} ref_{name} refb_{name} vbn vbp load 0 dstage",
+            f"xloadref_{name} ref_{name} band0 band1 band2 0 bandload",
+            f"xloadrefb_{name} refb_{name} band0 band1 band2 0 bandload",
+            f"xbufref_{name} ref_{name} refd_{name} load 0 detbuf",
+            f"xbufrefb_{name} refb_{name} dummyb_{name} load 0 detbuf",
+            f"xdiv_{name} ck_{name} clk625_{name} load 0 div8",
+            f"xbufdiv_{name} ckb_{name} dummyd_{name} load 0 detbuf",
+        ]
+        for net in ("ck", "ckb", "ref", "refb", "refd"):
+            lines.append(f"croute{net}_{name} {net}_{name} 0 {{1f*wire_scale}}")
+        for net in ("clk625", "dummyb", "dummyd"):
+            lines.append(f"cwire{net}_{name} {net}_{name} 0 {{0.15f*wire_scale}}")
+
+        # the divider's dynamic nodes and the receiver's latch leave the operating point unsolved
+        # unless they start from a state
+        initial += [f"v(xdiv_{name}.{node}{stage})=0" for stage in (1, 2, 3) for node in "qxy"]
+        initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}"]
 
     # taps through 500 ohm with 15 ps edges
-    for block, load in (("obuf", ["cout_obuf y_obuf 0 10f"]),
+    for block, load in (("obuf", ["cout_obuf y_obuf 0 {10f*cap_scale}"]),
                         ("detbuf", ["nfan_n y_detbuf fan_detbuf 0 0 nmos_rvt l=21n nfin=6",
                                     "nfan_p y_detbuf fan_detbuf load load pmos_rvt l=21n nfin=6",
-                                    "croute_detbuf y_detbuf 0 1f", "cfan_detbuf fan_detbuf 0 1f"])):
+                                    "croute_detbuf y_detbuf 0 {1f*wire_scale}",
+                                    "cfan_detbuf fan_detbuf 0 {1f*wire_scale}"])):
         lines += [
             f"vdd_{block} vdd_{block} 0 {{vdd}}",
             f"vtap_{block} s_{block} 0 pwl({cmos_clock(vdd, RX_CYCLES, start)})",
             f"rtap_{block} s_{block} a_{block} 500",
-            f"ctap_{block} a_{block} 0 2f",
+            f"ctap_{block} a_{block} 0 {{2f*wire_scale}}",
             f"x{block} a_{block} y_{block} vdd_{block} 0 {block}",
             *load,
         ]
@@ -252,13 +283,15 @@ def rx_deck(header, netlist, vdd):
     stop = start + RX_CYCLES * PERIOD
     vectors = []
     for name, _, _ in RX_CASES:
-        vectors += [f"ck_{name}", f"ckb_{name}", f"inp_{name}", f"inn_{name}", f"i(vdd_{name})"]
+        vectors += [f"ck_{name}", f"ckb_{name}", f"ref_{name}", f"inp_{name}", f"inn_{name}", f"i(vdd_{name})"]
     for block in ("obuf", "detbuf"):
         vectors += [f"a_{block}", f"y_{block}", f"i(vdd_{block})"]
     lines += [
+        ".ic " + " ".join(initial),
         ".options method=trap",
         f".tran {RX_STEP} {stop * 1e12:.0f}p",
         ".control",
+        "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -269,26 +302,56 @@ def rx_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def dcc_deck(header, netlist, vdd):
+def dcc_cases(balance, slope):
+    """High-time difference (ph4 minus ph0) and held trim of each dcc case.
+
+    slope is the receiver's high-time difference per volt of trim, so the loop cases see what the
+    receiver would give at their trim.
+    """
+    cases = {}
+    for name, offset, hold in DCC_CASES:
+        if name == "long4":
+            difference = DCC_SKEW
+        elif name == "long0":
+            difference = -DCC_SKEW
+        elif offset is not None:
+            difference = slope * offset
+        else:
+            difference = DCC_SKEW
+        trim = None if offset is None else balance + offset
+        cases[name] = (difference, trim, hold)
+    return cases
+
+
+def dcc_deck(header, netlist, vdd, balance, slope):
     lines = ["* rx bench: duty-correction loop", f".include {header}", f".include {netlist}"]
     start = START
     initial = []
-    for name, extra, trim, hold in DCC_CASES:
-        high4 = PERIOD / 2 + extra
+    for name, (difference, trim, hold) in dcc_cases(balance, slope).items():
+        high4 = PERIOD / 2 + difference
         lines += [
             f"vdd_{name} vdd_{name} 0 {{vdd}}",
             f"vph4_{name} s4_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4)})",
             f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4, invert=True)})",
             f"r4_{name} s4_{name} ph4_{name} 500",
             f"r0_{name} s0_{name} ph0_{name} 500",
-            f"vhold_{name} hold_{name} 0 {vdd * hold}",
             f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} trim_{name} vdd_{name} 0 dcc",
+            f"croute_{name} trim_{name} 0 {{1f*wire_scale}}",
         ]
-        if trim is None:
-            initial.append(f"v(trim_{name})={vdd / 2}")
+        if name == "release":
+            edge = (start + RELEASE_CYCLE * PERIOD) * 1e12
+            lines.append(f"vhold_{name} hold_{name} 0 pwl(0 {vdd} {edge:.1f}p {vdd} {edge + 15:.1f}p 0)")
         else:
-            offset = {"mid": 0.0, "below": -BALANCE_STEP, "above": BALANCE_STEP}[trim]
-            lines.append(f"vtrim_{name} trim_{name} 0 {vdd / 2 + offset}")
+            lines.append(f"vhold_{name} hold_{name} 0 {vdd * hold}")
+
+        # the receiver's follower gate is the product's load on trim
+        lines += [f"vrx_{name} rxin_{name} 0 {INPUT_CM}",
+                  f"xrx_{name} rxin_{name} rxin_{name} trim_{name} rxck_{name} rxckb_{name} vdd_{name} 0 rx"]
+        initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}"]
+        if trim is None:
+            initial.append(f"v(trim_{name})={vdd / 2 if hold else balance:.5f}")
+        else:
+            lines.append(f"vtrim_{name} trim_{name} 0 {trim:.5f}")
 
         # start the averaging filters at their settled levels to shorten the run
         initial.append(f"v(xdcc_{name}.low0)={vdd * high4 / PERIOD:.5f}")
@@ -296,14 +359,15 @@ def dcc_deck(header, netlist, vdd):
 
     stop = start + DCC_CYCLES * PERIOD
     vectors = []
-    for name, _, trim, _ in DCC_CASES:
-        vectors += [f"ph0_{name}", f"ph4_{name}", f"xdcc_{name}.low0", f"xdcc_{name}.low4"]
+    for name, (_, trim, _) in dcc_cases(balance, slope).items():
+        vectors += [f"ph0_{name}", f"ph4_{name}"]
         vectors.append(f"trim_{name}" if trim is None else f"i(vtrim_{name})")
     lines += [
         ".ic " + " ".join(initial),
         ".options method=trap",
         f".tran {DCC_STEP} {stop * 1e12:.0f}p",
         ".control",
+        "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -314,13 +378,28 @@ def dcc_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
+def crossing_level(levels, values, target):
+    """First level at which a piecewise-linear curve through (levels, values) meets target, and its slope there."""
+    levels, values = np.asarray(levels, float), np.asarray(values, float)
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise WaveError("levels must rise")
+    for k in range(len(levels) - 1):
+        low, high = values[k] - target, values[k + 1] - target
+        if low == 0 or low * high < 0:
+            slope = (values[k + 1] - values[k]) / (levels[k + 1] - levels[k])
+            return levels[k] - low / slope, float(slope)
+    raise WaveError(f"the curve never reaches {target}")
+
+
 def rx_figures(columns, vdd):
     time = need(columns, "time")[0]
     level = vdd / 2
     start = START + RX_SETTLE * PERIOD
-    duty = {}
+    duty, duty_ref = {}, {}
     for name, _, _ in RX_CASES:
         duty[name] = 100 * high_fraction(time, need(columns, f"ck_{name}")[0], level, start)
+    for name in GAIN_CASES:
+        duty_ref[name] = 100 * high_fraction(time, need(columns, f"ref_{name}")[0], level, start)
 
     ck, ckb, inp, inn, current = need(columns, "ck_mid", "ckb_mid", "inp_mid", "inn_mid", "i(vdd_mid)")
     waves = need(columns, *[f"{side}_{name}" for name, _, _ in RX_CASES for side in ("ck", "ckb")])
@@ -334,11 +413,18 @@ def rx_figures(columns, vdd):
         raise WaveError("the output buffer draws no supply current")
     a_det, y_det = need(columns, "a_detbuf", "y_detbuf")
 
+    # ref's duty against trim, for the dcc's operating point and loop gain
+    trims = [TRIM_MARGIN, vdd / 2 - GAIN_STEP, vdd / 2, vdd / 2 + GAIN_STEP, vdd - TRIM_MARGIN]
+    balance, gain = crossing_level(trims, [duty_ref[name] for name in GAIN_CASES], 50.0)
+
     return {
         "duty_pct": duty["mid"],
         "duty_span_pct": duty["high"] - duty["low"],
         "duty_cm030_pct": duty["cm030"],
         "duty_cm045_pct": duty["cm045"],
+        "duty_ref_pct": duty_ref["mid"],
+        "ref_balance_v": balance,
+        "duty_gain_pct_per_v": gain,
         "edge_ps": worst_edge(time, waves, vdd, start) * 1e12,
         "skew_ps": skew(time, ck, ckb, level, start) * 1e12,
         "rx_delay_ps": delay(time, inp - inn, ck, 0.0, level, start) * 1e12,
@@ -350,57 +436,79 @@ def rx_figures(columns, vdd):
     }
 
 
-def dcc_figures(columns, vdd, duty_span_pct):
+def difference_per_volt(gain_pct_per_v):
+    """High-time difference of ph4 and ph0 per volt of trim, for a duty gain in % per volt."""
+    return 2 * PERIOD * gain_pct_per_v / 100
+
+
+def dcc_figures(columns, vdd, balance, gain_pct_per_v):
     time = need(columns, "time")[0]
     start = START + DCC_SETTLE * PERIOD
     stop = START + (DCC_CYCLES - 1) * PERIOD
+    slope = difference_per_volt(gain_pct_per_v)
+    if slope <= 0:
+        raise WaveError("the receiver's duty falls with trim, so the duty loop has no negative feedback")
+    cases = dcc_cases(balance, slope)
+
     current = {}
-    for name, _, trim, _ in DCC_CASES:
+    for name, (_, trim, _) in cases.items():
         if trim is not None:
             current[name] = mean_over(time, need(columns, f"i(vtrim_{name})")[0], start, stop)
 
     # the driven high times, so a garbled stimulus cannot pass as a sign test
-    for name, extra, _, _ in DCC_CASES:
+    for name, (difference, _, _) in cases.items():
         ph4 = need(columns, f"ph4_{name}")[0]
         measured = high_fraction(time, ph4, vdd / 2, start) * PERIOD - PERIOD / 2
-        if abs(measured - extra) > 0.5e-12:
+        if abs(measured - difference) > 0.5e-12:
             raise WaveError(f"ph4 of case {name} is high {measured * 1e12:+.2f} ps past T/2, "
-                            f"not {extra * 1e12:+.2f} ps")
+                            f"not {difference * 1e12:+.2f} ps")
 
     # ngspice gives a source's current flowing into its positive node, which is the dcc's output
     long4, long0 = current["long4"], current["long0"]
-    balance = zero_crossing(vdd / 2 - BALANCE_STEP, current["below"], vdd / 2 + BALANCE_STEP, current["above"])
+    gain = (long0 - long4) / (2 * DCC_SKEW)
 
-    # small-signal gain per ps of high-time difference, and the output conductance, give the error
-    # left when trim sits RESIDUAL_SWING from balance
-    gain = abs(current["below"] - current["small"]) / (2 * SMALL_SKEW)
-    if gain == 0:
-        raise WaveError("a small high-time difference gives no current")
-    output = abs(current["above"] - current["below"]) / (2 * BALANCE_STEP)
-    residual = output * RESIDUAL_SWING / gain
-    offset = (current["below"] + current["above"]) / 2 / gain
-
-    # the free run's slope at the large difference gives the integrating capacitance
+    # the free case's slope at the same difference as long4 gives the integrating capacitance
     free = need(columns, "trim_free")[0]
     inside = (time >= start) & (time <= stop)
-    slope = np.polyfit(time[inside], free[inside], 1)[0]
-    capacitance = long4 / slope if slope else -1.0
+    free_slope = np.polyfit(time[inside], free[inside], 1)[0]
+    capacitance = long4 / free_slope if free_slope else -1.0
     if capacitance <= 0:
         raise WaveError("the free trim moves against the current of the held case")
-    per_volt = 2 * PERIOD * duty_span_pct / 100 / (vdd - 2 * TRIM_MARGIN)
-    bandwidth = gain * per_volt / capacitance / (2 * math.pi)
 
-    held = need(columns, "trim_held")[0]
-    hold_error = mean_over(time, held, start, stop) - vdd / 2
+    # the two loop cases see the receiver's own difference at their trim, so the current's slope
+    # against trim is the loop's conductance and its zero is where the loop settles
+    low_trim, high_trim = cases["loop_lo"][1], cases["loop_hi"][1]
+    conductance = -(current["loop_hi"] - current["loop_lo"]) / (high_trim - low_trim)
+    if conductance <= 0:
+        raise WaveError("the dcc's current rises with trim, so the duty loop has no negative feedback")
+    tau = capacitance / conductance
+    settled = zero_crossing(low_trim, current["loop_lo"], high_trim, current["loop_hi"])
+    residual = slope * (settled - balance)
+
+    # trim while held against a long ph4, then any step at release beyond the integration
+    released = need(columns, "trim_release")[0]
+    edge = START + RELEASE_CYCLE * PERIOD
+    hold_error = mean_over(time, released, START + HOLD_SETTLE * PERIOD, edge - PERIOD) - vdd / 2
+    before = float(np.interp(edge, time, released))
+    after = float(np.interp(edge + RELEASE_WINDOW, time, released))
+    step = after - before - free_slope * RELEASE_WINDOW
+    late = (time >= edge + 5 * RELEASE_WINDOW) & (time <= stop)
+    release_slope = np.polyfit(time[late], released[late], 1)[0]
+
     return {
         "dcc_sign_ok": sign_ok(long4, long0),
         "dcc_long4_na": long4 * 1e9,
         "dcc_long0_na": long0 * 1e9,
-        "dcc_balance_v": balance,
+        "dcc_gain_na_per_ps": gain * 1e-3,
+        "dcc_cap_ff": capacitance * 1e15,
+        "dcc_tau_ns": tau * 1e9,
+        "dcc_bw_mhz": 1 / (2 * math.pi * tau) * 1e-6,
+        "dcc_balance_v": settled,
         "dcc_residual_ps": residual * 1e12,
-        "dcc_offset_ps": offset * 1e12,
-        "dcc_bandwidth_mhz": bandwidth * 1e-6,
+        "dcc_duty_error_pct": residual / (2 * PERIOD) * 100,
         "dcc_hold_error_mv": hold_error * 1e3,
+        "dcc_release_step_mv": step * 1e3,
+        "dcc_release_slope_pct": release_slope / free_slope * 100,
     }
 
 
@@ -426,6 +534,21 @@ def run_deck(folder, name, text):
     return read_wrdata(data)
 
 
+def measure(folder, header, netlist, vdd, band=BAND):
+    """Every figure of the bench, from its two decks run in folder."""
+    folder = Path(folder)
+    figures = rx_figures(run_deck(folder, "rx", rx_deck(header, netlist, vdd, band)), vdd)
+    deck = dcc_deck(header, netlist, vdd, figures["ref_balance_v"], difference_per_volt(figures["duty_gain_pct_per_v"]))
+    figures.update(dcc_figures(run_deck(folder, "dcc", deck), vdd, figures["ref_balance_v"],
+                               figures["duty_gain_pct_per_v"]))
+    return figures
+
+
+def settled_trim(folder, header, netlist, vdd, band=BAND):
+    """Trim at which the dcc settles at this corner, from a short transistor run (about a CPU minute)."""
+    return measure(folder, header, netlist, vdd, band)["dcc_balance_v"]
+
+
 def main():
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", ""))
@@ -433,10 +556,7 @@ def main():
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not (header and netlist and folder.is_dir()):
             raise WaveError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        vdd = supply()
-        figures = rx_figures(run_deck(folder, "rx", rx_deck(header, netlist, vdd)), vdd)
-        figures.update(dcc_figures(run_deck(folder, "dcc", dcc_deck(header, netlist, vdd)), vdd,
-                                   figures["duty_span_pct"]))
+        figures = measure(folder, header, netlist, supply())
     except WaveError as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1

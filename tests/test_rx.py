@@ -147,66 +147,135 @@ def test_stimulus_edge_time():
     assert fall == pytest.approx(30e-12, rel=1e-2)
 
 
-def dcc_columns(long4=-150e-9, long0=150e-9, below=20e-9, above=-20e-9, small=-10e-9, slope=-0.2e6,
+BALANCE = 0.35
+GAIN = 30.0
+SLOPE = 2 * PERIOD * GAIN / 100
+
+
+def dcc_columns(long4=-150e-9, long0=150e-9, loop_lo=60e-9, loop_hi=-20e-9, slope=-0.3e6, step=0.0,
                 extra=None):
     time = np.arange(0.0, rx.PERIOD * rx.DCC_CYCLES + rx.START, 1e-12)
     columns = {"time": time}
-    for name, skew, trim, _ in rx.DCC_CASES:
+    for name, (skew, _, _) in rx.dcc_cases(BALANCE, SLOPE).items():
         high = rx.PERIOD / 2 + (extra or {}).get(name, skew)
         ph4 = clock(time, high=high, rise=15e-12, fall=15e-12, cycles=rx.DCC_CYCLES + 1, first=rx.START)
         columns[f"ph4_{name}"] = ph4
         columns[f"ph0_{name}"] = VDD - ph4
-    currents = {"long4": long4, "long0": long0, "below": below, "above": above, "small": small}
+    currents = {"long4": long4, "long0": long0, "loop_lo": loop_lo, "loop_hi": loop_hi}
     for name, value in currents.items():
         columns[f"i(vtrim_{name})"] = np.full_like(time, value)
-    columns["trim_free"] = VDD / 2 + slope * time
-    columns["trim_held"] = np.full_like(time, VDD / 2 + 2e-3)
+    columns["trim_free"] = BALANCE + slope * time
+    edge = rx.START + rx.RELEASE_CYCLE * rx.PERIOD
+    after = np.clip(time - edge, 0.0, None)
+    columns["trim_release"] = VDD / 2 + 2e-3 + slope * after + np.where(time > edge, step, 0.0)
     return columns
 
 
+def test_dcc_cases_follow_the_receiver():
+    cases = rx.dcc_cases(BALANCE, SLOPE)
+    assert cases["long4"] == (rx.DCC_SKEW, BALANCE, 0)
+    assert cases["long0"] == (-rx.DCC_SKEW, BALANCE, 0)
+    assert cases["loop_lo"][0] == pytest.approx(-SLOPE * rx.LOOP_STEP)
+    assert cases["loop_hi"][1] == pytest.approx(BALANCE + rx.LOOP_STEP)
+    assert cases["release"][1] is None and cases["release"][2] == 1
+
+
+def test_difference_per_volt():
+    # 10 % of duty a volt moves each high time by 20 ps, so their difference by 40 ps
+    assert rx.difference_per_volt(10.0) == pytest.approx(40e-12)
+
+
 def test_dcc_figures_of_a_right_sign():
-    figures = rx.dcc_figures(dcc_columns(), VDD, 10.0)
+    figures = rx.dcc_figures(dcc_columns(), VDD, BALANCE, GAIN)
     assert figures["dcc_sign_ok"] == 1
     assert figures["dcc_long4_na"] == pytest.approx(-150)
-    assert figures["dcc_balance_v"] == pytest.approx(VDD / 2)
+    assert figures["dcc_gain_na_per_ps"] == pytest.approx(300 / 8)
     assert figures["dcc_hold_error_mv"] == pytest.approx(2.0)
 
-    # 30 nA for 0.5 ps of high-time difference against 40 nA for 0.1 V of trim
-    assert figures["dcc_residual_ps"] == pytest.approx(40 / 60, rel=1e-6)
-    assert figures["dcc_offset_ps"] == pytest.approx(0.0, abs=1e-9)
+    # 150 nA against 0.3 V/us is 0.5 pF; 80 nA over 40 mV is 2 uA/V, so tau is 250 ns
+    assert figures["dcc_cap_ff"] == pytest.approx(500, rel=1e-6)
+    assert figures["dcc_tau_ns"] == pytest.approx(250, rel=1e-6)
+    assert figures["dcc_bw_mhz"] == pytest.approx(1e3 / (2 * np.pi * 250), rel=1e-6)
 
-    # capacitance 150 nA / 0.2 V/us = 0.75 pF, trim slope 2 T x 10% / 0.3 V
-    per_volt = 2 * PERIOD * 0.10 / 0.3
-    expected = 60e-9 / 1e-12 * per_volt / 0.75e-12 / (2 * np.pi)
-    assert figures["dcc_bandwidth_mhz"] == pytest.approx(expected * 1e-6, rel=1e-6)
+    # zero current 10 mV above the receiver's balance, where it gives 1.2 ps
+    assert figures["dcc_balance_v"] == pytest.approx(BALANCE + 0.01)
+    assert figures["dcc_residual_ps"] == pytest.approx(1.2)
+    assert figures["dcc_duty_error_pct"] == pytest.approx(0.3)
+
+    assert figures["dcc_release_step_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["dcc_release_slope_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_dcc_balance_below_the_receiver_keeps_its_sign():
+    figures = rx.dcc_figures(dcc_columns(loop_lo=20e-9, loop_hi=-60e-9), VDD, BALANCE, GAIN)
+    assert figures["dcc_balance_v"] == pytest.approx(BALANCE - 0.01)
+    assert figures["dcc_residual_ps"] == pytest.approx(-1.2)
+
+
+def test_dcc_release_step_is_seen():
+    figures = rx.dcc_figures(dcc_columns(step=5e-3), VDD, BALANCE, GAIN)
+    assert figures["dcc_release_step_mv"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_dcc_wrong_sign_is_caught():
-    figures = rx.dcc_figures(dcc_columns(long4=150e-9, long0=-150e-9, below=-20e-9, above=20e-9, small=10e-9,
-                                         slope=0.2e6), VDD, 10.0)
+    figures = rx.dcc_figures(dcc_columns(long4=150e-9, long0=-150e-9, slope=0.3e6), VDD, BALANCE, GAIN)
     assert figures["dcc_sign_ok"] == 0
 
 
-def test_dcc_without_gain_fails():
+def test_dcc_positive_feedback_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(small=20e-9), VDD, 10.0)
+        rx.dcc_figures(dcc_columns(loop_lo=-20e-9, loop_hi=60e-9), VDD, BALANCE, GAIN)
+
+
+def test_dcc_with_a_falling_receiver_gain_fails():
+    with pytest.raises(WaveError):
+        rx.dcc_figures(dcc_columns(), VDD, BALANCE, -GAIN)
 
 
 def test_dcc_free_trim_against_the_held_current_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(slope=0.2e6), VDD, 10.0)
+        rx.dcc_figures(dcc_columns(slope=0.3e6), VDD, BALANCE, GAIN)
 
 
 def test_dcc_garbled_stimulus_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(extra={"long4": -rx.DCC_SKEW}), VDD, 10.0)
+        rx.dcc_figures(dcc_columns(extra={"long4": -rx.DCC_SKEW}), VDD, BALANCE, GAIN)
 
 
 def test_dcc_missing_column_fails():
     columns = dcc_columns()
-    del columns["i(vtrim_long0)"]
+    del columns["i(vtrim_loop_hi)"]
     with pytest.raises(WaveError):
-        rx.dcc_figures(columns, VDD, 10.0)
+        rx.dcc_figures(columns, VDD, BALANCE, GAIN)
+
+
+@pytest.mark.parametrize("values, level, gain", [([40, 45, 50, 55, 60], 0.35, 100.0),
+                                                  ([44, 48, 52, 56, 60], 0.325, 80.0)])
+def test_crossing_level(values, level, gain):
+    levels = [0.25, 0.30, 0.35, 0.40, 0.45]
+    found, slope = rx.crossing_level(levels, values, 50.0)
+    assert found == pytest.approx(level)
+    assert slope == pytest.approx(gain)
+
+
+def test_crossing_level_of_a_falling_curve_keeps_its_sign():
+    found, slope = rx.crossing_level([0.3, 0.4], [55.0, 45.0], 50.0)
+    assert found == pytest.approx(0.35)
+    assert slope == pytest.approx(-100.0)
+
+
+def test_crossing_level_without_a_crossing_fails():
+    with pytest.raises(WaveError):
+        rx.crossing_level([0.3, 0.4], [52.0, 55.0], 50.0)
+    with pytest.raises(WaveError):
+        rx.crossing_level([0.4, 0.3], [45.0, 55.0], 50.0)
+
+
+def test_rx_figures_without_ref_fail():
+    columns = rx_columns({"low": 0.46, "under": 0.49, "over": 0.51, "high": 0.54})
+    del columns["ref_over"]
+    with pytest.raises(WaveError):
+        rx.rx_figures(columns, VDD)
 
 
 def test_rx_figures_missing_column_fails():
@@ -242,6 +311,7 @@ def rx_columns(duties, current=-150e-6):
     for name, _, _ in rx.RX_CASES:
         high = PERIOD * duties.get(name, 0.5)
         columns[f"ck_{name}"] = clock(time, high=high, shift=20e-12, cycles=9, first=rx.START)
+        columns[f"ref_{name}"] = clock(time, high=high, shift=45e-12, cycles=9, first=rx.START)
         columns[f"ckb_{name}"] = VDD - columns[f"ck_{name}"]
         difference = clock(time, cycles=9, first=rx.START, rise=30e-12, fall=30e-12) / VDD * 0.4 - 0.2
         columns[f"inp_{name}"] = 0.375 + difference / 2
@@ -255,7 +325,8 @@ def rx_columns(duties, current=-150e-6):
 
 
 def test_rx_figures_of_known_waves():
-    figures = rx.rx_figures(rx_columns({"low": 0.46, "mid": 0.50, "high": 0.54}), VDD)
+    duties = {"low": 0.46, "under": 0.49, "mid": 0.50, "over": 0.51, "high": 0.54}
+    figures = rx.rx_figures(rx_columns(duties), VDD)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=1e-3)
     assert figures["duty_span_pct"] == pytest.approx(8.0, abs=1e-3)
     assert figures["edge_ps"] == pytest.approx(6.0, abs=1e-2)
@@ -264,10 +335,29 @@ def test_rx_figures_of_known_waves():
     assert figures["obuf_delay_ps"] == pytest.approx(12.0, abs=1e-2)
     assert figures["obuf_power_uw"] == pytest.approx(28.0, rel=1e-6)
 
+    # ref crosses 50% at vdd/2 with 1% per 50 mV
+    assert figures["ref_balance_v"] == pytest.approx(VDD / 2, abs=1e-4)
+    assert figures["duty_gain_pct_per_v"] == pytest.approx(20.0, rel=1e-3)
 
-def test_rx_figures_of_a_reversed_trim_give_a_negative_span():
-    figures = rx.rx_figures(rx_columns({"low": 0.54, "high": 0.46}), VDD)
+
+def test_rx_balance_off_centre():
+    duties = {"low": 0.46, "under": 0.47, "mid": 0.48, "over": 0.52, "high": 0.54}
+    figures = rx.rx_figures(rx_columns(duties), VDD)
+    assert figures["ref_balance_v"] == pytest.approx(VDD / 2 + 0.025, abs=1e-4)
+    assert figures["duty_gain_pct_per_v"] == pytest.approx(80.0, rel=1e-3)
+
+
+def test_rx_without_a_balance_fails():
+    duties = {name: 0.45 for name in rx.GAIN_CASES}
+    with pytest.raises(WaveError):
+        rx.rx_figures(rx_columns(duties), VDD)
+
+
+def test_rx_figures_of_a_reversed_trim_give_a_negative_gain():
+    duties = {"low": 0.54, "under": 0.52, "mid": 0.50, "over": 0.49, "high": 0.46}
+    figures = rx.rx_figures(rx_columns(duties), VDD)
     assert figures["duty_span_pct"] == pytest.approx(-8.0, abs=1e-3)
+    assert figures["duty_gain_pct_per_v"] == pytest.approx(-20.0, rel=1e-3)
 
 
 def test_rx_figures_without_supply_current_fail():
