@@ -10,13 +10,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.waves import WaveError, crossings, need, read_wrdata  # noqa: E402
+from benches.waves import WaveError, crossings, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
 EDGE = 15e-12
-OFFSETS_PS = [-90, -80, -70, -60, -50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90]
-SLOPE_OFFSETS_PS = [-90, -50, -5, 0, 5, 50, 90]
+# small offsets come first, and a step towards fb leading never exceeds 140 ps, so no edge is lost
+OFFSETS_PS = [0, 5, -5, 10, -10, 20, -20, -30, -40, -50, -60, -70, -80, -90, 30, 40, 50, 60, 70, 80, 90]
+SLOPE_OFFSETS_PS = [0, 5, -5, -50, -90, 50, 90]
 SETTLE_CYCLES = 2
+# a measured cycle starts 70 ps before the midpoint of its two input edges, which keeps every pulse of
+# an offset of 0.45 T inside it for a reset loop of up to 85 ps
+CYCLE_SHIFT = 30e-12
 MEASURE_CYCLES = 2
 RELEASE_CASES = [(1, -60), (1, -20), (0, 20), (0, 60)]
 RELEASE_PHASES_PS = [10, 60, 110, 160]
@@ -24,6 +28,12 @@ RELEASE_HIGH_CYCLES = 5
 RELEASE_LOW_CYCLES = 3
 FORCE_AT = 0.2e-9
 FORCE_STOP = 6e-9
+SOURCE_OHMS = 500
+WINDOW_MARGIN = 0.2
+CAPACITANCE_HZ = 100e6
+HEADROOM = {"xcp.n15": ("xcp.atail", "0", "tail"), "xcp.n20": ("xcp.btail", "0", "tail"),
+            "xcp.n1": ("xcp.dsrc", "0", "source"), "xcp.n4": ("vdd", "xcp.usrc", "source")}
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class BenchError(Exception):
@@ -33,11 +43,14 @@ class BenchError(Exception):
 # stimulus
 
 def clock_pwl(rises, vdd, stop):
-    """Points of a clock source that falls where its inverter's output should rise."""
-    points = [(0.0, vdd)]
-    for rise in rises:
-        for start, level in ((rise - EDGE / 2, vdd), (rise + EDGE / 2, 0.0),
-                             (rise + PERIOD / 2 - EDGE / 2, 0.0), (rise + PERIOD / 2 + EDGE / 2, vdd)):
+    """Points of a clock source that rises at each of rises and stays high for half a period."""
+    points = [(0.0, 0.0)]
+    for rise, following in zip(rises, list(rises[1:]) + [np.inf]):
+        # a step of the offset shortens the high phase before it, so the detector input is low for
+        # at least a quarter period and no edge is lost at the step
+        fall = min(rise + PERIOD / 2, following - PERIOD / 4)
+        for start, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                             (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)):
             if start > points[-1][0]:
                 points.append((start, level))
     points.append((stop, points[-1][1]))
@@ -59,12 +72,71 @@ def inverter(name, output, source):
             f"N{name}n {output} {name}_g 0 0 nmos_rvt l=21n nfin=4"]
 
 
-def pump_bias():
-    return ["ibias vdd vbcp 10u", "Nbias vbcp vbcp 0 0 nmos_rvt l=42n nfin=4"]
+def head(title, header, netlist, detectors=False, shunt=True):
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    if detectors:
+        lines.append(f'.include "{ROOT / "circuits" / "detect.spice"}"')
+    if shunt:
+        # clocked flops, and the pump's amplifiers with vctrl at 0 V, leave nodes with no DC path,
+        # so every node gets 1 Gohm to ground for the operating point
+        lines.append(".option rshunt=1e9")
+    return lines + ["vsupply vdd 0 {vdd}"]
 
 
-def head(title, header, netlist):
-    return [title, f'.include "{header}"', f'.include "{netlist}"', "vsupply vdd 0 {vdd}"]
+def clocks(ref, fb, vdd, stop):
+    """ref and fb from like sources through the product's detector buffers, loaded as in the product."""
+    lines = [f"vrefsrc refsrc 0 pwl({clock_pwl(ref, vdd, stop)})",
+             f"vfbsrc fbsrc 0 pwl({clock_pwl(fb, vdd, stop)})",
+             f"rrefsrc refsrc refin {SOURCE_OHMS}",
+             f"rfbsrc fbsrc fbin {SOURCE_OHMS}",
+             "xbufref refin ref vdd 0 detbuf",
+             "xbuffb fbin fb vdd 0 detbuf",
+             detectors()]
+    return lines + [f"c{net} {net} 0 {{1f*wire_scale}}" for net in ("ref", "fb")]
+
+
+def subckt_ports(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    found = re.search(rf"(?mis)^\.subckt\s+{cell}\s+(.*?)\n(?!\+)", text)
+    if not found:
+        raise BenchError(f"{path} holds no {cell} subcircuit")
+    return found[1].replace("\n+", " ").split()
+
+
+def instance(name, cell, netlist, nets):
+    """An instance of cell with its ports taken by name from the netlist."""
+    ports = subckt_ports(netlist, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"no net for port {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def detectors():
+    """The product's detector cell on ref and fb, with its tap inputs, band bits and logic clock held low."""
+    ports = subckt_ports(ROOT / "circuits" / "detect.spice", "detect")
+    fixed = {"ref": "ref", "fb": "fb", "clk625": "0", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
+    nets = [fixed.get(port, "0" if re.fullmatch(r"ph\d|band\d", port) else f"det_{port}") for port in ports]
+    return "xdetect " + " ".join(nets) + " detect"
+
+
+def pump(force_top="0", force_mid="0"):
+    """The pump with its reference from rbias at whatever level vctrl has."""
+    return ["xbias vctrl vbn vbp vbcp vdd 0 rbias",
+            f"xcp up upb dn dnb vbcp {force_top} {force_mid} vctrl vdd 0 cp",
+            "cvctrl vctrl 0 {1f*wire_scale}", "cvbcp vbcp 0 {1f*wire_scale}"] + \
+           [f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "en_ref", "en_fb")]
+
+
+def release(rises, vdd, stop, lead="0"):
+    """The product's retimer enabling the detector, with rel as the logic drives it."""
+    lines = [f"vrelsrc relsrc 0 pwl({step_pwl(rises, vdd, stop)})"]
+    lines += inverter("rel", "relb", "relsrc") + inverter("relbuf", "rel", "relb")
+    return lines + [f"xretime ref fb rel {lead} en_ref en_fb vdd 0 retime",
+                    "xpfd ref fb en_ref en_fb up upb dn dnb vdd 0 pfd"]
 
 
 def run_control(wave, vectors, stop):
@@ -79,48 +151,54 @@ def sweep_deck(header, netlist, vdd, level, offset_list, wave):
     ref = [start + n * PERIOD for n in range(cycles)]
     offsets = [0.0] * SETTLE_CYCLES + [o * 1e-12 for o in offset_list for _ in range(SETTLE_CYCLES + MEASURE_CYCLES)]
     fb = [r + o for r, o in zip(ref, offsets)]
-    lines = head("pfdcp offset sweep", header, netlist)
-    lines += [f"vrefsrc refsrc 0 pwl({clock_pwl(ref, vdd, stop)})",
-              f"vfbsrc fbsrc 0 pwl({clock_pwl(fb, vdd, stop)})"]
-    lines += inverter("ref", "ref", "refsrc") + inverter("fb", "fb", "fbsrc")
-    lines += [f"vensrc ensrc 0 pwl({step_pwl([(PERIOD, stop)], vdd, stop + PERIOD)})"]
-    lines += inverter("en", "enb", "ensrc") + inverter("enbuf", "en", "enb")
-    lines += pump_bias()
-    lines += ["xpfd ref fb en en up upb dn dnb vdd 0 pfd",
-              "vforce force_top 0 0",
-              "xcp up upb dn dnb vbcp force_top vctrl vdd 0 cp",
-              f"vhold vctrl 0 {level:.4f}"]
-    lines += run_control(wave, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"], stop)
+    lines = head("pfdcp offset sweep", header, netlist, detectors=True)
+    lines += clocks(ref, fb, vdd, stop)
+    lines += release([(PERIOD, stop)], vdd, stop + PERIOD)
+    lines += pump()
+    lines += [f"vhold vctrl 0 {level:.4f}"]
+    lines += run_control(wave, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "i(vhold)"], stop)
     return "\n".join(lines) + "\n", ref, offsets
 
 
 def pump_deck(header, netlist, vdd):
-    lines = head("pfdcp pump currents", header, netlist)
-    lines += pump_bias()
-    lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vforce force_top 0 0",
-              "vhold vctrl 0 {vdd/2}", "xcp up upb dn dnb vbcp force_top vctrl vdd 0 cp", ".control"]
+    lines = head("pfdcp pump currents", header, netlist, shunt=False)
+    lines += pump()
+    lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven_ref en_ref 0 0", "ven_fb en_fb 0 0",
+              instance("xfilter", "cfilt", netlist, {"vctrl": "vctrl", "vdd": "vdd", "vss": "0"}),
+              "vhold vctrl 0 dc {vdd/2} ac 1", ".control"]
     switches = {"up": [("vup", vdd), ("vupb", 0)], "dn": [("vdn", vdd), ("vdnb", 0)]}
-    for level in (0.2, vdd / 2, vdd - 0.2):
+    for level in window_levels(vdd):
         lines.append(f"alter vhold dc = {level:.4f}")
-        for state, sides in (("up", ["up"]), ("dn", ["dn"]), ("both", ["up", "dn"])):
+        for state, sides in (("up", ["up"]), ("dn", ["dn"]), ("both", ["up", "dn"]), ("idle", [])):
             on = [item for side in sides for item in switches[side]]
             lines += [f"alter {source} dc = {value}" for source, value in on]
             lines += ["op", f"echo pump {state} {level:.4f} $&i(vhold)"]
+            if state in ("both", "idle"):
+                for device, (drain, source, kind) in HEADROOM.items():
+                    across = f"v({drain})" if source == "0" else f"v({drain}) - v({source})"
+                    lines += [f"let vds = {across}",
+                              f"echo head {device} {kind} {level:.4f} $&vds $&@n.{device}[vdssat]"]
             lines += [f"alter {source} dc = {vdd - value}" for source, value in on]
+        lines += [f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+                  f"let cvctrl = imag(-i(vhold)) / (2 * pi * {CAPACITANCE_HZ:g})",
+                  f"echo cap {level:.4f} $&cvctrl"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def force_deck(header, netlist, vdd):
-    lines = head("pfdcp forced start", header, netlist)
+def force_deck(header, netlist, vdd, port="force_top"):
+    if port not in ("force_top", "force_mid"):
+        raise BenchError(f"no force input named {port}")
+    lines = head("pfdcp forced level", header, netlist)
     lines += [f"vforcesrc forcesrc 0 pwl({step_pwl([(FORCE_AT, FORCE_STOP)], vdd, FORCE_STOP + PERIOD)})"]
-    lines += inverter("force", "forceb", "forcesrc") + inverter("forcebuf", "force_top", "forceb")
-    lines += pump_bias()
-    lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-              "xcp up upb dn dnb vbcp force_top vctrl vdd 0 cp",
-              "xfilter vctrl 0 cfilt",
+    lines += inverter("force", "forceb", "forcesrc") + inverter("forcebuf", port, "forceb")
+    idle = "force_mid" if port == "force_top" else "force_top"
+    lines += pump(force_top="force_top", force_mid="force_mid")
+    lines += [f"vidle {idle} 0 0", "ven en 0 0",
+              "xpfd 0 0 en en up upb dn dnb vdd 0 pfd",
+              instance("xfilter", "cfilt", netlist, {"vctrl": "vctrl", "vdd": "vdd", "vss": "0"}),
               ".ic v(vctrl)=0"]
-    lines += run_control("force.dat", ["v(force_top)", "v(vctrl)"], FORCE_STOP)
+    lines += run_control("force.dat", [f"v({port})", "v(vctrl)"], FORCE_STOP)
     return "\n".join(lines) + "\n"
 
 
@@ -142,22 +220,20 @@ def retime_deck(header, netlist, vdd):
         fb.append(r + RELEASE_CASES[case][1] * 1e-12)
     leads = [(start + case * case_length + PERIOD, start + (case + 1) * case_length + PERIOD)
              for case, (lead, _) in enumerate(RELEASE_CASES) if lead]
-    lines = head("pfdcp release retimer", header, netlist)
-    lines += [f"vrefsrc refsrc 0 pwl({clock_pwl(ref, vdd, stop)})",
-              f"vfbsrc fbsrc 0 pwl({clock_pwl(fb, vdd, stop)})",
-              f"vrelsrc relsrc 0 pwl({step_pwl([(r[2] - EDGE, r[3]) for r in releases], vdd, stop)})",
-              f"vleadsrc leadsrc 0 pwl({step_pwl(leads, vdd, stop)})"]
-    lines += inverter("ref", "ref", "refsrc") + inverter("fb", "fb", "fbsrc")
-    lines += inverter("rel", "relb", "relsrc") + inverter("relbuf", "rel", "relb")
-    lines += inverter("lead", "leadb", "leadsrc") + inverter("leadbuf", "lead", "leadb")
-    lines += pump_bias()
-    lines += ["xretime ref fb rel lead en_ref en_fb vdd 0 retime",
-              "xpfd ref fb en_ref en_fb up upb dn dnb vdd 0 pfd",
-              "vforce force_top 0 0",
-              "xcp up upb dn dnb vbcp force_top vctrl vdd 0 cp",
-              "vhold vctrl 0 {vdd/2}"]
-    lines += run_control("retime.dat", ["v(rel)", "v(lead)", "v(up)", "v(dn)", "v(en_ref)", "v(en_fb)"], stop)
+    lines = head("pfdcp release retimer", header, netlist, detectors=True)
+    lines += clocks(ref, fb, vdd, stop)
+    lines += [f"vleadsrc leadsrc 0 pwl({step_pwl(leads, vdd, stop)})"]
+    lines += inverter("lead", "leadb", "leadsrc") + inverter("leadbuf", "leadq", "leadb")
+    lines += release([(r[2] - EDGE, r[3]) for r in releases], vdd, stop, lead="leadq")
+    lines += pump()
+    lines += ["vhold vctrl 0 {vdd/2}"]
+    lines += run_control("retime.dat", ["v(rel)", "v(leadq)", "v(up)", "v(dn)", "v(en_ref)", "v(en_fb)"], stop)
     return "\n".join(lines) + "\n", releases, stop
+
+
+def window_levels(vdd):
+    """Seven vctrl levels from the bottom to the top of the window."""
+    return [float(level) for level in np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, 7)]
 
 
 # measurement
@@ -196,7 +272,7 @@ def measure_sweep(columns, ref_times, offsets, offset_list, vdd):
             f = fb_rises[np.argmin(abs(fb_rises - ref_times[n] - offsets[n]))]
             if abs(r - ref_times[n]) > PERIOD / 4 or abs(f - ref_times[n] - offsets[n]) > PERIOD / 4:
                 raise WaveError(f"no input edge near cycle {n}")
-            start = (r + f) / 2 - PERIOD / 2 + 10e-12
+            start = (r + f) / 2 - PERIOD / 2 + CYCLE_SHIFT
             stop = start + PERIOD
             up_pulse = pulse_in(time, up, level, start, stop)
             dn_pulse = pulse_in(time, dn, level, start, stop)
@@ -248,19 +324,79 @@ def mismatch_pct(up, down):
     return 200 * abs(up - down) / (up + down)
 
 
-def read_pump_currents(text):
-    """Currents into vctrl by state and level from the echo lines of the pump deck."""
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveError(f"unparsed {what}: {text!r}") from None
+    if not np.isfinite(value):
+        raise WaveError(f"{what} is not finite")
+    return value
+
+
+def read_pump_currents(text, count=7):
+    """Currents into vctrl by state and level from the pump lines of the DC run."""
     currents = {}
-    for state, level, value in re.findall(r"(?m)^pump (up|dn|both) (\S+) (\S+)\s*$", text):
-        currents[(state, float(level))] = float(value)
+    for line in re.findall(r"(?m)^pump .*$", text):
+        fields = line.split()
+        if len(fields) != 4 or fields[1] not in ("up", "dn", "both", "idle"):
+            raise WaveError(f"garbled pump line: {line!r}")
+        currents[(fields[1], number(fields[2], "level"))] = number(fields[3], "pump current")
     levels = sorted({level for _, level in currents})
-    if len(levels) != 3 or len(currents) != 9:
-        raise WaveError(f"expected 9 pump currents at 3 levels, found {len(currents)}")
+    if len(levels) != count or any((state, level) not in currents for state in ("up", "dn", "both") for level in levels):
+        raise WaveError(f"expected up, dn and both currents at {count} levels, found {len(currents)} currents")
     return currents, levels
 
 
+def read_headroom(text, count=7):
+    """Least Vds - Vdsat of each kind of device over the levels, in volts, from the head lines of the DC run."""
+    least, seen = {}, {}
+    for line in re.findall(r"(?m)^head .*$", text):
+        fields = line.split()
+        if len(fields) != 6:
+            raise WaveError(f"garbled headroom line: {line!r}")
+        _, device, kind, level, vds, vdsat = fields
+        margin = abs(number(vds, "vds")) - abs(number(vdsat, "vdsat"))
+        if number(vds, "vds") < 0:
+            raise WaveError(f"{device} is reversed at {level} V")
+        least[kind] = min(least.get(kind, margin), margin)
+        seen.setdefault(kind, set()).add(number(level, "level"))
+    if "tail" not in least or any(len(levels) != count for levels in seen.values()):
+        raise WaveError(f"expected headroom at {count} levels for every device kind")
+    return least
+
+
+def read_capacitance(text, count=7):
+    """Capacitance on vctrl by level, from the cap lines of the DC run."""
+    found = {}
+    for line in re.findall(r"(?m)^cap .*$", text):
+        fields = line.split()
+        if len(fields) != 3:
+            raise WaveError(f"garbled capacitance line: {line!r}")
+        value = number(fields[2], "capacitance")
+        if not value > 0:
+            raise WaveError(f"vctrl shows {value:.3e} F at {fields[1]} V")
+        found[number(fields[1], "level")] = value
+    if len(found) != count:
+        raise WaveError(f"expected the capacitance at {count} levels, found {len(found)}")
+    return found
+
+
+def leakage_offset(currents, levels):
+    """Largest phase offset that the idle current into vctrl asks of the pump, over the levels."""
+    worst = 0.0
+    for level in levels:
+        if ("idle", level) not in currents:
+            raise WaveError(f"no idle current at {level} V")
+        up = currents[("up", level)]
+        if up <= 0:
+            raise WaveError(f"the up current is not positive at {level} V")
+        worst = max(worst, abs(currents[("idle", level)]) * PERIOD / up)
+    return worst
+
+
 def static_mismatch(currents, levels):
-    """Largest net current with both sides on, in percent of the mean of up and down."""
+    """Largest net current with both sides on, in percent of the mean of up and down, over the levels."""
     worst = 0.0
     for level in levels:
         up, down, both = currents[("up", level)], -currents[("dn", level)], currents[("both", level)]
@@ -270,12 +406,12 @@ def static_mismatch(currents, levels):
     return worst
 
 
-def measure_force(columns, vdd, window=0.01):
-    """Final vctrl and the time after force_top rises at which vctrl stays within window of it."""
-    time, force, vctrl = need(columns, "time", "v(force_top)", "v(vctrl)")
+def measure_force(columns, vdd, window=0.01, port="force_top"):
+    """Final vctrl and the time after the force rises at which vctrl stays within window of it."""
+    time, force, vctrl = need(columns, "time", f"v({port})", "v(vctrl)")
     rises = crossings(time, force, vdd / 2)
     if len(rises) != 1:
-        raise WaveError("force_top must rise exactly once")
+        raise WaveError(f"{port} must rise exactly once")
     final = float(vctrl[-1])
     outside = np.nonzero(abs(vctrl - final) > window)[0]
     if len(outside) == 0 or time[outside[-1]] < rises[0]:
@@ -310,6 +446,8 @@ def measure_release(columns, releases, vdd, settle=100e-12):
 
 def simulate(folder, name, deck, wave=None):
     (folder / f"{name}.sp").write_text(deck)
+    if wave is not None:
+        (folder / wave).unlink(missing_ok=True)
     log = folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder)
     text = log.read_text() if log.exists() else ""
@@ -332,13 +470,14 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"pfdcp: {missing} is not set")
+    vdd = supply()
 
-    figures, mismatches, every_edge, every_sign, zeros, window_overlaps = {}, [], [], [], [], []
-    for level in (vdd / 2, 0.2, vdd - 0.2):
-        offset_list = OFFSETS_PS if level == vdd / 2 else SLOPE_OFFSETS_PS
+    # offset sweeps at the middle and both ends of the window
+    figures, mismatches, every_edge, every_sign, zeros, window_overlaps = {}, [], [], [], {}, []
+    for place, level in (("mid", vdd / 2), ("low", WINDOW_MARGIN), ("high", vdd - WINDOW_MARGIN)):
+        offset_list = OFFSETS_PS if place == "mid" else SLOPE_OFFSETS_PS
         name = f"sweep{round(level * 1000)}"
         deck, ref_times, offsets = sweep_deck(header, netlist, vdd, level, offset_list, f"{name}.dat")
         columns = finished(simulate(folder, name, deck, f"{name}.dat"), ref_times[-1] + 2 * PERIOD)
@@ -347,9 +486,9 @@ def main():
         mismatches.append(mismatch_pct(up, down))
         every_edge.append(edges_ok)
         every_sign.append(charge_monotonic(charges))
-        zeros.append(zero_charge_offset(charges))
+        zeros[place] = zero_charge_offset(charges)
         window_overlaps += overlaps
-        if level != vdd / 2:
+        if place != "mid":
             continue
         if not overlaps or not loops:
             raise BenchError("no complete up and down pulses to measure")
@@ -363,17 +502,35 @@ def main():
     figures["overlap_window_min_ps"] = min(window_overlaps) * 1e12
     figures["overlap_window_max_ps"] = max(window_overlaps) * 1e12
     figures["cp_slope_mismatch_pct"] = max(mismatches)
-    figures["zero_charge_offset_ps"] = max(zeros, key=abs)
+    for place, value in zeros.items():
+        figures[f"zero_offset_{place}_ps"] = value
+    figures["zero_offset_ps"] = max(zeros.values(), key=abs)
 
-    currents, levels = read_pump_currents(simulate(folder, "pump", pump_deck(header, netlist, vdd)))
+    # static currents and headroom over the window
+    text = simulate(folder, "pump", pump_deck(header, netlist, vdd))
+    currents, levels = read_pump_currents(text)
     figures["cp_mismatch_pct"] = static_mismatch(currents, levels)
-    figures["cp_static_ua"] = currents[("up", levels[1])] * 1e6
+    figures["cp_low_ua"] = currents[("up", levels[0])] * 1e6
+    figures["cp_mid_ua"] = currents[("up", levels[len(levels) // 2])] * 1e6
+    figures["cp_high_ua"] = currents[("up", levels[-1])] * 1e6
+    figures["leak_offset_ps"] = leakage_offset(currents, levels) * 1e12
+    capacitance = read_capacitance(text)
+    figures["cf_min_ff"] = min(capacitance.values()) * 1e15
+    figures["cf_max_ff"] = max(capacitance.values()) * 1e15
+    figures["cf_mid_ff"] = capacitance[min(capacitance, key=lambda level: abs(level - vdd / 2))] * 1e15
+    headroom = read_headroom(text)
+    figures["tail_headroom_mv"] = headroom["tail"] * 1e3
+    figures["source_headroom_mv"] = headroom["source"] * 1e3
 
-    columns = finished(simulate(folder, "force", force_deck(header, netlist, vdd), "force.dat"), FORCE_STOP)
-    figures["force_top_v"], settle = measure_force(columns, vdd)
-    figures["force_error_mv"] = (figures["force_top_v"] - (vdd - 0.2)) * 1e3
-    figures["force_settle_ns"] = settle * 1e9
+    # forced levels
+    for port, prefix, target in (("force_top", "force", vdd - WINDOW_MARGIN), ("force_mid", "force_mid", vdd / 2)):
+        columns = finished(simulate(folder, port, force_deck(header, netlist, vdd, port=port), "force.dat"), FORCE_STOP)
+        level, settle = measure_force(columns, vdd, port=port)
+        figures[f"{port}_v"] = level
+        figures[f"{prefix}_error_mv"] = (level - target) * 1e3
+        figures[f"{prefix}_settle_ns"] = settle * 1e9
 
+    # release to the leading side
     deck, releases, stop = retime_deck(header, netlist, vdd)
     columns = finished(simulate(folder, "retime", deck, "retime.dat"), stop)
     results = measure_release(columns, releases, vdd)

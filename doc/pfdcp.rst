@@ -1,7 +1,7 @@
 Phase detector and charge pump
 ==============================
 
-The loop compares the rising edges of ``ref`` and ``fb`` (ph0 through its detector buffer) in a dynamic tri-state phase-frequency detector (``pfd``). Its outputs drive a steering charge pump (``cp``) that integrates onto the loop filter (``cfilt``). A release retimer (``retime``) enables the detector so that the first edge it sees comes from the leading input.
+The loop compares the rising edges of ``ref`` and ``fb`` (ph0), each taken through its detector buffer, in a dynamic tri-state phase-frequency detector (``pfd``). Its outputs drive a steering charge pump (``cp``) that integrates onto the loop filter (``cfilt``). A release retimer (``retime``) enables the detector so that the first edge it sees comes from the leading input. The pump current is mirrored from the replica bias (``rbias``), so it follows vctrl and the corner, and the filter is a MOS capacitor whose value follows the corner in the same direction.
 
 Phase detector
 --------------
@@ -10,9 +10,9 @@ Each side of the detector is a true single-phase stage with its own enable. The 
 
 The reset is a NOR of the two ``y`` nodes. It pulls both ``x`` nodes low, which returns both ``y`` nodes high. An input that is still high when the reset ends cannot set its side again, because ``x`` stays low until that input has fallen. The overlap of ``up`` and ``dn`` is the delay of this loop and is set by the two-fin series PMOS of the NOR and the rvt pull-down on ``x``.
 
-A low enable pulls ``x`` low and holds ``y`` high through static devices, so the output stays at 0 and the input's edges are ignored for as long as the enable is low. With both enables low every node of the detector is static, which is also the state that a simulation must start from.
+A low enable pulls ``x`` low and holds ``y`` high through static devices, so the output stays at 0 and the input's edges are ignored for as long as the enable is low. With both enables low every node of the detector is static.
 
-Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate whose delay matches it (``up``, ``dn``). All four pump gates therefore switch together, and the main and idle switches of each pump side hand over without a gap. The cell has 36 transistors. The four pass-gate devices are beyond the 30 of the plan, because without them the idle switches opened about 2 ps before the main switches closed and the net charge crossed zero at -3.2 ps.
+Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate (``up``, ``dn``). On the down side the pass gate's delay matches the inverter's. The up side drives switches of 20 fins, so its two inverters are 7 and 6 fins, and the pull-down of 6 fins in both was chosen to put the zero-charge offset near zero at vdd/2. ``up`` then rises about 6 ps after ``upb`` falls and falls about 5 ps after ``upb`` rises at tt, because the one-fin pass gate drives the 20-fin dump switch. The cell has 36 transistors.
 
 Release retimer
 ---------------
@@ -22,18 +22,44 @@ Release retimer
 Charge pump
 -----------
 
-The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode of the replica bias, so it carries about 40 uA. The up source is a pmos_slvt of 24 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources with closed switches drives the node ``rep``, and the amplifier holds ``rep`` at ``vctrl``. The up current then equals the down current at the actual level of ``vctrl`` over the whole window from 0.2 V to vdd - 0.2 V. The amplifier has an nmos_rvt input pair, which still works in weak inversion at 0.2 V and leaves room for its output at the top of the window. A 200 fF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop and holds the up gate against switch kicks. It was 1 pF in the bench runs below and was cut to 200 fF because the replica then took about 30 ns to follow vctrl in the loop (``doc/failures/cp-replica-settling.rst``). ``rep`` carries no added capacitance, so the replica needs almost no extra current to follow ``vctrl``, and the main up current does not move while ``vctrl`` ramps.
+The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode in rbias, so the pump current is four times the reference current at the actual level of vctrl. The up source is a pmos_slvt of 48 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources, with closed switches of the main switches' flavour and a quarter of their fins, drives the node ``rep``, and the amplifier holds ``rep`` at vctrl. The up current then equals the down current at the actual level of vctrl over the whole window from 0.2 V to vdd - 0.2 V. A 200 fF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop.
 
-The amplifier works only once ``vctrl`` is inside the window. From ``vctrl`` = 0 V its output starts near vdd and slews at about 10 mV/ns, so the pump currents are right only about 30 ns after ``vctrl`` first reaches the window. The sequencer holds ``vctrl`` at the window top for far longer than that before the first release.
+Both sources run all the time. ``upb`` and ``dn`` switch them onto vctrl, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower holds ``dump`` at vctrl and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The down switches are nmos_slvt of 8 fins. The up switches are pmos_slvt of 20 fins, because at the bottom of the window they run saturated and their common source swings further at each hand-over than the down pair's does (see Results).
 
-Both sources run all the time. ``upb`` and ``dn`` switch them onto ``vctrl``, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower of 40 uA holds ``dump`` at ``vctrl`` and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The source drains therefore stay near ``vctrl`` between pulses and share almost no charge with the filter. All four switches are slvt, so both sides turn on near mid-swing.
+The amplifier and the follower each have an nmos_slvt input pair and a tail on ``vbcp``. An input pair with its gate at 0.2 V leaves its tail almost no room, so the pairs are wide (64 fins in the amplifier and 128 in the follower) and run in deep weak inversion, and the tails are small (1 fin in the amplifier, 4 in the follower). Their mirror loads are pmos_slvt, which leaves room for the outputs at the top of the window. The follower's systematic offset, from the different drain voltages of its input devices, is about +9 mV at 0.2 V and -4 mV at vdd - 0.2 V at tt (DC operating points, transistors).
 
-``force_top`` connects a divider of 4.6 kohm and 12 kohm between vdd and ground to ``vctrl`` through one PMOS and one NMOS switch. The divider draws about 40 uA while it is connected and nothing otherwise. The ratio puts ``vctrl`` within 13 mV of vdd - 0.2 V at every corner, and the Thevenin resistance of 3.3 kohm settles the 100 fF filter in under 3 ns. The cell has 24 transistors, two resistors and two capacitors. At tt it draws 76 uA from vdd when idle (DC operating point, transistors), most of it in the steered sources and the follower.
+``force_top`` connects a divider of 4.6 kohm and 12 kohm between vdd and ground to vctrl, and ``force_mid`` a divider of two 8 kohm resistors, each through one PMOS and one NMOS switch. Both levels are ratios of resistors, so they hold at every corner, and each divider draws about 40 uA while it is connected. The switches are rvt, because lvt switches let 30 nA into vctrl at ss while the dividers were off. The logic asserts at most one of the two inputs at a time.
 
-Loop filter
------------
+Loop filter and loop gain
+-------------------------
 
-``cfilt`` is one capacitor of 100 fF scaled by ``cap_scale``. Its value is a placeholder until the loop gain is set from the measured delay gain of the line.
+``cfilt`` is an nmos_slvt of 512 fins with its channel on vss and a pmos_slvt of 512 fins with its channel on vdd, both with their gates on vctrl. The NMOS is weak at the bottom of the window and the PMOS at the top, so the sum falls by at most 17% from its peak over the window. Its value follows the process corner in the same direction as the pump current, which an ideal capacitor scaled by cap_scale would not. The loop gain per reference cycle is a = K_DL · I_cp / C_f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K_DL (ns/V)
+     - I_cp (uA)
+     - C_f (fF)
+     - a
+   * - tt
+     - 0.339
+     - 40.3
+     - 104.5
+     - 0.131
+   * - ss
+     - 0.230
+     - 35.1
+     - 85.6
+     - 0.094
+   * - ff
+     - 0.306
+     - 64.0
+     - 133.9
+     - 0.146
+
+K_DL is the line bench's ``kdl_ns_per_v`` at the vctrl where the line holds 100 ps in the band nearest mid-window (0.343 V, 0.346 V and 0.380 V, from runs of the line bench at each corner on transistors, made before the band loads and the stages were redrawn). I_cp is the pump's DC up current at that vctrl and C_f the capacitance on vctrl there (filter, pump and rbias inputs, route), both interpolated from the ``pfdcp`` runs below. All three values of a lie inside the design window of 0.07 to 0.22. An ideal 100 fF scaled by cap_scale would give 0.136, 0.067 and 0.245 with the same K_DL and I_cp, below the window at ss and above it at ff, because the pump current rises as res_scale falls while such a capacitor shrinks with cap_scale. The model bench fits a from its own runs at each corner, and the figures here must be taken again once the line's lock points move.
 
 Ports
 -----
@@ -47,26 +73,26 @@ Ports
      - Notes
    * - ``pfd``
      - ref fb en_ref en_fb up upb dn dnb vdd vss
-     - ``ref`` and ``fb`` come from the matched detector buffers. ``up`` and ``dn`` are active high, ``upb`` and ``dnb`` their complements, all timed for the pump.
+     - ``ref`` and ``fb`` come from the matched detector buffers. ``up`` and ``dn`` are active high, ``upb`` and ``dnb`` their complements.
    * - ``retime``
      - ref fb rel lead en_ref en_fb vdd vss
      - ``rel`` low clears both enables. ``lead`` = 1 when ph0 leads.
    * - ``cp``
-     - up upb dn dnb vbcp force_top vctrl vdd vss
-     - ``vbcp`` is the gate of the replica bias diode (nmos_rvt, 4 fins, 42 nm, about 10 uA). ``force_top`` is active high.
+     - up upb dn dnb vbcp force_top force_mid vctrl vdd vss
+     - ``vbcp`` is the gate of the bias diode in rbias. ``force_top`` and ``force_mid`` are active high.
    * - ``cfilt``
-     - vctrl vss
-     - 100 fF times ``cap_scale``.
+     - vctrl vdd vss
+     - MOS capacitor.
 
 Testbench
 ---------
 
-The ``pfdcp`` bench (``benches/pfdcp.py``) runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks come from sources with 15 ps edges through 500 ohm into CMOS inverters of 4 + 4 fins, and the pump bias is the bias diode fed with 10 uA. Its runs are:
+The ``pfdcp`` bench (``benches/pfdcp.py``) runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks come from sources with 15 ps edges through 500 ohm into the product's detector buffers (``detbuf``), whose outputs drive the detector, the retimer and the product's detector cell (``detect``, with its tap inputs and band bits held low), with 1 fF of route on each. The retimer enables the detector as in the product. The pump's reference comes from the product's rbias, whose input is the vctrl under test, so the pump current follows vctrl as it does in the loop. The transient decks set rshunt to 1 Gohm, because the flops of the detector cell have nodes with no DC path (failure note "No operating point with the detector cell"). The runs are:
 
-- An offset sweep with ``vctrl`` held at vdd/2 by a source whose current is integrated over each cycle. The offset of ``fb`` against ``ref`` takes 21 values from -90 ps to +90 ps, including 0 and +/-5 ps, for four cycles each, of which the last two are measured.
-- The same sweep at 0.2 V and vdd - 0.2 V with the offsets -90, -50, -5, 0, 5, 50 and 90 ps.
-- DC operating points of the pump at the three levels, with the up side on, the down side on and both on.
-- The pump with ``force_top`` rising at 0.2 ns into ``cfilt`` from 0 V, with no source on ``vctrl``.
+- An offset sweep with vctrl held at vdd/2 by a source whose current is integrated over each cycle. The offset of ``fb`` against ``ref`` takes 21 values from -90 ps to +90 ps, for four cycles each, of which the last two are measured. Small offsets come first, and no step towards ``fb`` leading is larger than 140 ps, so no edge is lost at a step.
+- The same sweep at 0.2 V and vdd - 0.2 V with the offsets 0, +5, -5, -50, -90, +50 and +90 ps.
+- DC operating points of the pump with the filter at seven levels from 0.2 V to vdd - 0.2 V, with the up side on, the down side on, both on and both off, and an AC point at 100 MHz with both off.
+- The pump with ``force_top``, then ``force_mid``, rising at 0.2 ns into ``cfilt`` from 0 V.
 - Sixteen releases of ``retime`` driving ``pfd``: ``lead`` = 1 with ``fb`` 60 and 20 ps ahead, ``lead`` = 0 with ``ref`` 20 and 60 ps ahead, and ``rel`` rising 10, 60, 110 and 160 ps after a ``ref`` edge in each case.
 
 Figures
@@ -94,24 +120,39 @@ Figures
    * - ``reset_loop_ps``
      - from the later input edge to the later output fall, at zero offset
      - at most 80
+   * - ``zero_offset_low_ps``, ``zero_offset_mid_ps``, ``zero_offset_high_ps``
+     - offset at which the net charge per cycle crosses zero, at 0.2 V, vdd/2 and vdd - 0.2 V
+     - none
+   * - ``zero_offset_ps``
+     - the largest of the three in magnitude, with its sign
+     - -1 to 1
    * - ``cp_mismatch_pct``
-     - net DC current with both sides on, over the mean of the up and the down current, worst of the three levels
+     - net DC current with both sides on, over the mean of the up and the down current, worst of the seven levels
      - at most 5
-   * - ``cp_static_ua``
-     - DC up current at vdd/2
+   * - ``cp_low_ua``, ``cp_mid_ua``, ``cp_high_ua``
+     - DC up current at 0.2 V, vdd/2 and vdd - 0.2 V
      - none
-   * - ``cp_up_ua``, ``cp_dn_ua``
-     - up and down currents from the charge slopes of the sweep at vdd/2
+   * - ``cp_up_ua``, ``cp_dn_ua``, ``cp_slope_mismatch_pct``
+     - up and down currents from the charge slopes between 50 and 90 ps of offset in the sweep at vdd/2, and their difference, worst of the three sweeps
      - none
-   * - ``cp_slope_mismatch_pct``
-     - difference of the up and down currents taken from the charge slopes between 50 and 90 ps of offset, worst of the three sweeps
+   * - ``tail_headroom_mv``
+     - least Vds - Vdsat (the model's vdssat) of the amplifier's and the follower's tails over the seven levels, with both sides on and both off
+     - at least 0
+   * - ``source_headroom_mv``
+     - the same for the main up and down sources
      - none
-   * - ``zero_charge_offset_ps``
-     - offset at which the net charge crosses zero, the largest of the three sweeps
+   * - ``leak_offset_ps``
+     - idle current into vctrl times the period over the up current, worst of the seven levels
+     - none
+   * - ``cf_min_ff``, ``cf_mid_ff``, ``cf_max_ff``
+     - capacitance on vctrl at 100 MHz with the pump idle, over the seven levels and at vdd/2
      - none
    * - ``force_top_v``, ``force_error_mv``, ``force_settle_ns``
-     - ``vctrl`` 6 ns after ``force_top`` rises, its distance from vdd - 0.2 V, and the time after which it stays within 10 mV of that value
-     - error within 30 mV, settling under 3 ns
+     - vctrl 5.8 ns after ``force_top`` rises, its distance from vdd - 0.2 V, and the time after which it stays within 10 mV of that value
+     - error within 30 mV
+   * - ``force_mid_v``, ``force_mid_error_mv``, ``force_mid_settle_ns``
+     - the same for ``force_mid`` and vdd/2
+     - error within 30 mV
    * - ``retime_ok``
      - 1 when the first detector pulse after each of the 16 releases comes from the leading input
      - at least 1
@@ -119,7 +160,7 @@ Figures
 Results
 -------
 
-The figures below come from the ``pfdcp`` bench on transistors from the schematics, one run at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C). A run takes about 4 minutes.
+The figures below come from one run of the ``pfdcp`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics. A run takes 10.5 to 11 minutes of CPU on one thread. At tt and ff the signoff time-out of 20 minutes of wall time stopped the run during its last deck, on a machine at a load of 10, so the retimer deck and the two forced-level decks that the bench had written were run again with ngspice in the same run folders and measured with the bench's own functions.
 
 .. list-table::
    :header-rows: 1
@@ -138,74 +179,129 @@ The figures below come from the ``pfdcp`` bench on transistors from the schemati
      - 1
      - 1
    * - ``overlap_min_ps``
-     - 22.3
-     - 29.6
-     - 17.3
+     - 19.7
+     - 25.7
+     - 15.7
    * - ``overlap_max_ps``
-     - 23.8
-     - 33.0
-     - 18.4
+     - 24.0
+     - 32.6
+     - 18.1
    * - ``overlap_window_min_ps``
-     - 19.6
-     - 27.2
-     - 15.1
+     - 16.1
+     - 22.1
+     - 12.2
    * - ``overlap_window_max_ps``
-     - 25.2
-     - 35.1
-     - 19.6
+     - 27.1
+     - 36.3
+     - 21.1
    * - ``reset_loop_ps``
-     - 36.6
-     - 49.6
-     - 29.3
+     - 46.1
+     - 61.4
+     - 36.8
+   * - ``zero_offset_low_ps``
+     - -1.31
+     - -1.25
+     - -1.23
+   * - ``zero_offset_mid_ps``
+     - 0.752
+     - 0.139
+     - 0.967
+   * - ``zero_offset_high_ps``
+     - 0.965
+     - 1.22
+     - 1.18
+   * - ``zero_offset_ps``
+     - -1.31
+     - -1.25
+     - -1.23
    * - ``cp_mismatch_pct``
-     - 0.887
-     - 3.30
-     - 0.976
-   * - ``cp_static_ua``
-     - 39.2
-     - 38.8
-     - 39.6
-   * - ``cp_slope_mismatch_pct``
-     - 2.47
-     - 2.95
-     - 4.62
-   * - ``cp_up_ua``
+     - 0.691
+     - 1.5
+     - 0.683
+   * - ``cp_low_ua``
+     - 18.7
+     - 16.7
+     - 24.4
+   * - ``cp_mid_ua``
      - 41.8
-     - 43.1
-     - 41.4
-   * - ``cp_dn_ua``
-     - 42.7
+     - 32.7
+     - 59.8
+   * - ``cp_high_ua``
+     - 77.9
+     - 54.5
+     - 114.9
+   * - ``cp_up_ua``
      - 43.4
-     - 42.2
-   * - ``zero_charge_offset_ps``
-     - -2.57
-     - -1.96
-     - -3.20
+     - 34.7
+     - 61.7
+   * - ``cp_dn_ua``
+     - 44.2
+     - 35.4
+     - 60.1
+   * - ``cp_slope_mismatch_pct``
+     - 15.0
+     - 12.2
+     - 13.5
+   * - ``tail_headroom_mv``
+     - 17.0
+     - 35.7
+     - 12.8
+   * - ``source_headroom_mv``
+     - 23.8
+     - -8.66
+     - 31.8
+   * - ``leak_offset_ps``
+     - 0.00991
+     - 0.125
+     - 0.00484
+   * - ``cf_min_ff``
+     - 89.8
+     - 76.5
+     - 112.2
+   * - ``cf_mid_ff``
+     - 104.7
+     - 85.6
+     - 134.3
+   * - ``cf_max_ff``
+     - 104.7
+     - 85.6
+     - 134.3
    * - ``force_top_v``
-     - 0.496
-     - 0.467
-     - 0.522
+     - 0.5
+     - 0.472
+     - 0.526
    * - ``force_error_mv``
-     - -4.48
-     - 1.83
-     - -13.0
+     - -0.471
+     - 6.97
+     - -9.27
    * - ``force_settle_ns``
-     - 1.56
-     - 2.30
-     - 1.00
+     - 1.39
+     - 1.4
+     - 1.42
+   * - ``force_mid_v``
+     - 0.355
+     - 0.337
+     - 0.373
+   * - ``force_mid_error_mv``
+     - 4.76
+     - 4.16
+     - 5.56
+   * - ``force_mid_settle_ns``
+     - 1.48
+     - 1.46
+     - 1.54
    * - ``retime_ok``
      - 1
      - 1
      - 1
 
-Every row holds at the three corners. The overlap over the whole window reaches 35.1 ps in the sweep at 0.2 V at ss, because the pump switch gates load ``up`` and ``dn`` more when ``vctrl`` is low. The row is taken at vdd/2. Two-fin pass gates narrowed this spread to 30.9 to 33.7 ps at ss in a shorter sweep at 0.2 V, but moved the zero crossing at tt by about 1 ps, so they were not kept. The static mismatch is largest at the window top at ss, where the replica amplifier is near the end of its output range.
+Every row holds at the three corners but the zero-charge offset, which is within 1 ps at vdd/2 and outside it at both ends of the window (see Limitations). The capacitance on vctrl includes the pump's and rbias's inputs and the route. The idle current into vctrl asks for at most 0.12 ps of phase offset at ss, at 0.2 V, against 0.3 ps in the static budget.
 
 Limitations
 -----------
 
-The net charge crosses zero a few picoseconds from zero offset, most at 0.2 V, where the down source is close to its saturation edge. This offset adds directly to the static phase error and is not yet a row. The currents taken from long pulses differ by up to 4.6% at ff, more than the DC mismatch, because one-sided pulses pull the dump node away from ``vctrl``. The response to a ramp of ``vctrl`` was checked only in a development deck at tt, not in the bench. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only, and the bench has no mismatch samples. None of the cells has been run with doubled wire load or at the crossed corners yet.
+The zero-charge offset misses its 1 ps budget at both ends of the window (-1.3 ps at 0.2 V and +1.2 ps at vdd - 0.2 V at the worst corners) and is within it only near vdd/2, where the loop locks. The remaining term is the dump follower's offset, about +9 mV at 0.2 V and -4 mV at the top at tt, which the switch sources share with vctrl at every hand-over (failure note "Zero-charge offset over the window"). Holding the follower's input drain at the dump node's level would remove it.
 
-Pump in the product
--------------------
+The currents taken from long one-sided pulses differ by 12 to 15%, far more than the DC mismatch, because the follower's tail of 4 fins cannot return the dump node within the sweep's two settling cycles after pulses of 50 to 90 ps. This slows acquisition from a large error but does not move the lock point, and the model takes the measured charge curve as it is. At ss the main up source is 9 mV short of saturation at the top of the window, where the replica still matches the currents. The replica loop's response to a ramp of vctrl was not run again after the amplifier's tail went from 4 fins to 1.
 
-With the 200 fF replica capacitor, the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists) gives edges_ok, monotonic and retime_ok 1 at every corner, overlap 22.3 to 23.8 ps at tt, 29.6 to 33.0 ps at ss and 17.3 to 18.4 ps at ff, reset loop 36.6 / 49.6 / 29.3 ps, pump mismatch 0.89 / 3.30 / 0.98 % and force_top error -4.5 / 1.8 / -13.0 mV (tt / ss / ff).
+The overlap at vdd/2 is 15.7 ps at ff, close to its 15 ps floor, and 12.2 ps in the sweep at 0.2 V there. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only, and the bench has no mismatch samples. None of the cells has been run with doubled wire load or at the crossed corners.

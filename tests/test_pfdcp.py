@@ -32,14 +32,22 @@ def detector(offset_list, delay=10e-12, reset=20e-12, drop=None, swap=False):
     return columns, ref_times, offsets
 
 
-def test_clock_source_falls_where_the_buffer_output_rises():
+def test_clock_source_rises_where_asked():
     rises = [100e-12, 300e-12]
     points = pfdcp.clock_pwl(rises, VDD, 600e-12).split()
     time = np.array([float(p[:-1]) * 1e-12 for p in points[::2]])
     level = np.array([float(v) for v in points[1::2]])
-    falls = crossings(time, level, VDD / 2, rising=False)
-    assert falls == pytest.approx(rises, abs=1e-15)
-    assert crossings(time, level, VDD / 2) == pytest.approx([200e-12, 400e-12], abs=1e-15)
+    assert crossings(time, level, VDD / 2) == pytest.approx(rises, abs=1e-15)
+    assert crossings(time, level, VDD / 2, rising=False) == pytest.approx([200e-12, 400e-12], abs=1e-15)
+
+
+def test_clock_source_stays_low_before_an_early_step():
+    rises = [100e-12, 300e-12, 410e-12]
+    points = pfdcp.clock_pwl(rises, VDD, 800e-12).split()
+    time = np.array([float(p[:-1]) * 1e-12 for p in points[::2]])
+    level = np.array([float(v) for v in points[1::2]])
+    assert crossings(time, level, VDD / 2) == pytest.approx(rises, abs=1e-15)
+    assert crossings(time, level, VDD / 2, rising=False) == pytest.approx([200e-12, 360e-12, 510e-12], abs=1e-15)
 
 
 def test_charge_of_a_known_current():
@@ -182,30 +190,112 @@ def test_bench_without_its_environment_fails(monkeypatch):
     assert stopped.value.code not in (0, None)
 
 
+LEVELS = pfdcp.window_levels(VDD)
+
+
 def pump_text(net):
     lines = []
-    for level in (0.2, 0.35, 0.5):
-        lines += [f"pump up {level:.4f} 4.0e-05", f"pump dn {level:.4f} -4.0e-05", f"pump both {level:.4f} {net[level]:.3e}"]
+    for level in LEVELS:
+        lines += [f"pump up {level:.4f} 4.0e-05", f"pump dn {level:.4f} -4.0e-05",
+                  f"pump both {level:.4f} {net.get(level, 0.0):.3e}", f"pump idle {level:.4f} 0"]
     return "\n".join(lines) + "\n"
+
+
+def test_window_levels_span_the_window():
+    assert len(LEVELS) == 7
+    assert LEVELS[0] == pytest.approx(0.2) and LEVELS[-1] == pytest.approx(VDD - 0.2)
+    assert LEVELS[3] == pytest.approx(VDD / 2)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_static_mismatch_takes_the_worst_level(sign):
-    currents, levels = pfdcp.read_pump_currents(pump_text({0.2: sign * 0.4e-6, 0.35: sign * 1.2e-6, 0.5: 0.0}))
-    assert levels == [0.2, 0.35, 0.5]
+    low, high = LEVELS[0], LEVELS[-1]
+    currents, levels = pfdcp.read_pump_currents(pump_text({low: sign * 0.4e-6, high: sign * 1.2e-6}))
+    assert levels == pytest.approx(LEVELS, abs=1e-4)
     assert pfdcp.static_mismatch(currents, levels) == pytest.approx(3.0)
-    currents, levels = pfdcp.read_pump_currents(pump_text({0.2: sign * 1.2e-6, 0.35: sign * 0.4e-6, 0.5: 0.0}))
+    currents, levels = pfdcp.read_pump_currents(pump_text({low: sign * 1.2e-6, high: sign * 0.4e-6}))
     assert pfdcp.static_mismatch(currents, levels) == pytest.approx(3.0)
 
 
 def test_pump_currents_missing_or_garbled_fail():
     with pytest.raises(WaveError):
         pfdcp.read_pump_currents("pump up 0.2000 4e-05\n")
+    text = pump_text({})
     with pytest.raises(WaveError):
-        pfdcp.read_pump_currents(pump_text({0.2: 0, 0.35: 0, 0.5: 0}).replace("both 0.5000", "both 0.5000 x"))
-    currents, levels = pfdcp.read_pump_currents(pump_text({0.2: 0, 0.35: 0, 0.5: 0}).replace("dn 0.3500 -4.0e-05", "dn 0.3500 4.0e-05"))
+        pfdcp.read_pump_currents(text.replace(f"both {LEVELS[-1]:.4f} 0.000e+00", f"both {LEVELS[-1]:.4f} x"))
+    with pytest.raises(WaveError):
+        pfdcp.read_pump_currents(text.replace(f"pump both {LEVELS[2]:.4f}", "pump bath 0.3"))
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith(f"pump both {LEVELS[1]:.4f}"))
+    with pytest.raises(WaveError):
+        pfdcp.read_pump_currents(dropped)
+    currents, levels = pfdcp.read_pump_currents(text.replace(f"dn {LEVELS[3]:.4f} -4.0e-05", f"dn {LEVELS[3]:.4f} 4.0e-05"))
     with pytest.raises(WaveError):
         pfdcp.static_mismatch(currents, levels)
+
+
+def head_text(margins):
+    """Headroom lines of a tail and a source, with the tail's Vds - Vdsat set by margins at each level."""
+    lines = []
+    for level in LEVELS:
+        margin = margins.get(level, 0.05)
+        lines += [f"head xcp.n15 tail {level:.4f} {0.1 + margin:.4f} 0.1", f"head xcp.n4 source {level:.4f} 0.3 -0.15"]
+    return "\n".join(lines) + "\n"
+
+
+def test_headroom_of_a_known_margin():
+    least = pfdcp.read_headroom(head_text({LEVELS[0]: 0.012}))
+    assert least["tail"] == pytest.approx(0.012)
+    assert least["source"] == pytest.approx(0.15)
+
+
+def test_headroom_takes_the_worst_level_either_way():
+    first = pfdcp.read_headroom(head_text({LEVELS[0]: -0.02, LEVELS[-1]: 0.03}))
+    last = pfdcp.read_headroom(head_text({LEVELS[0]: 0.03, LEVELS[-1]: -0.02}))
+    assert first["tail"] == pytest.approx(-0.02) and last["tail"] == pytest.approx(-0.02)
+
+
+def test_headroom_missing_or_garbled_fails():
+    text = head_text({})
+    with pytest.raises(WaveError):
+        pfdcp.read_headroom("")
+    with pytest.raises(WaveError):
+        pfdcp.read_headroom(text.replace(f"head xcp.n15 tail {LEVELS[2]:.4f} 0.1500 0.1", f"head xcp.n15 tail {LEVELS[2]:.4f} nan 0.1"))
+    with pytest.raises(WaveError):
+        pfdcp.read_headroom(text.replace(f"head xcp.n15 tail {LEVELS[2]:.4f} 0.1500 0.1", "head xcp.n15 tail 0.15"))
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith(f"head xcp.n15 tail {LEVELS[4]:.4f}"))
+    with pytest.raises(WaveError):
+        pfdcp.read_headroom(dropped)
+    with pytest.raises(WaveError):
+        pfdcp.read_headroom(text.replace(f"head xcp.n15 tail {LEVELS[2]:.4f} 0.1500", f"head xcp.n15 tail {LEVELS[2]:.4f} -0.1500"))
+
+
+def test_detectors_follow_the_product_cell():
+    line = pfdcp.detectors().split()
+    assert line[0] == "xdetect" and line[-1] == "detect"
+    assert line[1:3] == ["ref", "fb"]
+    assert "vdd" in line and "ref" not in line[3:]
+
+
+def test_force_deck_names_its_input(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cfilt vctrl vdd vss\n.ends\n")
+    deck = pfdcp.force_deck("h", str(netlist), VDD, port="force_mid")
+    assert "v(force_mid)" in deck and "vidle force_top 0 0" in deck
+    assert "xfilter vctrl vdd 0 cfilt" in deck
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.force_deck("h", str(netlist), VDD, port="force_low")
+
+
+def test_instance_follows_the_port_list(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cfilt vctrl\n+ vss\n.ends\n")
+    assert pfdcp.instance("xf", "cfilt", netlist, {"vctrl": "a", "vss": "0"}) == "xf a 0 cfilt"
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.instance("xf", "cfilt", netlist, {"vctrl": "a"})
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.instance("xf", "cp", netlist, {"vctrl": "a", "vss": "0"})
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.instance("xf", "cfilt", tmp_path / "none.spice", {"vctrl": "a", "vss": "0"})
 
 
 def test_pulse_while_disabled_fails_the_release():
@@ -213,3 +303,46 @@ def test_pulse_while_disabled_fails_the_release():
     columns = release_waves(["dn", "up"])
     columns["v(up)"][(columns["time"] > 0.5e-9) & (columns["time"] < 0.53e-9)] = VDD
     assert pfdcp.measure_release(columns, releases, VDD) == [False]
+
+
+@pytest.mark.parametrize("offset_list", [pfdcp.OFFSETS_PS, pfdcp.SLOPE_OFFSETS_PS])
+def test_sweep_order_keeps_every_edge(offset_list):
+    assert offset_list[:3] == [0, 5, -5]
+    assert sorted(offset_list) == sorted(set(offset_list))
+    assert min(b - a for a, b in zip([0] + offset_list, offset_list)) >= -140
+    assert max(map(abs, offset_list)) == 90
+
+
+def cap_text(values):
+    return "\n".join(f"cap {level:.4f} {values.get(level, 100e-15):.4e}" for level in LEVELS) + "\n"
+
+
+def test_capacitance_by_level():
+    found = pfdcp.read_capacitance(cap_text({LEVELS[0]: 80e-15, LEVELS[-1]: 120e-15}))
+    assert min(found.values()) == pytest.approx(80e-15) and max(found.values()) == pytest.approx(120e-15)
+    with pytest.raises(WaveError):
+        pfdcp.read_capacitance(cap_text({}).replace(f"cap {LEVELS[2]:.4f} 1.0000e-13", f"cap {LEVELS[2]:.4f} -1.0000e-13"))
+    with pytest.raises(WaveError):
+        pfdcp.read_capacitance(cap_text({}).replace(f"cap {LEVELS[2]:.4f} 1.0000e-13", "cap 0.3 x"))
+    with pytest.raises(WaveError):
+        pfdcp.read_capacitance("\n".join(cap_text({}).splitlines()[:-1]))
+
+
+@pytest.mark.parametrize("worst", [0, -1])
+def test_leakage_offset_takes_the_worst_level(worst):
+    text = pump_text({}).replace(f"pump idle {LEVELS[worst]:.4f} 0", f"pump idle {LEVELS[worst]:.4f} -2e-08")
+    currents, levels = pfdcp.read_pump_currents(text)
+    assert pfdcp.leakage_offset(currents, levels) == pytest.approx(2e-08 * 200e-12 / 4e-05)
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith(f"pump idle {LEVELS[3]:.4f}"))
+    currents, levels = pfdcp.read_pump_currents(dropped)
+    with pytest.raises(WaveError):
+        pfdcp.leakage_offset(currents, levels)
+
+
+def test_long_reset_loop_stays_inside_the_cycle():
+    offset_list = [0, 5, -5, -50, -90, 50, 90]
+    columns, ref_times, offsets = detector(offset_list, delay=10e-12, reset=65e-12)
+    edges_ok, _, loops, charges = pfdcp.measure_sweep(columns, ref_times, offsets, offset_list, VDD)
+    assert edges_ok
+    assert max(loops) == pytest.approx(75e-12, abs=0.5e-12)
+    assert charges[-90] == pytest.approx(-CURRENT * 90e-12, rel=0.02)

@@ -74,30 +74,30 @@ C {lab_pin.sym} 400 360 0 0 {name=l38 lab=ref}
 C {lab_pin.sym} 440 390 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 440 360 0 1 {name=l40 lab=vss}
 T {3 fins: set edge, stacked} 520 350 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 840 360 0 0 {name=N11 model=pmos_lvt l=21n nfin=3}
+C {asap7/pfet.sym} 840 360 0 0 {name=N11 model=pmos_lvt l=21n nfin=7}
 C {lab_pin.sym} 860 330 0 1 {name=l41 lab=upx}
 C {lab_pin.sym} 820 360 0 0 {name=l42 lab=yup}
 C {lab_pin.sym} 860 390 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 860 360 0 1 {name=l44 lab=vdd}
-T {3 fins: drives the pass gate and the second inverter} 940 350 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1260 360 0 0 {name=N12 model=nmos_lvt l=21n nfin=2}
+T {7 fins: scaled with the 20-fin up switches} 940 350 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1260 360 0 0 {name=N12 model=nmos_lvt l=21n nfin=6}
 C {lab_pin.sym} 1280 330 0 1 {name=l45 lab=upx}
 C {lab_pin.sym} 1240 360 0 0 {name=l46 lab=yup}
 C {lab_pin.sym} 1280 390 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1280 360 0 1 {name=l48 lab=vss}
-T {2 fins: drives the pass gate and the second inverter} 1360 350 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 540 0 0 {name=N13 model=pmos_lvt l=21n nfin=3}
+T {6 fins: falling edge trimmed for zero net charge at zero offset} 1360 350 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 540 0 0 {name=N13 model=pmos_lvt l=21n nfin=7}
 C {lab_pin.sym} 20 510 0 1 {name=l49 lab=upb}
 C {lab_pin.sym} -20 540 0 0 {name=l50 lab=upx}
 C {lab_pin.sym} 20 570 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 540 0 1 {name=l52 lab=vdd}
-T {3 fins: drives one pump switch gate} 100 530 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 420 540 0 0 {name=N14 model=nmos_lvt l=21n nfin=2}
+T {7 fins: drives the 20-fin main up switch} 100 530 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 420 540 0 0 {name=N14 model=nmos_lvt l=21n nfin=6}
 C {lab_pin.sym} 440 510 0 1 {name=l53 lab=upb}
 C {lab_pin.sym} 400 540 0 0 {name=l54 lab=upx}
 C {lab_pin.sym} 440 570 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 440 540 0 1 {name=l56 lab=vss}
-T {2 fins: drives one pump switch gate} 520 530 0 0 0.15 0.15 {}
+T {6 fins: falling edge trimmed for zero net charge at zero offset} 520 530 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 840 540 0 0 {name=N15 model=pmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 860 510 0 1 {name=l57 lab=enb_fb}
 C {lab_pin.sym} 820 540 0 0 {name=l58 lab=en_fb}
@@ -187,13 +187,13 @@ C {lab_pin.sym} 20 1230 0 1 {name=l113 lab=up}
 C {lab_pin.sym} -20 1260 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 20 1290 0 1 {name=l115 lab=upx}
 C {lab_pin.sym} 20 1260 0 1 {name=l116 lab=vss}
-T {1 fin: delay matches the inverter to upb} 100 1250 0 0 0.15 0.15 {}
+T {1 fin: on the 20-fin dump switch up lags upb by 5 to 6 ps at tt} 100 1250 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 420 1260 0 0 {name=N30 model=pmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 440 1230 0 1 {name=l117 lab=up}
 C {lab_pin.sym} 400 1260 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 440 1290 0 1 {name=l119 lab=upx}
 C {lab_pin.sym} 440 1260 0 1 {name=l120 lab=vdd}
-T {1 fin: delay matches the inverter to upb} 520 1250 0 0 0.15 0.15 {}
+T {1 fin: on the 20-fin dump switch up lags upb by 5 to 6 ps at tt} 520 1250 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 840 1260 0 0 {name=N31 model=nmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 860 1230 0 1 {name=l121 lab=dn}
 C {lab_pin.sym} 820 1260 0 0 {name=l122 lab=vdd}
