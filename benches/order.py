@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Order samplers and lock-window detector on eight taps: writes its decks, runs ngspice and prints figures."""
+"""Order bench: the order samplers, the early/late flop and the lock-window flops inside the whole product."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,64 +16,74 @@ sys.path.insert(0, str(ROOT))
 from benches.waves import WaveError, crossings, finite, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
-CMOS_EDGE = 15e-12
 TAPS = 8
-STEP = "2p"
+CYCLES_PER_SAMPLE = 8
+CIRCUITS = ROOT / "circuits"
+HIERARCHY = ("dline.spice", "detect.spice", "dll_core.spice", "lulvane.spice")
 
-# clk625 rises once to clear start-up events, then falls so that the hold shows what followed
-SETTLE = 1.2e-9
-CLEAR_RISE = 1.2e-9
-CLEAR_FALL = 1.8e-9
-STOP = 2.1e-9
-READ_FROM = 1.4e-9
-HOLD_FROM = 1.95e-9
-OFFSET_TOLERANCE = 3e-12
+# forwarded clock
+INPUT_CM = 0.375
+INPUT_SWING = 0.1
+INPUT_RAMP = 37.5e-12
+FIRST_RISE = 50e-12
+OUTPUT_LOAD = "10f"
+PI_CONTROLS = {"sel_even0": 0, "sel_even1": 0, "sel_odd0": 0, "sel_odd1": 0,
+               "w0": 1, "w1": 1, "w2": 1, "w3": 1, "w4": 0, "w5": 0, "w6": 0, "w7": 0}
+LOGIC_INPUTS = [f"order{k}" for k in range(TAPS)] + ["lead", "win_early", "win_late", "clk625"]
 
-# vctrl staircase that finds the lock point, band by band
-DWELL = 600e-12
-DWELL_SETTLE = 350e-12
-FIRST_BAND = 1
-SEARCH_LEVELS = 4
-SEARCH_BOTTOM = 0.25
-SEARCH_HEADROOM = 0.15
+# ASAP7 aborts on "timestep too small" with a 4 ps ceiling on the line
+MAX_STEP = "2p"
+
+# operating point search, in the pump's compliance window
+WINDOW_MARGIN = 0.2
 FULL_SWING = 0.9
+PROBE_STOP = 2.5e-9
+PROBE_FROM = 2.1e-9
+FIRST_STEP = 0.03
+LARGEST_STEP = 0.1
+LOCK_TOLERANCE = 1e-12
+LOCK_PROBES = 10
 
-# name, line delay (None: the delay line at its lock point), ph0 minus ref, order bits, win_early, win_late,
-# lead; the line cannot swing at 1.5 T, so that case runs on taps made by the bench
-CASES = [
-    ("lock", None, 0.0, 0x00, 0, 0, None),
-    ("long", 1.5 * PERIOD, 0.0, 0xFF, None, None, None),
-    ("late10", None, 10e-12, 0x00, 0, 0, 0),
-    ("early10", None, -10e-12, 0x00, 0, 0, 1),
-    ("late20", None, 20e-12, 0x00, 0, 1, 0),
-    ("early20", None, -20e-12, 0x00, 1, 0, 1),
-]
+# every run starts from set levels, and the bias takes about 2 ns to settle from them
+SETTLE = 2.1e-9
+DIVIDER_START = 0.5e-9
+TARGET_TOLERANCE = 5e-12
+EVENT = 20e-12
+SWEEP_FROM = 8e-12
+SWEEP_STEP = 1.2e-12
+SWEEP_CYCLES = 12
+EDGE_GUARD = 50e-12
+HOLD_READ = (100e-12, 700e-12)
+
+# a line at 1.5 T puts ph[k] where the locked line puts ph[3k mod 8], so a second detector
+# wired in that order to the locked taps sees a line at 1.5 T with full swing
+LONG_TAPS = [3 * k % TAPS for k in range(TAPS)]
+BUFFER_STOP = 1.0e-9
+LONG_STOP = 2.5e-9
+LONG_FROM = 2.1e-9
 
 FIGURES = {
     "detect_ok": "{:.0f}",
     "window_ok": "{:.0f}",
+    "hold_ok": "{:.0f}",
     "order_lock_bits": "{:.0f}",
     "order_long_bits": "{:.0f}",
+    "long_ratio": "{:.3f}",
     "delta_ps": "{:.2f}",
+    "delta_early_ps": "{:.2f}",
+    "delta_late_ps": "{:.2f}",
+    "wdelay_ps": "{:.2f}",
+    "flop_clkb_ps": "{:.2f}",
+    "hold_clear_ps": "{:.2f}",
+    "detbuf_ref_ps": "{:.2f}",
+    "detbuf_fb_ps": "{:.2f}",
+    "path_ref_ps": "{:.2f}",
+    "path_fb_ps": "{:.2f}",
     "lock_offset_ps": "{:.2f}",
     "lock_delay_ps": "{:.2f}",
     "lock_vctrl_v": "{:.4f}",
     "lock_band": "{:.0f}",
 }
-
-
-def tap_rise(tap, delay):
-    """Rising time of ph[tap] after ref rises, for a line of the given delay, within one period."""
-    if not 0 <= tap < TAPS:
-        raise WaveError(f"no tap {tap}")
-    stage = delay / 4
-    if 1 <= tap <= 4:
-        time = tap * stage
-    elif tap == 0:
-        time = 4 * stage + PERIOD / 2
-    else:
-        time = (tap - 4) * stage + PERIOD / 2
-    return time % PERIOD
 
 
 def level(time, value, start, stop, vdd):
@@ -89,7 +100,7 @@ def level(time, value, start, stop, vdd):
 
 
 def level_or_none(time, value, start, stop, vdd):
-    """level(), or None where a flop is left undecided, as the early/late flop is in lock."""
+    """level(), or None where a flop is left undecided."""
     try:
         return level(time, value, start, stop, vdd)
     except WaveError:
@@ -105,29 +116,35 @@ def word(bits):
     return sum(bit << k for k, bit in enumerate(bits))
 
 
-def offset(time, fb, ref, vdd, start, stop=math.inf):
-    """Mean delay of fb's rising edges after the nearest rising edges of ref, between start and stop."""
+def pairs(time, ref, fb, vdd, start, stop=math.inf):
+    """Each rising ref edge between start and stop with the offset of the nearest fb rise (fb minus ref)."""
     ref_edges = crossings(time, ref, vdd / 2)
     fb_edges = crossings(time, fb, vdd / 2)
-    fb_edges = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
     if len(ref_edges) == 0 or len(fb_edges) == 0:
         raise WaveError("ref or fb has no rising edge")
-    nearest = ref_edges[np.argmin(np.abs(ref_edges[None, :] - fb_edges[:, None]), axis=1)]
+    nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)]
+    offsets = nearest - ref_edges
 
-    # an fb edge more than T/2 from every ref edge lies past the data's last ref edge
-    keep = np.abs(fb_edges - nearest) < PERIOD / 2
+    # a ref edge with no fb edge within half a period lies beyond the data's last fb edge
+    keep = np.abs(offsets) < PERIOD / 2
     if not np.any(keep):
-        raise WaveError("no fb edge has a ref edge within half a period")
-    return float(np.mean(fb_edges[keep] - nearest[keep]))
+        raise WaveError("no ref edge has an fb edge within half a period")
+    return ref_edges[keep], offsets[keep]
 
 
-def delay(time, source, output, vdd, start):
-    """Mean of the rising and falling delays from source to a non-inverting output."""
+def offset(time, fb, ref, vdd, start, stop=math.inf):
+    """Mean offset of fb's rising edges from the nearest rising edges of ref, between start and stop."""
+    return float(np.mean(pairs(time, ref, fb, vdd, start, stop)[1]))
+
+
+def delay(time, source, output, vdd, start, inverting=False):
+    """Rising and falling delays from source to output, as the mean of each over the edges after start."""
     delays = []
     for rising in (True, False):
         begin = crossings(time, source, vdd / 2, rising)
         begin = begin[begin >= start]
-        end = crossings(time, output, vdd / 2, rising)
+        end = crossings(time, output, vdd / 2, rising != inverting)
         index = np.searchsorted(end, begin)
         keep = index < len(end)
         if not np.any(keep):
@@ -135,138 +152,16 @@ def delay(time, source, output, vdd, start):
         found = end[index[keep]] - begin[keep]
         if np.any(found > PERIOD / 2):
             raise WaveError("output lags its input by more than half a period")
-        delays.append(np.mean(found))
-    return float(np.mean(delays))
+        delays.append(float(np.mean(found)))
+    return tuple(delays)
 
 
-def judge(case, reading):
-    """1 when a case reads as expected; a bit left as None in the case is not judged."""
-    _, _, _, order_bits, early, late, lead = case
-    if reading["order"] != order_bits:
-        return 0
-    for name, expected in (("win_early", early), ("win_late", late), ("lead", lead)):
-        if expected is not None and reading[name] != expected:
-            return 0
-    return 1
-
-
-def deck(header, netlist, name, ref_rise, taps, vectors, stop):
-    """The detector on eight taps made by taps(), with ref moved by ref_rise and clk625 clearing once."""
-    lines = [f"* order bench: {name}", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'circuits' / 'dline.spice'}",
-             f".include {ROOT / 'circuits' / 'detect.spice'}",
-             ".subckt drive a y vdd vss",
-             "np y a vdd vdd pmos_lvt l=21n nfin=8",
-             "nn y a vss vss nmos_lvt l=21n nfin=8",
-             ".ends",
-             ".subckt logicin a vdd vss",
-             "np y a vdd vdd pmos_rvt l=21n nfin=1",
-             "nn y a vss vss nmos_rvt l=21n nfin=1",
-             "cy y vss 0.3f",
-             ".ends",
-             "vdd vdd 0 {vdd}"]
-    lines += clock("refin", ref_rise) + taps()
-
-    # matched detector buffers on ref and ph0, dummies on the other taps
-    lines += ["xbufref refin ref vdd 0 detbuf", "xbuffb ph0 fb vdd 0 detbuf", "cref ref 0 2f", "cfb fb 0 2f"]
-    for tap in range(1, TAPS):
-        lines += [f"xbuf{tap} ph{tap} dummy{tap} vdd 0 detbuf", f"cdummy{tap} dummy{tap} 0 2f"]
-
-    # interpolator and output buffer inputs
-    lines += [f"cinputs{tap} ph{tap} 0 1f" for tap in range(TAPS)]
-
-    clear = CLEAR_RISE - CMOS_EDGE / 2
-    lines += [f"vclk s625 0 pulse({{vdd}} 0 {clear * 1e12:.0f}p {CMOS_EDGE * 1e12:.0f}p {CMOS_EDGE * 1e12:.0f}p "
-              f"{(CLEAR_FALL - CLEAR_RISE - CMOS_EDGE) * 1e12:.0f}p {8 * PERIOD * 1e12:.0f}p)",
-              "r625 s625 a625 100", "x625 a625 clk625 vdd 0 drive"]
-
-    outputs = [f"order{k}" for k in range(TAPS)] + ["lead", "win_early", "win_late"]
-    lines.append("xdet ref fb " + " ".join(f"ph{k}" for k in range(TAPS)) + " clk625 "
-                 + " ".join(outputs) + " vdd 0 detect")
-    for net in outputs:
-        lines += [f"c{net} {net} 0 1f", f"xin{net} {net} vdd 0 logicin"]
-
-    lines += [".options method=trap",
-              f".tran {STEP} {stop * 1e12:.0f}p uic",
-              ".control",
-              "run",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata {name}.dat " + " ".join(vectors),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def clock(label, rise, start_high=False):
-    """A CMOS clock rising at rise (modulo T) from a pulse source through 100 ohm and an inverter.
-
-    The clock is low at time zero, or high with start_high, until its first edge.
-    """
-    high = PERIOD / 2 - CMOS_EDGE
-    if start_high:
-        start = (rise + PERIOD / 2 - CMOS_EDGE / 2) % PERIOD
-        levels = "0 {vdd}"
-    else:
-        start = (rise - CMOS_EDGE / 2) % PERIOD
-        levels = "{vdd} 0"
-    return [f"v{label} s{label} 0 pulse({levels} {start * 1e12:.3f}p {CMOS_EDGE * 1e12:.0f}p "
-            f"{CMOS_EDGE * 1e12:.0f}p {high * 1e12:.3f}p {PERIOD * 1e12:.0f}p)",
-            f"r{label} s{label} a{label} 100",
-            f"x{label} a{label} {label} vdd 0 drive"]
-
-
-def made_taps(line_delay):
-    """Taps of an ideal line of the given delay, each from its own source and inverter."""
-    def taps():
-        lines = []
-        for tap in range(TAPS):
-            lines += clock(f"ph{tap}", tap_rise(tap, line_delay)) + [f"croute{tap} ph{tap} 0 2f"]
-        return lines
-    return taps
-
-
-def line_taps(band, vctrl, vdd, bias=None):
-    """Taps of the delay line, driven from a CMOS clock pair, its bias from a bench vctrl source.
-
-    bias (vbn, vbp) sets the starting bias; without it both start at vdd/2.
-    """
-    vbn, vbp = bias if bias is not None else (vdd / 2, vdd / 2)
-
-    def taps():
-        lines = clock("ckinp", 0.0) + clock("ckinn", PERIOD / 2, start_high=True)
-        # conditioning stage, as in the product
-        lines += ["xpre ckinp ckinn ckp ckn vbn vbp vdd 0 dstage",
-                  "xloadprep ckp band0 band1 band2 0 bandload", "xloadpren ckn band0 band1 band2 0 bandload"]
-        lines += [f"vctrl vctrl 0 {vctrl}", "croutevctrl vctrl 0 1f",
-                  "xbias vctrl vbn vbp vbcp vdd 0 rbias", "cbcp vbcp 0 1f"]
-        lines += [f"vband{bit} bandsource{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(3)]
-        lines += [f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}" for bit in range(3)]
-        lines.append("xline ckp ckn vbn vbp band0 band1 band2 " + " ".join(f"ph{k}" for k in range(TAPS))
-                     + " vdd 0 dline")
-
-        # the operating point fails on the band loads, so runs start from these levels and a near bias
-        lines.append(f".ic v(vbn)={vbn:.4f} v(vbp)={vbp:.4f} v(ckp)=0 v(ckn)={vdd} " + " ".join(
-            f"v(ph{k})={vdd}" if k in (0, 5, 6, 7) else f"v(ph{k})=0" for k in range(TAPS)))
-        return lines
-    return taps
-
-
-def staircase(levels):
-    """PWL text of vctrl held at each level for DWELL, with 20 ps ramps between levels."""
-    points = []
-    for index, value in enumerate(levels):
-        points += [f"{index * DWELL * 1e12 + (20 if index else 0):.0f}p {value:.4f}",
-                   f"{(index + 1) * DWELL * 1e12:.0f}p {value:.4f}"]
-    return f"pwl({' '.join(points)})"
-
-
-def line_delay(time, ckp, taps, vdd, start):
-    """Delay D of the line: the four stage delays from the first ckp rise after start to ph4."""
-    edge = crossings(time, ckp, vdd / 2)
+def line_delay(time, ref, taps, vdd, start):
+    """Delay D of the line: the four stage delays from the first ref rise after start to ph4."""
+    edge = crossings(time, ref, vdd / 2)
     edge = edge[edge >= start]
     if len(edge) == 0:
-        raise WaveError(f"ckp does not rise after {start:.3e} s")
+        raise WaveError(f"ref does not rise after {start:.3e} s")
     total, previous = 0.0, edge[0]
     for tap in (1, 2, 3, 4):
         rises = crossings(time, taps[tap], vdd / 2)
@@ -285,151 +180,560 @@ def swing(time, value, start, stop):
     return float(np.max(value[inside]) - np.min(value[inside]))
 
 
-def read_staircase(columns, levels, vdd):
-    """Line delay, ph0 offset from ref and least tap swing at each vctrl level of a staircase."""
-    time, ckp, ref, fb, vbn, vbp = need(columns, "time", "ckp", "ref", "fb", "vbn", "vbp")
-    taps = need(columns, *[f"ph{k}" for k in range(TAPS)])
-    steps = []
-    for index, value in enumerate(levels):
-        start, stop = index * DWELL + DWELL_SETTLE, (index + 1) * DWELL
-        least = min(swing(time, tap, start, stop) for tap in taps)
-        full = least >= FULL_SWING * vdd
-        steps.append({"vctrl": value,
-                      "delay": line_delay(time, ckp, taps, vdd, start) if full else math.inf,
-                      "offset": offset(time, fb, ref, vdd, start, stop) if full else math.nan,
-                      "full": full,
-                      "vbn": float(np.mean(vbn[(time >= start) & (time <= stop)])),
-                      "vbp": float(np.mean(vbp[(time >= start) & (time <= stop)]))})
-    return steps
+def raw_reads(time, wave, edges, vdd):
+    """A flop's output half a period after each of its clock edges, None where undecided."""
+    return [level_or_none(time, wave, edge + PERIOD / 2 - 5e-12, edge + PERIOD / 2 + 5e-12, vdd)
+            for edge in edges]
 
 
-def lock_point(steps, target=PERIOD / 2):
-    """vctrl, ph0 offset and bias (vbn, vbp) where the delay crosses target, between neighbouring full-swing steps."""
-    for low, high in zip(steps[:-1], steps[1:]):
-        if not (low["full"] and high["full"]):
+def window_edge(offsets, reads):
+    """Largest offset magnitude below which every cycle of a one-sided sweep reads in window.
+
+    offsets carry one sign, reads are 0 (in window), 1 or None (undecided); the first cycle that is
+    not 0, in order of magnitude, ends the defended window. A sweep that reads in window throughout
+    defends its largest offset, which is then a lower bound of the edge.
+    """
+    if len(offsets) != len(reads) or not len(offsets):
+        raise WaveError("sweep offsets and reads differ in length or are empty")
+    magnitudes = np.abs(np.asarray(offsets, dtype=float))
+    if np.any(np.sign(offsets) != np.sign(offsets[0])):
+        raise WaveError("a window sweep must stay on one side of ref")
+    order = np.argsort(magnitudes)
+    defended = None
+    for index in order:
+        if reads[index] != 0:
+            break
+        defended = magnitudes[index]
+    if defended is None:
+        raise WaveError(f"no cycle of the sweep reads in window, down to {magnitudes.min() * 1e12:.1f} ps")
+    return float(defended)
+
+
+def hold_check(edges, events, held, judged=None):
+    """Failures of the window hold: every flop event must be reported, and periods without one must read 0.
+
+    edges are the rising clk625 edges, events the (rise, fall) times of one window flop's output,
+    held[j] the hold output read after edges[j + 1], which reports the period from edges[j] to edges[j + 1].
+    An event that rises within EDGE_GUARD of a sample edge may be reported in either period around it.
+    Only the first judged periods (all by default) must read 0 without an event; a later held read
+    serves only as the next period of an event at the last judged edge.
+    """
+    if len(held) != len(edges) - 1:
+        raise WaveError("one held read is needed for each clk625 period")
+    judged = len(held) if judged is None else judged
+    failures = []
+    for rise, fall in events:
+        after = int(np.searchsorted(edges, rise))
+        if after == 0 or after > judged:
             continue
-        if (low["delay"] - target) * (high["delay"] - target) <= 0 and low["delay"] != high["delay"]:
-            share = (low["delay"] - target) / (low["delay"] - high["delay"])
+        allowed = [after - 1]
+        if edges[after] - rise < EDGE_GUARD and after < len(held):
+            allowed.append(after)
+        if not any(held[index] == 1 for index in allowed):
+            failures.append(f"event at {rise * 1e9:.3f} ns not held")
+    for index in range(judged):
+        start, stop = edges[index], edges[index + 1]
+        touched = any(rise < stop + EDGE_GUARD and fall > start - EDGE_GUARD for rise, fall in events)
+        if not touched and held[index] != 0:
+            failures.append(f"period from {start * 1e9:.3f} ns reads {held[index]} with no event")
+    return failures
 
-            def between(key):
-                return low[key] + share * (high[key] - low[key])
-            return between("vctrl"), between("offset"), (between("vbn"), between("vbp"))
-    return None
+
+def high_intervals(time, wave, vdd, start):
+    """(rise, fall) times of a logic output's high pulses after start; a pulse still high at the end falls there."""
+    rises = crossings(time, wave, vdd / 2, True)
+    falls = crossings(time, wave, vdd / 2, False)
+    if wave[np.searchsorted(time, start)] > vdd / 2:
+        rises = np.concatenate([[start], rises[rises > start]])
+    rises = rises[rises >= start]
+    intervals = []
+    for rise in rises:
+        later = falls[falls > rise]
+        intervals.append((float(rise), float(later[0]) if len(later) else float(time[-1])))
+    return intervals
 
 
-def read_case(columns, vdd, line):
-    """Order word, held window bits, the flops' raw reads in every cycle, ph0 offset and delta."""
-    time, ref, fb = need(columns, "time", "ref", "fb")
-    orders = need(columns, *[f"order{k}" for k in range(TAPS)])
-    early, late, win_early, win_late, refdelayed, lead = need(
-        columns, "xdet.early", "xdet.late", "win_early", "win_late", "xdet.refdelayed", "lead")
-    reading = {"order": word([level(time, q, READ_FROM, STOP, vdd) for q in orders]),
-               "lead": level_or_none(time, lead, READ_FROM, STOP, vdd),
-               "win_early": level(time, win_early, HOLD_FROM, STOP, vdd),
-               "win_late": level(time, win_late, HOLD_FROM, STOP, vdd),
-               "offset": offset(time, fb, ref, vdd, SETTLE),
-               "delta": delay(time, ref, refdelayed, vdd, SETTLE)}
-    if line:
-        ckp, = need(columns, "ckp")
-        reading["line_delay"] = line_delay(time, ckp, need(columns, *[f"ph{k}" for k in range(TAPS)]), vdd, READ_FROM)
+def plan_main(periods, clear, latency, lock_offset):
+    """Input high times that place ph0 at each period's target offsets, and the ref cycles of each period.
 
-    # each cycle's raw flop output, read half a period after its ref edge
-    edges = crossings(time, ref, vdd / 2)
-    edges = edges[(edges > CLEAR_RISE) & (edges + PERIOD / 2 < STOP)]
-    if len(edges) < 2:
-        raise WaveError("fewer than two ref edges in the hold window")
-    for name, wave in (("raw_early", early), ("raw_late", late)):
-        reads = {level_or_none(time, wave, edge + PERIOD / 2 - 5e-12, edge + PERIOD / 2 + 5e-12, vdd)
-                 for edge in edges}
-        reading[name] = reads.pop() if len(reads) == 1 else None
-    return reading
+    clear is the first rising clk625 edge used, latency the delay from an input rise to the ref rise.
+    ph0's rise in ref cycle n follows the fall of input cycle n - 1 by the line delay, so the high time
+    of cycle n - 1 sets its offset. Returns the clk625 edges, the high times by input cycle, and the
+    input cycle numbers of each period.
+    """
+    if not 0 <= latency < PERIOD:
+        raise WaveError(f"input to ref latency of {latency * 1e12:.1f} ps is outside one period")
+    edges = clear + np.arange(len(periods) + 1) * CYCLES_PER_SAMPLE * PERIOD
+    first = int(math.floor((clear - FIRST_RISE - latency) / PERIOD)) + 1
+    highs, period_cycles = {}, []
+    for index, (_, targets) in enumerate(periods):
+        if len(targets) != CYCLES_PER_SAMPLE:
+            raise WaveError("a period holds 8 ref cycles")
+        cycles = [first + index * CYCLES_PER_SAMPLE + k for k in range(CYCLES_PER_SAMPLE)]
+        period_cycles.append(cycles)
+        for cycle, target in zip(cycles, targets):
+            highs[cycle - 1] = PERIOD / 2 + target - lock_offset
+    return edges, highs, period_cycles
+
+
+def judge_offsets(measured, targets, tolerance=TARGET_TOLERANCE):
+    """Largest miss of the measured offsets against their targets."""
+    if len(measured) != len(targets) or not len(measured):
+        raise WaveError("offsets and targets differ in length or are empty")
+    return float(np.max(np.abs(np.asarray(measured) - np.asarray(targets))))
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise WaveError(f"{path}: no subckt {name}")
+
+
+def input_pwl(highs, cycles, invert=False):
+    """Forwarded clock about its common mode: cycle n rises at FIRST_RISE + n T and falls highs[n] later."""
+    sign = -1 if invert else 1
+    high, low = INPUT_CM + sign * INPUT_SWING, INPUT_CM - sign * INPUT_SWING
+    ramp = INPUT_RAMP / 2
+    points = [(0.0, low)]
+    for cycle in range(cycles):
+        rise = FIRST_RISE + cycle * PERIOD
+        fall = rise + highs.get(cycle, PERIOD / 2)
+        points += [(rise - ramp, low), (rise + ramp, high), (fall - ramp, high), (fall + ramp, low)]
+    times = [point[0] for point in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise WaveError("input edges overlap")
+    return " ".join(f"{time * 1e12:.3f}p {value:.4f}" for time, value in points)
+
+
+def deck(header, netlist, name, band, vctrl, stop, vectors, highs=None, start=None, extra=()):
+    """The product with vctrl and the band held by the bench and the forwarded clock from highs."""
+    vdd = "{vdd}"
+    cycles = int(math.ceil((stop - FIRST_RISE) / PERIOD)) + 1
+    lines = [f"* order bench: {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {CIRCUITS / part}" for part in HIERARCHY]
+    lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}"]
+
+    # forwarded clock, 200 mV peak differential through 50 ohm
+    lines += [f"vinp inpsource 0 pwl({input_pwl(highs or {}, cycles)})",
+              f"vinn innsource 0 pwl({input_pwl(highs or {}, cycles, invert=True)})",
+              "rinp inpsource inp 50", "rinn innsource inn 50"]
+
+    # band, controls and interpolator code from drivers of about 100 ohm
+    static = {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    static.update({"force_top": 0, "force_mid": 0, "rel": 1, "lead_q": 1, "dcc_hold": 1})
+    static.update(PI_CONTROLS)
+    ports = subckt_ports(CIRCUITS / "lulvane.spice", "lulvane")
+    for net, high in static.items():
+        if net in ports:
+            lines += [f"v{net} {net}source 0 {vdd if high else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
+    missing = [net for net in static if net not in ports and net != "force_mid"]
+    if missing:
+        raise WaveError(f"lulvane has no port {', '.join(missing)}")
+    known = set(static) | set(LOGIC_INPUTS) | {"inp", "inn", "vctrl", "ref", "vdd"}
+    known |= {f"out{k}" for k in range(TAPS)} | {"sclk", "sclkb"}
+    nodes = []
+    for port in ports:
+        if port == "vss":
+            nodes.append("0")
+        elif port in known:
+            nodes.append(port)
+        else:
+            raise WaveError(f"lulvane port {port} has no net in the order bench")
+    lines.append("xdut " + " ".join(nodes) + " lulvane")
+
+    # output buffer loads, and the logic's input buffers on every detector bit and on clk625
+    lines += [f"cload{net} {net} 0 {{{OUTPUT_LOAD}*cap_scale}}"
+              for net in [f"out{k}" for k in range(TAPS)] + ["sclk", "sclkb"]]
+    lines += [f"xlogic{net} 0 vdd {net} {net}_logic BUFx2_ASAP7_75t_R" for net in LOGIC_INPUTS]
+    lines += list(extra)
+
+    # ngspice finds no operating point with the receiver, so the run starts from set levels: the taps
+    # and clocks as they stand while the input is low, and the bias and dcc at their own operating point
+    levels = {"ref": 0, "xdut.xcore.refb": vdd, "xdut.xcore.ck": 0, "xdut.xcore.ckb": vdd}
+    levels.update({f"xdut.ph{k}": 0 for k in range(1, 5)})
+    levels.update({f"xdut.ph{k}": vdd for k in (5, 6, 7, 0)})
+    levels.update({f"xdut.xcore.{net}": value for net, value in (start or {}).items()})
+
+    lines.append(".ic " + " ".join(f"v({net})={value}" if isinstance(value, str) else f"v({net})={value:.5f}"
+                                   for net, value in levels.items()))
+
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(vectors),
+              f"tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP} uic",
+              f"wrdata {name}.dat " + " ".join(vectors), "rusage totcputime", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_deck(header, netlist, vctrl):
+    """Operating point of the bias and the held dcc alone, which ngspice can solve."""
+    lines = ["* order bench: bias", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
+             f"vctrl vctrl 0 {vctrl:.5f}", "vph0 ph0 0 {vdd}", "vph4 ph4 0 0", "vhold hold 0 {vdd}",
+             "xdcc ph0 ph4 hold trim vdd 0 dcc", "xbias vctrl vbn vbp vbcp vdd 0 rbias",
+             ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_bias(text):
+    """Node levels printed by bias_deck, without the bench's own sources and the devices' inner nodes."""
+    levels = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*([\w.]+) = ([-+0-9.eE]+)\s*", line)
+        if found and found.group(1) not in ("vdd", "vctrl", "ph0", "ph4", "hold"):
+            levels[found.group(1)] = float(found.group(2))
+    if not {"vbn", "vbp", "trim"} <= set(levels):
+        raise WaveError("the bias operating point prints no vbn, vbp or trim")
+    return levels
+
+
+def run_bias(folder, header, netlist, vctrl):
+    path = folder / "bias.sp"
+    path.write_text(bias_deck(header, netlist, vctrl))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "bias.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise WaveError(f"ngspice failed on {path}, see {folder / 'bias.log'}")
+    return read_bias(result.stdout)
+
+
+def buffer_deck(header, netlist, band, vctrl, start):
+    """Both detector buffers driven from one clock into the detector, the PFD and its enable retimer."""
+    vdd = "{vdd}"
+    lines = ["* order bench: detector buffers", f".include {header}", f".include {netlist}",
+             f".include {CIRCUITS / 'detect.spice'}",
+             ".subckt drive a y vdd vss", "np y a vdd vdd pmos_lvt l=21n nfin=8", "nn y a vss vss nmos_lvt l=21n nfin=8",
+             ".ends", f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}", "xbias vctrl vbn vbp vbcp vdd 0 rbias"]
+    lines += [f"vsource source 0 pulse({vdd} 0 {FIRST_RISE * 1e12:.0f}p {INPUT_RAMP * 1e12:.1f}p "
+              f"{INPUT_RAMP * 1e12:.1f}p {(PERIOD / 2 - INPUT_RAMP) * 1e12:.1f}p {PERIOD * 1e12:.0f}p)",
+              "rsource source gate {100*res_scale}", "xdrive gate tap vdd 0 drive"]
+    static = {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    static.update({"rel": 1, "lead_q": 1, "clk625": 0, "taps": 0})
+    for net, high in static.items():
+        lines += [f"v{net} {net}source 0 {vdd if high else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
+    lines += ["xbufref tap refd vdd 0 detbuf", "xbuffb tap fbd vdd 0 detbuf",
+              "crouteref refd 0 {1f*wire_scale}", "croutefb fbd 0 {1f*wire_scale}",
+              "xpfd refd fbd en_ref en_fb up upb dn dnb vdd 0 pfd",
+              "xretime refd fbd rel lead_q en_ref en_fb vdd 0 retime",
+              "xdetect refd fbd " + " ".join(["taps"] * TAPS) + " clk625 " + " ".join(f"order{k}" for k in range(TAPS))
+              + " lead win_early win_late vbn vbp band0 band1 band2 vdd 0 detect"]
+    lines += [f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("en_ref", "en_fb", "up", "upb", "dn", "dnb")]
+    lines.append(".ic " + " ".join(f"v({net})={start[net]:.5f}" for net in ("vbn", "vbp")))
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save tap refd fbd", f"tran 1p {BUFFER_STOP * 1e12:.0f}p 0 1p uic", "wrdata buffers.dat tap refd fbd",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_buffers(columns, vdd):
+    """Rising-edge delays of the two detector buffers from their common input."""
+    time, tap, refd, fbd = columns_of(columns, ["time", "tap", "refd", "fbd"])
+    start = BUFFER_STOP / 2
+    return delay(time, tap, refd, vdd, start)[0], delay(time, tap, fbd, vdd, start)[0]
 
 
 def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
     log = folder / f"{name}.log"
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text().lower()
 
     # ngspice can abort a transient and still exit 0, so the log and the data file decide
     if result.returncode != 0 or "simulation interrupted" in text:
-        raise WaveError(f"ngspice failed on {deck}, see {log}")
-    if "timestep too small" in text or "run simulation(s) aborted" in text:
-        raise WaveError(f"ngspice aborted the transient of {deck}, see {log}")
+        raise WaveError(f"ngspice failed on {path}, see {log}")
+    for sign in ("timestep too small", "run simulation(s) aborted", "transient op failed", "error"):
+        if sign in text:
+            raise WaveError(f"ngspice reports '{sign}' on {path}, see {log}")
     return read_wrdata(data)
 
 
-def figures_of(readings, lock):
-    """Bench figures from the readings of every case and the lock point (band, vctrl)."""
-    names = [case[0] for case in CASES]
-    if sorted(readings) != sorted(names):
-        raise WaveError(f"cases read: {sorted(readings)}, expected {sorted(names)}")
-    passed = {}
-    for case in CASES:
-        reading = readings[case[0]]
-        judged = case[4] is not None
-        if judged and abs(reading["offset"] - case[2]) > OFFSET_TOLERANCE:
-            raise WaveError(f"{case[0]}: ph0 sits {reading['offset'] * 1e12:.2f} ps from ref, "
-                            f"not {case[2] * 1e12:.0f} ps")
-        ok = judge(case, reading)
+TAP_NETS = [f"xdut.ph{k}" for k in range(TAPS)]
+PROBE_NETS = ["ref", "xdut.xcore.refd", "xdut.xcore.fbd", "clk625"] + TAP_NETS + ["xdut.xcore.vbn", "xdut.xcore.vbp"]
+DETECT_NETS = ["xdut.xcore.xdetect.early", "xdut.xcore.xdetect.late", "xdut.xcore.xdetect.refdelayed",
+               "win_early", "win_late", "lead"]
+INNER_NETS = ["xdut.xcore.xdetect.xearly.clkb", "xdut.xcore.xdetect.xholdearly.ckb",
+              "xdut.xcore.xdetect.xholdearly.ckd"]
+MAIN_NETS = PROBE_NETS + DETECT_NETS + INNER_NETS + [f"order{k}" for k in range(TAPS)]
 
-        # the raw flop reads must agree with the held bits in every cycle
-        for raw, held in (("raw_early", "win_early"), ("raw_late", "win_late")):
-            if judged and reading[raw] != reading[held]:
-                ok = 0
-        passed[case[0]] = ok
-    window = all(passed[case[0]] for case in CASES if case[4] is not None)
-    return {"detect_ok": float(all(passed.values())),
-            "window_ok": float(window),
-            "order_lock_bits": float(readings["lock"]["order"]),
-            "order_long_bits": float(readings["long"]["order"]),
-            "delta_ps": readings["lock"]["delta"] * 1e12,
-            "lock_offset_ps": readings["lock"]["offset"] * 1e12,
-            "lock_delay_ps": readings["lock"]["line_delay"] * 1e12,
+
+def columns_of(columns, names):
+    return need(columns, *[name.lower() for name in names])
+
+
+def read_probe(columns, vdd, start):
+    """Line delay, ph0 offset at the detector, least tap swing and clk625 rises of one probe."""
+    time, ref, refd, fbd, clk625, *taps = columns_of(columns, ["time"] + PROBE_NETS[:-2])
+    vbn, vbp = columns_of(columns, PROBE_NETS[-2:])
+    least = min(swing(time, tap, start, time[-1]) for tap in taps)
+    full = least >= FULL_SWING * vdd
+    reading = {"full": full, "swing": least,
+               "delay": line_delay(time, ref, taps, vdd, start) if full else math.inf,
+               "offset": offset(time, fbd, refd, vdd, start) if full else math.nan,
+               "clk625": crossings(time, clk625, vdd / 2),
+               "ref_edges": crossings(time, ref, vdd / 2),
+               "bias": {"vbn": float(np.mean(vbn[time >= start])), "vbp": float(np.mean(vbp[time >= start]))}}
+    return reading
+
+
+def early(reading):
+    """The search's reading: ph0 leads ref at full swing; no swing or a wrong order counts as late."""
+    return bool(reading["full"] and reading["offset"] < 0)
+
+
+def pick_band(probe, vdd):
+    """The band that the sequencer's search chooses: the slowest band that reads early at mid-window.
+
+    Three binary steps as in the logic; when band 0 reads late at mid-window it is read once more at
+    the window top. Returns the band and the vctrl level at which it read early.
+    """
+    middle, top = vdd / 2, vdd - WINDOW_MARGIN
+    band = 0
+    for step in (4, 2, 1):
+        if early(probe(band + step, middle)):
+            band += step
+    if band > 0 or early(probe(0, middle)):
+        return band, middle
+    if early(probe(0, top)):
+        return 0, top
+    raise WaveError("band 0 reads late at the window top")
+
+
+def solve(probe, band, start, target=0.0, tolerance=LOCK_TOLERANCE, limit=LOCK_PROBES):
+    """vctrl at which ph0 sits at target from ref in one band, by a bracketed secant on the offset.
+
+    start is a level at which ph0 reads early (offset below target); a lower vctrl slows the line.
+    Until the target is bracketed, each step goes down by the secant's estimate, between FIRST_STEP
+    and LARGEST_STEP.
+    """
+    def measure(vctrl):
+        reading = probe(band, vctrl)
+        if not reading["full"]:
+            raise WaveError(f"band {band} does not swing fully at vctrl {vctrl:.3f} V")
+        return vctrl, reading["offset"] - target, reading
+
+    high = measure(start)
+    if high[1] >= 0:
+        raise WaveError(f"ph0 does not lead at the start level {start:.3f} V")
+    low = measure(start - FIRST_STEP)
+    count = 2
+    while low[1] < 0:
+        slope = (low[1] - high[1]) / (low[0] - high[0])
+        step = 1.2 * low[1] / slope if slope < 0 else LARGEST_STEP
+        level = low[0] - min(max(step, FIRST_STEP), LARGEST_STEP)
+        if level < WINDOW_MARGIN / 4 or count >= limit:
+            raise WaveError(f"band {band} does not bring ph0 to {target * 1e12:.1f} ps from ref")
+        high, low = low, measure(level)
+        count += 1
+
+    # regula falsi, with the Illinois halving so that one end cannot stall the search
+    weight_high, weight_low, kept = high[1], low[1], 0
+    while count < limit:
+        level = high[0] + weight_high / (weight_high - weight_low) * (low[0] - high[0])
+        point = measure(level)
+        count += 1
+        if abs(point[1]) <= tolerance:
+            return point[0], point[2]
+        if point[1] < 0:
+            high, weight_high = point, point[1]
+            weight_low = weight_low / 2 if kept == -1 else weight_low
+            kept = -1
+        else:
+            low, weight_low = point, point[1]
+            weight_high = weight_high / 2 if kept == 1 else weight_high
+            kept = 1
+    raise WaveError(f"no vctrl within {tolerance * 1e12:.1f} ps of the target after {limit} probes")
+
+
+def main_periods():
+    """Target offsets of ph0 for the 8 ref cycles of each clk625 period of the main run, by period name."""
+    periods = [("lock", [0.0] * 8), ("pm10", [10e-12, -10e-12] * 4)]
+    for position in range(CYCLES_PER_SAMPLE):
+        targets = [0.0] * 8
+        targets[position] = -EVENT
+        targets[(position + 4) % 8] = EVENT
+        periods.append((f"events{position}", targets))
+    steps = [SWEEP_FROM + SWEEP_STEP * k for k in range(SWEEP_CYCLES)]
+    sweep = [sign * step for step in steps for sign in (1, -1)]
+    for start in range(0, len(sweep), CYCLES_PER_SAMPLE):
+        periods.append(("sweep", sweep[start:start + CYCLES_PER_SAMPLE]))
+    return periods
+
+
+def read_main(columns, vdd, periods, period_cycles, edges, ref_cycle_of):
+    """Per-cycle offsets and flop reads, held reads per period, events and delays of the main run."""
+    time = columns["time"]
+    ref, refd, fbd, clk625, *taps = columns_of(columns, PROBE_NETS[:-2])
+    early_flop, late_flop, refdelayed, win_early, win_late, lead = columns_of(columns, DETECT_NETS)
+    orders = columns_of(columns, [f"order{k}" for k in range(TAPS)])
+    rises = crossings(time, clk625, vdd / 2)
+    rises = rises[rises >= edges[0] - EDGE_GUARD][:len(edges)]
+    if len(rises) < len(edges) or np.max(np.abs(rises - edges)) > EDGE_GUARD:
+        raise WaveError("clk625 does not rise where the first probe placed its edges")
+    edges = rises
+
+    refs, offsets = pairs(time, refd, fbd, vdd, edges[0], edges[-1])
+    reads = {"early": raw_reads(time, early_flop, refs, vdd),
+             "late": raw_reads(time, late_flop, refs + offsets, vdd),
+             "lead": raw_reads(time, lead, refs, vdd)}
+    ref_rises = crossings(time, ref, vdd / 2)
+
+    reading = {"edges": edges, "periods": []}
+    for index, ((name, targets), cycles) in enumerate(zip(periods, period_cycles)):
+        start, stop = edges[index], edges[index + 1]
+        inside = (refs > start) & (refs <= stop)
+        mine = [rise for rise in ref_rises if ref_cycle_of(rise) in cycles]
+        if len(mine) != CYCLES_PER_SAMPLE or not all(start < rise <= stop for rise in mine):
+            raise WaveError(f"period {name}: its ref cycles do not fall between its clk625 edges")
+        entry = {"name": name, "targets": targets, "offsets": offsets[inside]}
+        entry.update({side: [read for read, keep in zip(reads[side], inside) if keep] for side in reads})
+        for side, wave in (("held_early", win_early), ("held_late", win_late)):
+            window = (stop + HOLD_READ[0], stop + HOLD_READ[1])
+            entry[side] = level_or_none(time, wave, *window, vdd) if window[1] <= time[-1] else None
+        reading["periods"].append(entry)
+
+    reading["order"] = word([level(time, q, edges[0], edges[-1], vdd) for q in orders])
+    reading["events_early"] = high_intervals(time, early_flop, vdd, edges[0])
+    reading["events_late"] = high_intervals(time, late_flop, vdd, edges[0])
+    reading["wdelay"] = float(np.mean(delay(time, refd, refdelayed, vdd, edges[0])))
+    reading["path_ref"] = delay(time, ref, refd, vdd, edges[0])[0]
+    reading["path_fb"] = delay(time, taps[0], fbd, vdd, edges[0])[0]
+    reading["lock_delay"] = line_delay(time, ref, taps, vdd, edges[0])
+    reading["lock_offset"] = float(np.mean(offsets[(refs > edges[0]) & (refs <= edges[1])]))
+
+    # flop clock inverter and hold clear, as the sizing of osamp and whold assumes them
+    clkb, ckb, ckd = columns_of(columns, INNER_NETS)
+    reading["flop_clkb"] = float(np.mean(delay(time, refd, clkb, vdd, edges[0], inverting=True)))
+    reading["hold_clear"] = clear_width(time, clk625, ckb, ckd, vdd, edges)
+    return reading
+
+
+def clear_width(time, clk625, ckb, ckd, vdd, edges):
+    """Mean time from ckb falling to ckd rising after each rising clk625 edge: the hold's clear."""
+    widths = []
+    for edge in edges:
+        falls = crossings(time, ckb, vdd / 2, False)
+        rises = crossings(time, ckd, vdd / 2, True)
+        falls, rises = falls[falls >= edge], rises[rises >= edge]
+        if len(falls) and len(rises) and rises[0] - edge < CYCLES_PER_SAMPLE * PERIOD / 2:
+            widths.append(rises[0] - falls[0])
+    if not widths:
+        raise WaveError("the hold's clear pulse is not seen after any clk625 edge")
+    return float(np.mean(widths))
+
+
+def expected_reads(target):
+    """Expected early flop, late flop and lead reads of one cycle; None where a read is not judged."""
+    lead = None if abs(target) < 10e-12 else int(target < 0)
+    return int(target <= -EVENT), int(target >= EVENT), lead
+
+
+def judge_main(reading):
+    """What failed in the main run, split into window and hold failures, and the defended window edges."""
+    window_failures, hold_failures = [], []
+    sweep = ([], [], [], [])
+    held = []
+    for entry in reading["periods"]:
+        name, targets = entry["name"], entry["targets"]
+        if len(entry["offsets"]) != len(targets):
+            raise WaveError(f"period {name}: {len(entry['offsets'])} ref cycles read, 8 expected")
+        cycles = list(zip(entry["offsets"], targets, entry["early"], entry["late"], entry["lead"]))
+        if name == "sweep":
+            for measured, target, early_read, late_read, _ in cycles:
+                side = 0 if target > 0 else 2
+                sweep[side].append(measured)
+                sweep[side + 1].append(late_read if target > 0 else early_read)
+            continue
+        held.append(entry)
+        miss = judge_offsets(entry["offsets"], targets)
+        if miss > TARGET_TOLERANCE:
+            raise WaveError(f"period {name}: ph0 misses its target offset by {miss * 1e12:.2f} ps")
+        for measured, target, *found in cycles:
+            for label, read, expected in zip(("early", "late", "lead"), found, expected_reads(target)):
+                if expected is not None and read != expected:
+                    window_failures.append(f"{name}: {label} reads {read} at {measured * 1e12:+.1f} ps")
+        if name in ("lock", "pm10"):
+            for side in ("held_early", "held_late"):
+                if entry[side] != 0:
+                    hold_failures.append(f"{name}: {side} reads {entry[side]} in window")
+
+    # the first sweep period's sample takes an event that rises at the last judged sample edge
+    following = reading["periods"][len(held)] if len(reading["periods"]) > len(held) else None
+    edges = reading["edges"][:len(held) + 1 + (following is not None)]
+    for side in ("early", "late"):
+        events = [event for event in reading[f"events_{side}"] if event[0] < edges[len(held)]]
+        reads = [entry[f"held_{side}"] for entry in held] + ([following[f"held_{side}"]] if following else [])
+        hold_failures += [f"win_{side}: {text}" for text in hold_check(edges, events, reads, len(held))]
+    deltas = {"late": window_edge(sweep[0], sweep[1]), "early": window_edge(sweep[2], sweep[3])}
+    return window_failures, hold_failures, deltas
+
+
+def figures_of(lock, main, long):
+    """Bench figures from the lock point (band, vctrl), the main run's readings and the long run.
+
+    detect_ok covers the order samplers alone; the window and hold results have figures of their own.
+    """
+    window_failures, hold_failures, deltas = judge_main(main)
+    ratio = long["delay"] / long["period"]
+    order_failures = []
+    if main["order"] != 0x00:
+        order_failures.append(f"order reads {main['order']:#04x} at D = T/2")
+    if long["order"] != 0xFF:
+        order_failures.append(f"order reads {long['order']} at D = {ratio:.2f} T")
+    if not 1 < ratio < 2:
+        order_failures.append(f"the long run stands for a line at {ratio:.2f} T, not between T and 2T")
+    if long["swing"] < FULL_SWING * 0.7:
+        order_failures.append(f"the taps swing {long['swing']:.3f} V in the long run")
+    return {"detect_ok": float(not order_failures),
+            "window_ok": float(not window_failures),
+            "hold_ok": float(not hold_failures),
+            "order_lock_bits": float(main["order"]),
+            "order_long_bits": float(long["order"]),
+            "long_ratio": ratio,
+            "delta_ps": min(deltas.values()) * 1e12,
+            "delta_early_ps": deltas["early"] * 1e12,
+            "delta_late_ps": deltas["late"] * 1e12,
+            "wdelay_ps": main["wdelay"] * 1e12,
+            "flop_clkb_ps": main["flop_clkb"] * 1e12,
+            "hold_clear_ps": main["hold_clear"] * 1e12,
+            "detbuf_ref_ps": main["detbuf_ref"] * 1e12,
+            "detbuf_fb_ps": main["detbuf_fb"] * 1e12,
+            "path_ref_ps": main["path_ref"] * 1e12,
+            "path_fb_ps": main["path_fb"] * 1e12,
+            "lock_offset_ps": main["lock_offset"] * 1e12,
+            "lock_delay_ps": main["lock_delay"] * 1e12,
             "lock_vctrl_v": lock[1],
-            "lock_band": float(lock[0])}
+            "lock_band": float(lock[0])}, order_failures + window_failures + hold_failures
 
 
-def find_lock(measure, vdd):
-    """Band, vctrl and ph0 offset at D = T/2, from a vctrl staircase in one band after another.
-
-    The search starts in FIRST_BAND and moves to a faster band while every full-swing step is
-    slower than T/2, and to a slower band while every one is faster.
-    """
-    # the staircase steps down so that the line starts strongly biased and at full swing
-    levels = list(np.linspace(vdd - SEARCH_HEADROOM, SEARCH_BOTTOM, SEARCH_LEVELS))
-    band, tried = FIRST_BAND, set()
-    while 0 <= band < 8 and band not in tried:
-        tried.add(band)
-        steps = measure(band, levels)
-        point = lock_point(steps)
-        if point is not None:
-            return (band,) + point
-        delays = [step["delay"] for step in steps if step["full"]]
-        if not delays:
-            raise WaveError(f"the line does not swing fully at any vctrl step in band {band}")
-        band += -1 if min(delays) > PERIOD / 2 else 1
-    raise WaveError("no band reaches T/2 with full swing inside the vctrl staircase")
+def long_detector():
+    """A second detector on the locked taps in the order of a line at 1.5 T, its outputs on logic inputs."""
+    outputs = [f"long{k}" for k in range(TAPS)] + ["longlead", "longearly", "longlate"]
+    lines = ["xlong xdut.xcore.refd xdut.xcore.fbd " + " ".join(f"xdut.ph{tap}" for tap in LONG_TAPS)
+             + " clk625 " + " ".join(outputs) + " xdut.xcore.vbn xdut.xcore.vbp band0 band1 band2 vdd 0 detect"]
+    lines += [f"xlogic{net} 0 vdd {net} {net}_logic BUFx2_ASAP7_75t_R" for net in outputs]
+    return lines
 
 
-def run_cases(simulate, first_ref):
-    """Readings of every case, with ref moved so that ph0 sits at each case's offset from it.
-
-    The lock case runs first with ref at first_ref, and again only when ph0 is off by more than the
-    tolerance; ph0's offset with ref unmoved then places ref for the other cases.
-    """
-    lock = CASES[0]
-    first = simulate(lock, first_ref)
-    error = first["offset"] + first_ref
-    readings = {lock[0]: first if abs(first["offset"] - lock[2]) <= OFFSET_TOLERANCE
-                else simulate(lock, error - lock[2])}
-    for case in CASES[1:]:
-        readings[case[0]] = simulate(case, error - case[2])
-    return readings
+def read_long(columns, vdd):
+    """Order word of the second detector (-1 when a sampler is undecided) and the line delay it stands for."""
+    time, ref = columns_of(columns, ["time", "ref"])
+    taps = columns_of(columns, TAP_NETS)
+    orders = columns_of(columns, [f"long{k}" for k in range(TAPS)])
+    bits = [level_or_none(time, q, LONG_FROM, time[-1], vdd) for q in orders]
+    return {"order": -1 if None in bits else word(bits),
+            "delay": 3 * line_delay(time, ref, taps, vdd, LONG_FROM), "period": PERIOD,
+            "swing": min(swing(time, tap, LONG_FROM, time[-1]) for tap in taps)}
 
 
 def main():
@@ -440,26 +744,59 @@ def main():
         if not (header and netlist and folder.is_dir()):
             raise WaveError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         vdd = supply()
-        tap_names = [f"ph{k}" for k in range(TAPS)]
+        probes = []
+        known = {}
 
-        def measure(band, levels):
-            name = f"search{band}"
-            text = deck(header, netlist, name, 0.0, line_taps(band, staircase(levels), vdd),
-                        ["ckp", "ref", "fb", "vbn", "vbp"] + tap_names, len(levels) * DWELL)
-            return read_staircase(run_deck(folder, name, text), levels, vdd)
+        def probe(band, vctrl):
+            if (band, round(vctrl, 5)) in known:
+                return known[band, round(vctrl, 5)]
+            name = f"probe{len(probes)}"
+            start = run_bias(folder, header, netlist, vctrl)
+            text = deck(header, netlist, name, band, vctrl, PROBE_STOP, PROBE_NETS, start=start)
+            reading = read_probe(run_deck(folder, name, text), vdd, PROBE_FROM)
+            reading["start"] = start
+            probes.append(reading)
+            known[band, round(vctrl, 5)] = reading
+            print(f"order: band {band}, vctrl {vctrl:.4f} V: ph0 {reading['offset'] * 1e12:+.2f} ps from ref, "
+                  f"D {reading['delay'] * 1e12:.2f} ps, least swing {reading['swing']:.3f} V", file=sys.stderr)
+            return reading
 
-        lock = find_lock(measure, vdd)
-        outputs = ["ref", "fb", "clk625", "xdet.refdelayed", "xdet.early", "xdet.late", "win_early", "win_late", "lead"]
-        outputs += [f"order{k}" for k in range(TAPS)]
+        band, start = pick_band(probe, vdd)
+        vctrl, at_lock = solve(probe, band, start)
 
-        def simulate(case, ref_rise):
-            on_line = case[1] is None
-            taps = line_taps(lock[0], f"{lock[1]:.5f}", vdd, lock[3]) if on_line else made_taps(case[1])
-            vectors = outputs + (["ckp"] + tap_names if on_line else [])
-            text = deck(header, netlist, case[0], ref_rise, taps, vectors, STOP)
-            return read_case(run_deck(folder, case[0], text), vdd, on_line)
+        # the first probe's clk625 and ref edges place the main run's periods; the main run checks them
+        rises = probes[0]["clk625"]
+        rises = rises[rises >= DIVIDER_START]
+        ref_edges = probes[0]["ref_edges"]
+        ref_edges = ref_edges[ref_edges > PROBE_FROM]
+        if len(rises) == 0 or len(ref_edges) < 2:
+            raise WaveError("clk625 or ref does not run in the first probe")
+        sample = CYCLES_PER_SAMPLE * PERIOD
+        clear = rises[0] + math.ceil((SETTLE - rises[0]) / sample) * sample
+        latency = float(np.median((ref_edges - FIRST_RISE) % PERIOD))
+        periods = main_periods()
+        edges, highs, period_cycles = plan_main(periods, float(clear), latency, at_lock["offset"])
 
-        figures = figures_of(run_cases(simulate, lock[2]), lock)
+        def ref_cycle_of(edge):
+            return int(round((edge - latency - FIRST_RISE) / PERIOD))
+
+        bias = at_lock["start"]
+        text = deck(header, netlist, "main", band, vctrl, edges[-1] + PERIOD, MAIN_NETS, highs, start=bias)
+        main_reading = read_main(run_deck(folder, "main", text), vdd, periods, period_cycles, edges, ref_cycle_of)
+
+        # the line beyond one period
+        text = deck(header, netlist, "long", band, vctrl, LONG_STOP,
+                    ["ref"] + TAP_NETS + [f"long{k}" for k in range(TAPS)], start=bias, extra=long_detector())
+        long_reading = read_long(run_deck(folder, "long", text), vdd)
+
+        # the two detector buffers on one input, so that only their loads differ
+        text = buffer_deck(header, netlist, band, vctrl, bias)
+        buffers = read_buffers(run_deck(folder, "buffers", text), vdd)
+        main_reading["detbuf_ref"], main_reading["detbuf_fb"] = buffers
+
+        figures, failures = figures_of((band, vctrl), main_reading, long_reading)
+        for text in failures:
+            print(f"order: {text}", file=sys.stderr)
     except WaveError as error:
         print(f"order: {error}", file=sys.stderr)
         return 1

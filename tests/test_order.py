@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import order
-from benches.order import PERIOD, TAPS
+from benches.order import EDGE_GUARD, PERIOD, TAPS
 from benches.waves import WaveError
 
 VDD = 0.7
@@ -24,17 +24,33 @@ def clock(rise, time=TIME, high=PERIOD / 2):
     return VDD * (up - down)
 
 
+def tap_rise(tap, delay, period=PERIOD):
+    """Rising time of ph[tap] after ref rises, for a line of the given delay, within one period."""
+    if not 0 <= tap < TAPS:
+        raise ValueError(f"no tap {tap}")
+    stage = delay / 4
+    if 1 <= tap <= 4:
+        time = tap * stage
+    elif tap == 0:
+        time = 4 * stage + period / 2
+    else:
+        time = (tap - 4) * stage + period / 2
+    return time % period
+
+
 def test_taps_in_lock_are_25_ps_apart():
-    rises = [order.tap_rise(tap, PERIOD / 2) for tap in range(TAPS)]
+    rises = [tap_rise(tap, PERIOD / 2) for tap in range(TAPS)]
     assert rises == pytest.approx([0, 25e-12, 50e-12, 75e-12, 100e-12, 125e-12, 150e-12, 175e-12], abs=1e-15)
+    with pytest.raises(ValueError):
+        tap_rise(8, PERIOD / 2)
 
 
-def test_taps_of_a_line_at_one_and_a_half_periods():
-    assert order.tap_rise(1, 1.5 * PERIOD) == pytest.approx(75e-12)
-    assert order.tap_rise(5, 1.5 * PERIOD) == pytest.approx(175e-12)
-    assert order.tap_rise(0, 1.5 * PERIOD) == pytest.approx(0, abs=1e-15)
-    with pytest.raises(WaveError):
-        order.tap_rise(8, PERIOD / 2)
+def test_locked_taps_in_the_long_order_are_a_line_at_one_and_a_half_periods():
+    assert sorted(order.LONG_TAPS) == list(range(TAPS))
+    for tap in range(TAPS):
+        assert tap_rise(tap, 1.5 * PERIOD) == pytest.approx(
+            tap_rise(order.LONG_TAPS[tap], PERIOD / 2), abs=1e-15)
+    assert tap_rise(1, 1.5 * PERIOD) != pytest.approx(tap_rise(1, PERIOD / 2))
 
 
 def test_level_reads_static_values_and_rejects_a_glitch():
@@ -47,160 +63,301 @@ def test_level_reads_static_values_and_rejects_a_glitch():
         order.level(TIME, glitch, 0, 1e-9, VDD)
     with pytest.raises(WaveError):
         order.level(TIME, flat, 3e-9, 4e-9, VDD)
+    assert order.level_or_none(TIME, glitch, 0, 1e-9, VDD) is None
+    with pytest.raises(WaveError):
+        order.level_or_none(TIME, glitch, 3e-9, 4e-9, VDD)
 
 
 def test_word_puts_bit_k_at_weight_2_to_the_k():
     assert order.word([1, 0, 0, 0, 0, 0, 0, 0]) == 1
     assert order.word([0, 0, 0, 0, 0, 0, 0, 1]) == 128
-    assert order.word([1] * 8) == 255
     with pytest.raises(WaveError):
-        order.word([0, 2])
+        order.word([0, None])
 
 
 @pytest.mark.parametrize("shift", [10e-12, -10e-12, 20e-12])
 def test_offset_has_the_sign_of_a_late_fb(shift):
-    ref = clock(0.0)
-    fb = clock(shift)
-    assert order.offset(TIME, fb, ref, VDD, 0.3e-9) == pytest.approx(shift, abs=0.05e-12)
+    assert order.offset(TIME, clock(shift), clock(0.0), VDD, 0.3e-9) == pytest.approx(shift, abs=0.05e-12)
+    refs, offsets = order.pairs(TIME, clock(0.0), clock(shift), VDD, 0.3e-9, 1.0e-9)
+    assert len(refs) == 4 and offsets == pytest.approx([shift] * 4, abs=0.05e-12)
 
 
-def test_delay_of_a_known_shift_and_of_an_output_that_never_moves():
+def test_delay_gives_rising_and_falling_edges_apart():
     source = clock(0.0)
-    assert order.delay(TIME, source, clock(12e-12), VDD, 0.3e-9) == pytest.approx(12e-12, abs=0.05e-12)
+    output = clock(12e-12, high=PERIOD / 2 - 4e-12)
+    rising, falling = order.delay(TIME, source, output, VDD, 0.3e-9)
+    assert rising == pytest.approx(12e-12, abs=0.05e-12)
+    assert falling == pytest.approx(8e-12, abs=0.05e-12)
     with pytest.raises(WaveError):
         order.delay(TIME, source, np.zeros_like(TIME), VDD, 0.3e-9)
 
 
 def test_line_delay_sums_the_four_stages():
-    ckp = clock(0.0)
-    for line in (PERIOD / 2, 1.5 * PERIOD):
-        taps = [clock(order.tap_rise(tap, line)) for tap in range(TAPS)]
-        assert order.line_delay(TIME, ckp, taps, VDD, 0.3e-9) == pytest.approx(line, abs=0.1e-12)
+    ref = clock(0.0)
+    taps = [clock(tap_rise(tap, PERIOD / 2)) for tap in range(TAPS)]
+    assert order.line_delay(TIME, ref, taps, VDD, 0.3e-9) == pytest.approx(PERIOD / 2, abs=0.1e-12)
+    taps[3] = np.zeros_like(TIME)
+    assert order.line_delay(TIME, ref, taps, VDD, 0.3e-9) == math.inf
 
 
-def reading(order_bits=0, early=0, late=0, offset=0.0, lead=None):
-    return {"order": order_bits, "win_early": early, "win_late": late, "raw_early": early, "raw_late": late,
-            "offset": offset, "delta": 11e-12, "line_delay": 100e-12, "lead": lead}
+def test_raw_reads_follow_each_clock_edge():
+    wave = np.where((TIME > 0.45e-9) & (TIME < 0.65e-9), VDD, 0.0)
+    assert order.raw_reads(TIME, wave, [0.2e-9, 0.4e-9, 0.6e-9], VDD) == [0, 1, 0]
+    assert order.raw_reads(TIME, np.full_like(TIME, VDD / 2), [0.2e-9], VDD) == [None]
 
 
-def good_readings():
-    return {case[0]: reading(case[3], case[4] or 0, case[5] or 0, case[2], case[6]) for case in order.CASES}
+def test_window_edge_is_the_last_in_window_offset_below_the_first_out():
+    offsets = [8e-12, 12e-12, 9e-12, 11e-12, 10e-12, 13e-12]
+    reads = [0, 1, 0, 0, 0, 1]
+    assert order.window_edge(offsets, reads) == pytest.approx(11e-12)
+    assert order.window_edge([-o for o in offsets], reads) == pytest.approx(11e-12)
+
+    # an out-of-window read below an in-window one ends the defended window there
+    assert order.window_edge([8e-12, 9e-12, 10e-12, 11e-12], [0, None, 0, 1]) == pytest.approx(8e-12)
 
 
-def test_figures_pass_only_when_every_case_reads_right():
-    figures = order.figures_of(good_readings(), (3, 0.45))
-    assert figures["detect_ok"] == 1 and figures["window_ok"] == 1
-    assert figures["order_long_bits"] == 255 and figures["order_lock_bits"] == 0
-    assert figures["delta_ps"] == pytest.approx(11)
-
-
-def test_early_and_late_swapped_fail():
-    readings = good_readings()
-    readings["late20"] = reading(0, 1, 0, 20e-12, 0)
-    readings["early20"] = reading(0, 0, 1, -20e-12, 1)
-    figures = order.figures_of(readings, (3, 0.45))
-    assert figures["detect_ok"] == 0 and figures["window_ok"] == 0
-
-
-def test_a_lead_bit_of_the_wrong_sign_or_undecided_fails():
-    for value in (0, None):
-        readings = good_readings()
-        readings["early10"]["lead"] = value
-        assert order.figures_of(readings, (3, 0.45))["detect_ok"] == 0
-
-
-def test_undecided_level_is_none_but_missing_data_is_an_error():
-    middle = np.full_like(TIME, VDD / 2)
-    assert order.level_or_none(TIME, middle, 0, 1e-9, VDD) is None
+def test_window_edge_below_the_sweep_or_garbled_is_an_error():
     with pytest.raises(WaveError):
-        order.level_or_none(TIME, middle, 3e-9, 4e-9, VDD)
-
-
-def test_one_wrong_order_bit_fails_either_way():
-    for case, bits in (("lock", 0x80), ("long", 0x7F)):
-        readings = good_readings()
-        readings[case]["order"] = bits
-        assert order.figures_of(readings, (3, 0.45))["detect_ok"] == 0
-
-
-def test_held_bit_that_disagrees_with_the_cycle_reads_fails():
-    readings = good_readings()
-    readings["lock"]["win_late"] = 1
-    readings["lock"]["raw_late"] = 0
-    assert order.figures_of(readings, (3, 0.45))["detect_ok"] == 0
-    readings = good_readings()
-    readings["late10"]["raw_early"] = None
-    assert order.figures_of(readings, (3, 0.45))["detect_ok"] == 0
-
-
-def test_a_case_run_at_the_wrong_offset_or_missing_is_an_error():
-    readings = good_readings()
-    readings["late10"]["offset"] = 5e-12
+        order.window_edge([8e-12, 9e-12], [1, 1])
+    assert order.window_edge([8e-12, 9e-12], [0, 0]) == pytest.approx(9e-12)
     with pytest.raises(WaveError):
-        order.figures_of(readings, (3, 0.45))
-    readings = good_readings()
-    del readings["early20"]
+        order.window_edge([8e-12, -9e-12], [0, 1])
     with pytest.raises(WaveError):
-        order.figures_of(readings, (3, 0.45))
+        order.window_edge([8e-12], [0, 1])
 
 
-def test_cases_are_placed_from_the_offset_of_the_first_run():
-    placed = {}
-
-    def simulate(case, ref_rise):
-        placed[case[0]] = ref_rise
-        return {"offset": 7e-12 - ref_rise}
-
-    readings = order.run_cases(simulate, 0.0)
-    for case in order.CASES:
-        if case[4] is not None:
-            assert readings[case[0]]["offset"] == pytest.approx(case[2], abs=1e-15)
-    assert placed["late20"] == pytest.approx(-13e-12)
+EDGES = [1e-9, 2.6e-9, 4.2e-9, 5.8e-9]
 
 
-def step(vctrl, delay, full=True, offset=0.0):
-    return {"vctrl": vctrl, "delay": delay if full else math.inf, "offset": offset, "full": full,
-            "vbn": vctrl, "vbp": 0.7 - vctrl}
+def test_hold_reports_each_event_in_its_own_period():
+    events = [(1.5e-9, 1.7e-9), (4.5e-9, 4.7e-9)]
+    assert order.hold_check(EDGES, events, [1, 0, 1]) == []
+    assert len(order.hold_check(EDGES, events, [0, 1, 1])) == 2
+    assert len(order.hold_check(EDGES, events, [1, 0, 0])) == 1
 
 
-def test_lock_point_interpolates_between_full_swing_steps():
-    steps = [step(0.25, 0, False), step(0.3, 120e-12, offset=10e-12), step(0.4, 80e-12, offset=-10e-12)]
-    vctrl, offset, (vbn, vbp) = order.lock_point(steps)
-    assert vctrl == pytest.approx(0.35)
-    assert offset == pytest.approx(0.0, abs=1e-15)
-    assert (vbn, vbp) == pytest.approx((0.35, 0.35))
-    rising = [step(0.3, 80e-12), step(0.4, 120e-12)]
-    assert order.lock_point(rising)[0] == pytest.approx(0.35)
-    assert order.lock_point([step(0.3, 0, False), step(0.4, 0, False)]) is None
+def test_hold_may_report_an_event_at_a_sample_edge_in_the_next_period():
+    events = [(2.6e-9 - EDGE_GUARD / 2, 2.8e-9)]
+    assert order.hold_check(EDGES, events, [0, 1, 0]) == []
+    assert order.hold_check(EDGES, events, [1, 1, 0]) == []
+    assert len(order.hold_check(EDGES, events, [0, 0, 0])) == 1
+    early = [(2.6e-9 - 3 * EDGE_GUARD, 2.5e-9)]
+    assert len(order.hold_check(EDGES, early, [0, 1, 0])) == 2
 
 
-def test_search_moves_towards_the_band_that_reaches_half_a_period():
-    def line(fast_band):
+def test_hold_needs_one_read_a_period():
+    with pytest.raises(WaveError):
+        order.hold_check(EDGES, [], [0, 0])
+
+
+def test_high_intervals_of_a_pulse_and_of_a_level_high_at_the_start():
+    wave = np.where((TIME > 0.5e-9) & (TIME < 0.7e-9), VDD, 0.0)
+    (rise, fall), = order.high_intervals(TIME, wave, VDD, 0.2e-9)
+    assert rise == pytest.approx(0.5e-9, abs=1e-12) and fall == pytest.approx(0.7e-9, abs=1e-12)
+    (rise, fall), = order.high_intervals(TIME, wave, VDD, 0.6e-9)
+    assert rise == pytest.approx(0.6e-9) and fall == pytest.approx(0.7e-9, abs=1e-12)
+
+
+def test_plan_places_each_target_on_the_cycle_before():
+    periods = [("a", [0.0] * 8), ("b", [10e-12, -10e-12] * 4)]
+    edges, highs, cycles = order.plan_main(periods, 1.0e-9, 60e-12, 2e-12)
+    assert edges == pytest.approx([1.0e-9, 2.6e-9, 4.2e-9])
+
+    # ref of input cycle n rises at 50 + 200 n + 60 ps; the first after 1 ns is cycle 5
+    assert cycles[0][0] == 5 and cycles[1] == list(range(13, 21))
+    assert highs[12] == pytest.approx(PERIOD / 2 + 10e-12 - 2e-12)
+    assert highs[13] == pytest.approx(PERIOD / 2 - 10e-12 - 2e-12)
+    with pytest.raises(WaveError):
+        order.plan_main(periods, 1.0e-9, 250e-12, 0.0)
+    with pytest.raises(WaveError):
+        order.plan_main([("c", [0.0] * 7)], 1.0e-9, 60e-12, 0.0)
+
+
+def test_main_periods_put_an_event_in_every_position_on_each_side():
+    periods = order.main_periods()
+    assert all(len(targets) == 8 for _, targets in periods)
+    events = [targets for name, targets in periods if name.startswith("events")]
+    assert len(events) == 8
+    for side in (-order.EVENT, order.EVENT):
+        positions = sorted(targets.index(side) for targets in events)
+        assert positions == list(range(8))
+    sweep = [value for name, targets in periods if name == "sweep" for value in targets]
+    assert min(sweep) < -19e-12 and max(sweep) > 19e-12
+
+
+def test_input_edges_follow_the_high_times_and_must_not_overlap():
+    text = order.input_pwl({1: 120e-12}, 3)
+    values = [float(field.rstrip("p")) for field in text.split()]
+    times, levels = values[0::2], values[1::2]
+    middle = [time for time, high in zip(times, levels) if abs(high - order.INPUT_CM) > 0]
+    assert times[levels.index(order.INPUT_CM + order.INPUT_SWING)] == pytest.approx(68.75)
+    assert len(middle) == len(times)
+    falls = [times[index] for index in range(1, len(times))
+             if levels[index - 1] > order.INPUT_CM > levels[index]]
+    assert falls[1] - falls[0] == pytest.approx(220)
+    with pytest.raises(WaveError):
+        order.input_pwl({0: 10e-12}, 2)
+
+
+def reading(offset, full=True):
+    return {"full": full, "offset": offset if full else math.nan}
+
+
+def test_band_search_takes_the_slowest_early_band():
+    def line(fast):
         tried = []
 
-        def measure(band, levels):
-            tried.append(band)
-            centre = 100e-12 + 15e-12 * (band - fast_band)
-            return [step(levels[0], centre + 10e-12), step(levels[-1], centre - 10e-12)]
-        return measure, tried
+        def probe(band, vctrl):
+            tried.append((band, vctrl))
+            return reading((band - fast) * 10e-12 - 5e-12 + (0.35 - vctrl) * 100e-12)
+        return probe, tried
 
-    for fast_band, path in ((0, [1, 0]), (3, [1, 2, 3])):
-        measure, tried = line(fast_band)
-        assert order.find_lock(measure, VDD)[0] == fast_band and tried == path
+    for fast in (0, 3, 7):
+        probe, tried = line(fast)
+        assert order.pick_band(probe, VDD) == (fast, pytest.approx(0.35))
+
+    # band 0 late at mid-window, early at the top
+    probe, tried = line(-0.8)
+    assert order.pick_band(probe, VDD) == (0, pytest.approx(0.5))
+    assert tried[-1] == (0, pytest.approx(0.5))
 
 
-def test_search_fails_when_no_band_reaches_or_nothing_swings():
+def test_band_search_fails_when_band_0_is_late_at_the_top_and_no_swing_counts_as_late():
     with pytest.raises(WaveError):
-        order.find_lock(lambda band, levels: [step(0.3, 130e-12), step(0.5, 110e-12)], VDD)
-    with pytest.raises(WaveError):
-        order.find_lock(lambda band, levels: [step(0.3, 0, False), step(0.5, 0, False)], VDD)
+        order.pick_band(lambda band, vctrl: reading(30e-12), VDD)
+    assert order.pick_band(lambda band, vctrl: reading(-5e-12, full=band < 3), VDD)[0] == 2
 
 
-def test_staircase_and_case_readers_reject_missing_columns():
+def test_solve_finds_the_zero_of_a_bent_offset_curve():
+    def probe(band, vctrl):
+        return reading(300e-12 * (0.33 - vctrl) + 200e-12 * (0.33 - vctrl) ** 2)
+
+    vctrl, found = order.solve(probe, 0, 0.5)
+    assert vctrl == pytest.approx(0.33, abs=2e-3)
+    assert abs(found["offset"]) <= order.LOCK_TOLERANCE
+
+
+def test_solve_does_not_stall_on_a_strongly_bent_curve():
+    levels = []
+
+    def probe(band, vctrl):
+        levels.append(vctrl)
+        return reading(100e-12 * (math.exp(8 * (0.34 - vctrl)) - 1))
+
+    vctrl, _ = order.solve(probe, 0, 0.5)
+    assert vctrl == pytest.approx(0.34, abs=1e-3) and len(levels) <= 8
+
+
+def test_solve_needs_an_early_start_and_a_line_that_swings():
     with pytest.raises(WaveError):
-        order.read_staircase({"time": TIME, "ckp": clock(0.0)}, [0.3], VDD)
+        order.solve(lambda band, vctrl: reading(3e-12), 0, 0.5)
     with pytest.raises(WaveError):
-        order.read_case({"time": TIME, "ref": clock(0.0), "fb": clock(0.0)}, VDD, False)
+        order.solve(lambda band, vctrl: reading(-3e-12, full=vctrl > 0.45), 0, 0.5)
+
+
+def test_expected_reads_of_each_target():
+    assert order.expected_reads(0.0) == (0, 0, None)
+    assert order.expected_reads(10e-12) == (0, 0, 0)
+    assert order.expected_reads(-10e-12) == (0, 0, 1)
+    assert order.expected_reads(order.EVENT) == (0, 1, 0)
+    assert order.expected_reads(-order.EVENT) == (1, 0, 1)
+
+
+def main_reading():
+    """Readings of a main run where every cycle reads as expected."""
+    periods = order.main_periods()
+    edges = [1e-9 + index * 1.6e-9 for index in range(len(periods) + 1)]
+    entries, events = [], {"early": [], "late": []}
+    for index, (name, targets) in enumerate(periods):
+        entry = {"name": name, "targets": targets, "offsets": np.array(targets) + 0.3e-12,
+                 "held_early": 0, "held_late": 0, "early": [], "late": [], "lead": []}
+        for cycle, target in enumerate(targets):
+            early, late, lead = order.expected_reads(target)
+            if name == "sweep":
+                early, late = int(target <= -13.5e-12), int(target >= 14.5e-12)
+            entry["early"].append(early)
+            entry["late"].append(late)
+            entry["lead"].append(lead)
+            rise = edges[index] + (cycle + 0.2) * PERIOD
+            for side, value in (("early", early), ("late", late)):
+                if value and name != "sweep":
+                    events[side].append((rise, rise + PERIOD))
+                    entry[f"held_{side}"] = 1
+        entries.append(entry)
+    return {"edges": np.array(edges), "periods": entries, "order": 0, "events_early": events["early"],
+            "events_late": events["late"], "wdelay": 7e-12, "flop_clkb": 5e-12, "hold_clear": 50e-12, "detbuf_ref": 9e-12, "detbuf_fb": 9.1e-12, "path_ref": 9e-12, "path_fb": 11e-12,
+            "lock_delay": 100e-12, "lock_offset": 0.3e-12}
+
+
+LONG = {"order": 0xFF, "delay": 300e-12, "period": PERIOD, "swing": 0.7}
+
+
+def test_figures_of_a_main_run_that_reads_right():
+    figures, failures = order.figures_of((2, 0.36), main_reading(), LONG)
+    assert failures == []
+    assert figures["detect_ok"] == 1 and figures["window_ok"] == 1 and figures["hold_ok"] == 1
+    assert figures["delta_late_ps"] == pytest.approx(14.0 + 0.3, abs=0.01)
+    assert figures["delta_early_ps"] == pytest.approx(12.8 - 0.3, abs=0.01)
+    assert figures["delta_ps"] == pytest.approx(12.5, abs=0.01)
+    assert figures["long_ratio"] == pytest.approx(1.5)
+
+
+def test_swapped_early_and_late_flops_fail():
+    reading_main = main_reading()
+    for entry in reading_main["periods"]:
+        if entry["name"] != "sweep":
+            entry["early"], entry["late"] = entry["late"], entry["early"]
+    figures, failures = order.figures_of((2, 0.36), reading_main, LONG)
+    assert figures["window_ok"] == 0 and figures["hold_ok"] == 1 and figures["detect_ok"] == 1
+    assert len(failures) == 32
+
+
+def test_a_lost_event_or_a_false_hold_fails_the_hold_alone():
+    reading_main = main_reading()
+    reading_main["periods"][5]["held_late"] = 0
+    figures, _ = order.figures_of((2, 0.36), reading_main, LONG)
+    assert figures["hold_ok"] == 0 and figures["window_ok"] == 1 and figures["detect_ok"] == 1
+    reading_main = main_reading()
+    reading_main["periods"][1]["held_early"] = 1
+    assert order.figures_of((2, 0.36), reading_main, LONG)[0]["hold_ok"] == 0
+
+
+def test_wrong_order_words_fail_either_way():
+    reading_main = main_reading()
+    reading_main["order"] = 0x80
+    figures = order.figures_of((2, 0.36), reading_main, LONG)[0]
+    assert figures["detect_ok"] == 0 and figures["window_ok"] == 1
+    for long in ({**LONG, "order": 0x7F}, {**LONG, "order": -1}, {**LONG, "delay": 180e-12},
+                 {**LONG, "swing": 0.2}):
+        assert order.figures_of((2, 0.36), main_reading(), long)[0]["detect_ok"] == 0
+
+
+def test_a_period_off_its_target_or_short_of_cycles_is_an_error():
+    reading_main = main_reading()
+    reading_main["periods"][1]["offsets"] = reading_main["periods"][1]["offsets"] + 6e-12
+    with pytest.raises(WaveError):
+        order.figures_of((2, 0.36), reading_main, LONG)
+    reading_main = main_reading()
+    reading_main["periods"][0]["offsets"] = reading_main["periods"][0]["offsets"][:7]
+    with pytest.raises(WaveError):
+        order.figures_of((2, 0.36), reading_main, LONG)
+
+
+def test_bias_levels_are_read_from_the_print_and_a_garbled_print_fails():
+    text = "vbn = 3.185102e-01\nvbp = 3.556460e-01\ntrim = 3.807834e-01\nvdd = 7.0e-01\n" \
+           "n.xbias.n1#di = 5.4e-02\nxdcc.mid = 3.7e-01\n"
+    levels = order.read_bias(text)
+    assert levels == {"vbn": 0.3185102, "vbp": 0.355646, "trim": 0.3807834, "xdcc.mid": 0.37}
+    with pytest.raises(WaveError):
+        order.read_bias("vbn = 3.1e-01\nvbp = nan\n")
+
+
+def test_subckt_ports_join_continuation_lines(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt top a b\n+ c vdd vss w=1\nx1 a b c vdd vss cell\n.ends\n")
+    assert order.subckt_ports(path, "top") == ["a", "b", "c", "vdd", "vss"]
+    with pytest.raises(WaveError):
+        order.subckt_ports(path, "other")
 
 
 def test_bench_without_its_environment_fails():
@@ -210,3 +367,40 @@ def test_bench_without_its_environment_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "detect_ok" not in result.stdout
+
+
+def test_clear_width_from_ckb_fall_to_ckd_rise():
+    clk625 = np.where((TIME % 1.6e-9) < 0.8e-9, VDD, 0.0)
+    ckb = np.where(((TIME - 8e-12) % 1.6e-9) < 0.8e-9, 0.0, VDD)
+    ckd = np.where(((TIME - 56e-12) % 1.6e-9) < 0.8e-9, VDD, 0.0)
+    width = order.clear_width(TIME, clk625, ckb, ckd, VDD, [0.1e-9, 1.6e-9])
+    assert width == pytest.approx(48e-12, abs=1e-12)
+    with pytest.raises(WaveError):
+        order.clear_width(TIME, clk625, ckb, np.zeros_like(TIME), VDD, [1.6e-9])
+
+
+def test_buffer_delays_are_read_on_their_own_outputs():
+    columns = {"time": TIME, "tap": clock(0.0), "refd": clock(9e-12), "fbd": clock(11e-12)}
+    assert order.read_buffers(columns, VDD) == (pytest.approx(9e-12, abs=0.05e-12), pytest.approx(11e-12, abs=0.05e-12))
+    del columns["fbd"]
+    with pytest.raises(WaveError):
+        order.read_buffers(columns, VDD)
+
+
+def test_readers_reject_runs_with_missing_columns():
+    columns = {"time": TIME, "ref": clock(0.0), "xdut.xcore.refd": clock(0.0)}
+    with pytest.raises(WaveError):
+        order.read_probe(columns, VDD, 0.5e-9)
+    with pytest.raises(WaveError):
+        order.read_long(columns, VDD)
+
+
+def test_probe_of_a_locked_line_reads_its_delay_and_offset():
+    columns = {"time": TIME, "ref": clock(0.0), "xdut.xcore.refd": clock(10e-12), "xdut.xcore.fbd": clock(13e-12),
+               "clk625": clock(0.0), "xdut.xcore.vbn": np.full_like(TIME, 0.3), "xdut.xcore.vbp": np.full_like(TIME, 0.35)}
+    columns.update({f"xdut.ph{tap}": clock(tap_rise(tap, 96e-12)) for tap in range(TAPS)})
+    reading = order.read_probe(columns, VDD, 0.5e-9)
+    assert reading["full"] and reading["delay"] == pytest.approx(96e-12, abs=0.1e-12)
+    assert reading["offset"] == pytest.approx(3e-12, abs=0.05e-12)
+    columns["xdut.ph2"] = 0.5 * columns["xdut.ph2"]
+    assert not order.read_probe(columns, VDD, 0.5e-9)["full"]

@@ -9,13 +9,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {2 fins: clkb falls in 5 ps} 60 -10 0 0 0.15 0.15 {}
+T {2 fins: clkb falls 4 to 6 ps after clk rises} 60 -10 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 400 0 0 0 {name=N2 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {2 fins: sets the sampling offset} 460 -10 0 0 0.15 0.15 {}
+T {2 fins: as N1, so clkb rises as fast} 460 -10 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 800 0 0 0 {name=N3 model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=m1}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=d}

@@ -91,7 +91,7 @@ T {1 fin: output latch} 460 590 0 0 0.15 0.15 {}
 C {capa.sym} 0 -200 0 0 {name=C1 m=1 value="\{2f*cap_scale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 -230 0 0 {name=l57 lab=ckd}
 C {lab_pin.sym} 0 -170 0 0 {name=l58 lab=vss}
-T {2 fF: clear lasts about 50 ps} 40 -210 0 0 0.15 0.15 {}
+T {2 fF: clear lasts 28 to 85 ps, far below the 200 ps of a set pulse} 40 -210 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=set}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=clk625}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=q}
