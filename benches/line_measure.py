@@ -12,7 +12,7 @@ FIELDS = ["frequency_ghz", "band", "vctrl_v", "delay_ps", "ibias_ua", "icp_ref_u
 
 
 def line_delay(time, ref, tap, vdd, swing=0.1, settle=0.0):
-    """Delay of tap's rising edges behind ref's, paired by count from a low start.
+    """Delay of tap's rising edges behind ref's, paired by count from a start where both are at one level.
 
     Returns the delay of the last pair, or None when a node does not swing to
     within swing * vdd of both rails after settle.
@@ -20,8 +20,8 @@ def line_delay(time, ref, tap, vdd, swing=0.1, settle=0.0):
     time = np.asarray(time, dtype=float)
     ref = np.asarray(ref, dtype=float)
     tap = np.asarray(tap, dtype=float)
-    if ref[0] > vdd / 2 or tap[0] > vdd / 2:
-        raise WaveError("ref and tap must start low")
+    if (ref[0] > vdd / 2) != (tap[0] > vdd / 2):
+        raise WaveError("ref and tap must start at one level")
     late = time >= settle
     if not np.any(late):
         raise WaveError("no samples after the settling time")
@@ -44,7 +44,7 @@ def line_delay(time, ref, tap, vdd, swing=0.1, settle=0.0):
 
 def point_delay(path, vdd, settle):
     columns = read_wrdata(path)
-    time, ref, tap = need(columns, "time", "v(ckp)", "v(ph4)")
+    time, ref, tap = need(columns, "time", "v(ref)", "v(xdut.ph4)")
     return line_delay(time, ref, tap, vdd, settle=settle)
 
 
@@ -148,13 +148,29 @@ def lock_point(rows, frequency_ghz, target_ps, middle_v):
     return best
 
 
-def search_point(rows, frequency_ghz, target_ps):
-    """Slowest band whose delay at the window top is below target_ps, as the band search picks it."""
+def delay_at(points, vctrl):
+    """Delay of a curve at one of its own vctrl points; nan where the taps did not swing."""
+    index = int(np.argmin(np.abs(points[:, 0] - vctrl)))
+    if abs(points[index, 0] - vctrl) > 1e-3:
+        raise WaveError(f"no point at {vctrl:.4f} V")
+    return points[index, 1]
+
+
+def search_point(rows, frequency_ghz, target_ps, middle_v, top_v):
+    """Band, vctrl and K_DL of the band search's choice.
+
+    The search takes the slowest band that reads early (delay under target_ps) at middle_v. A band
+    that did not swing there reads late. When band 0 reads late at middle_v, band 0 is taken if it
+    reads early at top_v, as the sequencer's second read does.
+    """
     bands = sorted({row["band"] for row in rows})
-    early = [band for band in bands if curve(rows, frequency_ghz, band)[-1][1] < target_ps]
-    if not early:
-        raise WaveError(f"no band reaches {target_ps} ps at the window top")
-    band = max(early)
+    early = [band for band in bands if delay_at(curve(rows, frequency_ghz, band), middle_v) < target_ps]
+    if early:
+        band = max(early)
+    elif delay_at(curve(rows, frequency_ghz, bands[0]), top_v) < target_ps:
+        band = bands[0]
+    else:
+        raise WaveError(f"band {bands[0]} reads late at the window top")
     found = crossing_point(curve(rows, frequency_ghz, band), target_ps)
     if found is None:
         raise WaveError(f"band {band} does not reach {target_ps} ps inside the window")
@@ -171,32 +187,34 @@ def interpolate_at(rows, frequency_ghz, band, key, vctrl):
     return float(np.interp(vctrl, x, y))
 
 
-def figures(rows, vdd, bands=8, fast_ghz=5.0, slow_ghz=3.0):
+def figures(rows, vdd, bands=8, fast_ghz=5.0, slow_ghz=3.0, margin=0.2):
     """The bench's printed figures from the D(vctrl, band, frequency) table."""
     present = sorted({row["band"] for row in rows})
     if present != list(range(bands)):
         raise WaveError(f"bands {present} instead of 0..{bands - 1}")
-    fast_zero = curve(rows, fast_ghz, 0)
-    slow_last = curve(rows, slow_ghz, bands - 1)
-    delay_min = fast_zero[-1][1]
-    delay_max = slow_last[0][1]
+    bottom, top = margin, vdd - margin
+    delay_min = delay_at(curve(rows, fast_ghz, 0), top)
+    delay_max = delay_at(curve(rows, slow_ghz, bands - 1), bottom)
     if not (math.isfinite(delay_min) and math.isfinite(delay_max)):
         raise WaveError("the fastest or slowest corner of the range did not swing")
     spans = [band_span(curve(rows, slow_ghz, band)) for band in range(bands)]
     target = 1e3 / fast_ghz / 2
     band, vctrl, slope = lock_point(rows, fast_ghz, target, vdd / 2)
-    searched, searched_vctrl, searched_slope = search_point(rows, fast_ghz, target)
+    searched, searched_vctrl, searched_slope = search_point(rows, fast_ghz, target, vdd / 2, top)
     return {
         "delay_min_ps": delay_min,
         "delay_max_ps": delay_max,
         "overlap_pct": overlap_pct(spans),
         "span_min_pct": span_pct(spans),
+        "band0_top_ps": delay_min,
+        "bottom_max_ps": max(high for _, high in spans),
+        "search_band": searched,
+        "vctrl_search_v": searched_vctrl,
+        "search_position": (searched_vctrl - bottom) / (top - bottom),
+        "kdl_search_ns_per_v": searched_slope / 1e3,
         "lock_band": band,
         "vctrl_at_100ps_v": vctrl,
         "kdl_ns_per_v": slope / 1e3,
-        "ibias_ua": interpolate_at(rows, fast_ghz, band, "ibias_ua", vctrl),
-        "icp_ref_ua": interpolate_at(rows, fast_ghz, band, "icp_ref_ua", vctrl),
-        "search_band": searched,
-        "vctrl_search_v": searched_vctrl,
-        "kdl_search_ns_per_v": searched_slope / 1e3,
+        "ibias_ua": interpolate_at(rows, fast_ghz, searched, "ibias_ua", searched_vctrl),
+        "icp_ref_ua": interpolate_at(rows, fast_ghz, searched, "icp_ref_ua", searched_vctrl),
     }

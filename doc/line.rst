@@ -18,25 +18,45 @@ Each stage has one PMOS and one NMOS starving device, shared by both halves. The
    * - starving devices (N1, N2)
      - pmos_lvt, nmos_lvt
      - 42 nm
-     - 48
+     - 60
    * - inverters (N3 to N6)
      - pmos_lvt, nmos_lvt
      - 21 nm
-     - 8
+     - 10
    * - keepers (N7 to N10)
      - nmos_rvt, pmos_rvt
      - 21 nm
      - 2
 
+At the window top the inverters limit the current as much as the starving devices do, so both were widened together when the product's tap loads made band 0 too slow at ss (failure note "Band 0 too slow at ss with the product's tap loads").
+
 Band load
 ---------
 
-A band load is three PMOS capacitors (pmos_slvt, L = 84 nm) of 6, 12 and 24 fins with their gates on the stage output and their source, drain and body on band0, band1 and band2. A bit at vdd lets the channel form over most of the swing and adds the gate capacitance, and a bit at 0 leaves only the overlap and fringe capacitance. Band 0 (all bits low) is the fastest. The long channel gives about 0.14 fF a fin when on against 0.023 fF when off. A switch in series with an ideal capacitor was tried first and dropped, because ten floating capacitor nodes broke the operating point.
+Each band bit switches one MOS capacitor onto the stage output. The capacitor is an nmos_slvt device (L = 84 nm) with its gate on the output and its source and drain on a node x, and an nmos_lvt switch gated by the band bit connects x to vss. A 1 Mohm resistor (times ``res_scale``) from x to the output lets x follow the output while the switch is off, so no node floats and the capacitor then carries no charge. The body of the capacitor is on vss, so no device has every terminal but its gate on one node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Capacitor fins
+     - Switch fins
+   * - band0
+     - 6
+     - 2
+   * - band1
+     - 12
+     - 4
+   * - band2
+     - 24
+     - 8
+
+Band 0 (all bits low) is the fastest. A MOS capacitor was chosen over an ideal one because the ±20% spread of an ideal capacitor widened the slow end of the range between ss and ff until band 7 no longer swung at ss (failure note "Ideal band capacitors spread the slow end over corners"). ngspice warns of a singular matrix at the capacitors' internal nodes and finds the operating point by gmin stepping.
 
 Bias
 ----
 
-N1 (vctrl on its gate, 6.67 kohm in its source) sinks the reference current from the diode N2, which sets vbp. A 73.3 kohm resistor from vbp to vss adds a floor current, so the slowest band still switches at the bottom of the window. N3 copies half the current into the diode N4, which sets vbn. N2 and N4 are 1/8 and 1/16 of a 48-fin starving device, so the PMOS and NMOS starving currents match. N5 copies the current into the pump reference, the diode-connected N6 (nmos_rvt, 4 fins, L = 42 nm) whose gate and drain are vbcp.
+N1 (vctrl on its gate, 6.67 kohm in its source) sinks the reference current from the diode N2, which sets vbp. A 73.3 kohm resistor from vbp to vss adds a floor current, so the slowest band still switches at the bottom of the window. N3 copies half the current into the diode N4, which sets vbn. N2 and N4 are 1/10 and 1/20 of a 60-fin starving device, so the PMOS and NMOS starving currents match at ten times N2's current. N5 copies the current into the pump reference, the diode-connected N6 (nmos_rvt, 4 fins, L = 42 nm) whose gate and drain are vbcp.
 
 Ports
 -----
@@ -52,7 +72,7 @@ Ports
      - 10 transistors
    * - bandload
      - out band0 band1 band2 vss
-     - 3 transistors
+     - 6 transistors, 3 resistors
    * - rbias
      - vctrl vbn vbp vbcp vdd vss
      - 6 transistors, 2 resistors
@@ -65,248 +85,213 @@ Ports
 Line bench
 ----------
 
-The ``line`` bench drives ckp and ckn from two CMOS inverters (8+8 fins) fed by 15 ps pulse sources through 100 ohm, and drives vctrl into rbias from a source. Each tap carries its next stage and, in place of the interpolator input, output buffer, sampler and detector buffer, two inverters of 4+4 and 2+2 fins. The receiver and the duty-correction loop are not in this bench. The receiver is AC coupled with a 4 ns time constant, which the short per-point transients would not settle.
+The ``line`` bench runs the product itself. It instantiates ``lulvane`` from ``circuits/lulvane.spice`` with ``dll_core`` taken from ``circuits/dll_core.spice`` at the time the deck is built, less the divider, its dummy detector buffer, the detector, the release retimer, the pump and the filter capacitor. Those blocks hang on ck, refd and fbd and never on a tap, and leaving them out saves about a third of the CPU. Every tap therefore carries exactly the product's cells: the next stage, its band load, a detector buffer (the real one on ph0, a dummy elsewhere), the clock pin of one order sampler and the data pin of another, the interpolator's input pair, an output buffer with 10 fF, the dcc inputs on ph0 and ph4, and the route loads. The early/late, lag and window flops and the window delays stay on refd and fbd.
 
-D is the time from a rising edge of ckp to the matching rising edge of ph4, at vdd/2, paired by count from a start with both low. It is taken on the last pair of a 5-cycle run at 5 GHz and a 4.5-cycle run at 3 GHz, and the first 2.5 cycles are not used. A point where ckp or ph4 fails to reach 10% of either rail after that has no delay. The bench sweeps vctrl over 7 points from 0.2 V to vdd - 0.2 V in every band at both frequencies, with trap and a 2 ps step ceiling. A 4 ps ceiling made ngspice abort with "Timestep too small" at random points, and the bench fails when its log shows an aborted transient.
+The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%), into the receiver and the conditioning stage. vctrl is held by a source. The band bits and the static controls come through 100 ohm (rel, lead_q, force_top and force_mid low, dcc_hold high so trim sits at its centre, interpolator at code 4). The input starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first.
+
+The bench needs three aids to find an operating point (failure note "Line bench found no operating point with the product's cells"). The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, and every node carries 1 Gohm to ground. Transients use trap with a 2 ps step ceiling and ``itl4=100``. Ceilings of 3 and 4 ps aborted, and at ff a few points abort at 2 ps, so every point whose transient aborted or whose operating point failed is run once more alone with a 1 ps ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings"). The bench prints the count as rerun_points, and it fails when a rerun aborts too or when ngspice exits with an error.
+
+D is the time from a rising edge of ref to the matching rising edge of ph4, at vdd/2, paired by count from a start where both sit at one level. It is taken on the last pair whose ref edge comes after the settling time, 2.25 cycles into a 3.75-cycle run at 5 GHz and 3.25 cycles into a 4.75-cycle run at 3 GHz. A point where ref or ph4 fails to reach 10% of either rail after that has no delay. At 5 GHz the bench sweeps vctrl over 7 points from 0.2 V to vdd - 0.2 V in every band, and at 3 GHz it runs the two ends of the window. Each point runs from its own operating point, since the bias takes about a nanosecond to settle after a step of vctrl.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - delay_min_ps
+   * - delay_min_ps, band0_top_ps
      - D in band 0 at vctrl = vdd - 0.2 V, 5 GHz
    * - delay_max_ps
      - D in band 7 at vctrl = 0.2 V, 3 GHz
+   * - bottom_max_ps
+     - largest D of any band at vctrl = 0.2 V, 3 GHz
    * - overlap_pct
      - smallest overlap of adjacent bands over the window at 3 GHz, as a share of the narrower band's span
    * - span_min_pct
      - smallest half span of a band at 3 GHz, as a share of its centre
-   * - lock_band
-     - the band whose 100 ps point at 5 GHz lies nearest vdd/2
-   * - vctrl_at_100ps_v, kdl_ns_per_v
-     - vctrl and dD/dvctrl of the line at 100 ps in that band (quadratic through the three nearest points)
+   * - search_band
+     - the band search's choice at 5 GHz: the slowest band whose D at vctrl = vdd/2 is below 100 ps (a point that did not swing reads late), or band 0 if none is and band 0 is below 100 ps at the window top
+   * - vctrl_search_v, kdl_search_ns_per_v
+     - vctrl and dD/dvctrl where the search band holds 100 ps (quadratic through the three nearest points)
+   * - search_position
+     - vctrl_search_v as a share of the window, 0 at 0.2 V and 1 at vdd - 0.2 V
+   * - lock_band, vctrl_at_100ps_v, kdl_ns_per_v
+     - the band whose 100 ps point lies nearest vdd/2, and vctrl and dD/dvctrl there
    * - ibias_ua, icp_ref_ua
-     - supply current of rbias and current of the vbcp diode at that point
-   * - search_band, vctrl_search_v, kdl_search_ns_per_v
-     - the slowest band whose delay at the window top is below 100 ps at 5 GHz (the band search's choice), and vctrl and K_DL where that band holds 100 ps
+     - supply current of rbias and current of the vbcp diode at the search band's 100 ps point
 
-The bench writes the table D(vctrl, band, frequency) as ``line_table.csv`` in its run folder. ``scripts/plot_tuning.py`` plots it, and ``doc/plots/tuning_tt.png`` was made from the tt run below.
+The bench writes the table D(vctrl, band, frequency) as ``line_table.csv`` in its run folder, and the model's fit reads the same deck through ``sweep_deck`` and ``collect``. ``scripts/plot_tuning.py`` plots the table, and ``doc/plots/tuning_tt.png`` was made from the tt run below.
 
-Results at tt
--------------
+Results
+-------
 
-From ``signoff sim <config> line --corner tt`` (transistors, schematic netlists with 0.15 fF on every inner net). A dash marks a point where the taps did not swing fully at 5 GHz.
+The tt and ss columns come from runs of ``signoff sim <config> line --corner CORNER -j 1`` on transistors (schematic netlists with 0.15 fF on every inner net). The configuration was a copy of ``signoff/lulvane.toml`` with the bench's cell list extended, and those runs used copies of the circuits in which ``dll_core`` already passed the band bits to ``detect``, made while the two files disagreed on that port list. They ran before ``itl4=100`` and the reruns at 1 ps were added, and no point of theirs aborted. A later tt run on the present circuits and cells, stopped by its 30-minute limit after 62 of its 72 points, reproduced every 5 GHz point within 0.1 ps. The ff column comes from the bench's own deck and measurement code run outside signoff in two halves (5 GHz and 3 GHz) at once, on the ff header and cells of a signoff run. The figures were computed from each run's table by the present measurement code, and the CPU is that of one thread (tt and ss estimated from the ngspice process's CPU clock part way through, ff the sum of the two halves, five of whose points were rerun at 1 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - delay_min_ps
+     - 52.38
+     - 69.82
+     - 40.60
+   * - delay_max_ps
+     - 236.46
+     - 224.97
+     - 231.96
+   * - overlap_pct
+     - 91.3
+     - 88.4
+     - 90.8
+   * - span_min_pct
+     - 39.8
+     - 29.0
+     - 44.1
+   * - bottom_max_ps
+     - 236.46
+     - 224.97
+     - 231.96
+   * - search_band
+     - 3
+     - 1
+     - 4
+   * - vctrl_search_v
+     - 0.3463
+     - 0.3136
+     - 0.3533
+   * - search_position
+     - 0.488
+     - 0.429
+     - 0.458
+   * - kdl_search_ns_per_v
+     - 0.317
+     - 0.253
+     - 0.340
+   * - lock_band
+     - 3
+     - 1
+     - 5
+   * - vctrl_at_100ps_v
+     - 0.3463
+     - 0.3136
+     - 0.3801
+   * - kdl_ns_per_v
+     - 0.317
+     - 0.253
+     - 0.297
+   * - ibias_ua
+     - 31.23
+     - 23.20
+     - 41.52
+   * - icp_ref_ua
+     - 11.07
+     - 8.13
+     - 14.81
+   * - CPU (min)
+     - about 22
+     - about 20
+     - 27
+
+Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%. Band 0 stays under 80 ps at the ss window top, the slowest band is above 190 ps at the window bottom and no band reaches 400 ps there.
+
+The search band holds 100 ps just below mid-window at every corner, because the next slower band already reads late there. Adjacent bands differ by 6 to 16% at mid-window, so the lock point sits at most one band step below vdd/2 (36 mV at ss, the largest). A drift of 3% in delay moves it by 9 to 12 mV, under a quarter of the window (66 mV at ss) at every corner.
+
+Delay at tt
+-----------
+
+From the tt run above (ps, transistors). A dash marks a point where the taps did not swing fully.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - 5 GHz, 0.2 V (ps)
-     - 5 GHz, 0.35 V (ps)
-     - 5 GHz, 0.5 V (ps)
-     - 3 GHz, 0.2 V (ps)
-     - 3 GHz, 0.35 V (ps)
-     - 3 GHz, 0.5 V (ps)
+     - 5 GHz, 0.20 V
+     - 5 GHz, 0.30 V
+     - 5 GHz, 0.35 V
+     - 5 GHz, 0.40 V
+     - 5 GHz, 0.50 V
+     - 3 GHz, 0.20 V
+     - 3 GHz, 0.50 V
    * - 0
-     - 133.2
-     - 81.0
-     - 58.3
-     - 139.3
-     - 77.3
-     - 57.6
+     - 114.7
+     - 85.9
+     - 71.2
+     - 61.7
+     - 52.4
+     - 123.6
+     - 52.1
    * - 1
-     - 150.8
-     - 93.4
-     - 67.3
-     - 162.0
-     - 90.4
-     - 66.3
+     - 127.0
+     - 96.3
+     - 80.4
+     - 69.5
+     - 58.7
+     - 141.9
+     - 58.3
    * - 2
-     - 168.4
-     - 105.8
-     - 76.4
-     - 183.4
-     - 104.0
-     - 75.1
+     - 139.6
+     - 107.1
+     - 90.2
+     - 78.1
+     - 65.9
+     - 159.5
+     - 65.5
    * - 3
-     - \-
-     - 117.7
-     - 85.2
-     - 204.2
-     - 118.0
-     - 84.0
+     - 151.1
+     - 116.8
+     - 98.6
+     - 85.9
+     - 72.6
+     - 174.8
+     - 72.2
    * - 4
      - \-
-     - 129.7
-     - 93.8
-     - 225.7
-     - 131.9
-     - 92.9
+     - 128.0
+     - 108.8
+     - 95.1
+     - 80.6
+     - 193.9
+     - 80.4
    * - 5
      - \-
-     - 140.4
-     - 102.6
-     - 246.6
-     - 144.7
-     - 102.0
+     - 136.7
+     - 116.8
+     - 102.5
+     - 87.2
+     - 208.6
+     - 87.3
    * - 6
      - \-
-     - 151.0
-     - 111.1
-     - 265.2
-     - 157.4
-     - 111.1
+     - 145.5
+     - 125.4
+     - 110.5
+     - 94.4
+     - 223.3
+     - 94.9
    * - 7
      - \-
-     - 160.4
-     - 119.5
-     - 280.9
-     - 170.4
-     - 120.2
+     - 152.5
+     - 132.8
+     - 117.4
+     - 100.7
+     - 236.5
+     - 101.9
 
-The same run gives the bias currents below (band 0, 3 GHz).
+The same run gives the pump reference (vbcp diode current) in band 0 at 5 GHz: 5.5, 8.0, 10.6, 13.9 and 20.5 uA at 0.20, 0.30, 0.35, 0.40 and 0.50 V.
 
-.. list-table::
-   :header-rows: 1
+Operating point
+---------------
 
-   * - vctrl (V)
-     - 0.20
-     - 0.25
-     - 0.30
-     - 0.35
-     - 0.40
-     - 0.45
-     - 0.50
-   * - rbias supply (uA)
-     - 14.0
-     - 16.9
-     - 22.6
-     - 30.4
-     - 39.4
-     - 49.0
-     - 58.5
-   * - vbcp diode (uA)
-     - 5.0
-     - 6.3
-     - 8.6
-     - 11.6
-     - 14.7
-     - 18.1
-     - 21.0
-
-Figures
--------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - delay_min_ps
-     - 58.26
-     - 79.22
-     - 44.30
-   * - delay_max_ps
-     - 280.95
-     - 271.40
-     - 277.16
-   * - overlap_pct
-     - 89.3
-     - 85.8
-     - 88.0 (bands 0 to 6)
-   * - span_min_pct
-     - 40.1
-     - 29.4
-     - 44.4 (bands 0 to 6)
-   * - lock_band
-     - 1
-     - 0
-     - 3
-   * - vctrl_at_100ps_v
-     - 0.3327
-     - 0.3288
-     - 0.3716
-   * - kdl_ns_per_v
-     - 0.3648
-     - 0.2582
-     - 0.3434
-   * - ibias_ua
-     - 27.81
-     - 23.77
-     - 44.28
-   * - icp_ref_ua
-     - 9.94
-     - 8.31
-     - 15.07
-   * - search_band
-     - 4
-     - 2
-     - 6
-   * - vctrl_search_v
-     - 0.4559
-     - 0.4538
-     - 0.5086
-   * - kdl_search_ns_per_v
-     - 0.172
-     - 0.105
-     - 0.133
-
-Each column comes from one run of ``signoff sim <config> line --corner CORNER`` on transistors with schematic netlists. The tt run took 7 min 22 s of CPU and the ss run 6 min 51 s. The tt and ss runs printed every figure but the last three, which the bench's present measurement code computed afterwards from the ``line_table.csv`` of the same runs. The ff run failed. ngspice aborted two of its 112 transients with "Timestep too small" at 24 ps (band 7 at vctrl = 0.535 V, at both frequencies), so the bench exited with an error. The ff column was computed by the same code from the other 110 points of that run, leaving band 7 out of the overlap, the span and the lock search. A rerun of the failed point with a 1 ps step ceiling had not finished after 10 minutes and was stopped.
-
-The lock point nearest mid-window stays between 0.33 V and 0.37 V with K_DL from 0.26 to 0.37 ns/V at the three corners. The band search, however, picks the slowest band that is early at the window top, and because adjacent bands differ by only about 10%, that band holds 100 ps within 0.05 V of the window top, where K_DL falls to 0.10 to 0.17 ns/V. Searching at mid-window (the slowest band whose delay at vctrl = vdd/2 is below T/2) would pick band 1 at tt, band 0 at ss and band 2 at ff, which lock between 0.32 V and 0.35 V.
+An exploratory ``.op`` of the conditioning stage, the line and rbias, with ideal clock levels and vctrl at vdd/2, converged at all eight band codes at tt, ss and ff (transistors), each after gmin stepping through the capacitors' singular internal nodes. Every point of the line bench found its operating point at the three corners.
 
 Matching
 --------
 
-The starving devices meet the 48-fin floor, but the stage misses the budget of 0.13 ps sigma a transition. An exploratory run at tt (band 1, vctrl = 0.333 V, 5 GHz, not a committed bench) shifted the threshold of one device of stage 2 by 10 mV and measured that stage's edges. The PMOS starving device moved its rising edge by 1.72 ps and the NMOS device its falling edge by 1.87 ps, about 0.4 ps sigma at 48 fins. An 8-fin inverter device moved its edge by 0.7 ps, also about 0.4 ps sigma, while a 2-fin keeper moved an edge by 0.06 ps or less. The degeneration in rbias lowers K_DL without lowering the stage's own sensitivity to its starving devices. Doubling every stage device lowers the sigma by about 1.4 and speeds the line up, so it needs the bands and the bias set again. The mismatch bench was not run.
+The starving devices are 60 fins, above the 48-fin floor, and the keepers are 2 fins. An exploratory run of the earlier 48-fin stage at tt, before the product's tap loads were in the bench, moved a stage edge by 1.72 ps (PMOS starving device) and 1.87 ps (NMOS) for a 10 mV threshold shift, and by 0.06 ps or less for a keeper. The present stage has not been run with mismatch, and the mismatch bench decides whether it meets the tap-error budget.
 
 Not covered
 -----------
 
-The bench has no receiver, duty-correction loop, interpolator, output buffer or sampler, and it was not run with input duty of 48% and 52%. The ff run does not complete (see above). The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were not run.
-
-Line in the product
--------------------
-
-After the runs above, the line was given a conditioning stage in front of it (one more ``dstage`` with band loads, so that stage 1 sees starved edges like every other stage, see ``doc/failures/detector-slope-offset.rst``), the band loads' bodies were moved from vss to their band bit, and the bench now drives the band bits through 100 ohm. The tables above describe the bare line and were not run again. The figures below come from the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - delay_min_ps
-     - 60.82
-     - 82.27
-     - 46.25
-   * - delay_max_ps
-     - 294.99
-     - 284.04
-     - 289.08
-   * - overlap_pct
-     - 89.6
-     - 86.0
-     - 88.5
-   * - lock_band
-     - 1
-     - 0
-     - 3
-   * - vctrl_at_100ps_v
-     - 0.3425
-     - 0.3462
-     - 0.3800
-   * - kdl_ns_per_v
-     - 0.339
-     - 0.230
-     - 0.306
-   * - icp_ref_ua
-     - 10.27
-     - 9.29
-     - 16.88
-
-The ff run now completes, so band 7 is included there.
+No whole signoff run of the bench at ff with the present code has completed. The bench was not run with the input's duty at 48% and 52%, nor at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The pfd and the release retimer are left out, so refd and fbd miss their gate load, which reaches ph0 only through its detector buffer.

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 from benches.line_measure import (figures, line_delay, lock_point, overlap_pct, point_delay, read_table,
                                   search_point, span_pct, write_table)
 from benches.waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 0.7
 PERIOD = 200e-12
@@ -44,7 +47,16 @@ def test_tap_ahead_of_ref_fails():
         line_delay(time, clock(time, 40e-12), clock(time, 0), VDD, settle=2 * PERIOD)
 
 
-def test_tap_that_starts_high_fails():
+def test_delay_from_a_high_start():
+    time = grid()
+    ref = VDD - clock(time, 0)
+    tap = VDD - clock(time, 100e-12)
+    assert ref[0] > VDD / 2 and tap[0] > VDD / 2
+    delay = line_delay(time, ref, tap, VDD, settle=2 * PERIOD)
+    assert delay == pytest.approx(100e-12, abs=0.2e-12)
+
+
+def test_tap_that_starts_at_the_other_level_fails():
     time = grid()
     with pytest.raises(WaveError):
         line_delay(time, clock(time, 0), clock(time, 100e-12, invert=True), VDD, settle=2 * PERIOD)
@@ -60,10 +72,10 @@ def test_missing_or_garbled_wave_file_fails(tmp_path):
     with pytest.raises(WaveError):
         point_delay(tmp_path / "absent.txt", VDD, 0)
     path = tmp_path / "garbled.txt"
-    path.write_text(" time v(ckp)\n 0 0\n 1e-12 zero\n")
+    path.write_text(" time v(ref)\n 0 0\n 1e-12 zero\n")
     with pytest.raises(WaveError):
         point_delay(path, VDD, 0)
-    path.write_text(" time v(ckp)\n 0 0\n 1e-12 0\n 2e-12 0\n")
+    path.write_text(" time v(ref)\n 0 0\n 1e-12 0\n 2e-12 0\n")
     with pytest.raises(WaveError):
         point_delay(path, VDD, 0)
 
@@ -81,10 +93,11 @@ def test_span_is_half_width_over_centre():
 
 
 def table(slopes, offsets, vdd=VDD):
+    """Straight delay curves, 7 points at 5 GHz and the window ends at 3 GHz."""
     rows = []
-    for frequency in (5.0, 3.0):
+    for frequency, points in ((5.0, 7), (3.0, 2)):
         for band, (slope, offset) in enumerate(zip(slopes, offsets)):
-            for vctrl in np.linspace(0.2, vdd - 0.2, 7):
+            for vctrl in np.linspace(0.2, vdd - 0.2, points):
                 rows.append({"frequency_ghz": frequency, "band": band, "vctrl_v": float(vctrl),
                              "delay_ps": offset - slope * vctrl, "ibias_ua": 100 * vctrl,
                              "icp_ref_ua": 25 * vctrl})
@@ -105,24 +118,42 @@ def test_figures_of_a_known_table():
     offsets = [150.0 + 25 * band for band in range(8)]
     result = figures(table(slopes, offsets), VDD)
     assert result["delay_min_ps"] == pytest.approx(150.0 - 200.0 * 0.5)
+    assert result["band0_top_ps"] == pytest.approx(150.0 - 200.0 * 0.5)
     assert result["delay_max_ps"] == pytest.approx(325.0 - 340.0 * 0.2)
+    assert result["bottom_max_ps"] == pytest.approx(325.0 - 340.0 * 0.2)
     assert result["lock_band"] == 1
     assert result["vctrl_at_100ps_v"] == pytest.approx(75.0 / 220.0)
     assert result["kdl_ns_per_v"] == pytest.approx(0.22)
-    assert result["ibias_ua"] == pytest.approx(100 * 75.0 / 220.0)
-    assert result["search_band"] == 3
-    assert result["vctrl_search_v"] == pytest.approx(125.0 / 260.0)
-    assert result["kdl_search_ns_per_v"] == pytest.approx(0.26)
+    # at 0.35 V band 1 reads 98 ps and band 2 reads 107 ps
+    assert result["search_band"] == 1
+    assert result["vctrl_search_v"] == pytest.approx(75.0 / 220.0)
+    assert result["search_position"] == pytest.approx((75.0 / 220.0 - 0.2) / 0.3)
+    assert result["kdl_search_ns_per_v"] == pytest.approx(0.22)
+    assert result["icp_ref_ua"] == pytest.approx(25 * 75.0 / 220.0)
 
 
-def test_search_takes_the_slowest_band_that_is_early_at_the_top():
-    rows = table([300.0, 300.0, 300.0], [190.0, 240.0, 260.0])
-    band, vctrl, slope = search_point(rows, 5.0, 100.0)
-    assert (band, vctrl, slope) == (1, pytest.approx(140.0 / 300.0), pytest.approx(300.0))
-    rows = table([300.0, 300.0, 300.0], [260.0, 240.0, 190.0])
-    assert search_point(rows, 5.0, 100.0)[0] == 2
+def test_search_takes_the_slowest_band_that_is_early_at_mid_window():
+    rows = table([300.0, 300.0, 300.0], [190.0, 200.0, 260.0])
+    band, vctrl, slope = search_point(rows, 5.0, 100.0, 0.35, 0.5)
+    assert (band, vctrl, slope) == (1, pytest.approx(1.0 / 3.0), pytest.approx(300.0))
+    rows = table([300.0, 300.0, 300.0], [260.0, 200.0, 190.0])
+    assert search_point(rows, 5.0, 100.0, 0.35, 0.5)[0] == 2
+
+
+def test_search_falls_back_to_band_zero_at_the_top():
+    rows = table([300.0, 300.0], [220.0, 260.0])
+    band, vctrl, slope = search_point(rows, 5.0, 100.0, 0.35, 0.5)
+    assert (band, vctrl, slope) == (0, pytest.approx(0.4), pytest.approx(300.0))
     with pytest.raises(WaveError):
-        search_point(table([300.0], [260.0]), 5.0, 100.0)
+        search_point(table([300.0], [260.0]), 5.0, 100.0, 0.35, 0.5)
+
+
+def test_search_reads_a_band_that_did_not_swing_as_late():
+    rows = table([300.0, 300.0], [190.0, 200.0])
+    for row in rows:
+        if row["band"] == 1 and row["frequency_ghz"] == 5.0 and math.isclose(row["vctrl_v"], 0.35):
+            row["delay_ps"] = math.nan
+    assert search_point(rows, 5.0, 100.0, 0.35, 0.5)[0] == 0
 
 
 def test_missing_band_or_unswinging_end_fails():
@@ -159,3 +190,62 @@ def test_plot_needs_a_table(tmp_path):
     assert (tmp_path / "tuning.png").stat().st_size > 1000
     with pytest.raises(WaveError):
         read_table(tmp_path / "missing.csv")
+
+
+def test_core_keeps_every_tap_cell_and_drops_the_loop(tmp_path):
+    from benches.line import LEFT_OUT, core_without_loop
+    kept = core_without_loop(ROOT / "circuits" / "dll_core.spice")
+    names = [line.split()[0].lower() for line in kept if line.split()]
+    assert not set(LEFT_OUT) & set(names)
+    for cell in ("xrx", "xdcc", "xpre", "xline", "xbias", "xbuffb", "xbuf4", "xdetect"):
+        assert cell in names
+    text = (ROOT / "circuits" / "dll_core.spice").read_text()
+    broken = tmp_path / "core.spice"
+    broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcp ")) + "\n")
+    with pytest.raises(WaveError):
+        core_without_loop(broken)
+
+
+def test_interpolator_code_four_splits_the_first_segment():
+    from benches.line import pi_controls
+    levels = pi_controls(4)
+    assert [levels[f"w{k}"] for k in range(8)] == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert levels["sel_even0"] == levels["sel_odd0"] == 0
+
+
+def test_input_starts_at_its_common_mode_and_falls_first():
+    from benches.line import INPUT_CM, INPUT_SWING, input_pwl
+    values = [float(field) for field in input_pwl(2).split()[1::2]]
+    assert values[0] == values[1] == INPUT_CM
+    assert values[2] == pytest.approx(INPUT_CM - INPUT_SWING)
+    inverted = [float(field) for field in input_pwl(2, invert=True).split()[1::2]]
+    assert inverted[2] == pytest.approx(INPUT_CM + INPUT_SWING)
+
+
+def test_an_aborted_or_failed_run_is_a_failure():
+    from benches.line import failed
+    assert failed(0, "doAnalyses: TRAN:  Timestep too small; trouble with node \"inp\"")
+    assert failed(0, "tran simulation(s) aborted")
+    assert failed(1, "")
+    assert not failed(0, "No. of Data Rows : 875")
+
+
+def test_window_keeps_mid_window_as_a_point():
+    from benches.line import window
+    assert window(0.7)[3] == pytest.approx(0.35)
+    assert window(0.665, points=5)[2] == pytest.approx(0.3325)
+    assert list(window(0.7, 3.0)) == pytest.approx([0.2, 0.5])
+
+
+def test_a_point_that_stops_short_is_incomplete(tmp_path):
+    from benches.line import incomplete, stop_time
+    stop = stop_time(5.0)
+    path = tmp_path / "point.txt"
+    assert incomplete(path, 5.0)
+    times = np.linspace(0, stop, 50)
+    path.write_text(" time v(ref)\n" + "".join(f" {t:.6e} 0\n" for t in times))
+    assert not incomplete(path, 5.0)
+    path.write_text(" time v(ref)\n" + "".join(f" {t:.6e} 0\n" for t in times[:30]))
+    assert incomplete(path, 5.0)
+    path.write_text(" time v(ref)\n 0 0\n 1e-12 nan\n")
+    assert incomplete(path, 5.0)
