@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl logic lock behavioural test unit signoff plots model bringup wires2x datasheet clean
+.PHONY: all netlists rtl logic lock lock47 behavioural test unit signoff plots model bringup wires2x datasheet clean
 
 all: netlists rtl
 
@@ -32,6 +32,12 @@ lock: netlists rtl
 logic: rtl
 	$(PYTHON) benches/logic.py
 
+model: netlists rtl
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+lock47: netlists rtl
+	signoff sim $(CONFIG) lock47 --corner tt
+
 behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log 2>&1; tail -20 run.log
@@ -47,7 +53,7 @@ test: unit signoff
 plots:
 	$(PYTHON) scripts/plot_lock.py build/signoff/lulvane.sim.lock/spec/lock/tt/lock.dat doc/plots/lock_tt.png
 
-model bringup wires2x datasheet:
+bringup wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

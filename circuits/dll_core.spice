@@ -1,5 +1,5 @@
 * receiver, delay line, loop and detectors
-.subckt dll_core inp inn band0 band1 band2 force_top rel lead_q dcc_hold clk625 ref vctrl
+.subckt dll_core inp inn band0 band1 band2 force_top force_mid rel lead_q dcc_hold clk625 ref vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 order0 order1 order2 order3 order4 order5 order6 order7
 + lead win_early win_late vdd vss
 
@@ -37,12 +37,12 @@ xbufdiv ckb dummyd vdd vss detbuf
 * detector, release and pump
 xpfd refd fbd en_ref en_fb up upb dn dnb vdd vss pfd
 xretime refd fbd rel lead_q en_ref en_fb vdd vss retime
-xcp up upb dn dnb vbcp force_top vctrl vdd vss cp
-xfilter vctrl vss cfilt
+xcp up upb dn dnb vbcp force_top force_mid vctrl vdd vss cp
+xfilter vctrl vdd vss cfilt
 
 * order and window detection
 xdetect refd fbd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk625 order0 order1 order2 order3 order4 order5 order6 order7
-+ lead win_early win_late vdd vss detect
++ lead win_early win_late vbn vbp band0 band1 band2 vdd vss detect
 
 * logic clock
 xdiv ck clk625 vdd vss div8

@@ -1,10 +1,10 @@
 * whole lane clocking: dll core, interpolator and output buffers
-.subckt lulvane inp inn band0 band1 band2 force_top rel lead_q dcc_hold
+.subckt lulvane inp inn band0 band1 band2 force_top force_mid rel lead_q dcc_hold
 + sel_even0 sel_even1 sel_odd0 sel_odd1 w0 w1 w2 w3 w4 w5 w6 w7
 + clk625 ref vctrl out0 out1 out2 out3 out4 out5 out6 out7 sclk sclkb
 + order0 order1 order2 order3 order4 order5 order6 order7 lead win_early win_late vdd vss
 
-xcore inp inn band0 band1 band2 force_top rel lead_q dcc_hold clk625 ref vctrl
+xcore inp inn band0 band1 band2 force_top force_mid rel lead_q dcc_hold clk625 ref vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 order0 order1 order2 order3 order4 order5 order6 order7
 + lead win_early win_late vdd vss dll_core
 

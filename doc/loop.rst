@@ -1,68 +1,116 @@
 Loop design
 ===========
 
-The loop is first order. Each reference cycle the pump moves vctrl by I_cp times the phase error over C_f, and the line answers with K_DL times that change, so the error shrinks by the factor (1 - a) a cycle with a = K_DL I_cp / C_f. The pump current is mirrored from the replica bias (I_cp is four times the current of the vbcp diode), so it follows the starving current and not the band's load.
+The loop is first order. Each reference cycle the pump moves vctrl by I_cp times the phase error over C_f, and the line answers with K_DL times that change, so the error shrinks by the factor (1 - a) a cycle with a = K_DL I_cp / C_f. The pump current is mirrored from the replica bias, so it follows the starving current and not the band's load. K_DL at the lock point is measured by the lock bench itself at every corner (preset_kdl_ns_per_v in the table below), from the preset reads around the lock point.
 
-Design values at tt
--------------------
+Lock bench
+----------
 
-The values below were set from the line bench, not from hand estimates.
+The lock bench (``benches/lock.py``) is a command bench. At whatever corner it runs, it first finds its presets by short transistor runs of the product deck, then runs the whole DLL from those presets until vctrl has settled. Both kinds of run contain the same top level ``lulvane`` (receiver, duty correction, conditioning stage, line and bias, detector buffers, detector, retimer, pump and filter, order and window flops, divider, interpolator and the ten output buffers into 10 fF each). The forwarded clock is a differential pulse of 200 mV peak with 30 ps edges from 50 ohm on each side, at a common mode of 0.375 V. Nothing is chosen from the supply voltage or the corner's name.
+
+Preset reads
+~~~~~~~~~~~~
+
+In a read, the logic's outputs come from kit tie cells through kit buffers, so the detector is held, no force is applied, the interpolator code is 0 and the band bits are those of the read. vctrl and the receiver's trim are held by the bench's sources. A read runs 10 cycles with a 2 ps ceiling and is measured over the last 4. It gives three numbers:
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-     - Source
-   * - lock band and vctrl at D = 100 ps
-     - band 1, 0.3425 V
-     - line bench at tt (``signoff sim signoff/lulvane.toml line --corner tt``), transistors
-   * - K_DL at 100 ps
-     - 0.339 ns/V
-     - same run
-   * - pump reference (vbcp diode) at that point
-     - 10.27 uA
-     - same run
-   * - I_cp
-     - 41 uA (four times the reference)
-     - pump mirror ratio; the pfdcp bench measured 39 uA from a 10 uA reference at tt
-   * - C_f
-     - 100 fF
-     - ``cfilt``, plus about 1 fF of route load
-   * - a
-     - 0.139
-     - computed from the three rows above
-   * - bandwidth
-     - about 110 MHz (a f_ref / 2 pi)
-     - computed, inside the specification's 40 to 250 MHz
+     - Definition
+   * - line delay D
+     - each falling edge of ref followed through ph1 to ph4 falling, then ph0's rise beside it, minus the ref fall; this holds up to two periods, so a band past one period reads late
+   * - detector error
+     - ph0's rise minus the ref rise that follows the same ref fall, as the detector pairs them
+   * - high-time difference
+     - mean high time of ph4 minus that of ph0, both at vdd/2
 
-Lock run at tt
---------------
+The band follows the sequencer's rule. Three successive-approximation reads at mid-window (vctrl = vdd/2, trim = vdd/2) find the slowest band that reads early (D < T/2). If that leaves band 0, band 0 is read at mid-window and, when it reads late there, at the window top (vdd - 0.2 V). A band 0 that reads late at the top ends the bench with CAL_FAIL.
 
-The lock bench (``benches/lock.sp``) runs the whole DLL on transistors with the logic cosimulated in Icarus: receiver, duty correction, conditioning stage, line and bias, detector buffers, detector and release retimer, pump and filter, order and window flops, divider, interpolator and the ten output buffers into 10 fF each. Band 1 and code 0 come from kit tie cells, and the start_preset strap skips the forced start. vctrl is preset to 0.25 V, which leaves ph0 55 ps late, so the release goes to the ref side. The run lasts 36 ns at a 1 ps maximum step and took 17.9 min of CPU on one thread (``signoff sim`` of the lock bench at tt, outside CI).
+In the chosen band the bench then finds the lock point, where the detector error is 0, together with the trim at which ph4 and ph0 are high for equal times. That trim is the dcc's balance, because the dcc settles within 0.12 ps of equal high times (rx bench), and it is taken at the lock point because that is where the dcc holds it once the loop has settled. A read 0.05 V away in vctrl gives the delay slope, a secant read lands near the lock point, and a third read there with the trim 0.02 V higher gives the trim's effect. The trim is probed only near the lock point, because far from it the slow line distorts the duty by tens of picoseconds. Planes are then fitted through the last three reads in vctrl and trim, and their crossing is read next, until the error is within 3 ps and the high-time difference within 0.3 ps. A step is limited to 0.05 V of vctrl and 0.1 V of trim, and the bench fails after three rounds. Finally vctrl is lowered in steps of at most 0.05 V, with the trim held, until the error is 40 ps within 5 ps, so the line starts 40 ps too long and the release goes to ref first.
+
+Start state
+~~~~~~~~~~~
+
+The deck still runs with ``uic``. The band loads now have an operating point, but the divide-by-8 has none, and the transient operating point of the whole deck did not finish in 340 s of CPU (see the failure note on the operating point). Every ``.ic`` is therefore either found by the bench or a documented start state:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - locked
-     - 1
-   * - lock_time_ns (release to the last entry into +/-5 ps)
-     - 4.5
-   * - static_error_ps
-     - 2.69 (ph0 early)
-   * - dj_pp_ps (noiseless run, so deterministic)
-     - 0.26
-   * - power_mw
-     - 0.84
-   * - order_ok
-     - 1
-   * - vctrl_v
-     - 0.389
-   * - tap_error_ps
-     - 0.28
+   * - Nodes
+     - Start level
+   * - vdd and vddl
+     - the supply, so that capacitors to vdd start without the supply's step across them
+   * - vctrl and trim
+     - the presets found by the reads
+   * - nodes of the receiver, the replica bias and the pump
+     - an operating point of those three blocks alone, solved by the bench at the run's vctrl and trim with both clock inputs at the common mode; the input nodes start there too, so the coupling capacitors carry the charge of the mean input
+   * - channel nodes of the band capacitors (line, conditioning stage and window delays)
+     - 0 V for a bit that is on, vdd/2 (a tap's mean level) for a bit that is off
+   * - the dcc's averaging filters
+     - vdd/2, their level at balance
+   * - the divider's nine dynamic nodes
+     - 0 V, one of the start states from which the div8 bench shows it dividing by 8
 
-The error falls from 55 ps to 5 ps in about 22 cycles. The first cycles after the release are slew limited, because the pump current is set by the starving current and is low at 0.25 V, and the later cycles shrink by about 0.85 a cycle. The lock point lies at 0.389 V, 45 mV above the line bench's 100 ps point, because in the loop the line is also loaded by the detector buffers, the dcc inputs and the real samplers and interpolator. The figure ``doc/plots/lock_tt.png`` was drawn from this run by ``scripts/plot_lock.py``.
+Every other node starts at 0 V and settles within the first cycles, long before the release.
 
-The static error comes from the detector and its buffers. The pfdcp bench puts the zero-charge point of the detector and pump 2.6 ps from zero at tt, and the run settles with ph0 2.7 ps early. The window bits and the lock counter of the logic are not in this figure: the locked figure is taken from the waveforms by ``benches/lockmeas.py``.
+Lock run
+~~~~~~~~
+
+The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps come from kit tie cells: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.4 ns and pclk runs at 800 MHz from its own source, asynchronous to clk625. Both reach the logic through 100 ohm and a kit buffer, as do the detector bits, and every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes. The product then spends its 16 cycles in START with the preset held, and releases the detector on the side that the early/late flop has shown in 4 equal consecutive samples.
+
+The run lasts 100 ns with a 2 ps ceiling. The release comes about 70 ns after the start (45 clk625 cycles in the wrapper's own Icarus testbench), most of it in the register writes, the control transfers and START. The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
+
+The run uses a 2 ps ceiling, not the 1 ps step that the Benches section of the architecture gives for jitter, because a 3 ns run of the earlier lock deck took 1.7 times as long at 1 ps (105 s against 61 s). dj_pp_ps is therefore taken from a 2 ps run.
+
+CPU time
+~~~~~~~~
+
+A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling (a 1 ns run at tt with KLU: 593 time points, 3.6 Newton iterations each, 11 ms to load the matrix once). A read costs about 1 min and a corner needs 9 to 12 reads, and the 100 ns lock run costs about 50 min, so a corner needs about an hour of CPU against the 18 minutes in the bench table of the architecture. The release alone comes about 70 ns into the run. The first runs were stopped by the bench's 60-minute time-out (see the failure note on the run time).
+
+Presets found
+-------------
+
+The reads below come from ``signoff sim`` of the lock bench with a private configuration, transistors, outside CI. At tt and ff the search's first version did not converge (its first trim step was taken far from the lock point, where the line distorts the duty). The tt row comes from the search described above (9 reads) before its preset steps were limited to 0.05 V, the ss row from the first version, which converged there (10 reads), and the ff row from the first version's last lock-point read before its preset step failed; the rerun at ff had not finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Lock point (vctrl, trim)
+     - Error and high-time difference there
+     - Preset vctrl
+     - Preset error
+   * - tt
+     - 2 (band 3 reads 100.7 ps at mid-window)
+     - 0.3441 V, 0.3652 V
+     - +0.16 ps, 0.00 ps
+     - 0.2679 V
+     - +42.7 ps
+   * - ss
+     - 0 at mid-window (band 1 reads 103.8 ps)
+     - 0.3217 V, 0.3490 V
+     - -0.44 ps, -0.08 ps
+     - 0.2311 V
+     - +40.3 ps
+   * - ff
+     - 5 (band 6 reads 107.1 ps at mid-window)
+     - 0.4017 V, 0.3837 V
+     - -2.7 ps, +0.05 ps
+     - not reached (the read at 0.212 V found no ph0 edges)
+     - not reached
+
+Near the lock point K_DL is about 0.36 ns/V at tt (band 2, line delay at 0.3438 V and 0.350 V) and 0.33 ns/V at ss (band 0, at 0.3208 V and 0.3270 V). At the ss preset the line's slow edges leave ph4 high 8.5 ps shorter than ph0, against -0.08 ps at the lock point, so the dcc sees a large error for the few nanoseconds that the loop needs to leave the preset.
+
+Lock runs
+---------
+
+No lock transient of this bench has finished yet. The runs at tt, ss and ff with the presets above were still in their preset reads or in the 100 ns transient when this was written, and the earlier runs with the first search were stopped by the time-out or left the search unconverged. The rows lock_tt, lock_all, static_error, dj and power therefore have no figure from this bench yet.
+
+The last finished lock run is that of the earlier deck with strap-driven logic and presets chosen from the supply voltage (36 ns at a 1 ps ceiling, tt, transistors): locked 1, static error 2.69 ps with ph0 early, dj_pp 0.26 ps, 0.84 mW, vctrl 0.389 V, tap error 0.28 ps. ``doc/plots/lock_tt.png`` was drawn from that run by ``scripts/plot_lock.py``, before the line, pump, dcc, order and logic changes of this landing.
+
+Release with a distorted input clock
+------------------------------------
+
+The same bench runs with the input clock at 47% duty (``benches/lock.py --duty 47``, bench lock47 at tt), the case in which the release side was latched from the early/late flop's start-up state and the loop ran to 3T/2. It finds its own presets at that duty, so the trim at the lock point absorbs the input's duty error. The 47% run and the single run at 53% have not been made with this landing's logic, because no CPU slot was free before the report. The 47% failure on the earlier logic is case R23 of the design review.

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.lockmeas import ERROR_LIMIT, lock_trace, supply  # noqa: E402
+from benches.lockmeas import ERROR_LIMIT, LAST_CYCLES, lock_trace, supply  # noqa: E402
 from benches.waves import WaveError, need, read_wrdata  # noqa: E402
 
 
@@ -30,8 +30,12 @@ def plot(columns, vdd, period, out):
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (ns)")
 
+    # the cycles that the locked figure is judged on
+    window = starts[-LAST_CYCLES:] if len(starts) >= LAST_CYCLES else starts
     for axis in (error_axis, vctrl_axis):
         axis.axvline(release * 1e9, ls="--", lw=0.8, color="0.3")
+        if len(window):
+            axis.axvspan(window[0] * 1e9, time[-1] * 1e9, color="C2", alpha=0.1, lw=0)
         axis.grid(True, lw=0.3)
     error_axis.annotate("release", (release * 1e9, 1), xycoords=("data", "axes fraction"),
                         xytext=(3, -12), textcoords="offset points", fontsize=8)
