@@ -6,9 +6,9 @@ Interpolator
 
 The interpolator ``pi`` is a current-mode mixer of one even tap (0, 90, 180 or 270 degrees) and one odd tap (45, 135, 225 or 315 degrees). Each side has four NMOS differential pairs whose gates are wired straight to the taps: a straight and a crossed pair on ph[k] and ph[k+4], and a straight and a crossed pair on ph[k+2] and ph[k+6]. Every tap therefore drives exactly two pair gates of the same size, whatever the code. The selects do not switch the taps. They route the side's tail current through a two-level tree of switches, the low bit choosing between the two tap pairs and the high bit between the straight and the crossed pair, which inverts the side.
 
-Eight equal unit sources (3 fins, 42 nm, mirrored from a resistor-fed diode) are each steered by one weight bit and its local complement, to the odd side when the bit is high and to the even side when it is low. Both sides drain into one pair of 4 kohm loads with 2 fF each, so the summing nodes swing about 0.25 V with edges slow enough to interpolate 25 ps apart (10 to 90% rise of 35 ps at tt). Each summing node is coupled through 4 fF into an inverter held at its trip point by a 400 kohm feedback resistor, and a second inverter gives the full-swing output. ``out`` rises with the interpolated rising edge and ``outb`` is its complement.
+Eight unit sources (42 nm, mirrored from a resistor-fed diode) are each steered by one weight bit and its local complement, to the odd side when the bit is high and to the even side when it is low. Units 1 to 6 have 3 fins and the end units 0 and 7 have 2 fins. The end units are the first and the last to move in every segment, and the smaller end units make the step into a new segment as large as the steps inside it (see Code step). Both sides drain into one pair of 4 kohm loads with 4 fF each, so the summing nodes swing about 0.25 V with edges slow enough for adjacent taps 25 ps apart to overlap. Each summing node is coupled through 4 fF into an inverter held at its trip point by a 400 kohm feedback resistor, and a second inverter gives the full-swing output. ``out`` rises with the interpolated rising edge and ``outb`` is its complement.
 
-The steering is complementary because a fixed reference on the even steering gates leaked current into the idle side. A transmission-gate tap mux was also abandoned, because it loaded a tap more while it was selected. Both faults moved the output when a select changed at zero weight. The cell holds 85 transistors, 5 resistors and 4 capacitors. That is above the 70 transistors aimed for, and the 16 weight-complement transistors are the cost of a clean steer.
+The steering is complementary because a fixed reference on the even steering gates leaked current into the idle side. A transmission-gate tap mux was also abandoned, because it loaded a tap more while it was selected. Both faults moved the output when a select changed at zero weight. The cell holds 85 transistors, 5 resistors and 4 capacitors.
 
 .. list-table:: ``pi`` ports, in subcircuit order
    :header-rows: 1
@@ -39,7 +39,7 @@ The steering is complementary because a fixed reference on the even steering gat
 Code mapping
 ~~~~~~~~~~~~
 
-For code c (0 to 63) the segment is p = c >> 3 and the step k = c & 7, so the output lies c x 3.125 ps after ph0, between ph[p] and ph[p+1]. With n weight bits high the output lies n/8 of the way from the even tap to the odd tap. A select may change only while its own side carries no weight. Going up, the weight moves first and the select follows one cycle later, and going down the order is reversed.
+For code c (0 to 63) the segment is p = c >> 3 and the step k = c & 7, so the output lies c x 3.125 ps after ph0, between ph[p] and ph[p+1]. With n weight bits high the output lies n/8 of the way from the even tap to the odd tap. A select may change only while its own side carries no weight. Going up, the weight moves first and the select follows half a period later, and going down the order is reversed.
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +93,174 @@ For code c (0 to 63) the segment is p = c >> 3 and the step k = c & 7, so the ou
 Testbench
 ~~~~~~~~~
 
-``benches/interp.py`` drives the pi from the locked line. The clock pair reaches ``dline`` through 100 ohm and CMOS inverters of 8 and 8 fins with 15 ps source edges, ``rbias`` turns a fixed vctrl into the starving bias, and every tap carries an ``obuf`` with 10 fF and 1 fF standing in for the sampler and detector gates. Before the sweep the bench runs the line for six periods at seven vctrl points from 0.2 V to vdd - 0.2 V, in band 1 first and then bands 0, 2 and 3, and takes the first band whose delay (ckp rising to ph4 rising) crosses 100 ps inside that window. vctrl is then set by linear interpolation between the two points around 100 ps. ``out`` and ``outb`` each drive an ``obuf`` with 10 fF.
+``benches/interp.py`` drives the pi from the product itself. It builds the line bench's deck, which is the whole ``lulvane`` with the divider, detector, retimer, pump and filter taken out and vctrl held by the bench, so every tap carries the next stage, the pi, an ``obuf``, the order samplers, the detector buffer or its dummy and the route loads, and ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The forwarded clock arrives through 50 ohm with 37.5 ps edges, the dcc is held at its centre trim, and the pi's selects and weights are driven through 100 ohm, replacing the line bench's fixed code.
 
-One transient at a 1 ps ceiling holds the first code for 16 periods, then steps up through all 64 codes and round the wrap, then down through all 64 codes, two periods a code, with every select moved in the order above. The delay of each out rising edge is taken from the last rising edge of ph0. With ``--taps inverters`` the line is replaced by eight pulse sources through 300 ohm and CMOS inverters (3 and 4 fins, 4 fF of route each), which shows the pi alone.
+The bench finds its own operating point at whatever corner it runs. Short reads of the line bench's point deck (3.75 periods) carry out the sequencer's band search at the pump's mid-window level (vdd/2): a binary search in three reads for the slowest band whose delay from ref to ph4 is under T/2, with band 0 read again at the window top when it is late at mid-window. vctrl for 100 ps in that band is then found by regula falsi inside the window. The short reads land about 3 ps short of the delay that the line keeps in a long run, so the final vctrl comes from reads of 16 periods, stepped by the slope of the short reads until the delay is within 0.2 ps of 100 ps.
 
-The figures are:
+The sweep holds code 0 for 16 periods, steps up through all 64 codes and round the wrap, then down through all 64 codes, two periods a code, with every select moved in the order above. Controls switch 60 ps after a period boundary with 15 ps edges. The delay of each ``out`` rising edge is taken from the last rising edge of ph0, and each code's delay is that of the last edge while the code is held. With ``--taps inverters`` the pi alone runs on eight pulse sources through 300 ohm and CMOS inverters (3 and 4 fins, 4 fF of route each), which separates the pi from the line.
 
-* ``inl_lsb``, the largest deviation from ideal 3.125 ps steps after the mean is removed (gain is not removed), the worse of the up and down sweeps, using the last edge of each code.
-* ``dnl_lsb``, the largest deviation of a settled code step from 1 LSB, the wrap included.
-* ``max_step_lsb``, the largest change between any two successive out edges during both sweeps, so each segment boundary is crossed both ways with its select change. A missing or extra edge counts as half a period.
-* ``mux_skew_ps``, the largest error of the spacing between successive eight-phase codes (c = 8p) against the 25 ps tap spacing, which shows a skew between the even and odd paths.
-* ``sum_edge_ps``, the 10 to 90% rise of the summing node at code 0.
-* ``pi_power_mw``, the pi's own supply.
-* ``line_band``, ``vctrl_v`` and ``line_delay_ps``, the lock point used and the line delay measured in the sweep itself.
+.. list-table:: Printed figures
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - inl_lsb
+     - largest deviation from ideal 3.125 ps steps with the mean removed (gain is not removed), the worse of the two sweeps
+   * - dnl_lsb
+     - largest deviation of a held code's step from 1 LSB, the wrap included
+   * - max_step_lsb
+     - largest change between any two successive ``out`` edges during both sweeps, so each segment boundary is crossed both ways with its select change. A missing or extra edge counts as half a period
+   * - sweep_gap_lsb
+     - largest difference between a code's delay in the up and the down sweep
+   * - mux_skew_ps
+     - difference of the mean latencies of the four odd and the four even taps' paths, from the codes 8p, each against its own tap's rising edge
+   * - tap_grid_ps
+     - largest deviation of the eight taps' rising edges from an even grid through their mean
+   * - sum_edge_ps
+     - 10 to 90% rise of the summing node ``sump`` at code 0
+   * - line_band, vctrl_v
+     - operating point found by the bench (line only)
+   * - line_delay_ps
+     - median delay from ref to ph4 over the sweep (line only)
+   * - pi_power_mw
+     - the pi's own supply (``--taps inverters`` only)
+
+Results
+~~~~~~~
+
+Every figure below is from transistors on the schematic netlists (0.15 fF on every inner net). The runs named ``sim`` are ``signoff sim`` of this bench on a private copy of the configuration whose interp entry carries the cells of the product deck. The runs named ``direct`` are ``benches/interp.py`` run at that corner's signoff header with the netlists of the ss run, because the tree's netlists changed while the runs were made. The ngspice CPU time of each run includes its operating-point reads.
+
+.. list-table:: ``interp`` bench on the product deck
+   :header-rows: 1
+
+   * - Figure
+     - tt, before attempts 2 and 3 (sim)
+     - tt (direct)
+     - ss (sim)
+   * - line_band
+     - 3
+     - 3
+     - 1
+   * - vctrl_v
+     - 0.3461
+     - 0.3544
+     - 0.3227
+   * - line_delay_ps
+     - 102.9
+     - 99.93
+     - 99.92
+   * - inl_lsb
+     - 1.287
+     - 1.066
+     - 0.889
+   * - dnl_lsb
+     - 0.462
+     - 0.515
+     - 0.877
+   * - max_step_lsb
+     - 1.362
+     - 1.367
+     - 1.310
+   * - sweep_gap_lsb
+     - 0.507
+     - 0.631
+     - 0.884
+   * - mux_skew_ps
+     - 1.79
+     - 1.62
+     - 1.04
+   * - tap_grid_ps
+     - 2.63
+     - 1.94
+     - 2.54
+   * - sum_edge_ps
+     - 42.2
+     - 53.7
+     - 63.2
+   * - CPU minutes
+     - 14.2
+     - 20.1
+     - 19.8
+
+The first tt run took its vctrl from short reads only, so its line ran at 102.9 ps instead of 100 ps. The later runs settle the line within 0.2 ps of 100 ps in their 16-period reads. At ff the bench picks band 4 at 0.359 V, but the sweep aborts at a 2 ps ceiling and its run at 1 ps takes about twice the CPU time, so ff has no figure for the present design yet. The older bench, with stand-in tap loads and the pi before attempts 2 and 3, gave an INL of 1.003 LSB and a largest step of 1.402 LSB at ff.
+
+With the line, most of the INL comes from the taps. In the first tt run the taps lie 22.9, 24.0, 28.7, 25.4, 20.9, 24.1, 28.6 and 25.5 ps apart (ph0 to ph1 first), and in the later one 24.9, 23.5, 27.6, 24.8, 23.0, 23.8, 27.3 and 25.0 ps, so the third stage is 2.5 to 3.7 ps slow. In the first run the complement of each even tap falls 2.2 to 4.0 ps after the tap rises, against under 0.6 ps for the odd taps. The pi responds to the crossing of a tap and its complement, so that skew, not the mux, gives the ``mux_skew_ps`` of 1 to 1.8 ps. On ideal taps the pi before attempts 2 and 3 gives an INL of 0.43 LSB and an even-odd difference of 0.03 ps.
+
+.. list-table:: ``interp`` bench with ``--taps inverters`` (the pi alone, before attempts 2 and 3, sim at tt)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - inl_lsb
+     - 0.430
+   * - dnl_lsb
+     - 0.525
+   * - max_step_lsb
+     - 1.405
+   * - sweep_gap_lsb
+     - 0.491
+   * - mux_skew_ps
+     - 0.034
+   * - sum_edge_ps
+     - 35.4
+   * - pi_power_mw
+     - 0.069
+
+The specification's INL limit of 2 LSB is met at tt and ss on the product deck. A unit cell with its weight inputs swapped sits on the wrong side at every code, so each code moves by about one unit step, with the sign changing where the weight passes that unit. From the measured code delays of the ss run, such a swap raises the up sweep's INL from 0.87 to between 1.67 and 1.76 LSB (estimate from shifting each code by one unit, not a simulation of the fault), and it makes one step in every segment go backwards, a DNL of about 2 LSB.
+
+Code step
+~~~~~~~~~
+
+The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A largest step of at most 1 LSB therefore needs every step to be exactly 1 LSB, and any DNL at all puts ``max_step_lsb`` above 1. The project's aim of a largest step of 1 LSB (row pi_step) is therefore out of reach, and the work below brings the largest step down as far as three attempts could.
+
+The pi alone separates the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB and an even-odd path difference of only 0.03 ps, so the mux paths are matched and the step comes from the pi's weighting and from the bench's pace. The 3.6 ps that the earlier bench printed as a mux skew at ff was the line's tap spacing, which that figure did not separate. With six periods a code in place of two, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB, so the unit that empties a side moved the edge further than any other unit. The up and down sweeps of the short sweep described below then differed by at most 0.24 LSB instead of 0.41 LSB, which shows that two periods a code leave part of each step unsettled. The product holds a code for 32 periods, so the bench's figure is the harsher one.
+
+Three attempts were made on the pi alone at tt, with a short sweep (codes 0 to 24 and back, two periods a code) that reproduces the full sweep's largest step of 1.405 LSB. Each figure is from transistors on the schematic netlist, run with the bench's own ``--taps inverters`` deck.
+
+.. list-table:: Attempts on the largest code step (pi alone, tt, short sweep)
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - Attempt
+     - Change
+     - max_step_lsb
+     - largest held step, up sweep (LSB)
+     - sum_edge_ps
+   * - none
+     - as drawn before (2 fF summing capacitors, eight 3-fin units)
+     - 1.405
+     - 1.24
+     - 35.4
+   * - 1
+     - self-bias resistors of the output inverters 400 kohm to 2 Mohm, against the difference of the up and down sweeps
+     - 1.408
+     - 1.19
+     - 35.1
+   * - 2
+     - summing capacitors 2 fF to 4 fF, so that the edges of adjacent taps overlap more
+     - 1.347
+     - 1.27
+     - 46.8
+   * - 3
+     - attempt 2, with the end units 0 and 7 at 2 fins instead of 3
+     - 1.284
+     - 1.15
+     - 46.5
+
+Attempt 1 left the largest step where it was and made the first codes start 4 LSB off, because the output inverters then take several nanoseconds to settle after start-up, so it was dropped. Attempts 2 and 3 were kept. With them the step into a new segment is 0.76 to 0.99 LSB, and the steps above 1 LSB that remain lie inside the segments, where the up and down sweeps still differ by up to 0.37 LSB.
+
+On the product deck the largest step stayed at 1.37 LSB at tt and is 1.31 LSB at ss. There the line's taps set it, because a segment as wide as the 27.6 ps between ph2 and ph3 at tt (26.9 ps between ph3 and ph4 at ss) already gives steps of 1.1 LSB on average.
+
+Not yet covered
+~~~~~~~~~~~~~~~
+
+* The dcc is held at its centre trim, as in the line bench, so the taps carry the receiver's duty error at that trim rather than at the dcc's balance.
+* No mismatch run has been made, so the effect of unit-source mismatch (2 and 3 fins at 42 nm) on INL is not known.
+* The controls follow the testbench's timing, two periods a code, not the logic's clk625 timing of one code every 32 periods.
+* The corner crossings (slow and cold, fast and hot at low supply) have not been run.
+* At ff some short reads abort at a 2 ps ceiling, and those are run again at 1 ps.
+
 
 Divide-by-8
 -----------
@@ -130,81 +285,7 @@ Divide-by-8
 
 ``benches/div8.sp`` clocks three dividers from one ref made by a pulse source through 200 ohm and a kit inverter. Each divider starts from its own ``.ic`` state (all low, alternating, and a state the clock never reaches) and drives a kit ``BUFx2_ASAP7_75t_R`` and 2 fF. ``divide_ok`` is 1 when three successive clk625 periods of every divider are each 8 ref periods within 1%. ``div8_power_mw`` is the first divider's supply, and ``div8_duty_pct`` is the duty furthest from 50%.
 
-Results
--------
-
-Every figure is from transistor-level schematics (schematic netlists with 0.15 fF on every inner net) run with ``signoff sim`` on a private configuration that holds the specification's corners. The interpolator bench with the line took about 10 min of CPU at tt and 9 min at ff, against 5 min with ``--taps inverters``.
-
-.. list-table:: ``interp`` bench, taps from the line
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - inl_lsb
-     - 1.24
-     - 1.45
-     - 1.41
-   * - dnl_lsb
-     - 0.42
-     - 1.02
-     - 0.52
-   * - max_step_lsb
-     - 1.33
-     - 1.48
-     - 1.44
-   * - mux_skew_ps
-     - 4.94
-     - 5.05
-     - 5.11
-   * - sum_edge_ps
-     - 41.1
-     - 46.3
-     - 39.9
-   * - pi_power_mw
-     - 0.062
-     - 0.047
-     - 0.089
-   * - line_band
-     - 1
-     - 0
-     - 1
-   * - vctrl_v
-     - 0.375
-     - 0.437
-     - 0.322
-   * - line_delay_ps
-     - 99.3
-     - 99.8
-     - 99.6
-
-With the line, most of the INL comes from the taps. At tt the eight-phase codes lie 20.6, 25.6, 27.1, 27.4, 20.1, 25.8, 25.9 and 27.6 ps apart, so the first stage is about 7 ps faster than the last, and ph2 sits about 4 ps early against a grid through ph0 and ph4. ff and ss show the same pattern. At ss band 1 does not reach 100 ps inside the window, and band 0 reaches it at vctrl = 0.437 V, only 28 mV below the top of the window. The pi alone stays within 0.42 LSB at tt, inside the 1 LSB aimed for, but with the line's taps the INL is 1.24 LSB, so the line's stage spacing must improve before that aim is met.
-
-.. list-table:: ``interp`` bench with ``--taps inverters`` (the pi alone)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-   * - inl_lsb
-     - 0.42
-     - 0.67
-   * - dnl_lsb
-     - 0.50
-     - 1.08
-   * - max_step_lsb
-     - 1.39
-     - 1.38
-   * - mux_skew_ps
-     - 0.42
-     - 1.20
-   * - sum_edge_ps
-     - 35.5
-     - 45.1
-   * - pi_power_mw
-     - 0.064
-     - 0.047
+The figures below are from transistors on the schematic netlists, run with ``signoff sim`` of the div8 bench at each corner.
 
 .. list-table:: ``div8`` bench
    :header-rows: 1
@@ -225,40 +306,3 @@ With the line, most of the INL comes from the taps. At tt the eight-phase codes 
      - 50.4
      - 50.5
      - 50.4
-
-The plan's aim of no code step above 1 LSB is not met. ``max_step_lsb`` lies between 1.3 and 1.5 LSB at every corner run, because settled steps differ from 1 LSB by up to 0.5 LSB at tt and 1.1 LSB at ss (DNL), and a weight change disturbs the first edge after it by a further 0.1 to 0.3 LSB. The even and odd paths of the pi alone match within 0.42 ps at tt and 1.2 ps at ss, against an aim of 1 ps.
-
-Not yet covered
----------------
-
-* The line runs open loop at a fixed vctrl, from an inverter pair rather than the receiver, and without the duty-correction loop. The pi alone was not run at ff.
-* No mismatch run has been made, so the effect of unit-source mismatch (3 fins at 42 nm each) on INL is not known.
-* The select-order and segment-boundary behaviour is shown only with the testbench's own timing of the controls, not with the logic's clk625 timing.
-* The corner crossings (slow and cold, fast and hot at low supply) have not been run.
-
-Interpolator in the product
----------------------------
-
-The figures above were taken with the bare line. With the conditioning stage in front of the line and the band bits driven through 100 ohm, the CI run of commit 2351ba5 on a fresh clone (``signoff run signoff/lulvane.toml``, transistors, schematic netlists) gives the figures below. At ff the bench loses its operating point on the band loads (``doc/failures/bandload-singular-op.rst``), so ff has no figure. At ss the line's 100 ps point in band 0 lies at 0.464 V, at the top of the compliance window.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-   * - inl_lsb
-     - 0.787
-     - 1.129
-   * - dnl_lsb
-     - 0.398
-     - 1.071
-   * - max_step_lsb
-     - 1.259
-     - 1.391
-   * - mux_skew_ps
-     - 2.48
-     - 2.19
-   * - sum_edge_ps
-     - 40.6
-     - 45.7

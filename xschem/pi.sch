@@ -244,12 +244,12 @@ C {lab_pin.sym} 1240 1760 0 0 {name=l142 lab=sel_odd1}
 C {lab_pin.sym} 1280 1790 0 1 {name=l143 lab=ot}
 C {lab_pin.sym} 1280 1760 0 1 {name=l144 lab=vss}
 T {8 fins: small drop at full current} 1320 1750 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 1980 0 0 {name=N37 model=nmos_lvt l=42n nfin=3}
+C {asap7/nfet.sym} 0 1980 0 0 {name=N37 model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 20 1950 0 1 {name=l145 lab=u0}
 C {lab_pin.sym} -20 1980 0 0 {name=l146 lab=vbn}
 C {lab_pin.sym} 20 2010 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 20 1980 0 1 {name=l148 lab=vss}
-T {3 fins: unit current, long for matching} 60 1970 0 0 0.15 0.15 {}
+T {2 fins: end unit, two thirds of the others, evens the segment boundary step} 60 1970 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 420 1980 0 0 {name=N38 model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 440 1950 0 1 {name=l149 lab=ot}
 C {lab_pin.sym} 400 1980 0 0 {name=l150 lab=w0}
@@ -454,12 +454,12 @@ C {lab_pin.sym} 820 3740 0 0 {name=l282 lab=w6b}
 C {lab_pin.sym} 860 3770 0 1 {name=l283 lab=u6}
 C {lab_pin.sym} 860 3740 0 1 {name=l284 lab=vss}
 T {3 fins: steers one unit} 900 3730 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1260 3740 0 0 {name=N72 model=nmos_lvt l=42n nfin=3}
+C {asap7/nfet.sym} 1260 3740 0 0 {name=N72 model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 1280 3710 0 1 {name=l285 lab=u7}
 C {lab_pin.sym} 1240 3740 0 0 {name=l286 lab=vbn}
 C {lab_pin.sym} 1280 3770 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 1280 3740 0 1 {name=l288 lab=vss}
-T {3 fins: unit current, long for matching} 1320 3730 0 0 0.15 0.15 {}
+T {2 fins: end unit, two thirds of the others, evens the segment boundary step} 1320 3730 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 3960 0 0 {name=N73 model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 20 3930 0 1 {name=l289 lab=ot}
 C {lab_pin.sym} -20 3960 0 0 {name=l290 lab=w7}
@@ -502,14 +502,14 @@ C {res.sym} 1260 4180 0 0 {name=R3 value="\{4k*res_scale\}"}
 C {lab_pin.sym} 1260 4150 0 1 {name=l313 lab=vdd}
 C {lab_pin.sym} 1260 4210 0 1 {name=l314 lab=sumn}
 T {sets swing and the interpolation time constant} 1320 4170 0 0 0.15 0.15 {}
-C {capa.sym} 0 4400 0 0 {name=C1 value="\{2f*cap_scale\}"}
+C {capa.sym} 0 4400 0 0 {name=C1 value="\{4f*cap_scale\}"}
 C {lab_pin.sym} 0 4370 0 1 {name=l315 lab=sump}
 C {lab_pin.sym} 0 4430 0 1 {name=l316 lab=vss}
-T {slows the summing edge to interpolate} 60 4390 0 0 0.15 0.15 {}
-C {capa.sym} 420 4400 0 0 {name=C2 value="\{2f*cap_scale\}"}
+T {4 fF: slows the summing edge so that taps 25 ps apart overlap} 60 4390 0 0 0.15 0.15 {}
+C {capa.sym} 420 4400 0 0 {name=C2 value="\{4f*cap_scale\}"}
 C {lab_pin.sym} 420 4370 0 1 {name=l317 lab=sumn}
 C {lab_pin.sym} 420 4430 0 1 {name=l318 lab=vss}
-T {slows the summing edge to interpolate} 480 4390 0 0 0.15 0.15 {}
+T {4 fF: slows the summing edge so that taps 25 ps apart overlap} 480 4390 0 0 0.15 0.15 {}
 C {capa.sym} 840 4400 0 0 {name=C3 value="\{4f*cap_scale\}"}
 C {lab_pin.sym} 840 4370 0 1 {name=l319 lab=sump}
 C {lab_pin.sym} 840 4430 0 1 {name=l320 lab=ap}
