@@ -11,48 +11,60 @@ A chain of 200 inverters (400 BSIM-CMG instances) ran 2 ns at tt with a 1 ps max
 Bench times
 -----------
 
-The wall times are those of the first whole ``signoff run`` here, with every bench and corner sharing the eight cores, read from the run folders. The single-thread CPU times were measured alone with ``signoff sim``.
+The figures below are single-thread CPU minutes a corner, measured while each block was designed in this landing with ``signoff sim`` on a machine shared by several runs at once (load 8 to 15 on 8 cores), so wall times were up to twice the CPU times. They replace the plan's estimates.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Plan (CPU, one corner)
-     - Measured alone (CPU, tt)
-     - Wall time in the whole run (tt / ss / ff)
-   * - lock (36 ns of the whole DLL, 1 ps step)
+     - Measured (CPU, one corner)
+     - Notes
+   * - lock
      - 15 min
-     - 17.9 min
-     - 17.2 min for the 28 ns version at tt; ss and ff did not run (configuration error since fixed)
+     - about 60 min (estimate from the measured rate of 30 s a nanosecond at a 2 ps ceiling, 9 to 12 preset reads of about 1 min and a 100 ns run)
+     - the release comes about 70 ns into the run, after the register writes, the control transfers and START
+   * - lock47 (tt only)
+     - none
+     - as lock
+     -
    * - line
      - 8 min
-     - 7.4 min
-     - 13.5 / 9.7 / 13.6 min
+     - 20 to 27 min
+     - the whole product on every tap, 2 ps ceiling, aborted points rerun at 1 ps
    * - order
      - 3 min
-     - 1.8 min
-     - 2.4 / 0.7 / 2.8 min (ss stopped early with an error)
+     - 28 min at tt and ff
+     - the whole product, three runs
    * - interp
      - 6 min
-     - about 10 min
-     - 9.5 / 11.1 / 1.2 min (ff stopped early with an error)
-   * - pfdcp (not in the plan)
+     - 20 min at tt and ss, about twice that at ff
+     - the line bench's product deck; ff reruns at a 1 ps ceiling
+   * - model
+     - 12 min
+     - 22.6 min at tt, 28.3 min at ss
+     - half of it the whole-product line sweep, a fifth the pump sweeps, a fifth the dcc runs
+   * - pfdcp
      - none
-     - about 4 min
-     - 2.8 / 2.5 / 2.6 min
-   * - rx (not in the plan)
+     - 10.5 to 13.7 min
+     - detector buffers, detector cell and rbias in the deck
+   * - rx
      - none
-     - about 1 min
-     - 0.8 / 0.9 / 0.9 min
-   * - cosim (not in the plan)
+     - 3.2 to 4.5 min
+     - three quarters of it the dcc deck
+   * - cosim
      - none
-     - 2.7 min
-     - 11.4 / 11.8 / 12.4 min
+     - 1.7 min
+     - 14 ns smoke run
+   * - logic
+     - part of 12 min
+     - about 2 min
+     - 25 cocotb cases on Icarus, no corner
    * - reset
-     - part of 12 min for the logic benches
+     - part of 12 min
      - seconds
-     - seconds
+     -
 
-The whole run took 17.2 min of wall time and 92 min of CPU. The lock run is the longest bench, and with three corners in parallel it sets the wall time of CI. The cosimulation smoke deck ran about four times slower in the whole run than alone; the cause was not investigated. The model, compare, mismatch and flow benches are not built, so the plan's total of 290 CPU minutes could not be checked yet.
+The two faults rerun their rows at every corner: the filter fault reruns the model bench (about 25 min a corner) and the order-bit fault reruns the logic bench. The sum is about 600 CPU minutes for a whole ``signoff run``, so CI needs well over an hour on 8 cores, with the three lock runs as its longest path. That misses the 30-minute aim by far and is listed in the pending list (cpu_time). The levers are a shorter configuration phase in the lock bench's wrapper or the two-run form that the specification allows above 30 minutes a corner, fewer and shorter whole-product runs in the order and line benches, and a model bench that reads a cheaper line table.
 
-The CI run of commit 2351ba5 on a fresh clone, with the lock bench at 36 ns at all three corners, spent 1544 s (25.7 min) in the spec check, which the three lock runs set.
+No whole CI run of this landing was timed here: a fresh-clone run could not finish inside the working session, so CI's own run is the first whole one.

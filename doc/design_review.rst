@@ -43,18 +43,18 @@ First review
    * - R6
      - A search at mid vctrl reports CAL_FAIL at ss and ff although a band brackets T/2, and a middle band can pass 2T.
      - high
-     - Search at the window top for the slowest band whose top-end delay reads early with the order right.
-     - Comes with the band search.
+     - The search was first moved to the window top, then, after second review case 1, to mid-window with a fallback read of band 0 at the top, a wrong order counting as late.
+     - Logic bench cases search_band0_top and search_band7_bottom (T/2 within 5% of band 0's top and band 7's bottom): no CAL_FAIL.
    * - R7
      - A 6 ps window floor cannot hold a legal 5 ps error plus jitter, so ACQUIRE times out and eight restarts halt.
      - medium
      - Delta 12 ps nominal and at least 9 ps at every corner, events held over each clk625 period, 512-cycle time-out.
-     - ``order`` bench: the +/-10 ps and +/-20 ps cases and ``delta_ps`` (row ``window_delta``). The time-out comes with the lock counter.
+     - ``order`` bench: the +/-10 ps and +/-20 ps cases and ``delta_ps`` (rows ``window_delta``, ``window_in``, ``window_hold``; at ss the late edge sits above 19.1 ps and is listed). Logic bench case jitter_at_625: lock at 0.60 us with a 5 ps offset and 2 ps pp jitter repeating at 625 MHz.
    * - R8
      - A stopped forwarded clock leaves DN on, vctrl collapses and each gap ends in a false lock.
      - medium
      - no_clock disables the PFD and forces vctrl to the window top, re-entry through START.
-     - Comes with the register block.
+     - Logic bench cases clock_gaps_1us and clock_gaps_10us: nine gaps each, relock within 0.35 us, no flags.
    * - R9
      - ph0 alone drives the PFD, retimer and window flops, so the loop aligns a more loaded tap.
      - medium
@@ -64,12 +64,12 @@ First review
      - A mux select and its weight that change on one edge make a 2 LSB jump or a runt at a segment boundary.
      - medium
      - Separate even and odd selects, and a select moves only while its weight is zero.
-     - ``interp`` bench crosses every boundary both ways (``max_step_lsb``). The stepping logic comes later.
+     - ``interp`` bench crosses every boundary both ways (``max_step_lsb``). Logic bench cases code_boundaries and code_jumps: no select changes with its weight.
    * - R11
      - The code and the state cross to pclk bit by bit and a read returns a value never held.
      - medium
-     - Gray code for the code, request and acknowledge snapshot for the state.
-     - Comes with the register block.
+     - Request and acknowledge snapshot for the state and the present code (the code steps every 6.4 ns, faster than pclk samples it, so Gray alone was not safe).
+     - Logic bench case random_sync_reads, with each synchroniser bit delayed at random by 0 or 1 cycle: no read of a value never held.
    * - R12
      - The CPU budget left out the faults and came near 40 minutes on 8 cores.
      - medium
@@ -91,8 +91,8 @@ Second review
    * - S1
      - Band delays at the window top of 78 to 116 ps make the search pick the 98 ps band, so the loop locks 2 ps from the window top, where K_DL collapses, and a 3% drift loses lock.
      - high
-     - To be designed with the band search: search at mid-window treating wrong order as late, START kept at the top, and bands spaced under half a span apart so that T/2 stays inside the window with drift margin.
-     - Not built yet (listed in the pending list).
+     - Search at mid-window treating wrong order as late, START kept at the top, and bands re-centred so that T/2 stays inside the window with drift margin.
+     - ``line`` bench: the search band holds 100 ps at 0.43 to 0.49 of the window at every corner, and a 3% drift moves the lock point by 9 to 12 mV. Logic bench case drift_in_lock: lock at 49% of the window, held through the drift.
    * - S2
      - An input step also travels down the line, so the step agreement figure, divided by the 10 ps step, passes a model with no loop gain at tt.
      - high
@@ -102,14 +102,84 @@ Second review
      - A dcc wired with the wrong sign passes a 30 ns lock run, because its time constant is over 80 ns.
      - high
      - The dcc's average output current is measured against fixed phase inputs with known high-time difference, and a wrong sign fails.
-     - ``rx`` bench ``dcc_sign_ok`` at tt. Every corner and the balance point come with the corner work.
+     - ``rx`` bench ``dcc_sign_ok`` at tt, ss and ff, and the balance trim and residual at each (row ``dcc_residual``).
    * - S4
      - Two control writes while clk625 is stopped toggle the request twice and cancel each other.
      - medium
-     - To be built with the register block: an acknowledge toggle, held data and a dirty flag.
-     - Not built yet (listed).
+     - An acknowledge toggle, held data, a dirty flag and a busy bit, and RESET left only when nothing is left to send.
+     - Logic bench case writes_clock_stopped: both writes take effect when the clock returns.
    * - S5
      - The dcc winds up while the clock is stopped and lock is reported with wrong taps.
      - medium
-     - ``dcc`` has a ``hold`` input that holds trim at its centre, driven by the sequencer in RESET. The no_clock drive and the delayed lock flag come with the register block.
-     - Hold input built. The stopped-clock case is not built yet (listed).
+     - ``dcc`` hold holds trim at its centre and shorts the dcc's filters, driven in RESET and asynchronously by no_clock. LOCKED waits for the dcc's settling time (a TIMING field).
+     - ``rx`` bench holds trim within 0.3 mV of vdd/2. Logic bench cases dcc_duty_timeout and dcc_large_start.
+
+Review of the first landing
+---------------------------
+
+After the first loop landed, the revised plan and the landed results were reviewed again, and the landed netlists and decks were read as a designer reads them at a review. The findings below were each checked against the landed files or rerun, and the plan carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The line bench loaded each tap with stand-ins lighter than the product's cells, so at ss band 0 read 82 ps at the window top while the loop with its real loads reached 100 ps only at the top, where K_DL collapses.
+     - high
+     - Every tap is loaded with the product's own cells in the line bench and in the model's tables, and the bands are re-centred so that band 0 is at most 80 ps at vdd - 0.2 V at ss.
+     - ``line`` bench with the product's own cells on every tap, at ss: band 0 reads 69.8 ps at the window top and the search band (1) holds 100 ps at 0.314 V, 0.43 of the window (row ``line_band0_top``, ``line_search_middle``). The model's tables come from the same deck.
+   * - R14
+     - The dcc measured 0.55 MHz at tt, so settling a 52% input took 0.75 us and a time-out path reached LOCKED after 2 us.
+     - high
+     - dcc bandwidth 2 to 5 MHz at every corner, held only in RESET and during no_clock, and the ACQUIRE time-out counted from the end of the dcc's settling time.
+     - ``rx`` bench: 3.23 / 4.17 / 2.98 MHz at tt / ss / ff (row ``dcc_bw``), residual 0.12 ps. The logic bench's dcc_duty_timeout and dcc_large_start cases. One exploratory closed-loop run at tt settled slower than the bench predicts (listed as dcc_settling).
+   * - R15
+     - The mismatch bench cannot wait for the dcc, so each seed would be read at its starting trim.
+     - high
+     - Each seed's settled state is solved from the dcc's output current and the pump's net charge at two points.
+     - Comes with the mismatch bench (listed in the pending list).
+   * - R16
+     - The pump's replica switches were of another flavour and fin ratio than the main switches, so at ss up and down differed by 5.5% at the product's reference current, while the bench fed a fixed one.
+     - high
+     - Replica switches of the main switches' flavour at their fin ratio, and the pfdcp bench takes the pump's reference from rbias at each vctrl.
+     - ``pfdcp`` bench with the reference from rbias over the window: worst mismatch 0.69 / 1.50 / 0.68 % at tt / ss / ff (row ``cp_mismatch``).
+   * - R17
+     - The down switches made and broke near 75% of the swing and the up switches near 50%, which put the zero-charge point 2 to 3 ps off with equal input slopes, and the early/late flop loaded ref's buffer more than ph0's.
+     - medium
+     - Switch drive centred on each source node, the zero-charge offset a row of its own at 1 ps, and the detector buffers loaded alike.
+     - ``pfdcp`` bench ``zero_offset_ps`` (row ``pfd_zero_offset``): -1.31 / -1.25 / -1.23 ps at the window bottom, within 1 ps near vdd/2, so the row stays listed with three attempts. The ``order`` bench shows the two detector buffers 0.02 to 0.03 ps apart into their loads.
+   * - R18
+     - The pump's amplifier and follower tails sat at 1 to 40 mV over the lower window at ss and ff, although the comments claimed saturation.
+     - medium
+     - Every amplifier tail saturated over the whole window at every corner.
+     - ``pfdcp`` bench ``tail_headroom_mv`` (row ``cp_tail_headroom``): 17 / 36 / 13 mV at tt / ss / ff.
+   * - R19
+     - The lock deck chose band, vctrl preset and trim from the supply voltage, so a crossing corner got another corner's set-up.
+     - medium
+     - The lock bench finds its presets itself by short transistor runs at whatever corner it runs.
+     - ``lock`` bench finds band, trim and vctrl by transistor reads at its corner and prints them (preset_band, preset_error_ps); the found presets are in the loop notes.
+   * - R20
+     - With a single 10 ps step run, the step agreement's tolerance was no larger than the drift that the lock test accepts, so a right model could fail and a wrong one pass.
+     - medium
+     - Paired runs from identical presets with and without the step, compared cycle by cycle.
+     - Comes with the compare bench (listed in the pending list).
+   * - R21
+     - A clock stop during SEARCH returned through START in a trial band whose minimum delay was above T/2, and the clock's return left RESET, CAL_FAIL and FALSE_LOCK.
+     - medium
+     - The chosen band is held in its own register, SEARCH resumes if no band was chosen, and those three states are left only by their own exits.
+     - Logic bench cases clock_gap_in_search and clock_gap_in_false_lock, and the sequencer's directed testbench.
+   * - R22
+     - Sizing comments claimed what runs contradicted (the starving devices' matching, the pump's saturation and switch timing).
+     - medium
+     - Every sizing comment states a reason that is true of the circuit, corrected in the change that a run contradicts.
+     - The sizing comments of dstage, rbias, bandload, cp, pfd, dcc, osamp, wdelay, whold, detbuf and pi were read against this landing's runs and corrected where a run contradicted them.
+   * - R23
+     - The release side was latched from one synchronised sample of the early/late flop in the first cycles after reset, so with the input at 47% duty the detector paired the wrong edges and the order samplers forced a restart.
+     - high
+     - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
+     - Logic bench case lead_toggling (a release rule of one or three samples fails it). The lock run at 47% duty (bench ``lock47``, row ``lock47_locked``) is listed until it has run.
