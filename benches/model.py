@@ -14,13 +14,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import line, order, pfdcp, rx  # noqa: E402
+from benches import line, pfdcp, rx  # noqa: E402
 from benches.waves import WaveError, crossings, need, read_wrdata  # noqa: E402
 from model import cosim  # noqa: E402
 from model.fit import corner_params, line_table, loop_gain, pump_table, table_lock_point  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 200e-12
+TAPS = 8
 FREQUENCY_GHZ = 5.0
 OFFSETS_PS = [-90, -40, -10, 0, 10, 40, 90]
 CAPACITANCE_HZ = 1e9
@@ -191,13 +192,27 @@ def clock(name, rise, vdd):
             f"n{name}n {name} a{name} 0 0 nmos_lvt l=21n nfin=8"]
 
 
+def tap_rise(tap, delay):
+    """Rising time of ph[tap] after ref rises, for a line of the given delay, within one period."""
+    if not 0 <= tap < TAPS:
+        raise WaveError(f"no tap {tap}")
+    stage = delay / 4
+    if 1 <= tap <= 4:
+        time = tap * stage
+    elif tap == 0:
+        time = 4 * stage + PERIOD / 2
+    else:
+        time = (tap - 4) * stage + PERIOD / 2
+    return time % PERIOD
+
+
 def window_deck(header, netlist, vdd, vctrl, band):
     """The detector cell on taps of a line at T/2, ph0 driving fb, its window delays biased and
     loaded as the line is at vctrl in band."""
     nets = {"ref": "ref", "fb": "ph0", "clk625": "clk625", "vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp",
             "vbcp": "vbcp", "vctrl": "vctrl", "lead": "lead", "win_early": "win_early", "win_late": "win_late"}
-    nets.update({f"ph{k}": f"ph{k}" for k in range(order.TAPS)})
-    nets.update({f"order{k}": f"order{k}" for k in range(order.TAPS)})
+    nets.update({f"ph{k}": f"ph{k}" for k in range(TAPS)})
+    nets.update({f"order{k}": f"order{k}" for k in range(TAPS)})
     nets.update({f"band{bit}": f"band{bit}" for bit in range(3)})
     detect = ROOT / "circuits" / "detect.spice"
     lines = ["* model bench: lock-window delay", f".include {header}", f".include {netlist}", f".include {detect}",
@@ -207,11 +222,11 @@ def window_deck(header, netlist, vdd, vctrl, band):
         lines += [f"vband{bit} bandsource{bit} 0 {vdd if band >> bit & 1 else 0}",
                   f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}"]
     lines += clock("ref", 0.0, vdd)
-    for k in range(order.TAPS):
-        lines += clock(f"ph{k}", order.tap_rise(k, PERIOD / 2), vdd) + [f"croute{k} ph{k} 0 {{2f*wire_scale}}"]
+    for k in range(TAPS):
+        lines += clock(f"ph{k}", tap_rise(k, PERIOD / 2), vdd) + [f"croute{k} ph{k} 0 {{2f*wire_scale}}"]
     lines += [f"vclk625 clk625 0 pulse(0 {vdd} 1n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p 785p 1600p)"]
     lines += [instance("xdet", "detect", detect, nets)]
-    lines += [f"cout{k} order{k} 0 1f" for k in range(order.TAPS)]
+    lines += [f"cout{k} order{k} 0 1f" for k in range(TAPS)]
     lines += ["coutlead lead 0 1f", "coutearly win_early 0 1f", "coutlate win_late 0 1f",
               ".options method=trap", f".tran 1p {WINDOW_STOP * 1e12:.0f}p 0 2p uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",

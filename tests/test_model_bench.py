@@ -138,3 +138,19 @@ def test_starts_missing_short_or_garbled_fail(tmp_path, text):
 def test_failed_ngspice_run_raises(tmp_path):
     with pytest.raises(BenchError):
         run(tmp_path, "bad", "* bad deck\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n")
+
+
+def test_tap_rise_of_a_line_at_half_a_period():
+    from benches.model import PERIOD, tap_rise
+    rises = [tap_rise(tap, PERIOD / 2) for tap in range(8)]
+    assert rises[1] == pytest.approx(25e-12)
+    assert rises[4] == pytest.approx(100e-12)
+    assert rises[5] == pytest.approx(125e-12)
+    assert rises[0] == pytest.approx(0.0, abs=1e-18)
+    assert rises[7] == pytest.approx(175e-12)
+
+
+def test_tap_rise_of_a_missing_tap_fails():
+    from benches.model import PERIOD, tap_rise
+    with pytest.raises(Exception):
+        tap_rise(8, PERIOD / 2)

@@ -34,7 +34,7 @@ No whole `signoff run` of this revision was made inside its working session, bec
 | order_detect | ≥ 1 | 1 | 1 | 1 | order bench | met |
 | window_delta (ps) | ≥ 9 | 15.7 | ≥ 19.1 | 13.5 | order bench | met |
 | window_in | ≥ 1 | 1 | 0 | 1 | order bench | open |
-| pi_inl (LSB) | ≤ 2 | 1.07 | 0.89 | 1.00 | interp bench (ff from the band-load change, before the pi change) | met |
+| pi_inl (LSB) | ≤ 2 | 1.07 | 0.89 | aborted | interp bench (ff sweep aborts, see doc/failures/interp-ff-abort.rst) | open at ff |
 | pi_step (LSB) | ≤ 1 | 1.37 | 1.31 | 1.40 | interp bench | open |
 | pfd_zero_offset (ps) | -1 to 1 | -1.31 | -1.25 | -1.23 | pfdcp bench | open |
 | cp_mismatch (%) | ≤ 5 | 0.69 | 1.50 | 0.68 | pfdcp bench | met |
