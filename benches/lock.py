@@ -45,6 +45,7 @@ PCLK_DELAY = 1e-9
 CMOS_EDGE = 20e-12
 RESET_RELEASE = 0.4e-9
 LOCK_STEP = "2p"
+PRESET_HOLD = 1e-9
 LOCK_STOP = 100e-9
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
 
@@ -338,6 +339,19 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     lines += [f"xbufout{port} 0 vddl {port}_d {port} {KIT_BUFFER}" for port in CONTROL_PORTS]
 
     lines += [""] + start_state(levels, vdd, vctrl, trim)
+
+    # Under uic the filter's and the dcc's MOS capacitors start with their inner nodes at 0 V and
+    # kick vctrl by about 0.18 V in the first step, so bench switches hold both presets for PRESET_HOLD.
+    hold = PRESET_HOLD * 1e12
+    lines += [
+        "* preset fixture",
+        f"vpresetvctrl presetvctrl 0 {vctrl:.6f}",
+        f"vpresettrim presettrim 0 {trim:.6f}",
+        f"vpresethold presethold 0 pwl(0 1 {hold:.0f}p 1 {hold + 20:.0f}p 0)",
+        "spresetvctrl presetvctrl vctrl presethold 0 swpreset",
+        "spresettrim presettrim xdut.xcore.trim presethold 0 swpreset",
+        ".model swpreset sw vt=0.5 vh=0.1 ron=100 roff=1e12",
+    ]
     saved = " ".join(f"v({name})" for name in SAVED)
     lines += [
         f".save {saved} v(locked_d) v(configured_d) i(vdd)",

@@ -106,9 +106,57 @@ Near the lock point K_DL is about 0.36 ns/V at tt (band 2, line delay at 0.3438 
 Lock runs
 ---------
 
-No lock transient of this bench has finished yet. The runs at tt, ss and ff with the presets above were still in their preset reads or in the 100 ns transient when this was written, and the earlier runs with the first search were stopped by the time-out or left the search unconverged. The rows lock_tt, lock_all, static_error, dj and power therefore have no figure from this bench yet.
+The lock runs below come from ``signoff sim`` of bench lock at each corner (transistors, schematic netlists, 100 ns at a 2 ps ceiling), made before the preset fixture was added, so each run started with vctrl kicked to about 0.45 V rather than at its preset (see the failure note on the preset kick).
 
-The last finished lock run is that of the earlier deck with strap-driven logic and presets chosen from the supply voltage (36 ns at a 1 ps ceiling, tt, transistors): locked 1, static error 2.69 ps with ph0 early, dj_pp 0.26 ps, 0.84 mW, vctrl 0.389 V, tap error 0.28 ps. ``doc/plots/lock_tt.png`` was drawn from that run by ``scripts/plot_lock.py``, before the line, pump, dcc, order and logic changes of this landing.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, preset vctrl, preset error printed
+     - 2, 0.2684 V, +42.6 ps
+     - 0, 0.2320 V, +39.9 ps
+     - 5, 0.3088 V, +40.2 ps
+   * - release
+     - 63.7 ns
+     - 63.8 ns
+     - not read
+   * - locked
+     - 0 (vctrl moved 1.08 mV over the last 50 cycles)
+     - 0 (2.61 mV)
+     - 0
+   * - static_error_ps
+     - 1.27
+     - 3.38
+     - 0.07
+   * - dj_pp_ps
+     - 0.74
+     - 1.13
+     - 0.76
+   * - power_mw
+     - 0.858
+     - 0.726
+     - 1.174
+   * - order_ok
+     - 1
+     - 1
+     - 1
+   * - vctrl_v
+     - 0.3439
+     - 0.3191
+     - 0.4011
+   * - tap_error_ps
+     - 2.84
+     - 3.26
+     - 2.88
+   * - CPU
+     - 59.6 min
+     - 58.7 min
+     - 61.6 min
+
+The loops settled in phase within 4 ns (tt), 12 ns (ss) and 2 ns (ff) of the release, with ph0 early, but vctrl was still following the dcc at the end of the run at every corner, so none counts as locked. The tap error of about 3 ps comes from the same unsettled duty. lock_tt, which the previous revision met, is therefore missed in this revision.
 
 Release with a distorted input clock
 ------------------------------------

@@ -46,7 +46,10 @@ No whole `signoff run` of this revision was made inside its working session, bec
 | logic_bench | ≤ 0 | 0 | | | RTL around the model (input_6g a listed miss) | met |
 | reset_x | ≤ 0 | 0 | | | RTL in Icarus | met |
 | cosim_chain | ≥ 1 | 1 | 1 | 1 | RTL in Icarus with kit cells | met |
-| lock_tt, lock_all, static_error, dj, power | | see doc/loop.rst | | | lock bench | lock_all open |
+| lock_tt, lock_all (locked) | ≥ 1 | 0 | 0 | 0 | lock bench | missed (lock_tt met in the previous revision) |
+| static_error (ps) | ≤ 5 | 1.27 | 3.38 | 0.07 | lock bench | met |
+| dj (ps) | ≤ 2 | 0.74 | 1.13 | 0.76 | lock bench | met |
+| power (mW) | ≤ 3 | 0.86 | | | lock bench | met |
 
 ## Documents
 
