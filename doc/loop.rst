@@ -161,4 +161,4 @@ The loops settled in phase within 4 ns (tt), 12 ns (ss) and 2 ns (ff) of the rel
 Release with a distorted input clock
 ------------------------------------
 
-The same bench runs with the input clock at 47% duty (``benches/lock.py --duty 47``, bench lock47 at tt), the case in which the release side was latched from the early/late flop's start-up state and the loop ran to 3T/2. It finds its own presets at that duty, so the trim at the lock point absorbs the input's duty error. The 47% run and the single run at 53% have not been made with this landing's logic, because no CPU slot was free before the report. The 47% failure on the earlier logic is case R23 of the design review.
+The same bench runs with the input clock at 47% duty (``benches/lock.py --duty 47``, bench lock47 at tt), the case in which the release side was latched from the early/late flop's start-up state and the loop ran to 3T/2. It finds its own presets at that duty, so the trim at the lock point absorbs the input's duty error. The 47% run was made with this revision's logic outside CI (``signoff sim`` of bench lock47 at tt, transistors, 100 ns, before the preset fixture): presets band 3, vctrl 0.2837 V, trim 0.4366 V, +44.7 ps printed; the detector was released on the right side and the loop settled in phase within 3.5 ns with the order right (order_ok 1, static error 0.86 ps, dj 0.99 ps, tap error 2.66 ps, 0.892 mW, 58 CPU minutes), but locked reads 0 for the same dcc drift as the runs above. The run at 53% was not made.

@@ -223,3 +223,8 @@ Fault
 -----
 
 ``tests/faults/filter_value.patch`` types both devices of the filter capacitor in ``cfilt`` with 51 fins in place of 512. The bench measures C_f on the netlist, so it reads 18.0 fF in place of 105.7 fF at tt, a rises from 0.125 to 0.735 and the bandwidth from 106 MHz to 1266 MHz, which fails the row's 250 MHz limit. This was run at tt on a patched copy of the project with the netlists rebuilt (model bench, transistors). The cold starts still lock, because a below 1 still converges.
+
+Run at ff
+---------
+
+The model bench at ff (``signoff sim`` of bench model at ff in this revision, the model fitted to transistor benches, RTL in the loop) gave bandwidth 121.8 MHz (a = 0.142, K_DL 0.356 ns/V, I_cp 56.5 uA, C_f 142.0 fF), lock band 4 at 0.350 V, window delta 9.5 ps, dcc time constant 53.4 ns, 64 of 64 starts correct and a worst lock time of 0.562 us.

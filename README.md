@@ -40,9 +40,9 @@ No whole `signoff run` of this revision was made inside its working session, bec
 | cp_mismatch (%) | ≤ 5 | 0.69 | 1.50 | 0.68 | pfdcp bench | met |
 | cp_tail_headroom (mV) | ≥ 0 | 17.0 | 35.7 | 12.8 | pfdcp bench | met |
 | dcc_bw (MHz) | 2 to 5 | 3.23 | 4.17 | 2.98 | rx bench | met |
-| bandwidth (MHz) | 40 to 250 | 106.5 | 78.5 | see doc/model.rst | model fitted to transistor benches | met at tt, ss |
-| start_order | ≥ 64 | 64 | 64 | see doc/model.rst | model with the RTL | met at tt, ss |
-| lock_time (us) | ≤ 2 | 0.56 | 0.56 | see doc/model.rst | model with the RTL | met at tt, ss |
+| bandwidth (MHz) | 40 to 250 | 106.5 | 78.5 | 121.8 | model fitted to transistor benches | met |
+| start_order | ≥ 64 | 64 | 64 | 64 | model with the RTL | met |
+| lock_time (us) | ≤ 2 | 0.56 | 0.56 | 0.56 | model with the RTL | met |
 | logic_bench | ≤ 0 | 0 | | | RTL around the model (input_6g a listed miss) | met |
 | reset_x | ≤ 0 | 0 | | | RTL in Icarus | met |
 | cosim_chain | ≥ 1 | 1 | 1 | 1 | RTL in Icarus with kit cells | met |
@@ -50,6 +50,7 @@ No whole `signoff run` of this revision was made inside its working session, bec
 | static_error (ps) | ≤ 5 | 1.27 | 3.38 | 0.07 | lock bench | met |
 | dj (ps) | ≤ 2 | 0.74 | 1.13 | 0.76 | lock bench | met |
 | power (mW) | ≤ 3 | 0.86 | | | lock bench | met |
+| lock47_locked | ≥ 1 | 0 | | | lock bench at 47% duty, outside CI | open |
 
 ## Documents
 
