@@ -182,4 +182,4 @@ After the first loop landed, the revised plan and the landed results were review
      - The release side was latched from one synchronised sample of the early/late flop in the first cycles after reset, so with the input at 47% duty the detector paired the wrong edges and the order samplers forced a restart.
      - high
      - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
-     - Logic bench case lead_toggling (a release rule of one or three samples fails it). The lock run at 47% duty (bench ``lock47``, row ``lock47_locked``) is listed until it has run.
+     - Logic bench case lead_toggling (a release rule of one or three samples fails it). The lock run at 47% duty (``make lock47``, transistors, tt) released on the right side with the order right and 0.86 ps of static error, but reads locked = 0 for the dcc drift that every lock run of this revision shows, so row ``lock47_locked`` is listed.
