@@ -12,7 +12,7 @@ The reset is a NOR of the two ``y`` nodes. It pulls both ``x`` nodes low, which 
 
 A low enable pulls ``x`` low and holds ``y`` high through static devices, so the output stays at 0 and the input's edges are ignored for as long as the enable is low. With both enables low every node of the detector is static.
 
-Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate (``up``, ``dn``). On the down side the pass gate's delay matches the inverter's. The up side drives switches of 20 fins, so its two inverters are 7 and 6 fins, and the pull-down of 6 fins in both was chosen to put the zero-charge offset near zero at vdd/2. ``up`` then rises about 6 ps after ``upb`` falls and falls about 5 ps after ``upb`` rises at tt, because the one-fin pass gate drives the 20-fin dump switch. The cell has 36 transistors.
+Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate (``up``, ``dn``). On the down side the pass gate's delay matches the inverter's to within 1.5 ps (``dn`` rises 1.4 ps before ``dnb`` falls at tt in the pfdcp run below, transistors). The up side drives switches of 20 fins, so its two inverters are 7 and 6 fins, and the pull-down of 6 fins in both was chosen to put the zero-charge offset near zero at vdd/2. ``up`` then rises about 6 ps after ``upb`` falls and falls about 5 ps after ``upb`` rises at tt, because the one-fin pass gate drives the 20-fin dump switch. The cell has 36 transistors.
 
 Release retimer
 ---------------
@@ -24,9 +24,35 @@ Charge pump
 
 The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode in rbias, so the pump current is four times the reference current at the actual level of vctrl. The up source is a pmos_slvt of 48 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources, with closed switches of the main switches' flavour and a quarter of their fins, drives the node ``rep``, and the amplifier holds ``rep`` at vctrl. The up current then equals the down current at the actual level of vctrl over the whole window from 0.2 V to vdd - 0.2 V. A 200 fF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop.
 
-Both sources run all the time. ``upb`` and ``dn`` switch them onto vctrl, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower holds ``dump`` at vctrl and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The down switches are nmos_slvt of 8 fins. The up switches are pmos_slvt of 20 fins, because at the bottom of the window they run saturated and their common source swings further at each hand-over than the down pair's does (see Results).
+Both sources run all the time. ``upb`` and ``dn`` switch them onto vctrl, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower holds ``dump`` at vctrl and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The up switches are pmos_slvt of 20 fins, because at the bottom of the window they run saturated and their common source swings further at each hand-over than the down pair's does. The down switch onto vctrl is an nmos_slvt of 8 fins and the down dump switch has 16. The wider dump switch trims the down side's charge in two ways. The down source's drain (``dsrc``) idles higher than it sits while pumping, so it gives back charge at the start of each down pulse, and the heavier load on ``dnb`` makes the dump switch hand over 1.3 to 2.2 ps later than it would with 8 fins (tt, waveforms of the pfdcp run below, transistors). The trim is largest at mid-window and at the top, where the down switches run saturated, and it centres the zero-charge offset over the window (failure note "Zero-charge offset over the window").
 
-The amplifier and the follower each have an nmos_slvt input pair and a tail on ``vbcp``. An input pair with its gate at 0.2 V leaves its tail almost no room, so the pairs are wide (64 fins in the amplifier and 128 in the follower) and run in deep weak inversion, and the tails are small (1 fin in the amplifier, 4 in the follower). Their mirror loads are pmos_slvt, which leaves room for the outputs at the top of the window. The follower's systematic offset, from the different drain voltages of its input devices, is about +9 mV at 0.2 V and -4 mV at vdd - 0.2 V at tt (DC operating points, transistors).
+The amplifier has an nmos_slvt input pair of 64 fins with a tail of 1 fin on ``vbcp`` and a pmos_slvt mirror load, which leaves room for ``vbup`` at the top of the window. The follower has two stages. Its input pair of 128 fins, with a tail of 4 fins on ``vbcp``, compares ``dump`` with vctrl and drives a pmos_slvt mirror, whose output ``bout`` sets the gate of a 16-fin pmos_slvt source into ``dump``. A 4-fin sink on ``vbcp`` draws the tail's current from ``dump``, so the source runs at twice the current of the mirror's diode with twice its fins, and ``bout`` sits at the diode's level ``bmid``. Both input devices and both mirror devices then see equal drain voltages, so their output conductance leaves no systematic offset. A 50 kohm resistor from ``bout`` to ``bmid`` carries no current when the follower is balanced and lowers the gain of its first stage, so the loop through the 500 fF capacitor stays damped. An input pair with its gate at 0.2 V leaves its tail almost no room, so both pairs are wide and run in deep weak inversion, and the tails are small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset of ``dump`` at 0.2 V (mV)
+     - at vdd/2 (mV)
+     - at vdd - 0.2 V (mV)
+     - Impedance peak on ``dump`` (ratio to its capacitor)
+   * - tt
+     - +0.20
+     - -0.22
+     - -1.62
+     - 1.09
+   * - ss
+     - +1.41
+     - +0.11
+     - -2.93
+     - 1.04
+   * - ff
+     - +0.10
+     - -0.22
+     - -1.51
+     - 1.16
+
+The offsets are DC operating points of the pump and rbias with both sides idle, and the peaks come from an AC analysis of the same circuit at 0.2 V, vdd/2 and vdd - 0.2 V (development runs of the pump and rbias alone, transistors). The offset is largest at the top of the window, where the idle down current exceeds the up current by up to 2.9% (ss) and the follower supplies the difference.
 
 ``force_top`` connects a divider of 4.6 kohm and 12 kohm between vdd and ground to vctrl, and ``force_mid`` a divider of two 8 kohm resistors, each through one PMOS and one NMOS switch. Both levels are ratios of resistors, so they hold at every corner, and each divider draws about 40 uA while it is connected. The switches are rvt, because lvt switches let 30 nA into vctrl at ss while the dividers were off. The logic asserts at most one of the two inputs at a time.
 
@@ -46,18 +72,18 @@ Loop filter and loop gain
    * - tt
      - 0.339
      - 40.3
-     - 104.5
-     - 0.131
+     - 103.8
+     - 0.132
    * - ss
      - 0.230
      - 35.1
-     - 85.6
+     - 85.8
      - 0.094
    * - ff
      - 0.306
      - 64.0
-     - 133.9
-     - 0.146
+     - 133.3
+     - 0.147
 
 K_DL is the line bench's ``kdl_ns_per_v`` at the vctrl where the line holds 100 ps in the band nearest mid-window (0.343 V, 0.346 V and 0.380 V, from runs of the line bench at each corner on transistors, made before the band loads and the stages were redrawn). I_cp is the pump's DC up current at that vctrl and C_f the capacitance on vctrl there (filter, pump and rbias inputs, route), both interpolated from the ``pfdcp`` runs below. All three values of a lie inside the design window of 0.07 to 0.22. An ideal 100 fF scaled by cap_scale would give 0.136, 0.067 and 0.245 with the same K_DL and I_cp, below the window at ss and above it at ff, because the pump current rises as res_scale falls while such a capacitor shrinks with cap_scale. The model bench fits a from its own runs at each corner, and the figures here must be taken again once the line's lock points move.
 
@@ -160,7 +186,7 @@ Figures
 Results
 -------
 
-The figures below come from one run of the ``pfdcp`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics. A run takes 10.5 to 11 minutes of CPU on one thread. At tt and ff the signoff time-out of 20 minutes of wall time stopped the run during its last deck, on a machine at a load of 10, so the retimer deck and the two forced-level decks that the bench had written were run again with ngspice in the same run folders and measured with the bench's own functions.
+The figures below come from one run of the ``pfdcp`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics. A run takes 11.7 to 13 minutes of CPU on one thread, and 12 to 15 minutes of wall time with the machine at a load of 8.
 
 .. list-table::
    :header-rows: 1
@@ -179,129 +205,129 @@ The figures below come from one run of the ``pfdcp`` bench at each corner (tt at
      - 1
      - 1
    * - ``overlap_min_ps``
-     - 19.7
-     - 25.7
-     - 15.7
+     - 19.6
+     - 25.6
+     - 15.5
    * - ``overlap_max_ps``
-     - 24.0
-     - 32.6
-     - 18.1
+     - 24.5
+     - 33.1
+     - 18.7
    * - ``overlap_window_min_ps``
-     - 16.1
-     - 22.1
-     - 12.2
+     - 15.8
+     - 21.8
+     - 11.9
    * - ``overlap_window_max_ps``
-     - 27.1
-     - 36.3
-     - 21.1
+     - 27.2
+     - 36.6
+     - 21.2
    * - ``reset_loop_ps``
      - 46.1
      - 61.4
      - 36.8
    * - ``zero_offset_low_ps``
-     - -1.31
-     - -1.25
-     - -1.23
+     - -0.51
+     - -0.685
+     - -0.181
    * - ``zero_offset_mid_ps``
-     - 0.752
-     - 0.139
-     - 0.967
+     - 0.406
+     - -0.306
+     - 0.575
    * - ``zero_offset_high_ps``
-     - 0.965
-     - 1.22
-     - 1.18
+     - 0.364
+     - 0.423
+     - 0.658
    * - ``zero_offset_ps``
-     - -1.31
-     - -1.25
-     - -1.23
+     - -0.51
+     - -0.685
+     - 0.658
    * - ``cp_mismatch_pct``
      - 0.691
      - 1.5
      - 0.683
    * - ``cp_low_ua``
-     - 18.7
+     - 18.8
      - 16.7
      - 24.4
    * - ``cp_mid_ua``
-     - 41.8
-     - 32.7
+     - 41.9
+     - 32.8
      - 59.8
    * - ``cp_high_ua``
-     - 77.9
+     - 78.0
      - 54.5
      - 114.9
    * - ``cp_up_ua``
-     - 43.4
-     - 34.7
-     - 61.7
+     - 45.4
+     - 36.7
+     - 63.8
    * - ``cp_dn_ua``
-     - 44.2
-     - 35.4
-     - 60.1
+     - 45.8
+     - 36.7
+     - 63.0
    * - ``cp_slope_mismatch_pct``
-     - 15.0
-     - 12.2
-     - 13.5
-   * - ``tail_headroom_mv``
-     - 17.0
-     - 35.7
+     - 14.3
+     - 11.3
      - 12.8
+   * - ``tail_headroom_mv``
+     - 16.6
+     - 36.4
+     - 12.2
    * - ``source_headroom_mv``
      - 23.8
      - -8.66
      - 31.8
    * - ``leak_offset_ps``
-     - 0.00991
+     - 0.0099
      - 0.125
      - 0.00484
    * - ``cf_min_ff``
-     - 89.8
-     - 76.5
-     - 112.2
+     - 90.4
+     - 77.5
+     - 111.9
    * - ``cf_mid_ff``
-     - 104.7
-     - 85.6
-     - 134.3
+     - 104.0
+     - 85.9
+     - 133.7
    * - ``cf_max_ff``
-     - 104.7
-     - 85.6
-     - 134.3
+     - 104.0
+     - 85.9
+     - 133.7
    * - ``force_top_v``
      - 0.5
      - 0.472
      - 0.526
    * - ``force_error_mv``
-     - -0.471
-     - 6.97
-     - -9.27
+     - -0.317
+     - 7.17
+     - -9.22
    * - ``force_settle_ns``
+     - 1.37
+     - 1.48
      - 1.39
-     - 1.4
-     - 1.42
    * - ``force_mid_v``
      - 0.355
      - 0.337
      - 0.373
    * - ``force_mid_error_mv``
-     - 4.76
-     - 4.16
-     - 5.56
+     - 4.79
+     - 4.31
+     - 5.64
    * - ``force_mid_settle_ns``
-     - 1.48
-     - 1.46
-     - 1.54
+     - 1.51
+     - 1.49
+     - 1.51
    * - ``retime_ok``
      - 1
      - 1
      - 1
 
-Every row holds at the three corners but the zero-charge offset, which is within 1 ps at vdd/2 and outside it at both ends of the window (see Limitations). The capacitance on vctrl includes the pump's and rbias's inputs and the route. The idle current into vctrl asks for at most 0.12 ps of phase offset at ss, at 0.2 V, against 0.3 ps in the static budget.
+Every row holds at the three corners. The zero-charge offset stays within 0.7 ps over the window at every corner, and its worst point is -0.69 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route. The idle current into vctrl asks for at most 0.12 ps of phase offset at ss, at 0.2 V, against 0.3 ps in the static budget.
 
 Limitations
 -----------
 
-The zero-charge offset misses its 1 ps budget at both ends of the window (-1.3 ps at 0.2 V and +1.2 ps at vdd - 0.2 V at the worst corners) and is within it only near vdd/2, where the loop locks. The remaining term is the dump follower's offset, about +9 mV at 0.2 V and -4 mV at the top at tt, which the switch sources share with vctrl at every hand-over (failure note "Zero-charge offset over the window"). Holding the follower's input drain at the dump node's level would remove it.
+The zero-charge offset is centred by the width of the down dump switch, which trims a term that grows towards the top of the window, and by the detector's up-side drivers. Both were set at the three corners with the nominal wire load, and the bench has no mismatch samples, so the random part of the offset is not included.
 
-The currents taken from long one-sided pulses differ by 12 to 15%, far more than the DC mismatch, because the follower's tail of 4 fins cannot return the dump node within the sweep's two settling cycles after pulses of 50 to 90 ps. This slows acquisition from a large error but does not move the lock point, and the model takes the measured charge curve as it is. At ss the main up source is 9 mV short of saturation at the top of the window, where the replica still matches the currents. The replica loop's response to a ramp of vctrl was not run again after the amplifier's tail went from 4 fins to 1.
+The currents taken from long one-sided pulses differ by 11 to 14%, far more than the DC mismatch, because ``dump`` drifts by up to 27 mV from vctrl over a group of one-sided pulses of 50 to 90 ps (tt, development sweep, transistors) and has not returned within the sweep's two settling cycles when the next group is measured. The slopes differ by only 2 to 3% (tt) when the sweep at vdd/2 takes the offsets in the order of the sweeps at the ends of the window. This slows acquisition from a large error but does not move the lock point, and the model takes the measured charge curve as it is. At ss the main up source is 9 mV short of saturation at the top of the window, where the replica still matches the currents. The replica loop's response to a ramp of vctrl was not run again after the amplifier's tail went from 4 fins to 1.
 
-The overlap at vdd/2 is 15.7 ps at ff, close to its 15 ps floor, and 12.2 ps in the sweep at 0.2 V there. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only, and the bench has no mismatch samples. None of the cells has been run with doubled wire load or at the crossed corners.
+The overlap at vdd/2 is 15.5 ps at ff, close to its 15 ps floor, and 11.9 ps in the sweep at 0.2 V there. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only. With every wire load doubled, development sweeps at ss read a zero-charge offset of -1.9 ps at 0.2 V and -1.0 ps at vdd/2, against -0.69 ps at 0.2 V with the nominal load, and an overlap of 35 to 42 ps (transistors). Both would leave their limits if the wires turn out twice as heavy as estimated. None of the cells has been run at the crossed corners.

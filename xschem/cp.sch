@@ -26,12 +26,12 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=dn}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=dsrc}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {8 fins slvt: small drop at 0.2 V} 520 -10 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 840 0 0 0 {name=N3 model=nmos_slvt l=21n nfin=8}
+C {asap7/nfet.sym} 840 0 0 0 {name=N3 model=nmos_slvt l=21n nfin=16}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=dump}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=dnb}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=dsrc}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {8 fins: idle down current from the dump node} 940 -10 0 0 0.15 0.15 {}
+T {16 fins, twice N2: trims the down charge at mid-window and the top, which centres the zero-charge offset} 940 -10 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1260 0 0 0 {name=N4 model=pmos_slvt l=42n nfin=48}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=usrc}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbup}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l17 lab=vctrl}
 C {lab_pin.sym} -20 180 0 0 {name=l18 lab=upb}
 C {lab_pin.sym} 20 210 0 1 {name=l19 lab=usrc}
 C {lab_pin.sym} 20 180 0 1 {name=l20 lab=vdd}
-T {20 fins slvt: 2.5 times the down switch, to narrow the zero-charge offset's spread over the window} 100 170 0 0 0.15 0.15 {}
+T {20 fins slvt: 2.5 times N2, to narrow the zero-charge offset's spread over the window} 100 170 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 420 180 0 0 {name=N6 model=pmos_slvt l=21n nfin=20}
 C {lab_pin.sym} 440 150 0 1 {name=l21 lab=dump}
 C {lab_pin.sym} 400 180 0 0 {name=l22 lab=up}
@@ -110,28 +110,28 @@ C {lab_pin.sym} 1260 570 0 0 {name=l62 lab=vdd}
 T {dominant pole of the replica loop, holds the up gate against switch kicks} 1300 530 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 720 0 0 {name=N16 model=nmos_slvt l=21n nfin=128}
 C {lab_pin.sym} 20 690 0 1 {name=l63 lab=bmid}
-C {lab_pin.sym} -20 720 0 0 {name=l64 lab=vctrl}
+C {lab_pin.sym} -20 720 0 0 {name=l64 lab=dump}
 C {lab_pin.sym} 20 750 0 1 {name=l65 lab=btail}
 C {lab_pin.sym} 20 720 0 1 {name=l66 lab=vss}
 T {128 fins slvt: deep weak inversion, so the tail stays saturated at 0.2 V} 100 710 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 420 720 0 0 {name=N17 model=nmos_slvt l=21n nfin=128}
-C {lab_pin.sym} 440 690 0 1 {name=l67 lab=dump}
-C {lab_pin.sym} 400 720 0 0 {name=l68 lab=dump}
+C {lab_pin.sym} 440 690 0 1 {name=l67 lab=bout}
+C {lab_pin.sym} 400 720 0 0 {name=l68 lab=vctrl}
 C {lab_pin.sym} 440 750 0 1 {name=l69 lab=btail}
 C {lab_pin.sym} 440 720 0 1 {name=l70 lab=vss}
-T {128 fins slvt: matches the input side} 520 710 0 0 0.15 0.15 {}
+T {128 fins slvt: matches the feedback side} 520 710 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 840 720 0 0 {name=N18 model=pmos_slvt l=42n nfin=8}
 C {lab_pin.sym} 860 690 0 1 {name=l71 lab=bmid}
 C {lab_pin.sym} 820 720 0 0 {name=l72 lab=bmid}
 C {lab_pin.sym} 860 750 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 860 720 0 1 {name=l74 lab=vdd}
-T {8 fins slvt: mirror load, low drop at the top} 940 710 0 0 0.15 0.15 {}
+T {8 fins slvt, 42 nm: mirror load, sets the level that N19 and N29 copy} 940 710 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1260 720 0 0 {name=N19 model=pmos_slvt l=42n nfin=8}
-C {lab_pin.sym} 1280 690 0 1 {name=l75 lab=dump}
+C {lab_pin.sym} 1280 690 0 1 {name=l75 lab=bout}
 C {lab_pin.sym} 1240 720 0 0 {name=l76 lab=bmid}
 C {lab_pin.sym} 1280 750 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1280 720 0 1 {name=l78 lab=vdd}
-T {8 fins slvt: mirror load, low drop at the top} 1360 710 0 0 0.15 0.15 {}
+T {8 fins slvt, 42 nm: same as N18, so bout sits at bmid when the pair is balanced} 1360 710 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 900 0 0 {name=N20 model=nmos_rvt l=42n nfin=4}
 C {lab_pin.sym} 20 870 0 1 {name=l79 lab=btail}
 C {lab_pin.sym} -20 900 0 0 {name=l80 lab=vbcp}
@@ -141,7 +141,7 @@ T {4 fins: the bias diode's current, a quarter of the pump's} 100 890 0 0 0.15 0
 C {capa.sym} 420 900 0 0 {name=C2 value="\{500f*cap_scale\}"}
 C {lab_pin.sym} 420 870 0 0 {name=l83 lab=dump}
 C {lab_pin.sym} 420 930 0 0 {name=l84 lab=vss}
-T {absorbs the idle current while one side pumps} 460 890 0 0 0.15 0.15 {}
+T {absorbs the idle current while one side pumps, and is the follower's dominant pole} 460 890 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 840 900 0 0 {name=N21 model=pmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 860 870 0 1 {name=l85 lab=forceb}
 C {lab_pin.sym} 820 900 0 0 {name=l86 lab=force_top}
@@ -206,3 +206,19 @@ C {lab_pin.sym} 400 1440 0 0 {name=l122 lab=force_mid}
 C {lab_pin.sym} 440 1470 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 440 1440 0 1 {name=l124 lab=vss}
 T {8 fins rvt: same switch as the top divider's} 520 1430 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 840 1440 0 0 {name=N29 model=pmos_slvt l=42n nfin=16}
+C {lab_pin.sym} 860 1410 0 1 {name=l125 lab=dump}
+C {lab_pin.sym} 820 1440 0 0 {name=l126 lab=bout}
+C {lab_pin.sym} 860 1470 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 860 1440 0 1 {name=l128 lab=vdd}
+T {16 fins slvt, 42 nm: twice N18 at twice its current, so bout equals bmid and both input drains match} 940 1430 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1260 1440 0 0 {name=N30 model=nmos_rvt l=42n nfin=4}
+C {lab_pin.sym} 1280 1410 0 1 {name=l129 lab=dump}
+C {lab_pin.sym} 1240 1440 0 0 {name=l130 lab=vbcp}
+C {lab_pin.sym} 1280 1470 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1280 1440 0 1 {name=l132 lab=vss}
+T {4 fins: the tail's current, so N29 carries twice N18's} 1360 1430 0 0 0.15 0.15 {}
+C {res.sym} 0 1620 0 0 {name=R5 value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 1590 0 0 {name=l133 lab=bout}
+C {lab_pin.sym} 0 1650 0 0 {name=l134 lab=bmid}
+T {idle when balanced, and lowers the first stage's gain so the follower loop stays damped} 40 1610 0 0 0.15 0.15 {}
