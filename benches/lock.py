@@ -185,11 +185,22 @@ def read_deck(header, netlist, vdd, duty, band, vctrl, trim, levels):
     return "\n".join(lines) + "\n"
 
 
-def bias_deck(header, netlist, vdd, vctrl, trim):
+def input_means(duty):
+    """Mean levels of inp and inn for the input clock of this duty.
+
+    The receiver's coupling capacitors settle to these in about 8 ns, far longer than a read, so the
+    bias solve must start them there or a read at any duty but 50% sees the wrong crossing point.
+    """
+    low = INPUT_CM - INPUT_SWING
+    mean = low + 2 * INPUT_SWING * duty
+    return mean, 2 * INPUT_CM - mean
+
+
+def bias_deck(header, netlist, vdd, vctrl, trim, duty=0.5):
     cells = Path(netlist)
     nets = {"vss": "0", "force_top": "0", "force_mid": "0", "up": "0", "dn": "0", "upb": "vdd", "dnb": "vdd"}
     lines = ["lulvane lock bench bias levels", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", f"vinp inp 0 {INPUT_CM}", f"vinn inn 0 {INPUT_CM}",
+             "vdd vdd 0 {vdd}", f"vinp inp 0 {input_means(duty)[0]:.6f}", f"vinn inn 0 {input_means(duty)[1]:.6f}",
              f"vtrim trim 0 {trim:.5f}", f"vvctrl vctrl 0 {vctrl:.5f}"]
     lines += instance("xrx", "rx", subckt_ports(cells, "rx"), nets)
     lines += instance("xbias", "rbias", subckt_ports(cells, "rbias"), nets)
@@ -225,8 +236,8 @@ BIAS_NETS = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbcp": "xdut.xco
              "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn"}
 
 
-def bias_levels(folder, header, netlist, vdd, vctrl, trim):
-    run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim))
+def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5):
+    run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim, duty))
     levels = {}
     for name, value in read_raw(folder / "bias.raw").items():
         if "#" in name:
@@ -354,7 +365,7 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     ]
     saved = " ".join(f"v({name})" for name in SAVED)
     lines += [
-        f".save {saved} v(locked_d) v(configured_d) i(vdd)",
+        f".save {saved} v(locked_d) v(configured_d) v(xdut.xcore.trim) v(dcc_hold) i(vdd)",
         f".tran 1p {stop * 1e12:.0f}p 0 {LOCK_STEP} uic",
         ".control",
         "set wr_singlescale",
@@ -367,7 +378,8 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     for name, vector in zip(names, SAVED):
         lines.append(f"let {name} = v({vector})")
     lines += ["let ivdd = -i(vdd)", "let locked_pin = v(locked_d)", "let configured = v(configured_d)",
-              "wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured"]),
+              "let trim = v(xdut.xcore.trim)", "let hold = v(dcc_hold)",
+              "wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured", "trim", "hold"]),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -451,7 +463,7 @@ class Search:
         vctrl = min(max(vctrl, low), high)
         trim = min(max(trim, WINDOW_MARGIN), self.vdd - WINDOW_MARGIN)
         name = f"read{len(self.readings):02d}"
-        levels = bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim)
+        levels = bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty)
         levels.update(band_state(self.netlist, self.vdd, band))
         deck = read_deck(self.header, self.netlist, self.vdd, self.duty, band, vctrl, trim, levels)
         run_ngspice(self.folder, name, deck)
@@ -566,6 +578,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock bench.")
     parser.add_argument("--duty", type=float, default=50.0, help="input clock duty in percent")
     parser.add_argument("--presets-only", action="store_true", help="stop after the preset search")
+    parser.add_argument("--stop", type=float, default=LOCK_STOP * 1e9, help="length of the lock run in ns")
     args = parser.parse_args(argv)
 
     try:
@@ -588,10 +601,10 @@ def main(argv=None):
         try:
             if not LOGIC.is_file():
                 raise BenchError(f"{LOGIC} is missing; make rtl builds it")
-            levels = bias_levels(folder, header, netlist, vdd, preset.vctrl, preset.trim)
+            levels = bias_levels(folder, header, netlist, vdd, preset.vctrl, preset.trim, args.duty / 100)
             levels.update(band_state(netlist, vdd, band))
             deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset.vctrl, preset.trim, levels,
-                             LOCK_STOP)
+                             args.stop * 1e-9)
             run_ngspice(folder, "lock", deck)
             figures = lockmeas.measure(read_wrdata(folder / "lock.dat"), vdd, PERIOD)
         except (BenchError, WaveError) as error:

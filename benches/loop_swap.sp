@@ -14,8 +14,10 @@ vinn innsrc 0 pulse({0.375+0.1} {0.375-0.1} 0 37.5p 37.5p {period/2-37.5p} {peri
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xrx inp inn trim ref refb vdd 0 rx
-xdcc ph0 ph4 hold trim vdd 0 dcc
+xdcc ph0 ph4 hold rel search trim vdd 0 dcc
 vhold hold 0 0
+vrel rel 0 {vdd}
+vsearch search 0 0
 * the receiver's latch leaves no operating point, so this step starts from its bias levels
 .ic v(trim)={vdd/2} v(inp)=0.275 v(inn)=0.475 v(xrx.gp)=0.205 v(xrx.gn)=0.414 v(xrx.vb)=0.374 v(xrx.xa)=0.417 v(xrx.xb)=0.336
 .ic v(xrx.tn)=0.052 v(xrx.tp)=0.520 v(xrx.ya)=0.018 v(xrx.yb)=0.642 v(xrx.trimf)=0.2215 v(xrx.vbf)=0.241 v(xdcc.low0)={vdd/2} v(xdcc.low4)={vdd/2}

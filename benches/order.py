@@ -377,7 +377,7 @@ def bias_deck(header, netlist, vctrl):
     """Operating point of the bias and the held dcc alone, which ngspice can solve."""
     lines = ["* order bench: bias", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {vctrl:.5f}", "vph0 ph0 0 {vdd}", "vph4 ph4 0 0", "vhold hold 0 {vdd}",
-             "xdcc ph0 ph4 hold trim vdd 0 dcc", "xbias vctrl vbn vbp vbcp vdd 0 rbias",
+             "vrel rel 0 {vdd}", "vsearch search 0 0", "xdcc ph0 ph4 hold rel search trim vdd 0 dcc", "xbias vctrl vbn vbp vbcp vdd 0 rbias",
              ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -387,7 +387,7 @@ def read_bias(text):
     levels = {}
     for line in text.splitlines():
         found = re.fullmatch(r"\s*([\w.]+) = ([-+0-9.eE]+)\s*", line)
-        if found and found.group(1) not in ("vdd", "vctrl", "ph0", "ph4", "hold"):
+        if found and found.group(1) not in ("vdd", "vctrl", "ph0", "ph4", "hold", "rel", "search"):
             levels[found.group(1)] = float(found.group(2))
     if not {"vbn", "vbp", "trim"} <= set(levels):
         raise WaveError("the bias operating point prints no vbn, vbp or trim")

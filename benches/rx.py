@@ -54,7 +54,10 @@ DCC_CASES = [
     ("loop_hi", LOOP_STEP, 0),
     ("free", None, 0),
     ("release", None, 1),
+    ("stopped", None, 0),
 ]
+# cases run with rel and search low, as in START and RELEASE
+STOPPED = {"stopped"}
 
 FIGURES = {
     "duty_pct": "{:.3f}",
@@ -81,6 +84,7 @@ FIGURES = {
     "dcc_hold_error_mv": "{:.3f}",
     "dcc_release_step_mv": "{:.3f}",
     "dcc_release_slope_pct": "{:.1f}",
+    "dcc_stopped_rate_pct": "{:.2f}",
     "obuf_delay_ps": "{:.3f}",
     "obuf_edge_ps": "{:.3f}",
     "obuf_power_uw": "{:.3f}",
@@ -335,7 +339,9 @@ def dcc_deck(header, netlist, vdd, balance, slope):
             f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4, invert=True)})",
             f"r4_{name} s4_{name} ph4_{name} 500",
             f"r0_{name} s0_{name} ph0_{name} 500",
-            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} trim_{name} vdd_{name} 0 dcc",
+            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} rel_{name} search_{name} trim_{name} vdd_{name} 0 dcc",
+            f"vrel_{name} rel_{name} 0 {0 if name in STOPPED else vdd}",
+            f"vsearch_{name} search_{name} 0 0",
             f"croute_{name} trim_{name} 0 {{1f*wire_scale}}",
         ]
         if name == "release":
@@ -495,6 +501,10 @@ def dcc_figures(columns, vdd, balance, gain_pct_per_v):
     late = (time >= edge + 5 * RELEASE_WINDOW) & (time <= stop)
     release_slope = np.polyfit(time[late], released[late], 1)[0]
 
+    # trim's drift with run low and the same long ph4 as the free case
+    stopped = need(columns, "trim_stopped")[0]
+    stopped_slope = np.polyfit(time[inside], stopped[inside], 1)[0]
+
     return {
         "dcc_sign_ok": sign_ok(long4, long0),
         "dcc_long4_na": long4 * 1e9,
@@ -509,6 +519,7 @@ def dcc_figures(columns, vdd, balance, gain_pct_per_v):
         "dcc_hold_error_mv": hold_error * 1e3,
         "dcc_release_step_mv": step * 1e3,
         "dcc_release_slope_pct": release_slope / free_slope * 100,
+        "dcc_stopped_rate_pct": abs(stopped_slope / free_slope) * 100,
     }
 
 

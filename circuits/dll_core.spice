@@ -5,7 +5,7 @@
 
 * receiver and duty correction
 xrx inp inn trim ck ckb vdd vss rx
-xdcc ph0 ph4 dcc_hold trim vdd vss dcc
+xdcc ph0 ph4 dcc_hold rel force_mid trim vdd vss dcc
 
 * conditioning stage
 * the receiver's edges are far sharper than a starved stage's, so a line stage fed by it

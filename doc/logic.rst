@@ -249,8 +249,11 @@ Lock, loss of lock and restarts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ACQUIRE declares lock when the lock count is reached and the dcc's settling
-time has passed since its release. The dcc is released when RESET is left or
-no_clock clears, and it runs through every later state. The acquire time-out
+time has passed since its release. The dcc integrates only in the search at
+mid-window (force_mid) and while the detector is released (rel, in ACQUIRE and
+LOCKED), so its settling time counts only those cycles since hold or no_clock
+last returned it to its centre. In START, RELEASE, RESTART and the fallback
+read at the window top it keeps its trim and its count. The acquire time-out
 counts cycles only after the dcc has settled. A time-out restarts with the
 time-out count raised, and a wrong order restarts with false_lock set. Both
 raise the restart count. LOCKED clears the count of restarts since the last

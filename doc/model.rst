@@ -36,7 +36,7 @@ The detector pairs edges from its release on. With ``lead_q`` = 1 the first edge
 
 ``force_top`` and ``force_mid`` pull vctrl to their levels with the time constant of the pump's force path, and take precedence over the detector. With neither force and the detector not released, vctrl holds.
 
-The dcc is a first-order lag. Each cycle the residual duty error decays by exp(-T/tau_dcc), and ``dcc_hold`` returns the trim to its centre, where d equals the input's own duty error.
+The dcc is a first-order lag. Each cycle in which the detector is released (``rel``) or the search holds the line at mid-window (``force_mid``) the residual duty error decays by exp(-T/tau_dcc). Otherwise the trim keeps its level, and ``dcc_hold`` returns it to its centre, where d equals the input's own duty error.
 
 Flop bits
 ---------

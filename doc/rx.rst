@@ -29,6 +29,8 @@ The loop's time constant is C / (G x K), where G is the current per ps of high-t
 
 The mirrors are 168 nm long with about 0.1 V of source degeneration, and the NMOS diode sits near 0.34 V, close to the trim levels the loop settles at. R9 is 3% below R7. Without these, the mirrors' drain voltage differences left 0.4 ps of high-time difference at the settled point.
 
+The integrator runs only while ``rel`` or ``search`` is high, which the core takes from the logic's detector release and its force to mid-window. In START, RELEASE and the fallback read at the window top the line sits at its preset or at minimum delay, far from half a period, and the taps' high times differ by several picoseconds for reasons of the line and not of the input (6.4 ps at the +40 ps lock-bench preset at tt). A dcc left running there walks trim away from the input's balance, and the loop must then wait several dcc time constants after lock. During the search the line sits at mid-window, close to the lock point of the band it ends on, so the dcc runs there. N32 and N36, in series with the tail switch N21, turn the transconductor off while both inputs are low, and N35 shorts low0 to low4 as N31 does, so trim keeps its level on the integrating capacitance and the filters give no kick when the integrator restarts. The rx bench's stopped case drives the same long ph4 as the free case with both inputs low and prints trim's rate as a share of the free rate (``dcc_stopped_rate_pct``).
+
 While hold is asserted, N30 ties trim to the midpoint of R13 and R14, and N21 turns the transconductor's tail off, so nothing fights the switch and trim sits at vdd/2. N31 shorts low0 to low4 at the same time. A stopped clock leaves the two filters near opposite rails, and they take about 30 ns to settle once it returns, so without N31 a hold released sooner would kick trim by up to about 60 mV (1 uA into 0.48 pF). When hold falls, trim leaves vdd/2 with no step, and reaches the free rate as the filters separate. The logic asserts hold in reset and while the forwarded clock is stopped, because a stopped clock leaves one high time at zero and would drive trim to a rail.
 
 Buffers
@@ -49,8 +51,8 @@ Ports
      - inp inn trim ck ckb vdd vss
      - 20 transistors, 8 resistors, 2 capacitors
    * - dcc
-     - ph0 ph4 hold trim vdd vss
-     - 31 transistors, 14 resistors, 2 capacitors
+     - ph0 ph4 hold rel search trim vdd vss
+     - 38 transistors, 14 resistors, 2 capacitors
    * - detbuf
      - a y vdd vss
      - 4 transistors

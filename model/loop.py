@@ -117,7 +117,8 @@ class Loop:
             self.paired = None
         self.vctrl = min(max(self.vctrl, 0.0), self.params.vdd_v)
 
-        self.settle_dcc(self.period, control(controls, "dcc_hold"))
+        running = control(controls, "rel") or control(controls, "force_mid")
+        self.settle_dcc(self.period, control(controls, "dcc_hold"), running)
         self.cycles += 1
         return bits
 
@@ -147,9 +148,12 @@ class Loop:
         self.paired = (paired, error)
         return paired
 
-    def settle_dcc(self, seconds, hold):
+    def settle_dcc(self, seconds, hold, running=1):
         if hold:
             self.trim = 0.0
+            return
+        # the dcc integrates only in the search at mid-window and while the detector runs
+        if not running:
             return
         residual = self.duty_error() * math.exp(-seconds / self.params.dcc_tau_s)
         self.trim = residual - self.input_duty_error

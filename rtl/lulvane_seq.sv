@@ -233,10 +233,10 @@ module lulvane_seq (
       wrong_run <= (state == ACQUIRE || state == LOCKED) && order_wrong && !order_failed ? wrong_run + 2'd1 : 2'd0;
       out_run <= state == LOCKED && !in_window && !lol_reached ? out_run + 3'd1 : 3'd0;
 
-      // dcc settling, counted from its release
+      // dcc settling since its last hold, counted only while it integrates
       if (dcc_hold || no_clock)
         dcc_timer <= '0;
-      else if (!dcc_settled)
+      else if ((rel || force_mid) && !dcc_settled)
         dcc_timer <= dcc_timer + 9'd1;
 
       // events

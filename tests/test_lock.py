@@ -312,6 +312,37 @@ def test_input_clock_duty(duty, width):
     assert negative.split("pulse(")[1].split()[:2] == ["0.475", "0.275"]
 
 
+@pytest.mark.parametrize("duty", [0.5, 0.47, 0.53])
+def test_input_means_are_the_pulse_averages(duty):
+    # the pulse drawn out over one period, with its 37.5 ps ramps
+    lines = lock.input_clock(duty)
+    averages = []
+    for name in ("vinp", "vinn"):
+        words = next(line for line in lines if line.startswith(name)).split("pulse(")[1].rstrip(")").split()
+        first, second = float(words[0]), float(words[1])
+        ramp, width, period = (float(word.rstrip("p")) for word in (words[3], words[5], words[6]))
+        time = np.linspace(0, period, 200001)
+        level = np.interp(time, [0, ramp, ramp + width, 2 * ramp + width, period],
+                          [first, second, second, first, first])
+        averages.append(np.sum(level[1:] + level[:-1]) / 2 * (time[1] - time[0]) / period)
+    assert lock.input_means(duty) == pytest.approx(averages, abs=1e-6)
+
+
+def test_input_means_move_with_the_duty():
+    positive, negative = lock.input_means(0.47)
+    assert positive == pytest.approx(0.375 - 0.006)
+    assert negative == pytest.approx(0.375 + 0.006)
+    assert lock.input_means(0.53)[0] == pytest.approx(0.375 + 0.006)
+
+
+def test_bias_solve_starts_at_the_input_means(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt rx inp inn trim ck ckb vdd vss\n.ends\n.subckt rbias vctrl vbn vbp vbcp vdd vss\n.ends\n"
+                     ".subckt cp up upb dn dnb vbcp force_top force_mid vctrl vdd vss\n.ends\n")
+    deck = lock.bias_deck("header.spice", str(cells), VDD, 0.3, 0.36, 0.47)
+    assert "vinp inp 0 0.369000" in deck and "vinn inn 0 0.381000" in deck
+
+
 # lock point, balance and preset on a model line
 
 class ModelSearch(Search):

@@ -94,11 +94,15 @@ def test_dcc_lag_and_hold():
     loop = Loop(params, duty=0.52, vctrl0=0.35, band0=1)
     start = loop.duty_error()
     assert start == pytest.approx(0.02 * PERIOD)
-    free = Controls(force_top=0, rel=0, dcc_hold=0, band=1)
+    stopped = Controls(force_top=0, rel=0, dcc_hold=0, band=1)
+    for _ in range(100):
+        loop.reference_cycle(stopped)
+    assert loop.duty_error() == pytest.approx(start)
+    free = Controls(force_top=0, rel=1, dcc_hold=0, band=1)
     for _ in range(100):
         loop.reference_cycle(free)
     assert loop.duty_error() == pytest.approx(start * math.exp(-100 * PERIOD / params.dcc_tau_s))
-    loop.reference_cycle(Controls(force_top=0, rel=0, dcc_hold=1, band=1))
+    loop.reference_cycle(Controls(force_top=0, rel=1, dcc_hold=1, band=1))
     assert loop.duty_error() == pytest.approx(start)
 
 

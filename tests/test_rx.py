@@ -153,7 +153,7 @@ SLOPE = 2 * PERIOD * GAIN / 100
 
 
 def dcc_columns(long4=-150e-9, long0=150e-9, loop_lo=60e-9, loop_hi=-20e-9, slope=-0.3e6, step=0.0,
-                extra=None):
+                extra=None, stopped=-0.003e6):
     time = np.arange(0.0, rx.PERIOD * rx.DCC_CYCLES + rx.START, 1e-12)
     columns = {"time": time}
     for name, (skew, _, _) in rx.dcc_cases(BALANCE, SLOPE).items():
@@ -165,6 +165,7 @@ def dcc_columns(long4=-150e-9, long0=150e-9, loop_lo=60e-9, loop_hi=-20e-9, slop
     for name, value in currents.items():
         columns[f"i(vtrim_{name})"] = np.full_like(time, value)
     columns["trim_free"] = BALANCE + slope * time
+    columns["trim_stopped"] = BALANCE + stopped * time
     edge = rx.START + rx.RELEASE_CYCLE * rx.PERIOD
     after = np.clip(time - edge, 0.0, None)
     columns["trim_release"] = VDD / 2 + 2e-3 + slope * after + np.where(time > edge, step, 0.0)
@@ -210,6 +211,23 @@ def test_dcc_balance_below_the_receiver_keeps_its_sign():
     figures = rx.dcc_figures(dcc_columns(loop_lo=20e-9, loop_hi=-60e-9), VDD, BALANCE, GAIN)
     assert figures["dcc_balance_v"] == pytest.approx(BALANCE - 0.01)
     assert figures["dcc_residual_ps"] == pytest.approx(-1.2)
+
+
+def test_dcc_stopped_rate():
+    figures = rx.dcc_figures(dcc_columns(), VDD, BALANCE, GAIN)
+    assert figures["dcc_stopped_rate_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_dcc_stopped_rate_of_either_sign():
+    figures = rx.dcc_figures(dcc_columns(stopped=0.006e6), VDD, BALANCE, GAIN)
+    assert figures["dcc_stopped_rate_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_dcc_stopped_trace_missing_fails():
+    columns = dcc_columns()
+    del columns["trim_stopped"]
+    with pytest.raises(WaveError):
+        rx.dcc_figures(columns, VDD, BALANCE, GAIN)
 
 
 def test_dcc_release_step_is_seen():

@@ -159,7 +159,7 @@ T {same as N19} 1260 1390 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 1600 0 0 {name=N21 model=nmos_slvt l=21n nfin=4}
 C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=qt}
 C {lab_pin.sym} -20 1600 0 0 {name=l98 lab=holdb}
-C {lab_pin.sym} 20 1630 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 1630 0 1 {name=l99 lab=qr}
 C {lab_pin.sym} 20 1600 0 1 {name=l100 lab=vss}
 T {turns the transconductor off while hold is asserted} 60 1590 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 400 1600 0 0 {name=N22 model=pmos_lvt l=168n nfin=16}
@@ -254,9 +254,53 @@ C {lab_pin.sym} 780 2400 0 0 {name=l154 lab=hold}
 C {lab_pin.sym} 820 2430 0 1 {name=l155 lab=low4}
 C {lab_pin.sym} 820 2400 0 1 {name=l156 lab=vss}
 T {equalises the filters while held, so release after a clock gap gives no kick} 860 2390 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 2600 0 0 {name=N32 model=nmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 20 2570 0 1 {name=l157 lab=qr}
+C {lab_pin.sym} -20 2600 0 0 {name=l158 lab=rel}
+C {lab_pin.sym} 20 2630 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l160 lab=vss}
+T {in series with N21, so the integrator stops while rel and search are both low and trim keeps its level} 60 2590 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 2800 0 0 {name=N36 model=nmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 20 2770 0 1 {name=l173 lab=qr}
+C {lab_pin.sym} -20 2800 0 0 {name=l174 lab=search}
+C {lab_pin.sym} 20 2830 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 20 2800 0 1 {name=l176 lab=vss}
+T {as N32, for the search at mid-window} 60 2790 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 2600 0 0 {name=N33 model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 420 2570 0 1 {name=l161 lab=runb}
+C {lab_pin.sym} 380 2600 0 0 {name=l162 lab=rel}
+C {lab_pin.sym} 420 2630 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 420 2600 0 1 {name=l164 lab=vss}
+T {nor of rel and search} 460 2590 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 2800 0 0 {name=N37 model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 420 2770 0 1 {name=l177 lab=runb}
+C {lab_pin.sym} 380 2800 0 0 {name=l178 lab=search}
+C {lab_pin.sym} 420 2830 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 420 2800 0 1 {name=l180 lab=vss}
+T {nor of rel and search} 460 2790 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 800 2600 0 0 {name=N34 model=pmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 820 2570 0 1 {name=l165 lab=rm}
+C {lab_pin.sym} 780 2600 0 0 {name=l166 lab=rel}
+C {lab_pin.sym} 820 2630 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 820 2600 0 1 {name=l168 lab=vdd}
+T {nor of rel and search} 860 2590 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 800 2800 0 0 {name=N38 model=pmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 820 2770 0 1 {name=l181 lab=runb}
+C {lab_pin.sym} 780 2800 0 0 {name=l182 lab=search}
+C {lab_pin.sym} 820 2830 0 1 {name=l183 lab=rm}
+C {lab_pin.sym} 820 2800 0 1 {name=l184 lab=vdd}
+T {nor of rel and search} 860 2790 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 2600 0 0 {name=N35 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 1220 2570 0 1 {name=l169 lab=low0}
+C {lab_pin.sym} 1180 2600 0 0 {name=l170 lab=runb}
+C {lab_pin.sym} 1220 2630 0 1 {name=l171 lab=low4}
+C {lab_pin.sym} 1220 2600 0 1 {name=l172 lab=vss}
+T {as N31, equalises the filters while stopped} 1260 2590 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=ph0}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=ph4}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=hold}
-C {opin.sym} -400 -110 0 0 {name=p4 lab=trim}
+C {ipin.sym} -400 -125 0 0 {name=p7 lab=rel}
+C {ipin.sym} -400 -110 0 0 {name=p8 lab=search}
+C {opin.sym} -400 -95 0 0 {name=p4 lab=trim}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=vss}

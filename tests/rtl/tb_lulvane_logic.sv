@@ -282,7 +282,7 @@ module tb_lulvane_logic;
     read(BAND, data);
     check(data[2:0] === 3'd5 && data[3] === 1'b1, $sformatf("BAND reads the chosen band, read %h", data));
 
-    // lock needs the dcc settled, 192 cycles from reset, long past here
+    // lock needs the dcc settled, 192 cycles of search and acquisition, long past here
     wait_state(LOCKED, count);
     check(last_cycles == 128, $sformatf("lock after 128 samples, saw %0d", last_cycles));
     check(locked === 1'b1, "locked pin");
