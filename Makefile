@@ -45,8 +45,12 @@ behavioural:
 unit: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
+# the four lock runs are the longest, and lock47 comes from a row of the project's own, which signoff
+# schedules after the specification's; 18 workers start every bench up to lock47 at once
+SIGNOFF_JOBS ?= 18
+
 signoff: netlists rtl
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 test: unit signoff
 

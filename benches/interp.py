@@ -31,10 +31,13 @@ LOCK_READS = 6
 SETTLED_PERIODS = 16
 SETTLED_READS = 3
 
-# ASAP7 aborts with "timestep too small" at a 4 ps ceiling in the product deck, and at ff in some
-# reads even at 2 ps, so a deck that aborts is run once more at the next ceiling
+# ASAP7 aborts with "timestep too small" at a 4 ps ceiling in the product deck, so the bench runs at 2 ps
+# and runs a deck that still aborts once more at 1 ps
 MAX_STEPS = ("2p", "1p")
 PI_STEP = "1p"
+
+# the logic takes every detector output into a kit buffer, as in the lock bench
+DETECTOR_OUTPUTS = line.DETECTOR_OUTPUTS
 
 TAPS = [f"tap{k}" for k in range(8)]
 PRODUCT_PROBES = {**{f"tap{k}": f"v(xdut.ph{k})" for k in range(8)}, "piout": "v(xdut.piout)",
@@ -152,10 +155,34 @@ def pi_deck(header, netlist, events, stop, step=PI_STEP):
     return "\n".join(lines + recording(PI_PROBES, stop, step, saved=False)) + "\n"
 
 
+def product_circuit(vdd, band, vctrl, cycles):
+    """The line bench's product deck, whose detector outputs must reach the logic's inputs."""
+    body = line.circuit(vdd, band, vctrl, line.FAST_GHZ, cycles)
+    instance = next((text_line.split() for text_line in body if text_line.startswith("xdut ")), [])
+    missing = [net for net in DETECTOR_OUTPUTS if net not in instance]
+    if missing:
+        raise WaveError(f"the line deck does not bring out {', '.join(missing)}")
+    unloaded = [net for net in DETECTOR_OUTPUTS
+                if not any(text_line.startswith(f"xlogic{net} ") for text_line in body)]
+    if unloaded:
+        raise WaveError(f"the line deck leaves {', '.join(unloaded)} without the logic's input")
+    return body
+
+
+def read_deck(header, netlist, vdd, band, vctrl, step, out):
+    """One short transient of the product deck, written to out with the line bench's vectors."""
+    lines = ["* interpolator bench line read", f".include {header}", f".include {netlist}"]
+    lines += product_circuit(vdd, band, vctrl, line.CYCLES[line.FAST_GHZ])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(line.SAVED), line.transient(line.FAST_GHZ, step),
+              f"wrdata {out} " + " ".join(line.SAVED), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def product_deck(header, netlist, vdd, band, vctrl, events, stop, step=MAX_STEPS[0]):
-    """The line bench's product deck at one band and vctrl, with the pi's code driven through its own sources."""
+    """The product deck at one band and vctrl, with the pi's code driven through its own sources."""
     lines = ["* interpolator on the locked line", f".include {header}", f".include {netlist}"]
-    body = line.circuit(vdd, band, vctrl, line.FAST_GHZ, stop / PERIOD)
+    body = product_circuit(vdd, band, vctrl, stop / PERIOD)
     for name, text in control_levels(events).items():
         prefix = f"v{name} {name}source 0 "
         found = [index for index, text_line in enumerate(body) if text_line.startswith(prefix)]
@@ -271,8 +298,8 @@ class LineReadings:
         key = (band, round(vctrl, 5))
         if key not in self.delays:
             name = f"read{len(self.delays)}"
-            run_steps(self.folder, f"{name}.sp", lambda step: line.point_deck(
-                self.header, self.netlist, self.vdd, band, vctrl, line.FAST_GHZ, max_step=step, out=f"{name}.txt"))
+            run_steps(self.folder, f"{name}.sp", lambda step: read_deck(
+                self.header, self.netlist, self.vdd, band, vctrl, step, f"{name}.txt"))
             value = point_delay(self.folder / f"{name}.txt", self.vdd, line.settle_time(line.FAST_GHZ))
             self.delays[key] = value
             shown = "no swing" if value is None else f"{value * 1e12:.2f} ps"
@@ -294,7 +321,7 @@ class SettledReadings(LineReadings):
         if key not in self.delays:
             name = f"settled{len(self.delays)}"
             lines = ["* line settled read", f".include {self.header}", f".include {self.netlist}"]
-            lines += line.circuit(self.vdd, band, vctrl, line.FAST_GHZ, SETTLED_PERIODS + 1)
+            lines += product_circuit(self.vdd, band, vctrl, SETTLED_PERIODS + 1)
             stop = line.INPUT_START + SETTLED_PERIODS * PERIOD
             probes = {"refclk": "v(ref)", "tap4": "v(xdut.ph4)"}
             run_steps(self.folder, f"{name}.sp", lambda step: "\n".join(

@@ -64,6 +64,9 @@ FORMATS = {
 }
 
 
+LOGIC_INPUT = "BUFx2_ASAP7_75t_R"
+DETECTOR_OUTPUTS = ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]
+
 def window(vdd, frequency_ghz=FAST_GHZ, points=None):
     return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, points or POINTS[frequency_ghz])
 
@@ -166,6 +169,14 @@ def circuit(vdd, band, vctrl, frequency_ghz, cycles):
     lines += ["xdut " + " ".join(nodes) + " lulvane", ""]
     lines += [f"cload{name} {name} 0 {{{OUTPUT_LOAD}*cap_scale}}" for name in outputs]
     lines.append("cwireclk625 clk625 0 {0.15f*wire_scale}")
+    lines.append("")
+
+    # An unloaded sampler output is a floating node of a few tenths of a femtofarad that the clock
+    # kicks past the rails, and at ff ngspice then aborts on a time step too small.
+    lines.append("* detector outputs into the logic's inputs")
+    for net in DETECTOR_OUTPUTS:
+        lines.append(f"xlogic{net} 0 vdd {net} {net}logic {LOGIC_INPUT}")
+        lines.append(f"cwire{net}logic {net}logic 0 {{0.15f*wire_scale}}")
     lines.append("")
 
     # every tap at the level it holds while ref is high

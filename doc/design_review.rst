@@ -152,7 +152,7 @@ After the first loop landed, the revised plan and the landed results were review
      - The down switches made and broke near 75% of the swing and the up switches near 50%, which put the zero-charge point 2 to 3 ps off with equal input slopes, and the early/late flop loaded ref's buffer more than ph0's.
      - medium
      - Switch drive centred on each source node, the zero-charge offset a row of its own at 1 ps, and the detector buffers loaded alike.
-     - ``pfdcp`` bench ``zero_offset_ps`` (row ``pfd_zero_offset``): -1.31 / -1.25 / -1.23 ps at the window bottom, within 1 ps near vdd/2, so the row stays listed with three attempts. The ``order`` bench shows the two detector buffers 0.02 to 0.03 ps apart into their loads.
+     - ``pfdcp`` bench ``zero_offset_ps`` (row ``pfd_zero_offset``), worst over the window: -0.51 / -0.69 / +0.66 ps at tt / ss / ff after the dump follower was made a two-stage follower with equal drain voltages on its input pair and the down dump switch was widened (attempts 4 and 5 of the failure note on the zero-charge offset; ``signoff sim`` of bench pfdcp, transistors). The ``order`` bench shows the two detector buffers 0.02 to 0.03 ps apart into their loads.
    * - R18
      - The pump's amplifier and follower tails sat at 1 to 40 mV over the lower window at ss and ff, although the comments claimed saturation.
      - medium

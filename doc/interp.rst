@@ -93,9 +93,9 @@ For code c (0 to 63) the segment is p = c >> 3 and the step k = c & 7, so the ou
 Testbench
 ~~~~~~~~~
 
-``benches/interp.py`` drives the pi from the product itself. It builds the line bench's deck, which is the whole ``lulvane`` with the divider, detector, retimer, pump and filter taken out and vctrl held by the bench, so every tap carries the next stage, the pi, an ``obuf``, the order samplers, the detector buffer or its dummy and the route loads, and ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The forwarded clock arrives through 50 ohm with 37.5 ps edges, the dcc is held at its centre trim, and the pi's selects and weights are driven through 100 ohm, replacing the line bench's fixed code.
+``benches/interp.py`` drives the pi from the product itself. It builds the line bench's deck, which is the whole ``lulvane`` with the divider, detector, retimer, pump and filter taken out and vctrl held by the bench, so every tap carries the next stage, the pi, an ``obuf``, the order samplers, the detector buffer or its dummy and the route loads, and ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The bench adds the logic's input, a kit ``BUFx2_ASAP7_75t_R``, on every detector output (``order0`` to ``order7``, ``lead``, ``win_early`` and ``win_late``), because the samplers' dynamic outputs left open swing beyond the rails and made ngspice abort at ff. The forwarded clock arrives through 50 ohm with 37.5 ps edges, the dcc is held at its centre trim, and the pi's selects and weights are driven through 100 ohm, replacing the line bench's fixed code.
 
-The bench finds its own operating point at whatever corner it runs. Short reads of the line bench's point deck (3.75 periods) carry out the sequencer's band search at the pump's mid-window level (vdd/2): a binary search in three reads for the slowest band whose delay from ref to ph4 is under T/2, with band 0 read again at the window top when it is late at mid-window. vctrl for 100 ps in that band is then found by regula falsi inside the window. The short reads land about 3 ps short of the delay that the line keeps in a long run, so the final vctrl comes from reads of 16 periods, stepped by the slope of the short reads until the delay is within 0.2 ps of 100 ps.
+The bench finds its own operating point at whatever corner it runs. Short reads of the same deck, 3.75 periods long as in the line bench, carry out the sequencer's band search at the pump's mid-window level (vdd/2): a binary search in three reads for the slowest band whose delay from ref to ph4 is under T/2, with band 0 read again at the window top when it is late at mid-window. vctrl for 100 ps in that band is then found by regula falsi inside the window. The short reads land about 3 ps short of the delay that the line keeps in a long run, so the final vctrl comes from reads of 16 periods, stepped by the slope of the short reads until the delay is within 0.2 ps of 100 ps.
 
 The sweep holds code 0 for 16 periods, steps up through all 64 codes and round the wrap, then down through all 64 codes, two periods a code, with every select moved in the order above. Controls switch 60 ps after a period boundary with 15 ps edges. The delay of each ``out`` rising edge is taken from the last rising edge of ph0, and each code's delay is that of the last edge while the code is held. With ``--taps inverters`` the pi alone runs on eight pulse sources through 300 ohm and CMOS inverters (3 and 4 fins, 4 fF of route each), which separates the pi from the line.
 
@@ -129,63 +129,105 @@ The sweep holds code 0 for 16 periods, steps up through all 64 codes and round t
 Results
 ~~~~~~~
 
-Every figure below is from transistors on the schematic netlists (0.15 fF on every inner net). The runs named ``sim`` are ``signoff sim`` of this bench on a private copy of the configuration whose interp entry carries the cells of the product deck. The runs named ``direct`` are ``benches/interp.py`` run at that corner's signoff header with the netlists of the ss run, because the tree's netlists changed while the runs were made. The ngspice CPU time of each run includes its operating-point reads.
+Every figure below is from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim`` of this bench at each corner on a private copy of the configuration whose interp entry also carries ``BUFx2_ASAP7_75t_R`` (runs tt1, ss1 and ff3). No deck of these runs aborted at the 2 ps ceiling. The CPU time includes the operating-point reads (8 at tt, 9 at ss and 11 at ff).
 
 .. list-table:: ``interp`` bench on the product deck
    :header-rows: 1
 
    * - Figure
-     - tt, before attempts 2 and 3 (sim)
-     - tt (direct)
-     - ss (sim)
+     - tt
+     - ss
+     - ff
    * - line_band
      - 3
-     - 3
      - 1
+     - 4
    * - vctrl_v
-     - 0.3461
-     - 0.3544
-     - 0.3227
+     - 0.3542
+     - 0.3225
+     - 0.3592
    * - line_delay_ps
-     - 102.9
+     - 99.94
      - 99.93
-     - 99.92
+     - 99.95
    * - inl_lsb
-     - 1.287
-     - 1.066
-     - 0.889
+     - 1.069
+     - 0.891
+     - 1.235
    * - dnl_lsb
-     - 0.462
-     - 0.515
-     - 0.877
+     - 0.516
+     - 0.874
+     - 0.632
    * - max_step_lsb
-     - 1.362
-     - 1.367
-     - 1.310
+     - 1.368
+     - 1.307
+     - 1.536
    * - sweep_gap_lsb
-     - 0.507
-     - 0.631
-     - 0.884
+     - 0.633
+     - 0.874
+     - 0.418
    * - mux_skew_ps
-     - 1.79
-     - 1.62
+     - 1.63
      - 1.04
+     - 3.10
    * - tap_grid_ps
-     - 2.63
      - 1.94
-     - 2.54
+     - 2.52
+     - 2.42
    * - sum_edge_ps
-     - 42.2
      - 53.7
      - 63.2
-   * - CPU minutes
-     - 14.2
-     - 20.1
-     - 19.8
+     - 44.9
+   * - ngspice CPU minutes
+     - 22.5
+     - 22.7
+     - 21.4
 
-The first tt run took its vctrl from short reads only, so its line ran at 102.9 ps instead of 100 ps. The later runs settle the line within 0.2 ps of 100 ps in their 16-period reads. At ff the bench picks band 4 at 0.359 V, but the sweep aborts at a 2 ps ceiling and its run at 1 ps takes about twice the CPU time, so ff has no figure for the present design yet. The older bench, with stand-in tap loads and the pi before attempts 2 and 3, gave an INL of 1.003 LSB and a largest step of 1.402 LSB at ff.
+Against the earlier runs without the load on the detector outputs (INL 1.066 LSB at tt and 0.889 LSB at ss), the load moved every figure at tt and ss by under 0.011 LSB, 0.03 ps and 0.3 mV. At ff the 16-period reads found the same operating point as the aborted run (band 4, 0.359 V, 100.02 ps). The older bench, with stand-in tap loads and the pi before attempts 2 and 3, gave an INL of 1.003 LSB and a largest step of 1.402 LSB at ff.
 
-With the line, most of the INL comes from the taps. In the first tt run the taps lie 22.9, 24.0, 28.7, 25.4, 20.9, 24.1, 28.6 and 25.5 ps apart (ph0 to ph1 first), and in the later one 24.9, 23.5, 27.6, 24.8, 23.0, 23.8, 27.3 and 25.0 ps, so the third stage is 2.5 to 3.7 ps slow. In the first run the complement of each even tap falls 2.2 to 4.0 ps after the tap rises, against under 0.6 ps for the odd taps. The pi responds to the crossing of a tap and its complement, so that skew, not the mux, gives the ``mux_skew_ps`` of 1 to 1.8 ps. On ideal taps the pi before attempts 2 and 3 gives an INL of 0.43 LSB and an even-odd difference of 0.03 ps.
+Taps of these runs, from ph0 to ph1 first (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ph0-1
+     - ph1-2
+     - ph2-3
+     - ph3-4
+     - ph4-5
+     - ph5-6
+     - ph6-7
+     - ph7-0
+   * - tt
+     - 24.9
+     - 23.5
+     - 27.7
+     - 24.8
+     - 23.0
+     - 23.8
+     - 27.3
+     - 25.0
+   * - ss
+     - 23.1
+     - 26.2
+     - 25.2
+     - 26.9
+     - 20.4
+     - 25.8
+     - 25.8
+     - 26.5
+   * - ff
+     - 25.9
+     - 22.1
+     - 29.0
+     - 23.7
+     - 24.3
+     - 22.6
+     - 28.3
+     - 24.2
+
+With the line, most of the INL comes from the taps. At tt and ff the third stage (ph2 to ph3, and ph6 to ph7) is 2.3 to 4.0 ps slow, and at ss the fifth gap (ph4 to ph5) is 4.6 ps short. In an earlier tt run the complement of each even tap fell 2.2 to 4.0 ps after the tap rose, against under 0.6 ps for the odd taps. The pi responds to the crossing of a tap and its complement, so that skew, not the mux, gives the ``mux_skew_ps`` of 1 to 3.1 ps. On ideal taps the pi before attempts 2 and 3 gives an INL of 0.43 LSB and an even-odd difference of 0.03 ps.
 
 .. list-table:: ``interp`` bench with ``--taps inverters`` (the pi alone, before attempts 2 and 3, sim at tt)
    :header-rows: 1
@@ -207,7 +249,7 @@ With the line, most of the INL comes from the taps. In the first tt run the taps
    * - pi_power_mw
      - 0.069
 
-The specification's INL limit of 2 LSB is met at tt and ss on the product deck. A unit cell with its weight inputs swapped sits on the wrong side at every code, so each code moves by about one unit step, with the sign changing where the weight passes that unit. From the measured code delays of the ss run, such a swap raises the up sweep's INL from 0.87 to between 1.67 and 1.76 LSB (estimate from shifting each code by one unit, not a simulation of the fault), and it makes one step in every segment go backwards, a DNL of about 2 LSB.
+The specification's INL limit of 2 LSB is met at tt, ss and ff on the product deck. A unit cell with its weight inputs swapped sits on the wrong side at every code, so each code moves by about one unit step, with the sign changing where the weight passes that unit. From the measured code delays of an earlier ss run, such a swap raises the up sweep's INL from 0.87 to between 1.67 and 1.76 LSB (estimate from shifting each code by one unit, not a simulation of the fault), and it makes one step in every segment go backwards, a DNL of about 2 LSB.
 
 Code step
 ~~~~~~~~~
@@ -250,7 +292,7 @@ Three attempts were made on the pi alone at tt, with a short sweep (codes 0 to 2
 
 Attempt 1 left the largest step where it was and made the first codes start 4 LSB off, because the output inverters then take several nanoseconds to settle after start-up, so it was dropped. Attempts 2 and 3 were kept. With them the step into a new segment is 0.76 to 0.99 LSB, and the steps above 1 LSB that remain lie inside the segments, where the up and down sweeps still differ by up to 0.37 LSB.
 
-On the product deck the largest step stayed at 1.37 LSB at tt and is 1.31 LSB at ss. There the line's taps set it, because a segment as wide as the 27.6 ps between ph2 and ph3 at tt (26.9 ps between ph3 and ph4 at ss) already gives steps of 1.1 LSB on average.
+On the product deck the largest step is 1.37 LSB at tt, 1.31 LSB at ss and 1.54 LSB at ff. There the line's taps set it, because a segment as wide as the 27.7 ps between ph2 and ph3 at tt (26.9 ps between ph3 and ph4 at ss, 29.0 ps between ph2 and ph3 at ff) already gives steps of 1.08 to 1.16 LSB on average.
 
 Not yet covered
 ~~~~~~~~~~~~~~~
@@ -259,7 +301,7 @@ Not yet covered
 * No mismatch run has been made, so the effect of unit-source mismatch (2 and 3 fins at 42 nm) on INL is not known.
 * The controls follow the testbench's timing, two periods a code, not the logic's clk625 timing of one code every 32 periods.
 * The corner crossings (slow and cold, fast and hot at low supply) have not been run.
-* At ff some short reads abort at a 2 ps ceiling, and those are run again at 1 ps.
+* A deck that aborts at the 2 ps ceiling is run again at 1 ps. With the detector outputs loaded, no deck of the runs above needed it.
 
 
 Divide-by-8

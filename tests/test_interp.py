@@ -234,6 +234,23 @@ def test_product_deck_fails_without_a_control_source(monkeypatch):
         product_deck("header.spice", "cells.spice", 0.7, 1, 0.35, events, windows[-1][1])
 
 
+def test_every_deck_loads_the_detector_outputs():
+    events, windows = control_events(code_sequence())
+    decks = [product_deck("header.spice", "cells.spice", 0.7, 1, 0.35, events, windows[-1][1]),
+             interp.read_deck("header.spice", "cells.spice", 0.7, 1, 0.35, "2p", "read0.txt")]
+    for text in decks:
+        for net in ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]:
+            assert f"xlogic{net} 0 vdd {net} {net}logic BUFx2_ASAP7_75t_R" in text
+        assert "tran 2p" in text
+
+
+def test_a_line_deck_without_a_detector_output_fails(monkeypatch):
+    body = ["vdd vdd 0 {vdd}", "xdut inp inn lead win_early order0 vdd 0 lulvane"]
+    monkeypatch.setattr(line, "circuit", lambda *args: list(body))
+    with pytest.raises(WaveError):
+        interp.read_deck("header.spice", "cells.spice", 0.7, 1, 0.35, "2p", "read0.txt")
+
+
 def test_local_slope_of_the_nearest_readings():
     points = [(0.2, 150e-12), (0.35, 99e-12), (0.34, 102e-12), (0.5, None)]
     assert interp.local_slope(points, 0.346) == pytest.approx(-300e-12, rel=1e-6)

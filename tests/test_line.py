@@ -249,3 +249,10 @@ def test_a_point_that_stops_short_is_incomplete(tmp_path):
     assert incomplete(path, 5.0)
     path.write_text(" time v(ref)\n 0 0\n 1e-12 nan\n")
     assert incomplete(path, 5.0)
+
+
+def test_every_detector_output_drives_a_logic_input():
+    from benches.line import FAST_GHZ, circuit
+    deck = "\n".join(circuit(0.7, 2, 0.35, FAST_GHZ, 8))
+    for net in ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]:
+        assert f"xlogic{net} 0 vdd {net} {net}logic BUFx2_ASAP7_75t_R" in deck
