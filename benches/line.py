@@ -184,6 +184,10 @@ def circuit(vdd, band, vctrl, frequency_ghz, cycles):
     low = " ".join(f"v(xdut.ph{k})=0" for k in (5, 6, 7, 0))
     lines.append(f".nodeset v(ref)={vdd} {high} {low}")
 
+    # the samplers' outputs have no dc level of their own, and with the logic's inputs on them the
+    # operating point at ff fails unless they are guessed low
+    lines.append(".nodeset " + " ".join(f"v({net})=0" for net in DETECTOR_OUTPUTS))
+
     # The receiver and the line find no operating point together unless the receiver's outputs are held.
     # They are held high and the input falls first, so a receiver that settles low only makes that fall early.
     lines.append(".ic v(xdut.xcore.ck)={vdd} v(xdut.xcore.ckb)=0")

@@ -155,6 +155,8 @@ The two loop cases see the high-time difference that the receiver would give at 
      - trim's change in the first nanosecond after release beyond the free case's slope
    * - dcc_release_slope_pct
      - trim's slope from 5 ns after release as a share of the free case's
+   * - dcc_stopped_rate_pct
+     - trim's slope with rel and search low, against the free case's long ph4, as a share of the free case's
    * - obuf_delay_ps, obuf_edge_ps, obuf_power_uw
      - delay at vdd/2, slowest 20-80% edge and supply power into 10 fF
    * - detbuf_delay_ps
@@ -167,7 +169,7 @@ The bench fails when ngspice reports an error or an aborted transient, when an e
 Results
 -------
 
-From ``signoff sim`` of the ``rx`` bench at each corner (transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters.
+From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters.
 
 .. list-table::
    :header-rows: 1
@@ -221,41 +223,41 @@ From ``signoff sim`` of the ``rx`` bench at each corner (transistors, schematic 
      - 1
      - 1
    * - dcc_long4_na
-     - -214.2
-     - -212.3
-     - -244.5
+     - -220.5
+     - -219.2
+     - -252.2
    * - dcc_long0_na
-     - 227.9
-     - 227.9
-     - 260.0
+     - 232.8
+     - 232.8
+     - 266.0
    * - dcc_gain_na_per_ps
-     - 55.3
-     - 55.0
-     - 63.1
+     - 56.7
+     - 56.5
+     - 64.8
    * - dcc_cap_ff
      - 476
      - 377
      - 640
    * - dcc_tau_ns
-     - 49.3
-     - 38.2
-     - 53.4
+     - 47.9
+     - 37.1
+     - 52.0
    * - dcc_bw_mhz
-     - 3.23
-     - 4.17
-     - 2.98
+     - 3.32
+     - 4.29
+     - 3.06
    * - dcc_balance_v
-     - 0.383
-     - 0.386
+     - 0.382
+     - 0.385
      - 0.393
    * - dcc_residual_ps
-     - 0.121
-     - 0.128
-     - 0.120
+     - 0.105
+     - 0.107
+     - 0.104
    * - dcc_duty_error_pct
-     - 0.030
-     - 0.032
-     - 0.030
+     - 0.026
+     - 0.027
+     - 0.026
    * - dcc_hold_error_mv
      - -0.04
      - -0.25
@@ -265,9 +267,13 @@ From ``signoff sim`` of the ``rx`` bench at each corner (transistors, schematic 
      - 0.85
      - 0.36
    * - dcc_release_slope_pct
-     - 69.6
-     - 64.3
-     - 81.2
+     - 70.6
+     - 65.0
+     - 81.8
+   * - dcc_stopped_rate_pct
+     - 1.57
+     - 1.89
+     - 0.96
    * - obuf_delay_ps
      - 22.3
      - 31.0
@@ -285,7 +291,7 @@ From ``signoff sim`` of the ``rx`` bench at each corner (transistors, schematic 
      - 13.2
      - 9.0
 
-The loop's bandwidth stays between 3.0 and 4.2 MHz over the three corners, with 0.13 ps or less of high-time difference left where it settles. At release the filters start equal, so trim hardly moves in the first nanosecond and dcc_release_step_mv comes close to the free case's slope over that nanosecond. Trim then reaches 64 to 81% of the free rate over the last 9 ns of the run, as the filters separate. After hold is released at vdd/2, the loop starts about 5 ps from its settled point with a 50% input (K times dcc_balance_v - vdd/2), and 13 ps with a 52% input. These stay inside the transconductor's linear range (about 1 uA over dcc_gain_na_per_ps, 16 to 19 ps), so by calculation from these figures the loop reaches 0.3 ps within 4 tau of release, 210 ns at ff.
+The loop's bandwidth stays between 3.0 and 4.3 MHz over the three corners, with 0.11 ps or less of high-time difference left where it settles. At release the filters start equal, so trim hardly moves in the first nanosecond and dcc_release_step_mv comes close to the free case's slope over that nanosecond. Trim then reaches 64 to 81% of the free rate over the last 9 ns of the run, as the filters separate. After hold is released at vdd/2, the loop starts about 5 ps from its settled point with a 50% input (K times dcc_balance_v - vdd/2), and 13 ps with a 52% input. These stay inside the transconductor's linear range (about 1 uA over dcc_gain_na_per_ps, 16 to 19 ps), so by calculation from these figures the loop reaches 0.3 ps within 4 tau of release, 210 ns at ff.
 
 An exploratory closed-loop run at tt, outside the bench, did not reach that. It ran the receiver with a 52% input, pre with its band-0 loads and detector buffers, the divider, and the dcc fed by ref and refb in place of ph4 and ph0, for 350 ns with a 2 ps step (transistors, about 16 CPU minutes). The run was made before N31 was added. Hold was released at 2 ns, before the averaging filters had left the levels of the operating point, where the input rests, so trim first rose by 17 mV. The difference of ref's and refb's high times at vdd/2 then fell from 5.3 ps at 40 ns to 0.69 ps at 340 ns, with a time constant near 80 ns and an extrapolated floor near 0.55 ps, while trim settled at 0.334 V. Two differences from the bench may explain it and have not been separated: trim settles 50 mV below ref_balance_v, where the receiver's duty gain is smaller, and ref's slow edges are judged at the threshold of the dcc's input inverters and not at vdd/2. The same run at ff stopped at 0.87 ns with a time step too small at vbp.
 

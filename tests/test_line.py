@@ -256,3 +256,4 @@ def test_every_detector_output_drives_a_logic_input():
     deck = "\n".join(circuit(0.7, 2, 0.35, FAST_GHZ, 8))
     for net in ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]:
         assert f"xlogic{net} 0 vdd {net} {net}logic BUFx2_ASAP7_75t_R" in deck
+        assert f"v({net})=0" in deck

@@ -43,3 +43,5 @@ Every detector output (``order0`` to ``order7``, ``lead``, ``win_early``, ``win_
      - runs to the end at 2 ps in 21.4 CPU minutes, INL 1.235 LSB, sum_edge 44.9 ps, largest step 1.536 LSB, ph4 99.95 ps after ref
 
 The same bench also gave an INL of 1.069 LSB and a sum_edge of 53.7 ps at tt (run tt1) and 0.891 LSB and 63.2 ps at ss (run ss1), with no deck aborted at any corner. The line bench's own deck leaves the same outputs unloaded.
+
+With the logic's inputs moved into the line bench's own deck, so that the line and model benches load the detector outputs too, one point of the model bench's whole-product sweep at ff (band 0, third vctrl point) lost its operating point at a 1 ps ceiling ("timestep too small" at the initial time point, trouble at inp), while the same deck without the buffers ran. The sampler outputs have no DC level, and a buffer's input at mid-rail leaves Newton a high-gain node. A ``.nodeset`` of 0 V on the eleven detector outputs gives the solve a start, and the same point then runs to its end.
