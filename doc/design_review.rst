@@ -136,8 +136,8 @@ After the first loop landed, the revised plan and the landed results were review
    * - R14
      - The dcc measured 0.55 MHz at tt, so settling a 52% input took 0.75 us and a time-out path reached LOCKED after 2 us.
      - high
-     - dcc bandwidth 2 to 5 MHz at every corner, held only in RESET and during no_clock, and the ACQUIRE time-out counted from the end of the dcc's settling time.
-     - ``rx`` bench: 3.23 / 4.17 / 2.98 MHz at tt / ss / ff (row ``dcc_bw``), residual 0.12 ps. The logic bench's dcc_duty_timeout and dcc_large_start cases. One exploratory closed-loop run at tt settled slower than the bench predicts (listed as dcc_settling).
+     - dcc bandwidth 2 to 5 MHz at every corner, held at its centre only in RESET and during no_clock, and the ACQUIRE time-out counted from the end of the dcc's settling time. The dcc integrates only in the search and while the detector runs, and keeps its trim in START and RELEASE, where the line's distorted duty would walk it away from the input's balance; its settling time counts only those cycles.
+     - ``rx`` bench: 3.32 / 4.29 / 3.06 MHz at tt / ss / ff (row ``dcc_bw``), residual 0.11 ps or less, trim's rate with the integrator stopped 1.6 / 1.9 / 1.0 % of its free rate (row ``dcc_stopped``). The logic bench's dcc_duty_timeout (LOCKED at 1.76 us after one time-out) and dcc_large_start cases. The lock runs at every corner, where trim moved at most 0.75 mV after the release. One exploratory closed-loop run at tt settled slower than the bench predicts (listed as dcc_settling).
    * - R15
      - The mismatch bench cannot wait for the dcc, so each seed would be read at its starting trim.
      - high
@@ -162,7 +162,7 @@ After the first loop landed, the revised plan and the landed results were review
      - The lock deck chose band, vctrl preset and trim from the supply voltage, so a crossing corner got another corner's set-up.
      - medium
      - The lock bench finds its presets itself by short transistor runs at whatever corner it runs.
-     - ``lock`` bench finds band, trim and vctrl by transistor reads at its corner and prints them (preset_band, preset_error_ps); the found presets are in the loop notes.
+     - ``lock`` bench finds band, trim and vctrl by transistor reads at its corner and prints them (preset_band, preset_error_ps): bands 2 / 0 / 5 at tt / ss / ff with +42.6 / +39.9 / +40.2 ps, and every run locked (rows ``lock_tt`` and ``lock_all``). The reads start the receiver's coupling at the mean of the run's own input, so the 47% run finds its trim too. A run at a crossing corner is not made yet (listed as corner_crossings).
    * - R20
      - With a single 10 ps step run, the step agreement's tolerance was no larger than the drift that the lock test accepts, so a right model could fail and a wrong one pass.
      - medium
@@ -182,4 +182,4 @@ After the first loop landed, the revised plan and the landed results were review
      - The release side was latched from one synchronised sample of the early/late flop in the first cycles after reset, so with the input at 47% duty the detector paired the wrong edges and the order samplers forced a restart.
      - high
      - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
-     - Logic bench case lead_toggling (a release rule of one or three samples fails it). The lock run at 47% duty (``make lock47``, transistors, tt) released on the right side with the order right and 0.86 ps of static error, but reads locked = 0 for the dcc drift that every lock run of this revision shows, so row ``lock47_locked`` is listed.
+     - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt) in the sign-off run: released on ref's side, locked with the order right and 1.03 ps of static error (row ``lock47_locked``). The run at 53% is not made.

@@ -44,11 +44,13 @@ The deck still runs with ``uic``. The band loads now have an operating point, bu
    * - vctrl and trim
      - the presets found by the reads
    * - nodes of the receiver, the replica bias and the pump
-     - an operating point of those three blocks alone, solved by the bench at the run's vctrl and trim with both clock inputs at the common mode; the input nodes start there too, so the coupling capacitors carry the charge of the mean input
+     - an operating point of those three blocks alone, solved by the bench at the run's vctrl and trim with each clock input at its own mean level for the run's duty; the input nodes start there too, so the coupling capacitors carry the charge of the mean input
    * - channel nodes of the band capacitors (line, conditioning stage and window delays)
      - 0 V for a bit that is on, vdd/2 (a tap's mean level) for a bit that is off
    * - the dcc's averaging filters
      - vdd/2, their level at balance
+   * - vctrl and trim in the first nanosecond
+     - held at their presets by bench switches, because under ``uic`` the MOS capacitors of the filter and the dcc start with their inner nodes at 0 V and would kick vctrl by about 0.18 V in the first step
    * - the divider's nine dynamic nodes
      - 0 V, one of the start states from which the div8 bench shows it dividing by 8
 
@@ -59,7 +61,7 @@ Lock run
 
 The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps come from kit tie cells: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.4 ns and pclk runs at 800 MHz from its own source, asynchronous to clk625. Both reach the logic through 100 ohm and a kit buffer, as do the detector bits, and every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes. The product then spends its 16 cycles in START with the preset held, and releases the detector on the side that the early/late flop has shown in 4 equal consecutive samples.
 
-The run lasts 100 ns with a 2 ps ceiling. The release comes about 70 ns after the start (45 clk625 cycles in the wrapper's own Icarus testbench), most of it in the register writes, the control transfers and START. The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
+The run lasts 100 ns with a 2 ps ceiling. The release comes about 64 ns after the start, most of it in the register writes, the control transfers and START. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes), so the line's distorted duty at the preset does not move it. The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
 
 The run uses a 2 ps ceiling, not the 1 ps step that the Benches section of the architecture gives for jitter, because a 3 ns run of the earlier lock deck took 1.7 times as long at 1 ps (105 s against 61 s). dj_pp_ps is therefore taken from a 2 ps run.
 
@@ -106,7 +108,7 @@ Near the lock point K_DL is about 0.36 ns/V at tt (band 2, line delay at 0.3438 
 Lock runs
 ---------
 
-The lock runs below come from ``signoff sim`` of bench lock at each corner (transistors, schematic netlists, 100 ns at a 2 ps ceiling), made before the preset fixture was added, so each run started with vctrl kicked to about 0.45 V rather than at its preset (see the failure note on the preset kick).
+The lock runs below come from ``signoff sim`` of bench lock at each corner and of bench lock47 at tt, on the design of this revision (transistors, schematic netlists, 100 ns at a 2 ps ceiling, run folders build/s3/tt, ss, ff and tt47).
 
 .. list-table::
    :header-rows: 1
@@ -115,50 +117,66 @@ The lock runs below come from ``signoff sim`` of bench lock at each corner (tran
      - tt
      - ss
      - ff
+     - tt at 47% duty
    * - preset band, preset vctrl, preset error printed
      - 2, 0.2684 V, +42.6 ps
      - 0, 0.2320 V, +39.9 ps
      - 5, 0.3088 V, +40.2 ps
-   * - release
-     - 63.7 ns
-     - 63.8 ns
-     - not read
+     - 2, 0.2683 V, +42.7 ps
+   * - lock point found by the reads (vctrl, trim)
+     - 0.3441 V, 0.3652 V
+     - 0.3202 V, 0.3491 V
+     - 0.3932 V, 0.3832 V
+     - 0.3445 V, 0.4125 V
    * - locked
-     - 0 (vctrl moved 1.08 mV over the last 50 cycles)
-     - 0 (2.61 mV)
-     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+   * - lock_time_ns (from the release)
+     - 2.90
+     - 3.27
+     - 2.32
+     - 2.90
    * - static_error_ps
-     - 1.27
-     - 3.38
-     - 0.07
+     - 1.26
+     - 3.52
+     - 0.49
+     - 1.03
    * - dj_pp_ps
-     - 0.74
-     - 1.13
-     - 0.76
+     - 0.10
+     - 0.11
+     - 0.25
+     - 0.11
    * - power_mw
-     - 0.858
-     - 0.726
-     - 1.174
+     - 0.863
+     - 0.729
+     - 1.181
+     - 0.862
    * - order_ok
      - 1
      - 1
      - 1
+     - 1
    * - vctrl_v
-     - 0.3439
-     - 0.3191
-     - 0.4011
+     - 0.3326
+     - 0.3022
+     - 0.3896
+     - 0.3320
    * - tap_error_ps
-     - 2.84
-     - 3.26
-     - 2.88
+     - 0.97
+     - 0.67
+     - 1.22
+     - 1.03
    * - CPU
-     - 59.6 min
-     - 58.7 min
-     - 61.6 min
+     - 55.2 min
+     - 54.5 min
+     - 58.9 min
+     - 57.1 min
 
-The loops settled in phase within 4 ns (tt), 12 ns (ss) and 2 ns (ff) of the release, with ph0 early, but vctrl was still following the dcc at the end of the run at every corner, so none counts as locked. The tap error of about 3 ps comes from the same unsettled duty. lock_tt, which the previous revision met, is therefore missed in this revision.
+Every run locked within 3.3 ns of the release, with the release on ref's side and the order right. vctrl, averaged a cycle at a time, settles 11.5 mV (tt), 18.0 mV (ss) and 3.6 mV (ff) below the read's lock point, which agrees with the static errors, because the reads hold the detector and the pump idle while the closed loop runs them. With the dcc stopped before the release, trim moved by at most 0.75 mV over the 36 ns after it (at ss), against 0.4 mV or less from the start of the run to the release. Earlier runs of this revision, with the dcc still running through START, read locked = 0 at every corner: vctrl followed trim by 1.1 to 2.6 mV over the last 50 cycles (see the failure note on the dcc's wind-up). The static errors are untrimmed, and the run is noiseless, so dj_pp_ps is deterministic jitter and not random jitter.
 
 Release with a distorted input clock
 ------------------------------------
 
-The same bench runs with the input clock at 47% duty (``benches/lock.py --duty 47``, bench lock47 at tt), the case in which the release side was latched from the early/late flop's start-up state and the loop ran to 3T/2. It finds its own presets at that duty, so the trim at the lock point absorbs the input's duty error. The 47% run was made with this revision's logic outside CI (``signoff sim`` of bench lock47 at tt, transistors, 100 ns, before the preset fixture): presets band 3, vctrl 0.2837 V, trim 0.4366 V, +44.7 ps printed; the detector was released on the right side and the loop settled in phase within 3.5 ns with the order right (order_ok 1, static error 0.86 ps, dj 0.99 ps, tap error 2.66 ps, 0.892 mW, 58 CPU minutes), but locked reads 0 for the same dcc drift as the runs above. The run at 53% was not made.
+The same bench runs with the input clock at 47% duty (bench lock47 at tt), the case in which the release side was latched from the early/late flop's start-up state and the loop ran to 3T/2. It finds its own presets at that duty, so the trim at the lock point absorbs the input's duty error. It locked, released on ref's side with the order right (column "tt at 47% duty" above). An earlier run read locked = 0 because its reads started the receiver's coupling capacitors at the charge of a 50% input: the reads, 2 ns long, then saw a crossing point that the closed loop leaves within about 8 ns, and the dcc walked trim by 9 mV after the release (see the failure note on the read's input coupling). The run at 53% was not made.

@@ -6,3 +6,5 @@ The lock runs of this revision at tt and ss (``signoff sim`` of bench lock, tran
 The lock deck now holds vctrl and trim at their presets through bench switches for the first nanosecond, long before the detector is released. A 3 ns run of the tt deck with the fixture held vctrl at 0.2684 V until the switch opened and read 0.265 V 2 ns later. No whole lock run with the fixture has been made yet.
 
 Both runs ended unlocked by the bench's definition although the phase error was steady (-1.19 to -1.33 ps over the last 50 cycles at tt, -3.32 to -3.54 ps at ss): vctrl still moved 1.08 mV (tt) and 2.61 mV (ss) over those cycles, against 1 mV. The drift follows the dcc, whose 38 to 53 ns time constant is not settled 36 ns after the release. A preset held correctly makes this worse, because the dcc then integrates the duty distortion of the long line (ph4 high 6.4 ps shorter than ph0 at the tt preset) for the 64 ns before the release. The lock bench needs either a run long enough for the dcc to settle (about 250 ns, some two hours of CPU a corner) or the two-run form that the specification allows above 30 minutes a corner. Neither is built.
+
+The fixture held: the lock runs of the next revision started at their presets (vctrl 0.2684 V at tt until the switch opened). The drift after the release was cured in the dcc, which now stops integrating before the release (see the failure note on the dcc's wind-up), and every lock run then locked inside 100 ns.
