@@ -208,7 +208,7 @@ The figures below come from one run of the model bench at each corner (``signoff
      - 0.56
      - no figure
 
-At ff the line sweep aborted (see the failure note on the line sweep at ff), so the bench gave no figures there. The ff file in ``tests/cases/model/`` is therefore the first fit, made from the line and pfdcp benches of the last landing (stand-in tap loads, pump reference from a source), and stands only until the bench runs at ff. It gave 137.6 MHz. The tt and ss files are the bench's own output.
+At ff the line sweep of this table's runs aborted (see the failure note on the line sweep at ff). The ff file in ``tests/cases/model/`` is now the bench's own output from the run described under "Run at ff" below, as are the tt and ss files.
 
 The bench used 22.6 CPU minutes at tt and 28.3 CPU minutes at ss on one thread (about 38 minutes of wall time each on the shared machine), against a target of 8. The whole-product line sweep took about half of it, the three pump sweeps (detector buffers, detector, retimer, pump and replica bias) about a fifth and the rx bench's dcc runs another fifth. The cold starts took about one minute. A line table of 4 points a band in place of 7 moved K_DL by up to 25% at tt, so the sweep keeps 7 points.
 
@@ -224,7 +224,7 @@ Fault
 
 ``tests/faults/filter_value.patch`` types both devices of the filter capacitor in ``cfilt`` with 51 fins in place of 512. The bench measures C_f on the netlist, so it reads 18.0 fF in place of 105.7 fF at tt, a rises from 0.125 to 0.735 and the bandwidth from 106 MHz to 1266 MHz, which fails the row's 250 MHz limit. This was run at tt on a patched copy of the project with the netlists rebuilt (model bench, transistors). The cold starts still lock, because a below 1 still converges.
 
-Run at ff
----------
+Runs of this revision
+---------------------
 
-The model bench at ff (``signoff sim`` of bench model at ff in this revision, the model fitted to transistor benches, RTL in the loop) gave bandwidth 121.8 MHz (a = 0.142, K_DL 0.356 ns/V, I_cp 56.5 uA, C_f 142.0 fF), lock band 4 at 0.350 V, window delta 9.5 ps, dcc time constant 53.4 ns, 64 of 64 starts correct and a worst lock time of 0.562 us.
+With the dcc stopped outside the search and the released detector, and the pump's two-stage follower in place, the bench was run again (``signoff sim`` of bench model, transistors, RTL in the loop). At tt it gave bandwidth 105.6 MHz (a = 0.124, K_DL 0.323 ns/V, I_cp 42.5 uA, C_f 110.6 fF), lock band 3 at 0.344 V, 64 of 64 starts correct and a worst lock time of 0.562 us. At ff, with the detector outputs loaded by the logic's inputs in the line sweep, it ran without a rerun point and gave bandwidth 121.0 MHz (a = 0.141, K_DL 0.357 ns/V, I_cp 59.3 uA, C_f 150.5 fF), lock band 4 at 0.350 V, window delta 9.5 ps, 64 of 64 starts correct and a worst lock time of 0.562 us.
