@@ -36,7 +36,7 @@ model: netlists rtl
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 lock47: netlists rtl
-	signoff sim $(CONFIG) lock47 --corner tt
+	signoff sim benches/long.toml lock47 --corner tt
 
 behavioural:
 	mkdir -p build/behavioural
@@ -45,12 +45,8 @@ behavioural:
 unit: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-# the four lock runs are the longest, and lock47 comes from a row of the project's own, which signoff
-# schedules after the specification's; 18 workers start every bench up to lock47 at once
-SIGNOFF_JOBS ?= 18
-
 signoff: netlists rtl
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run $(CONFIG)
 
 test: unit signoff
 
