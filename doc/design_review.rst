@@ -182,4 +182,4 @@ After the first loop landed, the revised plan and the landed results were review
      - The release side was latched from one synchronised sample of the early/late flop in the first cycles after reset, so with the input at 47% duty the detector paired the wrong edges and the order samplers forced a restart.
      - high
      - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
-     - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt) in the sign-off run: released on ref's side, locked with the order right and 1.03 ps of static error (row ``lock47_locked``). The run at 53% is not made.
+     - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt), run by ``make lock47`` and once in the fresh-clone sign-off run of commit 61b0950: released on ref's side, locked with the order right and 1.03 ps of static error (row ``lock47_locked``, listed because it runs outside CI for CI's time limit). The run at 53% is not made.
