@@ -227,4 +227,4 @@ Fault
 Runs of this revision
 ---------------------
 
-With the dcc stopped outside the search and the released detector, and the pump's two-stage follower in place, the bench was run again (``signoff sim`` of bench model, transistors, RTL in the loop). At tt it gave bandwidth 105.6 MHz (a = 0.124, K_DL 0.323 ns/V, I_cp 42.5 uA, C_f 110.6 fF), lock band 3 at 0.344 V, 64 of 64 starts correct and a worst lock time of 0.562 us. At ff, with the detector outputs loaded by the logic's inputs in the line sweep, it ran without a rerun point and gave bandwidth 121.0 MHz (a = 0.141, K_DL 0.357 ns/V, I_cp 59.3 uA, C_f 150.5 fF), lock band 4 at 0.350 V, window delta 9.5 ps, 64 of 64 starts correct and a worst lock time of 0.562 us.
+With the dcc stopped outside the search and the released detector, and the pump's two-stage follower in place, the bench was run again (``signoff sim`` of bench model, run folders build/s2/model_tt and build/s3/model_ff; the model fitted to transistor block runs, RTL in the loop). At tt it gave bandwidth 105.6 MHz (a = 0.124, K_DL 0.323 ns/V, I_cp 42.5 uA, C_f 110.6 fF), lock band 3 at 0.344 V, 64 of 64 starts correct and a worst lock time of 0.562 us. At ff, with the detector outputs loaded by the logic's inputs in the line sweep, it ran without a rerun point and gave bandwidth 121.0 MHz (a = 0.141, K_DL 0.357 ns/V, I_cp 59.3 uA, C_f 150.5 fF), lock band 4 at 0.350 V, window delta 9.5 ps, 64 of 64 starts correct and a worst lock time of 0.562 us.

@@ -169,7 +169,7 @@ The bench fails when ngspice reports an error or an aborted transient, when an e
 Results
 -------
 
-From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters.
+From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (run folders build/s2/rx3_tt, build/s3/rx_ss and build/s3/rx_ff; transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters.
 
 .. list-table::
    :header-rows: 1
