@@ -36,7 +36,7 @@ model: netlists rtl
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 lock47: netlists rtl
-	signoff sim benches/long.toml lock47 --corner tt
+	signoff sim $(CONFIG) lock47 --corner tt
 
 behavioural:
 	mkdir -p build/behavioural

@@ -39,20 +39,27 @@ READ_CYCLES = 10
 READ_FROM = 6
 READ_STEP = "2p"
 
-# the bus clock runs at 800 MHz, asynchronous to clk625, so the register writes take 12 ns and not 100
+# the bus clock runs at 800 MHz, asynchronous to clk625
 PCLK_PERIOD = 1.25e-9
 PCLK_DELAY = 1e-9
 CMOS_EDGE = 20e-12
 RESET_RELEASE = 0.4e-9
 LOCK_STEP = "2p"
 PRESET_HOLD = 1e-9
-LOCK_STOP = 100e-9
+LOCK_STOP = 47e-9
+
+# The wrapper runs the writes, RESET and the first 12 cycles of START on this clock, which the
+# logic needs about 36 cycles of, and then hands both logic clocks to pclk and the divider.
+FAST_PERIOD = 100e-12
+FAST_START = 0.5e-9
+FAST_CYCLES = 60
+FAST_EDGE = 10e-12
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
 
 # lock_logic vectors, bit 0 first
 LOGIC_IN = (["clk625", "pclk", "rst_n", "lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]
             + ["enable", "auto_band", "auto_restart", "start_preset", "band0", "band1", "band2"]
-            + [f"code{k}" for k in range(6)])
+            + [f"code{k}" for k in range(6)] + ["fast_clk"])
 LOGIC_OUT = (["force_top", "force_mid", "rel", "lead_q", "dcc_hold", "band0", "band1", "band2",
               "sel_even0", "sel_even1", "sel_odd0", "sel_odd1"] + [f"w{k}" for k in range(8)]
              + ["locked", "configured", "state0", "state1", "state2", "state3"])
@@ -306,6 +313,17 @@ def straps(band):
     return levels
 
 
+def fast_clock():
+    """PWL points of FAST_CYCLES cycles of the fast clock from FAST_START, low before and after."""
+    edge, half = FAST_EDGE * 1e12, FAST_PERIOD * 1e12 / 2
+    points = ["0 0"]
+    for cycle in range(FAST_CYCLES):
+        rise = FAST_START * 1e12 + cycle * 2 * half
+        points += [f"{rise:.1f}p 0", f"{rise + edge:.1f}p {{vdd}}", f"{rise + half:.1f}p {{vdd}}",
+                   f"{rise + half + edge:.1f}p 0"]
+    return " ".join(points)
+
+
 def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     nets = {"vdd": "vdd", "vss": "0"}
     lines = ["lulvane lock run from the presets found by the bench", ""] + common(header, netlist, vdd, duty, nets)
@@ -321,6 +339,9 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
         f"{PCLK_PERIOD * 1e12:.0f}p)",
         "rpclk pclksource pclkin {100*res_scale}",
         f"xbufpclk 0 vddl pclkin pclk_l {KIT_BUFFER}",
+        "",
+        "* the bench's fast clock for the logic's start",
+        f"vfastclk fast_clk_l 0 pwl({fast_clock()})",
         "",
         "* straps from kit tie cells",
     ]

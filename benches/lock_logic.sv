@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module lock_logic (
-  input  logic [26:0] din,
+  input  logic [27:0] din,
   output logic [25:0] dout
 );
 
@@ -9,8 +9,12 @@ module lock_logic (
   localparam logic [2:0] BAND = 3'd1;
   localparam logic [2:0] PI = 3'd2;
 
-  wire clk625 = din[0];
-  wire pclk = din[1];
+  // the bench's fast clock runs the logic through the writes, RESET and most of START
+  localparam logic [9:0] FAST_START_LAST = 10'd11;
+
+  wire clk625_in = din[0];
+  wire pclk_in = din[1];
+  wire fast_clk = din[27];
   wire rst_n = din[2];
   wire [10:0] detector = din[13:3];
   wire [3:0] control = din[17:14];
@@ -21,9 +25,39 @@ module lock_logic (
   logic [1:0] reset_meta;
   logic [3:0] cycle;
   logic written, configured, left_reset;
+  logic fast_done, real_clk625, real_pclk;
   logic [38:0] logic_out;
 
   wire [3:0] state = dut.ctrl.sequencer.state;
+  wire [9:0] timer = dut.ctrl.sequencer.timer;
+
+  // Under start_preset nothing the logic drives reaches the analog before RELEASE, so the bench
+  // clock takes it to the last four cycles of START. Each clock then passes to the product's own
+  // on one of that clock's falling edges, while both are low.
+  always_ff @(posedge fast_clk or negedge rst_n) begin
+    if (!rst_n)
+      fast_done <= 1'b0;
+    else if (state == 4'd2 && timer == FAST_START_LAST)
+      fast_done <= 1'b1;
+  end
+
+  always_ff @(negedge clk625_in or negedge rst_n) begin
+    if (!rst_n)
+      real_clk625 <= 1'b0;
+    else if (fast_done)
+      real_clk625 <= 1'b1;
+  end
+
+  always_ff @(negedge pclk_in or negedge rst_n) begin
+    if (!rst_n)
+      real_pclk <= 1'b0;
+    else if (fast_done)
+      real_pclk <= 1'b1;
+  end
+
+  wire fast = fast_clk && !fast_done;
+  wire clk625 = real_clk625 ? clk625_in : fast;
+  wire pclk = real_pclk ? pclk_in : fast;
 
   // bus master
   always_ff @(posedge pclk or negedge rst_n) begin

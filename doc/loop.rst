@@ -59,16 +59,18 @@ Every other node starts at 0 V and settles within the first cycles, long before 
 Lock run
 ~~~~~~~~
 
-The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps come from kit tie cells: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.4 ns and pclk runs at 800 MHz from its own source, asynchronous to clk625. Both reach the logic through 100 ohm and a kit buffer, as do the detector bits, and every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes. The product then spends its 16 cycles in START with the preset held, and releases the detector on the side that the early/late flop has shown in 4 equal consecutive samples.
+The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps come from kit tie cells: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.4 ns. pclk runs at 800 MHz from its own source, asynchronous to clk625, and reaches the logic through 100 ohm and a kit buffer, as do the detector bits. Every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes.
 
-The run lasts 100 ns with a 2 ps ceiling. The release comes about 64 ns after the start, most of it in the register writes, the control transfers and START. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes), so the line's distorted duty at the preset does not move it. The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
+Under start_preset nothing that the logic drives reaches the analog blocks before RELEASE: force, release and hold stay low and the band is the strapped one. The wrapper therefore runs the logic's first steps on a bench clock of 10 GHz that the deck supplies from 0.5 ns: the register writes, RESET with its control transfer, and the first 12 of START's 16 cycles, about 36 cycles of that clock in all. It then hands clk625 and pclk to the divider's output and the bus clock, each on a falling edge of its own clock while the bench clock is stopped, so neither sees a runt. The last 4 cycles of START and the whole of RELEASE run on the divider's clk625, and the detector is released on the side that the early/late flop has shown in 4 equal consecutive samples of it. Before this the run spent its first 64 ns in the writes, the transfers and START while the analog blocks only held their presets, two thirds of its CPU time. The product's own timing of RESET and START is judged by the logic bench and the RTL testbenches, not here.
+
+The run lasts 47 ns with a 2 ps ceiling, and the release comes about 17 ns into it. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes), so the line's distorted duty at the preset does not move it. The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
 
 The run uses a 2 ps ceiling, not the 1 ps step that the Benches section of the architecture gives for jitter, because a 3 ns run of the earlier lock deck took 1.7 times as long at 1 ps (105 s against 61 s). dj_pp_ps is therefore taken from a 2 ps run.
 
 CPU time
 ~~~~~~~~
 
-A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling (a 1 ns run at tt with KLU: 593 time points, 3.6 Newton iterations each, 11 ms to load the matrix once). A read costs about 1 min and a corner needs 9 to 12 reads, and the 100 ns lock run costs about 50 min, so a corner needs about an hour of CPU against the 18 minutes in the bench table of the architecture. The release alone comes about 70 ns into the run. The first runs were stopped by the bench's 60-minute time-out (see the failure note on the run time).
+A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling (a 1 ns run at tt with KLU: 593 time points, 3.6 Newton iterations each, 11 ms to load the matrix once), and the step stays at the ceiling for most of the run (568 time points a nanosecond over the whole of a 100 ns run at tt). A read costs about 1 min and a corner needs 9 or 10 reads. With the release at 64 ns, a corner took 55 to 59 CPU minutes. With the logic brought to the end of START on the bench clock, the runs of the table below took 34 to 35 CPU minutes each, 10 of them in the reads, on a machine that ran eight other simulations beside them. Those runs lasted 55 ns. Cut at 45, 47 and 50 ns, the same waveforms give every figure within 0.04 ps of the full run and locked = 1 (lockmeas on the truncated waveforms), so the bench now stops at 47 ns, which saves about 4 CPU minutes a corner.
 
 Presets found
 -------------
@@ -108,7 +110,7 @@ Near the lock point K_DL is about 0.36 ns/V at tt (band 2, line delay at 0.3438 
 Lock runs
 ---------
 
-The lock runs below come from ``signoff sim`` of bench lock at each corner and of bench lock47 at tt, on the design of this revision (transistors, schematic netlists, 100 ns at a 2 ps ceiling, run folders build/s3/tt, ss, ff and tt47).
+The lock runs below come from ``signoff sim`` of bench lock at each corner and of bench lock47 at tt (transistors, schematic netlists, 55 ns at a 2 ps ceiling, run folders build/s4/lock_tt, lock_ss, lock_ff and lock47_tt). The committed bench stops at 47 ns, and the figures of the README's table come from CI's own run of it.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +130,11 @@ The lock runs below come from ``signoff sim`` of bench lock at each corner and o
      - 0.3202 V, 0.3491 V
      - 0.3932 V, 0.3832 V
      - 0.3445 V, 0.4125 V
+   * - release
+     - 17.35 ns
+     - 17.39 ns
+     - 17.32 ns
+     - 16.75 ns
    * - locked
      - 1
      - 1
@@ -135,19 +142,19 @@ The lock runs below come from ``signoff sim`` of bench lock at each corner and o
      - 1
    * - lock_time_ns (from the release)
      - 2.90
-     - 3.27
+     - 3.47
      - 2.32
      - 2.90
    * - static_error_ps
-     - 1.26
+     - 1.25
      - 3.52
      - 0.49
-     - 1.03
+     - 1.02
    * - dj_pp_ps
      - 0.10
-     - 0.11
+     - 0.12
      - 0.25
-     - 0.11
+     - 0.10
    * - power_mw
      - 0.863
      - 0.729
@@ -161,20 +168,20 @@ The lock runs below come from ``signoff sim`` of bench lock at each corner and o
    * - vctrl_v
      - 0.3326
      - 0.3022
-     - 0.3896
+     - 0.3895
      - 0.3320
    * - tap_error_ps
      - 0.97
-     - 0.67
+     - 0.66
      - 1.22
      - 1.03
    * - CPU
-     - 55.2 min
-     - 54.5 min
-     - 58.9 min
-     - 57.1 min
+     - 33.8 min
+     - 33.8 min
+     - 35.4 min
+     - 34.6 min
 
-Every run locked within 3.3 ns of the release, with the release on ref's side and the order right. vctrl, averaged a cycle at a time, settles 11.5 mV (tt), 18.0 mV (ss) and 3.6 mV (ff) below the read's lock point, which agrees with the static errors, because the reads hold the detector and the pump idle while the closed loop runs them. With the dcc stopped before the release, trim moved by at most 0.75 mV over the 36 ns after it (at ss), against 0.4 mV or less from the start of the run to the release. Earlier runs of this revision, with the dcc still running through START, read locked = 0 at every corner: vctrl followed trim by 1.1 to 2.6 mV over the last 50 cycles (see the failure note on the dcc's wind-up). The static errors are untrimmed, and the run is noiseless, so dj_pp_ps is deterministic jitter and not random jitter.
+Every run locked within 3.5 ns of the release, with the release on ref's side and the order right. Static error, dj and tap error agree within 0.02 ps, power within 0.001 mW and the lock time within 0.2 ns with the 100 ns runs of the previous revision, whose release came at 64 ns (run folders build/s3/tt, ss, ff and tt47), so running the logic's start on the bench clock leaves the judged figures where they were. vctrl, averaged a cycle at a time, settles 11.5 mV (tt), 18.0 mV (ss) and 3.7 mV (ff) below the read's lock point, which agrees with the static errors, because the reads hold the detector and the pump idle while the closed loop runs them. With the dcc stopped before the release, trim moved by at most 0.8 mV over the 38 ns after it (at ss). Earlier runs, with the dcc still running through START, read locked = 0 at every corner: vctrl followed trim by 1.1 to 2.6 mV over the last 50 cycles (see the failure note on the dcc's wind-up). The static errors are untrimmed, and the run is noiseless, so dj_pp_ps is deterministic jitter and not random jitter.
 
 Release with a distorted input clock
 ------------------------------------
