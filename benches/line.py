@@ -4,9 +4,11 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +32,10 @@ SETTLE_CYCLES = {FAST_GHZ: 2.25, SLOW_GHZ: 3.25}
 MAX_STEP = "2p"
 RETRY_STEP = "1p"
 TABLE = "line_table.csv"
+
+# the sweep runs as PARTS ngspice sessions of consecutive bands, at most WORKERS of them at once
+PARTS = 4
+WORKERS = 4
 
 INPUT_CM = 0.375
 INPUT_SWING = 0.1
@@ -224,15 +230,16 @@ def point_deck(header, netlist, vdd, band, vctrl, frequency_ghz, max_step=MAX_ST
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck(header, netlist, vdd, max_step=MAX_STEP, frequencies=FREQUENCIES_GHZ, points=None):
-    """Every band and vctrl point at each frequency in one ngspice session."""
+def sweep_deck(header, netlist, vdd, max_step=MAX_STEP, frequencies=FREQUENCIES_GHZ, points=None,
+               bands=range(BANDS)):
+    """Every vctrl point of the given bands at each frequency in one ngspice session."""
     lines = ["* line bench: every band across the window", f".include {header}", f".include {netlist}"]
     lines += circuit(vdd, 0, vdd / 2, frequencies[0], max(CYCLES.values()))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(SAVED)]
     for frequency in frequencies:
         lines += [f"alterparam period={1e3 / frequency:.4f}p", "reset"]
-        for band in range(BANDS):
+        for band in bands:
             for bit in range(3):
                 lines.append(f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}")
             for index, vctrl in enumerate(window(vdd, frequency, points)):
@@ -267,12 +274,14 @@ def point_row(path, frequency, band, vctrl, vdd):
     }
 
 
-def collect(folder, vdd, frequencies=FREQUENCIES_GHZ, points=None):
+def collect(folders, vdd, frequencies=FREQUENCIES_GHZ, points=None):
+    """Rows of every point, each band read from its own folder in folders (band to folder)."""
     rows = []
     for frequency in frequencies:
         for band in range(BANDS):
             for index, vctrl in enumerate(window(vdd, frequency, points)):
-                rows.append(point_row(folder / point_name(frequency, band, index), frequency, band, vctrl, vdd))
+                path = folders[band] / point_name(frequency, band, index)
+                rows.append(point_row(path, frequency, band, vctrl, vdd))
     return rows
 
 
@@ -300,11 +309,11 @@ def incomplete(path, frequency_ghz):
     return columns["time"][-1] < stop_time(frequency_ghz) - 1e-12
 
 
-def finish(folder, header, netlist, vdd, frequencies=FREQUENCIES_GHZ, points=None):
-    """Reruns every aborted point alone at RETRY_STEP, and returns the names of the points rerun."""
+def finish(folder, header, netlist, vdd, frequencies=FREQUENCIES_GHZ, points=None, bands=range(BANDS)):
+    """Reruns every aborted point of the given bands alone at RETRY_STEP, and returns the names of the points rerun."""
     rerun = []
     for frequency in frequencies:
-        for band in range(BANDS):
+        for band in bands:
             for index, vctrl in enumerate(window(vdd, frequency, points)):
                 name = point_name(frequency, band, index)
                 if not incomplete(folder / name, frequency):
@@ -316,29 +325,80 @@ def finish(folder, header, netlist, vdd, frequencies=FREQUENCIES_GHZ, points=Non
                     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
                 text = (folder / f"{deck}.log").read_text(errors="replace")
                 if failed(result.returncode, text) or incomplete(folder / name, frequency):
-                    raise SystemExit(f"line: {deck} failed at a {RETRY_STEP} ceiling, see {deck}.log")
+                    raise SystemExit(f"line: {deck} failed at a {RETRY_STEP} ceiling, see {folder / deck}.log")
                 rerun.append(name)
     return rerun
+
+
+def band_parts(count=PARTS):
+    """The bands in count runs of consecutive bands, in order."""
+    size = -(-BANDS // count)
+    return [tuple(range(first, min(first + size, BANDS))) for first in range(0, BANDS, size)]
+
+
+def part_folder(folder, number):
+    return folder / f"part{number}"
+
+
+def part_folders(folder, count=PARTS):
+    """Folder of each band's part of the sweep, by band."""
+    return {band: part_folder(folder, number) for number, bands in enumerate(band_parts(count)) for band in bands}
+
+
+def sweep_part(folder, header, netlist, vdd, bands, frequencies=FREQUENCIES_GHZ, points=None):
+    """Runs one part of the sweep in folder, reruns its aborted points and returns their names."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / "line.sp").write_text(sweep_deck(header, netlist, vdd, frequencies=frequencies, points=points,
+                                               bands=bands))
+    with open(folder / "line.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "line.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"line: ngspice failed, see {folder / 'line.log'}")
+
+    # a point whose transient aborted in the sweep is run again alone with a finer ceiling
+    return finish(folder, header, netlist, vdd, frequencies, points, bands)
+
+
+def sweep_jobs(folder, header, netlist, vdd, frequencies=FREQUENCIES_GHZ, points=None, parts=PARTS):
+    """The parts of the sweep as jobs for run_together, by name."""
+    return {f"line{number}": (sweep_part, part_folder(folder, number), header, netlist, vdd, bands, frequencies,
+                              points)
+            for number, bands in enumerate(band_parts(parts))}
+
+
+def run_together(jobs, workers=WORKERS):
+    """Runs jobs (name to a function and its arguments) on workers threads, and returns their results by name.
+
+    A failed job cancels the jobs not yet started, and its error is raised once the running ones end.
+    """
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
+        done, pending = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in futures.values():
+            if future in done and future.exception() is not None:
+                raise future.exception()
+        return {name: future.result() for name, future in futures.items()}
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    spice_init(folder)
-    (folder / "line.sp").write_text(sweep_deck(header, netlist, vdd))
-    with open(folder / "line.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "line.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit("line: ngspice failed, see line.log")
-
-    # a point whose transient aborted in the sweep is run again alone with a finer ceiling
-    rerun = finish(folder, header, netlist, vdd)
-    rows = collect(folder, vdd)
+    reruns = run_together(sweep_jobs(folder, header, netlist, vdd))
+    rows = collect(part_folders(folder), vdd)
     write_table(folder / TABLE, rows)
-    print(f"rerun_points = {len(rerun)}")
+    print(f"rerun_points = {sum(len(names) for names in reruns.values())}")
     for name, value in figures(rows, vdd).items():
         print(f"{name} = {FORMATS[name].format(value)}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -34,6 +34,9 @@ STARTS_FILE = "starts.json"
 STARTS = 64
 GENERATOR = "benches/model.py, from its own block simulations at the corner"
 
+# single bands, so that the line parts fill three workers while the rx and dcc runs hold the fourth
+LINE_PARTS = 8
+
 FIGURES = {
     "bandwidth_mhz": "{:.2f}",
     "loop_gain_a": "{:.4f}",
@@ -93,28 +96,19 @@ def run(folder, name, text):
     return log.read_text(errors="replace")
 
 
-def line_rows(folder, header, netlist, vdd):
-    # the 5 GHz half of the line bench's sweep, the product loading every tap
-    text = line.sweep_deck(header, netlist, vdd, frequencies=(FREQUENCY_GHZ,))
-    (folder / "line.sp").write_text(text)
-    with open(folder / "line.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "line.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on the line sweep, see {folder / 'line.log'}")
-
-    # a point that aborts at the sweep's step ceiling is rerun alone at a finer one, as the line bench does
-    line.finish(folder, header, netlist, vdd, frequencies=(FREQUENCY_GHZ,))
-    return line.collect(folder, vdd, frequencies=(FREQUENCY_GHZ,))
+def own_folder(folder, name):
+    """A subfolder for one job, so that jobs run at once never share a deck, log or wave file."""
+    path = folder / name
+    path.mkdir(exist_ok=True)
+    line.spice_init(path)
+    return path
 
 
-def pump_charges(folder, header, netlist, vdd, levels):
-    charges = {}
-    for level in levels:
-        name = f"pump{round(level * 1000)}"
-        deck, ref_times, offsets = pfdcp.sweep_deck(header, netlist, vdd, level, OFFSETS_PS, f"{name}.dat")
-        columns = pfdcp.finished(pfdcp.simulate(folder, name, deck, f"{name}.dat"), ref_times[-1] + 2 * PERIOD)
-        charges[round(level, 5)] = pfdcp.measure_sweep(columns, ref_times, offsets, OFFSETS_PS, vdd)[3]
-    return charges
+def pump_charge(folder, header, netlist, vdd, level):
+    name = f"pump{round(level * 1000)}"
+    deck, ref_times, offsets = pfdcp.sweep_deck(header, netlist, vdd, level, OFFSETS_PS, f"{name}.dat")
+    columns = pfdcp.finished(pfdcp.simulate(folder, name, deck, f"{name}.dat"), ref_times[-1] + 2 * PERIOD)
+    return pfdcp.measure_sweep(columns, ref_times, offsets, OFFSETS_PS, vdd)[3]
 
 
 def capacitance_deck(header, netlist, vdd, level):
@@ -266,6 +260,25 @@ def dcc_time_constant(folder, header, netlist, vdd):
     return tau
 
 
+def pump_levels(vdd):
+    return (0.2, vdd / 2, vdd - 0.2)
+
+
+def block_jobs(folder, header, netlist, vdd):
+    """The block runs that need no lock point, by name, each in its own folder, longest first."""
+    jobs = {"dcc": (dcc_time_constant, own_folder(folder, "rx"), header, netlist, vdd)}
+
+    # the 5 GHz half of the line bench's sweep, the product loading every tap
+    jobs.update(line.sweep_jobs(folder, header, netlist, vdd, frequencies=(FREQUENCY_GHZ,), parts=LINE_PARTS))
+
+    for level in pump_levels(vdd):
+        name = f"pump{round(level * 1000)}"
+        jobs[name] = (pump_charge, own_folder(folder, name), header, netlist, vdd, level)
+    for port in ("force_top", "force_mid"):
+        jobs[port] = (force_level, own_folder(folder, port), header, netlist, vdd, port)
+    return jobs
+
+
 def starts(folder, params_path):
     build = folder / "cosim"
     build.mkdir(exist_ok=True)
@@ -292,10 +305,6 @@ def read_starts(path):
     return correct, worst
 
 
-def spice_init(folder):
-    line.spice_init(folder)
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -306,12 +315,13 @@ def main():
         raise SystemExit(f"model: environment from signoff missing or garbled ({error})")
 
     try:
-        spice_init(folder)
-        rows = line_rows(folder, header, netlist, vdd)
-        top, top_tau = force_level(folder, header, netlist, vdd, "force_top")
-        mid, _ = force_level(folder, header, netlist, vdd, "force_mid")
-        charges = pump_charges(folder, header, netlist, vdd, (0.2, vdd / 2, vdd - 0.2))
-        dcc_tau = dcc_time_constant(folder, header, netlist, vdd)
+        line.spice_init(folder)
+        results = line.run_together(block_jobs(folder, header, netlist, vdd))
+        rows = line.collect(line.part_folders(folder, LINE_PARTS), vdd, frequencies=(FREQUENCY_GHZ,))
+        top, top_tau = results["force_top"]
+        mid, _ = results["force_mid"]
+        charges = {round(level, 5): results[f"pump{round(level * 1000)}"] for level in pump_levels(vdd)}
+        dcc_tau = results["dcc"]
 
         # the window delay and C_f at the lock point, which the line and pump tables give first
         band, lock_vctrl, _, _ = table_lock_point(*line_table(rows), *pump_table(charges), PERIOD, mid, top)
@@ -344,6 +354,7 @@ def main():
     }
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(figures[name])}")
+    print(f"cpu_min = {line.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

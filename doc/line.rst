@@ -91,6 +91,8 @@ The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50
 
 The bench needs three aids to find an operating point (failure note "Line bench found no operating point with the product's cells"). The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, and every node carries 1 Gohm to ground. Transients use trap with a 2 ps step ceiling and ``itl4=100``. Ceilings of 3 and 4 ps aborted, and at ff a few points abort at 2 ps, so every point whose transient aborted or whose operating point failed is run once more alone with a 1 ps ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings"). The bench prints the count as rerun_points, and it fails when a rerun aborts too or when ngspice exits with an error.
 
+The sweep runs as four ngspice sessions of two consecutive bands each (``part0`` to ``part3`` in the run folder), started together with one thread each. Each session reruns its own aborted points, and a session that exits with an error, a rerun that aborts too or a missing point file fails the bench. The split leaves every point unchanged. The tt run build/h_par/line_tt (transistors, schematic netlists) matches the single-session run build/s3/line_tt within 0.0001 ps at all 72 points, although build/s3/line_tt ran without ngspice's ``klu`` solver. It took 6.3 minutes of wall time for 22.9 CPU minutes, which the bench prints as cpu_min.
+
 D is the time from a rising edge of ref to the matching rising edge of ph4, at vdd/2, paired by count from a start where both sit at one level. It is taken on the last pair whose ref edge comes after the settling time, 2.25 cycles into a 3.75-cycle run at 5 GHz and 3.25 cycles into a 4.75-cycle run at 3 GHz. A point where ref or ph4 fails to reach 10% of either rail after that has no delay. At 5 GHz the bench sweeps vctrl over 7 points from 0.2 V to vdd - 0.2 V in every band, and at 3 GHz it runs the two ends of the window. Each point runs from its own operating point, since the bias takes about a nanosecond to settle after a step of vctrl.
 
 .. list-table::
@@ -118,8 +120,10 @@ D is the time from a rising edge of ref to the matching rising edge of ph4, at v
      - the band whose 100 ps point lies nearest vdd/2, and vctrl and dD/dvctrl there
    * - ibias_ua, icp_ref_ua
      - supply current of rbias and current of the vbcp diode at the search band's 100 ps point
+   * - cpu_min
+     - CPU minutes of the bench's ngspice processes
 
-The bench writes the table D(vctrl, band, frequency) as ``line_table.csv`` in its run folder, and the model's fit reads the same deck through ``sweep_deck`` and ``collect``. ``scripts/plot_tuning.py`` plots the table, and ``doc/plots/tuning_tt.png`` was made from the tt run below.
+The bench writes the table D(vctrl, band, frequency) as ``line_table.csv`` in its run folder, and the model's fit runs the same decks through ``sweep_jobs`` and reads them with ``collect``. ``scripts/plot_tuning.py`` plots the table, and ``doc/plots/tuning_tt.png`` was made from the tt run below.
 
 Results
 -------

@@ -148,6 +148,8 @@ Bench
 
 The 64 starts cover every band at 8 vctrl levels from 0.2 V to vdd - 0.2 V, so their starting delays span the whole range. The input duty cycles through 48%, 50% and 52%, and the reset release moves in 0.37 ns steps against clk625. Each start resets the RTL with its register reset values (enable, auto_band and auto_restart set), so it goes through the band search, the forced start, the release and the lock count.
 
+The block runs that need no lock point go first, at most four at once, each an ngspice process with one thread in its own subfolder of the run folder. They are the rx and dcc runs (``rx``), the line sweep in eight single-band parts (``part0`` to ``part7``), the three pump sweeps (``pump200``, ``pump350``, ``pump500``) and the two force runs. The rx and dcc runs must follow each other, which makes them the longest job, so they start first and the line parts fill the other three workers. The window and capacitance runs at the lock point and the cold starts then follow in the run folder itself. The bench prints the CPU minutes of its child processes as ``cpu_min`` after the figures.
+
 The bench exits non-zero when an ngspice run fails or aborts, a wave file or figure cannot be read, the fit fails, or the cocotb run reports a failure.
 
 Results
@@ -211,6 +213,8 @@ The figures below come from one run of the model bench at each corner (``signoff
 At ff the line sweep of this table's runs aborted (see the failure note on the line sweep at ff). The ff file in ``tests/cases/model/`` is now the bench's own output from the run described under "Run at ff" below, as are the tt and ss files.
 
 The bench used 22.6 CPU minutes at tt and 28.3 CPU minutes at ss on one thread (about 38 minutes of wall time each on the shared machine), against a target of 8. The whole-product line sweep took about half of it, the three pump sweeps (detector buffers, detector, retimer, pump and replica bias) about a fifth and the rx bench's dcc runs another fifth. The cold starts took about one minute. A line table of 4 points a band in place of 7 moved K_DL by up to 25% at tt, so the sweep keeps 7 points.
+
+With the block runs at once, the tt run build/h_par/model_tt8 (transistors, ngspice with ``klu``) took 8.7 minutes of wall time for 26.6 CPU minutes, on a machine whose other four cores ran lock benches. An earlier run with the line sweep in four parts of two bands (build/h_par/model_tt) took 11.7 minutes, because two of those parts had to follow each other on one worker. Both printed the same figures, and their line points match the single-session line run build/s3/line_tt within 0.0001 ps.
 
 Cold start at tt
 ----------------

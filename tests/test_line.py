@@ -1,4 +1,8 @@
 import math
+import os
+import shutil
+import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -257,3 +261,157 @@ def test_every_detector_output_drives_a_logic_input():
     for net in ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]:
         assert f"xlogic{net} 0 vdd {net} {net}logic BUFx2_ASAP7_75t_R" in deck
         assert f"v({net})=0" in deck
+
+
+# sweep in parts
+
+# writes each point of a line deck with ph4 behind ref by 40 + 8 band + 2 index ps
+FAKE_NGSPICE = '''import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if os.environ.get("FAKE_EXIT"):
+    sys.exit(int(os.environ["FAKE_EXIT"]))
+deck = Path(sys.argv[-1])
+for line in deck.read_text().splitlines():
+    if line.startswith("tran "):
+        stop = float(line.split()[2].rstrip("p"))
+    if not line.startswith("wrdata "):
+        continue
+    name, *vectors = line.split()[1:]
+    if name == os.environ.get("FAKE_SKIP"):
+        continue
+    frequency, band, index = name[1:-4].split("_")
+    period = 1e3 / float(frequency)
+    delay = 40 + 8 * int(band[1:]) + 2 * int(index[1:])
+    time = np.arange(0, stop, 1.0)
+    if name == os.environ.get("FAKE_SHORT") and not deck.name.startswith("retry_"):
+        time = time[: len(time) // 2]
+    columns = [time]
+    for shift in (0, delay):
+        phase = (time - 20 - shift) % period
+        wave = 0.7 * (np.clip(phase / 15, 0, 1) - np.clip((phase - period / 2) / 15, 0, 1))
+        wave[time < 20 + shift] = 0
+        columns.append(wave)
+    columns += [np.full(len(time), level) for level in (-10e-6, -10e-6, -10e-6, 11e-6)]
+    rows = "".join(" ".join(f"{value:.6e}" for value in row) + "\\n" for row in zip(time * 1e-12, *columns[1:]))
+    Path(name).write_text("time " + " ".join(vectors) + "\\n" + rows)
+print("No. of Data Rows : 1")
+'''
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def sweep(folder, frequencies=(5.0,)):
+    from benches.line import run_together, sweep_jobs
+    return run_together(sweep_jobs(folder, "header.spice", "cells.spice", VDD, frequencies))
+
+
+def test_parts_cover_every_band_once_in_order():
+    from benches.line import BANDS, PARTS, band_parts, part_folders
+    parts = band_parts()
+    assert len(parts) == PARTS
+    assert [band for part in parts for band in part] == list(range(BANDS))
+    assert [band for part in band_parts(3) for band in part] == list(range(BANDS))
+    assert len(set(part_folders(Path("run")).values())) == PARTS
+
+
+def test_part_deck_runs_only_its_bands():
+    from benches.line import sweep_deck
+    deck = sweep_deck("header.spice", "cells.spice", VDD, frequencies=(5.0,), bands=(2, 3))
+    written = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")]
+    assert written == [f"f5_b{band}_v{index}.txt" for band in (2, 3) for index in range(7)]
+    assert "set num_threads=1" in deck
+
+
+def test_rows_from_parts_equal_rows_from_one_folder(fake_ngspice):
+    from benches.line import BANDS, FREQUENCIES_GHZ, collect, part_folders
+    reruns = sweep(fake_ngspice, FREQUENCIES_GHZ)
+    assert sum(len(names) for names in reruns.values()) == 0
+    one = fake_ngspice.parent / "one"
+    one.mkdir()
+    for path in fake_ngspice.glob("part*/f*_b*_v*.txt"):
+        shutil.copy(path, one)
+    rows = collect(part_folders(fake_ngspice), VDD)
+    assert rows == collect(dict.fromkeys(range(BANDS), one), VDD)
+    assert len(rows) == BANDS * 9
+    expected = [(frequency, band, index) for frequency, count in ((5.0, 7), (3.0, 2)) for band in range(BANDS)
+                for index in range(count)]
+    for row, (frequency, band, index) in zip(rows, expected):
+        assert (row["frequency_ghz"], row["band"]) == (frequency, band)
+        assert row["delay_ps"] == pytest.approx(40 + 8 * band + 2 * index, abs=0.5)
+        assert row["ibias_ua"] == pytest.approx(30.0)
+
+
+def test_an_aborted_point_is_rerun_in_its_own_part(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_SHORT", "f5_b5_v3.txt")
+    reruns = sweep(fake_ngspice)
+    assert reruns == {"line0": [], "line1": [], "line2": ["f5_b5_v3.txt"], "line3": []}
+    assert (fake_ngspice / "part2" / "retry_f5_b5_v3.sp").is_file()
+
+
+def test_a_part_that_fails_or_leaves_a_point_out_fails(fake_ngspice, monkeypatch):
+    from benches.line import collect, part_folders
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    with pytest.raises(SystemExit, match="line: ngspice failed"):
+        sweep(fake_ngspice)
+    monkeypatch.delenv("FAKE_EXIT")
+    monkeypatch.setenv("FAKE_SKIP", "f5_b6_v0.txt")
+    with pytest.raises(SystemExit, match="retry_f5_b6_v0"):
+        sweep(fake_ngspice)
+    monkeypatch.delenv("FAKE_SKIP")
+    sweep(fake_ngspice)
+    (fake_ngspice / "part1" / "f5_b3_v6.txt").unlink()
+    with pytest.raises(WaveError):
+        collect(part_folders(fake_ngspice), VDD, frequencies=(5.0,))
+
+
+# jobs at once
+
+def test_jobs_return_by_name_and_run_at_most_workers_at_once():
+    from benches.line import WORKERS, run_together
+    barrier = threading.Barrier(WORKERS, timeout=60)
+    lock = threading.Lock()
+    running = [0, 0]
+
+    def job(value):
+        with lock:
+            running[0] += 1
+            running[1] = max(running)
+        barrier.wait()
+        with lock:
+            running[0] -= 1
+        return value
+
+    results = run_together({f"job{k}": (job, 10 - k) for k in range(2 * WORKERS)})
+    assert list(results.items()) == [(f"job{k}", 10 - k) for k in range(2 * WORKERS)]
+    assert running[1] == WORKERS
+
+
+def test_a_failed_job_fails_the_run():
+    from benches.line import run_together
+
+    def job(value):
+        if value == 2:
+            raise WaveError("job 2 failed")
+        return value
+
+    with pytest.raises(WaveError, match="job 2"):
+        run_together({f"job{k}": (job, k) for k in range(6)})
+    with pytest.raises(SystemExit):
+        run_together({"ok": (job, 0), "exit": (sys.exit, 1)})

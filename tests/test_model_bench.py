@@ -154,3 +154,65 @@ def test_tap_rise_of_a_missing_tap_fails():
     from benches.model import PERIOD, tap_rise
     with pytest.raises(Exception):
         tap_rise(8, PERIOD / 2)
+
+
+# block runs at once
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return folder
+
+
+def test_block_jobs_each_write_in_their_own_folder(run_folder):
+    from benches.line import BANDS, part_folders
+    from benches.model import FREQUENCY_GHZ, LINE_PARTS, block_jobs
+    jobs = block_jobs(run_folder, "header.spice", "cells.spice", VDD)
+    assert sorted(jobs) == sorted(["dcc", "pump200", "pump350", "pump500", "force_top", "force_mid"]
+                                  + [f"line{number}" for number in range(LINE_PARTS)])
+    folders = [arguments[0] for _, *arguments in jobs.values()]
+    assert len(set(folders)) == len(folders)
+    for folder in folders:
+        assert folder.parent == run_folder
+        assert folder != run_folder
+    parts = [jobs[f"line{number}"] for number in range(LINE_PARTS)]
+    assert {band: part[1] for part in parts for band in part[5]} == part_folders(run_folder, LINE_PARTS)
+    assert [band for part in parts for band in part[5]] == list(range(BANDS))
+    assert all(part[6] == (FREQUENCY_GHZ,) for part in parts)
+    for name in ("dcc", "pump200", "force_top"):
+        assert (jobs[name][1] / ".spiceinit").is_file()
+
+
+def fake_blocks(monkeypatch, failing):
+    from benches import line, model, pfdcp
+
+    def part(folder, header, netlist, vdd, bands, frequencies, points):
+        if failing == "line":
+            raise SystemExit("line: ngspice failed, see line.log")
+        return []
+
+    def pump(folder, header, netlist, vdd, level):
+        if failing == "pump" and level > 0.4:
+            raise pfdcp.BenchError("ngspice failed on pump500")
+        return [0.0]
+
+    monkeypatch.setattr(line, "sweep_part", part)
+    monkeypatch.setattr(model, "pump_charge", pump)
+    monkeypatch.setattr(model, "force_level", lambda folder, header, netlist, vdd, port: (0.5, 1e-9))
+    monkeypatch.setattr(model, "dcc_time_constant", lambda folder, header, netlist, vdd: 50e-9)
+
+
+@pytest.mark.parametrize("failing, message", [("line", "line: ngspice failed"), ("pump", "model: ngspice failed")])
+def test_a_failed_block_run_fails_the_bench(run_folder, monkeypatch, failing, message):
+    from benches.model import main
+    fake_blocks(monkeypatch, failing)
+    with pytest.raises(SystemExit, match=message):
+        main()
