@@ -42,7 +42,7 @@ PRODUCT_CASES = (
 )
 
 # cases run with the bench's synchroniser in place of the product's
-RANDOM_SYNC_CASES = ("random_sync_reads",)
+RANDOM_SYNC_CASES = ("random_sync_reads", "status_cal_fail_reads")
 RANDOM_SYNC_SOURCE = CASE_DIR / "lulvane_sync_random.sv"
 PRODUCT_SYNC_SOURCE = "lulvane_sync.sv"
 

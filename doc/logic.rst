@@ -559,9 +559,12 @@ locked, cal_fail and the PI present code (in Gray code) cross together as one
 snapshot, which clk625 captures and sends by request and acknowledge as often
 as the handshake allows (about every 3 pclk cycles). The code steps every
 6.4 ns at 625 MHz, faster than pclk samples, so it cannot cross bit by bit as
-Gray code. The detector bits and a toggle for each false-lock event cross bit
-by bit. lol and false_lock are set on pclk when the loss-of-lock count or the
-false-lock toggle changes.
+Gray code. The state field and cal_fail of STATUS come from the same snapshot
+word, so every read gives cal_fail = 1 with state CAL_FAIL and cal_fail = 0
+with any other state. Both lag the sequencer by the same few pclk cycles. The
+detector bits and a toggle for each false-lock event cross bit by bit. lol and
+false_lock are set on pclk when the loss-of-lock count or the false-lock toggle
+changes.
 
 Input and output vectors
 ------------------------

@@ -123,6 +123,15 @@ auto_restart set.
      - every state and code read is a value held in the 200 ns before the read,
        the restart count never steps back and reads 1, and late bits were
        injected (R11)
+   * - status_cal_fail_reads
+     - the random synchroniser build, two cold starts that end in CAL_FAIL
+       (2.5 GHz, through the 8th restart, and the input_above_range period,
+       from the search), with STATUS read back to back and prdata sampled at
+       every falling pclk edge from the clock's start until 50 pclk cycles
+       after CAL_FAIL
+     - no read gives cal_fail = 1 with a state other than CAL_FAIL, or
+       cal_fail = 0 with CAL_FAIL, the change to CAL_FAIL is read in each run,
+       no pclk cycle goes unsampled, and late bits were injected
    * - writes_clock_stopped
      - after lock, the clock stopped, PI target 40 and CTRL with enable low
        written, the clock returned after 1 us
@@ -164,13 +173,13 @@ Random synchroniser
 
 ``tests/logic/lulvane_sync_random.sv`` has the ports of ``rtl/lulvane_sync.sv``
 and is compiled in its place in a second Icarus build, which runs only
-random_sync_reads. Each bit that has changed since the last clock edge is taken
-one cycle late with probability one half, and never twice in a row, so every
-synchronised bit arrives 0 or 1 cycle late and bits never reorder. The draws
-come from Icarus's ``$urandom`` with its fixed default seed, so a run repeats
-exactly. Every instance counts its late bits (``misses``), and the case
-requires at least one over the whole design. The product's synchroniser is
-never switched.
+random_sync_reads and status_cal_fail_reads. Each bit that has changed since
+the last clock edge is taken one cycle late with probability one half, and
+never twice in a row, so every synchronised bit arrives 0 or 1 cycle late and
+bits never reorder. The draws come from Icarus's ``$urandom`` with its fixed
+default seed, so a run repeats exactly. Every instance counts its late bits
+(``misses``), and each case requires at least one of its own over the whole
+design. The product's synchroniser is never switched.
 
 Running the bench
 -----------------
@@ -215,97 +224,96 @@ false_lock_reported fails.
 
 Results
 -------
-The figures below come from one run of the bench (``python3 benches/logic.py``)
-on the RTL of this landing and the model tables of this landing. The model
-bench fitted the tt table to the pump, force and redrawn dcc of this landing
-and to the line of the last landing, and the ss and ff tables to the benches of
-the last landing, all on schematic transistors. The logic is the RTL and every
-loop figure is the model's. The run took 1.8 minutes of one core. 24 of the 25
-cases pass, so ``failures`` is 1.
+The figures below come from one run of the bench (``signoff sim`` of bench logic, run folder
+``build/h_stat/logic_after``) on the RTL of this revision and the model tables in
+``tests/cases/model``. The logic is the RTL and every loop figure is the model's. The bench printed
+``failures = 0`` with ``listed_misses = 1`` over 26 cases, and took about 3.5 minutes of one core.
+The table gives the figure that the bench prints for each case.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Result
-     - Figures
+     - Printed figure
    * - cold_start_tt
      - PASS
-     - lock at 0.60 us in band 1, error at lock 1.5 ps
+     - lock_time_us = 0.6044
    * - cold_start_ss
      - PASS
-     - lock at 0.70 us in band 0 (fallback read), error 1.5 ps
+     - lock_time_us = 0.6044
    * - cold_start_ff
      - PASS
-     - lock at 0.60 us in band 2, error 0.8 ps
+     - lock_time_us = 0.6044
    * - preset_long
      - PASS
-     - preset +40.0 ps in band 1, released ref first, lock at 0.36 us
+     - lead_q_at_release = 0
    * - preset_short
      - PASS
-     - preset -39.2 ps in band 0, released ph0 first, lock at 0.36 us
+     - lead_q_at_release = 1
    * - lead_toggling
      - PASS
-     - released ref first, lock at 0.36 us
+     - lead_q_at_release = 0
    * - search_band0_top
      - PASS
-     - ss, T = 170.8 ps, fallback read made, lock at 0.61 us in band 0
+     - cal_fail = 0
    * - search_band7_bottom
      - PASS
-     - ff, T = 350.3 ps, lock at 1.03 us in band 7
+     - cal_fail = 0
    * - drift_in_lock
      - PASS
-     - lock point at 49% of the window, vctrl swing 5.9% of the window, at
-       least 0.137 V from its edges, lock held
+     - unlocked_cycles_in_drift = 0
    * - jitter_at_625
      - PASS
-     - lock at 0.60 us, held
+     - lock_time_us = 0.6044
    * - clock_gaps_1us
      - PASS
-     - worst relock 0.35 us, no restart, no flag
+     - worst_relock_us = 0.3848
    * - clock_gaps_10us
      - PASS
-     - worst relock 0.35 us, no restart, no flag
+     - worst_relock_us = 0.3848
    * - clock_gap_in_search
      - PASS
-     - relock 0.69 us after the return, band 0 at START
+     - relock_us = 0.5964
    * - clock_gap_in_false_lock
      - PASS
-     - FALSE_LOCK held
+     - cycles_out_of_false_lock = 0
    * - code_boundaries
      - PASS
-     - no step fault, 16 boundary crossings
+     - step_faults = 0
    * - code_jumps
      - PASS
-     - no step fault
-   * - random_sync_reads
-     - PASS
-     - 170 state, 780 code and 170 count reads, none illegal, 1702 late bits
+     - step_faults = 0
    * - writes_clock_stopped
      - PASS
-     - both writes taken, busy set while stopped and clear after
+     - writes_taken = 2
    * - dcc_duty_timeout
      - PASS
-     - one time-out, lock at 1.76 us, duty error at lock below 0.01 ps
+     - lock_time_us = 1.7644
    * - dcc_large_start
      - PASS
-     - dcc field 3 (96 cycles) for a time constant of 30.7 ns, lock at
-       0.60 us, duty error at lock below 0.01 ps
+     - lock_time_us = 0.6032
    * - input_2g5
      - PASS
-     - CAL_FAIL at 18.6 us, never locked
+     - cal_fail = 1
    * - input_6g
-     - FAIL
-     - no CAL_FAIL, locked at 0.60 us in band 0 with the right order
+     - listed miss
+     - cal_fail = 0
    * - input_above_range
      - PASS
-     - T = 110.0 ps, CAL_FAIL at 0.28 us, never locked
+     - cal_fail = 1
    * - false_lock_reported
      - PASS
-     - T = 126.2 ps (band 3 at 0.21 V, 189.2 ps), FALSE_LOCK and false_lock = 1
+     - false_lock = 1
    * - bad_writes
      - PASS
-     - twelve writes refused, no field changed
+     - bad_writes_taken = 0
+   * - random_sync_reads
+     - PASS
+     - reads_never_held = 0
+   * - status_cal_fail_reads
+     - PASS
+     - restart_limit_disagreeing_reads = 0
 
 The miss stays in the bench. input_6g fails on its own expectation, because
 the line reaches 83 ps in its fastest band inside the window (the plan places
@@ -336,3 +344,8 @@ These runs used copies of the RTL edited for the purpose, which are not kept.
        with the product's synchroniser passes
    * - the state crossing to pclk bit by bit
      - random_sync_reads finds a read of RESET never held
+   * - cal_fail crossing to pclk through a synchroniser of its own instead of
+       the snapshot
+     - status_cal_fail_reads finds cal_fail = 1 beside ACQUIRE in 2 reads and
+       beside SEARCH in 3, and the logic testbench counts 8 pclk cycles of
+       disagreement

@@ -6,13 +6,14 @@ from dataclasses import dataclass
 
 import cocotb
 from cocotb.handle import HierarchyObject
+from cocotb.triggers import Timer
 
 from checks import boundaries_crossed, decode_code, gray_to_binary, held_recently, step_faults
 from model.loop import Loop
 from rig import (ACQUIRE, AUTO_BAND, AUTO_RESTART, BAND, CAL_FAIL, COUNT, CTRL, ENABLE,
                  FALSE_LOCK, ID, LOCKED, ORDER, PI, RELEASE, RESET, RESTART, SEARCH, START,
                  START_PRESET, STATE_NAMES, STATUS, TIMING, Rig,
-                 count_fields, load_params, now_ns, status_fields, timing_word)
+                 count_fields, load_params, now_ns, status_disagreements, status_fields, timing_word)
 
 PERIOD_S = 200e-12
 LOCK_LIMIT_US = 2.0
@@ -608,6 +609,51 @@ def read_misses(dut):
     return total
 
 
+async def status_into_cal_fail(dut, period_s):
+    """STATUS words (time, word) from every pclk cycle of a cold start that ends in CAL_FAIL."""
+    loop = Loop(load_params("tt"), period_s=period_s)
+    rig = Rig(dut, loop)
+    await rig.power_on([(CTRL, COLD)])
+    words, watching = [], [True]
+    reader = cocotb.start_soon(rig.read_every_cycle(STATUS, words, lambda: watching[0]))
+    end = await rig.until(lambda sample: sample.state == CAL_FAIL, rig.cycles_in(30))
+    await Timer(50 * rig.pclk_ns, unit="ns")
+    watching[0] = False
+    await reader
+    rig.stop()
+    return rig, end, words
+
+
+def status_run_checks(rig, end, words, label):
+    states = [status_fields(word)["state"] for _, word in words]
+    entered = [index for index in range(1, len(states))
+               if states[index] == CAL_FAIL and states[index - 1] != CAL_FAIL]
+    gaps = [later - earlier for (earlier, _), (later, _) in zip(words, words[1:])]
+    wrong = status_disagreements([word for _, word in words])
+    for time, word in [(time, word) for time, word in words if word in wrong][:5]:
+        fields = status_fields(word)
+        cocotb.log.info("read at %.1f ns: cal_fail %d beside state %d", time, fields["cal_fail"], fields["state"])
+    before = STATE_NAMES[states[entered[0] - 1]] if entered else None
+    cocotb.log.info("%s: %d reads, CAL_FAIL at %s us, first read of CAL_FAIL after %s, %d disagree",
+                    label, len(words), elapsed_us(rig, end), before, len(wrong))
+    return [equal(f"{label}_disagreeing_reads", len(wrong), 0),
+            Check(f"{label}_cal_fail_us", elapsed_us(rig, end), end is not None),
+            equal(f"{label}_cal_fail_entered_in_reads", len(entered), 1),
+            Check(f"{label}_longest_read_gap_ns", max(gaps, default=None),
+                  bool(gaps) and abs(max(gaps) - rig.pclk_ns) < 1e-3)]
+
+
+@case
+async def status_cal_fail_reads(dut):
+    checks = []
+    misses_before = read_misses(dut)
+    for label, period_s in (("restart_limit", 1 / 2.5e9), ("search", above_range_period())):
+        checks += status_run_checks(*await status_into_cal_fail(dut, period_s), label)
+    misses = read_misses(dut) - misses_before
+    cocotb.log.info("%d late bits", misses)
+    return checks + [Check("late_bits", misses, misses > 0)]
+
+
 # control writes with the clock stopped
 
 @case
@@ -704,6 +750,13 @@ async def out_of_range(dut, period_s):
             Check("cal_fail_us", elapsed_us(rig, end), end is not None)]
 
 
+def above_range_period():
+    """Twice 0.9 times the shortest delay of any band at the window top."""
+    probe = Loop(load_params("tt"), period_s=PERIOD_S)
+    fastest = min(probe.delay_at(band, probe.params.force_top_v) for band in range(8))
+    return 2 * 0.9 * fastest
+
+
 @case
 async def input_2g5(dut):
     return await out_of_range(dut, 1 / 2.5e9)
@@ -716,9 +769,7 @@ async def input_6g(dut):
 
 @case
 async def input_above_range(dut):
-    probe = Loop(load_params("tt"), period_s=PERIOD_S)
-    fastest = min(probe.delay_at(band, probe.params.force_top_v) for band in range(8))
-    return await out_of_range(dut, 2 * 0.9 * fastest)
+    return await out_of_range(dut, above_range_period())
 
 
 # false lock at 1.5 periods

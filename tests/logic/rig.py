@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model.cosim import CONTROL_PORTS, PCLK_NS, Harness
 from model.loop import Controls
@@ -34,6 +34,16 @@ def status_fields(word):
     return {"locked": word & 1, "lol": word >> 1 & 1, "false_lock": word >> 2 & 1,
             "cal_fail": word >> 3 & 1, "no_clock": word >> 4 & 1, "busy": word >> 5 & 1,
             "state": word >> 8 & 0xF}
+
+
+def status_disagreements(words):
+    """STATUS words whose cal_fail bit and state field disagree."""
+    wrong = []
+    for word in words:
+        fields = status_fields(word)
+        if fields["cal_fail"] != int(fields["state"] == CAL_FAIL):
+            wrong.append(word)
+    return wrong
 
 
 def count_fields(word):
@@ -165,6 +175,27 @@ class Rig(Harness):
     async def status(self):
         data, _ = await self.read(STATUS)
         return status_fields(data)
+
+    async def read_every_cycle(self, address, words, running):
+        """Back-to-back reads of one register, prdata taken at every falling pclk edge.
+
+        The setup cycles are sampled as well, because the read mux follows psel and pwrite alone.
+        """
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        dut.penable.value = 0
+        access = 0
+        while running():
+            await FallingEdge(dut.pclk)
+            words.append((now_ns(), self.output("prdata")))
+            await RisingEdge(dut.pclk)
+            access ^= 1
+            dut.penable.value = access
+        dut.psel.value = 0
+        dut.penable.value = 0
 
     async def counts(self):
         data, _ = await self.read(COUNT)

@@ -233,6 +233,16 @@ module tb_lulvane_logic;
     weight_last = weight;
   end
 
+  // STATUS cal_fail against its state field, every pclk cycle
+  int status_disagree = 0;
+  int status_cal_fail = 0;
+  always @(negedge pclk) begin
+    if (dut.ctrl.registers.cal_fail !== (dut.ctrl.registers.state === CAL_FAIL))
+      status_disagree++;
+    if (dut.ctrl.registers.cal_fail === 1'b1)
+      status_cal_fail++;
+  end
+
   // no_clock clears within 40 pclk cycles of the clock's return
   int false_no_clock = 0;
   int clocked_for = 0;
@@ -549,6 +559,8 @@ module tb_lulvane_logic;
     check(weight_jumps == 0, $sformatf("weight moved more than one unit %0d times", weight_jumps));
     check(loaded_select == 0, $sformatf("select moved while its side carried units %0d times", loaded_select));
     check(false_no_clock == 0, $sformatf("no_clock while clocked %0d times", false_no_clock));
+    check(status_disagree == 0, $sformatf("STATUS cal_fail apart from CAL_FAIL %0d times", status_disagree));
+    check(status_cal_fail > 0, "STATUS cal_fail seen");
 
     $display("failures = %0d", failures);
     if (failures > 0)
