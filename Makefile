@@ -2,6 +2,8 @@ CORNER ?= tt
 PYTHON ?= python3
 WIRE_SCALE ?= 1
 CONFIG := signoff/lulvane.toml
+# every bench of the first wave, lock47 among them, starts at once
+JOBS ?= 18
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
@@ -46,7 +48,7 @@ unit: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists rtl
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: unit signoff
 

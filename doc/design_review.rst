@@ -74,7 +74,7 @@ First review
      - The CPU budget left out the faults and came near 40 minutes on 8 cores.
      - medium
      - 4 ps steps for delays, 1 ps only for jitter. Compare started in lock. Measured times recorded.
-     - ``doc/cpu_time.rst`` records the measured times.
+     - ``doc/cpu_time.rst`` records the measured times. The 4 ps step is not used: the product decks abort at 3 and 4 ps ceilings on ASAP7 (failure note on the product deck's step ceilings), so every transistor bench runs at 2 ps. The lock bench brings the logic through its writes, RESET and most of START on a bench clock (about 34 in place of 55 to 59 CPU minutes a corner), the line and model benches run their decks in parallel, and CI's time is still over its 30-minute aim (listed as cpu_time).
 
 Second review
 -------------
@@ -182,4 +182,4 @@ After the first loop landed, the revised plan and the landed results were review
      - The release side was latched from one synchronised sample of the early/late flop in the first cycles after reset, so with the input at 47% duty the detector paired the wrong edges and the order samplers forced a restart.
      - high
      - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
-     - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt), run by ``make lock47`` and once in the fresh-clone sign-off run of commit 61b0950: released on ref's side, locked with the order right and 1.03 ps of static error (row ``lock47_locked``, listed because it runs outside CI for CI's time limit). The run at 53% is not made.
+     - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt, in CI since this revision): released on ref's side after 4 equal samples on the divider's clock, locked with the order right and 1.02 ps of static error (row ``lock47_locked``, run build/s4/lock47_tt). The bench runs the logic's writes, RESET and the first 12 cycles of START on a bench clock, so the transistors see the last 4 cycles of START and the whole of RELEASE; the 16 cycles themselves are shown by the RTL testbench of the wrapper and the logic bench. The run at 53% is not made.

@@ -6,3 +6,5 @@ The line bench's deck with the product's cells aborted with "Timestep too small"
 The tighter tolerance (``reltol=1e-4``) cleared that one point in an exploratory run but cost 40% more CPU, and a whole ff run with it still aborted twice at inp (bands 0 and 2). A 1 ps ceiling cleared the aborted point that was tried, at 75% more CPU. The bench therefore keeps the 2 ps ceiling for the sweep and runs every point whose transient aborted, or whose operating point failed, once more alone with a 1 ps ceiling, and it fails if that run aborts too. It prints how many points were rerun. ``itl4=100`` found band 6's operating point at ff in an exploratory run and is kept.
 
 A staircase of vctrl levels in one transient a band was tried to save the operating points and the settling of each point, but the bias takes about a nanosecond to settle after a vctrl step (band 0 at tt still moved 0.65 ps on the third cycle of a 50 mV step), so each point runs from its own operating point.
+
+The ceiling was tried again after the detector outputs were loaded by the logic's input buffers, on one point of the product deck (band 3 at vdd/2, 5 GHz, build/x_step). At tt a 3 ps ceiling ran to the end and gave 98.57 ps against 98.54 ps at 2 ps and 98.52 ps at 1 ps, but 4 and 6 ps aborted, and at ff every ceiling from 3 ps up aborted, each time with the trouble at inp and after singular-matrix warnings at the inner nodes of a band capacitor of refb's load. Gear, ``minbreak=1e-14``, looser ``reltol`` and ``cshunt`` of 0.01 or 0.1 fF on every node did not clear it at ff (cshunt=0.1 fF ran at tt only). The sweeps therefore keep the 2 ps ceiling, and KLU (16% less CPU for identical delays) is what the decks gained.

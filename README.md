@@ -113,7 +113,7 @@ After a fresh clone:
 
 ```
 make lock          # the whole DLL on transistors at the typical corner (CORNER=ss or ff for the others)
-make lock47        # the same at 47% input duty (tt), outside CI
+make lock47        # the same at 47% input duty (tt)
 make model         # the phase-domain model fitted at CORNER, with 64 cold starts of the RTL
 make logic         # the logic bench alone
 make test          # unit tests, then signoff run signoff/lulvane.toml
