@@ -55,6 +55,8 @@ FAST_START = 0.5e-9
 FAST_CYCLES = 60
 FAST_EDGE = 10e-12
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
+# ngspice lowercases the path in sim_args, so the image is copied into the run folder under this name
+LOGIC_COPY = "lock_logic.vvp"
 
 # lock_logic vectors, bit 0 first
 LOGIC_IN = (["clk625", "pclk", "rst_n", "lead", "win_early", "win_late"] + [f"order{k}" for k in range(8)]
@@ -360,7 +362,7 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
         ".options vntol=1e-5 abstol=1e-10 klu",
         ".model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)",
-        f'.model lock_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=5p',
+        f'.model lock_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC_COPY}"] delay=5p',
         f"aadc [{' '.join(inputs)}] [{' '.join(f'din{k}' for k in range(count_in))}] adc_logic",
         f"acosim [{' '.join(f'din{k}' for k in reversed(range(count_in)))}] "
         f"[{' '.join(f'dout{k}' for k in reversed(range(count_out)))}] lock_cosim",
@@ -466,8 +468,8 @@ def run_ngspice(folder, name, text):
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace").lower()
     # ngspice can abort a transient and still exit 0, and a singular matrix that gmin stepping cures is a warning
-    bad = [sign for sign in ("timestep too small", "aborted", "simulation interrupted", "error:", "fatal")
-           if sign in text]
+    bad = [sign for sign in ("timestep too small", "aborted", "simulation interrupted", "error:", "fatal",
+                             "unable to open input file", "mismatched xspice/co-simulator") if sign in text]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {name} ({bad[0] if bad else result.returncode}), see {log}")
 
@@ -622,6 +624,7 @@ def main(argv=None):
         try:
             if not LOGIC.is_file():
                 raise BenchError(f"{LOGIC} is missing; make rtl builds it")
+            shutil.copy(LOGIC, folder / LOGIC_COPY)
             levels = bias_levels(folder, header, netlist, vdd, preset.vctrl, preset.trim, args.duty / 100)
             levels.update(band_state(netlist, vdd, band))
             deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset.vctrl, preset.trim, levels,

@@ -222,6 +222,22 @@ def test_logic_vectors_run_from_the_top_bit_down():
     assert "xstrapband2 0 vddl band2_l TIELOx1_ASAP7_75t_R" in deck
 
 
+def test_logic_image_is_named_without_a_path():
+    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, {}, 10e-9)
+    model = next(line for line in deck.splitlines() if line.startswith(".model lock_cosim"))
+    assert f'sim_args=["{lock.LOGIC_COPY}"]' in model and "/" not in lock.LOGIC_COPY
+    assert lock.LOGIC_COPY == lock.LOGIC_COPY.lower()
+
+
+@pytest.mark.parametrize("text", ["echo '/tmp/x/lock_logic.vvp: Unable to open input file.'\nexit 0\n",
+                                  "echo 'Warning: mismatched XSPICE/co-simulator input counts: 28/0.'\nexit 0\n"])
+def test_logic_that_did_not_load_fails_the_run(tmp_path, monkeypatch, text):
+    fake_ngspice(tmp_path, text)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(lock.BenchError):
+        lock.run_ngspice(tmp_path, "lock", "* deck\n")
+
+
 # a failed simulation fails the bench
 
 def fake_ngspice(folder, text):
