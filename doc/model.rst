@@ -214,7 +214,7 @@ At ff the line sweep of this table's runs aborted (see the failure note on the l
 
 The bench used 22.6 CPU minutes at tt and 28.3 CPU minutes at ss on one thread (about 38 minutes of wall time each on the shared machine), against a target of 8. The whole-product line sweep took about half of it, the three pump sweeps (detector buffers, detector, retimer, pump and replica bias) about a fifth and the rx bench's dcc runs another fifth. The cold starts took about one minute. A line table of 4 points a band in place of 7 moved K_DL by up to 25% at tt, so the sweep keeps 7 points.
 
-With the block runs at once, the tt run build/h_par/model_tt8 (transistors, with ``klu`` in signoff's header, which was later taken out again because it failed other benches' operating points; its line points match the Sparse run below) took 8.7 minutes of wall time for 26.6 CPU minutes, on a machine whose other four cores ran lock benches. An earlier run with the line sweep in four parts of two bands (build/h_par/model_tt) took 11.7 minutes, because two of those parts had to follow each other on one worker. Both printed the same figures, and their line points match the single-session line run build/s3/line_tt within 0.0001 ps.
+With the block runs at once, the tt run build/h_par/model_tt8 (transistors, with ``klu`` in signoff's header, which was later taken out again because it failed other benches' operating points; its line points match the Sparse line run build/s3/line_tt within 0.0001 ps) took 8.7 minutes of wall time for 26.6 CPU minutes, on a machine whose other four cores ran lock benches. An earlier run with the line sweep in four parts of two bands (build/h_par/model_tt) took 11.7 minutes, because two of those parts had to follow each other on one worker. Both printed the same figures, and their line points match the single-session line run build/s3/line_tt within 0.0001 ps.
 
 Cold start at tt
 ----------------
