@@ -415,3 +415,158 @@ def test_a_failed_job_fails_the_run():
         run_together({f"job{k}": (job, k) for k in range(6)})
     with pytest.raises(SystemExit):
         run_together({"ok": (job, 0), "exit": (sys.exit, 1)})
+
+
+# figures of the line deck (benches/line.sp and benches/line_post.py)
+
+from benches.line_post import analysis_seconds, line_figures, parse_log, settled, tap_figures  # noqa: E402
+
+
+def test_settled_limit_of_a_geometric_series():
+    assert settled(96.0, 98.0, 99.0) == pytest.approx(100.0, abs=1e-9)
+    assert settled(120.0, 123.0, 124.5) == pytest.approx(126.0, abs=1e-9)
+
+
+def test_settled_read_is_taken_as_it_is():
+    assert settled(52.02, 52.02, 52.02) == pytest.approx(52.02)
+    assert settled(52.00, 52.00, 52.05) == pytest.approx(52.05)
+
+
+@pytest.mark.parametrize("reads", [(90.0, 95.0, 100.0), (100.0, 98.0, 101.0), (100.0, 101.0, 102.5)])
+def test_reads_that_do_not_settle_fail(reads):
+    with pytest.raises(WaveError):
+        settled(*reads)
+
+
+def read_line(stage, frequency, band, vctrl, delay, swings=1):
+    """A lineread line whose three cycles settle to delay (ps) with a ratio of one half."""
+    pairs = [(delay - 4) * 1e-12, (delay - 2) * 1e-12, (delay - 1) * 1e-12]
+    return f"lineread {stage} {frequency:g} {band} {vctrl} {swings} " + " ".join(f"{p:.6E}" for p in pairs)
+
+
+def deck_log(bottoms, tops, fastest, lock_vctrl=0.33, slope=-0.3e-9):
+    lines = []
+    for band in range(8):
+        lines.append(read_line(0, 3, band, 0.2, bottoms[band]))
+        lines.append(read_line(0, 3, band, 0.5, tops[band]))
+    lines.append(read_line(1, 5, 0, 0.5, fastest))
+    lines.append(read_line(2, 5, 4, 0.35, 104.0))
+    lines.append(read_line(4, 5, 3, lock_vctrl, 100.1))
+    lines.append(read_line(5, 5, 3, lock_vctrl, 100.05))
+    lines.append(f"linelock 3 {lock_vctrl} {slope}")
+    lines.append("Total analysis time (seconds) = 600")
+    return "\n".join(lines) + "\n"
+
+
+BOTTOMS = [125.0, 144.0, 161.0, 179.0, 196.0, 211.0, 226.0, 239.0]
+TOPS = [52.0, 58.0, 65.0, 72.0, 80.0, 87.0, 94.0, 101.0]
+
+
+def test_line_figures_of_known_reads():
+    reads, lock = parse_log(deck_log(BOTTOMS, TOPS, 52.4))
+    figures = line_figures(reads, lock, 0.7)
+    assert figures["delay_min_ps"] == pytest.approx(52.4)
+    assert figures["delay_max_ps"] == pytest.approx(239.0)
+    assert figures["bottom_max_ps"] == pytest.approx(239.0)
+    spans = list(zip(TOPS, BOTTOMS))
+    narrower = min(spans[0][1] - spans[0][0], spans[1][1] - spans[1][0])
+    assert figures["overlap_pct"] <= 100 * (spans[0][1] - spans[1][0]) / narrower + 1e-9
+    assert figures["span_min_pct"] == pytest.approx(min(100 * (h - l) / (h + l) for l, h in spans))
+    assert figures["search_position"] == pytest.approx((0.33 - 0.2) / 0.3)
+    assert figures["kdl_search_ns_per_v"] == pytest.approx(0.3)
+    assert figures["lock_delay_ps"] == pytest.approx(100.05)
+
+
+@pytest.mark.parametrize("slowest", [3, 7])
+def test_bottom_max_picks_the_slowest_band_in_either_order(slowest):
+    bottoms = list(BOTTOMS)
+    bottoms[slowest] = 300.0
+    reads, lock = parse_log(deck_log(bottoms, TOPS, 52.4))
+    assert line_figures(reads, lock, 0.7)["bottom_max_ps"] == pytest.approx(300.0)
+
+
+def test_band_whose_delay_rises_with_vctrl_fails():
+    tops = list(TOPS)
+    tops[2] = 170.0
+    reads, lock = parse_log(deck_log(BOTTOMS, tops, 52.4))
+    with pytest.raises(WaveError):
+        line_figures(reads, lock, 0.7)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("linelock 3 0.33 -3e-10\n", ""),
+    lambda text: text + "lineerror band 3 does not swing at 0.2 V\n",
+    lambda text: text.replace("lineread 1 5 0 0.5 1", "lineread 1 5 0 0.5 1 x"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("lineread 0 3 5 0.2")),
+])
+def test_garbled_or_incomplete_log_fails(change):
+    with pytest.raises(WaveError):
+        reads, lock = parse_log(change(deck_log(BOTTOMS, TOPS, 52.4)))
+        line_figures(reads, lock, 0.7)
+
+
+def test_analysis_time():
+    assert analysis_seconds("x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
+    text = "Total analysis time (seconds) = 500\nx\nTotal analysis time (seconds) = 250.5\n"
+    assert analysis_seconds(text) == pytest.approx(750.5)
+    with pytest.raises(WaveError):
+        analysis_seconds("no time here\n")
+
+
+def lock_waves(gaps_ps, fall_shifts_ps=None, ripple_mv=2.0):
+    """Taps after the given gaps at 50% duty, each fall moved by its shift, and a 10 GHz sine on vbn."""
+    time = np.arange(0, 2.4e-9, 0.25e-12)
+    starts = (np.concatenate([[0.0], np.cumsum(gaps_ps[:-1])]) + 40.0) * 1e-12
+    shifts = np.zeros(8) if fall_shifts_ps is None else np.asarray(fall_shifts_ps) * 1e-12
+
+    def wave(rise, shift=0.0):
+        value = np.zeros_like(time)
+        for edge in rise + np.arange(-1, 13) * PERIOD:
+            up = np.clip((time - edge) / EDGE, 0, 1)
+            down = np.clip((time - edge - PERIOD / 2 - shift) / EDGE, 0, 1)
+            value += VDD * (up - down)
+        return value
+
+    columns = {"time": time, "v(xl.ref)": wave(starts[0] - 100e-12), "v(xl.refb)": wave(starts[0])}
+    for k in range(8):
+        columns[f"v(xl.ph{k})"] = wave(starts[k], shifts[k])
+    columns["v(xl.vbn)"] = 0.32 + ripple_mv / 2e3 * np.sin(2 * np.pi * time / (PERIOD / 2))
+    columns["v(xl.vbp)"] = np.full_like(time, 0.36)
+    return columns
+
+
+GAPS = [25.0, 23.0, 28.0, 24.0, 25.0, 23.0, 28.0, 24.0]
+
+
+def test_tap_gaps_and_ripple_of_known_waves():
+    figures = tap_figures(lock_waves(GAPS, ripple_mv=2.0), VDD, PERIOD)
+    assert [figures[f"tap_gap{k}_ps"] for k in range(8)] == pytest.approx(GAPS, abs=0.05)
+    assert figures["vbn_ripple_mv"] == pytest.approx(2.0, abs=0.02)
+    assert figures["vbp_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["tap_grid_ps"] == pytest.approx(1.75, abs=0.05)
+    assert figures["stage3_rise_ps"] == pytest.approx(28.0, abs=0.05)
+    assert figures["stage3_fall_ps"] == pytest.approx(28.0, abs=0.05)
+    assert figures["stage1_rise_ps"] == pytest.approx(125.0, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_fall_shows_in_stage_delay_and_pair_skew(sign):
+    shifts = [0.0] * 8
+    shifts[3] = 2.0 * sign
+    figures = tap_figures(lock_waves(GAPS, shifts), VDD, PERIOD)
+    assert figures["stage3_fall_ps"] == pytest.approx(28.0 + sign, abs=0.05)
+    assert figures["stage4_fall_ps"] == pytest.approx(24.0 - sign, abs=0.05)
+    assert figures["stage3_rise_ps"] == pytest.approx(28.0, abs=0.05)
+    assert figures["pair3_skew_ps"] == pytest.approx(0.0, abs=0.05)
+    shifts = [0.0] * 8
+    shifts[7] = 3.0 * sign
+    figures = tap_figures(lock_waves(GAPS, shifts), VDD, PERIOD)
+    assert figures["pair3_skew_ps"] == pytest.approx(3.0 * sign, abs=0.05)
+    assert figures["pair1_skew_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_lock_wave_without_a_bias_column_fails():
+    columns = lock_waves(GAPS)
+    del columns["v(xl.vbp)"]
+    with pytest.raises(WaveError):
+        tap_figures(columns, VDD, PERIOD)

@@ -1,0 +1,277 @@
+line bench: delay of the loaded line at the band ends, the search levels and 100 ps
+.include circuits/dline.spice
+.include circuits/detect.spice
+.include benches/loaded_line.spice
+
+.param period=333.333p
+
+vdd vdd 0 {vdd}
+
+* forwarded clock, 200 mV peak differential about 0.375 V, from its common mode, low first
+vinp inps 0 pwl(0 0.375 20p 0.375 38.75p 0.275 {20p+period/2-18.75p} 0.275 {20p+period/2+18.75p} 0.475
++ {20p+period-18.75p} 0.475 {20p+period+18.75p} 0.275) r=38.75p
+vinn inns 0 pwl(0 0.375 20p 0.375 38.75p 0.475 {20p+period/2-18.75p} 0.475 {20p+period/2+18.75p} 0.275
++ {20p+period-18.75p} 0.275 {20p+period+18.75p} 0.475) r=38.75p
+rinp inps inp {50*res_scale}
+rinn inns inn {50*res_scale}
+
+* band bits and interpolator code 4 through 100 ohm
+vband0 band0s 0 0
+vband1 band1s 0 0
+vband2 band2s 0 0
+rband0 band0s band0 {100*res_scale}
+rband1 band1s band1 {100*res_scale}
+rband2 band2s band2 {100*res_scale}
+vhigh high 0 {vdd}
+vlow low 0 0
+rhigh high codehigh {100*res_scale}
+rlow low codelow {100*res_scale}
+vctrl vctrl 0 {vdd/2}
+cwireclk625 clk625 0 {0.15f*wire_scale}
+
+xl inp inn vctrl band0 band1 band2 codelow codelow codelow codelow codehigh codehigh codehigh codehigh
++ codelow codelow codelow codelow clk625 sclk sclkb vdd 0 loaded_line
+csclk sclk 0 {10f*cap_scale}
+csclkb sclkb 0 {10f*cap_scale}
+
+* The receiver and the line find no operating point together unless the receiver's outputs are held.
+* They are held high and the input falls first, so the taps start at the levels they hold while ref is high.
+.ic v(xl.ck)={vdd} v(xl.ckb)=0
+.nodeset v(xl.ref)={vdd} v(xl.ph1)={vdd} v(xl.ph2)={vdd} v(xl.ph3)={vdd} v(xl.ph4)={vdd}
++ v(xl.ph5)=0 v(xl.ph6)=0 v(xl.ph7)=0 v(xl.ph0)=0
+.nodeset v(xl.order0)=0 v(xl.order1)=0 v(xl.order2)=0 v(xl.order3)=0 v(xl.order4)=0 v(xl.order5)=0
++ v(xl.order6)=0 v(xl.order7)=0 v(xl.lead)=0 v(xl.win_early)=0 v(xl.win_late)=0
+
+* the samplers' clocked nodes float at dc
+.options rshunt=1e9 itl4=100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+let supply = @vdd[dc]
+let half = supply/2
+let bottom = 0.2
+let top = supply - 0.2
+let middle = supply/2
+let target = 100e-12
+let tolerance = 0.2e-12
+
+* reads: 16 band ends at 3 GHz, then band 0 at the top, the band search and the 100 ps search at 5 GHz
+let stage = 0
+let index = 0
+let period = 1/3e9
+let searched = 0
+let step = 4
+let last_v = 0
+let last_d = 0
+let slope = 0
+let top_delay = 1
+let level = middle
+let failed = 0
+
+while stage < 6
+  if stage = 0
+    let band = floor(index/2)
+    let level = bottom
+    if index - 2*floor(index/2) = 1
+      let level = top
+    end
+    let cycles = 5
+  end
+  if stage = 1
+    * reset clears the analysis time, so the 3 GHz reads' time is printed first
+    rusage time
+    alterparam period=200p
+    reset
+    let period = 200e-12
+    let band = 0
+    let level = top
+    let cycles = 7
+  end
+  if stage = 2
+    let band = searched + step
+    let level = middle
+    let cycles = 7
+  end
+  if stage = 3
+    let band = 0
+    let level = middle
+    let cycles = 7
+  end
+  if stage = 4
+    let band = searched
+    let cycles = 7
+    let level = last_v - (last_d - target)/slope
+    if level < bottom
+      let level = bottom
+    end
+    if level > top
+      let level = top
+    end
+  end
+  if stage = 5
+    let cycles = 12
+  end
+
+  let bit0 = (band - 2*floor(band/2))*supply
+  let bit1 = (floor(band/2) - 2*floor(band/4))*supply
+  let bit2 = floor(band/4)*supply
+  alter vband0 dc = $&bit0
+  alter vband1 dc = $&bit1
+  alter vband2 dc = $&bit2
+  alter vctrl dc = $&level
+  let stop = 20e-12 + (cycles + 0.75)*period
+  let first = cycles - 2
+  let from = 20e-12 + (first - 0.5)*period
+  tran 2p $&stop 0 2p
+
+  * swing of ref and ph4 over the last three cycles, then the delay of each of their rising pairs
+  meas tran refmax max v(xl.ref) from=$&from to=$&stop
+  meas tran refmin min v(xl.ref) from=$&from to=$&stop
+  meas tran tapmax max v(xl.ph4) from=$&from to=$&stop
+  meas tran tapmin min v(xl.ph4) from=$&from to=$&stop
+  let swung = 1
+  if refmax < 0.9*supply
+    let swung = 0
+  end
+  if tapmax < 0.9*supply
+    let swung = 0
+  end
+  if refmin > 0.1*supply
+    let swung = 0
+  end
+  if tapmin > 0.1*supply
+    let swung = 0
+  end
+  let pairs = vector(3)*0
+  if swung = 1
+    let k = 0
+    while k < 3
+      let edge = first + k
+      meas tran refrise when v(xl.ref)=$&half rise=$&edge
+      meas tran taprise when v(xl.ph4)=$&half rise=$&edge
+      let pairs[k] = taprise - refrise
+      let k = k + 1
+    end
+  end
+  if stage = 5
+    wrdata lock_point.txt v(xl.ref) v(xl.refb) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.vbn) v(xl.vbp)
+  end
+  setplot const
+  let swings = tran1.swung
+  let delays = tran1.pairs
+  destroy all
+  let first_pair = delays[0]
+  let second_pair = delays[1]
+  let third_pair = delays[2]
+  let delay = third_pair
+
+  * the bias and the starved rails settle over a few cycles, so the delay is extrapolated geometrically
+  let change = delay - second_pair
+  let before = second_pair - first_pair
+  if abs(before) > 10e-15
+    let ratio = change/before
+    if ratio > 0
+      if ratio < 0.85
+        let delay = delay + change*ratio/(1 - ratio)
+      end
+    end
+  end
+  let frequency = 1e-9/period
+  echo lineread $&stage $&frequency $&band $&level $&swings $&first_pair $&second_pair $&third_pair
+
+  * next read
+  let early = 0
+  if swings = 1
+    if delay < target
+      let early = 1
+    end
+  end
+  let next = stage
+  if stage = 5
+    let next = 6
+  end
+  if stage = 4
+    if swings = 0
+      echo lineerror band $&band does not swing at $&level V
+      let failed = 1
+      break
+    end
+    let slope = (delay - last_d)/(level - last_v)
+    if slope > -1e-12
+      echo lineerror the delay of band $&band does not fall as vctrl rises
+      let failed = 1
+      break
+    end
+    if abs(delay - target) < tolerance
+      let next = 5
+    else
+      let last_v = level
+      let last_d = delay
+      let index = index + 1
+      if index > 5
+        echo lineerror band $&band did not reach 100 ps in six reads
+        let failed = 1
+        break
+      end
+    end
+  end
+  if stage = 3
+    if early = 0
+      if top_delay > target
+        echo lineerror band 0 reads late at the window top
+        let failed = 1
+        break
+      end
+    end
+    let last_v = level
+    let last_d = delay
+    if swings = 0
+      let last_v = top
+      let last_d = top_delay
+    end
+    let next = 4
+  end
+  if stage = 2
+    if early = 1
+      let searched = band
+      let last_v = level
+      let last_d = delay
+    end
+    let step = floor(step/2)
+    if step < 1
+      let next = 4
+      if searched = 0
+        let next = 3
+      end
+    end
+  end
+  if stage = 1
+    if swings = 1
+      let top_delay = delay
+    end
+    let next = 2
+  end
+  if stage = 0
+    let index = index + 1
+    if index > 15
+      let next = 1
+      let index = 0
+    end
+  end
+  if next = 4
+    if stage < 4
+      let index = 0
+      let slope = -0.3e-9
+    end
+  end
+  let stage = next
+end
+if failed = 0
+  echo linelock $&searched $&level $&slope
+end
+rusage time
+.endc
+.end
