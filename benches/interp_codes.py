@@ -6,7 +6,6 @@ from pathlib import Path
 
 PERIOD = 200e-12
 CODES = 64
-SEGMENT = 8
 HOLD = 2
 SETTLE = 16
 CONTROL_EDGE = 15e-12
@@ -26,15 +25,9 @@ def code_controls(code):
 
 
 def code_sequence():
-    """Every code upwards and round the wrap, then every segment boundary crossed downwards.
-
-    Going down, each boundary code 8p steps to 8p - 1, and the next boundary is reached by a jump
-    inside the segment, which moves weights only.
-    """
+    """Every code upwards, round the wrap, then every code downwards back to 0."""
     up = list(range(CODES)) + [0]
-    down = []
-    for boundary in range(CODES, 0, -SEGMENT):
-        down += [boundary - 1, boundary - SEGMENT] if boundary > SEGMENT else [boundary - 1]
+    down = [(-k) % CODES for k in range(1, CODES + 1)]
     return up + down
 
 

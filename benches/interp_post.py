@@ -167,16 +167,15 @@ def measure(columns, vdd, sequence=None):
     edges, delays = edge_delays(time, taps[0], out, vdd / 2)
     held = held_delays(edges, delays, windows)
 
-    # linearity of the upward sweep, code 0 taken after the wrap
-    by_code = {}
-    for code, _, delay in held[1:CODES + 1]:
-        by_code[code] = delay
-    if sorted(by_code) != list(range(CODES)):
-        raise WaveError("the upward sweep does not hold every code once")
-    inl, dnl = linearity([by_code[code] for code in range(CODES)])
-
-    # the boundary codes again on the way down
-    gaps = [wrapped(delay - by_code[code]) for code, _, delay in held[CODES + 1:]]
+    # linearity of each sweep, code 0 of the upward one taken after the wrap
+    sweeps = []
+    for part in (held[1:CODES + 1], held[CODES + 1:2 * CODES + 1]):
+        by_code = {code: delay for code, _, delay in part}
+        if sorted(by_code) != list(range(CODES)) or len(part) != CODES:
+            raise WaveError("a sweep does not hold every code once")
+        sweeps.append(np.array([by_code[code] for code in range(CODES)]))
+    inl, dnl = (max(values) for values in zip(*(linearity(sweep) for sweep in sweeps)))
+    gaps = wrapped(sweeps[0] - sweeps[1])
     steps, largest = code_steps(edges, delays, held)
 
     steady = windows[1][0]
