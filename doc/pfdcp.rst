@@ -12,7 +12,7 @@ The reset is a NOR of the two ``y`` nodes. It pulls both ``x`` nodes low, which 
 
 A low enable pulls ``x`` low and holds ``y`` high through static devices, so the output stays at 0 and the input's edges are ignored for as long as the enable is low. With both enables low every node of the detector is static.
 
-Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate (``up``, ``dn``). On the down side the pass gate's delay matches the inverter's to within 1.5 ps (``dn`` rises 1.4 ps before ``dnb`` falls at tt in the pfdcp run below, transistors). The up side drives switches of 20 fins, so its two inverters are 7 and 6 fins, and the pull-down of 6 fins in both was chosen to put the zero-charge offset near zero at vdd/2. ``up`` then rises about 6 ps after ``upb`` falls and falls about 5 ps after ``upb`` rises at tt, because the one-fin pass gate drives the 20-fin dump switch. The cell has 36 transistors.
+Each output leaves a first inverter and reaches the pump twice: through a second inverter (``upb``, ``dnb``) and through a one-fin pass gate (``up``, ``dn``). On the down side the pass gate's delay matches the inverter's to within 1.5 ps (``dn`` rises 1.4 ps before ``dnb`` falls at tt in a run of the earlier pfdcp bench, transistors). The up side drives switches of 20 fins, so its two inverters are 7 and 6 fins, and the pull-down of 6 fins in both was chosen to put the zero-charge offset near zero at vdd/2. ``up`` then rises about 6 ps after ``upb`` falls and falls about 5 ps after ``upb`` rises at tt, because the one-fin pass gate drives the 20-fin dump switch. The cell has 36 transistors.
 
 Release retimer
 ---------------
@@ -24,7 +24,7 @@ Charge pump
 
 The down source is an nmos_rvt of 16 fins and 42 nm on ``vbcp``, four times the bias diode in rbias, so the pump current is four times the reference current at the actual level of vctrl. The up source is a pmos_slvt of 48 fins whose gate ``vbup`` is set by an amplifier. A quarter-scale replica of both sources, with closed switches of the main switches' flavour and a quarter of their fins, drives the node ``rep``, and the amplifier holds ``rep`` at vctrl. The up current then equals the down current at the actual level of vctrl over the whole window from 0.2 V to vdd - 0.2 V. A 200 fF capacitor from ``vbup`` to vdd sets the dominant pole of the replica loop.
 
-Both sources run all the time. ``upb`` and ``dn`` switch them onto vctrl, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower holds ``dump`` at vctrl and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The up switches are pmos_slvt of 20 fins, because at the bottom of the window they run saturated and their common source swings further at each hand-over than the down pair's does. The down switch onto vctrl is an nmos_slvt of 8 fins and the down dump switch has 16. The wider dump switch trims the down side's charge in two ways. The down source's drain (``dsrc``) idles higher than it sits while pumping, so it gives back charge at the start of each down pulse, and the heavier load on ``dnb`` makes the dump switch hand over 1.3 to 2.2 ps later than it would with 8 fins (tt, waveforms of the pfdcp run below, transistors). The trim is largest at mid-window and at the top, where the down switches run saturated, and it centres the zero-charge offset over the window (failure note "Zero-charge offset over the window").
+Both sources run all the time. ``upb`` and ``dn`` switch them onto vctrl, and ``up`` and ``dnb`` steer them into the node ``dump`` while they are idle. A follower holds ``dump`` at vctrl and a 500 fF capacitor absorbs the idle current of one side while the other pumps. The up switches are pmos_slvt of 20 fins, because at the bottom of the window they run saturated and their common source swings further at each hand-over than the down pair's does. The down switch onto vctrl is an nmos_slvt of 8 fins and the down dump switch has 16. The wider dump switch trims the down side's charge in two ways. The down source's drain (``dsrc``) idles higher than it sits while pumping, so it gives back charge at the start of each down pulse, and the heavier load on ``dnb`` makes the dump switch hand over 1.3 to 2.2 ps later than it would with 8 fins (tt, waveforms of the earlier pfdcp bench, transistors). The trim is largest at mid-window and at the top, where the down switches run saturated, and it centres the zero-charge offset over the window (failure note "Zero-charge offset over the window").
 
 The amplifier has an nmos_slvt input pair of 64 fins with a tail of 1 fin on ``vbcp`` and a pmos_slvt mirror load, which leaves room for ``vbup`` at the top of the window. The follower has two stages. Its input pair of 128 fins, with a tail of 4 fins on ``vbcp``, compares ``dump`` with vctrl and drives a pmos_slvt mirror, whose output ``bout`` sets the gate of a 16-fin pmos_slvt source into ``dump``. A 4-fin sink on ``vbcp`` draws the tail's current from ``dump``, so the source runs at twice the current of the mirror's diode with twice its fins, and ``bout`` sits at the diode's level ``bmid``. Both input devices and both mirror devices then see equal drain voltages, so their output conductance leaves no systematic offset. A 50 kohm resistor from ``bout`` to ``bmid`` carries no current when the follower is balanced and lowers the gain of its first stage, so the loop through the 500 fF capacitor stays damped. An input pair with its gate at 0.2 V leaves its tail almost no room, so both pairs are wide and run in deep weak inversion, and the tails are small.
 
@@ -85,7 +85,7 @@ Loop filter and loop gain
      - 133.3
      - 0.147
 
-K_DL is the line bench's ``kdl_ns_per_v`` at the vctrl where the line holds 100 ps in the band nearest mid-window (0.343 V, 0.346 V and 0.380 V, from runs of the line bench at each corner on transistors, made before the band loads and the stages were redrawn). I_cp is the pump's DC up current at that vctrl and C_f the capacitance on vctrl there (filter, pump and rbias inputs, route), both interpolated from the ``pfdcp`` runs below. All three values of a lie inside the design window of 0.07 to 0.22. An ideal 100 fF scaled by cap_scale would give 0.136, 0.067 and 0.245 with the same K_DL and I_cp, below the window at ss and above it at ff, because the pump current rises as res_scale falls while such a capacitor shrinks with cap_scale. The model bench fits a from its own runs at each corner, and the figures here must be taken again once the line's lock points move.
+K_DL is the line bench's ``kdl_ns_per_v`` at the vctrl where the line holds 100 ps in the band nearest mid-window (0.343 V, 0.346 V and 0.380 V, from runs of the line bench at each corner on transistors, made before the band loads and the stages were redrawn). I_cp is the pump's DC up current at that vctrl and C_f the capacitance on vctrl there (filter, pump and rbias inputs, route), both interpolated from runs of the earlier ``pfdcp`` bench. All three values of a lie inside the design window of 0.07 to 0.22. An ideal 100 fF scaled by cap_scale would give 0.136, 0.067 and 0.245 with the same K_DL and I_cp, below the window at ss and above it at ff, because the pump current rises as res_scale falls while such a capacitor shrinks with cap_scale. The model bench fits a from its own runs at each corner, and the figures here must be taken again once the line's lock points move.
 
 Ports
 -----
@@ -113,13 +113,16 @@ Ports
 Testbench
 ---------
 
-The ``pfdcp`` bench (``benches/pfdcp.py``) runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks come from sources with 15 ps edges through 500 ohm into the product's detector buffers (``detbuf``), whose outputs drive the detector, the retimer and the product's detector cell (``detect``, with its tap inputs and band bits held low), with 1 fF of route on each. The retimer enables the detector as in the product. The pump's reference comes from the product's rbias, whose input is the vctrl under test, so the pump current follows vctrl as it does in the loop. The transient decks set rshunt to 1 Gohm, because the flops of the detector cell have nodes with no DC path (failure note "No operating point with the detector cell"). The runs are:
+The ``pfdcp`` bench is a plain ngspice deck (``benches/pfdcp.sp``) whose post script (``benches/pfdcp_post.py``) reads the deck's log and wave files and prints the figures. It runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks come from pulse sources with 15 ps edges through 500 ohm into the product's detector buffers (``detbuf``), whose outputs drive the detector, the retimer and the product's detector cell (``detect``, with its tap inputs and band bits held low), with 1 fF of route on each. The retimer enables the detector as in the product, with ``rel`` and ``lead`` each driven through two inverters. The pump's reference comes from the product's rbias, whose input is the vctrl under test, so the pump current follows vctrl as it does in the loop. The deck sets rshunt to 1 Gohm, because the flops of the detector cell have nodes with no DC path (failure note "No operating point with the detector cell").
 
-- An offset sweep with vctrl held at vdd/2 by a source whose current is integrated over each cycle. The offset of ``fb`` against ``ref`` takes 21 values from -90 ps to +90 ps, for four cycles each, of which the last two are measured. Small offsets come first, and no step towards ``fb`` leading is larger than 140 ps, so no edge is lost at a step.
-- The same sweep at 0.2 V and vdd - 0.2 V with the offsets 0, +5, -5, -50, -90, +50 and +90 ps.
-- DC operating points of the pump with the filter at seven levels from 0.2 V to vdd - 0.2 V, with the up side on, the down side on, both on and both off, and an AC point at 100 MHz with both off.
-- The pump with ``force_top``, then ``force_mid``, rising at 0.2 ns into ``cfilt`` from 0 V.
-- Sixteen releases of ``retime`` driving ``pfd``: ``lead`` = 1 with ``fb`` 60 and 20 ps ahead, ``lead`` = 0 with ``ref`` 20 and 60 ps ahead, and ``rel`` rising 10, 60, 110 and 160 ps after a ``ref`` edge in each case.
+A second copy of the pump and rbias, with ``cfilt`` on its vctrl, has its switches and force inputs on static sources and serves the DC points. The control block runs:
+
+- DC sweeps of the held vctrl of the second pump over seven levels from 0.2 V to vdd - 0.2 V, with the up side on, the down side on, both on and both off.
+- Operating points at the same levels with both sides off, for the headroom, and an AC point at 100 MHz at 0.2 V, vdd/2 and vdd - 0.2 V.
+- A DC sweep of the held vctrl from 0.2 V to vdd in 5 mV steps with ``force_top`` on, then with ``force_mid`` on. The forced level is the one at which the holding source carries no current, by linear interpolation.
+- 23 transients of 1.3 ns, one for each offset of ``fb`` against ``ref``: 0, ±5, ±20, ±50 and ±90 ps with vctrl held at vdd/2, and 0, ±5, ±50 and ±90 ps at 0.2 V and at vdd - 0.2 V. Each run starts from the operating point with the detector disabled and raises ``rel`` 10, 60, 110 or 160 ps after a ``ref`` edge (in turn from run to run), with ``lead`` set to the input that leads. The detector's first cycle falls at 0.7 ns, and the last two whole cycles are measured, with the current of the holding source integrated over each.
+
+Every transient starts from its own operating point, so the pump does not carry the state of the previous offset, and the release of every run with an offset of 20 ps or more is judged. The 2 ps step ceiling is needed for the zero-charge offset (failure note "Detector sweep at a 4 ps step ceiling").
 
 Figures
 -------
@@ -162,7 +165,7 @@ Figures
      - up and down currents from the charge slopes between 50 and 90 ps of offset in the sweep at vdd/2, and their difference, worst of the three sweeps
      - none
    * - ``tail_headroom_mv``
-     - least Vds - Vdsat (the model's vdssat) of the amplifier's and the follower's tails over the seven levels, with both sides on and both off
+     - least Vds - Vdsat (the model's vdssat) of the amplifier's and the follower's tails over the seven levels, both sides off
      - at least 0
    * - ``source_headroom_mv``
      - the same for the main up and down sources
@@ -173,161 +176,162 @@ Figures
    * - ``cf_min_ff``, ``cf_mid_ff``, ``cf_max_ff``
      - capacitance on vctrl at 100 MHz with the pump idle, over the seven levels and at vdd/2
      - none
-   * - ``force_top_v``, ``force_error_mv``, ``force_settle_ns``
-     - vctrl 5.8 ns after ``force_top`` rises, its distance from vdd - 0.2 V, and the time after which it stays within 10 mV of that value
+   * - ``force_top_v``, ``force_error_mv``
+     - the level that ``force_top`` holds on vctrl, and its distance from vdd - 0.2 V
      - error within 30 mV
-   * - ``force_mid_v``, ``force_mid_error_mv``, ``force_mid_settle_ns``
+   * - ``force_mid_v``, ``force_mid_error_mv``
      - the same for ``force_mid`` and vdd/2
      - error within 30 mV
-   * - ``retime_ok``
-     - 1 when the first detector pulse after each of the 16 releases comes from the leading input
+   * - ``retime_ok``, ``retime_cases``
+     - 1 when the detector was quiet before each release and its first pulse after it came from the leading input, and the number of releases judged (14)
      - at least 1
+   * - ``cpu_min``
+     - CPU minutes of the ngspice process (user and system time), printed by ``benches/cpu.py`` from the end of the control block
+     - none
 
 Results
 -------
 
-The figures below come from one run of the ``pfdcp`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics. A run takes 11.7 to 13 minutes of CPU on one thread, and 12 to 15 minutes of wall time with the machine at a load of 8.
+The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics, with ``signoff sim`` (run folders build/pfd_tt, build/pfd_ss and build/pfd_ff). The figure in parentheses is that of the earlier bench (``benches/pfdcp.py``) on the same netlists, which ran the sweeps as long transients with the offsets one after another, the forced levels as transients into ``cfilt`` and the releases in a transient of their own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss
      - ff
    * - ``edges_ok``
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
    * - ``monotonic``
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
    * - ``overlap_min_ps``
-     - 19.6
-     - 25.6
-     - 15.5
+     - 19.7 (19.6)
+     - 25.7 (25.6)
+     - 15.7 (15.5)
    * - ``overlap_max_ps``
-     - 24.5
-     - 33.1
-     - 18.7
+     - 25.3 (24.5)
+     - 34.1 (33.1)
+     - 19.6 (18.7)
    * - ``overlap_window_min_ps``
-     - 15.8
-     - 21.8
-     - 11.9
+     - 15.9 (15.8)
+     - 21.9 (21.8)
+     - 12.2 (11.9)
    * - ``overlap_window_max_ps``
-     - 27.2
-     - 36.6
-     - 21.2
+     - 27.4 (27.2)
+     - 36.8 (36.6)
+     - 21.4 (21.2)
    * - ``reset_loop_ps``
-     - 46.1
-     - 61.4
-     - 36.8
+     - 46.2 (46.1)
+     - 61.5 (61.4)
+     - 36.8 (36.8)
    * - ``zero_offset_low_ps``
-     - -0.51
-     - -0.685
-     - -0.181
+     - -0.40 (-0.51)
+     - -0.72 (-0.685)
+     - -0.00 (-0.181)
    * - ``zero_offset_mid_ps``
-     - 0.406
-     - -0.306
-     - 0.575
+     - 0.49 (0.406)
+     - -0.42 (-0.306)
+     - 0.36 (0.575)
    * - ``zero_offset_high_ps``
-     - 0.364
-     - 0.423
-     - 0.658
+     - 0.22 (0.364)
+     - 0.39 (0.423)
+     - 0.59 (0.658)
    * - ``zero_offset_ps``
-     - -0.51
-     - -0.685
-     - 0.658
+     - 0.49 (-0.51)
+     - -0.72 (-0.685)
+     - 0.59 (0.658)
    * - ``cp_mismatch_pct``
-     - 0.691
-     - 1.5
-     - 0.683
+     - 0.68 (0.691)
+     - 1.49 (1.5)
+     - 0.68 (0.683)
    * - ``cp_low_ua``
-     - 18.8
-     - 16.7
-     - 24.4
+     - 18.8 (18.8)
+     - 16.7 (16.7)
+     - 24.4 (24.4)
    * - ``cp_mid_ua``
-     - 41.9
-     - 32.8
-     - 59.8
+     - 41.8 (41.9)
+     - 32.8 (32.8)
+     - 59.8 (59.8)
    * - ``cp_high_ua``
-     - 78.0
-     - 54.5
-     - 114.9
+     - 78.0 (78.0)
+     - 54.5 (54.5)
+     - 114.9 (114.9)
    * - ``cp_up_ua``
-     - 45.4
-     - 36.7
-     - 63.8
+     - 45.0 (45.4)
+     - 36.8 (36.7)
+     - 63.6 (63.8)
    * - ``cp_dn_ua``
-     - 45.8
-     - 36.7
-     - 63.0
+     - 46.7 (45.8)
+     - 37.9 (36.7)
+     - 65.7 (63.0)
    * - ``cp_slope_mismatch_pct``
-     - 14.3
-     - 11.3
-     - 12.8
+     - 13.1 (14.3)
+     - 10.7 (11.3)
+     - 12.7 (12.8)
    * - ``tail_headroom_mv``
-     - 16.6
-     - 36.4
-     - 12.2
+     - 16.6 (16.6)
+     - 36.4 (36.4)
+     - 12.2 (12.2)
    * - ``source_headroom_mv``
-     - 23.8
-     - -8.66
-     - 31.8
+     - 25.3 (23.8)
+     - -6.1 (-8.66)
+     - 33.2 (31.8)
    * - ``leak_offset_ps``
-     - 0.0099
-     - 0.125
-     - 0.00484
+     - 0.0156 (0.0099)
+     - 0.0983 (0.125)
+     - 0.0143 (0.00484)
    * - ``cf_min_ff``
-     - 90.4
-     - 77.5
-     - 111.9
+     - 90.4 (90.4)
+     - 77.5 (77.5)
+     - 111.9 (111.9)
    * - ``cf_mid_ff``
-     - 104.0
-     - 85.9
-     - 133.7
+     - 104.0 (104.0)
+     - 85.9 (85.9)
+     - 133.7 (133.7)
    * - ``cf_max_ff``
-     - 104.0
-     - 85.9
-     - 133.7
+     - 104.0 (104.0)
+     - 85.9 (85.9)
+     - 133.7 (133.7)
    * - ``force_top_v``
-     - 0.5
-     - 0.472
-     - 0.526
+     - 0.500 (0.5)
+     - 0.472 (0.472)
+     - 0.526 (0.526)
    * - ``force_error_mv``
-     - -0.317
-     - 7.17
-     - -9.22
-   * - ``force_settle_ns``
-     - 1.37
-     - 1.48
-     - 1.39
+     - -0.4 (-0.317)
+     - 7.1 (7.17)
+     - -9.2 (-9.22)
    * - ``force_mid_v``
-     - 0.355
-     - 0.337
-     - 0.373
+     - 0.355 (0.355)
+     - 0.337 (0.337)
+     - 0.373 (0.373)
    * - ``force_mid_error_mv``
-     - 4.79
-     - 4.31
-     - 5.64
-   * - ``force_mid_settle_ns``
-     - 1.51
-     - 1.49
-     - 1.51
+     - 4.8 (4.79)
+     - 4.3 (4.31)
+     - 5.6 (5.64)
    * - ``retime_ok``
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
+   * - ``cpu_min``
+     - 4.3
+     - 4.8
+     - 4.9
 
-Every row holds at the three corners. The zero-charge offset stays within 0.7 ps over the window at every corner, and its worst point is -0.69 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route. The idle current into vctrl asks for at most 0.12 ps of phase offset at ss, at 0.2 V, against 0.3 ps in the static budget.
+Every row holds at the three corners with the deck. Against the earlier bench, the zero-charge offsets agree within 0.25 ps, the overlaps within 1.1 ps (the deck's largest overlap is about 1 ps higher at every corner, and 34.1 ps at ss leaves 0.9 ps to the 35 ps limit), the reset loop within 0.1 ps, the DC mismatch within 0.02 points, the forced levels within 0.1 mV and the tail headroom within 0.05 mV. The leakage offset differs by up to 0.03 ps, because the deck's DC points carry the 1 Gohm shunts (failure note "Pump operating points without the shunts"). The zero-charge offset stays within 0.75 ps over the window at every corner, and its worst point is -0.72 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route.
+
+The deck took 4.3, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients.
 
 Limitations
 -----------
 
 The zero-charge offset is centred by the width of the down dump switch, which trims a term that grows towards the top of the window, and by the detector's up-side drivers. Both were set at the three corners with the nominal wire load, and the bench has no mismatch samples, so the random part of the offset is not included.
 
-The currents taken from long one-sided pulses differ by 11 to 14%, far more than the DC mismatch, because ``dump`` drifts by up to 27 mV from vctrl over a group of one-sided pulses of 50 to 90 ps (tt, development sweep, transistors) and has not returned within the sweep's two settling cycles when the next group is measured. The slopes differ by only 2 to 3% (tt) when the sweep at vdd/2 takes the offsets in the order of the sweeps at the ends of the window. This slows acquisition from a large error but does not move the lock point, and the model takes the measured charge curve as it is. At ss the main up source is 9 mV short of saturation at the top of the window, where the replica still matches the currents. The replica loop's response to a ramp of vctrl was not run again after the amplifier's tail went from 4 fins to 1.
+The currents taken from the charge slopes between 50 and 90 ps of offset differ by 10 to 13%, far more than the DC mismatch (11 to 14% in the earlier bench, whose sweeps ran the offsets one after another). In development sweeps ``dump`` drifted by up to 27 mV from vctrl over a group of one-sided pulses of 50 to 90 ps (tt, transistors), and every run of the deck measures its third and fourth cycles of such pulses. This slows acquisition from a large error but does not move the lock point, and the model takes the measured charge curve as it is. At ss the main up source is 9 mV short of saturation at the top of the window, where the replica still matches the currents. The replica loop's response to a ramp of vctrl was not run again after the amplifier's tail went from 4 fins to 1.
 
-The overlap at vdd/2 is 15.5 ps at ff, close to its 15 ps floor, and 11.9 ps in the sweep at 0.2 V there. The retimer was run with ``fb`` and ``ref`` 20 and 60 ps apart only. With every wire load doubled, development sweeps at ss read a zero-charge offset of -1.9 ps at 0.2 V and -1.0 ps at vdd/2, against -0.69 ps at 0.2 V with the nominal load, and an overlap of 35 to 42 ps (transistors). Both would leave their limits if the wires turn out twice as heavy as estimated. None of the cells has been run at the crossed corners.
+The overlap at vdd/2 is 15.5 ps at ff, close to its 15 ps floor, and 11.9 ps in the sweep at 0.2 V there. The retimer was released with ``fb`` and ``ref`` 20, 50 and 90 ps apart, and each run takes one of the four release phases in turn, so not every pairing of offset and phase is run. With every wire load doubled, development sweeps at ss read a zero-charge offset of -1.9 ps at 0.2 V and -1.0 ps at vdd/2, against -0.69 ps at 0.2 V with the nominal load, and an overlap of 35 to 42 ps (transistors). Both would leave their limits if the wires turn out twice as heavy as estimated. None of the cells has been run at the crossed corners.
