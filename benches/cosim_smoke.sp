@@ -139,6 +139,8 @@ echo "mid_delay_ps = $&mid_delay_ps"
 echo "hold_delay_ps = $&hold_delay_ps"
 echo "output word $&word"
 echo "cosim_ok = $&cosim_ok"
+* rusage gives wall-clock times in this ngspice, so the process's CPU time is read from /proc
+shell python3 $ROOT/benches/cpu.py
 .endc
 
 .end

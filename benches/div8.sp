@@ -63,5 +63,7 @@ let div8_duty_pct = duty_worst*100
 print divide_ok
 print div8_power_mw
 print div8_duty_pct
+* rusage gives wall-clock times in this ngspice, so the process's CPU time is read from /proc
+shell python3 $ROOT/benches/cpu.py
 .endc
 .end
