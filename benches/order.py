@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -70,8 +71,8 @@ FIGURES = {
     "order_long_bits": "{:.0f}",
     "long_ratio": "{:.3f}",
     "delta_ps": "{:.2f}",
-    "delta_early_ps": "{:.2f}",
-    "delta_late_ps": "{:.2f}",
+    "window_early_ps": "{:.2f}",
+    "window_late_ps": "{:.2f}",
     "wdelay_ps": "{:.2f}",
     "flop_clkb_ps": "{:.2f}",
     "hold_clear_ps": "{:.2f}",
@@ -701,8 +702,8 @@ def figures_of(lock, main, long):
             "order_long_bits": float(long["order"]),
             "long_ratio": ratio,
             "delta_ps": min(deltas.values()) * 1e12,
-            "delta_early_ps": deltas["early"] * 1e12,
-            "delta_late_ps": deltas["late"] * 1e12,
+            "window_early_ps": deltas["early"] * 1e12,
+            "window_late_ps": deltas["late"] * 1e12,
             "wdelay_ps": main["wdelay"] * 1e12,
             "flop_clkb_ps": main["flop_clkb"] * 1e12,
             "hold_clear_ps": main["hold_clear"] * 1e12,
@@ -734,6 +735,12 @@ def read_long(columns, vdd):
     return {"order": -1 if None in bits else word(bits),
             "delay": 3 * line_delay(time, ref, taps, vdd, LONG_FROM), "period": PERIOD,
             "swing": min(swing(time, tap, LONG_FROM, time[-1]) for tap in taps)}
+
+
+def cpu_minutes():
+    """CPU minutes of the ngspice runs, which are this script's children."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
@@ -803,6 +810,7 @@ def main():
 
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(finite(float(figures[name]), name))}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 

@@ -146,8 +146,8 @@ The buffer run drives both detector buffers from one clock into their real loads
    * - ``hold_ok``
      - 1 when every out-of-window event is held in its period's sample (or the next, when it rises within 50 ps of the sample edge) and no period without an event reads 1
    * - ``delta_ps``
-     - the smaller of ``delta_early_ps`` and ``delta_late_ps``
-   * - ``delta_early_ps``, ``delta_late_ps``
+     - the smaller of ``window_early_ps`` and ``window_late_ps``
+   * - ``window_early_ps``, ``window_late_ps``
      - on each side, the largest offset of the sweep below which every cycle read in window (an undecided flop counts as out)
    * - ``wdelay_ps``
      - delay of the ref-side ``wdelay`` in the lock period (mean of rise and fall)
@@ -159,6 +159,8 @@ The buffer run drives both detector buffers from one clock into their real loads
      - rising delays from ref to its buffer output and from ph0 to its buffer output in the product (main run)
    * - ``lock_offset_ps``, ``lock_delay_ps``, ``lock_vctrl_v``, ``lock_band``
      - the lock period's mean offset and line delay, and the operating point found
+   * - ``cpu_min``
+     - CPU minutes of the bench's ngspice runs
 
 ``delta_ps`` is the window edge that the sweep defends: every cycle of the sweep up to that offset read in window, and the next larger one did not.
 Its resolution is the sweep step of 1.2 ps, and it is never above the true edge.
@@ -169,6 +171,7 @@ Results
 The figures below come from the ``order`` bench on schematic transistors (leaf netlists with 0.15 fF on every inner net), run with ``signoff sim`` at each corner on the whole product.
 At tt and ff the bench ran to its end, and its figures were read from that run's own data by the final version of the script, which differs from the running one only in two checks: the tolerance on each cycle's offset (5 ps, where the run stopped on an early event placed 3.1 ps beyond its target) and the sample that may take an event rising within 50 ps of the last judged clk625 edge.
 The ss run stopped because its late sweep read in window up to its largest offset, and its figures were read from its own data in the same way, with the final script's rule that such a sweep defends its largest offset (so 19.13 ps at ss is a lower bound of the late edge).
+These runs printed the window edges as ``delta_early_ps`` and ``delta_late_ps``. The bench now prints them as ``window_early_ps`` and ``window_late_ps``, the names that the model bench gives its own edges, and ``cpu_min``. A run of it at tt on the current netlists (build/ord1_tt, transistors) read ``detect_ok``, ``window_ok`` and ``hold_ok`` 1, ``window_early_ps`` 15.95, ``window_late_ps`` 15.63 and ``delta_ps`` 15.63 in band 2 at 0.3436 V, and took 14.3 CPU minutes. It was not run again at ss and ff.
 
 .. list-table:: Order bench (schematic transistors)
    :header-rows: 1
@@ -205,11 +208,11 @@ The ss run stopped because its late sweep read in window up to its largest offse
      - 15.69
      - 19.13
      - 13.52
-   * - ``delta_early_ps``
+   * - ``window_early_ps``
      - 15.83
      - 20.09
      - 13.52
-   * - ``delta_late_ps``
+   * - ``window_late_ps``
      - 15.69
      - 19.13
      - 14.06
@@ -286,3 +289,5 @@ A window taken from the taps themselves (half a stage between ref and ph1, and b
 The bench does not run the line itself beyond one period, because it does not swing there; the second detector sees the locked line's taps in the order of a line at 1.5 T.
 
 Each run starts from set levels and waits 2 ns for the bias, which is most of the probes' cost.
+
+The bench runs the whole product and takes 14 to 28 CPU minutes a corner, most of it in the main run. A deck on the loaded line alone, with the band and vctrl found in its own control block and fewer periods in the main run, has not been built.

@@ -296,8 +296,8 @@ def test_figures_of_a_main_run_that_reads_right():
     figures, failures = order.figures_of((2, 0.36), main_reading(), LONG)
     assert failures == []
     assert figures["detect_ok"] == 1 and figures["window_ok"] == 1 and figures["hold_ok"] == 1
-    assert figures["delta_late_ps"] == pytest.approx(14.0 + 0.3, abs=0.01)
-    assert figures["delta_early_ps"] == pytest.approx(12.8 - 0.3, abs=0.01)
+    assert figures["window_late_ps"] == pytest.approx(14.0 + 0.3, abs=0.01)
+    assert figures["window_early_ps"] == pytest.approx(12.8 - 0.3, abs=0.01)
     assert figures["delta_ps"] == pytest.approx(12.5, abs=0.01)
     assert figures["long_ratio"] == pytest.approx(1.5)
 
@@ -404,3 +404,9 @@ def test_probe_of_a_locked_line_reads_its_delay_and_offset():
     assert reading["offset"] == pytest.approx(3e-12, abs=0.05e-12)
     columns["xdut.ph2"] = 0.5 * columns["xdut.ph2"]
     assert not order.read_probe(columns, VDD, 0.5e-9)["full"]
+
+
+def test_cpu_minutes_count_the_children():
+    before = order.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(5_000_000))"], check=True)
+    assert order.cpu_minutes() > before
