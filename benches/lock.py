@@ -27,33 +27,36 @@ INPUT_SWING = 0.1
 INPUT_RAMP = 37.5e-12
 WINDOW_MARGIN = 0.2
 PRESET_ERROR = 40e-12
-ERROR_TOLERANCE = 5e-12
-LOCK_TOLERANCE = 3e-12
-HIGH_TOLERANCE = 0.3e-12
-VCTRL_STEP = 0.05
-TRIM_PROBE = 0.02
-TRIM_LIMIT = 0.1
-NEWTON_ROUNDS = 3
+TRIM_PROBE = 0.03
+MAX_READS = 6
 
-READ_CYCLES = 10
-READ_FROM = 6
+# every level settles within 0.5 ps in six cycles once its bias nets start at the bias solve
+FORCE_SETTLE = 7
+READ_SETTLE = 6
+STEP_SETTLE = 4
+READ_MEASURE = 2
 READ_STEP = "2p"
+START_HOLD = 0.4e-9
+STAIRCASE_STEP = 0.1
 
 # the bus clock runs at 800 MHz, asynchronous to clk625
 PCLK_PERIOD = 1.25e-9
 PCLK_DELAY = 1e-9
 CMOS_EDGE = 20e-12
-RESET_RELEASE = 0.4e-9
+RESET_RELEASE = 0.1e-9
 LOCK_STEP = "2p"
 PRESET_HOLD = 1e-9
-LOCK_STOP = 47e-9
 
-# The wrapper runs the writes, RESET and the first 12 cycles of START on this clock, which the
-# logic needs about 36 cycles of, and then hands both logic clocks to pclk and the divider.
-FAST_PERIOD = 100e-12
-FAST_START = 0.5e-9
-FAST_CYCLES = 60
+# The bench clock runs the logic until the release (56 of its cycles when the early/late flop
+# reads one side throughout), so the release is planned at 3.0 ns and the run stops a fixed
+# count of reference cycles after that.
+FAST_PERIOD = 50e-12
+FAST_START = 0.2e-9
+FAST_CYCLES = 200
 FAST_EDGE = 10e-12
+RELEASE_PLAN = 3.0e-9
+RELEASE_LATEST = 4.0e-9
+STOP_CYCLES = 110
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
 # ngspice lowercases the path in sim_args, so the image is copied into the run folder under this name
 LOGIC_COPY = "lock_logic.vvp"
@@ -87,13 +90,16 @@ SAVED = (["ref"] + [f"xdut.ph{k}" for k in range(8)] + ["out0", "out2", "out4", 
 FIGURES = {
     "preset_band": "{:.0f}",
     "preset_top": "{:.0f}",
-    "preset_error_ps": "{:.2f}",
+    "search_level_v": "{:.4f}",
+    "search_trim_v": "{:.4f}",
+    "search_error_ps": "{:.2f}",
+    "search_high_difference_ps": "{:.2f}",
     "preset_vctrl_v": "{:.4f}",
     "preset_trim_v": "{:.4f}",
+    "preset_error_ps": "{:.2f}",
     "preset_lock_vctrl_v": "{:.4f}",
-    "preset_lock_error_ps": "{:.2f}",
-    "preset_high_difference_ps": "{:.2f}",
     "preset_kdl_ns_per_v": "{:.3f}",
+    "preset_trim_gain_ps_per_v": "{:.1f}",
     "preset_reads": "{:.0f}",
 }
 
@@ -105,15 +111,18 @@ class BenchError(Exception):
 @dataclass
 class Reading:
     band: int
-    vctrl: float
     trim: float
+    vctrl: float
     delay: float
     error: float
     high_difference: float
+    lead: float
+    order_wrong: bool = False
 
     @property
     def early(self):
-        return self.delay < PERIOD / 2
+        # the sequencer's rule: the early/late flop reads ph0 ahead and the order samplers are not all set
+        return self.lead > 0.5 and not self.order_wrong
 
 
 def subckt_ports(path, name):
@@ -159,14 +168,34 @@ def common(header, netlist, vdd, duty, nets):
     return lines
 
 
-def read_deck(header, netlist, vdd, duty, band, vctrl, trim, levels):
+def level_ends(count, force=""):
+    """End times of the levels of a read: one level under a force, else one a vctrl step."""
+    if force:
+        return [(FORCE_SETTLE + READ_MEASURE) * PERIOD]
+    first = (READ_SETTLE + READ_MEASURE) * PERIOD
+    return [first + k * (STEP_SETTLE + READ_MEASURE) * PERIOD for k in range(count)]
+
+
+def staircase(steps):
+    """PWL points of vctrl held at each step for its level."""
+    points, start = [], 0.0
+    for vctrl, end in zip(steps, level_ends(len(steps))):
+        points += [f"{start * 1e12 + (20 if start else 0):.0f}p {vctrl:.5f}", f"{end * 1e12:.0f}p {vctrl:.5f}"]
+        start = end
+    return " ".join(points)
+
+
+def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=(), holds=()):
+    """A read of the product with the detector held: vctrl forced by the pump, or held by the bench in steps."""
     nets = {"vdd": "vdd", "vss": "0"}
     lines = ["lulvane lock bench preset read", ""] + common(header, netlist, vdd, duty, nets)
 
-    # logic controls from kit cells: detector held, no force, code 0, band from its straps
+    # logic controls from kit tie cells and buffers: detector held, code 0, band and force from straps
     ties = {port: 0 for port in CONTROL_PORTS}
     for bit in range(3):
         ties[f"band{bit}"] = band >> bit & 1
+    if force:
+        ties[f"force_{force}"] = 1
     lines.append("* controls from kit tie cells and buffers, as the logic would drive them")
     for port, level in ties.items():
         lines.append(f"xtie{port} 0 vddl {port}_tie {TIE[level]}")
@@ -174,12 +203,45 @@ def read_deck(header, netlist, vdd, duty, band, vctrl, trim, levels):
     for port in DETECTOR_PORTS:
         lines.append(f"xbufin{port} 0 vddl {port} {port}_l {KIT_BUFFER}")
 
-    # vctrl and trim held by the bench, so the read shows the line and receiver at that point
-    lines += ["", "* bias points held by the bench", f"vvctrl vctrl 0 {vctrl:.5f}",
-              f"vtrim xdut.xcore.trim 0 {trim:.5f}"]
-    lines += [""] + start_state(levels, vdd, vctrl, trim)
-    stop = READ_CYCLES * PERIOD
-    vectors = ["v(ref)"] + [f"v(xdut.ph{k})" for k in (0, 1, 2, 3, 4)]
+    if not (force or steps):
+        raise BenchError("a read without a force needs at least one vctrl step")
+    lines += ["", "* trim held by the bench, vctrl by the pump's force or by the bench"]
+    lines.append(f"vtrim xdut.xcore.trim 0 {trim:.5f}")
+    if steps and not force:
+        lines.append(f"vvctrl vctrl 0 pwl({staircase(steps)})")
+
+    # Under uic the first steps kick vctrl through the filter's MOS capacitor and pull vbn down by
+    # about 40 mV, and after a vctrl step vbn follows with a time constant of about four cycles. Bench
+    # switches therefore hold the bias nets, and under a force vctrl, at each level's bias solve for
+    # START_HOLD from the level's start.
+    held = ["vbn", "vbp"] + (["vctrl"] if force else [])
+    holds = list(holds) or [levels]
+    starts = [0.0] + level_ends(len(holds), force)[:-1]
+    gate, values, previous = ["0 1"], {net: [] for net in held}, {}
+    for start, solve in zip(starts, holds):
+        first, last = start * 1e12, (start + START_HOLD) * 1e12
+        if start:
+            gate += [f"{first:.0f}p 0", f"{first + 20:.0f}p 1"]
+        gate += [f"{last:.0f}p 1", f"{last + 20:.0f}p 0"]
+        for net in held:
+            value = solve[BIAS_NETS[net]]
+            if start:
+                values[net] += [f"{first:.0f}p {previous[net]:.6f}", f"{first + 20:.0f}p {value:.6f}"]
+            else:
+                values[net].append(f"0 {value:.6f}")
+            previous[net] = value
+            values[net].append(f"{last + 20:.0f}p {value:.6f}")
+    lines += [f"vstarthold starthold 0 pwl({' '.join(gate)})",
+              ".model swstart sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for net in held:
+        lines += [f"vstart{net} start{net} 0 pwl({' '.join(values[net])})",
+                  f"sstart{net} start{net} {BIAS_NETS[net]} starthold 0 swstart"]
+    start = levels["vctrl"] if force else steps[0]
+    lines += [""] + start_state(levels, vdd, start, trim)
+    # one period more, so ph0 still rises in the run for a line up to two periods long
+    stop = level_ends(len(steps), force)[-1] + PERIOD
+    vectors = (["v(ref)"] + [f"v(xdut.ph{k})" for k in (0, 1, 2, 3, 4)] + ["v(vctrl)", "v(lead)"]
+               + [f"v(order{k})" for k in range(8)])
     lines += [
         ".options klu",
         f".tran 1p {stop * 1e12:.0f}p 0 {READ_STEP} uic",
@@ -205,15 +267,22 @@ def input_means(duty):
     return mean, 2 * INPUT_CM - mean
 
 
-def bias_deck(header, netlist, vdd, vctrl, trim, duty=0.5):
+def bias_deck(header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
     cells = Path(netlist)
     nets = {"vss": "0", "force_top": "0", "force_mid": "0", "up": "0", "dn": "0", "upb": "vdd", "dnb": "vdd"}
+    if force:
+        nets[f"force_{force}"] = "vdd"
     lines = ["lulvane lock bench bias levels", f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", f"vinp inp 0 {input_means(duty)[0]:.6f}", f"vinn inn 0 {input_means(duty)[1]:.6f}",
-             f"vtrim trim 0 {trim:.5f}", f"vvctrl vctrl 0 {vctrl:.5f}"]
+             f"vtrim trim 0 {trim:.5f}"]
+    # under a force the pump alone sets vctrl, so its level is the product's own
+    if not force:
+        lines.append(f"vvctrl vctrl 0 {vctrl:.5f}")
     lines += instance("xrx", "rx", subckt_ports(cells, "rx"), nets)
     lines += instance("xbias", "rbias", subckt_ports(cells, "rbias"), nets)
     lines += instance("xcp", "cp", subckt_ports(cells, "cp"), nets)
+    # the receiver's keepers make a latch with no unique rest state, so the solve is started on one side
+    lines += [".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}"]
     lines += [".op", ".control", "run", "set filetype=ascii", "write bias.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -242,11 +311,22 @@ def read_raw(path):
 # to settle from zero, so every run starts them from an operating point of those blocks alone
 BIAS_BLOCKS = {"xrx.": "xdut.xcore.xrx.", "xcp.": "xdut.xcore.xcp.", "xbias.": "xdut.xcore.xbias."}
 BIAS_NETS = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbcp": "xdut.xcore.vbcp",
-             "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn"}
+             "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn", "vctrl": "vctrl"}
 
 
-def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5):
-    run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim, duty))
+BIAS_RETRIES = (0.0, 5e-3, -5e-3, 10e-3, -10e-3)
+
+
+def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
+    # The solve fails in narrow ranges of trim (0.379 to 0.381 V at tt), so a failed one is repeated
+    # a few millivolts away. The read still holds trim at its own level.
+    for offset in BIAS_RETRIES:
+        try:
+            run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim + offset, duty, force))
+            break
+        except BenchError:
+            if offset == BIAS_RETRIES[-1]:
+                raise
     levels = {}
     for name, value in read_raw(folder / "bias.raw").items():
         if "#" in name:
@@ -297,8 +377,8 @@ def band_state(netlist, vdd, band):
 
 def start_state(levels, vdd, vctrl, trim):
     """Initial conditions: supplies, the bias solve, the presets, and the documented start states."""
-    state = {"vdd": vdd, "vddl": vdd, "vctrl": vctrl, "xdut.xcore.trim": trim}
-    state.update(levels)
+    state = dict(levels)
+    state.update({"vdd": vdd, "vddl": vdd, "vctrl": vctrl, "xdut.xcore.trim": trim})
     # the dcc's averaging filters at their balance
     state["xdut.xcore.xdcc.low0"] = vdd / 2
     state["xdut.xcore.xdcc.low4"] = vdd / 2
@@ -386,6 +466,12 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
         "spresettrim presettrim xdut.xcore.trim presethold 0 swpreset",
         ".model swpreset sw vt=0.5 vh=0.1 ron=100 roff=1e12",
     ]
+    # the bias nets as in a read, so the line has settled at its preset well before the release
+    start = START_HOLD * 1e12
+    lines.append(f"vstarthold starthold 0 pwl(0 1 {start:.0f}p 1 {start + 20:.0f}p 0)")
+    for net in ("vbn", "vbp"):
+        lines += [f"vstart{net} start{net} 0 {levels[BIAS_NETS[net]]:.6f}",
+                  f"sstart{net} start{net} {BIAS_NETS[net]} starthold 0 swpreset"]
     saved = " ".join(f"v({name})" for name in SAVED)
     lines += [
         f".save {saved} v(locked_d) v(configured_d) v(xdut.xcore.trim) v(dcc_hold) i(vdd)",
@@ -415,25 +501,31 @@ def next_after(edges, times):
     return result
 
 
-def analyse_read(columns, vdd, period=PERIOD, first=READ_FROM * PERIOD):
-    """Line delay, detector error and ph4 minus ph0 high time over the settled cycles of a read.
+def analyse_read(columns, vdd, start, end, period=PERIOD):
+    """Line delay, detector error, ph4 minus ph0 high time, vctrl, early/late flop and order bits of one level.
 
-    The delay follows each falling edge of ref through the four stages to ph4's fall and takes
-    ph0's nearest rise, so it holds up to two periods. The error is ph0's rise minus the ref rise
-    that follows the fall, which is what the detector sees.
+    The ref falls of the level's last READ_MEASURE cycles before end - T are read. The delay follows
+    each fall through the four stages to ph4's fall and takes ph0's nearest rise, so it holds up to
+    two periods. The error is ph0's rise minus the ref rise that follows the fall, which is the pair
+    that the early/late flop decides on at that rise, so its output is sampled at the next ref fall.
     """
-    time, ref, ph0, ph4 = need(columns, "time", "v(ref)", "v(xdut.ph0)", "v(xdut.ph4)")
+    time, ref, ph0, ph4, vctrl, lead = need(columns, "time", "v(ref)", "v(xdut.ph0)", "v(xdut.ph4)", "v(vctrl)",
+                                            "v(lead)")
+    order = need(columns, *[f"v(order{k})" for k in range(8)])
     level = vdd / 2
-    falls = crossings(time, ref, level, rising=False)
-    falls = falls[falls >= first]
+    first, last = end - (READ_MEASURE + 1) * period, end - period
+    if first < start:
+        raise WaveError("the level is shorter than its measured cycles")
+    every_fall = crossings(time, ref, level, rising=False)
+    falls = every_fall[(every_fall >= first) & (every_fall < last)]
     if len(falls) < 2:
-        raise WaveError(f"ref has {len(falls)} falling edges in the settled part of the read")
+        raise WaveError(f"ref has {len(falls)} falling edges in the measured part of the level")
     edge = falls
     for name in ("ph1", "ph2", "ph3", "ph4"):
         wave = need(columns, f"v(xdut.{name})")[0]
         edge = next_after(crossings(time, wave, level, rising=False), edge)
     ph0_rises = crossings(time, ph0, level)
-    if len(ph0_rises) == 0:
+    if len(ph0_rises) < 2:
         raise WaveError("ph0 never rises")
     index = np.clip(np.searchsorted(ph0_rises, edge), 1, len(ph0_rises) - 1)
     before, after = ph0_rises[index - 1], ph0_rises[index]
@@ -446,16 +538,24 @@ def analyse_read(columns, vdd, period=PERIOD, first=READ_FROM * PERIOD):
     if np.count_nonzero(keep) < 2:
         raise WaveError("ph0 follows fewer than two falling edges of ref through the line")
 
-    high = [high_time(time, wave, level, first) for wave in (ph4, ph0)]
-    return float(np.mean(delay[keep])), float(np.mean(error[keep])), high[0] - high[1]
+    high = [high_time(time, wave, level, first, end) for wave in (ph4, ph0)]
+    samples = next_after(every_fall, falls)
+    samples = samples[np.isfinite(samples) & (samples <= end)]
+    if len(samples) == 0:
+        raise WaveError("no ref fall to sample the early/late flop at")
+    lead_share = float(np.mean(np.interp(samples, time, lead) > level))
+    wrong = all(np.mean(np.interp(samples, time, bit)) > level for bit in order)
+    return {"vctrl": float(np.mean(np.interp(np.linspace(first, last, 64), time, vctrl))),
+            "delay": float(np.mean(delay[keep])), "error": float(np.mean(error[keep])),
+            "high_difference": high[0] - high[1], "lead": lead_share, "order_wrong": bool(wrong)}
 
 
-def high_time(time, value, level, start):
+def high_time(time, value, level, start, end):
     rises = crossings(time, value, level)
     falls = crossings(time, value, level, rising=False)
-    rises = rises[rises >= start]
+    rises = rises[(rises >= start) & (rises < end)]
     if len(rises) < 2:
-        raise WaveError(f"{len(rises)} rising edges in the settled part of the read")
+        raise WaveError(f"{len(rises)} rising edges in the measured part of the level")
     widths = next_after(falls, rises[:-1]) - rises[:-1]
     return float(np.nanmean(widths))
 
@@ -475,112 +575,147 @@ def run_ngspice(folder, name, text):
 
 
 class Search:
+    """Presets by the sequencer's band rule, in at most MAX_READS reads of the product.
+
+    The first read takes the force_mid level from the pump itself, and the other band reads hold vctrl
+    there. The dcc runs through the search and settles each trial band's high times, so every band is
+    read at the trim of its balance, predicted from the read before. Band 4 is read twice, 0.03 V apart
+    in trim, which gives the trim's effect on the high times and on the error.
+    """
+
     def __init__(self, folder, header, netlist, vdd, duty):
         self.folder, self.header, self.netlist, self.vdd, self.duty = folder, header, netlist, vdd, duty
+        self.reads = 0
         self.readings = []
+        self.level = math.nan
+        self.trim_gain = math.nan
+        self.error_gain = math.nan
         self.delay_gain = math.nan
 
-    def read(self, band, vctrl, trim):
-        # a step outside the window is pulled back to its edge, where the blocks still have their bias
-        low, high = WINDOW_MARGIN / 2, self.vdd - WINDOW_MARGIN / 2
-        vctrl = min(max(vctrl, low), high)
+    def read(self, band, trim, force="", steps=()):
+        if self.reads == MAX_READS:
+            raise BenchError(f"the presets need more than {MAX_READS} reads")
         trim = min(max(trim, WINDOW_MARGIN), self.vdd - WINDOW_MARGIN)
-        name = f"read{len(self.readings):02d}"
-        levels = bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty)
+        name = f"read{self.reads:02d}"
+        self.reads += 1
+        start = steps[0] if steps else self.vdd / 2
+        holds = [bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty, force)
+                 for vctrl in (steps or [start])]
+        levels = dict(holds[0])
         levels.update(band_state(self.netlist, self.vdd, band))
-        deck = read_deck(self.header, self.netlist, self.vdd, self.duty, band, vctrl, trim, levels)
+        deck = read_deck(self.header, self.netlist, self.vdd, self.duty, band, trim, levels, force, steps, holds)
         run_ngspice(self.folder, name, deck)
         path = self.folder / "read.dat"
-        delay, error, high = analyse_read(read_wrdata(path), self.vdd)
+        columns = read_wrdata(path)
         path.rename(self.folder / f"{name}.dat")
-        reading = Reading(band, vctrl, trim, delay, error, high)
-        self.readings.append(reading)
-        print(f"lock: {name} band {band} vctrl {vctrl:.4f} trim {trim:.4f}: delay {delay * 1e12:.2f} ps, "
-              f"error {error * 1e12:+.2f} ps, ph4 - ph0 high {high * 1e12:+.2f} ps", file=sys.stderr)
-        return reading
+
+        readings = []
+        ends = level_ends(len(steps), force)
+        for start, end in zip([0.0] + ends[:-1], ends):
+            try:
+                figures = analyse_read(columns, self.vdd, start, end)
+            except WaveError as error:
+                # a step low in the window can stop the line, and the steps after it are lost too
+                if force or not readings:
+                    raise
+                print(f"lock: {name} band {band} ends at {start * 1e9:.2f} ns: {error}", file=sys.stderr)
+                break
+            reading = Reading(band, trim, **figures)
+            readings.append(reading)
+            print(f"lock: {name} band {band} {force or 'bench'} vctrl {reading.vctrl:.4f} trim {trim:.4f}: "
+                  f"delay {reading.delay * 1e12:.2f} ps, error {reading.error * 1e12:+.2f} ps, "
+                  f"ph4 - ph0 high {reading.high_difference * 1e12:+.2f} ps, early {reading.lead:.2f}"
+                  f"{', order wrong' if reading.order_wrong else ''}", file=sys.stderr)
+        self.readings += readings
+        return readings
+
+    def balance(self, reading):
+        return reading.trim - reading.high_difference / self.trim_gain
+
+    def first_band(self):
+        """Band 4 under the force at vdd/2, where hold leaves trim, and again 0.03 V toward its balance."""
+        first = self.read(4, self.vdd / 2, "mid")[0]
+        self.level = first.vctrl
+        step = -TRIM_PROBE if first.high_difference > 0 else TRIM_PROBE
+        second = self.read(4, first.trim + step, "", [self.level])[0]
+        self.trim_gain = (second.high_difference - first.high_difference) / (second.trim - first.trim)
+        self.error_gain = (second.error - first.error) / (second.trim - first.trim)
+        if not self.trim_gain > 0:
+            raise BenchError("the high-time difference does not rise with trim, so the dcc has no balance")
+        # the read nearer the balance stands for the dcc's settled trim
+        return min((first, second), key=lambda reading: abs(reading.high_difference))
 
     def band(self):
-        """The slowest band that reads early at mid-window, by three steps, else band 0 at the window top."""
-        middle, top, trim = self.vdd / 2, self.vdd - WINDOW_MARGIN, self.vdd / 2
-        band = 0
+        """The slowest band that reads early at the force_mid level by three steps, else band 0 at the top."""
+        result, chosen = 0, None
         for bit in (2, 1, 0):
-            trial = band | 1 << bit
-            if self.read(trial, middle, trim).early:
-                band = trial
-        if band:
-            return band, False
-        if self.read(0, middle, trim).early:
-            return 0, False
-        if self.read(0, top, trim).early:
-            return 0, True
+            trial = result | 1 << bit
+            if bit == 2:
+                reading = self.first_band()
+            else:
+                reading = self.read(trial, trim, "", [self.level])[0]
+            trim = self.balance(reading)
+            if reading.early:
+                result, chosen = trial, reading
+        if chosen:
+            return result, False, chosen
+
+        # the dcc stops in the fallback read, so trim stays where the last trial left it
+        top = self.read(0, trim, "top")[0]
+        if top.early:
+            return 0, True, top
         raise BenchError("band 0 reads late at the window top, so the search ends in CAL_FAIL")
 
-    def presets(self, band):
-        """The lock point with trim at the dcc's balance, then vctrl for the preset error at that trim."""
-        start = [reading for reading in self.readings if reading.band == band][-1]
-        step = -VCTRL_STEP if start.error < 0 else VCTRL_STEP
-        probe = self.read(band, start.vctrl + step, start.trim)
-        slope = (probe.error - start.error) / step
-        if slope >= 0:
-            raise BenchError(f"the line is not slower at a lower vctrl in band {band}")
-        guess = self.read(band, start.vctrl - start.error / slope, start.trim)
+    def presets(self, band, chosen):
+        """Lock point, trim at its balance, and vctrl for the preset error, from one read in steps of vctrl."""
+        trim = self.balance(chosen)
+        span = chosen.vctrl - WINDOW_MARGIN
+        if span <= 0:
+            raise BenchError(f"band {band} was read at {chosen.vctrl:.3f} V, below the window")
+        count = math.ceil(span / STAIRCASE_STEP - 1e-9)
+        steps = [chosen.vctrl - span * k / count for k in range(1, count + 1)]
+        readings = self.read(band, trim, "", steps)
 
-        # the trim is probed only near the lock point, because far from it the line distorts the duty
-        slope = secant(probe, guess)
-        points = [probe, guess, self.read(band, guess.vctrl - guess.error / slope, guess.trim + TRIM_PROBE)]
-        for _ in range(NEWTON_ROUNDS):
-            vctrl, trim = solve(points[-3:], 0.0)
-            last = points[-1]
-            vctrl = last.vctrl + float(np.clip(vctrl - last.vctrl, -VCTRL_STEP, VCTRL_STEP))
-            trim = last.trim + float(np.clip(trim - last.trim, -TRIM_LIMIT, TRIM_LIMIT))
-            points.append(self.read(band, vctrl, trim))
-            if abs(points[-1].error) <= LOCK_TOLERANCE and abs(points[-1].high_difference) <= HIGH_TOLERANCE:
-                break
-        else:
-            raise BenchError(f"no lock point with balanced high times in band {band} after {NEWTON_ROUNDS} rounds")
-        lock = points[-1]
+        # the search read, moved to this trim, is the first point
+        shift = trim - chosen.trim
+        points = [(chosen.vctrl, chosen.error + self.error_gain * shift, chosen.high_difference + self.trim_gain * shift)]
+        points += [(reading.vctrl, reading.error, reading.high_difference) for reading in readings]
+        vctrl, error, high = (np.array(column) for column in zip(*points))
+        if np.any(np.diff(error) <= 0):
+            raise BenchError(f"the error does not rise at every lower vctrl step in band {band}")
 
-        # the trim stays at the lock point's balance, because the dcc holds it there once the loop has settled
-        # steps toward the preset are limited, because the line slows steeply near the window bottom
-        slope = plane(points[-3:], "error")[1]
-        self.delay_gain = -slope
-        preset = lock
-        for _ in range(NEWTON_ROUNDS + 1):
-            step = float(np.clip((PRESET_ERROR - preset.error) / slope, -VCTRL_STEP, VCTRL_STEP))
-            previous, preset = preset, self.read(band, preset.vctrl + step, lock.trim)
-            if abs(preset.error - PRESET_ERROR) <= ERROR_TOLERANCE:
-                break
-            slope = secant(previous, preset)
-        else:
-            raise BenchError(f"no vctrl gives the preset error in band {band}")
-        return lock, preset
+        # the balance at the lock point, then both points again at that trim
+        high_at_lock = float(np.interp(0.0, error, high))
+        lock_trim = trim - high_at_lock / self.trim_gain
+        error = error + self.error_gain * (lock_trim - trim)
+        lock_vctrl = crossing(vctrl, error, 0.0)
+        self.delay_gain = -1 / float(np.polyval(np.polyder(near(vctrl, error, 0.0)), 0.0))
+
+        # a line that cannot be made 40 ps long inside the window starts at the window's bottom
+        if error[-1] < PRESET_ERROR:
+            print(f"lock: the line reaches {error[-1] * 1e12:+.1f} ps at {vctrl[-1]:.3f} V, the window's bottom, "
+                  f"so the preset stays there", file=sys.stderr)
+            return {"lock_vctrl": lock_vctrl, "trim": lock_trim, "vctrl": float(vctrl[-1])}
+        return {"lock_vctrl": lock_vctrl, "trim": lock_trim, "vctrl": crossing(vctrl, error, PRESET_ERROR)}
 
 
-def secant(first, second):
-    if first.vctrl == second.vctrl:
-        raise BenchError("two readings at one vctrl give no slope")
-    slope = (second.error - first.error) / (second.vctrl - first.vctrl)
-    if slope >= 0:
-        raise BenchError("the line is not slower at a lower vctrl")
-    return slope
+def near(vctrl, error, target):
+    """vctrl as a polynomial in the error through the two points around the target and the one above them.
+
+    The third point is taken at the higher vctrl where there is one, because the line stops slowing
+    near the window's bottom and a point there would bend the fit.
+    """
+    index = int(np.clip(np.searchsorted(error, target), 1, len(error) - 1))
+    chosen = [index - 1, index] + ([index - 2] if index >= 2 else [index + 1] if index + 1 < len(error) else [])
+    return np.polyfit(error[chosen], vctrl[chosen], len(chosen) - 1)
 
 
-def plane(points, name):
-    rows = np.array([[1.0, point.vctrl, point.trim] for point in points])
-    if abs(np.linalg.det(rows)) < 1e-9:
-        raise BenchError("three readings lie on one line, so no plane fits them")
-    return np.linalg.solve(rows, [getattr(point, name) for point in points])
-
-
-def solve(points, target):
-    """vctrl and trim where planes through three readings give the target error and equal high times."""
-    error, high = plane(points, "error"), plane(points, "high_difference")
-    matrix = np.array([[error[1], error[2]], [high[1], high[2]]])
-    try:
-        vctrl, trim = np.linalg.solve(matrix, [target - error[0], -high[0]])
-    except np.linalg.LinAlgError:
-        raise BenchError("error and high time do not depend on vctrl and trim independently") from None
-    return float(vctrl), float(trim)
+def crossing(vctrl, error, target):
+    """vctrl at which the error, rising at every lower step, reaches the target."""
+    if not error[0] <= target <= error[-1]:
+        raise BenchError(f"the reads span {error[0] * 1e12:+.1f} to {error[-1] * 1e12:+.1f} ps, "
+                         f"not {target * 1e12:+.1f} ps")
+    return float(np.polyval(near(vctrl, error, target), target))
 
 
 def spice_init(folder):
@@ -601,7 +736,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock bench.")
     parser.add_argument("--duty", type=float, default=50.0, help="input clock duty in percent")
     parser.add_argument("--presets-only", action="store_true", help="stop after the preset search")
-    parser.add_argument("--stop", type=float, default=LOCK_STOP * 1e9, help="length of the lock run in ns")
+    parser.add_argument("--cycles", type=int, default=STOP_CYCLES, help="reference cycles after the planned release")
     args = parser.parse_args(argv)
 
     try:
@@ -614,43 +749,52 @@ def main(argv=None):
         vdd = supply()
         spice_init(folder)
         search = Search(folder, header, netlist, vdd, args.duty / 100)
-        band, top = search.band()
-        lock, preset = search.presets(band)
+        band, top, chosen = search.band()
+        preset = search.presets(band, chosen)
     except (BenchError, WaveError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
 
+    figures = {
+        "preset_band": band,
+        "preset_top": int(top),
+        "search_level_v": chosen.vctrl,
+        "search_trim_v": chosen.trim,
+        "search_error_ps": chosen.error * 1e12,
+        "search_high_difference_ps": chosen.high_difference * 1e12,
+        "preset_vctrl_v": preset["vctrl"],
+        "preset_trim_v": preset["trim"],
+        "preset_error_ps": math.nan,
+        "preset_lock_vctrl_v": preset["lock_vctrl"],
+        "preset_kdl_ns_per_v": search.delay_gain * 1e9,
+        "preset_trim_gain_ps_per_v": search.trim_gain * 1e12,
+        "preset_reads": search.reads,
+    }
     if not args.presets_only:
         try:
             if not LOGIC.is_file():
                 raise BenchError(f"{LOGIC} is missing; make rtl builds it")
             shutil.copy(LOGIC, folder / LOGIC_COPY)
-            levels = bias_levels(folder, header, netlist, vdd, preset.vctrl, preset.trim, args.duty / 100)
+            levels = bias_levels(folder, header, netlist, vdd, preset["vctrl"], preset["trim"], args.duty / 100)
             levels.update(band_state(netlist, vdd, band))
-            deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset.vctrl, preset.trim, levels,
-                             args.stop * 1e-9)
+            stop = RELEASE_PLAN + args.cycles * PERIOD
+            deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset["vctrl"], preset["trim"], levels,
+                             stop)
             run_ngspice(folder, "lock", deck)
-            figures = lockmeas.measure(read_wrdata(folder / "lock.dat"), vdd, PERIOD)
+            measured = lockmeas.measure(read_wrdata(folder / "lock.dat"), vdd, PERIOD)
+            if measured["release_ns"] > RELEASE_LATEST * 1e9:
+                raise BenchError(f"the release came at {measured['release_ns']:.2f} ns, after "
+                                 f"{RELEASE_LATEST * 1e9:.1f} ns, so the early/late flop did not read one side")
         except (BenchError, WaveError) as error:
             print(f"lock: {error}", file=sys.stderr)
             return 1
+        figures["preset_error_ps"] = measured["start_error_ps"]
         for name, form in lockmeas.FIGURES.items():
-            print(f"{name} = {form.format(figures[name])}")
+            print(f"{name} = {form.format(measured[name])}")
 
-    figures = {
-        "preset_band": band,
-        "preset_top": int(top),
-        "preset_error_ps": preset.error * 1e12,
-        "preset_vctrl_v": preset.vctrl,
-        "preset_trim_v": preset.trim,
-        "preset_lock_vctrl_v": lock.vctrl,
-        "preset_lock_error_ps": lock.error * 1e12,
-        "preset_high_difference_ps": lock.high_difference * 1e12,
-        "preset_kdl_ns_per_v": search.delay_gain * 1e9,
-        "preset_reads": len(search.readings),
-    }
     for name, form in FIGURES.items():
-        print(f"{name} = {form.format(figures[name])}")
+        if not (args.presets_only and name == "preset_error_ps"):
+            print(f"{name} = {form.format(figures[name])}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 

@@ -9,9 +9,6 @@ module lock_logic (
   localparam logic [2:0] BAND = 3'd1;
   localparam logic [2:0] PI = 3'd2;
 
-  // the bench's fast clock runs the logic through the writes, RESET and most of START
-  localparam logic [9:0] FAST_START_LAST = 10'd11;
-
   wire clk625_in = din[0];
   wire pclk_in = din[1];
   wire fast_clk = din[27];
@@ -26,19 +23,24 @@ module lock_logic (
   logic [3:0] cycle;
   logic written, configured, left_reset;
   logic fast_done, real_clk625, real_pclk;
+  logic [1:0] divide;
   logic [38:0] logic_out;
 
   wire [3:0] state = dut.ctrl.sequencer.state;
-  wire [9:0] timer = dut.ctrl.sequencer.timer;
 
   // Under start_preset nothing the logic drives reaches the analog before RELEASE, so the bench
-  // clock takes it to the last four cycles of START. Each clock then passes to the product's own
-  // on one of that clock's falling edges, while both are low.
-  always_ff @(posedge fast_clk or negedge rst_n) begin
-    if (!rst_n)
+  // clock runs the writes, RESET, START and RELEASE. In RELEASE it passes one edge in four, so
+  // each of the side samples sees a fresh decision of the early/late flop. After the release
+  // each clock passes to the product's own on one of that clock's falling edges, while both are low.
+  always_ff @(negedge fast_clk or negedge rst_n) begin
+    if (!rst_n) begin
       fast_done <= 1'b0;
-    else if (state == 4'd2 && timer == FAST_START_LAST)
-      fast_done <= 1'b1;
+      divide <= '0;
+    end else begin
+      if (logic_out[2])
+        fast_done <= 1'b1;
+      divide <= state == 4'd3 ? divide + 2'd1 : 2'd0;
+    end
   end
 
   always_ff @(negedge clk625_in or negedge rst_n) begin
@@ -55,7 +57,7 @@ module lock_logic (
       real_pclk <= 1'b1;
   end
 
-  wire fast = fast_clk && !fast_done;
+  wire fast = fast_clk && !fast_done && divide == 2'd0;
   wire clk625 = real_clk625 ? clk625_in : fast;
   wire pclk = real_pclk ? pclk_in : fast;
 

@@ -35,7 +35,10 @@ FIGURES = {
     "vctrl_v": "{:.4f}",
     "tap_error_ps": "{:.3f}",
     "cycles": "{:.0f}",
+    "release_ns": "{:.3f}",
 }
+
+START_CYCLES = 3
 
 
 def supply(vdd=None):
@@ -152,7 +155,8 @@ def tap_error(time, columns, threshold, ref_edges, start, stop, period):
 
 
 def measure(columns, vdd, period=200e-12):
-    """The lock run's figures in their units, plus the signed mean error (mean_error_ps)."""
+    """The lock run's figures in their units, plus the signed mean error (mean_error_ps) and the
+    mean error of the last cycles before the release (start_error_ps)."""
     if not (math.isfinite(period) and period > 0):
         raise WaveError(f"period must be positive, not {period}")
     need(columns, *COLUMNS)
@@ -161,6 +165,9 @@ def measure(columns, vdd, period=200e-12):
 
     release, starts, stops, errors = lock_trace(columns, vdd, period)
     after = starts >= release
+    before = errors[~after][-START_CYCLES:]
+    if len(before) < START_CYCLES or np.any(np.isnan(before)):
+        raise WaveError(f"ph0 is not within T/2 of ref in each of the {START_CYCLES} cycles before the release")
     if np.count_nonzero(after) < MIN_CYCLES:
         raise WaveError(f"{np.count_nonzero(after)} reference cycles after the release, "
                         f"at least {MIN_CYCLES} are needed")
@@ -206,6 +213,8 @@ def measure(columns, vdd, period=200e-12):
         "tap_error_ps": tap_error(time, columns, threshold, ref_edges, first, end, period) * 1e12,
         "cycles": float(len(ref_edges) - 1),
         "mean_error_ps": tail.mean() * 1e12,
+        "release_ns": release * 1e9,
+        "start_error_ps": before.mean() * 1e12,
     }
     return {name: finite(float(value), name) for name, value in figures.items()}
 

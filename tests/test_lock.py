@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lock
-from benches.lock import BenchError, Reading, Search, analyse_read, read_raw, solve, subckt_ports
+from benches.lock import BenchError, Reading, Search, analyse_read, read_raw, subckt_ports
 from benches.waves import WaveError
 
 PERIOD = 200e-12
@@ -23,7 +23,7 @@ def clock(time, rises, high):
     return np.interp(time, corners, levels)
 
 
-def read_columns(delay, duty=0.5, skew=0.0, stop_ph0=None):
+def read_columns(delay, duty=0.5, skew=0.0, stop_ph0=None, lead=0.0, order=0.0, vctrl=0.35):
     """A read built edge by edge: each stage a quarter of the delay, ph4's rise late by skew, ph0 its complement."""
     time = np.arange(0.0, CYCLES * PERIOD, 0.5e-12)
     rises = 50e-12 + PERIOD * np.arange(-3, CYCLES + 2)
@@ -37,117 +37,259 @@ def read_columns(delay, duty=0.5, skew=0.0, stop_ph0=None):
     if stop_ph0 is not None:
         ph0 = np.where(time < stop_ph0, ph0, 0.0)
     columns["v(xdut.ph0)"] = ph0
+    columns["v(lead)"] = np.full(time.shape, lead)
+    columns["v(vctrl)"] = np.full(time.shape, vctrl)
+    for k in range(8):
+        columns[f"v(order{k})"] = np.full(time.shape, order if k else 0.0)
+    columns["v(order0)"] = np.full(time.shape, order)
     return columns
+
+
+def analyse(columns):
+    # the deck runs one period past its last level
+    return analyse_read(columns, VDD, 0.0, (CYCLES - 1) * PERIOD)
 
 
 # line delay and detector error
 
 @pytest.mark.parametrize("delay", [60e-12, 120e-12, 260e-12])
 def test_delay_of_a_known_line(delay):
-    measured, error, high = analyse_read(read_columns(delay), VDD)
-    assert measured == pytest.approx(delay, abs=0.05e-12)
-    assert error == pytest.approx(delay - PERIOD / 2, abs=0.05e-12)
-    assert high == pytest.approx(0.0, abs=0.05e-12)
+    figures = analyse(read_columns(delay))
+    assert figures["delay"] == pytest.approx(delay, abs=0.05e-12)
+    assert figures["error"] == pytest.approx(delay - PERIOD / 2, abs=0.05e-12)
+    assert figures["high_difference"] == pytest.approx(0.0, abs=0.05e-12)
 
 
 def test_error_follows_the_input_duty():
     # ref high 94 ps: ph0 rises D after ref falls, 106 ps before the next ref rise
-    measured, error, _ = analyse_read(read_columns(110e-12, duty=0.47), VDD)
-    assert measured == pytest.approx(110e-12, abs=0.05e-12)
-    assert error == pytest.approx(110e-12 - 106e-12, abs=0.05e-12)
+    figures = analyse(read_columns(110e-12, duty=0.47))
+    assert figures["delay"] == pytest.approx(110e-12, abs=0.05e-12)
+    assert figures["error"] == pytest.approx(110e-12 - 106e-12, abs=0.05e-12)
 
 
 @pytest.mark.parametrize("skew", [1.5e-12, -1.5e-12])
 def test_high_time_difference_keeps_its_sign(skew):
     # ph4's rise late by the skew shortens ph4 and lengthens its complement ph0 by as much
-    _, _, high = analyse_read(read_columns(100e-12, skew=skew), VDD)
-    assert high == pytest.approx(-2 * skew, abs=0.05e-12)
+    assert analyse(read_columns(100e-12, skew=skew))["high_difference"] == pytest.approx(-2 * skew, abs=0.05e-12)
 
 
-def test_a_line_past_one_period_reads_late():
-    reading = Reading(0, 0.35, 0.35, *analyse_read(read_columns(230e-12), VDD))
-    assert not reading.early
-    assert Reading(0, 0.35, 0.35, *analyse_read(read_columns(95e-12), VDD)).early
+def test_only_the_last_cycles_of_a_level_count():
+    early, late = read_columns(90e-12), read_columns(120e-12)
+    columns = {name: np.where(early["time"] < 5 * PERIOD, early[name], late[name]) for name in early}
+    assert analyse_read(columns, VDD, 0.0, 5 * PERIOD)["delay"] == pytest.approx(90e-12, abs=0.05e-12)
+    assert analyse_read(columns, VDD, 5 * PERIOD, 9 * PERIOD)["delay"] == pytest.approx(120e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("lead, share", [(VDD, 1.0), (0.0, 0.0)])
+def test_early_late_flop_level(lead, share):
+    figures = analyse(read_columns(95e-12, lead=lead, vctrl=0.362))
+    assert figures["lead"] == share
+    assert figures["vctrl"] == pytest.approx(0.362)
+
+
+def test_order_bits_all_set_read_wrong():
+    assert analyse(read_columns(95e-12, order=VDD))["order_wrong"]
+    columns = read_columns(95e-12, order=VDD)
+    columns["v(order3)"] = np.zeros(columns["time"].shape)
+    assert not analyse(columns)["order_wrong"]
+
+
+@pytest.mark.parametrize("lead, wrong, early", [(1.0, False, True), (0.0, False, False), (1.0, True, False)])
+def test_early_needs_the_flop_and_the_right_order(lead, wrong, early):
+    assert Reading(0, 0.35, 0.35, 95e-12, -5e-12, 0.0, lead, wrong).early == early
 
 
 def test_ph0_that_stops_fails():
     with pytest.raises(WaveError, match="ph0"):
-        analyse_read(read_columns(100e-12, stop_ph0=100e-12), VDD)
+        analyse(read_columns(100e-12, stop_ph0=100e-12))
 
 
-def test_missing_tap_fails():
+@pytest.mark.parametrize("name", ["v(xdut.ph2)", "v(lead)", "v(order5)", "v(vctrl)"])
+def test_missing_column_fails(name):
     columns = read_columns(100e-12)
-    del columns["v(xdut.ph2)"]
-    with pytest.raises(WaveError, match="ph2"):
-        analyse_read(columns, VDD)
+    del columns[name]
+    with pytest.raises(WaveError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        analyse(columns)
 
 
-# preset solve
-
-def readings_on_planes(points, error, high):
-    return [Reading(0, vctrl, trim, 0.0, error(vctrl, trim), high(vctrl, trim)) for vctrl, trim in points]
-
-
-def test_solve_finds_the_crossing_of_two_planes():
-    def error(vctrl, trim):
-        return 10e-12 - 300e-12 * (vctrl - 0.35) + 30e-12 * (trim - 0.35)
-
-    def high(vctrl, trim):
-        return 2e-12 + 20e-12 * (vctrl - 0.35) + 60e-12 * (trim - 0.35)
-
-    points = readings_on_planes([(0.35, 0.35), (0.25, 0.40), (0.30, 0.35)], error, high)
-    vctrl, trim = solve(points, 40e-12)
-    assert error(vctrl, trim) == pytest.approx(40e-12, abs=1e-16)
-    assert high(vctrl, trim) == pytest.approx(0.0, abs=1e-16)
+def test_level_shorter_than_its_measured_cycles_fails():
+    with pytest.raises(WaveError, match="shorter"):
+        analyse_read(read_columns(100e-12), VDD, 0.0, 2 * PERIOD)
 
 
-def test_solve_with_readings_on_one_line_fails():
-    points = readings_on_planes([(0.35, 0.35), (0.30, 0.35), (0.25, 0.35)], lambda v, t: v * 1e-10, lambda v, t: t)
-    with pytest.raises(BenchError, match="one line"):
-        solve(points, 0.0)
+# band search and presets on a model line
+
+TRIM_GAIN = 170e-12
+BASE = 0.3637
 
 
-# band search
+class ModelSearch(Search):
+    """Bands that scale one convex delay curve; high times follow trim at 170 ps/V about a balance
+    that moves with band and vctrl, and the error is D - T/2 plus half the high-time difference."""
 
-class FakeSearch(Search):
-    def __init__(self, delays_at_middle, delay_at_top=None):
+    def __init__(self, scales, trim_gain=TRIM_GAIN, order_wrong=()):
         super().__init__(Path("."), "", "", VDD, 0.5)
-        self.delays, self.top = delays_at_middle, delay_at_top
+        self.scales, self.gain, self.wrong = scales, trim_gain, set(order_wrong)
+        self.calls = []
 
-    def read(self, band, vctrl, trim):
-        delay = self.delays[band] if vctrl == pytest.approx(VDD / 2) else self.top
-        reading = Reading(band, vctrl, trim, delay, delay - PERIOD / 2, 0.0)
-        self.readings.append(reading)
-        return reading
+    @staticmethod
+    def curve(vctrl):
+        drop = 0.40 - vctrl
+        return 1.0 + 3.5 * drop + 9.0 * drop ** 2
+
+    def balance_at(self, band, vctrl):
+        return 0.36 + 0.004 * band + 0.1 * (vctrl - 0.35)
+
+    def point(self, band, trim, vctrl):
+        delay = 100e-12 * self.scales[band] * self.curve(vctrl)
+        high = self.gain * (trim - self.balance_at(band, vctrl))
+        error = delay - PERIOD / 2 + high / 2
+        return Reading(band, trim, vctrl, delay, error, high, float(error < 0), band in self.wrong)
+
+    def read(self, band, trim, force="", steps=()):
+        if self.reads == lock.MAX_READS:
+            raise BenchError("too many reads")
+        self.reads += 1
+        self.calls.append((band, trim, force))
+        levels = [BASE if force == "mid" else VDD - 0.2] if force else steps
+        assert force or steps
+        readings = [self.point(band, trim, vctrl) for vctrl in levels]
+        self.readings += readings
+        return readings
 
 
-def band_delays(first_late):
-    return [60e-12 + 5e-12 * band if band < first_late else 101e-12 + 12e-12 * band for band in range(8)]
+def scales(first_late):
+    """Band scales that put every band below first_late early at BASE and the rest late."""
+    return [0.80 + 0.01 * band if band < first_late else 1.10 + 0.1 * band for band in range(8)]
 
 
-@pytest.mark.parametrize("first_late, band", [(8, 7), (5, 4), (4, 3), (2, 1), (1, 0)])
+@pytest.mark.parametrize("first_late, band", [(8, 7), (5, 4), (4, 3), (2, 1)])
 def test_search_takes_the_slowest_early_band(first_late, band):
-    search = FakeSearch(band_delays(first_late))
-    assert search.band() == (band, False)
-    assert all(reading.vctrl == pytest.approx(VDD / 2) for reading in search.readings)
-    assert len(search.readings) == (4 if band == 0 else 3)
+    search = ModelSearch(scales(first_late))
+    chosen_band, top, chosen = search.band()
+    assert (chosen_band, top) == (band, False) and chosen.band == band
+    assert [call[2] for call in search.calls] == ["mid", "", "", ""]
+    assert all(reading.vctrl == pytest.approx(BASE) for reading in search.readings)
+    assert [call[0] for call in search.calls][:2] == [4, 4]
 
 
 def test_band_past_one_period_counts_as_late():
-    delays = band_delays(8)
-    delays[6:] = [230e-12, 260e-12]
-    assert FakeSearch(delays).band() == (5, False)
+    model = scales(8)
+    model[6:] = [2.3, 2.6]
+    assert ModelSearch(model).band()[0] == 5
+
+
+def test_band_with_the_order_wrong_counts_as_late():
+    assert ModelSearch(scales(8), order_wrong={6, 7}).band()[0] == 5
+
+
+def test_first_band_is_read_twice_about_the_hold_level():
+    search = ModelSearch(scales(8))
+    search.band()
+    assert search.calls[0][1] == pytest.approx(VDD / 2)
+    assert abs(search.calls[1][1] - VDD / 2) == pytest.approx(lock.TRIM_PROBE)
+    assert search.trim_gain == pytest.approx(TRIM_GAIN, rel=1e-6)
+    assert search.error_gain == pytest.approx(TRIM_GAIN / 2, rel=1e-6)
+
+
+def test_each_band_is_read_at_the_balance_of_the_one_before():
+    search = ModelSearch(scales(8))
+    search.band()
+    for (band, _, _), (_, trim, _) in zip(search.calls[1:3], search.calls[2:4]):
+        assert trim == pytest.approx(search.balance_at(band, BASE), abs=1e-9)
 
 
 def test_band_0_at_the_window_top():
-    search = FakeSearch(band_delays(0), delay_at_top=92e-12)
-    assert search.band() == (0, True)
-    assert search.readings[-1].vctrl == pytest.approx(VDD - 0.2)
+    model = scales(0)
+    model[0] = 0.75
+    search = ModelSearch(model)
+    band, top, chosen = search.band()
+    assert (band, top) == (0, True) and chosen.vctrl == pytest.approx(VDD - 0.2)
+    # the dcc stops in the fallback, so it keeps band 1's balance
+    assert search.calls[-1] == (0, pytest.approx(search.balance_at(1, BASE)), "top")
+    assert len(search.calls) == 5
 
 
 def test_band_0_late_at_the_top_fails():
     with pytest.raises(BenchError, match="CAL_FAIL"):
-        FakeSearch(band_delays(0), delay_at_top=104e-12).band()
+        ModelSearch([1.5] * 8).band()
+
+
+def test_trim_that_lowers_the_high_time_difference_fails():
+    with pytest.raises(BenchError, match="balance"):
+        ModelSearch(scales(8), trim_gain=-TRIM_GAIN).band()
+
+
+@pytest.mark.parametrize("first_late", [8, 3])
+def test_presets_on_a_model_line(first_late):
+    search = ModelSearch(scales(first_late))
+    band, _, chosen = search.band()
+    preset = search.presets(band, chosen)
+    assert search.reads <= lock.MAX_READS
+    lock_trim = search.balance_at(band, preset["lock_vctrl"])
+    assert preset["trim"] == pytest.approx(lock_trim, abs=0.5e-12 / TRIM_GAIN)
+    assert abs(search.point(band, preset["trim"], preset["lock_vctrl"]).error) < 1e-12
+    assert search.point(band, preset["trim"], preset["vctrl"]).error == pytest.approx(lock.PRESET_ERROR, abs=3e-12)
+    assert preset["vctrl"] < preset["lock_vctrl"] < chosen.vctrl
+    assert search.delay_gain > 0
+
+
+def test_presets_from_the_window_top():
+    model = scales(0)
+    model[0] = 0.75
+    search = ModelSearch(model)
+    band, _, chosen = search.band()
+    preset = search.presets(band, chosen)
+    assert search.reads == lock.MAX_READS
+    assert search.point(band, preset["trim"], preset["vctrl"]).error == pytest.approx(lock.PRESET_ERROR, abs=3e-12)
+
+
+def test_preset_beyond_the_window_bottom_stays_there(capsys):
+    search = ModelSearch(scales(8))
+    search.curve = lambda vctrl: 1.0 + 1.0 * (0.40 - vctrl)
+    band, _, chosen = search.band()
+    preset = search.presets(band, chosen)
+    assert preset["vctrl"] == pytest.approx(lock.WINDOW_MARGIN)
+    assert abs(search.point(band, preset["trim"], preset["lock_vctrl"]).error) < 0.5e-12
+    assert "window's bottom" in capsys.readouterr().err
+
+
+def test_interpolation_keeps_clear_of_the_flat_bottom():
+    # a line that stops slowing near the bottom must not bend the fit at +40 ps
+    vctrl = np.array([0.35, 0.30, 0.25, 0.20, 0.15])
+    error = np.array([-10.0, 12.0, 36.0, 55.0, 57.0]) * 1e-12
+    value = lock.crossing(vctrl, error, 40e-12)
+    assert 0.235 < value < 0.25
+    assert lock.crossing(vctrl, error, 0.0) == pytest.approx(0.35 - 0.05 * 10 / 22, abs=3e-3)
+
+
+def test_preset_error_out_of_reach_fails():
+    search = ModelSearch(scales(8))
+    search.curve = lambda vctrl: 1.0
+    band, _, chosen = search.band()
+    with pytest.raises(BenchError, match="the reads span"):
+        search.presets(band, chosen)
+
+
+def test_reads_past_six_fail():
+    search = Search(Path("."), "", "", VDD, 0.5)
+    search.reads = lock.MAX_READS
+    with pytest.raises(BenchError, match="more than 6"):
+        search.read(4, 0.35, "mid")
+
+
+@pytest.mark.parametrize("count", [1, 4])
+def test_staircase_levels(count):
+    steps = [0.30 - 0.05 * k for k in range(count)]
+    ends = lock.level_ends(count)
+    assert ends[0] == pytest.approx((lock.READ_SETTLE + lock.READ_MEASURE) * PERIOD)
+    assert np.diff(ends) == pytest.approx((lock.STEP_SETTLE + lock.READ_MEASURE) * PERIOD)
+    words = lock.staircase(steps).split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in words[::2]]
+    values = [float(word) for word in words[1::2]]
+    assert np.all(np.diff(times) >= 0)
+    for step, end in zip(steps, ends):
+        assert np.interp(end - PERIOD, times, values) == pytest.approx(step)
 
 
 # operating point file and netlist
@@ -205,6 +347,9 @@ def test_product_top_ports_reach_the_deck():
 
 # straps and logic vectors
 
+SOLVED = {"xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
+
+
 @pytest.mark.parametrize("band, bits", [(5, (1, 0, 1)), (2, (0, 1, 0))])
 def test_band_straps(band, bits):
     levels = lock.straps(band)
@@ -213,7 +358,7 @@ def test_band_straps(band, bits):
 
 
 def test_logic_vectors_run_from_the_top_bit_down():
-    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, {}, 10e-9)
+    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, SOLVED, 10e-9)
     cosim = next(line for line in deck.splitlines() if line.startswith("acosim"))
     inputs, outputs = [part.split("]")[0].split() for part in cosim.split("[")[1:]]
     assert inputs[0] == f"din{len(lock.LOGIC_IN) - 1}" and inputs[-1] == "din0"
@@ -223,7 +368,7 @@ def test_logic_vectors_run_from_the_top_bit_down():
 
 
 def test_logic_image_is_named_without_a_path():
-    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, {}, 10e-9)
+    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, SOLVED, 10e-9)
     model = next(line for line in deck.splitlines() if line.startswith(".model lock_cosim"))
     assert f'sim_args=["{lock.LOGIC_COPY}"]' in model and "/" not in lock.LOGIC_COPY
     assert lock.LOGIC_COPY == lock.LOGIC_COPY.lower()
@@ -308,12 +453,62 @@ def test_band_capacitors_start_by_their_bits(band, levels):
 
 
 def test_read_starts_from_the_bias_solve():
-    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.3, 0.36, {"xdut.xcore.xrx.gp": 0.305})
+    solved = {"xdut.xcore.xrx.gp": 0.305, "xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
+    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, solved, steps=[0.3, 0.25])
     initial = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
     assert "v(xdut.xcore.xrx.gp)=0.305" in initial
     assert "v(vctrl)=0.3 " in initial + " " and "v(xdut.xcore.trim)=0.36" in initial
     assert "v(band1)" not in initial
     assert "xtieband1 0 vddl band1_tie TIEHIx1_ASAP7_75t_R" in deck
+    assert "xtieforce_mid 0 vddl force_mid_tie TIELOx1_ASAP7_75t_R" in deck
+    assert "vstartvbn startvbn 0 pwl(0 0.320000" in deck
+    assert "sstartvbp startvbp xdut.xcore.vbp starthold 0 swstart" in deck
+    assert "sstartvctrl" not in deck
+
+
+def test_each_step_holds_its_own_bias_solve():
+    holds = [{"vctrl": vctrl, "xdut.xcore.vbn": vbn, "xdut.xcore.vbp": 0.35} for vctrl, vbn in ((0.3, 0.31), (0.25, 0.27))]
+    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, dict(holds[0]), steps=[0.3, 0.25],
+                          holds=holds)
+    source = next(line for line in deck.splitlines() if line.startswith("vstartvbn"))
+    points = source.split("pwl(")[1].rstrip(")").split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in points[::2]]
+    values = [float(word) for word in points[1::2]]
+    second = lock.level_ends(1)[0]
+    assert np.interp(second - 10e-12, times, values) == pytest.approx(0.31)
+    assert np.interp(second + lock.START_HOLD, times, values) == pytest.approx(0.27)
+    gate = next(line for line in deck.splitlines() if line.startswith("vstarthold"))
+    points = gate.split("pwl(")[1].rstrip(")").split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in points[::2]]
+    levels = [float(word) for word in points[1::2]]
+    for at, closed in ((0.0, 1), (lock.START_HOLD + 40e-12, 0), (second + 100e-12, 1),
+                       (second + lock.START_HOLD + 40e-12, 0)):
+        assert np.interp(at, times, levels) == closed
+
+
+def test_forced_read_leaves_vctrl_to_the_pump():
+    solved = {"vctrl": 0.3637, "xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
+    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 4, 0.35, solved, force="mid")
+    assert "xtieforce_mid 0 vddl force_mid_tie TIEHIx1_ASAP7_75t_R" in deck
+    assert "xtieforce_top 0 vddl force_top_tie TIELOx1_ASAP7_75t_R" in deck
+    assert not any(line.startswith("vvctrl") for line in deck.splitlines())
+    assert "v(vctrl)=0.3637" in deck
+    assert "vstartvctrl startvctrl 0 pwl(0 0.363700" in deck
+
+
+def test_read_without_force_or_steps_fails():
+    with pytest.raises(BenchError, match="step"):
+        lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 4, 0.35, {"vctrl": 0.36})
+
+
+def test_bias_solve_under_a_force_has_no_vctrl_source(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt rx inp inn trim ck ckb vdd vss\n.ends\n.subckt rbias vctrl vbn vbp vbcp vdd vss\n.ends\n"
+                     ".subckt cp up upb dn dnb vbcp force_top force_mid vctrl vdd vss\n.ends\n")
+    deck = lock.bias_deck("header.spice", str(cells), VDD, 0.35, 0.35, force="top")
+    assert "vvctrl" not in deck
+    cp = next(line for line in deck.splitlines() if line.startswith("xcp"))
+    assert cp.split()[6:8] == ["vdd", "0"]
 
 
 @pytest.mark.parametrize("duty, width", [(0.5, 62.5), (0.47, 56.5), (0.53, 68.5)])
@@ -359,44 +554,3 @@ def test_bias_solve_starts_at_the_input_means(tmp_path):
     assert "vinp inp 0 0.369000" in deck and "vinn inn 0 0.381000" in deck
 
 
-# lock point, balance and preset on a model line
-
-class ModelSearch(Search):
-    """A line whose delay is convex in vctrl and whose high times follow trim at 170 ps/V."""
-
-    def __init__(self, trim_gain=170e-12):
-        super().__init__(Path("."), "", "", VDD, 0.5)
-        self.trim_gain = trim_gain
-
-    @staticmethod
-    def delay(vctrl):
-        drop = 0.40 - vctrl
-        return 100e-12 + 350e-12 * drop + 900e-12 * drop ** 2
-
-    def read(self, band, vctrl, trim):
-        balance = 0.33 + 0.1 * (vctrl - 0.40)
-        high = self.trim_gain * (trim - balance)
-        low_time = PERIOD / 2 - high / 2
-        reading = Reading(band, vctrl, trim, self.delay(vctrl), self.delay(vctrl) - low_time, high)
-        self.readings.append(reading)
-        return reading
-
-
-def test_presets_on_a_model_line():
-    search = ModelSearch()
-    search.read(2, VDD / 2, VDD / 2)
-    lock_point, preset = search.presets(2)
-    assert abs(lock_point.error) <= lock.LOCK_TOLERANCE
-    assert abs(lock_point.high_difference) <= lock.HIGH_TOLERANCE
-    assert lock_point.trim == pytest.approx(0.33 + 0.1 * (lock_point.vctrl - 0.40), abs=0.3e-12 / 170e-12)
-    assert preset.error == pytest.approx(lock.PRESET_ERROR, abs=lock.ERROR_TOLERANCE)
-    assert preset.trim == lock_point.trim and preset.vctrl < lock_point.vctrl
-    assert search.delay_gain == pytest.approx(350e-12, rel=0.2)
-    assert len(search.readings) <= 9
-
-
-def test_trim_without_effect_fails():
-    search = ModelSearch(trim_gain=0.0)
-    search.readings.append(Reading(2, VDD / 2, VDD / 2, 95e-12, -3e-12, 2e-12))
-    with pytest.raises(BenchError):
-        search.presets(2)

@@ -379,3 +379,23 @@ def test_rel_low_at_the_end_fails():
     columns["rel"][-5:] = 0.0
     with pytest.raises(WaveError):
         measure(columns, VDD, PERIOD)
+
+
+# error before the release
+
+@pytest.mark.parametrize("start", [40e-12, -25e-12])
+def test_error_before_the_release_keeps_its_sign(start):
+    error = np.where(np.arange(EDGES) < RELEASE_EDGE, start, 0.0)
+    figures = measure(synthetic(error), VDD, PERIOD)
+    assert figures["start_error_ps"] == pytest.approx(start * 1e12, abs=1e-3)
+    assert figures["static_error_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_release_time():
+    figures = measure(synthetic(), VDD, PERIOD)
+    assert figures["release_ns"] == pytest.approx((FIRST_EDGE + (RELEASE_EDGE - 0.25) * PERIOD) * 1e9, abs=1e-4)
+
+
+def test_release_without_three_cycles_before_it_fails():
+    with pytest.raises(WaveError, match="before the release"):
+        measure(synthetic(release_edge=2), VDD, PERIOD)
