@@ -5,37 +5,41 @@ of the RTL around it."""
 import json
 import math
 import os
-import re
-import subprocess
+import resource
+import shutil
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import line, pfdcp, rx  # noqa: E402
-from benches.waves import WaveError, crossings, need, read_wrdata  # noqa: E402
+from benches import model_blocks as blocks  # noqa: E402
+from benches.waves import WaveError, read_wrdata  # noqa: E402
 from model import cosim  # noqa: E402
-from model.fit import corner_params, line_table, loop_gain, pump_table, table_lock_point  # noqa: E402
+from model.curves import Curve  # noqa: E402
+from model.fit import loop_gain, pump_table, searched_band  # noqa: E402
+from model.params import BANDS, CornerParams  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 200e-12
-TAPS = 8
-FREQUENCY_GHZ = 5.0
-OFFSETS_PS = [-90, -40, -10, 0, 10, 40, 90]
-CAPACITANCE_HZ = 1e9
-FORCE_FIT = (0.8, 0.05)
-EDGE = 15e-12
-WINDOW_FROM = 0.6e-9
-WINDOW_STOP = 1.4e-9
+WORKERS = 2
+MARGIN = 0.2
+PUMP_OFFSETS_PS = [-40, -10, 0, 10, 40]
+START_CYCLES = 2
+BAND_CYCLES = 3
+LEVEL_CYCLES = 4
+BELOW_MID = 0.08
+LOW_LEVELS = (0.05, 0.1, 0.15)
+LOCK_SPAN = 0.015
+SWEEP_PS = np.arange(-24, 25, 2)
+SWEEP_SETTLE = 1
 PARAMS_FILE = "model_params.json"
 STARTS_FILE = "starts.json"
 STARTS = 64
 GENERATOR = "benches/model.py, from its own block simulations at the corner"
-
-# single bands, so that the line parts fill three workers while the rx and dcc runs hold the fourth
-LINE_PARTS = 8
+LINE_SAVED = ["v(ref)", "v(xdut.ph4)", "v(xdut.ph0)", "v(xdut.xcore.refd)", "v(xdut.xcore.fbd)", "v(lead)",
+              "v(xdut.xcore.xdetect.early)", "v(xdut.xcore.xdetect.late)"]
 
 FIGURES = {
     "bandwidth_mhz": "{:.2f}",
@@ -43,14 +47,24 @@ FIGURES = {
     "kdl_ns_per_v": "{:.4f}",
     "icp_ua": "{:.2f}",
     "cf_ff": "{:.2f}",
-    "lock_band": "{:d}",
+    "band": "{:d}",
+    "band_level_v": "{:.4f}",
+    "band_error_ps": "{:.2f}",
+    "window_band": "{:d}",
     "lock_vctrl_v": "{:.4f}",
     "force_top_v": "{:.4f}",
     "force_mid_v": "{:.4f}",
     "force_tau_ns": "{:.3f}",
-    "delta_ps": "{:.2f}",
+    "window_early_ps": "{:.2f}",
+    "window_late_ps": "{:.2f}",
+    "lead_offset_ps": "{:.2f}",
+    "detector_offset_ps": "{:.2f}",
+    "dcc_balance_ps": "{:.2f}",
     "dcc_tau_ns": "{:.1f}",
+    "bias_pole_mhz": "{:.0f}",
     "correct_starts": "{:d}",
+    "restarted_starts": "{:d}",
+    "search_bands": "{:d}",
     "lock_time_us": "{:.3f}",
 }
 
@@ -59,225 +73,215 @@ class BenchError(Exception):
     pass
 
 
-# netlist ports
-
-def ports(netlist, cell):
-    """Port names of a subcircuit in the netlist, so decks connect by name and follow port changes."""
-    text = Path(netlist).read_text()
-    found = re.search(rf"(?mi)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
-    if not found:
-        raise BenchError(f"no subcircuit {cell} in {netlist}")
-    return found[1].replace("\n+", " ").split()
-
-
-def instance(name, cell, netlist, nets):
-    names = ports(netlist, cell)
-    missing = [port for port in names if port not in nets]
-    if missing:
-        raise BenchError(f"no net for port {', '.join(missing)} of {cell}")
-    return f"{name} " + " ".join(nets[port] for port in names) + f" {cell}"
-
-
-# runs
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    lowered = log.read_text(errors="replace").lower()
-
-    # ngspice can abort a run and still exit 0
-    bad = [sign for sign in ("timestep too small", "aborted", "simulation interrupted", "no such vector",
-                             "cannot compute") if sign in lowered]
-    bad += [entry for entry in lowered.splitlines() if entry.startswith("error")]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name}: {bad[0] if bad else done.returncode}, see {log}")
-    return log.read_text(errors="replace")
+def spice_init(folder):
+    for parent in folder.parents:
+        candidate = parent / "spice" / ".spiceinit"
+        if candidate.is_file():
+            shutil.copy(candidate, folder / ".spiceinit")
+            return
+    raise BenchError("no .spiceinit from signoff above the run folder")
 
 
 def own_folder(folder, name):
-    """A subfolder for one job, so that jobs run at once never share a deck, log or wave file."""
     path = folder / name
     path.mkdir(exist_ok=True)
-    line.spice_init(path)
+    shutil.copy(folder / ".spiceinit", path / ".spiceinit")
     return path
 
 
-def pump_charge(folder, header, netlist, vdd, level):
-    name = f"pump{round(level * 1000)}"
-    deck, ref_times, offsets = pfdcp.sweep_deck(header, netlist, vdd, level, OFFSETS_PS, f"{name}.dat")
-    columns = pfdcp.finished(pfdcp.simulate(folder, name, deck, f"{name}.dat"), ref_times[-1] + 2 * PERIOD)
-    return pfdcp.measure_sweep(columns, ref_times, offsets, OFFSETS_PS, vdd)[3]
+def together(jobs):
+    """Runs jobs (name to a function and its arguments) on WORKERS threads; the first failure is raised."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
+        done, pending = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in futures.values():
+            if future in done and future.exception() is not None:
+                raise future.exception()
+        return {name: future.result() for name, future in futures.items()}
 
 
-def capacitance_deck(header, netlist, vdd, level):
-    """vctrl as the product has it (filter, idle pump, bias input, route) driven by a small AC source."""
-    nets = {"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "vbcp": "vbcp", "force_top": "0",
-            "force_mid": "0", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp"}
-    lines = ["* model bench: capacitance on vctrl", f".include {header}", f".include {netlist}",
-             "vsupply vdd 0 {vdd}",
-             f"vctrl vctrl 0 dc {level:.5f} ac 1",
-             instance("xbias", "rbias", netlist, nets),
-             instance("xcp", "cp", netlist, nets),
-             instance("xfilter", "cfilt", netlist, nets),
-             "croutevctrl vctrl 0 {1f*wire_scale}",
-             ".control",
-             f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
-             "let admittance = -i(vctrl)",
-             "print imag(admittance) real(admittance)",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def read_capacitance(text):
-    found = re.search(r"(?mi)^imag\(admittance\)\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise BenchError("no admittance printed by the capacitance run")
-    try:
-        susceptance = float(found[1])
-    except ValueError:
-        raise BenchError(f"unparsed admittance {found[1]!r}") from None
-    capacitance = susceptance / (2 * math.pi * CAPACITANCE_HZ)
-    if not capacitance > 0:
-        raise BenchError(f"vctrl shows a capacitance of {capacitance:.3e} F")
-    return capacitance
+# operating points
+
+def static_runs(folder, header, netlist, vdd, levels, mid):
+    rows = blocks.read_levels(blocks.run(folder, "levels", blocks.levels_deck(header, netlist, vdd, levels, mid)),
+                              levels)
+    corner = blocks.bias_corner(folder / "bias.dat")
+    trim = blocks.read_trim_capacitance(blocks.run(folder, "trim", blocks.trim_deck(header, netlist, vdd)))
+    return rows, corner, trim
 
 
-def force_time_constant(time, vctrl, start, final, high=FORCE_FIT[0], low=FORCE_FIT[1]):
-    """Time constant of vctrl's approach to final after start, fitted where the distance left lies
-    between low and high shares of the starting distance."""
-    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
-    after = time >= start
-    if np.count_nonzero(after) < 3:
-        raise WaveError("no samples after the force rose")
-    left = np.abs(final - vctrl[after])
-    first = left[0]
-    if first <= 0:
-        raise WaveError("vctrl starts at its forced level")
-    usable = (left <= high * first) & (left >= low * first)
-    if np.count_nonzero(usable) < 3:
-        raise WaveError("too few samples on the force's approach")
-    slope = np.polyfit(time[after][usable], np.log(left[usable]), 1)[0]
-    if not slope < 0:
-        raise WaveError("vctrl does not approach its forced level")
-    return -1 / slope
+def pump_and_dcc(folder, header, netlist, vdd, level, trim_capacitance):
+    offsets = [offset * 1e-12 for offset in PUMP_OFFSETS_PS]
+    text, ref, offset_list = blocks.pump_deck(header, netlist, vdd, level, offsets, PERIOD, "pump.dat")
+    blocks.run(folder, "pump", text)
+    charges = blocks.cycle_charges(read_wrdata(folder / "pump.dat"), vdd, ref, offset_list, offsets, PERIOD)
+    blocks.run_until_done(folder, "dcc", [(suffix, blocks.dcc_deck(header, netlist, vdd, PERIOD, level, max_step=step))
+                                          for suffix, step in (("", "2p"), ("_1p", "1p"))])
+    dcc = blocks.dcc_time_constant(trim_capacitance, read_wrdata(folder / "dcc.dat"), vdd, PERIOD)
+    return charges, dcc[0]
 
 
-def force_level(folder, header, netlist, vdd, port):
-    """Level that a force holds vctrl at, and the time constant of its approach from 0 V."""
-    deck = pfdcp.force_deck(header, netlist, vdd, port=port)
-    columns = pfdcp.finished(pfdcp.simulate(folder, port, deck, "force.dat"), pfdcp.FORCE_STOP)
-    time, force, vctrl = need(columns, "time", f"v({port})", "v(vctrl)")
-    rises = crossings(time, force, vdd / 2)
-    if len(rises) != 1:
-        raise BenchError(f"{port} must rise exactly once")
-    final = float(vctrl[-1])
-    return final, force_time_constant(time, vctrl, rises[0], final)
+def lead_guess(columns, reads, spans, values, vdd):
+    """The lead flop's zero between the errors of the bands that it read early and late at mid-window."""
+    moments = [reads[span[-1]]["ref_s"] + 1.5 * PERIOD for span in spans]
+    levels = blocks.flop_level(columns, "v(lead)", vdd, moments)
+    early = [value["last_error_s"] for value, level in zip(values, levels) if level]
+    late = [value["last_error_s"] for value, level in zip(values, levels) if not level]
+    if not early or not late:
+        raise BenchError("the lead flop reads every band alike at mid-window")
+    return (max(early) + min(late)) / 2
 
 
-def clock(name, rise, vdd):
-    """A clock rising at rise (modulo T) from a source with CMOS edges through 100 ohm and an inverter."""
-    start = (rise - EDGE / 2) % PERIOD
-    return [f"v{name} s{name} 0 pulse({vdd} 0 {start * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-            f"{(PERIOD / 2 - EDGE) * 1e12:.3f}p {PERIOD * 1e12:.0f}p)",
-            f"r{name} s{name} a{name} {{100*res_scale}}",
-            f"n{name}p {name} a{name} vdd vdd pmos_lvt l=21n nfin=8",
-            f"n{name}n {name} a{name} 0 0 nmos_lvt l=21n nfin=8"]
+# the loaded line
+
+def schedule(segments, start_cycles=START_CYCLES):
+    """Steps of vctrl and band and the cycles read for each (band, vctrl, cycles) segment.
+
+    A step comes just after the ref rise that opens its segment, once the previous cycle's falling
+    edge has left the line, so that no read of the previous segment sees it.
+    """
+    first = blocks.first_rise(PERIOD)
+    vctrl_steps, band_steps, spans, cycle = [], [], [], 0
+    for index, (band, level, cycles) in enumerate(segments):
+        moment = 0.0 if index == 0 else first + (cycle + 0.45) * PERIOD
+        vctrl_steps.append((moment, level))
+        band_steps.append((moment, band))
+        length = cycles + (start_cycles if index == 0 else 0)
+        spans.append(range(cycle + length - cycles, cycle + length))
+        cycle += length
+    return vctrl_steps, band_steps, spans, cycle
 
 
-def tap_rise(tap, delay):
-    """Rising time of ph[tap] after ref rises, for a line of the given delay, within one period."""
-    if not 0 <= tap < TAPS:
-        raise WaveError(f"no tap {tap}")
-    stage = delay / 4
-    if 1 <= tap <= 4:
-        time = tap * stage
-    elif tap == 0:
-        time = 4 * stage + PERIOD / 2
-    else:
-        time = (tap - 4) * stage + PERIOD / 2
-    return time % PERIOD
+def line_run(folder, header, netlist, vdd, segments, name, sweep=()):
+    """Reads of each segment, then of each cycle of a duty sweep held at the last segment's setting."""
+    vctrl_steps, band_steps, spans, cycles = schedule(segments)
+    highs = [PERIOD / 2] * cycles + [PERIOD / 2] * SWEEP_SETTLE + [PERIOD / 2 + shift for shift in sweep] + [PERIOD / 2]
+    # KLU finds the same edges in about a tenth less CPU but fails some operating points that Sparse finds,
+    # and ASAP7 aborts some runs at a 2 ps ceiling that pass at 1 ps
+    decks = [(suffix, blocks.line_deck(header, netlist, vdd, PERIOD, highs, vctrl_steps, band_steps, LINE_SAVED,
+                                       f"{name}.dat", max_step=step, klu=klu))
+             for suffix, step, klu in (("", "2p", True), ("_sparse", "2p", False), ("_1p", "1p", False))]
+    blocks.run_until_done(folder, name, decks)
+    columns = read_wrdata(folder / f"{name}.dat")
+    reads = blocks.cycle_reads(columns, vdd, PERIOD, len(highs) - 1, blocks.first_rise(PERIOD))
+    return columns, reads, spans, cycles
 
 
-def window_deck(header, netlist, vdd, vctrl, band):
-    """The detector cell on taps of a line at T/2, ph0 driving fb, its window delays biased and
-    loaded as the line is at vctrl in band."""
-    nets = {"ref": "ref", "fb": "ph0", "clk625": "clk625", "vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp",
-            "vbcp": "vbcp", "vctrl": "vctrl", "lead": "lead", "win_early": "win_early", "win_late": "win_late"}
-    nets.update({f"ph{k}": f"ph{k}" for k in range(TAPS)})
-    nets.update({f"order{k}": f"order{k}" for k in range(TAPS)})
-    nets.update({f"band{bit}": f"band{bit}" for bit in range(3)})
-    detect = ROOT / "circuits" / "detect.spice"
-    lines = ["* model bench: lock-window delay", f".include {header}", f".include {netlist}", f".include {detect}",
-             "vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}", instance("xbias", "rbias", netlist, nets),
-             "croutevbn vbn 0 {1f*wire_scale}", "croutevbp vbp 0 {1f*wire_scale}"]
-    for bit in range(3):
-        lines += [f"vband{bit} bandsource{bit} 0 {vdd if band >> bit & 1 else 0}",
-                  f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}"]
-    lines += clock("ref", 0.0, vdd)
-    for k in range(TAPS):
-        lines += clock(f"ph{k}", tap_rise(k, PERIOD / 2), vdd) + [f"croute{k} ph{k} 0 {{2f*wire_scale}}"]
-    lines += [f"vclk625 clk625 0 pulse(0 {vdd} 1n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p 785p 1600p)"]
-    lines += [instance("xdet", "detect", detect, nets)]
-    lines += [f"cout{k} order{k} 0 1f" for k in range(TAPS)]
-    lines += ["coutlead lead 0 1f", "coutearly win_early 0 1f", "coutlate win_late 0 1f",
-              ".options method=trap", f".tran 1p {WINDOW_STOP * 1e12:.0f}p 0 2p uic",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata window.dat v(ref) v(ph0) v(xdet.refdelayed) v(xdet.fbdelayed)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def segment_values(reads, spans, ratio=None):
+    """Settled figures of each segment. The first read of a segment is in flight at its step, and a
+    segment with one read left after it is taken as settled, as a step of the band alone is."""
+    if ratio is None:
+        ratio = blocks.decay_ratio([[reads[n]["delay_s"] for n in span[1:]] for span in spans if len(span) > 3])
+    found = []
+    for span in spans:
+        kept = span[1:]
+        row = {}
+        for key in ("delay_s", "error_s", "detector_error_s"):
+            values = [reads[n][key] for n in kept]
+            row[key] = blocks.settled(values, ratio) if len(values) > 1 else values[0]
+        # ph0's pulse ends after the next step in a segment's last read
+        high = reads[span[-2]] if len(span) > 2 else reads[span[-1]]
+        row["high_difference_s"] = high["high4_s"] - high["high0_s"]
+        row["last_error_s"] = reads[span[-1]]["error_s"]
+        found.append(row)
+    return found, ratio
 
 
-def rising_delay(time, source, output, vdd, start):
-    """Mean delay from each rising edge of source after start to the next rising edge of output."""
-    begin = crossings(time, source, vdd / 2)
-    begin = begin[begin >= start]
-    end = crossings(time, output, vdd / 2)
-    index = np.searchsorted(end, begin)
-    keep = index < len(end)
-    if np.count_nonzero(keep) < 2:
-        raise WaveError("under two edges pass the window delay")
-    found = end[index[keep]] - begin[keep]
-    if np.any(found > PERIOD / 2):
-        raise WaveError("the window delay lags by more than half a period")
-    return float(np.mean(found))
+def fitted_table(points, mid, grid):
+    """D(band, vctrl) on grid from band 0's curve A, band 7's excess over it taken as k (A - d0), and each
+    band's place between them at mid; measured points replace the fit where they lie on the grid."""
+    zero = sorted((level, delay) for (band, level), delay in points.items() if band == 0)
+    top_band = [(level, delay) for (band, level), delay in points.items() if band == BANDS - 1]
+    if len(zero) < 3 or len(top_band) < 2:
+        raise BenchError("too few line points in bands 0 and 7 for the fit")
+    curve = Curve([level for level, _ in zero], [delay for _, delay in zero])
+    base = np.array([curve(level) for level, _ in top_band])
+    excess = np.array([delay for _, delay in top_band]) - base
+    k, intercept = np.polyfit(base, excess, 1)
+    at_mid = curve(mid)
+    span_mid = k * at_mid + intercept
+    table = np.zeros((BANDS, len(grid)))
+    for band in range(BANDS):
+        place = (points[(band, mid)] - at_mid) / span_mid
+        for index, level in enumerate(grid):
+            table[band, index] = curve(level) + place * (k * curve(level) + intercept)
+    for (band, level), delay in points.items():
+        matches = [index for index, value in enumerate(grid) if abs(value - level) < 1e-6]
+        if matches:
+            table[band, matches[0]] = delay
+    return table
 
 
-def window_delta(folder, header, netlist, vdd, vctrl, band):
-    """Delta: the rising delay of ref and of fb through their window delay cells, whichever is shorter."""
-    run(folder, "window", window_deck(header, netlist, vdd, vctrl, band))
-    columns = read_wrdata(folder / "window.dat")
-    time, ref, fb, ref_delayed, fb_delayed = need(columns, "time", "v(ref)", "v(ph0)", "v(xdet.refdelayed)",
-                                                  "v(xdet.fbdelayed)")
-    return min(rising_delay(time, ref, ref_delayed, vdd, WINDOW_FROM),
-               rising_delay(time, fb, fb_delayed, vdd, WINDOW_FROM))
+def below_window(table, grid, currents, low_levels, period):
+    """The table continued below the window, where the stages' current falls away: each band's delay is
+    taken as a + b / I through its two lowest points, with I the pump's current, which mirrors the bias.
+    A band is marked as not swinging where its delay would pass two periods."""
+    levels = sorted(currents)
+
+    def current(level):
+        return float(np.interp(level, levels, [currents[key] for key in levels]))
+
+    first, second = grid[0], grid[1]
+    rows = np.full((BANDS, len(low_levels)), np.nan)
+    for band in range(BANDS):
+        inverse = (1 / current(first), 1 / current(second))
+        slope = (table[band, 0] - table[band, 1]) / (inverse[0] - inverse[1])
+        offset = table[band, 0] - slope * inverse[0]
+        previous = table[band, 0]
+        for index in reversed(range(len(low_levels))):
+            level_current = current(low_levels[index])
+            if level_current <= 0 or slope <= 0:
+                break
+            delay = offset + slope / level_current
+            if not previous < delay <= 2 * period:
+                break
+            rows[band, index] = previous = delay
+    return list(low_levels) + list(grid), np.hstack([rows, table])
 
 
-def dcc_time_constant(folder, header, netlist, vdd):
-    tau = rx.measure(folder, header, netlist, vdd)["dcc_tau_ns"] * 1e-9
-    if not (math.isfinite(tau) and tau > 0):
-        raise BenchError(f"the dcc's time constant is {tau} s")
-    return tau
+def window_edges(columns, reads, first, vdd):
+    """Errors at the taps where the early, lead and late flops change over the duty sweep."""
+    sweep = reads[first:]
+    errors = [read["error_s"] for read in sweep]
+    moments = [read["ref_s"] + 1.5 * PERIOD for read in sweep]
+    edges = [blocks.edge_between(errors, blocks.flop_level(columns, name, vdd, moments))
+             for name in ("v(xdut.xcore.xdetect.early)", "v(lead)", "v(xdut.xcore.xdetect.late)")]
+    (early, early_side), (lead, lead_side), (late, late_side) = edges
+    if (early_side, lead_side, late_side) != (0, 0, 1) or not early < lead < late:
+        raise BenchError(f"window flops out of order: early {early * 1e12:.1f} ps, lead {lead * 1e12:.1f} ps, "
+                         f"late {late * 1e12:.1f} ps")
+    return early, lead, late
 
 
-def pump_levels(vdd):
-    return (0.2, vdd / 2, vdd - 0.2)
+def make_params(corner, vdd, grid, table, level_rows, pump_level, charges, forces, early, late, lead, offset,
+                balance, dcc_tau, bias_tau):
+    levels = sorted(level_rows)
+    base = level_rows[pump_level]
+    rows = {}
+    for level in levels:
+        scale = (level_rows[level]["up_a"] + level_rows[level]["down_a"]) / (base["up_a"] + base["down_a"])
+        rows[level] = {round(error * 1e12, 3): charge * scale for error, charge in charges.items()}
+    pump_levels, errors, pump_charges = pump_table(rows)
+    capacitance = float(np.interp(pump_level, levels, [level_rows[level]["capacitance_f"] for level in levels]))
+    params = CornerParams(corner=corner, vdd_v=vdd, period_s=PERIOD, line_vctrl_v=np.array(grid),
+                          line_delay_s=table, pump_vctrl_v=pump_levels, pump_error_s=errors,
+                          pump_charge_c=pump_charges, cf_f=capacitance, force_top_v=forces["top"][0],
+                          force_mid_v=forces["mid"][0], force_tau_s=forces["top"][1],
+                          window_delta_s=min(-early, late), dcc_tau_s=dcc_tau, generator=GENERATOR,
+                          window_early_s=-early, window_late_s=late, lead_offset_s=lead,
+                          detector_offset_s=offset, dcc_balance_s=balance, bias_tau_s=bias_tau)
+    params.check()
+    return params
 
 
-def block_jobs(folder, header, netlist, vdd):
-    """The block runs that need no lock point, by name, each in its own folder, longest first."""
-    jobs = {"dcc": (dcc_time_constant, own_folder(folder, "rx"), header, netlist, vdd)}
-
-    # the 5 GHz half of the line bench's sweep, the product loading every tap
-    jobs.update(line.sweep_jobs(folder, header, netlist, vdd, frequencies=(FREQUENCY_GHZ,), parts=LINE_PARTS))
-
-    for level in pump_levels(vdd):
-        name = f"pump{round(level * 1000)}"
-        jobs[name] = (pump_charge, own_folder(folder, name), header, netlist, vdd, level)
-    for port in ("force_top", "force_mid"):
-        jobs[port] = (force_level, own_folder(folder, port), header, netlist, vdd, port)
-    return jobs
-
+# cold starts
 
 def starts(folder, params_path):
     build = folder / "cosim"
@@ -298,16 +302,18 @@ def read_starts(path):
     try:
         correct = sum(1 for result in results if int(result["locked"]) and int(result["order_ok"]))
         worst = max(float(result["lock_time_us"]) for result in results)
+        restarted = sum(1 for result in results if int(result["restarts"]) > 0)
+        bands = len({int(result["band"]) for result in results if int(result["locked"])})
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"garbled start result ({error})") from None
     if not math.isfinite(worst):
         raise BenchError("a lock time is not finite")
-    return correct, worst
+    return correct, worst, restarted, bands, results
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -315,46 +321,96 @@ def main():
         raise SystemExit(f"model: environment from signoff missing or garbled ({error})")
 
     try:
-        line.spice_init(folder)
-        results = line.run_together(block_jobs(folder, header, netlist, vdd))
-        rows = line.collect(line.part_folders(folder, LINE_PARTS), vdd, frequencies=(FREQUENCY_GHZ,))
-        top, top_tau = results["force_top"]
-        mid, _ = results["force_mid"]
-        charges = {round(level, 5): results[f"pump{round(level * 1000)}"] for level in pump_levels(vdd)}
-        dcc_tau = results["dcc"]
+        spice_init(folder)
+        probe = [float(level) for level in np.linspace(MARGIN, vdd - MARGIN, 5)]
+        forces = blocks.read_forces(blocks.run(folder, "force", blocks.force_deck(header, netlist, vdd)))
+        mid, top = forces["mid"][0], forces["top"][0]
+        levels = sorted(set(probe) | {mid} | set(LOW_LEVELS))
+        level_rows, corner_hz, trim = static_runs(own_folder(folder, "static"), header, netlist, vdd, levels, mid)
 
-        # the window delay and C_f at the lock point, which the line and pump tables give first
-        band, lock_vctrl, _, _ = table_lock_point(*line_table(rows), *pump_table(charges), PERIOD, mid, top)
-        delta = window_delta(folder, header, netlist, vdd, lock_vctrl, band)
-        cf = read_capacitance(run(folder, "capacitance", capacitance_deck(header, netlist, vdd, lock_vctrl)))
+        # the line's points at the search level, then the curve of bands 0 and 7 over the window
+        half = mid + (top - mid) / 2
+        segments = [(band, mid, BAND_CYCLES) for band in reversed(range(BANDS))]
+        segments += [(0, level, LEVEL_CYCLES) for level in (mid - BELOW_MID, half, top)]
+        segments += [(BANDS - 1, top, LEVEL_CYCLES)]
+        results = together({
+            "line": (line_run, own_folder(folder, "line"), header, netlist, vdd, segments, "line"),
+            "pump": (pump_and_dcc, own_folder(folder, "pump"), header, netlist, vdd, mid, trim),
+        })
+        columns, reads, spans, _ = results["line"]
+        charges, dcc_tau = results["pump"]
+        values, ratio = segment_values(reads, spans)
+        points = {(band, level): value["delay_s"] for (band, level, _), value in zip(segments, values)}
+        at_mid = values[:BANDS]
+        offset = float(np.median([value["error_s"] - value["delay_s"] + PERIOD / 2 for value in at_mid]))
+        balance = -float(np.median([value["high_difference_s"] for value in at_mid])) / 2
+        bias_tau = 1 / (2 * math.pi * corner_hz)
+        currents = {level: (row["up_a"] + row["down_a"]) / 2 for level, row in level_rows.items()}
 
-        params = corner_params(corner, vdd, PERIOD, rows, charges, cf, top, mid, top_tau, delta, dcc_tau,
-                               GENERATOR)
+        # a first fit picks the band and its lock point for the window run; its window edges serve nothing
+        grid = sorted({MARGIN, mid - BELOW_MID, mid, half, top})
+        full_grid, table = below_window(fitted_table(points, mid, grid), grid, currents, LOW_LEVELS, PERIOD)
+        guess = make_params(corner, vdd, full_grid, table, level_rows, mid, charges, forces, -12e-12, 12e-12,
+                            lead_guess(columns, reads, spans, values, vdd), offset, balance, dcc_tau,
+                            bias_tau)
+        window_band = searched_band(guess)[0]
+        fit = loop_gain(guess, window_band)
+
+        # the chosen band around its lock point, then a sweep of the input's duty across the window
+        lock = fit.vctrl_v
+        around = [(window_band, lock + LOCK_SPAN, LEVEL_CYCLES - 1), (window_band, lock, LEVEL_CYCLES - 1)]
+        columns, reads, spans, cycles = line_run(own_folder(folder, "window"), header, netlist, vdd, around,
+                                                 "window", [shift * 1e-12 for shift in SWEEP_PS])
+        near = [value["delay_s"] for value in segment_values(reads, spans, ratio)[0]]
+        early, lead, late = window_edges(columns, reads, cycles + SWEEP_SETTLE, vdd)
+
+        points[(window_band, lock + LOCK_SPAN)], points[(window_band, lock)] = near
+        grid = sorted(set(grid) | {lock + LOCK_SPAN, lock})
+        full_grid, table = below_window(fitted_table(points, mid, grid), grid, currents, LOW_LEVELS, PERIOD)
+        params = make_params(corner, vdd, full_grid, table, level_rows, mid, charges, forces, early, late, lead,
+                             offset, balance, dcc_tau, bias_tau)
+        band, level, error = searched_band(params)
         params.save(folder / PARAMS_FILE)
-        fit = loop_gain(params)
-        correct, worst = starts(folder, folder / PARAMS_FILE)
-    except (BenchError, WaveError, ValueError, pfdcp.BenchError, cosim.CosimError) as error:
+        fit = loop_gain(params, band)
+        correct, worst, restarted, bands, results = starts(folder, folder / PARAMS_FILE)
+    except (BenchError, blocks.BlockError, WaveError, ValueError, cosim.CosimError) as error:
         raise SystemExit(f"model: {error}")
 
+    for number, result in enumerate(results):
+        print(f"start {number}: {result['frequency_ghz']:.3f} GHz, scale {result['scale']:.2f}, "
+              f"preset {result['preset_v']}, band {result['band']}, restarts {result['restarts']}, "
+              f"lock {result['lock_time_us']:.3f} us")
     figures = {
         "bandwidth_mhz": fit.bandwidth_hz / 1e6,
         "loop_gain_a": fit.a,
         "kdl_ns_per_v": fit.kdl_s_per_v * 1e9,
         "icp_ua": fit.icp_a * 1e6,
         "cf_ff": fit.cf_f * 1e15,
-        "lock_band": fit.band,
+        "band": band,
+        "band_level_v": level,
+        "band_error_ps": error * 1e12,
+        "window_band": window_band,
         "lock_vctrl_v": fit.vctrl_v,
-        "force_top_v": top,
-        "force_mid_v": mid,
-        "force_tau_ns": top_tau * 1e9,
-        "delta_ps": delta * 1e12,
-        "dcc_tau_ns": dcc_tau * 1e9,
+        "force_top_v": params.force_top_v,
+        "force_mid_v": params.force_mid_v,
+        "force_tau_ns": params.force_tau_s * 1e9,
+        "window_early_ps": params.window_early_s * 1e12,
+        "window_late_ps": params.window_late_s * 1e12,
+        "lead_offset_ps": params.lead_offset_s * 1e12,
+        "detector_offset_ps": params.detector_offset_s * 1e12,
+        "dcc_balance_ps": params.dcc_balance_s * 1e12,
+        "dcc_tau_ns": params.dcc_tau_s * 1e9,
+        "bias_pole_mhz": 1e-6 / (2 * math.pi * params.bias_tau_s),
         "correct_starts": correct,
+        "restarted_starts": restarted,
+        "search_bands": bands,
         "lock_time_us": worst,
     }
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(figures[name])}")
-    print(f"cpu_min = {line.cpu_minutes():.2f}")
+    for name, seconds in sorted(blocks.CPU_SECONDS.items()):
+        print(f"cpu_{name}_min = {seconds / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

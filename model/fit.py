@@ -55,39 +55,64 @@ def pump_table(charges_by_level):
     return np.array(levels), np.array(errors, dtype=float) * 1e-12, np.array(charges, dtype=float)
 
 
-def search_band(line, period, mid_v, top_v):
-    """The band the sequencer picks: the slowest that reads early at mid-window with the order right,
-    else band 0 when it reads early at the window top; None when calibration would fail."""
+def detector_reading(line, period, band, level, shift, lead_offset):
+    """Error that the early/late flop reads at level in band with the dcc settled, against the flop's own
+    zero; negative reads early. shift is the detector's offset plus the dcc's balance."""
+    return line(band, level) - period / 2 + shift - lead_offset
+
+
+def search_band(line, period, mid_v, top_v, shift=0.0, lead_offset=0.0):
+    """The band the sequencer picks, the level it read there and the error read: the slowest band that
+    reads early at mid-window, else band 0 when it reads early at the window top; None when calibration
+    would fail."""
     for band in reversed(range(BANDS)):
-        delay = line(band, mid_v)
-        if delay < period / 2:
-            return band
-    if line(0, top_v) < period / 2:
-        return 0
+        error = detector_reading(line, period, band, mid_v, shift, lead_offset)
+        if error < 0:
+            return band, mid_v, error
+    error = detector_reading(line, period, 0, top_v, shift, lead_offset)
+    if error < 0:
+        return 0, top_v, error
     return None
+
+
+def shift_of(params):
+    return params.detector_offset_s + params.dcc_balance_s
+
+
+def searched_band(params):
+    """(band, level, error) by the sequencer's rule on the fitted model."""
+    found = search_band(LineDelay(params.line_vctrl_v, params.line_delay_s), params.period_s, params.force_mid_v,
+                        params.force_top_v, shift_of(params), params.lead_offset_s)
+    if found is None:
+        raise ValueError("no band reads early at the window top: calibration fails")
+    return found
 
 
 def lock_point(params, band=None):
     """Band, vctrl, K_DL and I_cp where the net pump charge is zero in the searched band."""
+    if band is None:
+        band = searched_band(params)[0]
     return table_lock_point(params.line_vctrl_v, params.line_delay_s, params.pump_vctrl_v, params.pump_error_s,
-                            params.pump_charge_c, params.period_s, params.force_mid_v, params.force_top_v, band)
+                            params.pump_charge_c, params.period_s, params.force_mid_v, params.force_top_v, band,
+                            shift_of(params))
 
 
 def table_lock_point(line_vctrl, line_delays, pump_levels, pump_errors, pump_charges, period, mid_v, top_v,
-                     band=None):
+                     band=None, shift=0.0):
     line = LineDelay(line_vctrl, line_delays)
     pump = PumpCharge(pump_levels, pump_errors, pump_charges)
     if band is None:
-        band = search_band(line, period, mid_v, top_v)
-        if band is None:
+        found = search_band(line, period, mid_v, top_v)
+        if found is None:
             raise ValueError("no band reads early at the window top: calibration fails")
-    vctrl = line.crossing(band, period / 2)
+        band = found[0]
+    vctrl = line.crossing(band, period / 2 - shift)
     if vctrl is None:
-        raise ValueError(f"band {band} does not reach T/2 inside its table")
+        raise ValueError(f"band {band} does not reach its lock point inside its table")
 
-    # the pump's own offset moves the lock point a little off T/2
+    # the pump's own offset moves the lock point a little further
     for _ in range(3):
-        target = period / 2 + pump.zero(vctrl)
+        target = period / 2 - shift + pump.zero(vctrl)
         moved = line.crossing(band, target)
         if moved is None:
             break

@@ -62,6 +62,8 @@ class Loop:
         self.input_duty_error = (duty - 0.5) * period_s
         self.trim = dcc_error0
         self.vctrl = params.force_top_v if vctrl0 is None else vctrl0
+        self.bias = self.vctrl
+        self.preset = None
         self.band = band0
         self.paired = None
         self.running = True
@@ -71,7 +73,9 @@ class Loop:
     # present state
 
     def delay(self, band=None):
-        return self.delay_at(self.band if band is None else band, self.vctrl)
+        """Line delay at the level that the bias has reached, which lags vctrl by its own pole."""
+        level = self.bias if self.params.bias_tau_s > 0 else self.vctrl
+        return self.delay_at(self.band if band is None else band, level)
 
     def delay_at(self, band, vctrl):
         return self.line(band, vctrl) * self.delay_scale
@@ -87,14 +91,15 @@ class Loop:
         """e = D - T/2 plus the high-time error of ref: ph0 against the next ref rise, with this
         cycle's share of a jitter pattern that repeats every clk625 period."""
         jitter = self.jitter_s[self.cycles % CYCLES_PER_CLK625]
-        return self.delay(band) - self.period / 2 + self.duty_error() - jitter
+        return self.delay(band) - self.period / 2 + self.duty_error() + self.params.detector_offset_s - jitter
 
     def bits(self, band):
         delay = self.delay(band)
         error = self.error(band) if math.isfinite(delay) else math.inf
         folded = wrapped(error, self.period) if math.isfinite(error) else math.inf
-        delta = self.params.window_delta_s
-        return Bits(lead=int(folded < 0), win_early=int(folded < -delta), win_late=int(folded > delta),
+        params = self.params
+        return Bits(lead=int(folded < params.lead_offset_s), win_early=int(folded < -params.window_early_s),
+                    win_late=int(folded > params.window_late_s),
                     order=order_word(delay, self.period), phase_error_s=error, delay_s=delay,
                     vctrl_v=self.vctrl, dcc_error_s=self.duty_error())
 
@@ -104,6 +109,11 @@ class Loop:
         band = control(controls, "band")
         self.band = band
         bits = self.bits(band)
+
+        forced = control(controls, "force_top") or control(controls, "force_mid")
+        if self.preset is not None and not forced and not control(controls, "rel"):
+            self.vctrl = self.bias = self.preset
+            self.preset = None
 
         if control(controls, "force_top") or control(controls, "force_mid"):
             target = self.params.force_top_v if control(controls, "force_top") else self.params.force_mid_v
@@ -116,6 +126,7 @@ class Loop:
         else:
             self.paired = None
         self.vctrl = min(max(self.vctrl, 0.0), self.params.vdd_v)
+        self.follow_bias(self.period)
 
         running = control(controls, "rel") or control(controls, "force_mid")
         self.settle_dcc(self.period, control(controls, "dcc_hold"), running)
@@ -148,6 +159,13 @@ class Loop:
         self.paired = (paired, error)
         return paired
 
+    def follow_bias(self, seconds):
+        tau = self.params.bias_tau_s
+        if tau <= 0:
+            self.bias = self.vctrl
+        else:
+            self.bias += (self.vctrl - self.bias) * (1 - math.exp(-seconds / tau))
+
     def settle_dcc(self, seconds, hold, running=1):
         if hold:
             self.trim = 0.0
@@ -155,8 +173,9 @@ class Loop:
         # the dcc integrates only in the search at mid-window and while the detector runs
         if not running:
             return
-        residual = self.duty_error() * math.exp(-seconds / self.params.dcc_tau_s)
-        self.trim = residual - self.input_duty_error
+        balance = self.params.dcc_balance_s
+        residual = (self.duty_error() - balance) * math.exp(-seconds / self.params.dcc_tau_s)
+        self.trim = balance + residual - self.input_duty_error
 
     # the logic's clock
 
@@ -192,6 +211,7 @@ class Loop:
             # a clock stopped low leaves the detector's DN output on
             self.vctrl -= self.pump.down_current(self.vctrl) * seconds / self.params.cf_f
         self.vctrl = min(max(self.vctrl, 0.0), self.params.vdd_v)
+        self.follow_bias(seconds)
         self.paired = None
 
         # with no edges the dcc's inputs are static, so its trim is frozen unless held at the centre

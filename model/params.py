@@ -27,6 +27,19 @@ class CornerParams:
     window_delta_s: float
     dcc_tau_s: float
     generator: str = ""
+    window_early_s: float = None
+    window_late_s: float = None
+    lead_offset_s: float = 0.0
+    detector_offset_s: float = 0.0
+    dcc_balance_s: float = 0.0
+    bias_tau_s: float = 0.0
+
+    def __post_init__(self):
+        # a file of an older fit holds one Delta for both edges
+        if self.window_early_s is None:
+            object.__setattr__(self, "window_early_s", self.window_delta_s)
+        if self.window_late_s is None:
+            object.__setattr__(self, "window_late_s", self.window_delta_s)
 
     @classmethod
     def load(cls, path):
@@ -64,6 +77,12 @@ class CornerParams:
                 window_delta_s=positive(data["window_delta_s"], "window_delta_s"),
                 dcc_tau_s=positive(data["dcc_tau_s"], "dcc_tau_s"),
                 generator=str(data.get("generator", "")),
+                window_early_s=optional(data, "window", "early_s", positive),
+                window_late_s=optional(data, "window", "late_s", positive),
+                lead_offset_s=optional(data, "detector", "lead_offset_s", signed, 0.0),
+                detector_offset_s=optional(data, "detector", "offset_s", signed, 0.0),
+                dcc_balance_s=optional(data, "detector", "dcc_balance_s", signed, 0.0),
+                bias_tau_s=optional(data, "bias", "tau_s", not_negative, 0.0),
             )
         except KeyError as missing:
             raise ValueError(f"missing field {missing}") from None
@@ -101,6 +120,10 @@ class CornerParams:
             "cf_f": self.cf_f,
             "force": {"top_v": self.force_top_v, "mid_v": self.force_mid_v, "tau_s": self.force_tau_s},
             "window_delta_s": self.window_delta_s,
+            "window": {"early_s": self.window_early_s, "late_s": self.window_late_s},
+            "detector": {"lead_offset_s": self.lead_offset_s, "offset_s": self.detector_offset_s,
+                         "dcc_balance_s": self.dcc_balance_s},
+            "bias": {"tau_s": self.bias_tau_s},
             "dcc_tau_s": self.dcc_tau_s,
         }
 
@@ -114,6 +137,31 @@ def positive(value, name):
     if not (math.isfinite(value) and value > 0):
         raise ValueError(f"{name} must be positive and finite, not {value}")
     return float(value)
+
+
+def signed(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value}")
+    return float(value)
+
+
+def not_negative(value, name):
+    value = signed(value, name)
+    if value < 0:
+        raise ValueError(f"{name} must not be negative, not {value}")
+    return value
+
+
+def optional(data, group, key, kind, default=None):
+    """A field of a group that a file of an older fit lacks; a group present must be whole."""
+    if group not in data:
+        return default
+    section = data[group]
+    if not isinstance(section, dict) or key not in section:
+        raise KeyError(f"{group}.{key}")
+    return kind(section[key], f"{group}.{key}")
 
 
 def grid(values, name, least=2):

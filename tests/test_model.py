@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model.fit import bandwidth, line_table, loop_gain, magnitude, pump_table, search_band
+from model.fit import bandwidth, line_table, loop_gain, magnitude, pump_table, search_band, searched_band
 from model.curves import LineDelay
 from model.loop import Controls, Loop, order_word
 from model.params import CornerParams
@@ -175,13 +175,80 @@ def test_fit_follows_the_pump_level():
 def test_search_picks_slowest_early_band_and_falls_back_to_the_top():
     params = synthetic()
     line = LineDelay(params.line_vctrl_v, params.line_delay_s)
-    assert search_band(line, PERIOD, 0.30, 0.5) == 0
-    assert search_band(line, PERIOD, 0.36, 0.5) == 1
-    assert search_band(line, PERIOD, 0.45, 0.5) == 2
+    assert search_band(line, PERIOD, 0.30, 0.5)[0] == 0
+    assert search_band(line, PERIOD, 0.36, 0.5)[0] == 1
+    assert search_band(line, PERIOD, 0.45, 0.5)[0] == 2
     slow = synthetic(band_step=20e-12, line_delay_s=params.line_delay_s + 30e-12)
     line = LineDelay(slow.line_vctrl_v, slow.line_delay_s)
-    assert search_band(line, PERIOD, 0.35, 0.5) == 0
+    assert search_band(line, PERIOD, 0.35, 0.5)[:2] == (0, 0.5)
     assert search_band(line, PERIOD, 0.35, 0.3) is None
+
+
+def test_search_reads_the_detector_with_the_dcc_settled():
+    """At 0.36 V band 1 is 3 ps early by D - T/2; a detector that reads 4 ps later, or a flop whose zero
+    lies 4 ps earlier, moves the search one band faster."""
+    params = synthetic()
+    line = LineDelay(params.line_vctrl_v, params.line_delay_s)
+    band, level, error = search_band(line, PERIOD, 0.36, 0.5)
+    assert (band, level) == (1, 0.36) and error == pytest.approx(-3e-12)
+    assert search_band(line, PERIOD, 0.36, 0.5, shift=4e-12)[0] == 0
+    assert search_band(line, PERIOD, 0.36, 0.5, lead_offset=-4e-12)[0] == 0
+    assert search_band(line, PERIOD, 0.36, 0.5, shift=-4e-12)[0] == 1
+    moved = synthetic(detector_offset_s=2.5e-12, dcc_balance_s=1.5e-12)
+    assert searched_band(moved)[0] == 0
+    assert loop_gain(moved, 1).vctrl_v == pytest.approx(0.35 + 4e-12 / KDL, abs=1e-6)
+
+
+# detector, dcc and bias
+
+def test_window_edges_apply_apart():
+    params = synthetic(window_early_s=12e-12, window_late_s=16e-12, lead_offset_s=1e-12)
+    for error, expected in ((-13e-12, (1, 1, 0)), (-11e-12, (1, 0, 0)), (0.5e-12, (1, 0, 0)),
+                            (1.5e-12, (0, 0, 0)), (15e-12, (0, 0, 0)), (17e-12, (0, 0, 1))):
+        loop = Loop(params, vctrl0=0.35 - error / KDL, band0=1)
+        bits = loop.bits(1)
+        assert bits.phase_error_s == pytest.approx(error, abs=1e-16)
+        assert (bits.lead, bits.win_early, bits.win_late) == expected
+
+
+def test_detector_offset_moves_the_error():
+    loop = Loop(synthetic(detector_offset_s=-2e-12), vctrl0=0.35, band0=1)
+    assert loop.error() == pytest.approx(-2e-12, abs=1e-16)
+
+
+def test_dcc_settles_towards_its_balance():
+    params = synthetic(dcc_balance_s=1.5e-12)
+    loop = Loop(params, duty=0.52, vctrl0=0.35, band0=1)
+    start = loop.duty_error()
+    assert start == pytest.approx(4e-12)
+    loop.settle_dcc(params.dcc_tau_s, hold=0, running=1)
+    assert loop.duty_error() == pytest.approx(1.5e-12 + (4e-12 - 1.5e-12) / math.e)
+    loop.settle_dcc(params.dcc_tau_s, hold=1)
+    assert loop.duty_error() == pytest.approx(4e-12)
+
+
+def test_line_follows_vctrl_through_the_bias_pole():
+    tau = 400e-12
+    params = synthetic(bias_tau_s=tau)
+    loop = Loop(params, vctrl0=0.30, band0=1)
+    free = Controls(force_top=0, force_mid=0, rel=0, dcc_hold=1, band=1)
+    loop.vctrl = 0.40
+    delays = []
+    for _ in range(4):
+        loop.reference_cycle(free)
+        delays.append(loop.delay())
+    for n, delay in enumerate(delays, start=1):
+        level = 0.40 - 0.10 * math.exp(-n * PERIOD / tau)
+        assert delay == pytest.approx(PERIOD / 2 - KDL * (level - 0.35), rel=1e-9)
+
+
+def test_preset_is_loaded_where_start_holds_it():
+    loop = Loop(synthetic(), vctrl0=0.5, band0=1)
+    loop.preset = 0.25
+    loop.reference_cycle(Controls(force_top=0, force_mid=1, band=1))
+    assert loop.preset == 0.25
+    loop.reference_cycle(Controls(force_top=0, force_mid=0, rel=0, band=1))
+    assert loop.preset is None and loop.vctrl == 0.25
 
 
 def test_line_rows_with_a_band_missing_fail():

@@ -4,12 +4,15 @@ import math
 import numpy as np
 import pytest
 
-from benches.model import (BenchError, force_time_constant, instance, ports, read_capacitance, read_starts,
-                           rising_delay, run)
-from benches.waves import WaveError
+from benches import model_blocks as blocks
+from benches.model import BenchError, below_window, fitted_table, read_starts, schedule, window_edges
+from benches.model_blocks import (BlockError, bias_corner, cycle_charges, cycle_reads, dcc_time_constant, decay_ratio,
+                                  edge_between, instance, ports, read_forces, read_levels, read_trim_capacitance, run,
+                                  settled)
 
 VDD = 0.7
 PERIOD = 200e-12
+STEP = 0.25e-12
 
 
 # netlist ports
@@ -33,83 +36,302 @@ def test_ports_follow_continuation_lines(tmp_path):
 def test_missing_cell_or_net_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    with pytest.raises(BenchError):
+    with pytest.raises(BlockError):
         ports(path, "cp")
-    with pytest.raises(BenchError):
+    with pytest.raises(BlockError):
         instance("xd", "detect", path, {"ref": "ref"})
 
 
-# capacitance
+# settling of the line after a step
 
-def test_capacitance_from_susceptance():
-    text = "No. of Data Rows : 1\nimag(admittance) = 6.2831853e-04\nreal(admittance) = 1e-06\n"
-    assert read_capacitance(text) == pytest.approx(100e-15, rel=1e-6)
-    text = "imag(admittance) = 1.2566371e-04\n"
-    assert read_capacitance(text) == pytest.approx(20e-15, rel=1e-6)
+def approach(final, first, ratio, count):
+    return [final + (first - final) * ratio ** n for n in range(count)]
 
 
-@pytest.mark.parametrize("text", ["", "imag(admittance) = nan-ish\n", "imag(admittance) = -6.28e-04\n",
-                                  "real(admittance) = 1e-06\n"])
-def test_capacitance_missing_garbled_or_negative_fails(text):
+@pytest.mark.parametrize("first", [90e-12, 110e-12])
+def test_settled_value_of_a_geometric_approach(first):
+    assert settled(approach(100e-12, first, 0.6, 3), 0.6) == pytest.approx(100e-12, abs=1e-18)
+
+
+def test_settled_with_too_few_values_or_a_bad_ratio_fails():
+    with pytest.raises(BlockError):
+        settled([100e-12, math.nan], 0.6)
+    with pytest.raises(BlockError):
+        settled([1e-12, 2e-12], 1.0)
+
+
+def test_decay_ratio_of_rising_and_falling_runs():
+    runs = [approach(100e-12, 80e-12, 0.6, 3), approach(50e-12, 70e-12, 0.6, 3), [60e-12] * 3]
+    assert decay_ratio(runs) == pytest.approx(0.6, rel=1e-9)
+    assert decay_ratio(runs[::-1]) == pytest.approx(0.6, rel=1e-9)
+
+
+def test_decay_ratio_without_steps_or_growing_fails():
+    with pytest.raises(BlockError):
+        decay_ratio([[60e-12] * 3, [60e-12] * 3])
+    with pytest.raises(BlockError):
+        decay_ratio([[0, 2e-12, 6e-12], [0, -2e-12, -6e-12]])
+
+
+# per-cycle reads of the loaded line
+
+def square(time, rises, high):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip((time - rise) / 5e-12 + 0.5, 0, 1) * np.clip((rise + high - time) / 5e-12 + 0.5, 0, 1))
+    return VDD * wave
+
+
+def line_columns(delay, error, path=0.0, cycles=6, ref_high=PERIOD / 2, tap_high=PERIOD / 2):
+    """ref rising every period, ph4 delay after it, ph0 rising error after the next ref rise, and the
+    detector buffers' outputs 20 ps later with fb path later still."""
+    time = np.arange(0, (cycles + 2) * PERIOD, STEP)
+    refs = [50e-12 + n * PERIOD for n in range(cycles + 1)]
+    return {"time": time, "v(ref)": square(time, refs, ref_high),
+            "v(xdut.ph4)": square(time, [rise + delay for rise in refs], tap_high),
+            "v(xdut.ph0)": square(time, [rise + PERIOD + error for rise in refs], PERIOD - tap_high),
+            "v(xdut.xcore.refd)": square(time, [rise + 20e-12 for rise in refs], PERIOD / 2),
+            "v(xdut.xcore.fbd)": square(time, [rise + PERIOD + error + 20e-12 + path for rise in refs], PERIOD / 2)}
+
+
+@pytest.mark.parametrize("error", [-7e-12, 9e-12])
+def test_cycle_reads_of_known_delay_error_and_path(error):
+    reads = cycle_reads(line_columns(97e-12, error, path=1.5e-12, tap_high=103e-12), VDD, PERIOD, 4)
+    for read in reads:
+        assert read["delay_s"] == pytest.approx(97e-12, abs=0.05e-12)
+        assert read["error_s"] == pytest.approx(error, abs=0.05e-12)
+        assert read["detector_error_s"] - read["error_s"] == pytest.approx(1.5e-12, abs=0.05e-12)
+        assert read["high4_s"] - read["high0_s"] == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_cycle_reads_of_a_short_wave_fail():
+    columns = line_columns(97e-12, 0.0, cycles=2)
+    with pytest.raises(BlockError):
+        cycle_reads(columns, VDD, PERIOD, 6)
+    with pytest.raises(Exception):
+        cycle_reads({key: value for key, value in columns.items() if key != "v(xdut.ph0)"}, VDD, PERIOD, 2)
+
+
+# flop edges
+
+@pytest.mark.parametrize("asserted", [0, 1])
+def test_edge_between_in_both_orders(asserted):
+    errors = [-6e-12, -4e-12, -2e-12, 0.0, 2e-12]
+    levels = [1 - asserted] * 3 + [asserted] * 2
+    assert edge_between(errors, levels) == pytest.approx((-1e-12, asserted))
+    assert edge_between(errors[::-1], levels[::-1]) == pytest.approx((-1e-12, asserted))
+
+
+def test_edge_that_turns_twice_or_never_fails():
+    with pytest.raises(BlockError):
+        edge_between([0, 1, 2, 3], [0, 1, 0, 1])
+    with pytest.raises(BlockError):
+        edge_between([0, 1, 2], [1, 1, 1])
+
+
+def sweep_columns(edges, errors):
+    """Flop outputs across a duty sweep: early below edges[0], lead below edges[1], late above edges[2]."""
+    time = np.arange(0, (len(errors) + 3) * PERIOD, STEP)
+    reads = [{"ref_s": 50e-12 + n * PERIOD, "error_s": error} for n, error in enumerate(errors)]
+    columns = {"time": time}
+    for name, edge, below in (("v(xdut.xcore.xdetect.early)", edges[0], True), ("v(lead)", edges[1], True),
+                              ("v(xdut.xcore.xdetect.late)", edges[2], False)):
+        wave = np.zeros_like(time)
+        for read in reads:
+            asserted = read["error_s"] < edge if below else read["error_s"] > edge
+            inside = (time >= read["ref_s"] + PERIOD) & (time < read["ref_s"] + 2 * PERIOD)
+            wave[inside] = VDD * asserted
+        columns[name] = wave
+    return columns, reads
+
+
+def test_window_edges_of_an_unequal_window():
+    errors = [shift * 1e-12 for shift in range(-26, 27, 2)]
+    columns, reads = sweep_columns((-15.2e-12, 1.1e-12, 19.3e-12), errors)
+    early, lead, late = window_edges(columns, reads, 0, VDD)
+    assert early == pytest.approx(-15e-12) and lead == pytest.approx(1e-12) and late == pytest.approx(19e-12)
+
+
+def test_window_edges_swapped_fail():
+    errors = [shift * 1e-12 for shift in range(-26, 27, 2)]
+    columns, reads = sweep_columns((-15.2e-12, 1.1e-12, 19.3e-12), errors)
+    columns["v(xdut.xcore.xdetect.early)"], columns["v(xdut.xcore.xdetect.late)"] = \
+        columns["v(xdut.xcore.xdetect.late)"], columns["v(xdut.xcore.xdetect.early)"]
     with pytest.raises(BenchError):
-        read_capacitance(text)
+        window_edges(columns, reads, 0, VDD)
 
 
-# force approach
+# pump charge
 
-@pytest.mark.parametrize("start, final", [(0.0, 0.5), (0.6, 0.35)])
-def test_force_time_constant_of_an_exponential(start, final):
-    time = np.linspace(0, 5e-9, 2001)
-    rise = 0.2e-9
-    vctrl = np.where(time < rise, start, final + (start - final) * np.exp(-(time - rise) / 0.4e-9))
-    assert force_time_constant(time, vctrl, rise, final) == pytest.approx(0.4e-9, rel=0.01)
-
-
-def test_force_that_never_moves_fails():
-    time = np.linspace(0, 5e-9, 101)
-    with pytest.raises(WaveError):
-        force_time_constant(time, np.full_like(time, 0.3), 0.2e-9, 0.5)
-
-
-# window delay
-
-def square(time, delay, vdd=VDD, edge=10e-12):
-    phase = (time - delay) % PERIOD
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - PERIOD / 2) / edge, 0, 1)
-    return vdd * (rise - fall)
+def test_cycle_charges_of_a_pump_of_known_current():
+    offsets = [-20e-12, 0.0, 20e-12]
+    offset_list = [0.0, 0.0] + [offset for offset in offsets for _ in range(2)]
+    ref = [600e-12 + n * PERIOD for n in range(len(offset_list))]
+    time = np.arange(0, ref[-1] + 2 * PERIOD, STEP)
+    current = np.zeros_like(time)
+    for rise, offset in zip(ref, offset_list):
+        # 40 uA for as long as fb lags ref, the sign of a late line
+        start, stop = min(rise, rise + offset), max(rise, rise + offset)
+        current[(time >= start) & (time < stop)] = 40e-6 * np.sign(offset)
+    columns = {"time": time, "v(ref)": square(time, ref, PERIOD / 2),
+               "v(fb)": square(time, [rise + offset for rise, offset in zip(ref, offset_list)], PERIOD / 2),
+               "i(vhold)": current}
+    charges = cycle_charges(columns, VDD, ref, offset_list, offsets, PERIOD)
+    assert charges[20e-12] == pytest.approx(40e-6 * 20e-12, rel=0.02)
+    assert charges[-20e-12] == pytest.approx(-40e-6 * 20e-12, rel=0.02)
+    assert charges[0.0] == pytest.approx(0.0, abs=1e-18)
 
 
-def test_rising_delay_of_a_known_shift():
-    time = np.arange(0, 1.4e-9, 0.5e-12)
-    source, output = square(time, 20e-12), square(time, 32e-12)
-    assert rising_delay(time, source, output, VDD, 0.6e-9) == pytest.approx(12e-12, abs=0.05e-12)
+# operating points
+
+FORCES = """force top level 4.996e-01
+force top admittance 2.0e-04 1.2566e-04
+force mid level 3.548e-01
+force mid admittance 1.0e-04 1.2566e-04
+"""
 
 
-def test_rising_delay_of_swapped_waves_fails():
-    time = np.arange(0, 1.4e-9, 0.5e-12)
-    source, output = square(time, 20e-12), square(time, 32e-12)
-    with pytest.raises(WaveError):
-        rising_delay(time, output, source, VDD, 0.6e-9)
+def test_forces_from_level_and_admittance():
+    found = read_forces(FORCES)
+    assert found["top"][0] == pytest.approx(0.4996) and found["mid"][0] == pytest.approx(0.3548)
+    capacitance = 1.2566e-04 / (2 * math.pi * 100e6)
+    assert found["top"][1] == pytest.approx(capacitance / 2e-4, rel=1e-4)
+    assert found["mid"][1] == pytest.approx(capacitance / 1e-4, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", ["", FORCES.replace("mid level", "mid lvl"), FORCES.replace("3.548e-01", "x"),
+                                  FORCES.replace("1.0e-04 1.2566e-04", "-1.0e-04 1.2566e-04")])
+def test_forces_missing_garbled_or_negative_fail(text):
+    with pytest.raises(BlockError):
+        read_forces(text)
+
+
+LEVELS = """pump idle 0.35000 -3e-09
+pump up 0.35000 4.2e-05
+pump dn 0.35000 -4.0e-05
+cap 0.35000 1.09e-13
+"""
+
+
+def test_pump_currents_and_capacitance_of_a_level():
+    row = read_levels(LEVELS, [0.35])[0.35]
+    assert row["up_a"] == pytest.approx(42.003e-6) and row["down_a"] == pytest.approx(39.997e-6)
+    assert row["capacitance_f"] == pytest.approx(109e-15)
+
+
+@pytest.mark.parametrize("text", [LEVELS.replace("pump dn", "pump down"), LEVELS.replace("4.2e-05", "-4.2e-05"),
+                                  LEVELS.replace("cap 0.35000 1.09e-13", "")])
+def test_pump_levels_missing_or_without_sign_fail(text):
+    with pytest.raises(BlockError):
+        read_levels(text, [0.35])
+
+
+def test_trim_capacitance_read_or_missing():
+    assert read_trim_capacitance("trim capacitance 4.7e-13\n") == pytest.approx(470e-15)
+    with pytest.raises(BlockError):
+        read_trim_capacitance("")
+
+
+def test_bias_corner_of_a_single_pole(tmp_path):
+    frequency = np.logspace(7, 11, 41)
+    gain = 1 / np.sqrt(1 + (frequency / 400e6) ** 2)
+    slower = 1 / np.sqrt(1 + (frequency / 300e6) ** 2)
+    path = tmp_path / "bias.dat"
+    path.write_text("frequency bn bp\n" + "".join(f"{f:.6e} {g:.6e} {s:.6e}\n" for f, g, s in zip(frequency, gain, slower)))
+    assert bias_corner(path) == pytest.approx(300e6, rel=0.03)
+
+
+def test_bias_that_never_falls_fails(tmp_path):
+    path = tmp_path / "bias.dat"
+    path.write_text("frequency bn bp\n1e7 1 1\n1e8 1 1\n1e9 0.9 0.9\n")
+    with pytest.raises(BlockError):
+        bias_corner(path)
+
+
+def test_dcc_time_constant_of_known_gains():
+    time = np.arange(0, 1.6e-9, STEP)
+    refs = [n * PERIOD for n in range(9)]
+    columns = {"time": time, "i(vtrimlong4)": np.full_like(time, -60e-9), "i(vtrimlong0)": np.full_like(time, 60e-9),
+               "v(refunder)": square(time, refs, 96e-12), "v(refover)": square(time, refs, 104e-12)}
+    tau, capacitance, gain, duty_gain = dcc_time_constant(470e-15, columns, VDD, PERIOD)
+    assert gain == pytest.approx(-30e-9 / 1e-12)
+    assert duty_gain == pytest.approx(8e-12 / 0.1, rel=1e-3)
+    assert tau == pytest.approx(470e-15 / (30e3 * 2 * 80e-12), rel=1e-3)
+    columns["i(vtrimlong4)"], columns["i(vtrimlong0)"] = columns["i(vtrimlong0)"], columns["i(vtrimlong4)"]
+    with pytest.raises(BlockError):
+        dcc_time_constant(470e-15, columns, VDD, PERIOD)
+
+
+# line fit
+
+def test_fitted_table_reproduces_a_line_of_its_own_form():
+    def delay(band, level):
+        base = 200e-12 - 300e-12 * level
+        return base + band / 7 * (0.5 * base + 10e-12)
+
+    mid, grid = 0.35, [0.2, 0.27, 0.31, 0.35, 0.42, 0.5]
+    points = {(band, mid): delay(band, mid) for band in range(8)}
+    points.update({(0, level): delay(0, level) for level in (0.27, 0.31, 0.42, 0.5)})
+    points.update({(7, level): delay(7, level) for level in (0.42, 0.5)})
+    table = fitted_table(points, mid, grid)
+    for band in range(8):
+        for index, level in enumerate(grid):
+            assert table[band, index] == pytest.approx(delay(band, level), abs=1e-15)
+
+
+def test_fitted_table_with_too_few_points_fails():
+    with pytest.raises(BenchError):
+        fitted_table({(0, 0.35): 1e-10, (7, 0.35): 2e-10}, 0.35, [0.35])
+
+
+def test_below_window_follows_the_inverse_of_the_current():
+    currents = {0.05: 5e-6, 0.1: 10e-6, 0.15: 15e-6, 0.2: 20e-6, 0.3: 30e-6}
+    grid = [0.2, 0.3]
+
+    def delay(band, level):
+        return 20e-12 + (1 + band) * 0.6e-15 / currents[level]
+
+    table = np.array([[delay(band, level) for level in grid] for band in range(8)])
+    levels, extended = below_window(table, grid, currents, (0.05, 0.1, 0.15), PERIOD)
+    assert levels == [0.05, 0.1, 0.15, 0.2, 0.3]
+    for band in range(8):
+        for index, level in enumerate(levels):
+            expected = delay(band, level)
+            if expected > 2 * PERIOD:
+                assert math.isnan(extended[band, index])
+            else:
+                assert extended[band, index] == pytest.approx(expected, rel=1e-9)
+    assert math.isnan(extended[7, 0]) and not math.isnan(extended[0, 0])
+
+
+def test_schedule_reads_the_last_cycles_of_each_segment():
+    vctrl_steps, band_steps, spans, cycles = schedule([(3, 0.35, 3), (4, 0.35, 3), (4, 0.40, 4)], start_cycles=3)
+    assert [list(span) for span in spans] == [[3, 4, 5], [6, 7, 8], [9, 10, 11, 12]] and cycles == 13
+    assert [band for _, band in band_steps] == [3, 4, 4] and [level for _, level in vctrl_steps] == [0.35, 0.35, 0.40]
+    assert vctrl_steps[0][0] == 0 and vctrl_steps[1][0] < vctrl_steps[2][0]
 
 
 # cold starts
 
-def starts(times, locked=None, order=None):
+def starts(times, locked=None, order=None, restarts=None, bands=None):
     results = []
     for index, time in enumerate(times):
         results.append({"locked": 1 if locked is None else locked[index],
-                        "order_ok": 1 if order is None else order[index], "lock_time_us": time})
+                        "order_ok": 1 if order is None else order[index], "lock_time_us": time,
+                        "restarts": 0 if restarts is None else restarts[index],
+                        "band": 3 if bands is None else bands[index]})
     return results
 
 
 def test_starts_count_and_worst_in_both_orders(tmp_path):
     path = tmp_path / "starts.json"
     times = [0.5] * 62 + [1.7, 0.9]
-    path.write_text(json.dumps(starts(times)))
-    assert read_starts(path) == (64, 1.7)
-    path.write_text(json.dumps(starts(times[::-1])))
-    assert read_starts(path) == (64, 1.7)
+    restarts = [0] * 60 + [1, 2, 0, 0]
+    bands = [3] * 32 + [5] * 32
+    path.write_text(json.dumps(starts(times, restarts=restarts, bands=bands)))
+    assert read_starts(path)[:4] == (64, 1.7, 2, 2)
+    path.write_text(json.dumps(starts(times[::-1], restarts=restarts[::-1], bands=bands[::-1])))
+    assert read_starts(path)[:4] == (64, 1.7, 2, 2)
 
 
 def test_starts_unlocked_or_wrong_order_do_not_count(tmp_path):
@@ -119,7 +341,7 @@ def test_starts_unlocked_or_wrong_order_do_not_count(tmp_path):
     order = [1] * 64
     order[40] = 0
     path.write_text(json.dumps(starts([0.5] * 64, locked, order)))
-    assert read_starts(path) == (62, 0.5)
+    assert read_starts(path)[:2] == (62, 0.5)
 
 
 @pytest.mark.parametrize("text", ["", "[", json.dumps(starts([0.5] * 63)), json.dumps({"locked": 1}),
@@ -136,83 +358,14 @@ def test_starts_missing_short_or_garbled_fail(tmp_path, text):
 # simulation runs
 
 def test_failed_ngspice_run_raises(tmp_path):
-    with pytest.raises(BenchError):
+    with pytest.raises(BlockError):
         run(tmp_path, "bad", "* bad deck\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n")
 
 
-def test_tap_rise_of_a_line_at_half_a_period():
-    from benches.model import PERIOD, tap_rise
-    rises = [tap_rise(tap, PERIOD / 2) for tap in range(8)]
-    assert rises[1] == pytest.approx(25e-12)
-    assert rises[4] == pytest.approx(100e-12)
-    assert rises[5] == pytest.approx(125e-12)
-    assert rises[0] == pytest.approx(0.0, abs=1e-18)
-    assert rises[7] == pytest.approx(175e-12)
-
-
-def test_tap_rise_of_a_missing_tap_fails():
-    from benches.model import PERIOD, tap_rise
-    with pytest.raises(Exception):
-        tap_rise(8, PERIOD / 2)
-
-
-# block runs at once
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return folder
-
-
-def test_block_jobs_each_write_in_their_own_folder(run_folder):
-    from benches.line import BANDS, part_folders
-    from benches.model import FREQUENCY_GHZ, LINE_PARTS, block_jobs
-    jobs = block_jobs(run_folder, "header.spice", "cells.spice", VDD)
-    assert sorted(jobs) == sorted(["dcc", "pump200", "pump350", "pump500", "force_top", "force_mid"]
-                                  + [f"line{number}" for number in range(LINE_PARTS)])
-    folders = [arguments[0] for _, *arguments in jobs.values()]
-    assert len(set(folders)) == len(folders)
-    for folder in folders:
-        assert folder.parent == run_folder
-        assert folder != run_folder
-    parts = [jobs[f"line{number}"] for number in range(LINE_PARTS)]
-    assert {band: part[1] for part in parts for band in part[5]} == part_folders(run_folder, LINE_PARTS)
-    assert [band for part in parts for band in part[5]] == list(range(BANDS))
-    assert all(part[6] == (FREQUENCY_GHZ,) for part in parts)
-    for name in ("dcc", "pump200", "force_top"):
-        assert (jobs[name][1] / ".spiceinit").is_file()
-
-
-def fake_blocks(monkeypatch, failing):
-    from benches import line, model, pfdcp
-
-    def part(folder, header, netlist, vdd, bands, frequencies, points):
-        if failing == "line":
-            raise SystemExit("line: ngspice failed, see line.log")
-        return []
-
-    def pump(folder, header, netlist, vdd, level):
-        if failing == "pump" and level > 0.4:
-            raise pfdcp.BenchError("ngspice failed on pump500")
-        return [0.0]
-
-    monkeypatch.setattr(line, "sweep_part", part)
-    monkeypatch.setattr(model, "pump_charge", pump)
-    monkeypatch.setattr(model, "force_level", lambda folder, header, netlist, vdd, port: (0.5, 1e-9))
-    monkeypatch.setattr(model, "dcc_time_constant", lambda folder, header, netlist, vdd: 50e-9)
-
-
-@pytest.mark.parametrize("failing, message", [("line", "line: ngspice failed"), ("pump", "model: ngspice failed")])
-def test_a_failed_block_run_fails_the_bench(run_folder, monkeypatch, failing, message):
-    from benches.model import main
-    fake_blocks(monkeypatch, failing)
-    with pytest.raises(SystemExit, match=message):
-        main()
+def test_a_run_that_aborts_is_run_again_and_the_last_failure_raised(tmp_path):
+    good = "* good deck\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"
+    bad = "* bad deck\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n"
+    assert "bad" not in blocks.run_until_done(tmp_path, "deck", [("", bad), ("_again", good)])
+    assert (tmp_path / "deck.log").is_file() and (tmp_path / "deck_again.log").is_file()
+    with pytest.raises(BlockError, match="deck_twice"):
+        blocks.run_until_done(tmp_path, "deck", [("", bad), ("_twice", bad)])

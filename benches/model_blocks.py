@@ -1,0 +1,623 @@
+"""Block decks of the model bench: the loaded line, the detector and pump, the forces and the dcc."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from benches.waves import crossings, need, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+TAPS = 8
+BANDS = 8
+
+INPUT_CM = 0.375
+INPUT_SWING = 0.1
+INPUT_RAMP = 37.5e-12
+INPUT_START = 20e-12
+OUTPUT_LOAD = "10f"
+PI_CODE = 4
+EDGE = 15e-12
+LOGIC_INPUT = "BUFx2_ASAP7_75t_R"
+DETECTOR_OUTPUTS = ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(TAPS)]
+
+# the divider, the detector and the pump hang on ck, refd and fbd, never on a tap
+LEFT_OUT = ("xdiv", "xbufdiv", "xpfd", "xretime", "xcp", "xfilter")
+
+LEAST_CURRENT = 1e-9
+FAILURE_SIGNS = ("timestep too small", "aborted", "simulation interrupted", "no such vector", "cannot compute",
+                 "op failed")
+
+
+class BlockError(Exception):
+    pass
+
+
+# netlist text
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def ports(path, cell):
+    """Port names of a subcircuit, so that decks connect by name and follow port changes."""
+    for line in joined(Path(path).read_text()).splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise BlockError(f"{path}: no subcircuit {cell}")
+
+
+def instance(name, cell, path, nets):
+    names = ports(path, cell)
+    missing = [port for port in names if port not in nets]
+    if missing:
+        raise BlockError(f"no net for port {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in names) + f" {cell}"
+
+
+def core_without_loop(path):
+    """dll_core with the blocks of LEFT_OUT removed, so that every tap keeps the product's cells."""
+    kept, removed = [], set()
+    for line in joined(Path(path).read_text()).splitlines():
+        name = line.split()[0].lower() if line.split() else ""
+        if name in LEFT_OUT:
+            removed.add(name)
+            continue
+        kept.append(line)
+    if removed != set(LEFT_OUT):
+        raise BlockError(f"{path}: no instance {', '.join(sorted(set(LEFT_OUT) - removed))}")
+    return kept
+
+
+def pi_controls(code):
+    """Select and weight levels of the interpolator at one code, by net name."""
+    segment, step = code >> 3, code & 7
+    even, odd = (segment // 2, segment // 2) if segment % 2 == 0 else ((segment // 2 + 1) % 4, segment // 2)
+    units = step if segment % 2 == 0 else 8 - step
+    levels = {"sel_even0": even & 1, "sel_even1": even >> 1, "sel_odd0": odd & 1, "sel_odd1": odd >> 1}
+    levels.update({f"w{k}": int(k < units) for k in range(8)})
+    return levels
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in points)
+
+
+def held(steps, ramp=10e-12):
+    """PWL points of a level that steps to each (time, value) in turn with a short ramp."""
+    points = [(0.0, steps[0][1])]
+    for time, value in steps[1:]:
+        points += [(time, points[-1][1]), (time + ramp, value)]
+    return points
+
+
+# the loaded line
+
+def forwarded_clock(high_times, period, invert=False):
+    """Differential half of the forwarded clock: cycle n is high for high_times[n], from a low start."""
+    sign = -1 if invert else 1
+    high, low = INPUT_CM + sign * INPUT_SWING, INPUT_CM - sign * INPUT_SWING
+    points = [(0.0, INPUT_CM), (INPUT_START, INPUT_CM), (INPUT_START + INPUT_RAMP / 2, low)]
+    for n, width in enumerate(high_times):
+        rise = INPUT_START + (n + 0.5) * period
+        points += [(rise - INPUT_RAMP / 2, low), (rise + INPUT_RAMP / 2, high),
+                   (rise + width - INPUT_RAMP / 2, high), (rise + width + INPUT_RAMP / 2, low)]
+    return pwl(points)
+
+
+def first_rise(period):
+    """Time at which the forwarded clock first rises."""
+    return INPUT_START + 0.5 * period
+
+
+def line_deck(header, netlist, vdd, period, high_times, vctrl_steps, band_steps, saved, out, max_step="2p",
+              klu=False):
+    """The product without its divider, detector and pump, vctrl held by the bench.
+
+    vctrl_steps and band_steps are (time, value) lists; the first entry of each holds from time 0.
+    The dcc holds trim at its centre.
+    """
+    lulvane = CIRCUITS / "lulvane.spice"
+    lines = ["* model bench: loaded line", f".include {header}", f".include {netlist}"]
+    lines += [f".include {CIRCUITS / name}" for name in ("dline.spice", "detect.spice")]
+    lines += core_without_loop(CIRCUITS / "dll_core.spice")
+    lines += [f".include {lulvane}", ""]
+    lines += ["vdd vdd 0 {vdd}", f"vctrl vctrl 0 pwl({pwl(held(vctrl_steps))})", ""]
+
+    # forwarded clock through 50 ohm
+    lines += [f"vinp inpsource 0 pwl({forwarded_clock(high_times, period)})",
+              f"vinn innsource 0 pwl({forwarded_clock(high_times, period, invert=True)})",
+              "rinp inpsource inp 50", "rinn innsource inn 50", ""]
+
+    # band bits and static controls through about 100 ohm
+    static = {"force_top": 0, "force_mid": 0, "rel": 0, "lead_q": 0, "dcc_hold": 1}
+    static.update(pi_controls(PI_CODE))
+    for bit in range(3):
+        levels = [(time, vdd if band >> bit & 1 else 0.0) for time, band in band_steps]
+        lines += [f"vband{bit} band{bit}source 0 pwl({pwl(held(levels))})",
+                  f"rband{bit} band{bit}source band{bit} {{100*res_scale}}"]
+    for net, level in static.items():
+        lines += [f"v{net} {net}source 0 {vdd if level else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
+
+    names = ports(lulvane, "lulvane")
+    outputs = [f"out{k}" for k in range(TAPS)] + ["sclk", "sclkb"]
+    known = set(static) | set(outputs) | set(DETECTOR_OUTPUTS) | {f"band{bit}" for bit in range(3)}
+    known |= {"inp", "inn", "vctrl", "ref", "clk625", "vdd"}
+    unknown = [port for port in names if port not in known and port != "vss"]
+    if unknown:
+        raise BlockError(f"lulvane port {', '.join(unknown)} has no net in the line deck")
+    lines += ["xdut " + " ".join("0" if port == "vss" else port for port in names) + " lulvane", ""]
+    lines += [f"cload{name} {name} 0 {{{OUTPUT_LOAD}*cap_scale}}" for name in outputs]
+    lines.append("cwireclk625 clk625 0 {0.15f*wire_scale}")
+
+    # an unloaded sampler output floats and the clock kicks it past the rails
+    for net in DETECTOR_OUTPUTS:
+        lines += [f"xlogic{net} 0 vdd {net} {net}logic {LOGIC_INPUT}",
+                  f"cwire{net}logic {net}logic 0 {{0.15f*wire_scale}}"]
+
+    high = " ".join(f"v(xdut.ph{k})={vdd}" for k in range(1, 5))
+    low = " ".join(f"v(xdut.ph{k})=0" for k in (5, 6, 7, 0))
+    lines.append(f".nodeset v(ref)={vdd} {high} {low}")
+    lines.append(".nodeset " + " ".join(f"v({net})=0" for net in DETECTOR_OUTPUTS))
+
+    # the receiver and the line find no operating point together unless the receiver's outputs are held
+    lines.append(".ic v(xdut.xcore.ck)={vdd} v(xdut.xcore.ckb)=0")
+    lines += [".options method=trap rshunt=1e9 itl4=100" + (" klu" if klu else ""), ""]
+
+    stop = first_rise(period) + len(high_times) * period
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saved), f"tran {max_step} {stop * 1e12:.1f}p 0 {max_step}",
+              f"wrdata {out} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# running
+
+CPU_SECONDS = {}
+
+
+def run(folder, name, text):
+    """Runs one deck in folder and returns what it printed; raises on an abort that ngspice reports with
+    exit 0. Warnings go to a file of their own so that they never split a printed result."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log, warnings = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as stream, open(warnings, "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=errors)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    content = log.read_text(errors="replace")
+    lowered = (content + warnings.read_text(errors="replace")).lower()
+    bad = [sign for sign in FAILURE_SIGNS if sign in lowered]
+    bad += [entry for entry in lowered.splitlines() if entry.startswith("error")]
+    if process.returncode != 0 or bad:
+        raise BlockError(f"ngspice failed on {name}: {bad[0] if bad else process.returncode}, see {log} and {warnings}")
+    return content
+
+
+def run_until_done(folder, name, decks):
+    """Runs each (suffix, deck) in turn until one ends without an abort; raises the last failure."""
+    failure = None
+    for suffix, text in decks:
+        try:
+            return run(folder, name + suffix, text)
+        except BlockError as error:
+            failure = error
+    raise failure
+
+
+# settled delay of a run of cycles after a step
+
+def settled(values, ratio):
+    """Final value of a first-order approach from its last two samples and the decay ratio a cycle."""
+    values = [value for value in values if math.isfinite(value)]
+    if len(values) < 2:
+        raise BlockError("under two cycles to settle from")
+    if not 0 <= ratio < 1:
+        raise BlockError(f"decay ratio {ratio} outside [0, 1)")
+    last, before = values[-1], values[-2]
+    return last + (last - before) * ratio / (1 - ratio)
+
+
+def decay_ratio(runs, least_step=1e-12):
+    """Median ratio of successive steps in the runs of per-cycle values that follow a step of vctrl."""
+    ratios = []
+    for values in runs:
+        for first, second, third in zip(values, values[1:], values[2:]):
+            step, next_step = second - first, third - second
+            if abs(step) >= least_step and step * next_step > 0:
+                ratios.append(next_step / step)
+    if len(ratios) < 2:
+        raise BlockError("too few settling steps to fit the bias's response")
+    ratio = float(np.median(ratios))
+    if not 0 < ratio < 1:
+        raise BlockError(f"the line settles with a ratio of {ratio:.3f} a cycle")
+    return ratio
+
+
+# per-cycle reads of the loaded line
+
+def rising(columns, name, vdd):
+    time, value = need(columns, "time", name)
+    return crossings(time, value, vdd / 2)
+
+
+def high_time(columns, name, vdd, start):
+    """High time of the first whole pulse of name that rises after start."""
+    time, value = need(columns, "time", name)
+    rises = crossings(time, value, vdd / 2)
+    falls = crossings(time, value, vdd / 2, rising=False)
+    rises = rises[rises >= start]
+    if not len(rises):
+        return math.nan
+    falls = falls[falls > rises[0]]
+    return float(falls[0] - rises[0]) if len(falls) else math.nan
+
+
+def cycle_reads(columns, vdd, period, cycles, start=0.0, tap="v(xdut.ph4)", fb="v(xdut.ph0)", ref="v(ref)",
+                ref_buffered="v(xdut.xcore.refd)", fb_buffered="v(xdut.xcore.fbd)"):
+    """For each input cycle from start: line delay D, the error of ph0 against the next ref rise at the
+    taps and at the detector buffers' outputs, and the high times of ph4 and ph0 that follow."""
+    ref_rises = rising(columns, ref, vdd)
+    ref_rises = ref_rises[ref_rises >= start]
+    tap_rises = rising(columns, tap, vdd)
+    fb_rises = rising(columns, fb, vdd)
+    ref_out = rising(columns, ref_buffered, vdd)
+    fb_out = rising(columns, fb_buffered, vdd)
+    if len(ref_rises) < cycles:
+        raise BlockError(f"ref rises {len(ref_rises)} times in {cycles} cycles")
+    reads = []
+    for n, start in enumerate(ref_rises[:cycles]):
+        read = {"ref_s": float(start)}
+        later = tap_rises[tap_rises > start]
+        read["delay_s"] = float(later[0] - start) if len(later) and later[0] - start < period else math.nan
+
+        # ph0 rises about T/2 + D after ref, near the next ref rise
+        after = fb_rises[fb_rises > start + period / 2]
+        following = ref_rises[ref_rises > start + period / 2]
+        if len(after) and len(following):
+            read["error_s"] = float(after[0] - following[0])
+            buffered_ref = ref_out[ref_out > following[0] - period / 2]
+            buffered_fb = fb_out[fb_out > after[0] - period / 4]
+            read["detector_error_s"] = (float(buffered_fb[0] - buffered_ref[0])
+                                        if len(buffered_ref) and len(buffered_fb) else math.nan)
+        else:
+            read["error_s"] = read["detector_error_s"] = math.nan
+        read["high4_s"] = high_time(columns, tap, vdd, start)
+        read["high0_s"] = high_time(columns, fb, vdd, start + period / 2)
+        reads.append(read)
+    return reads
+
+
+def flop_level(columns, name, vdd, times):
+    """Logic level of a flop output at each time."""
+    time, value = need(columns, "time", name)
+    return [int(np.interp(moment, time, value) > vdd / 2) for moment in times]
+
+
+def edge_between(errors, levels):
+    """Error midway between the two reads of a sweep across which a flop's output changes, and
+    the level it takes on the side of larger errors."""
+    pairs = sorted(zip(errors, levels))
+    edges = [((first[0] + second[0]) / 2, second[1]) for first, second in zip(pairs, pairs[1:])
+             if first[1] != second[1]]
+    if len(edges) != 1:
+        raise BlockError(f"the flop changes {len(edges)} times over the sweep, not once")
+    return edges[0]
+
+
+# clocks from a source through a real impedance
+
+def clock_pwl(rises, highs, vdd, stop):
+    points = [(0.0, 0.0)]
+    for rise, high in zip(rises, highs):
+        for moment, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (rise + high - EDGE / 2, vdd),
+                              (rise + high + EDGE / 2, 0.0)):
+            if moment > points[-1][0]:
+                points.append((moment, level))
+    points.append((stop, points[-1][1]))
+    return pwl(points)
+
+
+def driven(name, node, rises, highs, vdd, stop, ohms=500):
+    return [f"v{name} {name}source 0 pwl({clock_pwl(rises, highs, vdd, stop)})",
+            f"r{name} {name}source {node} {ohms}"]
+
+
+# detector and pump
+
+def pump_deck(header, netlist, vdd, level, offsets, period, out, settle_cycles=1, measure_cycles=1):
+    """Detector, retimer and pump released on ref, fed through the product's detector buffers, with vctrl
+    held at level; each offset of fb against ref holds for settle_cycles and then measure_cycles."""
+    detect = CIRCUITS / "detect.spice"
+    start = 3 * period
+    offset_list = [0.0] * 2 + [offset for offset in offsets for _ in range(settle_cycles + measure_cycles)]
+    ref = [start + n * period for n in range(len(offset_list))]
+    fb = [rise + offset for rise, offset in zip(ref, offset_list)]
+    stop = ref[-1] + 2 * period
+
+    # a step of the offset shortens the high phase before it, so no detector edge is lost
+    following = fb[1:] + [math.inf]
+    fb_highs = [min(period / 2, after - rise - period / 4) for rise, after in zip(fb, following)]
+
+    nets = {"ref": "ref", "fb": "fb", "clk625": "0", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
+    detector = []
+    for port in ports(detect, "detect"):
+        detector.append(nets.get(port, "0" if re.fullmatch(r"ph\d|band\d", port) else f"det_{port}"))
+    lines = ["* model bench: detector and pump", f".include {header}", f".include {netlist}",
+             f".include {detect}", ".options rshunt=1e9", "vsupply vdd 0 {vdd}"]
+    lines += driven("refin", "refa", ref, [period / 2] * len(ref), vdd, stop)
+    lines += driven("fbin", "fba", fb, fb_highs, vdd, stop)
+    lines += ["xbufref refa ref vdd 0 detbuf", "xbuffb fba fb vdd 0 detbuf",
+              "xdetect " + " ".join(detector) + " detect",
+              "cref ref 0 {1f*wire_scale}", "cfb fb 0 {1f*wire_scale}",
+              "vrel rel 0 {vdd}",
+              "xretime ref fb rel 0 en_ref en_fb vdd 0 retime",
+              "xpfd ref fb en_ref en_fb up upb dn dnb vdd 0 pfd",
+              "xbias vctrl vbn vbp vbcp vdd 0 rbias",
+              "xcp up upb dn dnb vbcp 0 0 vctrl vdd 0 cp",
+              "cvbcp vbcp 0 {1f*wire_scale}", "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}",
+              f"vhold vctrl 0 {level:.5f}"]
+    lines += [f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "en_ref", "en_fb")]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran 0.5p {stop * 1e12:.1f}p 0 1p", f"wrdata {out} v(ref) v(fb) i(vhold)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ref, offset_list
+
+
+def cycle_charges(columns, vdd, ref_times, offset_list, offsets, period, settle_cycles=1, measure_cycles=1):
+    """Net charge into vctrl a cycle (C) for each offset, from the source that holds vctrl."""
+    time, ref, fb, current = need(columns, "time", "v(ref)", "v(fb)", "i(vhold)")
+    ref_rises, fb_rises = crossings(time, ref, vdd / 2), crossings(time, fb, vdd / 2)
+    charges = {}
+    block = settle_cycles + measure_cycles
+    for group, offset in enumerate(offsets):
+        values = []
+        for n in range(2 + group * block + settle_cycles, 2 + (group + 1) * block):
+            r = ref_rises[np.argmin(abs(ref_rises - ref_times[n]))]
+            f = fb_rises[np.argmin(abs(fb_rises - ref_times[n] - offset_list[n]))]
+            if abs(r - ref_times[n]) > period / 4 or abs(f - ref_times[n] - offset_list[n]) > period / 4:
+                raise BlockError(f"no detector input edge near cycle {n}")
+            begin = (r + f) / 2 - period / 2 + 30e-12
+            inside = (time > begin) & (time < begin + period)
+            moments = np.concatenate(([begin], time[inside], [begin + period]))
+            # ngspice gives the current into the source's positive node, which is the pump's output
+            values.append(float(np.trapezoid(np.interp(moments, time, current), moments)))
+        charges[offset] = float(np.mean(values))
+    return charges
+
+
+# operating points: forces, pump currents, vctrl capacitance, bias response
+
+def pump_nets():
+    return ["xbias vctrl vbn vbp vbcp vdd 0 rbias",
+            "xcp up upb dn dnb vbcp force_top force_mid vctrl vdd 0 cp",
+            "xfilter vctrl vdd 0 cfilt",
+            "cvctrl vctrl 0 {1f*wire_scale}", "cvbcp vbcp 0 {1f*wire_scale}",
+            "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}",
+            # every starved cell on the bias, inputs held, so the bias sees the product's load
+            "vckp ckp 0 {vdd}", "vckn ckn 0 0", "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
+            "xpre ckp ckn ref refb vbn vbp vdd 0 dstage",
+            "xline ref refb vbn vbp band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dline",
+            "xdelayref ref refdelayed vbn vbp band0 band1 band2 vdd 0 wdelay",
+            "xdelayfb ph0 fbdelayed vbn vbp band0 band1 band2 vdd 0 wdelay"]
+
+
+def force_deck(header, netlist, vdd, force_hz=100e6):
+    """Each force alone on a free vctrl: the level it holds and the admittance it shows there."""
+    lines = ["* model bench: forces", f".include {header}", f".include {netlist}",
+             f".include {CIRCUITS / 'dline.spice'}", ".options rshunt=1e9", "vsupply vdd 0 {vdd}",
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "vtop force_top 0 0", "vmid force_mid 0 0", "iprobe 0 vctrl dc 0 ac 1"] + pump_nets()
+    lines += [".control", "set num_threads=1"]
+    for port, source in (("top", "vtop"), ("mid", "vmid")):
+        lines += [f"alter {source} dc={vdd}", "op", f"echo force {port} level $&v(vctrl)",
+                  f"ac lin 1 {force_hz:g} {force_hz:g}",
+                  "let conductance = real(1 / v(vctrl))", "let susceptance = imag(1 / v(vctrl))",
+                  f"echo force {port} admittance $&conductance $&susceptance",
+                  f"alter {source} dc=0", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def levels_deck(header, netlist, vdd, levels, bias_level, capacitance_hz=1e9):
+    """At each vctrl level the pump's up and down currents and the capacitance on vctrl, and at
+    bias_level the bias's response to vctrl over frequency."""
+    lines = ["* model bench: pump currents, vctrl capacitance, bias response", f".include {header}",
+             f".include {netlist}", f".include {CIRCUITS / 'dline.spice'}", ".options rshunt=1e9",
+             "vsupply vdd 0 {vdd}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "vtop force_top 0 0", "vmid force_mid 0 0", f"vhold vctrl 0 dc {levels[0]:.5f} ac 1"] + pump_nets()
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for level in levels:
+        lines += [f"alter vhold dc={level:.5f}", "op", f"echo pump idle {level:.5f} $&i(vhold)",
+                  f"alter vup dc={vdd}", "alter vupb dc=0", "op", f"echo pump up {level:.5f} $&i(vhold)",
+                  "alter vup dc=0", f"alter vupb dc={vdd}",
+                  f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", f"echo pump dn {level:.5f} $&i(vhold)",
+                  "alter vdn dc=0", f"alter vdnb dc={vdd}",
+                  f"ac lin 1 {capacitance_hz:g} {capacitance_hz:g}",
+                  f"let capacitance = imag(-i(vhold)) / (2 * pi * {capacitance_hz:g})",
+                  f"echo cap {level:.5f} $&capacitance", "destroy all"]
+        if level == bias_level:
+            lines += ["ac dec 10 1e7 1e11", "let bn = mag(v(vbn))", "let bp = mag(v(vbp))",
+                      "wrdata bias.dat bn bp", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BlockError(f"unparsed {what} {text!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{what} is not finite")
+    return value
+
+
+def read_forces(log, force_hz=100e6):
+    """Level (V) and time constant (s) of each force from the force deck's log."""
+    found = {}
+    for port in ("top", "mid"):
+        level = re.search(rf"(?m)^force {port} level\s+(\S+)\s*$", log)
+        admittance = re.search(rf"(?m)^force {port} admittance\s+(\S+)\s+(\S+)\s*$", log)
+        if not level or not admittance:
+            raise BlockError(f"the force run printed no {port} level or admittance")
+        conductance = number(admittance[1], "conductance")
+        capacitance = number(admittance[2], "susceptance") / (2 * math.pi * force_hz)
+        if conductance <= 0 or capacitance <= 0:
+            raise BlockError(f"the {port} force shows G = {conductance:.3e} S and C = {capacitance:.3e} F")
+        found[port] = (number(level[1], "force level"), capacitance / conductance)
+    return found
+
+
+def trim_deck(header, netlist, vdd, trim_hz=1e6):
+    """Capacitance on trim with the dcc running, its trim held, and the receiver's trim input on it."""
+    lines = ["* model bench: capacitance on trim", f".include {header}", f".include {netlist}",
+             ".options rshunt=1e9", "vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
+             "vph0 ph0 0 0", "vph4 ph4 0 {vdd}", f"vrxin rxin 0 {INPUT_CM}",
+             "xdcc ph0 ph4 low high low trim vdd 0 dcc", "vtrim trim 0 dc {vdd/2} ac 1",
+             "xrx rxin rxin trim rxck rxckb vdd 0 rx", "ctrim trim 0 {1f*wire_scale}",
+             ".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}",
+             ".control", "set num_threads=1", f"ac lin 1 {trim_hz:g} {trim_hz:g}",
+             f"let capacitance = imag(-i(vtrim)) / (2 * pi * {trim_hz:g})",
+             "echo trim capacitance $&capacitance", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_trim_capacitance(log):
+    found = re.search(r"(?m)^trim capacitance\s+(\S+)\s*$", log)
+    if not found:
+        raise BlockError("the trim run printed no capacitance")
+    return number(found[1], "trim capacitance")
+
+
+def read_levels(log, levels):
+    """Up and down currents (A, into vctrl and out of it) and capacitance (F) at each level."""
+    rows = {}
+    for level in levels:
+        key = f"{level:.5f}"
+        row = {}
+        for state in ("idle", "up", "dn"):
+            found = re.search(rf"(?m)^pump {state} {key}\s+(\S+)\s*$", log)
+            if not found:
+                raise BlockError(f"no {state} current at {key} V")
+            # the source's current flows into its positive node, which is the pump's output
+            row[state] = number(found[1], "pump current")
+        found = re.search(rf"(?m)^cap {key}\s+(\S+)\s*$", log)
+        if not found:
+            raise BlockError(f"no capacitance at {key} V")
+        row["up_a"] = row["up"] - row["idle"]
+        row["down_a"] = row["idle"] - row["dn"]
+        row["capacitance_f"] = number(found[1], "capacitance")
+        if min(row["up_a"], row["down_a"]) < -LEAST_CURRENT or row["capacitance_f"] <= 0:
+            raise BlockError(f"pump or filter without sign at {key} V: {row}")
+
+        # below the window the bias and so the pump turn off
+        row["up_a"], row["down_a"] = max(row["up_a"], 0.0), max(row["down_a"], 0.0)
+        rows[level] = row
+    return rows
+
+
+def bias_corner(path):
+    """-3 dB frequency (Hz) of the slower of vbn and vbp against vctrl, from an ac sweep."""
+    columns = read_wrdata(path)
+    frequency = columns.get("frequency")
+    if frequency is None:
+        raise BlockError(f"{path}: no frequency column")
+    corners = []
+    for name in ("bn", "bp"):
+        if name not in columns:
+            raise BlockError(f"{path}: no column {name}")
+        gain = columns[name] / columns[name][0]
+        below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+        if not len(below) or below[0] == 0:
+            raise BlockError(f"{path}: {name} does not fall 3 dB inside the sweep")
+        k = below[0]
+        share = (gain[k - 1] - 1 / math.sqrt(2)) / (gain[k - 1] - gain[k])
+        corners.append(float(10 ** (math.log10(frequency[k - 1]) + share * math.log10(frequency[k] / frequency[k - 1]))))
+    return min(corners)
+
+
+# duty correction
+
+def dcc_deck(header, netlist, vdd, period, mid_v, skew=2e-12, trim_step=0.05, cycles=8, max_step="2p"):
+    """The dcc's output current against the high-time difference of ph4 and ph0, and the receiver's
+    high time of ref against trim, each on the product's cells."""
+    start = 2 * period
+    rises = [start + n * period for n in range(cycles)]
+    stop = rises[-1] + period
+    lines = ["* model bench: duty correction", f".include {header}", f".include {netlist}",
+             ".options rshunt=1e9", "vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
+             f"vmidlevel vctrl 0 {mid_v:.5f}",
+             "xbias vctrl vbn vbp vbcp vdd 0 rbias", "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}"]
+    initial = []
+
+    # the dcc against a long ph4 and a long ph0, trim held at the centre
+    for name, difference in (("long4", skew), ("long0", -skew)):
+        high4 = period / 2 + difference / 2
+        lines += driven(f"ph4{name}", f"ph4{name}", rises, [high4] * cycles, vdd, stop)
+        lines += driven(f"ph0{name}", f"ph0{name}", [rise + high4 for rise in rises],
+                        [period - high4] * cycles, vdd, stop)
+        lines += [f"xdcc{name} ph0{name} ph4{name} low high low trim{name} vdd 0 dcc",
+                  f"vtrim{name} trim{name} 0 {{vdd/2}}",
+                  f"xrx{name} rxin rxin trim{name} rxck{name} rxckb{name} vdd 0 rx"]
+        initial += [f"v(xrx{name}.ya)=0", f"v(xrx{name}.yb)={{vdd}}",
+                    f"v(xdcc{name}.low0)={vdd * (1 - (period - high4) / period):.5f}",
+                    f"v(xdcc{name}.low4)={vdd * (1 - high4 / period):.5f}"]
+    lines += [f"vrxin rxin 0 {INPUT_CM}"]
+
+    # ref's high time at two trims, the receiver driving pre with its band loads
+    lines += ["vband band 0 0"]
+    for name, trim in (("under", -trim_step), ("over", trim_step)):
+        lines += [f"vinp{name} inpsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period)})",
+                  f"vinn{name} innsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period, True)})",
+                  f"rinp{name} inpsource{name} inp{name} 50", f"rinn{name} innsource{name} inn{name} 50",
+                  f"vtrim{name} trim{name} 0 {{vdd/2{trim:+.4f}}}",
+                  f"xrx{name} inp{name} inn{name} trim{name} ck{name} ckb{name} vdd 0 rx",
+                  f"xpre{name} ck{name} ckb{name} ref{name} refb{name} vbn vbp vdd 0 dstage",
+                  f"xloadref{name} ref{name} band band band 0 bandload",
+                  f"xloadrefb{name} refb{name} band band band 0 bandload",
+                  f"xbufref{name} ref{name} refd{name} vdd 0 detbuf",
+                  f"xbufrefb{name} refb{name} refbd{name} vdd 0 detbuf",
+                  f"cref{name} ref{name} 0 {{1f*wire_scale}}", f"crefb{name} refb{name} 0 {{1f*wire_scale}}"]
+        initial += [f"v(ck{name})={{vdd}}", f"v(ckb{name})=0"]
+    lines += [".ic " + " ".join(initial)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {max_step} {stop * 1e12:.1f}p 0 {max_step}",
+              "wrdata dcc.dat i(vtrimlong4) i(vtrimlong0) v(refunder) v(refover)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dcc_time_constant(capacitance, columns, vdd, period, skew=2e-12, trim_step=0.05, measure_cycles=4):
+    """Time constant (s) of the duty loop: trim capacitance over the dcc's gain times the receiver's."""
+    time = need(columns, "time")[0]
+    begin = time[-1] - measure_cycles * period
+    inside = time >= begin
+
+    def mean(name):
+        value = need(columns, name)[0]
+        return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    # the source's current flows into its positive node, which is the dcc's output
+    gain = (mean("i(vtrimlong4)") - mean("i(vtrimlong0)")) / (2 * skew)
+    highs = {}
+    for name in ("refunder", "refover"):
+        value = need(columns, f"v({name})")[0]
+        rises = crossings(time, value, vdd / 2)
+        falls = crossings(time, value, vdd / 2, rising=False)
+        rises = rises[rises >= begin - period]
+        widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+        if len(widths) < 2:
+            raise BlockError(f"{name} has under two whole pulses")
+        highs[name] = float(np.mean(widths))
+    duty_gain = (highs["refover"] - highs["refunder"]) / (2 * trim_step)
+    if capacitance <= 0 or gain >= 0 or duty_gain <= 0:
+        raise BlockError(f"the duty loop has no negative feedback: C {capacitance:.3e} F, dcc {gain:.3e} A/s, "
+                         f"receiver {duty_gain:.3e} s/V")
+    # ph4's high time follows ref's and ph0's falls by as much, so their difference moves twice as far
+    return capacitance / (-gain * 2 * duty_gain), capacitance, gain, duty_gain
