@@ -93,11 +93,11 @@ For code c (0 to 63) the segment is p = c >> 3 and the step k = c & 7, so the ou
 Testbench
 ~~~~~~~~~
 
-``benches/interp.py`` drives the pi from the product itself. It builds the line bench's deck, which is the whole ``lulvane`` with the divider, detector, retimer, pump and filter taken out and vctrl held by the bench, so every tap carries the next stage, the pi, an ``obuf``, the order samplers, the detector buffer or its dummy and the route loads, and ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The bench adds the logic's input, a kit ``BUFx2_ASAP7_75t_R``, on every detector output (``order0`` to ``order7``, ``lead``, ``win_early`` and ``win_late``), because the samplers' dynamic outputs left open swing beyond the rails and made ngspice abort at ff. The forwarded clock arrives through 50 ohm with 37.5 ps edges, the dcc is held at its centre trim, and the pi's selects and weights are driven through 100 ohm, replacing the line bench's fixed code.
+``benches/interp.sp`` is a plain ngspice deck with ``benches/interp_post.py`` as its post script. It runs the loaded line of the line bench (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim, pre, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, the detector buffer or its dummy, the samplers and window flops of ``detect`` (each output into a kit ``BUFx2_ASAP7_75t_R``), the pi, an ``obuf`` with 10 fF and the route loads. ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The forwarded clock is 200 mV peak differential about 0.375 V through 50 ohm with 37.5 ps edges, starting at its common mode. The band bits and the pi's selects and weights come through 100 ohm.
 
-The bench finds its own operating point at whatever corner it runs. Short reads of the same deck, 3.75 periods long as in the line bench, carry out the sequencer's band search at the pump's mid-window level (vdd/2): a binary search in three reads for the slowest band whose delay from ref to ph4 is under T/2, with band 0 read again at the window top when it is late at mid-window. vctrl for 100 ps in that band is then found by regula falsi inside the window. The short reads land about 3 ps short of the delay that the line keeps in a long run, so the final vctrl comes from reads of 16 periods, stepped by the slope of the short reads until the delay is within 0.2 ps of 100 ps.
+The deck finds its own operating point at whatever corner it runs, by the sequencer's rule, in its control block. A binary search of three reads at vdd/2 takes the slowest band whose delay from ref to ph4 is under 100 ps (a band that does not swing reads late). When no band is early there, band 0 is read again at the window top and taken if it is early. vctrl is then stepped by the secant rule until the band's delay is within 0.2 ps of 100 ps. Each read is a transient of 7 periods from its own operating point, and its delay is the limit of the last three periods' delays taken as a geometric series (failure note "Line reads short of the settled delay"). The sweep then runs from the operating point at the vctrl found.
 
-The sweep holds code 0 for 16 periods, steps up through all 64 codes and round the wrap, then down through all 64 codes, two periods a code, with every select moved in the order above. Controls switch 60 ps after a period boundary with 15 ps edges. The delay of each ``out`` rising edge is taken from the last rising edge of ph0, and each code's delay is that of the last edge while the code is held. With ``--taps inverters`` the pi alone runs on eight pulse sources through 300 ohm and CMOS inverters (3 and 4 fins, 4 fF of route each), which separates the pi from the line.
+The code sources are written by ``benches/interp_codes.py`` into ``benches/interp_codes.spice``. The sweep holds code 0 for 16 periods, steps up through all 64 codes and round the wrap, and then down through all 64 codes back to 0, two periods a code, so every segment boundary is crossed both ways. Controls switch 60 ps after a period boundary with 15 ps edges, and a select moves only while its side carries no weight, half a period after the weights going up and half a period before them otherwise. The delay of each ``out`` rising edge is taken from the last rising edge of ph0, and each code's delay is that of the last edge while the code is held.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -106,32 +106,34 @@ The sweep holds code 0 for 16 periods, steps up through all 64 codes and round t
    * - Figure
      - Meaning
    * - inl_lsb
-     - largest deviation from ideal 3.125 ps steps with the mean removed (gain is not removed), the worse of the two sweeps
+     - largest deviation of a sweep's 64 codes from ideal 3.125 ps steps, mean removed (gain is not removed), the worse of the two sweeps
    * - dnl_lsb
-     - largest deviation of a held code's step from 1 LSB, the wrap included
+     - largest deviation of a held code's step from 1 LSB, the wrap included, the worse of the two sweeps
+   * - min_step_lsb
+     - smallest step between adjacent codes, from the last edge of one code to the last edge of the next, signed in the direction of travel, over both sweeps
    * - max_step_lsb
-     - largest change between any two successive ``out`` edges during both sweeps, so each segment boundary is crossed both ways with its select change. A missing or extra edge counts as half a period
+     - the larger of the largest held step and the largest change between successive ``out`` edges from the last edge of one code through every edge of the next, over the same steps; a missing or extra edge counts as half a period. The former bench took successive edges only, which splits a step that lands over two edges
+   * - max_held_step_lsb
+     - largest of the held steps that give min_step_lsb
    * - sweep_gap_lsb
      - largest difference between a code's delay in the up and the down sweep
-   * - mux_skew_ps
-     - difference of the mean latencies of the four odd and the four even taps' paths, from the codes 8p, each against its own tap's rising edge
    * - tap_grid_ps
      - largest deviation of the eight taps' rising edges from an even grid through their mean
    * - sum_edge_ps
      - 10 to 90% rise of the summing node ``sump`` at code 0
-   * - line_band, vctrl_v
-     - operating point found by the bench (line only)
+   * - line_band, vctrl_v, lock_read_ps
+     - operating point found by the deck, and the settled delay of its last read
    * - line_delay_ps
-     - median delay from ref to ph4 over the sweep (line only)
-   * - pi_power_mw
-     - the pi's own supply (``--taps inverters`` only)
+     - median delay from ref to ph4 over the sweep
+   * - reads, cpu_min
+     - reads made before the sweep, and CPU minutes of ngspice's analyses (operating points and transients), which leave out its start-up of about a second
 
 Results
 ~~~~~~~
 
-Every figure below is from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim`` of this bench at each corner on a private copy of the configuration whose interp entry also carries ``BUFx2_ASAP7_75t_R`` (runs tt1, ss1 and ff3). No deck of these runs aborted at the 2 ps ceiling. The CPU time includes the operating-point reads (8 at tt, 9 at ss and 11 at ff).
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml interp --corner CORNER -j 1`` in the run folders build/h_lp/interp_tt2, build/h_lp/interp_ss and build/h_lp/interp_ff. No transient of these runs aborted at the 2 ps ceiling.
 
-.. list-table:: ``interp`` bench on the product deck
+.. list-table:: ``interp`` bench
    :header-rows: 1
 
    * - Figure
@@ -139,160 +141,116 @@ Every figure below is from transistors on the schematic netlists (0.15 fF on eve
      - ss
      - ff
    * - line_band
-     - 3
+     - 2
      - 1
      - 4
    * - vctrl_v
-     - 0.3542
-     - 0.3225
-     - 0.3592
+     - 0.3289
+     - 0.3227
+     - 0.3595
+   * - lock_read_ps
+     - 99.97
+     - 100
+     - 100
    * - line_delay_ps
-     - 99.94
-     - 99.93
-     - 99.95
+     - 99.78
+     - 99.88
+     - 99.87
    * - inl_lsb
-     - 1.069
-     - 0.891
-     - 1.235
+     - 1.084
+     - 0.8828
+     - 1.223
    * - dnl_lsb
-     - 0.516
-     - 0.874
-     - 0.632
+     - 0.5128
+     - 0.8754
+     - 0.6278
+   * - min_step_lsb
+     - 0.4872
+     - 0.1903
+     - 0.3722
    * - max_step_lsb
-     - 1.368
-     - 1.307
-     - 1.536
+     - 1.411
+     - 1.637
+     - 1.549
+   * - max_held_step_lsb
+     - 1.411
+     - 1.637
+     - 1.549
    * - sweep_gap_lsb
-     - 0.633
-     - 0.874
-     - 0.418
-   * - mux_skew_ps
-     - 1.63
-     - 1.04
-     - 3.10
+     - 0.6247
+     - 0.8735
+     - 0.4168
    * - tap_grid_ps
-     - 1.94
-     - 2.52
-     - 2.42
+     - 1.88
+     - 2.496
+     - 2.394
    * - sum_edge_ps
-     - 53.7
-     - 63.2
-     - 44.9
-   * - ngspice CPU minutes
-     - 22.5
-     - 22.7
-     - 21.4
+     - 54.04
+     - 63.23
+     - 44.85
+   * - reads
+     - 5
+     - 5
+     - 5
+   * - cpu_min
+     - 21.6
+     - 25.91
+     - 24.7
 
-Against the earlier runs without the load on the detector outputs (INL 1.066 LSB at tt and 0.889 LSB at ss), the load moved every figure at tt and ss by under 0.011 LSB, 0.03 ps and 0.3 mV. At ff the 16-period reads found the same operating point as the aborted run (band 4, 0.359 V, 100.02 ps). The older bench, with stand-in tap loads and the pi before attempts 2 and 3, gave an INL of 1.003 LSB and a largest step of 1.402 LSB at ff.
+With settled reads the band search takes band 2 at tt, band 1 at ss and band 4 at ff. Band 3, which the former bench chose at tt from reads 3.75 periods into their runs, reads about 1.6 ps late at vdd/2 once settled.
 
-Taps of these runs, from ph0 to ph1 first (ps):
+Comparison with the whole-product deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The former bench ran the same circuit as the present deck, and swept the same codes at the same pace, but found its operating point from reads 3.75 periods into their runs. To compare like with like at tt, the present deck was run with its search replaced by the former bench's operating point (band 3 at 0.3542 V), and its sweep was measured by the former bench's measurement code (build/h_lp/interp_full_tt, transistors). At ss and ff the bench's own search lands within 0.3 mV of the former operating point (band 1 at 0.3227 V against 0.3225 V at ss, band 4 at 0.3595 V against 0.3592 V at ff), so its own runs are compared there. The stated tolerance is 0.1 LSB for INL. Every INL lies within 0.012 LSB of the former figure and every line delay within 0.08 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ph0-1
-     - ph1-2
-     - ph2-3
-     - ph3-4
-     - ph4-5
-     - ph5-6
-     - ph6-7
-     - ph7-0
-   * - tt
-     - 24.9
-     - 23.5
-     - 27.7
-     - 24.8
-     - 23.0
-     - 23.8
-     - 27.3
-     - 25.0
-   * - ss
-     - 23.1
-     - 26.2
-     - 25.2
-     - 26.9
-     - 20.4
-     - 25.8
-     - 25.8
-     - 26.5
-   * - ff
-     - 25.9
-     - 22.1
-     - 29.0
-     - 23.7
-     - 24.3
-     - 22.6
-     - 28.3
-     - 24.2
-
-With the line, most of the INL comes from the taps. At tt and ff the third stage (ph2 to ph3, and ph6 to ph7) is 2.3 to 4.0 ps slow, and at ss the fifth gap (ph4 to ph5) is 4.6 ps short. In an earlier tt run the complement of each even tap fell 2.2 to 4.0 ps after the tap rose, against under 0.6 ps for the odd taps. The pi responds to the crossing of a tap and its complement, so that skew, not the mux, gives the ``mux_skew_ps`` of 1 to 3.1 ps. On ideal taps the pi before attempts 2 and 3 gives an INL of 0.43 LSB and an even-odd difference of 0.03 ps.
-
-.. list-table:: ``interp`` bench with ``--taps inverters`` (the pi alone, before attempts 2 and 3, sim at tt)
-   :header-rows: 1
-
    * - Figure
-     - tt
+     - tt, former
+     - tt, present
+     - ss, former
+     - ss, present
+     - ff, former
+     - ff, present
    * - inl_lsb
-     - 0.430
+     - 1.069
+     - 1.071
+     - 0.8905
+     - 0.8828
+     - 1.235
+     - 1.223
    * - dnl_lsb
-     - 0.525
-   * - max_step_lsb
-     - 1.405
-   * - sweep_gap_lsb
-     - 0.491
-   * - mux_skew_ps
-     - 0.034
+     - 0.516
+     - 0.5163
+     - 0.874
+     - 0.8754
+     - 0.632
+     - 0.6278
    * - sum_edge_ps
-     - 35.4
-   * - pi_power_mw
-     - 0.069
-
-The specification's INL limit of 2 LSB is met at tt, ss and ff on the product deck. A unit cell with its weight inputs swapped sits on the wrong side at every code, so each code moves by about one unit step, with the sign changing where the weight passes that unit. From the measured code delays of an earlier ss run, such a swap raises the up sweep's INL from 0.87 to between 1.67 and 1.76 LSB (estimate from shifting each code by one unit, not a simulation of the fault), and it makes one step in every segment go backwards, a DNL of about 2 LSB.
+     - 53.74
+     - 53.74
+     - 63.23
+     - 63.23
+     - 44.85
+     - 44.85
+   * - line_delay_ps
+     - 99.94
+     - 99.95
+     - 99.93
+     - 99.88
+     - 99.95
+     - 99.87
 
 Code step
 ~~~~~~~~~
 
-The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A largest step of at most 1 LSB therefore needs every step to be exactly 1 LSB, and any DNL at all puts ``max_step_lsb`` above 1. The project's aim of a largest step of 1 LSB (row pi_step) is therefore out of reach, and the work below brings the largest step down as far as three attempts could.
+The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A largest step of at most 1 LSB therefore needs every step to be exactly 1 LSB, and any DNL at all puts ``max_step_lsb`` above 1, so the project's row pi_step is out of reach as written. The design aims at every step between 0.5 and 1.5 LSB at every corner instead. The three attempts on the largest step are recorded in "pi_step, attempt 1: output self-bias resistors", "pi_step, attempt 2: larger summing capacitors" and "pi_step, attempt 3: smaller end units". Attempts 2 and 3 are in the present design.
 
-The pi alone separates the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB and an even-odd path difference of only 0.03 ps, so the mux paths are matched and the step comes from the pi's weighting and from the bench's pace. The 3.6 ps that the earlier bench printed as a mux skew at ff was the line's tap spacing, which that figure did not separate. With six periods a code in place of two, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB, so the unit that empties a side moved the edge further than any other unit. The up and down sweeps of the short sweep described below then differed by at most 0.24 LSB instead of 0.41 LSB, which shows that two periods a code leave part of each step unsettled. The product holds a code for 32 periods, so the bench's figure is the harsher one.
+The pi alone on inverter taps separated the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB before the attempts and an even-odd path difference of only 0.03 ps, so the mux paths are matched. With six periods a code, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB before attempt 3, and 0.76 to 0.99 LSB after it. Two periods a code leave part of each step unsettled (the up and down sweeps of a short sweep differed by 0.41 LSB at two periods and 0.24 LSB at six), and the product holds a code for 32 periods, so the bench's figure is the harsher one.
 
-Three attempts were made on the pi alone at tt, with a short sweep (codes 0 to 24 and back, two periods a code) that reproduces the full sweep's largest step of 1.405 LSB. Each figure is from transistors on the schematic netlist, run with the bench's own ``--taps inverters`` deck.
-
-.. list-table:: Attempts on the largest code step (pi alone, tt, short sweep)
-   :header-rows: 1
-   :widths: 8 44 16 16 16
-
-   * - Attempt
-     - Change
-     - max_step_lsb
-     - largest held step, up sweep (LSB)
-     - sum_edge_ps
-   * - none
-     - as drawn before (2 fF summing capacitors, eight 3-fin units)
-     - 1.405
-     - 1.24
-     - 35.4
-   * - 1
-     - self-bias resistors of the output inverters 400 kohm to 2 Mohm, against the difference of the up and down sweeps
-     - 1.408
-     - 1.19
-     - 35.1
-   * - 2
-     - summing capacitors 2 fF to 4 fF, so that the edges of adjacent taps overlap more
-     - 1.347
-     - 1.27
-     - 46.8
-   * - 3
-     - attempt 2, with the end units 0 and 7 at 2 fins instead of 3
-     - 1.284
-     - 1.15
-     - 46.5
-
-Attempt 1 left the largest step where it was and made the first codes start 4 LSB off, because the output inverters then take several nanoseconds to settle after start-up, so it was dropped. Attempts 2 and 3 were kept. With them the step into a new segment is 0.76 to 0.99 LSB, and the steps above 1 LSB that remain lie inside the segments, where the up and down sweeps still differ by up to 0.37 LSB.
-
-On the product deck the largest step is 1.37 LSB at tt, 1.31 LSB at ss and 1.54 LSB at ff. There the line's taps set it, because a segment as wide as the 27.7 ps between ph2 and ph3 at tt (26.9 ps between ph3 and ph4 at ss, 29.0 ps between ph2 and ph3 at ff) already gives steps of 1.08 to 1.16 LSB on average.
+On the loaded line the smallest and largest steps are 0.4872 and 1.411 LSB at tt, 0.1903 and 1.637 LSB at ss, 0.3722 and 1.549 LSB at ff. The aim of every step between 0.5 and 1.5 LSB is missed at every corner. The smallest step lies under 0.5 LSB at tt, ss and ff, and the largest above 1.5 LSB at ss and ff. A segment as wide as the widest tap gap (27.7 ps at tt, 26.6 ps at ss, 29.1 ps at ff, line bench) gives steps of 1.07 to 1.16 LSB on average, and the rest of the spread comes from the pi's weighting and from steps still settling after two periods (dnl_lsb of 0.51 to 0.88).
 
 Not yet covered
 ~~~~~~~~~~~~~~~
@@ -301,7 +259,7 @@ Not yet covered
 * No mismatch run has been made, so the effect of unit-source mismatch (2 and 3 fins at 42 nm) on INL is not known.
 * The controls follow the testbench's timing, two periods a code, not the logic's clk625 timing of one code every 32 periods.
 * The corner crossings (slow and cold, fast and hot at low supply) have not been run.
-* A deck that aborts at the 2 ps ceiling is run again at 1 ps. With the detector outputs loaded, no deck of the runs above needed it.
+* The bench takes about 22 to 26 CPU minutes a corner, against a share of 4. The sweep of 129 codes after 16 periods of settling is 55 ns of the loaded line and takes most of them. Several pi instances on one line would shorten it, but each adds two 6-fin gates to every tap, about a fifth of a tap's gate load outside its band load, so the taps would no longer be the product's.
 
 
 Divide-by-8

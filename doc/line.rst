@@ -85,15 +85,19 @@ Ports
 Line bench
 ----------
 
-The ``line`` bench runs the product itself. It instantiates ``lulvane`` from ``circuits/lulvane.spice`` with ``dll_core`` taken from ``circuits/dll_core.spice`` at the time the deck is built, less the divider, its dummy detector buffer, the detector, the release retimer, the pump and the filter capacitor. Those blocks hang on ck, refd and fbd and never on a tap, and leaving them out saves about a third of the CPU. Every tap therefore carries exactly the product's cells: the next stage, its band load, a detector buffer (the real one on ph0, a dummy elsewhere), the clock pin of one order sampler and the data pin of another, the interpolator's input pair, an output buffer with 10 fF, the dcc inputs on ph0 and ph4, and the route loads. The early/late, lag and window flops and the window delays stay on refd and fbd.
+``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, a detector buffer (the real one on ref and ph0, a dummy elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, an ``obuf`` with 10 fF on each tap, the dcc inputs on ph0 and ph4 and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
 
-The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%), into the receiver and the conditioning stage. vctrl is held by a source. The band bits and the static controls come through 100 ohm (rel, lead_q, force_top and force_mid low, dcc_hold high so trim sits at its centre, interpolator at code 4). The input starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first.
+The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings").
 
-The bench needs three aids to find an operating point (failure note "Line bench found no operating point with the product's cells"). The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, and every node carries 1 Gohm to ground. Transients use trap with a 2 ps step ceiling and ``itl4=100``. Ceilings of 3 and 4 ps aborted, and at ff a few points abort at 2 ps, so every point whose transient aborted or whose operating point failed is run once more alone with a 1 ps ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings"). The bench prints the count as rerun_points, and it fails when a rerun aborts too or when ngspice exits with an error.
+The deck's control block makes every read in one ngspice session, each from its own operating point. A read runs 5 periods at 3 GHz or 7 at 5 GHz. D is the time from a rising edge of ref to the matching rising edge of ph4 at vdd/2, paired by count, on each of the last three periods, and the read's delay is the limit of those three taken as a geometric series, because the starved rails take several periods to settle (failure note "Line reads short of the settled delay"). A read whose last two periods differ by more than 0.1 ps and that does not shrink by a steady ratio fails, and so does a read where ref or ph4 stays more than 10% of vdd away from a rail over its last three periods, except in the band search, where such a band reads late.
 
-The sweep runs as four ngspice sessions of two consecutive bands each (``part0`` to ``part3`` in the run folder), started together with one thread each. Each session reruns its own aborted points, and a session that exits with an error, a rerun that aborts too or a missing point file fails the bench. The split leaves every point unchanged. The tt run build/h_par/line_tt (transistors, schematic netlists) matches the single-session run build/s3/line_tt within 0.0001 ps at all 72 points, although build/s3/line_tt ran without ngspice's ``klu`` solver. It took 6.3 minutes of wall time for 22.9 CPU minutes, which the bench prints as cpu_min.
+The reads, in order:
 
-D is the time from a rising edge of ref to the matching rising edge of ph4, at vdd/2, paired by count from a start where both sit at one level. It is taken on the last pair whose ref edge comes after the settling time, 2.25 cycles into a 3.75-cycle run at 5 GHz and 3.25 cycles into a 4.75-cycle run at 3 GHz. A point where ref or ph4 fails to reach 10% of either rail after that has no delay. At 5 GHz the bench sweeps vctrl over 7 points from 0.2 V to vdd - 0.2 V in every band, and at 3 GHz it runs the two ends of the window. Each point runs from its own operating point, since the bias takes about a nanosecond to settle after a step of vctrl.
+* at 3 GHz, every band at vctrl = 0.2 V and at vdd - 0.2 V (16 reads)
+* at 5 GHz, band 0 at vdd - 0.2 V
+* the band search at vdd/2, by the sequencer's rule: a binary search of three reads for the slowest band under 100 ps, then band 0 at vdd/2 if no band was early (band 0 is then taken if it is early at the window top)
+* vctrl stepped by the secant rule in the chosen band until D is within 0.2 ps of 100 ps (the first step assumes 0.3 ns/V)
+* 12 periods at that vctrl, whose waveforms give the tap figures over the last whole period
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +114,31 @@ D is the time from a rising edge of ref to the matching rising edge of ph4, at v
      - smallest overlap of adjacent bands over the window at 3 GHz, as a share of the narrower band's span
    * - span_min_pct
      - smallest half span of a band at 3 GHz, as a share of its centre
-   * - search_band
-     - the band search's choice at 5 GHz: the slowest band whose D at vctrl = vdd/2 is below 100 ps (a point that did not swing reads late), or band 0 if none is and band 0 is below 100 ps at the window top
-   * - vctrl_search_v, kdl_search_ns_per_v
-     - vctrl and dD/dvctrl where the search band holds 100 ps (quadratic through the three nearest points)
+   * - search_band, vctrl_search_v
+     - the band that the search chose, and the vctrl where it holds 100 ps
    * - search_position
      - vctrl_search_v as a share of the window, 0 at 0.2 V and 1 at vdd - 0.2 V
-   * - lock_band, vctrl_at_100ps_v, kdl_ns_per_v
-     - the band whose 100 ps point lies nearest vdd/2, and vctrl and dD/dvctrl there
-   * - ibias_ua, icp_ref_ua
-     - supply current of rbias and current of the vbcp diode at the search band's 100 ps point
-   * - cpu_min
-     - CPU minutes of the bench's ngspice processes
+   * - kdl_search_ns_per_v
+     - dD/dvctrl from the last two reads of the vctrl search
+   * - lock_delay_ps
+     - D of the 12-period read at the lock point
+   * - tap_gap0_ps ... tap_gap7_ps
+     - time from the rising edge of ph[k] to that of ph[k+1] (ph7 to ph0 last), against an even grid of 25 ps
+   * - tap_grid_ps
+     - largest deviation of the eight rising edges from an even grid through their mean
+   * - stage1_rise_ps ... stage4_fall_ps
+     - delay of a stage's rising (falling) outputs after its rising (falling) inputs at vdd/2, mean of its true and complement halves; stage 1 runs from ref and refb
+   * - pair0_skew_ps ... pair3_skew_ps
+     - time from the rising edge of ph[k] to the falling edge of ph[k+4], wrapped to ±100 ps
+   * - vbn_ripple_mv, vbp_ripple_mv
+     - peak-to-peak of vbn and vbp over the last whole period at the lock point
+   * - reads, cpu_min
+     - the number of reads, and CPU minutes of ngspice's analyses (operating points and transients), which leave out its start-up of about a second
 
-The bench writes the table D(vctrl, band, frequency) as ``line_table.csv`` in its run folder, and the model's fit runs the same decks through ``sweep_jobs`` and reads them with ``collect``. ``scripts/plot_tuning.py`` plots the table, and ``doc/plots/tuning_tt.png`` was made from the tt run below.
+Line bench results
+------------------
 
-Results
--------
-
-The tt and ss columns come from runs of ``signoff sim <config> line --corner CORNER -j 1`` on transistors (schematic netlists with 0.15 fF on every inner net). The configuration was a copy of ``signoff/lulvane.toml`` with the bench's cell list extended, and those runs used copies of the circuits in which ``dll_core`` already passed the band bits to ``detect``, made while the two files disagreed on that port list. They ran before ``itl4=100`` and the reruns at 1 ps were added, and no point of theirs aborted. A later tt run on the present circuits and cells, stopped by its 30-minute limit after 62 of its 72 points, reproduced every 5 GHz point within 0.1 ps. The ff column comes from the bench's own deck and measurement code run outside signoff in two halves (5 GHz and 3 GHz) at once, on the ff header and cells of a signoff run. The figures were computed from each run's table by the present measurement code, and the CPU is that of one thread (tt and ss estimated from the ngspice process's CPU clock part way through, ff the sum of the two halves, five of whose points were rerun at 1 ps).
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/h_lp/line_tt, build/h_lp/line_ss and build/h_lp/line_ff. No transient of these runs aborted at the 2 ps ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -138,74 +148,211 @@ The tt and ss columns come from runs of ``signoff sim <config> line --corner COR
      - ss
      - ff
    * - delay_min_ps
-     - 52.38
-     - 69.82
-     - 40.60
+     - 52.43
+     - 70.01
+     - 40.6
    * - delay_max_ps
-     - 236.46
-     - 224.97
-     - 231.96
+     - 243.4
+     - 232.6
+     - 237.9
    * - overlap_pct
-     - 91.3
-     - 88.4
-     - 90.8
+     - 91.55
+     - 88.88
+     - 91.05
    * - span_min_pct
-     - 39.8
-     - 29.0
-     - 44.1
+     - 41.01
+     - 30.52
+     - 44.66
    * - bottom_max_ps
-     - 236.46
-     - 224.97
-     - 231.96
+     - 243.4
+     - 232.6
+     - 237.9
    * - search_band
-     - 3
+     - 2
      - 1
      - 4
    * - vctrl_search_v
-     - 0.3463
-     - 0.3136
-     - 0.3533
+     - 0.3289
+     - 0.3227
+     - 0.3595
    * - search_position
-     - 0.488
-     - 0.429
-     - 0.458
+     - 0.4297
+     - 0.4631
+     - 0.4761
    * - kdl_search_ns_per_v
-     - 0.317
-     - 0.253
-     - 0.340
-   * - lock_band
-     - 3
-     - 1
-     - 5
-   * - vctrl_at_100ps_v
-     - 0.3463
-     - 0.3136
-     - 0.3801
-   * - kdl_ns_per_v
-     - 0.317
-     - 0.253
-     - 0.297
-   * - ibias_ua
-     - 31.23
-     - 23.20
-     - 41.52
-   * - icp_ref_ua
-     - 11.07
-     - 8.13
-     - 14.81
-   * - CPU (min)
-     - about 22
-     - about 20
-     - 27
+     - 0.3618
+     - 0.2771
+     - 0.3296
+   * - lock_delay_ps
+     - 99.86
+     - 99.98
+     - 99.94
+   * - tap_gap0_ps
+     - 25.63
+     - 24.22
+     - 26.74
+   * - tap_gap1_ps
+     - 23.52
+     - 25.89
+     - 21.86
+   * - tap_gap2_ps
+     - 27.67
+     - 25.43
+     - 29.06
+   * - tap_gap3_ps
+     - 24.77
+     - 26.63
+     - 23.5
+   * - tap_gap4_ps
+     - 22.27
+     - 20.04
+     - 24.12
+   * - tap_gap5_ps
+     - 23.63
+     - 25.5
+     - 22.29
+   * - tap_gap6_ps
+     - 27.47
+     - 25.94
+     - 28.33
+   * - tap_gap7_ps
+     - 25.04
+     - 26.35
+     - 24.09
+   * - tap_grid_ps
+     - 2.446
+     - 2.72
+     - 2.792
+   * - stage1_rise_ps
+     - 23.77
+     - 21.92
+     - 25.45
+   * - stage1_fall_ps
+     - 20.18
+     - 22.83
+     - 18.33
+   * - stage2_rise_ps
+     - 23.57
+     - 25.69
+     - 22.07
+   * - stage2_fall_ps
+     - 27.18
+     - 24.91
+     - 29.25
+   * - stage3_rise_ps
+     - 27.57
+     - 25.69
+     - 28.7
+   * - stage3_fall_ps
+     - 24.34
+     - 26.21
+     - 22.66
+   * - stage4_rise_ps
+     - 24.9
+     - 26.49
+     - 23.8
+   * - stage4_fall_ps
+     - 26.89
+     - 25.72
+     - 27.54
+   * - pair0_skew_ps
+     - 1.497
+     - -0.6701
+     - 4.091
+   * - pair1_skew_ps
+     - -1.117
+     - 0.1425
+     - -1.177
+   * - pair2_skew_ps
+     - 2.844
+     - -0.9896
+     - 7.026
+   * - pair3_skew_ps
+     - -0.521
+     - 0.1791
+     - 0.2668
+   * - vbn_ripple_mv
+     - 10.74
+     - 8.967
+     - 15.56
+   * - vbp_ripple_mv
+     - 12.35
+     - 9.891
+     - 14.61
+   * - reads
+     - 23
+     - 23
+     - 23
+   * - cpu_min
+     - 15.25
+     - 23.89
+     - 16.64
 
-Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%. Band 0 stays under 80 ps at the ss window top, the slowest band is above 190 ps at the window bottom and no band reaches 400 ps there.
+Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%, and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position.
 
-The search band holds 100 ps just below mid-window at every corner, because the next slower band already reads late there. Adjacent bands differ by 6 to 16% at mid-window, so the lock point sits at most one band step below vdd/2 (36 mV at ss, the largest). A drift of 3% in delay moves it by 9 to 12 mV, under a quarter of the window (66 mV at ss) at every corner.
+Settled, the slow end of each band at 3 GHz lies 2 to 8 ps above the reads 4.75 periods into a run, and at tt band 3 reads about 1.6 ps late at vdd/2, so the search takes band 2 at tt. At ss and ff it takes the same band as before, at a vctrl within 0.3 mV of the former 16-period reads of the interp bench.
 
-Delay at tt
------------
+The widest tap gaps follow the third stage, whose rising delay is 27.6 ps at tt and 28.7 ps at ff, and at ss the gap from ph4 to ph5 is 20.0 ps. The even pairs' complements fall 1.5 and 2.8 ps after their taps rise at tt and 4.1 and 7.0 ps at ff, against at most 1.2 ps for the odd pairs and for every pair at ss, because each stage's rising and falling delays differ by up to 7 ps at ff. vbn and vbp ripple by 9 to 16 mV peak to peak at the lock point.
 
-From the tt run above (ps, transistors). A dash marks a point where the taps did not swing fully.
+The bench takes 15 to 24 CPU minutes a corner against a share of 4, in 22 reads of 1.6 to 1.9 ns of the loaded line and one of 2.6 ns, each from its own operating point (about 8 s of CPU at tt). The 16 reads at 3 GHz take about two thirds of it. Reads must run until the starved rails settle, so a shorter read would need a preset of the rails that only a settled run can give.
+
+Comparison with the whole-product deck
+--------------------------------------
+
+The former bench ran the same cells as the present deck (the whole product less the divider, detector, pump and filter), with 72 points, each read 3.75 periods into its run at 5 GHz and 4.75 at 3 GHz. The present deck gives the same delays when it is read at the same period: the table compares the former figures (section Results of the Lulvane overview, from the CI run of commit a60a6b8) with the same figures computed from the second of the present deck's three 3 GHz periods, which is period 4, the one that the former bench read. Band 0 at the top settles within 0.01 ps, so its settled read is compared. The stated tolerance is 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, former
+     - tt, present
+     - ss, former
+     - ss, present
+     - ff, former
+     - ff, present
+   * - delay_min_ps
+     - 52.32
+     - 52.43
+     - 69.74
+     - 70.01
+     - 40.57
+     - 40.60
+   * - delay_max_ps
+     - 236.2
+     - 236.23
+     - 224.8
+     - 224.80
+     - 232
+     - 231.99
+   * - overlap_pct
+     - 91.3
+     - 91.28
+     - 88.4
+     - 88.40
+     - 90.8
+     - 90.84
+   * - span_min_pct
+     - 39.8
+     - 39.77
+     - 29
+     - 28.99
+     - 44.1
+     - 44.10
+   * - bottom_max_ps
+     - 236.2
+     - 236.23
+     - 224.8
+     - 224.80
+     - 232
+     - 231.99
+
+Every figure lies within 0.27 ps or 0.04 percentage points of the former one, and at tt every one of the 16 band ends at 3 GHz lies within 0.27 ps of the former bench's delay table below.
+
+Former bench's delay at tt
+--------------------------
+
+From the former bench's tt run, each point read 3.75 periods into its run at 5 GHz and 4.75 at 3 GHz (ps, transistors). A dash marks a point where the taps did not swing fully. ``scripts/plot_tuning.py`` plots such a table, which the model bench's sweep (``benches/line.py``) still writes, and ``doc/plots/tuning_tt.png`` was made from this run.
 
 .. list-table::
    :header-rows: 1
@@ -283,12 +430,12 @@ From the tt run above (ps, transistors). A dash marks a point where the taps did
      - 236.5
      - 101.9
 
-The same run gives the pump reference (vbcp diode current) in band 0 at 5 GHz: 5.5, 8.0, 10.6, 13.9 and 20.5 uA at 0.20, 0.30, 0.35, 0.40 and 0.50 V.
+The same run gave the pump reference (vbcp diode current) in band 0 at 5 GHz: 5.5, 8.0, 10.6, 13.9 and 20.5 uA at 0.20, 0.30, 0.35, 0.40 and 0.50 V.
 
 Operating point
 ---------------
 
-An exploratory ``.op`` of the conditioning stage, the line and rbias, with ideal clock levels and vctrl at vdd/2, converged at all eight band codes at tt, ss and ff (transistors), each after gmin stepping through the capacitors' singular internal nodes. Every point of the line bench found its operating point at the three corners.
+An exploratory ``.op`` of the conditioning stage, the line and rbias, with ideal clock levels and vctrl at vdd/2, converged at all eight band codes at tt, ss and ff (transistors), each after gmin stepping through the capacitors' singular internal nodes. Every read of the line bench found its operating point at the three corners.
 
 Matching
 --------
@@ -298,4 +445,4 @@ The starving devices are 60 fins, above the 48-fin floor, and the keepers are 2 
 Not covered
 -----------
 
-No whole signoff run of the bench at ff with the present code has completed. The bench was not run with the input's duty at 48% and 52%, nor at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The pfd and the release retimer are left out, so refd and fbd miss their gate load, which reaches ph0 only through its detector buffer.
+The bench was not run with the input's duty at 48% and 52%, nor at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). The pfd and the release retimer are left out, so refd and fbd miss their gate load, which reaches ph0 only through its detector buffer.
