@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line bench: delay of the loaded line against vctrl in every band at 5 and 3 GHz."""
+"""The model bench's line sweep: delay of the product's line against vctrl in every band at 5 and 3 GHz."""
 
 import math
 import os
