@@ -1,0 +1,51 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the loop, the divider and their wires hang on refd, fbd and ck, never on a tap
+LOOP = {"xbufdiv", "xpfd", "xretime", "xcp", "xfilter", "xdiv", "cwireup", "cwireupb", "cwiredn", "cwirednb",
+        "cwireenref", "cwireenfb", "cwired"}
+
+
+def instances(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found, inside = {}, False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == name
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            found[fields[0].lower()] = fields[1:]
+    if not found:
+        raise ValueError(f"{path}: no subckt {name}")
+    return found
+
+
+def test_loaded_line_holds_the_product_cells_on_every_tap():
+    core = instances(ROOT / "circuits" / "dll_core.spice", "dll_core")
+    top = instances(ROOT / "circuits" / "lulvane.spice", "lulvane")
+    loaded = instances(ROOT / "benches" / "loaded_line.spice", "loaded_line")
+    expected = {name: ports for name, ports in core.items() if name not in LOOP and name != "xdcc"}
+    expected.update({name: ports for name, ports in top.items() if name != "xcore"})
+    for name, ports in expected.items():
+        assert loaded.get(name) == ports, name
+
+    # dcc on ph0 and ph4 with hold high, so trim rests at its centre
+    assert loaded["xdcc"][:2] == core["xdcc"][:2] and loaded["xdcc"][2] == "vdd"
+    assert loaded["xdcc"][5:] == core["xdcc"][5:]
+
+
+def test_missing_subckt_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        instances(path, "loaded_line")
