@@ -38,6 +38,9 @@ READ_MEASURE = 2
 READ_STEP = "2p"
 START_HOLD = 0.4e-9
 STAIRCASE_STEP = 0.1
+# The preset may sit below the pump's window, as the hold of a characterisation preset does. The bias
+# floor keeps every band switching there, and band 0 at ss needs it for a 40 ps error.
+PRESET_FLOOR = WINDOW_MARGIN / 2
 
 # the bus clock runs at 800 MHz, asynchronous to clk625
 PCLK_PERIOD = 1.25e-9
@@ -669,8 +672,8 @@ class Search:
     def presets(self, band, chosen):
         """Lock point, trim at its balance, and vctrl for the preset error, from one read in steps of vctrl."""
         trim = self.balance(chosen)
-        span = chosen.vctrl - WINDOW_MARGIN
-        if span <= 0:
+        span = chosen.vctrl - PRESET_FLOOR
+        if chosen.vctrl <= WINDOW_MARGIN:
             raise BenchError(f"band {band} was read at {chosen.vctrl:.3f} V, below the window")
         count = math.ceil(span / STAIRCASE_STEP - 1e-9)
         steps = [chosen.vctrl - span * k / count for k in range(1, count + 1)]
@@ -691,9 +694,9 @@ class Search:
         lock_vctrl = crossing(vctrl, error, 0.0)
         self.delay_gain = -1 / float(np.polyval(np.polyder(near(vctrl, error, 0.0)), 0.0))
 
-        # a line that cannot be made 40 ps long inside the window starts at the window's bottom
+        # a line that cannot be made 40 ps long above the floor starts at the floor
         if error[-1] < PRESET_ERROR:
-            print(f"lock: the line reaches {error[-1] * 1e12:+.1f} ps at {vctrl[-1]:.3f} V, the window's bottom, "
+            print(f"lock: the line reaches {error[-1] * 1e12:+.1f} ps at {vctrl[-1]:.3f} V, the preset's floor, "
                   f"so the preset stays there", file=sys.stderr)
             return {"lock_vctrl": lock_vctrl, "trim": lock_trim, "vctrl": float(vctrl[-1])}
         return {"lock_vctrl": lock_vctrl, "trim": lock_trim, "vctrl": crossing(vctrl, error, PRESET_ERROR)}

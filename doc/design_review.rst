@@ -183,3 +183,48 @@ After the first loop landed, the revised plan and the landed results were review
      - high
      - START keeps its 16 cycles with start_preset, and the side is taken only after 4 equal consecutive samples.
      - Logic bench case lead_toggling (a release rule of one or three samples fails it). Bench lock47 (the lock run at 47% duty, transistors, tt, in CI since this revision): released on ref's side after 4 equal samples on the divider's clock, locked with the order right and 1.02 ps of static error (row ``lock47_locked``, run build/s4/lock47_tt). The bench runs the logic's writes, RESET and the first 12 cycles of START on a bench clock, so the transistors see the last 4 cycles of START and the whole of RELEASE; the 16 cycles themselves are shown by the RTL testbench of the wrapper and the logic bench. The run at 53% is not made.
+
+Review of the logic, model and corners
+--------------------------------------
+
+After the logic, the model and the corner repairs landed, the landed netlists, decks, logic and model were reviewed again, and the order bench's saved waveforms were read for the bias nets. The findings below were each checked against the landed files or waveforms, and the plan carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - vbn and vbp carry only the starving gates, and pre and the dummy stage share them, so the bias ripples at 10 GHz and each stage switches at a bias of its own. With the bias made quiet the stages' rise and fall still differ by about 4 ps and the skew alternates down the line. The noiseless lock runs read tap errors of 0.97, 0.66 and 1.22 ps.
+     - high
+     - Only the four line stages on the line's bias, pre and the dummy stage biased apart, ripple under about 1 mV, each stage's rise and fall equal, ref loaded like a tap.
+     - Still open. The ``line`` bench now prints the ripple (10.7 / 9.0 / 15.6 mV peak-to-peak on vbn at tt / ss / ff, runs build/h_lp/line_*), the eight tap gaps, each stage's rise and fall delay and the four pair skews. The row ``lock_tap_error`` (lock run, at most 0.3 ps) reads 1.06 / 0.61 / 1.65 ps and stands on the pending list. A revision with the bias split, a 1.5 current ratio and tap loads on ref read 0.64 / 0.85 / 0.62 ps and was not taken in (failure note "Quadrature error of the noiseless lock run above 0.3 ps").
+   * - R25
+     - The model's lock window is one delay, read on the delay cell alone, a third narrower than the detector's on loaded taps, and the early and late edges differ.
+     - medium
+     - Separate early and late edges, measured with detbuf, wdelay and the flop on taps loaded as in the product.
+     - ``model`` bench prints ``window_early_ps`` and ``window_late_ps`` from a duty sweep on the loaded line: 18.65 / 15.22 ps at tt, 22.29 / 15.85 ps at ss, 15.25 / 12.30 ps at ff (build/final3_*). ORDER_AGREEMENT
+   * - R26
+     - The 64 cold starts were one start repeated: RESET forces band 0 and the window top, so lock_time read 0.562 us at every corner and a slow loop moved nothing.
+     - medium
+     - The starts spread the input period over 3 to 5 GHz, the line's delay scale and start_preset levels over the whole range, D > T included.
+     - ``model`` bench: starts lock in 7 / 8 / 5 different bands and 4 / 3 / 4 restart on a wrong order (tt / ss / ff); lock_time 1.720 / 1.926 / 0.933 us, start_order 64 at every corner. Tests: a loop with a fifth of the gain lengthens lock_time by its extra settling cycles, and a preset with D > T restarts.
+   * - R27
+     - The lock bench, the model and the sequencer chose the band by three rules, so the transistor rows at ff came from a band that the product would not choose.
+     - medium
+     - The lock bench and the model choose by the sequencer's rule, the early/late flop at the force_mid level with the trim where the dcc holds it.
+     - ``lock`` and ``model`` benches print band, level and error read. Both choose bands 2 / 0 / 3 at tt / ss / ff (loop notes, runs build/runs/f_* and build/final3_*).
+   * - R28
+     - The sign-off run took 98 of CI's 120 minutes, because every block bench simulated the whole product and the filter fault reran the whole model bench at every corner.
+     - high
+     - A CPU share for every bench, the whole run within 240 CPU minutes, block benches on the block and its next stages with only the points their rows need.
+     - Partly met. Every bench prints cpu_min, and the CI run's figures are in the CPU time notes. line, interp, pfdcp, div8 and cosim are plain decks. The lock bench fell from about 34 to about 20 CPU minutes a corner, the model bench from 25 to 27 to about 7, pfdcp from 12 to 5. line (15 to 24) and interp (22 to 26) stay over their shares of 4, and rx and order are not yet plain decks (pending ``cpu_time``).
+   * - R29
+     - The plan's aim of a largest interpolator step of 1 LSB cannot be met, since the mean step is exactly 1 LSB.
+     - low
+     - The row ``pi_step`` stays as written and unmet, with three attempt records; rows of the project's own hold every step between 0.5 and 1.5 LSB.
+     - Attempt records ``pi_step`` 1 to 3 in ``doc/attempts``. ``interp`` bench prints ``min_step_lsb`` and ``max_step_lsb``: 0.487 / 0.190 / 0.372 and 1.411 / 1.637 / 1.549 LSB at tt / ss / ff (build/h_lp/interp_*), so rows ``pi_min_step`` and ``pi_max_step`` stand on the pending list.

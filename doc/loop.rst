@@ -123,7 +123,7 @@ A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling, and a 
 Search and presets found
 ------------------------
 
-From ``signoff sim`` of bench lock at each corner and of bench lock47 at tt (transistors, schematic netlists; run folders build/runs/f_tt, f_ss, f_ff and f47_tt). The detector error is the one that the deciding read measured, with the trim at that read's level, and the high-time difference shows how far that trim was from the dcc's balance. The model's band is filled in when the model bench chooses by the same rule.
+From ``signoff sim`` of bench lock at each corner and of bench lock47 at tt (transistors, schematic netlists; run folders build/runs/f_tt, f_ss, f_ff and f47_tt). The detector error is the one that the deciding read measured, with the trim at that read's level, and the high-time difference shows how far that trim was from the dcc's balance. The model's band comes from ``signoff sim`` of bench model at each corner (run folders build/final3_tt, final3_ss and final3_ff, the model fitted to transistor block runs), which chooses by the same rule. The two agree at every corner. The model's reading at tt and ss sits within 0.4 ps of the flop's decision point, so a small change in the fit can move its band by one.
 
 .. list-table::
    :header-rows: 1
@@ -183,11 +183,11 @@ From ``signoff sim`` of bench lock at each corner and of bench lock47 at tt (tra
      - 6
      - 5
      - 5
-   * - model's band
-     - filled at the merge
-     - filled at the merge
-     - filled at the merge
-     - filled at the merge
+   * - model's band, level (V), error read (ps)
+     - 2, 0.355, -0.37
+     - 0, 0.337, -0.04
+     - 3, 0.373, -9.83
+     - not run
 
 The early/late flop reads early only well ahead of zero detector error: at tt band 3 reads -0.34 ps and late, band 2 -9.28 ps and early; at ss band 1 reads -3.98 ps and late, and band 0 at the window top -30.46 ps and early. At ff band 4 sits at the flop's decision point. It read -5.96 ps and early at trim 0.3675 V (high-time difference -2.97 ps) and -3.29 ps and late at 0.3975 V (+2.61 ps), and the second read, nearer the balance, decided, so the search went on to band 3 (-15.19 ps, early). A product whose dcc settles a little differently there can choose band 4 at ff. At ss no band reads early at the force_mid level, so the search falls back to band 0 at the top, as the sequencer does. At ss the line in band 0 reaches only +30.0 ps at the window's bottom, so the ss run starts there (preset error +29.1 ps measured before the release), not at +40 ps.
 

@@ -244,14 +244,14 @@ def test_presets_from_the_window_top():
     assert search.point(band, preset["trim"], preset["vctrl"]).error == pytest.approx(lock.PRESET_ERROR, abs=3e-12)
 
 
-def test_preset_beyond_the_window_bottom_stays_there(capsys):
+def test_preset_beyond_the_floor_stays_there(capsys):
     search = ModelSearch(scales(8))
     search.curve = lambda vctrl: 1.0 + 1.0 * (0.40 - vctrl)
     band, _, chosen = search.band()
     preset = search.presets(band, chosen)
-    assert preset["vctrl"] == pytest.approx(lock.WINDOW_MARGIN)
+    assert preset["vctrl"] == pytest.approx(lock.PRESET_FLOOR)
     assert abs(search.point(band, preset["trim"], preset["lock_vctrl"]).error) < 0.5e-12
-    assert "window's bottom" in capsys.readouterr().err
+    assert "preset's floor" in capsys.readouterr().err
 
 
 def test_interpolation_keeps_clear_of_the_flat_bottom():
@@ -554,3 +554,14 @@ def test_bias_solve_starts_at_the_input_means(tmp_path):
     assert "vinp inp 0 0.369000" in deck and "vinn inn 0 0.381000" in deck
 
 
+
+
+def test_preset_below_the_window_reaches_the_error():
+    # a shallow line reaches +40 ps only between the floor and the window's bottom
+    search = ModelSearch(scales(8))
+    search.curve = lambda vctrl: 1.0 + 2.4 * (0.40 - vctrl)
+    band, _, chosen = search.band()
+    preset = search.presets(band, chosen)
+    assert lock.PRESET_FLOOR < preset["vctrl"] < lock.WINDOW_MARGIN
+    assert search.point(band, preset["trim"], preset["vctrl"]).error == pytest.approx(lock.PRESET_ERROR, abs=3e-12)
+    assert lock.WINDOW_MARGIN < preset["lock_vctrl"]
