@@ -104,6 +104,7 @@ From `signoff run signoff/lulvane.toml` (signoff 1.6c), last line SIGNOFF OPEN. 
 | `doc/design_review.rst` | the review findings and the test that covers each |
 | `doc/cpu_time.rst` | measured device evaluation time and bench times |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
+| `doc/attempts/` | the recorded attempts at a row that stands out of reach |
 
 ## Set-up
 
@@ -128,7 +129,7 @@ make test          # unit tests, then signoff run signoff/lulvane.toml
 | `xschem/` | leaf cells as xschem schematics and the ASAP7 device symbols |
 | `circuits/` | hand-written SPICE above the leaves: `dline`, `detect`, `dll_core`, `lulvane` |
 | `rtl/` | control logic in SystemVerilog |
-| `benches/` | ngspice decks and the scripts that measure them |
+| `benches/` | ngspice decks with their post scripts, and the command benches that search or solve between runs (lock, model, order, rx) |
 | `scripts/` | netlisting and plots |
 | `tests/` | unit tests, RTL testbenches, test cases |
 | `doc/` | block notes, design review, failure notes, plots |
