@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -560,6 +561,12 @@ def settled_trim(folder, header, netlist, vdd, band=BAND):
     return measure(folder, header, netlist, vdd, band)["dcc_balance_v"]
 
 
+def cpu_minutes():
+    """CPU minutes of the two ngspice runs, which are this script's children."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main():
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", ""))
@@ -574,6 +581,7 @@ def main():
 
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(finite(float(figures[name]), name))}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 

@@ -85,7 +85,9 @@ Ports
 rx bench
 --------
 
-The ``rx`` bench is a command (``python3 benches/rx.py``) that writes two decks, runs ngspice in its run folder and prints its figures. Every block is transistors from the schematic netlists, with 0.15 fF on each inner net.
+The ``rx`` bench is a command (``python3 benches/rx.py``) that writes two decks, runs ngspice in its run folder and prints its figures, and ``cpu_min``, the CPU minutes of its two ngspice runs. Every block is transistors from the schematic netlists, with 0.15 fF on each inner net.
+
+The bench stays a script because the dcc deck's loop cases are placed at the balance and gain that the receiver deck finds at the corner being run. A single deck holding both parts cost more than the two decks, because the dcc needs about 16 ns of settling and every device of the receivers' part is evaluated at every step of that run (failure note "rx bench as a single deck").
 
 The first deck runs seven receivers for 8 cycles at 5 GHz with a 1 ps step. Each input side swings ±100 mV with 30 ps edges through 50 ohm. Five receivers sit at a common mode of 0.375 V with trim at 0.2 V, vdd/2 - 0.05 V, vdd/2, vdd/2 + 0.05 V and vdd - 0.2 V, and two at vdd/2 with common modes of 0.30 V and 0.45 V. Each receiver carries the product's next stages as in the core: pre (a ``dstage`` biased by ``rbias`` with vctrl held at vdd/2) with a band load in band 0 and a detector buffer on each of ref and refb, ``div8`` on ck and a dummy detector buffer on ckb, with 1 fF of route on ck, ckb, ref and refb. The divider's nodes start from a state given by .ic, because the operating point has no solution otherwise. The same deck drives ``obuf`` (10 fF load) and ``detbuf`` (a 6+6-fin inverter and 1 fF) from a 15 ps clock through 500 ohm. Figures are taken after 3 cycles.
 
@@ -169,7 +171,7 @@ The bench fails when ngspice reports an error or an aborted transient, when an e
 Results
 -------
 
-From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (run folders build/s2/rx3_tt, build/s3/rx_ss and build/s3/rx_ff; transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters.
+From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (run folders build/s2/rx3_tt, build/s3/rx_ss and build/s3/rx_ff; transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters. The bench now also prints ``cpu_min``. Runs at each corner on the current netlists (build/rxc_tt, build/rxc_ss and build/rxc_ff, transistors) gave every figure of the table below again and 5.1, 5.1 and 5.2 CPU minutes with the machine at a load of 8 to 9.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,6 @@
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -381,3 +383,9 @@ def test_rx_figures_of_a_reversed_trim_give_a_negative_gain():
 def test_rx_figures_without_supply_current_fail():
     with pytest.raises(WaveError):
         rx.rx_figures(rx_columns({}, current=0.0), VDD)
+
+
+def test_cpu_minutes_count_the_children():
+    before = rx.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(5_000_000))"], check=True)
+    assert rx.cpu_minutes() > before

@@ -1,0 +1,10 @@
+rx bench as a single deck
+=========================
+
+The rx bench was to become one plain deck, with the receivers and the dcc in one circuit and the dcc's settled point solved in the post script from currents at two held trims on either side of the receivers' balance. Two forms were run, and neither was cheaper than the bench's two decks.
+
+The first ran everything in one transient of 20 cycles (4 ns) and averaged the dcc's currents over cycles 5 to 19. The held currents were still moving at the end (from -206 to -238 nA and back to -235 nA for a long ph4), because the averaging filters settle with about 7 ns from initial conditions that are only close to their settled levels (failure note "Averaging filters had not settled in the dcc cases"). The current at zero high-time difference read -17 nA, so ``dcc_residual_ps`` came out -0.30 ps against +0.11 ps from the bench, and ``dcc_stopped_rate_pct`` 4.7% against 1.6% (tt, run build/rx1_tt, transistors). The run took 2.2 CPU minutes.
+
+The second ran the receivers for 8 cycles and then the dcc for 80 cycles in a second transient with the receivers' inputs at rest. The receivers, pre stages and dividers stay in the circuit, so the first transient alone took 1.4 CPU minutes, and the second aborted with a time step too small at vbp about 20 ps after its start with step ceilings of 20, 10 and 50 ps, with trap and with gear (runs build/rx3_tt and build/rx4_tt, and a copy of the deck with the first transient left out). With a 5 ps ceiling 3 ns of the second transient took 64 s, so its 16 ns would take about 5.7 minutes.
+
+The dcc needs about 16 ns of settling before it is measured, and every device of the receivers' part is evaluated at every step of that run, whether its inputs move or not. The rx bench therefore keeps its two decks and its script, which runs the receiver deck first and places the dcc's loop cases at the balance and gain that it finds at the corner.
