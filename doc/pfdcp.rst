@@ -192,7 +192,7 @@ Figures
 Results
 -------
 
-The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics, with ``signoff sim`` (run folders build/pfd_tt, build/pfd_ss and build/pfd_ff). The figure in parentheses is that of the earlier bench (``benches/pfdcp.py``) on the same netlists, which ran the sweeps as long transients with the offsets one after another, the forced levels as transients into ``cfilt`` and the releases in a transient of their own.
+The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics, with ``signoff sim`` (run folders build/pfd2_tt, build/pfd_ss and build/pfd_ff). The figure in parentheses is that of the earlier bench (``benches/pfdcp.py``) on the same netlists, which ran the sweeps as long transients with the offsets one after another, the forced levels as transients into ``cfilt`` and the releases in a transient of their own.
 
 .. list-table::
    :header-rows: 1
@@ -319,13 +319,13 @@ The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 
      - 1 (1)
      - 1 (1)
    * - ``cpu_min``
-     - 4.3
+     - 4.8
      - 4.8
      - 4.9
 
 Every row holds at the three corners with the deck. Against the earlier bench, the zero-charge offsets agree within 0.25 ps, the overlaps within 1.1 ps (the deck's largest overlap is about 1 ps higher at every corner, and 34.1 ps at ss leaves 0.9 ps to the 35 ps limit), the reset loop within 0.1 ps, the DC mismatch within 0.02 points, the forced levels within 0.1 mV and the tail headroom within 0.05 mV. The leakage offset differs by up to 0.03 ps, because the deck's DC points carry the 1 Gohm shunts (failure note "Pump operating points without the shunts"). The zero-charge offset stays within 0.75 ps over the window at every corner, and its worst point is -0.72 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route.
 
-The deck took 4.3, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients.
+The deck took 4.8, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients.
 
 Limitations
 -----------
