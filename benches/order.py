@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Order bench: the order samplers, the early/late flop and the lock-window flops inside the whole product."""
+"""Order bench: the order samplers, the early/late flop and the lock-window flops on the loaded line."""
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -20,17 +19,15 @@ PERIOD = 200e-12
 TAPS = 8
 CYCLES_PER_SAMPLE = 8
 CIRCUITS = ROOT / "circuits"
-HIERARCHY = ("dline.spice", "detect.spice", "dll_core.spice", "lulvane.spice")
+HIERARCHY = (CIRCUITS / "dline.spice", CIRCUITS / "detect.spice", ROOT / "benches" / "loaded_line.spice")
 
 # forwarded clock
 INPUT_CM = 0.375
 INPUT_SWING = 0.1
 INPUT_RAMP = 37.5e-12
-FIRST_RISE = 50e-12
-OUTPUT_LOAD = "10f"
+FIRST_RISE = 150e-12
 PI_CONTROLS = {"sel_even0": 0, "sel_even1": 0, "sel_odd0": 0, "sel_odd1": 0,
                "w0": 1, "w1": 1, "w2": 1, "w3": 1, "w4": 0, "w5": 0, "w6": 0, "w7": 0}
-LOGIC_INPUTS = [f"order{k}" for k in range(TAPS)] + ["lead", "win_early", "win_late", "clk625"]
 
 # ASAP7 aborts on "timestep too small" with a 4 ps ceiling on the line
 MAX_STEP = "2p"
@@ -38,15 +35,15 @@ MAX_STEP = "2p"
 # operating point search, in the pump's compliance window
 WINDOW_MARGIN = 0.2
 FULL_SWING = 0.9
-PROBE_STOP = 2.5e-9
-PROBE_FROM = 2.1e-9
+PROBE_STOP = 2.05e-9
+PROBE_FROM = 1.65e-9
 FIRST_STEP = 0.03
 LARGEST_STEP = 0.1
 LOCK_TOLERANCE = 1e-12
 LOCK_PROBES = 10
 
-# every run starts from set levels, and the bias takes about 2 ns to settle from them
-SETTLE = 2.1e-9
+# the starved rails settle over the first few cycles from the operating point
+SETTLE = 1.65e-9
 DIVIDER_START = 0.5e-9
 TARGET_TOLERANCE = 5e-12
 EVENT = 20e-12
@@ -56,12 +53,14 @@ SWEEP_CYCLES = 12
 EDGE_GUARD = 50e-12
 HOLD_READ = (100e-12, 700e-12)
 
+# all-low divider start, one of the states its own bench reaches
+DIVIDER_STATE = ("q1", "q2", "q3", "x1", "x2", "x3", "y1", "y2", "y3")
+
 # a line at 1.5 T puts ph[k] where the locked line puts ph[3k mod 8], so a second detector
 # wired in that order to the locked taps sees a line at 1.5 T with full swing
 LONG_TAPS = [3 * k % TAPS for k in range(TAPS)]
-BUFFER_STOP = 1.0e-9
-LONG_STOP = 2.5e-9
-LONG_FROM = 2.1e-9
+LONG_STOP = 2.05e-9
+LONG_FROM = 1.65e-9
 
 FIGURES = {
     "detect_ok": "{:.0f}",
@@ -76,8 +75,6 @@ FIGURES = {
     "wdelay_ps": "{:.2f}",
     "flop_clkb_ps": "{:.2f}",
     "hold_clear_ps": "{:.2f}",
-    "detbuf_ref_ps": "{:.2f}",
-    "detbuf_fb_ps": "{:.2f}",
     "path_ref_ps": "{:.2f}",
     "path_fb_ps": "{:.2f}",
     "lock_offset_ps": "{:.2f}",
@@ -300,47 +297,46 @@ def subckt_ports(path, name):
 
 
 def input_pwl(highs, cycles, invert=False):
-    """Forwarded clock about its common mode: cycle n rises at FIRST_RISE + n T and falls highs[n] later."""
+    """Forwarded clock about its common mode: it falls from the common mode half a period before cycle 0,
+    and cycle n rises at FIRST_RISE + n T and falls highs[n] later."""
     sign = -1 if invert else 1
     high, low = INPUT_CM + sign * INPUT_SWING, INPUT_CM - sign * INPUT_SWING
     ramp = INPUT_RAMP / 2
-    points = [(0.0, low)]
+    first_fall = FIRST_RISE - PERIOD / 2
+    points = [(0.0, INPUT_CM), (first_fall, INPUT_CM), (first_fall + ramp, low)]
     for cycle in range(cycles):
         rise = FIRST_RISE + cycle * PERIOD
         fall = rise + highs.get(cycle, PERIOD / 2)
         points += [(rise - ramp, low), (rise + ramp, high), (fall - ramp, high), (fall + ramp, low)]
     times = [point[0] for point in points]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+    if times[1] <= 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise WaveError("input edges overlap")
     return " ".join(f"{time * 1e12:.3f}p {value:.4f}" for time, value in points)
 
 
-def deck(header, netlist, name, band, vctrl, stop, vectors, highs=None, start=None, extra=()):
-    """The product with vctrl and the band held by the bench and the forwarded clock from highs."""
+def deck(header, netlist, name, band, vctrl, stop, vectors, highs=None, extra=()):
+    """The loaded line and the product's divider, with vctrl and the band held and the forwarded clock from highs."""
     vdd = "{vdd}"
     cycles = int(math.ceil((stop - FIRST_RISE) / PERIOD)) + 1
     lines = [f"* order bench: {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {CIRCUITS / part}" for part in HIERARCHY]
+    lines += [f".include {part}" for part in HIERARCHY]
     lines += [f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}"]
 
     # forwarded clock, 200 mV peak differential through 50 ohm
     lines += [f"vinp inpsource 0 pwl({input_pwl(highs or {}, cycles)})",
               f"vinn innsource 0 pwl({input_pwl(highs or {}, cycles, invert=True)})",
-              "rinp inpsource inp 50", "rinn innsource inn 50"]
+              "rinp inpsource inp {50*res_scale}", "rinn innsource inn {50*res_scale}"]
 
-    # band, controls and interpolator code from drivers of about 100 ohm
+    # band and interpolator code from drivers of about 100 ohm
     static = {f"band{bit}": band >> bit & 1 for bit in range(3)}
-    static.update({"force_top": 0, "force_mid": 0, "rel": 1, "lead_q": 1, "dcc_hold": 1})
     static.update(PI_CONTROLS)
-    ports = subckt_ports(CIRCUITS / "lulvane.spice", "lulvane")
+    ports = subckt_ports(ROOT / "benches" / "loaded_line.spice", "loaded_line")
     for net, high in static.items():
-        if net in ports:
-            lines += [f"v{net} {net}source 0 {vdd if high else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
-    missing = [net for net in static if net not in ports and net != "force_mid"]
+        lines += [f"v{net} {net}source 0 {vdd if high else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
+    missing = [net for net in static if net not in ports]
     if missing:
-        raise WaveError(f"lulvane has no port {', '.join(missing)}")
-    known = set(static) | set(LOGIC_INPUTS) | {"inp", "inn", "vctrl", "ref", "vdd"}
-    known |= {f"out{k}" for k in range(TAPS)} | {"sclk", "sclkb"}
+        raise WaveError(f"loaded_line has no port {', '.join(missing)}")
+    known = set(static) | {"inp", "inn", "vctrl", "clk625", "sclk", "sclkb", "vdd"}
     nodes = []
     for port in ports:
         if port == "vss":
@@ -348,96 +344,30 @@ def deck(header, netlist, name, band, vctrl, stop, vectors, highs=None, start=No
         elif port in known:
             nodes.append(port)
         else:
-            raise WaveError(f"lulvane port {port} has no net in the order bench")
-    lines.append("xdut " + " ".join(nodes) + " lulvane")
+            raise WaveError(f"loaded_line port {port} has no net in the order bench")
+    lines.append("xl " + " ".join(nodes) + " loaded_line")
 
-    # output buffer loads, and the logic's input buffers on every detector bit and on clk625
-    lines += [f"cload{net} {net} 0 {{{OUTPUT_LOAD}*cap_scale}}"
-              for net in [f"out{k}" for k in range(TAPS)] + ["sclk", "sclkb"]]
-    lines += [f"xlogic{net} 0 vdd {net} {net}_logic BUFx2_ASAP7_75t_R" for net in LOGIC_INPUTS]
+    # the product's divider on the receiver's clock, with the logic's input buffer on clk625
+    lines += ["xdiv xl.ck clk625 vdd 0 div8", "xlogicclk625 0 vdd clk625 clk625_logic BUFx2_ASAP7_75t_R",
+              "csclk sclk 0 {10f*cap_scale}", "csclkb sclkb 0 {10f*cap_scale}"]
     lines += list(extra)
+    wired = ["inp", "inn", "clk625", "clk625_logic"] + list(static)
+    wired += [line.split()[4] for line in extra if line.startswith("xlogic")]
+    lines += [f"cwire{net} {net} 0 {{0.15f*wire_scale}}" for net in wired]
 
-    # ngspice finds no operating point with the receiver, so the run starts from set levels: the taps
-    # and clocks as they stand while the input is low, and the bias and dcc at their own operating point
-    levels = {"ref": 0, "xdut.xcore.refb": vdd, "xdut.xcore.ck": 0, "xdut.xcore.ckb": vdd}
-    levels.update({f"xdut.ph{k}": 0 for k in range(1, 5)})
-    levels.update({f"xdut.ph{k}": vdd for k in (5, 6, 7, 0)})
-    levels.update({f"xdut.xcore.{net}": value for net, value in (start or {}).items()})
+    # the receiver and the line find no operating point unless the receiver's outputs are held, so they
+    # are held high with the input at its common mode, and the taps, detector and divider start from there
+    lines.append(".ic v(xl.ck)={vdd} v(xl.ckb)=0 " + " ".join(f"v(xdiv.{net})=0" for net in DIVIDER_STATE))
+    taps = {"xl.ref": vdd, **{f"xl.ph{k}": vdd for k in range(1, 5)}, **{f"xl.ph{k}": 0 for k in (5, 6, 7, 0)}}
+    taps.update({f"xl.{net}": 0 for net in [f"order{k}" for k in range(TAPS)] + ["lead", "win_early", "win_late"]})
+    lines.append(".nodeset " + " ".join(f"v({net})={value}" for net, value in taps.items()))
 
-    lines.append(".ic " + " ".join(f"v({net})={value}" if isinstance(value, str) else f"v({net})={value:.5f}"
-                                   for net, value in levels.items()))
-
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors),
-              f"tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP} uic",
-              f"wrdata {name}.dat " + " ".join(vectors), "rusage totcputime", ".endc", ".end"]
+    # the samplers' clocked nodes float at dc
+    lines += [".options method=trap rshunt=1e9 itl4=100", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "save " + " ".join(vectors),
+              f"tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP}",
+              f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def bias_deck(header, netlist, vctrl):
-    """Operating point of the bias and the held dcc alone, which ngspice can solve."""
-    lines = ["* order bench: bias", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
-             f"vctrl vctrl 0 {vctrl:.5f}", "vph0 ph0 0 {vdd}", "vph4 ph4 0 0", "vhold hold 0 {vdd}",
-             "vrel rel 0 {vdd}", "vsearch search 0 0", "xdcc ph0 ph4 hold rel search trim vdd 0 dcc", "xbias vctrl vbn vbp vbcp vdd 0 rbias",
-             ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_bias(text):
-    """Node levels printed by bias_deck, without the bench's own sources and the devices' inner nodes."""
-    levels = {}
-    for line in text.splitlines():
-        found = re.fullmatch(r"\s*([\w.]+) = ([-+0-9.eE]+)\s*", line)
-        if found and found.group(1) not in ("vdd", "vctrl", "ph0", "ph4", "hold", "rel", "search"):
-            levels[found.group(1)] = float(found.group(2))
-    if not {"vbn", "vbp", "trim"} <= set(levels):
-        raise WaveError("the bias operating point prints no vbn, vbp or trim")
-    return levels
-
-
-def run_bias(folder, header, netlist, vctrl):
-    path = folder / "bias.sp"
-    path.write_text(bias_deck(header, netlist, vctrl))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "bias.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise WaveError(f"ngspice failed on {path}, see {folder / 'bias.log'}")
-    return read_bias(result.stdout)
-
-
-def buffer_deck(header, netlist, band, vctrl, start):
-    """Both detector buffers driven from one clock into the detector, the PFD and its enable retimer."""
-    vdd = "{vdd}"
-    lines = ["* order bench: detector buffers", f".include {header}", f".include {netlist}",
-             f".include {CIRCUITS / 'detect.spice'}",
-             ".subckt drive a y vdd vss", "np y a vdd vdd pmos_lvt l=21n nfin=8", "nn y a vss vss nmos_lvt l=21n nfin=8",
-             ".ends", f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}", "xbias vctrl vbn vbp vbcp vdd 0 rbias"]
-    lines += [f"vsource source 0 pulse({vdd} 0 {FIRST_RISE * 1e12:.0f}p {INPUT_RAMP * 1e12:.1f}p "
-              f"{INPUT_RAMP * 1e12:.1f}p {(PERIOD / 2 - INPUT_RAMP) * 1e12:.1f}p {PERIOD * 1e12:.0f}p)",
-              "rsource source gate {100*res_scale}", "xdrive gate tap vdd 0 drive"]
-    static = {f"band{bit}": band >> bit & 1 for bit in range(3)}
-    static.update({"rel": 1, "lead_q": 1, "clk625": 0, "taps": 0})
-    for net, high in static.items():
-        lines += [f"v{net} {net}source 0 {vdd if high else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
-    lines += ["xbufref tap refd vdd 0 detbuf", "xbuffb tap fbd vdd 0 detbuf",
-              "crouteref refd 0 {1f*wire_scale}", "croutefb fbd 0 {1f*wire_scale}",
-              "xpfd refd fbd en_ref en_fb up upb dn dnb vdd 0 pfd",
-              "xretime refd fbd rel lead_q en_ref en_fb vdd 0 retime",
-              "xdetect refd fbd " + " ".join(["taps"] * TAPS) + " clk625 " + " ".join(f"order{k}" for k in range(TAPS))
-              + " lead win_early win_late vbn vbp band0 band1 band2 vdd 0 detect"]
-    lines += [f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("en_ref", "en_fb", "up", "upb", "dn", "dnb")]
-    lines.append(".ic " + " ".join(f"v({net})={start[net]:.5f}" for net in ("vbn", "vbp")))
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save tap refd fbd", f"tran 1p {BUFFER_STOP * 1e12:.0f}p 0 1p uic", "wrdata buffers.dat tap refd fbd",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_buffers(columns, vdd):
-    """Rising-edge delays of the two detector buffers from their common input."""
-    time, tap, refd, fbd = columns_of(columns, ["time", "tap", "refd", "fbd"])
-    start = BUFFER_STOP / 2
-    return delay(time, tap, refd, vdd, start)[0], delay(time, tap, fbd, vdd, start)[0]
 
 
 def run_deck(folder, name, text):
@@ -459,13 +389,13 @@ def run_deck(folder, name, text):
     return read_wrdata(data)
 
 
-TAP_NETS = [f"xdut.ph{k}" for k in range(TAPS)]
-PROBE_NETS = ["ref", "xdut.xcore.refd", "xdut.xcore.fbd", "clk625"] + TAP_NETS + ["xdut.xcore.vbn", "xdut.xcore.vbp"]
-DETECT_NETS = ["xdut.xcore.xdetect.early", "xdut.xcore.xdetect.late", "xdut.xcore.xdetect.refdelayed",
-               "win_early", "win_late", "lead"]
-INNER_NETS = ["xdut.xcore.xdetect.xearly.clkb", "xdut.xcore.xdetect.xholdearly.ckb",
-              "xdut.xcore.xdetect.xholdearly.ckd"]
-MAIN_NETS = PROBE_NETS + DETECT_NETS + INNER_NETS + [f"order{k}" for k in range(TAPS)]
+TAP_NETS = [f"xl.ph{k}" for k in range(TAPS)]
+PROBE_NETS = ["xl.ref", "xl.refd", "xl.fbd", "clk625"] + TAP_NETS + ["xl.vbn", "xl.vbp"]
+DETECT_NETS = ["xl.xdetect.early", "xl.xdetect.late", "xl.xdetect.refdelayed",
+               "xl.win_early", "xl.win_late", "xl.lead"]
+INNER_NETS = ["xl.xdetect.xearly.clkb", "xl.xdetect.xholdearly.ckb", "xl.xdetect.xholdearly.ckd"]
+ORDER_NETS = [f"xl.order{k}" for k in range(TAPS)]
+MAIN_NETS = PROBE_NETS + DETECT_NETS + INNER_NETS + ORDER_NETS
 
 
 def columns_of(columns, names):
@@ -576,7 +506,7 @@ def read_main(columns, vdd, periods, period_cycles, edges, ref_cycle_of):
     time = columns["time"]
     ref, refd, fbd, clk625, *taps = columns_of(columns, PROBE_NETS[:-2])
     early_flop, late_flop, refdelayed, win_early, win_late, lead = columns_of(columns, DETECT_NETS)
-    orders = columns_of(columns, [f"order{k}" for k in range(TAPS)])
+    orders = columns_of(columns, ORDER_NETS)
     rises = crossings(time, clk625, vdd / 2)
     rises = rises[rises >= edges[0] - EDGE_GUARD][:len(edges)]
     if len(rises) < len(edges) or np.max(np.abs(rises - edges)) > EDGE_GUARD:
@@ -707,8 +637,6 @@ def figures_of(lock, main, long):
             "wdelay_ps": main["wdelay"] * 1e12,
             "flop_clkb_ps": main["flop_clkb"] * 1e12,
             "hold_clear_ps": main["hold_clear"] * 1e12,
-            "detbuf_ref_ps": main["detbuf_ref"] * 1e12,
-            "detbuf_fb_ps": main["detbuf_fb"] * 1e12,
             "path_ref_ps": main["path_ref"] * 1e12,
             "path_fb_ps": main["path_fb"] * 1e12,
             "lock_offset_ps": main["lock_offset"] * 1e12,
@@ -720,15 +648,15 @@ def figures_of(lock, main, long):
 def long_detector():
     """A second detector on the locked taps in the order of a line at 1.5 T, its outputs on logic inputs."""
     outputs = [f"long{k}" for k in range(TAPS)] + ["longlead", "longearly", "longlate"]
-    lines = ["xlong xdut.xcore.refd xdut.xcore.fbd " + " ".join(f"xdut.ph{tap}" for tap in LONG_TAPS)
-             + " clk625 " + " ".join(outputs) + " xdut.xcore.vbn xdut.xcore.vbp band0 band1 band2 vdd 0 detect"]
+    lines = ["xlong xl.refd xl.fbd " + " ".join(f"xl.ph{tap}" for tap in LONG_TAPS)
+             + " clk625 " + " ".join(outputs) + " xl.vbn xl.vbp band0 band1 band2 vdd 0 detect"]
     lines += [f"xlogic{net} 0 vdd {net} {net}_logic BUFx2_ASAP7_75t_R" for net in outputs]
     return lines
 
 
 def read_long(columns, vdd):
     """Order word of the second detector (-1 when a sampler is undecided) and the line delay it stands for."""
-    time, ref = columns_of(columns, ["time", "ref"])
+    time, ref = columns_of(columns, ["time", "xl.ref"])
     taps = columns_of(columns, TAP_NETS)
     orders = columns_of(columns, [f"long{k}" for k in range(TAPS)])
     bits = [level_or_none(time, q, LONG_FROM, time[-1], vdd) for q in orders]
@@ -758,10 +686,8 @@ def main():
             if (band, round(vctrl, 5)) in known:
                 return known[band, round(vctrl, 5)]
             name = f"probe{len(probes)}"
-            start = run_bias(folder, header, netlist, vctrl)
-            text = deck(header, netlist, name, band, vctrl, PROBE_STOP, PROBE_NETS, start=start)
+            text = deck(header, netlist, name, band, vctrl, PROBE_STOP, PROBE_NETS)
             reading = read_probe(run_deck(folder, name, text), vdd, PROBE_FROM)
-            reading["start"] = start
             probes.append(reading)
             known[band, round(vctrl, 5)] = reading
             print(f"order: band {band}, vctrl {vctrl:.4f} V: ph0 {reading['offset'] * 1e12:+.2f} ps from ref, "
@@ -787,19 +713,13 @@ def main():
         def ref_cycle_of(edge):
             return int(round((edge - latency - FIRST_RISE) / PERIOD))
 
-        bias = at_lock["start"]
-        text = deck(header, netlist, "main", band, vctrl, edges[-1] + PERIOD, MAIN_NETS, highs, start=bias)
+        text = deck(header, netlist, "main", band, vctrl, edges[-1] + PERIOD, MAIN_NETS, highs)
         main_reading = read_main(run_deck(folder, "main", text), vdd, periods, period_cycles, edges, ref_cycle_of)
 
         # the line beyond one period
         text = deck(header, netlist, "long", band, vctrl, LONG_STOP,
-                    ["ref"] + TAP_NETS + [f"long{k}" for k in range(TAPS)], start=bias, extra=long_detector())
+                    ["xl.ref"] + TAP_NETS + [f"long{k}" for k in range(TAPS)], extra=long_detector())
         long_reading = read_long(run_deck(folder, "long", text), vdd)
-
-        # the two detector buffers on one input, so that only their loads differ
-        text = buffer_deck(header, netlist, band, vctrl, bias)
-        buffers = read_buffers(run_deck(folder, "buffers", text), vdd)
-        main_reading["detbuf_ref"], main_reading["detbuf_fb"] = buffers
 
         figures, failures = figures_of((band, vctrl), main_reading, long_reading)
         for text in failures:

@@ -89,13 +89,14 @@ Cells
 Testbench
 ---------
 
-The ``order`` bench (``benches/order.py``) runs the whole product (``lulvane``) with vctrl and the band held by the bench.
-The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm, so every tap carries exactly the product's loads.
-The band, the controls and the interpolator code come from sources through 100 ohm, the PFD is released on the ph0 side, and the dcc is held at its centre.
-Every output buffer drives 10 fF, and every detector bit and clk625 drives the input of a kit buffer, as the logic's inputs do in the lock deck.
+The ``order`` bench (``benches/order.py``) runs the detector on the loaded line (``benches/loaded_line.spice``): the receiver with the dcc held at its centre, the conditioning stage, the line and its bias, every detector buffer and dummy, ``detect`` with the logic's input buffer on each of its outputs, the interpolator and the output buffers with 10 fF each, all the product's own cells.
+clk625 comes from the product's divider (``div8``) on the receiver's clock and drives the logic's input buffer.
+The PFD, its enable retimer, the pump and the filter are left out because no row of this bench reads them, and vctrl is held by a source.
+The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm.
+The band and the interpolator code come from sources through 100 ohm.
 
-ngspice finds no operating point for the product (the receiver fails it), so every run starts from set levels (``uic``): the taps as they stand while the input is low, and the bias and dcc at the operating point of those blocks alone.
-The bias settles for about 2 ns from there, so each probe runs 2.5 ns and is read from 2.1 ns, and the main run starts its first clk625 period after 2.1 ns.
+ngspice finds no operating point for the receiver and the line together unless the receiver's outputs are held, so every run holds them high (``.ic``) with the input at its common mode, and the input falls first.
+The bias starts at its operating point, and ph0's offset settles over the first 1.4 ns, so each probe runs 2.05 ns and is read from 1.65 ns, and the main run's first clk625 period starts after 1.65 ns.
 
 The bench finds its own operating point at every corner:
 
@@ -124,15 +125,13 @@ Its periods follow the rising clk625 edges of the product's divider:
      - +m and -m in turn, m from 8 to 21.2 ps in steps of 1.2 ps
      - not judged; gives the window edges
 
-Every cycle's offset is measured at the detector buffers' outputs and must lie within 3 ps of its target.
+Every cycle's offset is measured at the detector buffers' outputs and must lie within 5 ps of its target.
 The order word must be static and 0x00 over the whole run.
 
 The long run stands for a line beyond one period.
 A line held at 1.5 T does not swing (see the failure notes), but it would put ph[k] where the locked line puts ph[3k mod 8].
 A second ``detect`` is therefore wired to the locked taps in that order for this run only, and its eight samplers must read 0xFF.
 ``long_ratio`` is three times the locked line delay over T.
-
-The buffer run drives both detector buffers from one clock into their real loads (this ``detect``, the PFD and its retimer), so that only their loads can make their delays differ.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -153,10 +152,8 @@ The buffer run drives both detector buffers from one clock into their real loads
      - delay of the ref-side ``wdelay`` in the lock period (mean of rise and fall)
    * - ``flop_clkb_ps``, ``hold_clear_ps``
      - the early flop's clock inverter delay and the hold's clear width, as the sizing of ``osamp`` and ``whold`` assumes them
-   * - ``detbuf_ref_ps``, ``detbuf_fb_ps``
-     - rising delays of the two detector buffers from one common input (buffer run)
    * - ``path_ref_ps``, ``path_fb_ps``
-     - rising delays from ref to its buffer output and from ph0 to its buffer output in the product (main run)
+     - rising delays from ref to its buffer output and from ph0 to its buffer output (main run)
    * - ``lock_offset_ps``, ``lock_delay_ps``, ``lock_vctrl_v``, ``lock_band``
      - the lock period's mean offset and line delay, and the operating point found
    * - ``cpu_min``
@@ -168,12 +165,199 @@ Its resolution is the sweep step of 1.2 ps, and it is never above the true edge.
 Results
 -------
 
-The figures below come from the ``order`` bench on schematic transistors (leaf netlists with 0.15 fF on every inner net), run with ``signoff sim`` at each corner on the whole product.
+The figures below come from the ``order`` bench on the loaded line with schematic transistors (leaf netlists with 0.15 fF on every inner net), run once at each corner with ``signoff sim`` (runs build/ordl2_tt, build/ordl2_ss and build/ordl2_ff).
+
+.. list-table:: Order bench on the loaded line (schematic transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``detect_ok``
+     - 1
+     - 1
+     - 1
+   * - ``window_ok``
+     - 1
+     - 1
+     - 1
+   * - ``hold_ok``
+     - 1
+     - 1
+     - 1
+   * - ``order_lock_bits``
+     - 0
+     - 0
+     - 0
+   * - ``order_long_bits``
+     - 255
+     - 255
+     - 255
+   * - ``long_ratio``
+     - 1.603
+     - 1.601
+     - 1.588
+   * - ``delta_ps``
+     - 15.24
+     - 18.81
+     - 13.40
+   * - ``window_early_ps``
+     - 15.90
+     - 18.81
+     - 13.40
+   * - ``window_late_ps``
+     - 15.24
+     - 18.95
+     - 13.86
+   * - ``wdelay_ps``
+     - 12.69
+     - 15.78
+     - 10.91
+   * - ``flop_clkb_ps``
+     - 4.34
+     - 5.82
+     - 3.41
+   * - ``hold_clear_ps``
+     - 47.90
+     - 85.53
+     - 27.74
+   * - ``path_ref_ps``
+     - 16.93
+     - 20.53
+     - 14.71
+   * - ``path_fb_ps``
+     - 18.86
+     - 23.50
+     - 15.82
+   * - ``lock_offset_ps``
+     - 0.35
+     - 0.31
+     - 0.22
+   * - ``lock_delay_ps``
+     - 99.68
+     - 99.22
+     - 99.95
+   * - ``lock_vctrl_v``
+     - 0.3294
+     - 0.3256
+     - 0.3595
+   * - ``lock_band``
+     - 2
+     - 1
+     - 4
+   * - ``cpu_min``
+     - 14.74
+     - 17.71
+     - 13.45
+
+The order word read 0x00 through every main run and 0xFF on the second detector.
+Every +/-10 ps cycle read in window on both flops, every +/-20 ps event read out of window on its own flop and in window on the other, ``lead`` read 0 on every late cycle and 1 on every early one, and every event was held, at every corner.
+``window_in`` therefore passes at ss in this bench, where the whole-product bench read the late events in window.
+Note that the events land beyond their targets, late ones at +20.9 to +21.5 ps and early ones at -22.2 to -23.2 ps over the three corners, and the +/-10 ps cycles at +10.8 to +11.1 and -10.4 to -10.5 ps.
+At ss the sweep read in window at +18.95 and -18.81 ps, undecided at +20.18 and -20.26 ps and out of window at +21.41 and -21.69 ps, so an event placed exactly at +/-20 ps lies where the flops are undecided at ss, and the pass at ss rests on the events' overshoot.
+The whole-product bench placed its late events short of their target at ss (+18.8 to +19.5 ps).
+
+The loaded line holds the dcc with ``hold`` high and ``rel`` and ``search`` low, so trim sits at its centre and ref keeps the receiver's own duty, and the line locks at D = 99.68 ps (tt).
+The whole-product bench held the dcc with ``hold`` and ``rel`` both high, which leaves its transconductor running against the hold switch, and the line locked near 92 to 95 ps there.
+Neither bench records trim, so this cause is taken from the dcc's schematic and not measured.
+The lock point therefore moved, to a lower vctrl at tt and into the next faster band at ss and ff.
+ref's path to its detector buffer output is 1.93 ps (tt), 2.97 ps (ss) and 1.11 ps (ff) shorter than ph0's, as in the whole product.
+
+.. list-table:: Against the whole-product bench (schematic transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt, whole product
+     - tt, loaded line
+     - ss, whole product
+     - ss, loaded line
+     - ff, whole product
+     - ff, loaded line
+   * - ``detect_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``window_ok``
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 1
+   * - ``hold_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``delta_ps``
+     - 15.63
+     - 15.24
+     - 19.13
+     - 18.81
+     - 13.62
+     - 13.40
+   * - ``window_early_ps``
+     - 15.95
+     - 15.90
+     - 20.09
+     - 18.81
+     - 13.52
+     - 13.40
+   * - ``window_late_ps``
+     - 15.63
+     - 15.24
+     - 19.13 (lower bound)
+     - 18.95
+     - 14.06
+     - 13.86
+   * - ``lock_band``
+     - 2
+     - 2
+     - 0
+     - 1
+     - 3
+     - 4
+   * - ``lock_vctrl_v``
+     - 0.3436
+     - 0.3294
+     - 0.3194
+     - 0.3256
+     - 0.3429
+     - 0.3595
+   * - ``lock_delay_ps``
+     - 94.52
+     - 99.68
+     - 92.03
+     - 99.22
+     - 94.72
+     - 99.95
+
+The whole-product figures at tt come from run build/ord1_tt (``lock_delay_ps`` from the earlier run of the table below), ``delta_ps`` at ss and ff from the continuous-integration run of the README, and the rest from the runs of the table below.
+The rows' results agree at tt and ff.
+At tt, in the same band, the window edges agree within 0.39 ps, inside the tolerance of 1 ps (the sweep step is 1.2 ps, so an edge can move by one step on a small shift).
+At ff the line locks one band faster than in the whole product, and the edges still agree within 0.22 ps.
+At ss the late edge lies 0.18 ps below the whole-product run's lower bound, but the early edge is 1.28 ps narrower, outside the tolerance.
+The line locks there in band 1 at D = 99.22 ps, where the whole product locked in band 0 at 92.03 ps, and the window delay's load follows the band, so the two ss runs do not measure the same window.
+
+The bench took 14.74 CPU minutes at tt, 17.71 at ss and 13.45 at ff (five probes of 2.05 ns, the main run of 23.0 to 23.5 ns and the long run of 2.05 ns), against 14.3 and 28.3 for the whole-product bench at tt.
+The loaded line holds everything of the product but the PFD, its retimer and the pump (94 transistors), so the lighter circuit saves little, and the main run still takes about two thirds of the time.
+
+Whole-product runs
+^^^^^^^^^^^^^^^^^^
+
+The bench first ran on the whole product (``lulvane``) with vctrl held and every run started from set levels with ``uic``, and it also drove both detector buffers from one clock into their real loads in a buffer run.
 At tt and ff the bench ran to its end, and its figures were read from that run's own data by the final version of the script, which differs from the running one only in two checks: the tolerance on each cycle's offset (5 ps, where the run stopped on an early event placed 3.1 ps beyond its target) and the sample that may take an event rising within 50 ps of the last judged clk625 edge.
 The ss run stopped because its late sweep read in window up to its largest offset, and its figures were read from its own data in the same way, with the final script's rule that such a sweep defends its largest offset (so 19.13 ps at ss is a lower bound of the late edge).
-These runs printed the window edges as ``delta_early_ps`` and ``delta_late_ps``. The bench now prints them as ``window_early_ps`` and ``window_late_ps``, the names that the model bench gives its own edges, and ``cpu_min``. A run of it at tt on the current netlists (build/ord1_tt, transistors) read ``detect_ok``, ``window_ok`` and ``hold_ok`` 1, ``window_early_ps`` 15.95, ``window_late_ps`` 15.63 and ``delta_ps`` 15.63 in band 2 at 0.3436 V, and took 14.3 CPU minutes. It was not run again at ss and ff.
+These runs printed the window edges as ``delta_early_ps`` and ``delta_late_ps``.
+A later run at tt (build/ord1_tt, transistors) read ``detect_ok``, ``window_ok`` and ``hold_ok`` 1, ``window_early_ps`` 15.95, ``window_late_ps`` 15.63 and ``delta_ps`` 15.63 in band 2 at 0.3436 V, and took 14.3 CPU minutes.
 
-.. list-table:: Order bench (schematic transistors)
+.. list-table:: Order bench on the whole product (schematic transistors)
    :header-rows: 1
 
    * - Figure
@@ -275,19 +459,17 @@ The two detector buffers, driven from one clock into their real loads, differ by
 In the product they do not see equal inputs: ref (the conditioning stage's output) carries a lighter load than ph0, which alone drives the interpolator, an output buffer, two samplers and the dcc, so its edge is faster and its path to the detector is 1.9 ps (tt), 3.4 ps (ss) and 1.3 ps (ff) shorter.
 The loop aligns the buffer outputs, so ph0 settles that much early against ref.
 
-The line locks near 95 ps rather than 100 ps because the bench holds the dcc at its centre, so ref keeps the receiver's duty error and the loop settles at D = T - t_high.
-
 The bench took 28.3 CPU minutes at tt and 28.4 at ff (one ngspice thread, five probes of 2.5 ns, the main run of 24 ns on the whole product, the long run and the buffer run); ss took 21 minutes of wall time with six probes.
 The main run takes two thirds of it.
 
 Limits
 ------
 
-The window edge still spreads with the corner, from 13.5 ps at ff to 19.13 ps at ss, because the gate delays and the flops' setup time do not follow the lock point.
+The window edge still spreads with the corner, from 13.40 ps at ff to 18.81 ps at ss on the loaded line, because the gate delays and the flops' setup time do not follow the lock point.
 A window taken from the taps themselves (half a stage between ref and ph1, and between ph0 and the dummy stage's output) would follow it, but it needs nets that ``detect`` does not reach and a dummy load on every tap.
 
 The bench does not run the line itself beyond one period, because it does not swing there; the second detector sees the locked line's taps in the order of a line at 1.5 T.
 
-Each run starts from set levels and waits 2 ns for the bias, which is most of the probes' cost.
-
-The bench runs the whole product and takes 14 to 28 CPU minutes a corner, most of it in the main run. A deck on the loaded line alone, with the band and vctrl found in its own control block and fewer periods in the main run, has not been built.
+The bench is still a Python command with seven ngspice runs and takes 13 to 18 CPU minutes a corner, more than three times its share.
+Every run starts from the operating point and spends 1.65 ns settling, and the main run holds 13 clk625 periods, of which the sweep takes three and the events eight.
+The cost is simulated time on the loaded line, so a single deck with the search in its own control block (not built) would not by itself bring it to its share, and the main run must get shorter.

@@ -163,10 +163,10 @@ def test_plan_places_each_target_on_the_cycle_before():
     edges, highs, cycles = order.plan_main(periods, 1.0e-9, 60e-12, 2e-12)
     assert edges == pytest.approx([1.0e-9, 2.6e-9, 4.2e-9])
 
-    # ref of input cycle n rises at 50 + 200 n + 60 ps; the first after 1 ns is cycle 5
-    assert cycles[0][0] == 5 and cycles[1] == list(range(13, 21))
-    assert highs[12] == pytest.approx(PERIOD / 2 + 10e-12 - 2e-12)
-    assert highs[13] == pytest.approx(PERIOD / 2 - 10e-12 - 2e-12)
+    # ref of input cycle n rises at 150 + 200 n + 60 ps; the first after 1 ns is cycle 4
+    assert cycles[0][0] == 4 and cycles[1] == list(range(12, 20))
+    assert highs[11] == pytest.approx(PERIOD / 2 + 10e-12 - 2e-12)
+    assert highs[12] == pytest.approx(PERIOD / 2 - 10e-12 - 2e-12)
     with pytest.raises(WaveError):
         order.plan_main(periods, 1.0e-9, 250e-12, 0.0)
     with pytest.raises(WaveError):
@@ -185,16 +185,19 @@ def test_main_periods_put_an_event_in_every_position_on_each_side():
     assert min(sweep) < -19e-12 and max(sweep) > 19e-12
 
 
-def test_input_edges_follow_the_high_times_and_must_not_overlap():
+def test_input_falls_from_its_common_mode_then_follows_the_high_times():
     text = order.input_pwl({1: 120e-12}, 3)
     values = [float(field.rstrip("p")) for field in text.split()]
     times, levels = values[0::2], values[1::2]
-    middle = [time for time, high in zip(times, levels) if abs(high - order.INPUT_CM) > 0]
-    assert times[levels.index(order.INPUT_CM + order.INPUT_SWING)] == pytest.approx(68.75)
-    assert len(middle) == len(times)
+    assert levels[:3] == pytest.approx([order.INPUT_CM, order.INPUT_CM, order.INPUT_CM - order.INPUT_SWING])
+    assert times[1] == pytest.approx(50)
+    assert times[levels.index(order.INPUT_CM + order.INPUT_SWING)] == pytest.approx(168.75)
+    assert all(abs(level - order.INPUT_CM) > 0 for level in levels[2:])
     falls = [times[index] for index in range(1, len(times))
              if levels[index - 1] > order.INPUT_CM > levels[index]]
     assert falls[1] - falls[0] == pytest.approx(220)
+    inverted = [float(field.rstrip("p")) for field in order.input_pwl({1: 120e-12}, 3, invert=True).split()]
+    assert inverted[5] == pytest.approx(order.INPUT_CM + order.INPUT_SWING)
     with pytest.raises(WaveError):
         order.input_pwl({0: 10e-12}, 2)
 
@@ -285,7 +288,7 @@ def main_reading():
                     entry[f"held_{side}"] = 1
         entries.append(entry)
     return {"edges": np.array(edges), "periods": entries, "order": 0, "events_early": events["early"],
-            "events_late": events["late"], "wdelay": 7e-12, "flop_clkb": 5e-12, "hold_clear": 50e-12, "detbuf_ref": 9e-12, "detbuf_fb": 9.1e-12, "path_ref": 9e-12, "path_fb": 11e-12,
+            "events_late": events["late"], "wdelay": 7e-12, "flop_clkb": 5e-12, "hold_clear": 50e-12, "path_ref": 9e-12, "path_fb": 11e-12,
             "lock_delay": 100e-12, "lock_offset": 0.3e-12}
 
 
@@ -343,15 +346,6 @@ def test_a_period_off_its_target_or_short_of_cycles_is_an_error():
         order.figures_of((2, 0.36), reading_main, LONG)
 
 
-def test_bias_levels_are_read_from_the_print_and_a_garbled_print_fails():
-    text = "vbn = 3.185102e-01\nvbp = 3.556460e-01\ntrim = 3.807834e-01\nvdd = 7.0e-01\n" \
-           "n.xbias.n1#di = 5.4e-02\nxdcc.mid = 3.7e-01\n"
-    levels = order.read_bias(text)
-    assert levels == {"vbn": 0.3185102, "vbp": 0.355646, "trim": 0.3807834, "xdcc.mid": 0.37}
-    with pytest.raises(WaveError):
-        order.read_bias("vbn = 3.1e-01\nvbp = nan\n")
-
-
 def test_subckt_ports_join_continuation_lines(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(".subckt top a b\n+ c vdd vss w=1\nx1 a b c vdd vss cell\n.ends\n")
@@ -379,16 +373,8 @@ def test_clear_width_from_ckb_fall_to_ckd_rise():
         order.clear_width(TIME, clk625, ckb, np.zeros_like(TIME), VDD, [1.6e-9])
 
 
-def test_buffer_delays_are_read_on_their_own_outputs():
-    columns = {"time": TIME, "tap": clock(0.0), "refd": clock(9e-12), "fbd": clock(11e-12)}
-    assert order.read_buffers(columns, VDD) == (pytest.approx(9e-12, abs=0.05e-12), pytest.approx(11e-12, abs=0.05e-12))
-    del columns["fbd"]
-    with pytest.raises(WaveError):
-        order.read_buffers(columns, VDD)
-
-
 def test_readers_reject_runs_with_missing_columns():
-    columns = {"time": TIME, "ref": clock(0.0), "xdut.xcore.refd": clock(0.0)}
+    columns = {"time": TIME, "xl.ref": clock(0.0), "xl.refd": clock(0.0)}
     with pytest.raises(WaveError):
         order.read_probe(columns, VDD, 0.5e-9)
     with pytest.raises(WaveError):
@@ -396,13 +382,13 @@ def test_readers_reject_runs_with_missing_columns():
 
 
 def test_probe_of_a_locked_line_reads_its_delay_and_offset():
-    columns = {"time": TIME, "ref": clock(0.0), "xdut.xcore.refd": clock(10e-12), "xdut.xcore.fbd": clock(13e-12),
-               "clk625": clock(0.0), "xdut.xcore.vbn": np.full_like(TIME, 0.3), "xdut.xcore.vbp": np.full_like(TIME, 0.35)}
-    columns.update({f"xdut.ph{tap}": clock(tap_rise(tap, 96e-12)) for tap in range(TAPS)})
+    columns = {"time": TIME, "xl.ref": clock(0.0), "xl.refd": clock(10e-12), "xl.fbd": clock(13e-12),
+               "clk625": clock(0.0), "xl.vbn": np.full_like(TIME, 0.3), "xl.vbp": np.full_like(TIME, 0.35)}
+    columns.update({f"xl.ph{tap}": clock(tap_rise(tap, 96e-12)) for tap in range(TAPS)})
     reading = order.read_probe(columns, VDD, 0.5e-9)
     assert reading["full"] and reading["delay"] == pytest.approx(96e-12, abs=0.1e-12)
     assert reading["offset"] == pytest.approx(3e-12, abs=0.05e-12)
-    columns["xdut.ph2"] = 0.5 * columns["xdut.ph2"]
+    columns["xl.ph2"] = 0.5 * columns["xl.ph2"]
     assert not order.read_probe(columns, VDD, 0.5e-9)["full"]
 
 
@@ -410,3 +396,43 @@ def test_cpu_minutes_count_the_children():
     before = order.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(5_000_000))"], check=True)
     assert order.cpu_minutes() > before
+
+
+def test_deck_loads_the_line_and_clocks_the_detector_from_the_divider():
+    text = order.deck("header.spice", "cells.spice", "probe0", 5, 0.345, 1e-9, order.PROBE_NETS)
+    lines = text.splitlines()
+    assert lines[0] == "* order bench: probe0"
+    assert any(line.endswith("loaded_line.spice") for line in lines if line.startswith(".include"))
+    assert not any("lulvane" in line or " pfd" in line or " cp" in line for line in lines)
+    assert "xdiv xl.ck clk625 vdd 0 div8" in lines
+    instance = next(line for line in lines if line.startswith("xl "))
+    assert instance.split()[-1] == "loaded_line" and " clk625 " in instance
+    assert "vband0 band0source 0 {vdd}" in lines and "vband1 band1source 0 0" in lines
+    assert "vband2 band2source 0 {vdd}" in lines
+    assert "vctrl vctrl 0 0.34500" in lines
+    for line in lines:
+        if line[:1] == "r":
+            assert "res_scale" in line, line
+        if line[:1] == "c":
+            assert "cap_scale" in line or "wire_scale" in line, line
+    assert " uic" not in text and ".ic v(xl.ck)={vdd} v(xl.ckb)=0" in text
+    assert "tran 2p 1000p 0 2p" in lines
+
+
+def test_long_detector_sits_on_the_taps_in_the_order_of_a_line_at_one_and_a_half_periods():
+    extra = order.long_detector()
+    fields = extra[0].split()
+    assert fields[1:3] == ["xl.refd", "xl.fbd"]
+    assert fields[3:11] == [f"xl.ph{tap}" for tap in (0, 3, 6, 1, 4, 7, 2, 5)]
+    text = order.deck("header.spice", "cells.spice", "long", 2, 0.35, 1e-9, ["xl.ref"], extra=extra)
+    assert "cwirelong0_logic long0_logic 0 {0.15f*wire_scale}" in text.splitlines()
+
+
+def test_deck_fails_when_the_loaded_line_lacks_a_port(monkeypatch):
+    ports = order.subckt_ports(order.ROOT / "benches" / "loaded_line.spice", "loaded_line")
+    monkeypatch.setattr(order, "subckt_ports", lambda path, name: [port for port in ports if port != "w3"])
+    with pytest.raises(WaveError):
+        order.deck("header.spice", "cells.spice", "probe0", 0, 0.35, 1e-9, order.PROBE_NETS)
+    monkeypatch.setattr(order, "subckt_ports", lambda path, name: ports + ["spare"])
+    with pytest.raises(WaveError):
+        order.deck("header.spice", "cells.spice", "probe0", 0, 0.35, 1e-9, order.PROBE_NETS)
