@@ -344,6 +344,8 @@ At tt, in the same band, the window edges agree within 0.39 ps, inside the toler
 At ff the line locks one band faster than in the whole product, and the edges still agree within 0.22 ps.
 At ss the late edge lies 0.18 ps below the whole-product run's lower bound, but the early edge is 1.28 ps narrower, outside the tolerance.
 The line locks there in band 1 at D = 99.22 ps, where the whole product locked in band 0 at 92.03 ps, and the window delay's load follows the band, so the two ss runs do not measure the same window.
+A run at ss with the band search replaced by band 0 (build/exp_ss_band0, transistors, a development run) locked at 0.2982 V with D = 97.93 ps and read ``window_early_ps`` 19.08 and ``window_late_ps`` 18.69, with every row met.
+In the same band the early edge is still 1.01 ps narrower than the whole product's, at a lock point 21 mV lower, so the difference at ss follows the lock point and not the band alone.
 
 The bench took 14.74 CPU minutes at tt, 17.71 at ss and 13.45 at ff (five probes of 2.05 ns, the main run of 23.0 to 23.5 ns and the long run of 2.05 ns), against 14.3 and 28.3 for the whole-product bench at tt.
 The loaded line holds everything of the product but the PFD, its retimer and the pump (94 transistors), so the lighter circuit saves little, and the main run still takes about two thirds of the time.
