@@ -207,7 +207,7 @@ After the logic, the model and the corner repairs landed, the landed netlists, d
      - The model's lock window is one delay, read on the delay cell alone, a third narrower than the detector's on loaded taps, and the early and late edges differ.
      - medium
      - Separate early and late edges, measured with detbuf, wdelay and the flop on taps loaded as in the product.
-     - ``model`` bench prints ``window_early_ps`` and ``window_late_ps`` from a duty sweep on the loaded line: 18.65 / 15.22 ps at tt, 22.29 / 15.85 ps at ss, 15.25 / 12.30 ps at ff (build/final3_*). ORDER_AGREEMENT
+     - ``model`` bench prints ``window_early_ps`` and ``window_late_ps`` from a duty sweep on the loaded line: 18.65 / 15.22 ps at tt, 22.29 / 15.85 ps at ss, 15.25 / 12.30 ps at ff (build/final3_*). The ``order`` bench's offset sweep on the loaded line reads 15.90 / 15.24, 18.81 / 18.95 and 13.40 / 13.86 ps (build/ordl2_*), so the two differ by up to 3.5 ps against 1 ps, and the agreement stands on the pending list (window_agreement).
    * - R26
      - The 64 cold starts were one start repeated: RESET forces band 0 and the window top, so lock_time read 0.562 us at every corner and a slow loop moved nothing.
      - medium
@@ -222,7 +222,7 @@ After the logic, the model and the corner repairs landed, the landed netlists, d
      - The sign-off run took 98 of CI's 120 minutes, because every block bench simulated the whole product and the filter fault reran the whole model bench at every corner.
      - high
      - A CPU share for every bench, the whole run within 240 CPU minutes, block benches on the block and its next stages with only the points their rows need.
-     - Partly met. Every bench prints cpu_min, and the CI run's figures are in the CPU time notes. line, interp, pfdcp, div8 and cosim are plain decks. The lock bench fell from about 34 to about 20 CPU minutes a corner, the model bench from 25 to 27 to about 7, pfdcp from 12 to 5. line (15 to 24) and interp (22 to 26) stay over their shares of 4, and rx and order are not yet plain decks (pending ``cpu_time``).
+     - Partly met. Every bench prints cpu_min, and the CI run's figures are in the CPU time notes. line, interp, pfdcp, div8 and cosim are plain decks. The lock bench fell from about 34 to about 20 CPU minutes a corner, the model bench from 25 to 27 to about 7, pfdcp from 12 to 5. The order bench runs on the loaded line in place of the whole product. line (15 to 24), interp (22 to 26) and order (13 to 18) stay over their shares of 4, and rx and order are command benches, not yet plain decks (pending ``cpu_time``).
    * - R29
      - The plan's aim of a largest interpolator step of 1 LSB cannot be met, since the mean step is exactly 1 LSB.
      - low
