@@ -59,7 +59,7 @@ FAST_CYCLES = 200
 FAST_EDGE = 10e-12
 RELEASE_PLAN = 3.0e-9
 RELEASE_LATEST = 4.0e-9
-STOP_CYCLES = 110
+STOP_CYCLES = 160
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
 # ngspice lowercases the path in sim_args, so the image is copied into the run folder under this name
 LOGIC_COPY = "lock_logic.vvp"

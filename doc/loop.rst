@@ -71,9 +71,9 @@ The dcc runs through the search and balances the high times of ph4 and ph0 in ea
 Lock point and preset
 ~~~~~~~~~~~~~~~~~~~~~
 
-The last read steps vctrl down from the search level to the window's bottom (0.2 V) in the chosen band. The chosen band's search read, moved to this trim by the measured gains, is its first point. The bench interpolates the high-time difference at the lock point (error 0) and takes the trim where it is zero, since the dcc holds trim there once the loop has settled. All points are then moved to that trim. vctrl is found where the error is 0 (the lock point) and +40 ps (the preset) on a quadratic through the two points around each target and the next point above them, so the line starts 40 ps too long and the release goes to ref first. The point below is left out because the line stops slowing near the bottom (band 2 at tt reads +50.5 ps at 0.218 V and +59.4 ps at 0.150 V). K_DL is the slope of the same quadratic at the lock point.
+The last read steps vctrl down from the search level to 0.1 V, half the window's margin below its bottom, in the chosen band. The preset may sit below the pump's window, because it is a held level that the loop leaves at the release, and the rbias floor keeps every band switching there. Band 0 at ss needs it: it reaches only +32.1 ps at 0.193 V and +42.5 ps at 0.100 V. The chosen band's search read, moved to this trim by the measured gains, is its first point. The bench interpolates the high-time difference at the lock point (error 0) and takes the trim where it is zero, since the dcc holds trim there once the loop has settled. All points are then moved to that trim. vctrl is found where the error is 0 (the lock point) and +40 ps (the preset) on a quadratic through the two points around each target and the next point above them, so the line starts 40 ps too long and the release goes to ref first. The point below is left out because the line stops slowing near the bottom (band 2 at tt reads +50.5 ps at 0.218 V and +59.4 ps at 0.150 V). K_DL is the slope of the same quadratic at the lock point.
 
-Where the line cannot be made 40 ps long inside the window, the preset is the window's bottom and the bench says so. The preset error that the bench prints is the one measured in the lock run itself, over the three cycles before the release, and not the interpolated one.
+Where the line cannot be made 40 ps long above 0.1 V, the preset is 0.1 V and the bench says so. The preset error that the bench prints is the one measured in the lock run itself, over the three cycles before the release, and not the interpolated one.
 
 Start state
 ~~~~~~~~~~~
@@ -111,14 +111,14 @@ The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, b
 
 Under start_preset nothing that the logic drives reaches the analog blocks before the release. The wrapper therefore runs the logic on a bench clock of 20 GHz that the deck supplies from 0.2 ns, through the register writes, RESET with its control transfer, the 16 cycles of START and RELEASE. In RELEASE it passes one edge in four, so the 4 equal consecutive samples that decide the side are 200 ps apart and each sees a fresh decision of the early/late flop on transistors. Once rel rises, clk625 and pclk pass to the divider's output and the bus clock, each on a falling edge of its own clock while the bench clock is gated low, so neither sees a runt. With the flop reading one side throughout, the release comes 56 bench cycles after the clock starts, at 3.0 ns. The RTL testbench of the wrapper checks the 16 cycles of START, the four samples 200 ps apart and the release within 5 ns. The product's own timing of RESET and START is judged by the logic bench and the RTL testbenches, not here.
 
-The run stops 110 reference cycles after the planned release of 3.0 ns, 25 ns in all, with a 2 ps ceiling. A release later than 4.0 ns fails the bench, because the flop then did not read one side. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes). The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
+The run stops 160 reference cycles after the planned release of 3.0 ns, 35 ns in all, with a 2 ps ceiling. The ss run, which starts lowest, settles about 80 cycles after the release, and the last 50 cycles must come after that (failure note "ss lock run started short of 40 ps"). A release later than 4.0 ns fails the bench, because the flop then did not read one side. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes). The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it.
 
 The run uses a 2 ps ceiling, not the 1 ps step that the Benches section of the architecture gives for jitter, because a 3 ns run of the earlier lock deck took 1.7 times as long at 1 ps. dj_pp_ps is therefore taken from a 2 ps run. Reads at a 4 ps ceiling abort at the receiver's input with a time step too small.
 
 CPU time
 ~~~~~~~~
 
-A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling, and a read of 8 cycles about 1 minute with its bias solves. In the runs below the preset reads took about 6 CPU minutes and the 25 ns lock run about 13 (tt, from the run folder's file times), so a corner took 19.2 to 20.3 CPU minutes (cpu_min), against 33.8 to 35.4 for the previous revision (9 or 10 reads and a 47 ns run with the release at 17 ns). This is still over the 15 minutes that the architecture's Benches table allots to the bench. The run's length is set by the slowest corner. At ss, vctrl still moves 0.54 mV over the last 50 of the 110 cycles after the release (limit 1 mV), so the stop was not moved earlier.
+A nanosecond of the whole deck takes about 30 s of CPU at a 2 ps ceiling, and a read of 8 cycles about 1 minute with its bias solves. In the runs below the preset reads took about 6 CPU minutes and the 25 ns lock run about 13 (tt, from the run folder's file times), so a corner took 19.2 to 20.3 CPU minutes (cpu_min), against 33.8 to 35.4 for the previous revision (9 or 10 reads and a 47 ns run with the release at 17 ns). This is still over the 15 minutes that the architecture's Benches table allots to the bench. The run's length is set by the slowest corner. Those runs stopped 110 cycles after the release. With the preset floor at 0.1 V the ss run starts 40 ps long and needs 160 (failure note "ss lock run started short of 40 ps"), which adds about 5 CPU minutes a corner.
 
 Search and presets found
 ------------------------
