@@ -2,8 +2,8 @@ CORNER ?= tt
 PYTHON ?= python3
 WIRE_SCALE ?= 1
 CONFIG := signoff/lulvane.toml
-# every bench of the first wave, lock47 among them, starts at once
-JOBS ?= 18
+# one sign-off worker a core, each running one single-threaded simulation
+JOBS ?= $(shell nproc)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
