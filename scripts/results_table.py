@@ -13,6 +13,7 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss", "ff"]
 SOURCE = {
     "model": "model",
+    "noise": "model (estimate)",
     "compare": "model against transistors",
     "logic": "RTL around the model",
     "bringup": "C driver against the model",
