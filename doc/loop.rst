@@ -194,7 +194,53 @@ The early/late flop reads early only well ahead of zero detector error: at tt ba
 Lock runs
 ---------
 
-From the same runs (transistors, schematic netlists, 25 ns at a 2 ps ceiling, release at 3.0 ns).
+The present bench (preset down to 0.1 V, stop 160 cycles after the release, 35 ns) gave these figures in the CI run of commit ff33796 (transistors, schematic netlists, 2 ps ceiling, release at 3.0 ns). Every run locked with the order right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt at 47% duty
+   * - preset vctrl (V), error before the release (ps)
+     - 0.2344, +43.30
+     - 0.1234, +39.57
+     - 0.2381, +44.95
+     - 0.2339, +43.37
+   * - lock time after the release (ns)
+     - 3.67
+     - 8.07
+     - 3.07
+     - 3.66
+   * - static error (ps)
+     - 1.451
+     - 3.498
+     - 0.116
+     - 0.950
+   * - dj, noiseless run (ps pp)
+     - 0.127
+     - 0.144
+     - 0.159
+     - 0.138
+   * - tap error (ps)
+     - 1.051
+     - 0.602
+     - 1.624
+     - 1.200
+   * - power (mW)
+     - 0.863
+     - 0.729
+     - 1.074
+     - 0.863
+   * - cpu_min
+     - 22.9
+     - 23.4
+     - 23.7
+     - 23.1
+
+The table below comes from the runs of the bench's rework, which stopped 110 cycles after the release (25 ns) and read the preset only down to 0.2 V, so its ss run started at +29.1 ps (transistors, schematic netlists, 2 ps ceiling, release at 3.0 ns).
 
 .. list-table::
    :header-rows: 1
