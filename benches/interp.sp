@@ -1,5 +1,7 @@
 interp bench: interpolator linearity and code steps on the loaded line at 100 ps
 .include circuits/dline.spice
+.include circuits/clkin.spice
+.include circuits/front.spice
 .include circuits/detect.spice
 .include benches/loaded_line.spice
 .include benches/interp_codes.spice

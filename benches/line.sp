@@ -1,5 +1,7 @@
 line bench: delay of the loaded line at the band ends, the search levels and 100 ps
 .include circuits/dline.spice
+.include circuits/clkin.spice
+.include circuits/front.spice
 .include circuits/detect.spice
 .include benches/loaded_line.spice
 

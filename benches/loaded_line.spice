@@ -2,32 +2,13 @@
 .subckt loaded_line inp inn vctrl band0 band1 band2 sel_even0 sel_even1 sel_odd0 sel_odd1
 + w0 w1 w2 w3 w4 w5 w6 w7 clk625 sclk sclkb vdd vss
 
-* receiver, dcc held at its centre trim
-xrx inp inn trim ck ckb vdd vss rx
-xdcc ph0 ph4 vdd vss vss trim vdd vss dcc
-
-* conditioning stage and line
-xpre ck ckb ref refb vbn vbp vdd vss dstage
-xloadref ref band0 band1 band2 vss bandload
-xloadrefb refb band0 band1 band2 vss bandload
-xline ref refb vbn vbp band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dline
-xbias vctrl vbn vbp vbcp vdd vss rbias
-
-* detector buffers, real on ref and ph0
-xbufref ref refd vdd vss detbuf
-xbuffb ph0 fbd vdd vss detbuf
-xbuf1 ph1 dummy1 vdd vss detbuf
-xbuf2 ph2 dummy2 vdd vss detbuf
-xbuf3 ph3 dummy3 vdd vss detbuf
-xbuf4 ph4 dummy4 vdd vss detbuf
-xbuf5 ph5 dummy5 vdd vss detbuf
-xbuf6 ph6 dummy6 vdd vss detbuf
-xbuf7 ph7 dummy7 vdd vss detbuf
-xbufrefb refb dummyb vdd vss detbuf
+* receiver, dcc held at its centre trim, conditioning stage, line, bias and detector buffers: the product's front
+xfront inp inn vctrl band0 band1 band2 vdd vss vss ck ckb trim ref refb refd fbd
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vbp vbcp vbnaux vbpaux vdd vss front
 
 * samplers and window flops
 xdetect refd fbd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk625 order0 order1 order2 order3 order4 order5 order6
-+ order7 lead win_early win_late vbn vbp band0 band1 band2 vdd vss detect
++ order7 lead win_early win_late vbnaux vbpaux band0 band1 band2 vdd vss detect
 
 * detector outputs into the logic's inputs
 xlogic0 0 vdd order0 logic0 BUFx2_ASAP7_75t_R
@@ -65,25 +46,9 @@ cout4 out4 vss {10f*cap_scale}
 cout5 out5 vss {10f*cap_scale}
 cout6 out6 vss {10f*cap_scale}
 cout7 out7 vss {10f*cap_scale}
-crouteref ref vss {1f*wire_scale}
-crouterefb refb vss {1f*wire_scale}
-crouteck ck vss {1f*wire_scale}
-crouteckb ckb vss {1f*wire_scale}
 croutevctrl vctrl vss {1f*wire_scale}
-croutevbcp vbcp vss {1f*wire_scale}
-croutetrim trim vss {1f*wire_scale}
-croutedetref refd vss {1f*wire_scale}
-croutedetfb fbd vss {1f*wire_scale}
 croutepi piout vss {1f*wire_scale}
 croutepib pioutb vss {1f*wire_scale}
-cwire1 dummy1 vss {0.15f*wire_scale}
-cwire2 dummy2 vss {0.15f*wire_scale}
-cwire3 dummy3 vss {0.15f*wire_scale}
-cwire4 dummy4 vss {0.15f*wire_scale}
-cwire5 dummy5 vss {0.15f*wire_scale}
-cwire6 dummy6 vss {0.15f*wire_scale}
-cwire7 dummy7 vss {0.15f*wire_scale}
-cwireb dummyb vss {0.15f*wire_scale}
 cwirelogic0 logic0 vss {0.15f*wire_scale}
 cwirelogic1 logic1 vss {0.15f*wire_scale}
 cwirelogic2 logic2 vss {0.15f*wire_scale}

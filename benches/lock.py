@@ -73,7 +73,7 @@ LOGIC_OUT = (["force_top", "force_mid", "rel", "lead_q", "dcc_hold", "band0", "b
              + ["locked", "configured", "state0", "state1", "state2", "state3"])
 
 SUBCKT = ROOT / "circuits" / "lulvane.spice"
-INCLUDES = ["dline.spice", "detect.spice", "dll_core.spice", "lulvane.spice"]
+INCLUDES = ["dline.spice", "clkin.spice", "front.spice", "detect.spice", "dll_core.spice", "lulvane.spice"]
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 TIE = {0: "TIELOx1_ASAP7_75t_R", 1: "TIEHIx1_ASAP7_75t_R"}
 OUTPUT_PORTS = [f"out{k}" for k in range(8)] + ["sclk", "sclkb"]
@@ -217,7 +217,7 @@ def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=()
     # about 40 mV, and after a vctrl step vbn follows with a time constant of about four cycles. Bench
     # switches therefore hold the bias nets, and under a force vctrl, at each level's bias solve for
     # START_HOLD from the level's start.
-    held = ["vbn", "vbp"] + (["vctrl"] if force else [])
+    held = HELD_BIAS + (["vctrl"] if force else [])
     holds = list(holds) or [levels]
     starts = [0.0] + level_ends(len(holds), force)[:-1]
     gate, values, previous = ["0 1"], {net: [] for net in held}, {}
@@ -227,7 +227,7 @@ def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=()
             gate += [f"{first:.0f}p 0", f"{first + 20:.0f}p 1"]
         gate += [f"{last:.0f}p 1", f"{last + 20:.0f}p 0"]
         for net in held:
-            value = solve[BIAS_NETS[net]]
+            value = solve[BIAS_NETS[BIAS_COPIES.get(net, net)]]
             if start:
                 values[net] += [f"{first:.0f}p {previous[net]:.6f}", f"{first + 20:.0f}p {value:.6f}"]
             else:
@@ -312,9 +312,16 @@ def read_raw(path):
 
 # the receiver's coupling nodes, the pump's filter nodes and the bias take tens of nanoseconds
 # to settle from zero, so every run starts them from an operating point of those blocks alone
-BIAS_BLOCKS = {"xrx.": "xdut.xcore.xrx.", "xcp.": "xdut.xcore.xcp.", "xbias.": "xdut.xcore.xbias."}
+# The stages off the line take a second rbias on the same vctrl, so it starts from the same solve.
+BIAS_BLOCKS = {"xrx.": ("xdut.xcore.xfront.xclkin.xrx.",), "xcp.": ("xdut.xcore.xcp.",),
+               "xbias.": ("xdut.xcore.xfront.xbias.", "xdut.xcore.xfront.xclkin.xbiasaux.")}
 BIAS_NETS = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbcp": "xdut.xcore.vbcp",
-             "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn", "vctrl": "vctrl"}
+             "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn", "vctrl": "vctrl",
+             "vbnaux": "xdut.xcore.vbnaux", "vbpaux": "xdut.xcore.vbpaux", "vbcpaux": "xdut.xcore.xfront.xclkin.vbcpaux"}
+# each net of the second rbias and the net of the solve that it copies
+BIAS_COPIES = {"vbnaux": "vbn", "vbpaux": "vbp", "vbcpaux": "vbcp"}
+# nets that the bench switches hold at a level's solve
+HELD_BIAS = ["vbn", "vbp", "vbnaux", "vbpaux"]
 
 
 BIAS_RETRIES = (0.0, 5e-3, -5e-3, 10e-3, -10e-3)
@@ -334,11 +341,15 @@ def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
     for name, value in read_raw(folder / "bias.raw").items():
         if "#" in name:
             continue
-        for prefix, target in BIAS_BLOCKS.items():
+        for prefix, targets in BIAS_BLOCKS.items():
             if name.startswith(prefix):
-                levels[target + name[len(prefix):]] = value
+                for target in targets:
+                    levels[target + name[len(prefix):]] = value
         if name in BIAS_NETS:
             levels[BIAS_NETS[name]] = value
+        for copy, source in BIAS_COPIES.items():
+            if name == source:
+                levels[BIAS_NETS[copy]] = value
     missing = [net for net in BIAS_NETS.values() if net not in levels]
     if missing:
         raise BenchError("the bias solve has no level for " + ", ".join(missing))
@@ -383,8 +394,8 @@ def start_state(levels, vdd, vctrl, trim):
     state = dict(levels)
     state.update({"vdd": vdd, "vddl": vdd, "vctrl": vctrl, "xdut.xcore.trim": trim})
     # the dcc's averaging filters at their balance
-    state["xdut.xcore.xdcc.low0"] = vdd / 2
-    state["xdut.xcore.xdcc.low4"] = vdd / 2
+    state["xdut.xcore.xfront.xdcc.low0"] = vdd / 2
+    state["xdut.xcore.xfront.xdcc.low4"] = vdd / 2
     for node in DIVIDER_START:
         state[f"xdut.xcore.xdiv.{node}"] = 0.0
     words = [f"v({node})={value:.6g}" for node, value in state.items()]
@@ -472,8 +483,8 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     # the bias nets as in a read, so the line has settled at its preset well before the release
     start = START_HOLD * 1e12
     lines.append(f"vstarthold starthold 0 pwl(0 1 {start:.0f}p 1 {start + 20:.0f}p 0)")
-    for net in ("vbn", "vbp"):
-        lines += [f"vstart{net} start{net} 0 {levels[BIAS_NETS[net]]:.6f}",
+    for net in HELD_BIAS:
+        lines += [f"vstart{net} start{net} 0 {levels[BIAS_NETS[BIAS_COPIES.get(net, net)]]:.6f}",
                   f"sstart{net} start{net} {BIAS_NETS[net]} starthold 0 swpreset"]
     saved = " ".join(f"v({name})" for name in SAVED)
     lines += [

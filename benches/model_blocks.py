@@ -26,7 +26,7 @@ LOGIC_INPUT = "BUFx2_ASAP7_75t_R"
 DETECTOR_OUTPUTS = ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(TAPS)]
 
 # the divider, the detector and the pump hang on ck, refd and fbd, never on a tap
-LEFT_OUT = ("xdiv", "xbufdiv", "xpfd", "xretime", "xcp", "xfilter")
+LEFT_OUT = ("xdiv", "xpfd", "xretime", "xcp", "xfilter")
 
 LEAST_CURRENT = 1e-9
 FAILURE_SIGNS = ("timestep too small", "aborted", "simulation interrupted", "no such vector", "cannot compute",
@@ -124,7 +124,7 @@ def line_deck(header, netlist, vdd, period, high_times, vctrl_steps, band_steps,
     """
     lulvane = CIRCUITS / "lulvane.spice"
     lines = ["* model bench: loaded line", f".include {header}", f".include {netlist}"]
-    lines += [f".include {CIRCUITS / name}" for name in ("dline.spice", "detect.spice")]
+    lines += [f".include {CIRCUITS / name}" for name in ("dline.spice", "clkin.spice", "front.spice", "detect.spice")]
     lines += core_without_loop(CIRCUITS / "dll_core.spice")
     lines += [f".include {lulvane}", ""]
     lines += ["vdd vdd 0 {vdd}", f"vctrl vctrl 0 pwl({pwl(held(vctrl_steps))})", ""]

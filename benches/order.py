@@ -19,7 +19,8 @@ PERIOD = 200e-12
 TAPS = 8
 CYCLES_PER_SAMPLE = 8
 CIRCUITS = ROOT / "circuits"
-HIERARCHY = (CIRCUITS / "dline.spice", CIRCUITS / "detect.spice", ROOT / "benches" / "loaded_line.spice")
+HIERARCHY = tuple(CIRCUITS / name for name in ("dline.spice", "clkin.spice", "front.spice", "detect.spice"))
+HIERARCHY += (ROOT / "benches" / "loaded_line.spice",)
 
 # forwarded clock
 INPUT_CM = 0.375

@@ -7,9 +7,6 @@ xstage2 ph1 ph5 ph2 ph6 vbn vbp vdd vss dstage
 xstage3 ph2 ph6 ph3 ph7 vbn vbp vdd vss dstage
 xstage4 ph3 ph7 ph4 ph0 vbn vbp vdd vss dstage
 
-* dummy stage so that ph4 and ph0 see a next stage like the other taps
-xdummy ph4 ph0 dummyp dummyn vbn vbp vdd vss dstage
-
 * band loads
 xload1 ph1 band0 band1 band2 vss bandload
 xload2 ph2 band0 band1 band2 vss bandload
@@ -19,8 +16,6 @@ xload5 ph5 band0 band1 band2 vss bandload
 xload6 ph6 band0 band1 band2 vss bandload
 xload7 ph7 band0 band1 band2 vss bandload
 xload0 ph0 band0 band1 band2 vss bandload
-xloadp dummyp band0 band1 band2 vss bandload
-xloadn dummyn band0 band1 band2 vss bandload
 
 * route loads
 croute1 ph1 vss {2f*wire_scale}
@@ -33,6 +28,4 @@ croute7 ph7 vss {2f*wire_scale}
 croute0 ph0 vss {2f*wire_scale}
 croutevbn vbn vss {1f*wire_scale}
 croutevbp vbp vss {1f*wire_scale}
-cwirep dummyp vss {0.15f*wire_scale}
-cwiren dummyn vss {0.15f*wire_scale}
 .ends dline

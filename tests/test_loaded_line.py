@@ -5,9 +5,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the loop, the divider and their wires hang on refd, fbd and ck, never on a tap
-LOOP = {"xbufdiv", "xpfd", "xretime", "xcp", "xfilter", "xdiv", "cwireup", "cwireupb", "cwiredn", "cwirednb",
-        "cwireenref", "cwireenfb", "cwired"}
+# the loop, the divider and their wires hang on refd, fbd, vctrl and ck, never on a tap
+LOOP = {"xpfd", "xretime", "xcp", "xfilter", "xdiv", "cwireup", "cwireupb", "cwiredn", "cwirednb",
+        "cwireenref", "cwireenfb"}
+# front's ports that carry the dcc's controls
+DCC_CONTROLS = slice(6, 9)
 
 
 def instances(path, name):
@@ -34,14 +36,17 @@ def test_loaded_line_holds_the_product_cells_on_every_tap():
     core = instances(ROOT / "circuits" / "dll_core.spice", "dll_core")
     top = instances(ROOT / "circuits" / "lulvane.spice", "lulvane")
     loaded = instances(ROOT / "benches" / "loaded_line.spice", "loaded_line")
-    expected = {name: ports for name, ports in core.items() if name not in LOOP and name != "xdcc"}
+    expected = {name: ports for name, ports in core.items() if name not in LOOP and name != "xfront"}
     expected.update({name: ports for name, ports in top.items() if name != "xcore"})
     for name, ports in expected.items():
         assert loaded.get(name) == ports, name
 
-    # dcc on ph0 and ph4 with hold high, so trim rests at its centre
-    assert loaded["xdcc"][:2] == core["xdcc"][:2] and loaded["xdcc"][2] == "vdd"
-    assert loaded["xdcc"][5:] == core["xdcc"][5:]
+    # the product's front, with the dcc held (hold high, release and force low), so trim rests at its centre
+    front = list(core["xfront"])
+    front[DCC_CONTROLS] = ["vdd", "vss", "vss"]
+    assert loaded["xfront"] == front
+    front_ports = instances(ROOT / "circuits" / "front.spice", "front")["xdcc"]
+    assert front_ports[2:5] == ["dcc_hold", "rel", "force_mid"]
 
 
 def test_missing_subckt_fails(tmp_path):

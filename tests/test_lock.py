@@ -447,9 +447,9 @@ def test_band_loads_are_found_at_every_depth():
 @pytest.mark.parametrize("band, levels", [(5, (0.0, VDD / 2, 0.0)), (2, (VDD / 2, 0.0, VDD / 2))])
 def test_band_capacitors_start_by_their_bits(band, levels):
     state = lock.band_state(lock.ROOT / "circuits" / "lulvane.spice", VDD, band)
-    line = [state[f"xdut.xcore.xline.xload3.x{bit}"] for bit in range(3)]
+    line = [state[f"xdut.xcore.xfront.xline.xload3.x{bit}"] for bit in range(3)]
     assert tuple(line) == pytest.approx(levels)
-    assert state["xdut.xcore.xloadref.x1"] == pytest.approx(levels[1])
+    assert state["xdut.xcore.xfront.xclkin.xloadref.x1"] == pytest.approx(levels[1])
 
 
 def test_read_starts_from_the_bias_solve():
@@ -565,3 +565,10 @@ def test_preset_below_the_window_reaches_the_error():
     assert lock.PRESET_FLOOR < preset["vctrl"] < lock.WINDOW_MARGIN
     assert search.point(band, preset["trim"], preset["vctrl"]).error == pytest.approx(lock.PRESET_ERROR, abs=3e-12)
     assert lock.WINDOW_MARGIN < preset["lock_vctrl"]
+
+
+def test_second_bias_is_held_at_the_line_bias_solve():
+    solved = {"xdut.xcore.xrx.gp": 0.305, "xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
+    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, solved, steps=[0.3, 0.25])
+    assert "vstartvbnaux startvbnaux 0 pwl(0 0.320000" in deck
+    assert "sstartvbpaux startvbpaux xdut.xcore.vbpaux starthold 0 swstart" in deck

@@ -19,7 +19,7 @@ T {6 fins: control input} 70 -10 0 0 0.15 0.15 {}
 C {res.sym} 400 0 0 0 {name=R1 value="\{6.67k*res_scale\}"}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=source}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vss}
-T {degeneration: K_DL 0.25 to 0.37 ns/V at the lock point} 440 -10 0 0 0.15 0.15 {}
+T {degeneration: K_DL 0.21 to 0.35 ns/V at the lock point} 440 -10 0 0 0.15 0.15 {}
 C {res.sym} 800 0 0 0 {name=R2 value="\{73.3k*res_scale\}"}
 C {lab_pin.sym} 800 -30 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 800 30 0 1 {name=l8 lab=vss}
@@ -30,24 +30,24 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
 T {6 fins: 1/10 of a starver} 1270 -10 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 200 0 0 {name=N3 model=pmos_lvt l=42n nfin=3}
+C {asap7/pfet.sym} 0 200 0 0 {name=N3 model=pmos_lvt l=42n nfin=6}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vbn}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
-T {3 fins: half copy for vbn} 70 190 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 200 0 0 {name=N4 model=nmos_lvt l=42n nfin=3}
+T {6 fins: copies the reference once into N4} 70 190 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 200 0 0 {name=N4 model=nmos_lvt l=42n nfin=4}
 C {lab_pin.sym} 420 170 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l20 lab=vss}
-T {3 fins: 1/20 of a starver} 470 190 0 0 0.15 0.15 {}
+T {4 fins: NMOS starvers at 1.5 times the PMOS current, rise and fall within about 1 ps at the tt and ff lock points} 470 190 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 800 200 0 0 {name=N5 model=pmos_lvt l=42n nfin=5}
 C {lab_pin.sym} 820 170 0 1 {name=l21 lab=vbcp}
 C {lab_pin.sym} 780 200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 820 230 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 820 200 0 1 {name=l24 lab=vdd}
-T {5 fins: 11 uA at the tt lock point} 870 190 0 0 0.15 0.15 {}
+T {5 fins: 9.3 uA at the tt lock point} 870 190 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1200 200 0 0 {name=N6 model=nmos_rvt l=42n nfin=4}
 C {lab_pin.sym} 1220 170 0 1 {name=l25 lab=vbcp}
 C {lab_pin.sym} 1180 200 0 0 {name=l26 lab=vbcp}
