@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""CPU minutes of the ngspice process that runs a deck, called from the deck's control block."""
+"""CPU minutes of the simulators: the ngspice process that runs a deck, or a bench's child processes."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -40,6 +41,12 @@ def ngspice_minutes(start, reader=read_stat):
             return seconds / 60
         pid = parent
     raise CpuError(f"no ngspice among the {LEVELS} processes above {start}")
+
+
+def children_minutes():
+    """CPU minutes of the waited-for child processes of this one (ngspice, iverilog, vvp)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():

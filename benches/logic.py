@@ -8,6 +8,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.cpu import children_minutes  # noqa: E402
+
 CASE_DIR = ROOT / "tests" / "logic"
 TOPLEVEL = "lulvane_ctrl"
 MODULE = "logic_cases"
@@ -219,6 +223,7 @@ def main():
     print(f"failures = {failures}")
     print(f"listed_misses = {misses}")
     print(f"cases = {len(results)}")
+    print(f"cpu_min = {children_minutes():.3f}")
     return 0
 
 

@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.cpu import children_minutes  # noqa: E402
+
 WIDTH = 39
 STEPS = ("held_no_clock", "held_inputs_x", "held_bus_high", "held_inputs_low",
          "released_inputs_low")
@@ -73,6 +77,7 @@ def main():
     for name, count in counts.items():
         print(f"{name}: {count} unknown")
     print(f"unknown_outputs = {sum(counts.values())}")
+    print(f"cpu_min = {children_minutes():.3f}")
     return 0
 
 

@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -49,3 +51,9 @@ def test_missing_process_fails():
 def test_main_outside_ngspice_fails(capsys):
     assert cpu.main() != 0
     assert "no ngspice" in capsys.readouterr().err
+
+
+def test_children_minutes_count_a_busy_child():
+    before = cpu.children_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert cpu.children_minutes() > before
