@@ -8,7 +8,6 @@ import os
 import resource
 import shutil
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -18,28 +17,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import model_blocks as blocks  # noqa: E402
 from benches.waves import WaveError, read_wrdata  # noqa: E402
 from model import cosim  # noqa: E402
-from model.curves import Curve  # noqa: E402
+from model.curves import Curve, PumpCharge  # noqa: E402
 from model.fit import loop_gain, pump_table, searched_band  # noqa: E402
 from model.params import BANDS, CornerParams  # noqa: E402
 
 PERIOD = 200e-12
-WORKERS = 2
 MARGIN = 0.2
-PUMP_OFFSETS_PS = [-40, -10, 0, 10, 40]
+PUMP_KNOTS = [knot * 1e-12 for knot in (-20, -10, 0, 10, 20)]
+PUMP_REACH = 5e-12
 START_CYCLES = 2
 BAND_CYCLES = 3
 LEVEL_CYCLES = 4
 BELOW_MID = 0.08
 LOW_LEVELS = (0.05, 0.1, 0.15)
-LOCK_SPAN = 0.015
-SWEEP_PS = np.arange(-24, 25, 2)
+# ph0 moves about 1.4 ps a picosecond of input duty on the early side and 0.85 on the late side, so the
+# steps are finer there, and coarse near zero, where only the lead flop's edge and the pump's zero lie
+SWEEP_PS = [-22.0] + list(np.arange(-19.0, -7.5, 1.0)) + [-5.0, -2.0, 0.0, 3.0, 6.0] + list(np.arange(9.0, 29.0, 1.5))
 SWEEP_SETTLE = 1
+LOCK_READS = 6e-12
 PARAMS_FILE = "model_params.json"
 STARTS_FILE = "starts.json"
 STARTS = 64
 GENERATOR = "benches/model.py, from its own block simulations at the corner"
 LINE_SAVED = ["v(ref)", "v(xdut.ph4)", "v(xdut.ph0)", "v(xdut.xcore.refd)", "v(xdut.xcore.fbd)", "v(lead)",
               "v(xdut.xcore.xdetect.early)", "v(xdut.xcore.xdetect.late)"]
+FLOPS = ["v(xdut.xcore.xdetect.early)", "v(lead)", "v(xdut.xcore.xdetect.late)"]
 
 FIGURES = {
     "bandwidth_mhz": "{:.2f}",
@@ -57,10 +59,17 @@ FIGURES = {
     "force_tau_ns": "{:.3f}",
     "window_early_ps": "{:.2f}",
     "window_late_ps": "{:.2f}",
+    "window_early_tap_ps": "{:.2f}",
+    "window_late_tap_ps": "{:.2f}",
     "lead_offset_ps": "{:.2f}",
     "detector_offset_ps": "{:.2f}",
+    "pump_offset_ps": "{:.2f}",
     "dcc_balance_ps": "{:.2f}",
     "dcc_tau_ns": "{:.1f}",
+    "dcc_trim_ff": "{:.0f}",
+    "dcc_gain_na_per_ps": "{:.2f}",
+    "dcc_duty_gain_ps_per_v": "{:.1f}",
+    "ref_duty_gain_ps_per_v": "{:.1f}",
     "bias_pole_mhz": "{:.0f}",
     "correct_starts": "{:d}",
     "restarted_starts": "{:d}",
@@ -89,43 +98,38 @@ def own_folder(folder, name):
     return path
 
 
-def together(jobs):
-    """Runs jobs (name to a function and its arguments) on WORKERS threads; the first failure is raised."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in jobs.items()}
-        done, pending = wait(futures.values(), return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        for future in futures.values():
-            if future in done and future.exception() is not None:
-                raise future.exception()
-        return {name: future.result() for name, future in futures.items()}
-
-
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-# operating points
+# operating points and the duty loop
 
 def static_runs(folder, header, netlist, vdd, levels, mid):
-    rows = blocks.read_levels(blocks.run(folder, "levels", blocks.levels_deck(header, netlist, vdd, levels, mid)),
-                              levels)
+    log = blocks.run(folder, "levels", blocks.levels_deck(header, netlist, vdd, min(levels), max(levels), mid))
+    rows, capacitance = blocks.read_levels(folder, log, levels)
     corner = blocks.bias_corner(folder / "bias.dat")
     trim = blocks.read_trim_capacitance(blocks.run(folder, "trim", blocks.trim_deck(header, netlist, vdd)))
-    return rows, corner, trim
+    return rows, capacitance, corner, trim
 
 
-def pump_and_dcc(folder, header, netlist, vdd, level, trim_capacitance):
-    offsets = [offset * 1e-12 for offset in PUMP_OFFSETS_PS]
-    text, ref, offset_list = blocks.pump_deck(header, netlist, vdd, level, offsets, PERIOD, "pump.dat")
-    blocks.run(folder, "pump", text)
-    charges = blocks.cycle_charges(read_wrdata(folder / "pump.dat"), vdd, ref, offset_list, offsets, PERIOD)
+def dcc_run(folder, header, netlist, vdd, level, trim_capacitance):
     blocks.run_until_done(folder, "dcc", [(suffix, blocks.dcc_deck(header, netlist, vdd, PERIOD, level, max_step=step))
-                                          for suffix, step in (("", "2p"), ("_1p", "1p"))])
-    dcc = blocks.dcc_time_constant(trim_capacitance, read_wrdata(folder / "dcc.dat"), vdd, PERIOD)
-    return charges, dcc[0]
+                                          for suffix, step in (("", "3p"), ("_2p", "2p"), ("_1p", "1p"))])
+    return blocks.dcc_time_constant(trim_capacitance, read_wrdata(folder / "dcc.dat"), vdd, PERIOD)
+
+
+def current_at(level_rows, level):
+    """Mean of the pump's up and down currents at a level, between the levels of the operating points."""
+    levels = sorted(level_rows)
+    return float(np.interp(level, levels, [(level_rows[key]["up_a"] + level_rows[key]["down_a"]) / 2
+                                           for key in levels]))
+
+
+def ideal_charges(level_rows, level):
+    """Charge row of a pump without offset at the operating points' current, to place the window run."""
+    current = current_at(level_rows, level)
+    return {knot: current * knot for knot in PUMP_KNOTS}
 
 
 def lead_guess(columns, reads, spans, values, vdd):
@@ -160,15 +164,28 @@ def schedule(segments, start_cycles=START_CYCLES):
 
 
 def line_run(folder, header, netlist, vdd, segments, name, sweep=()):
-    """Reads of each segment, then of each cycle of a duty sweep held at the last segment's setting."""
+    """Reads of each segment, then of each cycle of a duty sweep held at the last segment's setting.
+
+    With a sweep the detector and pump run too. They are released during the settling cycle, which takes
+    the sweep's first shift, so the retimer's first clock is an early fb edge and pairs it with its own ref.
+    """
     vctrl_steps, band_steps, spans, cycles = schedule(segments)
-    highs = [PERIOD / 2] * cycles + [PERIOD / 2] * SWEEP_SETTLE + [PERIOD / 2 + shift for shift in sweep] + [PERIOD / 2]
-    # KLU finds the same edges in about a tenth less CPU but fails some operating points that Sparse finds,
-    # and ASAP7 aborts some runs at a 2 ps ceiling that pass at 1 ps
-    decks = [(suffix, blocks.line_deck(header, netlist, vdd, PERIOD, highs, vctrl_steps, band_steps, LINE_SAVED,
-                                       f"{name}.dat", max_step=step, klu=klu))
-             for suffix, step, klu in (("", "2p", True), ("_sparse", "2p", False), ("_1p", "1p", False))]
-    blocks.run_until_done(folder, name, decks)
+    highs = [PERIOD / 2] * cycles
+    release_at, saved = None, LINE_SAVED
+    if len(sweep):
+        if sweep[0] >= 0:
+            raise BenchError("a duty sweep must start with ph0 early")
+        highs += [PERIOD / 2 + sweep[0]] * SWEEP_SETTLE + [PERIOD / 2 + shift for shift in sweep] + [PERIOD / 2]
+        release_at = blocks.first_rise(PERIOD) + (cycles + 0.45) * PERIOD
+        saved = LINE_SAVED + ["i(vctrl)"]
+    else:
+        highs += [PERIOD / 2]
+    # a 3 ps ceiling reads the line within 0.2 ps of a 2 ps one for about a fifth less CPU, but at ff the
+    # receiver's input aborts at 3 ps; KLU saves a tenth more than Sparse but finds no operating point
+    # for the line run at ss
+    blocks.run_stepping_down(folder, name, lambda step, klu: blocks.line_deck(
+        header, netlist, vdd, PERIOD, highs, vctrl_steps, band_steps, saved, f"{name}.dat", max_step=step, klu=klu,
+        release_at=release_at))
     columns = read_wrdata(folder / f"{name}.dat")
     reads = blocks.cycle_reads(columns, vdd, PERIOD, len(highs) - 1, blocks.first_rise(PERIOD))
     return columns, reads, spans, cycles
@@ -246,30 +263,47 @@ def below_window(table, grid, currents, low_levels, period):
     return list(low_levels) + list(grid), np.hstack([rows, table])
 
 
+def lock_delay(reads, span=LOCK_READS):
+    """D at the lock point: the median over the sweep's reads with ph0 within span of ref.
+
+    The sweep moves ref's fall and not its rise, but D still falls by about 6 ps from lock to the late
+    end (tt), so only the reads near lock are taken.
+    """
+    delays = [read["delay_s"] for read in reads if abs(read["error_s"]) <= span and math.isfinite(read["delay_s"])]
+    if len(delays) < 2:
+        raise BenchError(f"under two reads of the sweep lie within {span * 1e12:g} ps of lock")
+    return float(np.median(delays))
+
+
 def window_edges(columns, reads, first, vdd):
-    """Errors at the taps where the early, lead and late flops change over the duty sweep."""
+    """Where the early, lead and late flops change over the duty sweep: as errors at the taps, and as
+    fbd's offset from the nearest refd rise."""
     sweep = reads[first:]
-    errors = [read["error_s"] for read in sweep]
     moments = [read["ref_s"] + 1.5 * PERIOD for read in sweep]
-    edges = [blocks.edge_between(errors, blocks.flop_level(columns, name, vdd, moments))
-             for name in ("v(xdut.xcore.xdetect.early)", "v(lead)", "v(xdut.xcore.xdetect.late)")]
-    (early, early_side), (lead, lead_side), (late, late_side) = edges
-    if (early_side, lead_side, late_side) != (0, 0, 1) or not early < lead < late:
-        raise BenchError(f"window flops out of order: early {early * 1e12:.1f} ps, lead {lead * 1e12:.1f} ps, "
-                         f"late {late * 1e12:.1f} ps")
-    return early, lead, late
+    levels = [blocks.flop_level(columns, name, vdd, moments) for name in FLOPS]
+    found = []
+    for axis in ("error_s", "detector_error_s"):
+        values = [read[axis] for read in sweep]
+        (early, early_side), (lead, lead_side), (late, late_side) = [blocks.edge_between(values, level)
+                                                                     for level in levels]
+        if (early_side, lead_side, late_side) != (0, 0, 1) or not early < lead < late:
+            raise BenchError(f"window flops out of order: early {early * 1e12:.1f} ps, lead {lead * 1e12:.1f} ps, "
+                             f"late {late * 1e12:.1f} ps")
+        found.append((early, lead, late))
+    return found
 
 
-def make_params(corner, vdd, grid, table, level_rows, pump_level, charges, forces, early, late, lead, offset,
-                balance, dcc_tau, bias_tau):
+def make_params(corner, vdd, grid, table, level_rows, capacitance, pump_level, charges, forces, early, late, lead,
+                offset, balance, dcc_tau, bias_tau):
+    """Parameters of the corner. The charge row, taken at pump_level, is scaled to each operating point by
+    the pump's current there."""
     levels = sorted(level_rows)
-    base = level_rows[pump_level]
+    base = current_at(level_rows, pump_level)
     rows = {}
     for level in levels:
-        scale = (level_rows[level]["up_a"] + level_rows[level]["down_a"]) / (base["up_a"] + base["down_a"])
+        scale = current_at(level_rows, level) / base
         rows[level] = {round(error * 1e12, 3): charge * scale for error, charge in charges.items()}
     pump_levels, errors, pump_charges = pump_table(rows)
-    capacitance = float(np.interp(pump_level, levels, [level_rows[level]["capacitance_f"] for level in levels]))
     params = CornerParams(corner=corner, vdd_v=vdd, period_s=PERIOD, line_vctrl_v=np.array(grid),
                           line_delay_s=table, pump_vctrl_v=pump_levels, pump_error_s=errors,
                           pump_charge_c=pump_charges, cf_f=capacitance, force_top_v=forces["top"][0],
@@ -326,20 +360,18 @@ def main():
         forces = blocks.read_forces(blocks.run(folder, "force", blocks.force_deck(header, netlist, vdd)))
         mid, top = forces["mid"][0], forces["top"][0]
         levels = sorted(set(probe) | {mid} | set(LOW_LEVELS))
-        level_rows, corner_hz, trim = static_runs(own_folder(folder, "static"), header, netlist, vdd, levels, mid)
+        level_rows, capacitance, corner_hz, trim = static_runs(own_folder(folder, "static"), header, netlist, vdd,
+                                                               levels, mid)
+        dcc_tau, trim, dcc_gain, dcc_duty_gain, ref_duty_gain = dcc_run(own_folder(folder, "dcc"), header, netlist,
+                                                                        vdd, mid, trim)
 
         # the line's points at the search level, then the curve of bands 0 and 7 over the window
         half = mid + (top - mid) / 2
         segments = [(band, mid, BAND_CYCLES) for band in reversed(range(BANDS))]
         segments += [(0, level, LEVEL_CYCLES) for level in (mid - BELOW_MID, half, top)]
         segments += [(BANDS - 1, top, LEVEL_CYCLES)]
-        results = together({
-            "line": (line_run, own_folder(folder, "line"), header, netlist, vdd, segments, "line"),
-            "pump": (pump_and_dcc, own_folder(folder, "pump"), header, netlist, vdd, mid, trim),
-        })
-        columns, reads, spans, _ = results["line"]
-        charges, dcc_tau = results["pump"]
-        values, ratio = segment_values(reads, spans)
+        columns, reads, spans, _ = line_run(own_folder(folder, "line"), header, netlist, vdd, segments, "line")
+        values, _ = segment_values(reads, spans)
         points = {(band, level): value["delay_s"] for (band, level, _), value in zip(segments, values)}
         at_mid = values[:BANDS]
         offset = float(np.median([value["error_s"] - value["delay_s"] + PERIOD / 2 for value in at_mid]))
@@ -347,31 +379,33 @@ def main():
         bias_tau = 1 / (2 * math.pi * corner_hz)
         currents = {level: (row["up_a"] + row["down_a"]) / 2 for level, row in level_rows.items()}
 
-        # a first fit picks the band and its lock point for the window run; its window edges serve nothing
+        # a first fit with a pump without offset picks the band and its lock point for the window run
         grid = sorted({MARGIN, mid - BELOW_MID, mid, half, top})
         full_grid, table = below_window(fitted_table(points, mid, grid), grid, currents, LOW_LEVELS, PERIOD)
-        guess = make_params(corner, vdd, full_grid, table, level_rows, mid, charges, forces, -12e-12, 12e-12,
-                            lead_guess(columns, reads, spans, values, vdd), offset, balance, dcc_tau,
-                            bias_tau)
+        guess = make_params(corner, vdd, full_grid, table, level_rows, capacitance, mid, ideal_charges(level_rows, mid),
+                            forces, -12e-12, 12e-12, lead_guess(columns, reads, spans, values, vdd), offset, balance,
+                            dcc_tau, bias_tau)
         window_band = searched_band(guess)[0]
-        fit = loop_gain(guess, window_band)
+        lock = loop_gain(guess, window_band).vctrl_v
 
-        # the chosen band around its lock point, then a sweep of the input's duty across the window
-        lock = fit.vctrl_v
-        around = [(window_band, lock + LOCK_SPAN, LEVEL_CYCLES - 1), (window_band, lock, LEVEL_CYCLES - 1)]
-        columns, reads, spans, cycles = line_run(own_folder(folder, "window"), header, netlist, vdd, around,
-                                                 "window", [shift * 1e-12 for shift in SWEEP_PS])
-        near = [value["delay_s"] for value in segment_values(reads, spans, ratio)[0]]
-        early, lead, late = window_edges(columns, reads, cycles + SWEEP_SETTLE, vdd)
+        # a sweep of the input's duty in the chosen band at its lock point, with the pump released
+        columns, reads, _, cycles = line_run(own_folder(folder, "window"), header, netlist, vdd,
+                                             [(window_band, lock, 0)], "window", [shift * 1e-12 for shift in SWEEP_PS])
+        first = cycles + SWEEP_SETTLE
+        delay = lock_delay(reads[first:])
+        (early, lead, late), (detector_early, _, detector_late) = window_edges(columns, reads, first, vdd)
+        # the last read's pump pulse lies past the end of the run
+        charges = blocks.pump_row(*blocks.sweep_charges(columns, reads[first:-1], PERIOD), PUMP_KNOTS, PUMP_REACH)
 
-        points[(window_band, lock + LOCK_SPAN)], points[(window_band, lock)] = near
-        grid = sorted(set(grid) | {lock + LOCK_SPAN, lock})
+        points[(window_band, lock)] = delay
+        grid = sorted(set(grid) | {lock})
         full_grid, table = below_window(fitted_table(points, mid, grid), grid, currents, LOW_LEVELS, PERIOD)
-        params = make_params(corner, vdd, full_grid, table, level_rows, mid, charges, forces, early, late, lead,
-                             offset, balance, dcc_tau, bias_tau)
+        params = make_params(corner, vdd, full_grid, table, level_rows, capacitance, lock, charges, forces, early, late,
+                             lead, offset, balance, dcc_tau, bias_tau)
         band, level, error = searched_band(params)
         params.save(folder / PARAMS_FILE)
         fit = loop_gain(params, band)
+        pump_offset = PumpCharge(params.pump_vctrl_v, params.pump_error_s, params.pump_charge_c).zero(fit.vctrl_v)
         correct, worst, restarted, bands, results = starts(folder, folder / PARAMS_FILE)
     except (BenchError, blocks.BlockError, WaveError, ValueError, cosim.CosimError) as error:
         raise SystemExit(f"model: {error}")
@@ -394,12 +428,19 @@ def main():
         "force_top_v": params.force_top_v,
         "force_mid_v": params.force_mid_v,
         "force_tau_ns": params.force_tau_s * 1e9,
-        "window_early_ps": params.window_early_s * 1e12,
-        "window_late_ps": params.window_late_s * 1e12,
+        "window_early_ps": -detector_early * 1e12,
+        "window_late_ps": detector_late * 1e12,
+        "window_early_tap_ps": params.window_early_s * 1e12,
+        "window_late_tap_ps": params.window_late_s * 1e12,
         "lead_offset_ps": params.lead_offset_s * 1e12,
         "detector_offset_ps": params.detector_offset_s * 1e12,
+        "pump_offset_ps": pump_offset * 1e12,
         "dcc_balance_ps": params.dcc_balance_s * 1e12,
         "dcc_tau_ns": params.dcc_tau_s * 1e9,
+        "dcc_trim_ff": trim * 1e15,
+        "dcc_gain_na_per_ps": dcc_gain * 1e9 * 1e-12,
+        "dcc_duty_gain_ps_per_v": dcc_duty_gain * 1e12,
+        "ref_duty_gain_ps_per_v": ref_duty_gain * 1e12,
         "bias_pole_mhz": 1e-6 / (2 * math.pi * params.bias_tau_s),
         "correct_starts": correct,
         "restarted_starts": restarted,

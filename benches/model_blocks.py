@@ -26,7 +26,10 @@ LOGIC_INPUT = "BUFx2_ASAP7_75t_R"
 DETECTOR_OUTPUTS = ["lead", "win_early", "win_late"] + [f"order{k}" for k in range(TAPS)]
 
 # the divider, the detector and the pump hang on ck, refd and fbd, never on a tap
-LEFT_OUT = ("xdiv", "xpfd", "xretime", "xcp", "xfilter")
+LOOP_BLOCKS = ("xdiv", "xpfd", "xretime", "xcp", "xfilter")
+
+# the window run keeps the detector and pump, and vctrl is held, so only the divider and filter go
+PUMP_RUN_LEFT_OUT = ("xdiv", "xfilter")
 
 LEAST_CURRENT = 1e-9
 FAILURE_SIGNS = ("timestep too small", "aborted", "simulation interrupted", "no such vector", "cannot compute",
@@ -60,17 +63,17 @@ def instance(name, cell, path, nets):
     return f"{name} " + " ".join(nets[port] for port in names) + f" {cell}"
 
 
-def core_without_loop(path):
-    """dll_core with the blocks of LEFT_OUT removed, so that every tap keeps the product's cells."""
+def core_without_loop(path, left_out=LOOP_BLOCKS):
+    """dll_core with the instances of left_out removed, so that every tap keeps the product's cells."""
     kept, removed = [], set()
     for line in joined(Path(path).read_text()).splitlines():
         name = line.split()[0].lower() if line.split() else ""
-        if name in LEFT_OUT:
+        if name in left_out:
             removed.add(name)
             continue
         kept.append(line)
-    if removed != set(LEFT_OUT):
-        raise BlockError(f"{path}: no instance {', '.join(sorted(set(LEFT_OUT) - removed))}")
+    if removed != set(left_out):
+        raise BlockError(f"{path}: no instance {', '.join(sorted(set(left_out) - removed))}")
     return kept
 
 
@@ -116,16 +119,18 @@ def first_rise(period):
 
 
 def line_deck(header, netlist, vdd, period, high_times, vctrl_steps, band_steps, saved, out, max_step="2p",
-              klu=False):
-    """The product without its divider, detector and pump, vctrl held by the bench.
+              klu=False, release_at=None):
+    """The product without its divider and filter, vctrl held by the bench and trim held at its centre.
 
     vctrl_steps and band_steps are (time, value) lists; the first entry of each holds from time 0.
-    The dcc holds trim at its centre.
+    Without release_at the detector and pump are left out too. With it they stay, and rel rises at
+    release_at with lead_q high, so the pump's charge flows into the source that holds vctrl.
     """
     lulvane = CIRCUITS / "lulvane.spice"
+    left_out = LOOP_BLOCKS if release_at is None else PUMP_RUN_LEFT_OUT
     lines = ["* model bench: loaded line", f".include {header}", f".include {netlist}"]
     lines += [f".include {CIRCUITS / name}" for name in ("dline.spice", "clkin.spice", "front.spice", "detect.spice")]
-    lines += core_without_loop(CIRCUITS / "dll_core.spice")
+    lines += core_without_loop(CIRCUITS / "dll_core.spice", left_out)
     lines += [f".include {lulvane}", ""]
     lines += ["vdd vdd 0 {vdd}", f"vctrl vctrl 0 pwl({pwl(held(vctrl_steps))})", ""]
 
@@ -135,18 +140,20 @@ def line_deck(header, netlist, vdd, period, high_times, vctrl_steps, band_steps,
               "rinp inpsource inp 50", "rinn innsource inn 50", ""]
 
     # band bits and static controls through about 100 ohm
-    static = {"force_top": 0, "force_mid": 0, "rel": 0, "lead_q": 0, "dcc_hold": 1}
+    static = {"force_top": 0, "force_mid": 0, "lead_q": int(release_at is not None), "dcc_hold": 1}
     static.update(pi_controls(PI_CODE))
     for bit in range(3):
         levels = [(time, vdd if band >> bit & 1 else 0.0) for time, band in band_steps]
         lines += [f"vband{bit} band{bit}source 0 pwl({pwl(held(levels))})",
                   f"rband{bit} band{bit}source band{bit} {{100*res_scale}}"]
+    release = [(0.0, 0.0)] if release_at is None else [(0.0, 0.0), (release_at, vdd)]
+    lines += [f"vrel relsource 0 pwl({pwl(held(release))})", "rrel relsource rel {100*res_scale}"]
     for net, level in static.items():
         lines += [f"v{net} {net}source 0 {vdd if level else 0}", f"r{net} {net}source {net} {{100*res_scale}}"]
 
     names = ports(lulvane, "lulvane")
     outputs = [f"out{k}" for k in range(TAPS)] + ["sclk", "sclkb"]
-    known = set(static) | set(outputs) | set(DETECTOR_OUTPUTS) | {f"band{bit}" for bit in range(3)}
+    known = set(static) | set(outputs) | set(DETECTOR_OUTPUTS) | {f"band{bit}" for bit in range(3)} | {"rel"}
     known |= {"inp", "inn", "vctrl", "ref", "clk625", "vdd"}
     unknown = [port for port in names if port not in known and port != "vss"]
     if unknown:
@@ -212,6 +219,35 @@ def run_until_done(folder, name, decks):
     raise failure
 
 
+def lost_operating_point(folder, name):
+    """True when the run's log shows that no operating point was found, as against a later abort."""
+    folder = Path(folder)
+    text = "".join((folder / f"{name}{end}").read_text(errors="replace") for end in (".log", ".err")
+                   if (folder / f"{name}{end}").is_file()).lower()
+    return "initial timepoint" in text or "operating point could not be simulated" in text
+
+
+def run_stepping_down(folder, name, deck, steps=("3p", "2p", "1p")):
+    """Runs deck(step, klu) from the first step with KLU until a run ends without an abort.
+
+    An operating point that KLU does not find is sought again with Sparse at the same step, and a
+    transient that aborts is run again at the next step with the same solver. The last failure is raised.
+    """
+    index, klu, suffix = 0, True, ""
+    while True:
+        try:
+            return run(folder, name + suffix, deck(steps[index], klu))
+        except BlockError as error:
+            failure = error
+        if klu and lost_operating_point(folder, name + suffix):
+            klu = False
+        else:
+            index += 1
+            if index == len(steps):
+                raise failure
+        suffix = f"_{steps[index]}" + ("" if klu else "_sparse")
+
+
 # settled delay of a run of cycles after a step
 
 def settled(values, ratio):
@@ -263,7 +299,8 @@ def high_time(columns, name, vdd, start):
 def cycle_reads(columns, vdd, period, cycles, start=0.0, tap="v(xdut.ph4)", fb="v(xdut.ph0)", ref="v(ref)",
                 ref_buffered="v(xdut.xcore.refd)", fb_buffered="v(xdut.xcore.fbd)"):
     """For each input cycle from start: line delay D, the error of ph0 against the next ref rise at the
-    taps and at the detector buffers' outputs, and the high times of ph4 and ph0 that follow."""
+    taps and at the detector buffers' outputs (with the times of that refd and fbd rise), and the high
+    times of ph4 and ph0 that follow."""
     ref_rises = rising(columns, ref, vdd)
     ref_rises = ref_rises[ref_rises >= start]
     tap_rises = rising(columns, tap, vdd)
@@ -285,10 +322,13 @@ def cycle_reads(columns, vdd, period, cycles, start=0.0, tap="v(xdut.ph4)", fb="
             read["error_s"] = float(after[0] - following[0])
             buffered_ref = ref_out[ref_out > following[0] - period / 2]
             buffered_fb = fb_out[fb_out > after[0] - period / 4]
-            read["detector_error_s"] = (float(buffered_fb[0] - buffered_ref[0])
-                                        if len(buffered_ref) and len(buffered_fb) else math.nan)
+            if len(buffered_ref) and len(buffered_fb):
+                read["refd_s"], read["fbd_s"] = float(buffered_ref[0]), float(buffered_fb[0])
+                read["detector_error_s"] = read["fbd_s"] - read["refd_s"]
+            else:
+                read["refd_s"] = read["fbd_s"] = read["detector_error_s"] = math.nan
         else:
-            read["error_s"] = read["detector_error_s"] = math.nan
+            read["error_s"] = read["refd_s"] = read["fbd_s"] = read["detector_error_s"] = math.nan
         read["high4_s"] = high_time(columns, tap, vdd, start)
         read["high0_s"] = high_time(columns, fb, vdd, start + period / 2)
         reads.append(read)
@@ -330,90 +370,125 @@ def driven(name, node, rises, highs, vdd, stop, ohms=500):
             f"r{name} {name}source {node} {ohms}"]
 
 
-# detector and pump
+# pump charge from the window run
 
-def pump_deck(header, netlist, vdd, level, offsets, period, out, settle_cycles=1, measure_cycles=1):
-    """Detector, retimer and pump released on ref, fed through the product's detector buffers, with vctrl
-    held at level; each offset of fb against ref holds for settle_cycles and then measure_cycles."""
-    detect = CIRCUITS / "detect.spice"
-    start = 3 * period
-    offset_list = [0.0] * 2 + [offset for offset in offsets for _ in range(settle_cycles + measure_cycles)]
-    ref = [start + n * period for n in range(len(offset_list))]
-    fb = [rise + offset for rise, offset in zip(ref, offset_list)]
-    stop = ref[-1] + 2 * period
+def sweep_charges(columns, reads, period, current="i(vctrl)", guard=30e-12):
+    """Error at the taps and net charge into vctrl (C) of each read whose detector edges were found.
 
-    # a step of the offset shortens the high phase before it, so no detector edge is lost
-    following = fb[1:] + [math.inf]
-    fb_highs = [min(period / 2, after - rise - period / 4) for rise, after in zip(fb, following)]
-
-    nets = {"ref": "ref", "fb": "fb", "clk625": "0", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
-    detector = []
-    for port in ports(detect, "detect"):
-        detector.append(nets.get(port, "0" if re.fullmatch(r"ph\d|band\d", port) else f"det_{port}"))
-    lines = ["* model bench: detector and pump", f".include {header}", f".include {netlist}",
-             f".include {detect}", ".options rshunt=1e9", "vsupply vdd 0 {vdd}"]
-    lines += driven("refin", "refa", ref, [period / 2] * len(ref), vdd, stop)
-    lines += driven("fbin", "fba", fb, fb_highs, vdd, stop)
-    lines += ["xbufref refa ref vdd 0 detbuf", "xbuffb fba fb vdd 0 detbuf",
-              "xdetect " + " ".join(detector) + " detect",
-              "cref ref 0 {1f*wire_scale}", "cfb fb 0 {1f*wire_scale}",
-              "vrel rel 0 {vdd}",
-              "xretime ref fb rel 0 en_ref en_fb vdd 0 retime",
-              "xpfd ref fb en_ref en_fb up upb dn dnb vdd 0 pfd",
-              "xbias vctrl vbn vbp vbcp vdd 0 rbias",
-              "xcp up upb dn dnb vbcp 0 0 vctrl vdd 0 cp",
-              "cvbcp vbcp 0 {1f*wire_scale}", "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}",
-              f"vhold vctrl 0 {level:.5f}"]
-    lines += [f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "en_ref", "en_fb")]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 0.5p {stop * 1e12:.1f}p 0 1p", f"wrdata {out} v(ref) v(fb) i(vhold)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ref, offset_list
+    A cycle's window is one period long, centred a guard after the middle of its refd and fbd rises, so
+    that it holds the whole up and down pulse of that pair and no other.
+    """
+    time, flowing = need(columns, "time", current)
+    errors, charges = [], []
+    for read in reads:
+        if not all(math.isfinite(read[key]) for key in ("error_s", "refd_s", "fbd_s")):
+            continue
+        begin = (read["refd_s"] + read["fbd_s"]) / 2 - period / 2 + guard
+        if begin < time[0] or begin + period > time[-1]:
+            raise BlockError(f"the cycle at {read['ref_s'] * 1e12:.0f} ps lies outside the wave")
+        inside = (time > begin) & (time < begin + period)
+        moments = np.concatenate(([begin], time[inside], [begin + period]))
+        # ngspice gives the current into the source's positive node, which is the pump's output
+        charges.append(float(np.trapezoid(np.interp(moments, time, flowing), moments)))
+        errors.append(read["error_s"])
+    return np.array(errors), np.array(charges)
 
 
-def cycle_charges(columns, vdd, ref_times, offset_list, offsets, period, settle_cycles=1, measure_cycles=1):
-    """Net charge into vctrl a cycle (C) for each offset, from the source that holds vctrl."""
-    time, ref, fb, current = need(columns, "time", "v(ref)", "v(fb)", "i(vhold)")
-    ref_rises, fb_rises = crossings(time, ref, vdd / 2), crossings(time, fb, vdd / 2)
-    charges = {}
-    block = settle_cycles + measure_cycles
-    for group, offset in enumerate(offsets):
-        values = []
-        for n in range(2 + group * block + settle_cycles, 2 + (group + 1) * block):
-            r = ref_rises[np.argmin(abs(ref_rises - ref_times[n]))]
-            f = fb_rises[np.argmin(abs(fb_rises - ref_times[n] - offset_list[n]))]
-            if abs(r - ref_times[n]) > period / 4 or abs(f - ref_times[n] - offset_list[n]) > period / 4:
-                raise BlockError(f"no detector input edge near cycle {n}")
-            begin = (r + f) / 2 - period / 2 + 30e-12
-            inside = (time > begin) & (time < begin + period)
-            moments = np.concatenate(([begin], time[inside], [begin + period]))
-            # ngspice gives the current into the source's positive node, which is the pump's output
-            values.append(float(np.trapezoid(np.interp(moments, time, current), moments)))
-        charges[offset] = float(np.mean(values))
-    return charges
+def pump_row(errors, charges, knots, reach, least=3):
+    """Charge at each knot from a straight line through the points within reach of it."""
+    row = {}
+    for knot in knots:
+        near = np.abs(errors - knot) <= reach
+        if np.count_nonzero(near) < least:
+            raise BlockError(f"under {least} pump points within {reach * 1e12:g} ps of {knot * 1e12:+g} ps")
+        slope, offset = np.polyfit(errors[near] - knot, charges[near], 1)
+        row[knot] = float(offset)
+    values = [row[knot] for knot in sorted(row)]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise BlockError("the pump's charge does not rise with the error")
+    return row
 
 
 # operating points: forces, pump currents, vctrl capacitance, bias response
 
-def pump_nets():
-    return ["xbias vctrl vbn vbp vbcp vdd 0 rbias",
-            "xcp up upb dn dnb vbcp force_top force_mid vctrl vdd 0 cp",
-            "xfilter vctrl vdd 0 cfilt",
-            "cvctrl vctrl 0 {1f*wire_scale}", "cvbcp vbcp 0 {1f*wire_scale}",
-            "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}",
-            # every starved cell on the bias, inputs held, so the bias sees the product's load
-            "vckp ckp 0 {vdd}", "vckn ckn 0 0", "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
-            "xpre ckp ckn ref refb vbn vbp vdd 0 dstage",
-            "xline ref refb vbn vbp band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dline",
-            "xdelayref ref refdelayed vbn vbp band0 band1 band2 vdd 0 wdelay",
-            "xdelayfb ph0 fbdelayed vbn vbp band0 band1 band2 vdd 0 wdelay"]
+FRONT = CIRCUITS / "front.spice"
+
+
+def front_includes():
+    return [f".include {CIRCUITS / name}" for name in ("dline.spice", "clkin.spice", "front.spice")]
+
+
+def front_instance(name, suffix="", **nets):
+    """The product's front, each port on a net of its own name plus suffix unless given in nets."""
+    names = {port: f"{port}{suffix}" for port in ports(FRONT, "front")}
+    names.update(vdd="vdd", vss="0")
+    names.update(nets)
+    return instance(name, "front", FRONT, names)
+
+
+def front_nodesets(vdd, suffix=""):
+    """Starting levels of a front whose clock input is high, so that its operating point is found."""
+    high = " ".join(f"v(ph{k}{suffix})={vdd}" for k in range(1, 5))
+    low = " ".join(f"v(ph{k}{suffix})=0" for k in (5, 6, 7, 0))
+    return [f".nodeset v(ck{suffix})={vdd} v(ckb{suffix})=0 v(ref{suffix})={vdd} v(refb{suffix})=0 {high} {low}"]
+
+
+def subcircuit_body(path, cell, left_out=()):
+    """Element lines of a subcircuit, without the instances named in left_out."""
+    body, inside, removed = [], False, set()
+    for line in joined(Path(path).read_text()).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == cell
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and fields[0].lower() in left_out:
+            removed.add(fields[0].lower())
+        elif inside:
+            body.append(line)
+    if not body or removed != set(left_out):
+        raise BlockError(f"{path}: no subcircuit {cell} or no instance {', '.join(sorted(set(left_out) - removed))}")
+    return body
+
+
+def front_without_receiver():
+    """The lines of front and of clkin inside it, at the top level and without the receiver, whose input is
+    coupled through capacitors so that no operating point settles it; ck and ckb are the bench's."""
+    clkin = ports(CIRCUITS / "clkin.spice", "clkin")
+    instance_line = [line for line in subcircuit_body(FRONT, "front") if line.split()[0].lower() == "xclkin"]
+    if instance_line[0].split()[1:-1] != clkin:
+        raise BlockError("front no longer connects clkin by its port names")
+    lines = subcircuit_body(FRONT, "front", ("xclkin",)) + subcircuit_body(CIRCUITS / "clkin.spice", "clkin", ("xrx",))
+    names = [line.split()[0].lower() for line in lines]
+    if len(set(names)) != len(names):
+        raise BlockError("front and clkin share an element name")
+    return lines
+
+
+def static_front(vdd):
+    """The front without its receiver, ck held high, band 0 and the dcc held."""
+    return ["vss vss 0 0", "vck ck 0 {vdd}", "vckb ckb 0 0", "vband0 band0 0 0", "vband1 band1 0 0",
+            "vband2 band2 0 0", "vdcchold dcc_hold 0 {vdd}", "vrel rel 0 0"] + front_without_receiver()
+
+
+def pump_nets(vdd):
+    """The pump and filter on vctrl with the product's front, so that vctrl and the bias carry the
+    product's load; the dcc's search input shares force_mid with the pump, as in the core."""
+    return static_front(vdd) + ["xcp up upb dn dnb vbcp force_top force_mid vctrl vdd 0 cp",
+                                "xfilter vctrl vdd 0 cfilt", "croutevctrl vctrl 0 {1f*wire_scale}"] \
+        + front_nodesets(vdd)
 
 
 def force_deck(header, netlist, vdd, force_hz=100e6):
     """Each force alone on a free vctrl: the level it holds and the admittance it shows there."""
-    lines = ["* model bench: forces", f".include {header}", f".include {netlist}",
-             f".include {CIRCUITS / 'dline.spice'}", ".options rshunt=1e9", "vsupply vdd 0 {vdd}",
+    lines = ["* model bench: forces", f".include {header}", f".include {netlist}", *front_includes(),
+             ".options rshunt=1e9", "vsupply vdd 0 {vdd}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "vtop force_top 0 0", "vmid force_mid 0 0", "iprobe 0 vctrl dc 0 ac 1"] + pump_nets()
+             "vtop force_top 0 0", "vmid force_mid 0 0", "iprobe 0 vctrl dc 0 ac 1"] + pump_nets(vdd)
     lines += [".control", "set num_threads=1"]
     for port, source in (("top", "vtop"), ("mid", "vmid")):
         lines += [f"alter {source} dc={vdd}", "op", f"echo force {port} level $&v(vctrl)",
@@ -425,27 +500,29 @@ def force_deck(header, netlist, vdd, force_hz=100e6):
     return "\n".join(lines) + "\n"
 
 
-def levels_deck(header, netlist, vdd, levels, bias_level, capacitance_hz=1e9):
-    """At each vctrl level the pump's up and down currents and the capacitance on vctrl, and at
-    bias_level the bias's response to vctrl over frequency."""
+PUMP_STATES = ("idle", "up", "dn")
+
+
+def levels_deck(header, netlist, vdd, low, high, bias_level, step=0.005, capacitance_hz=1e9):
+    """The pump's idle, up and down currents over vctrl from low to high in one sweep each, and at
+    bias_level the capacitance on vctrl and the bias's response to vctrl over frequency."""
     lines = ["* model bench: pump currents, vctrl capacitance, bias response", f".include {header}",
-             f".include {netlist}", f".include {CIRCUITS / 'dline.spice'}", ".options rshunt=1e9",
+             f".include {netlist}", *front_includes(), ".options rshunt=1e9",
              "vsupply vdd 0 {vdd}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "vtop force_top 0 0", "vmid force_mid 0 0", f"vhold vctrl 0 dc {levels[0]:.5f} ac 1"] + pump_nets()
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for level in levels:
-        lines += [f"alter vhold dc={level:.5f}", "op", f"echo pump idle {level:.5f} $&i(vhold)",
-                  f"alter vup dc={vdd}", "alter vupb dc=0", "op", f"echo pump up {level:.5f} $&i(vhold)",
-                  "alter vup dc=0", f"alter vupb dc={vdd}",
-                  f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", f"echo pump dn {level:.5f} $&i(vhold)",
-                  "alter vdn dc=0", f"alter vdnb dc={vdd}",
-                  f"ac lin 1 {capacitance_hz:g} {capacitance_hz:g}",
-                  f"let capacitance = imag(-i(vhold)) / (2 * pi * {capacitance_hz:g})",
-                  f"echo cap {level:.5f} $&capacitance", "destroy all"]
-        if level == bias_level:
-            lines += ["ac dec 10 1e7 1e11", "let bn = mag(v(vbn))", "let bp = mag(v(vbp))",
-                      "wrdata bias.dat bn bp", "destroy all"]
-    lines += [".endc", ".end"]
+             "vtop force_top 0 0", "vmid force_mid 0 0", f"vhold vctrl 0 dc {bias_level:.5f} ac 1"] \
+        + pump_nets(vdd)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    switches = {"idle": [], "up": [("vup", vdd), ("vupb", 0)], "dn": [("vdn", vdd), ("vdnb", 0)]}
+    for state in PUMP_STATES:
+        lines += [f"alter {source} dc={level}" for source, level in switches[state]]
+        lines += [f"dc vhold {low:.5f} {high + step / 2:.5f} {step:.5f}", f"wrdata pump_{state}.dat i(vhold)",
+                  "destroy all"]
+        lines += [f"alter {source} dc={vdd - level}" for source, level in switches[state]]
+    lines += [f"alter vhold dc={bias_level:.5f}", f"ac lin 1 {capacitance_hz:g} {capacitance_hz:g}",
+              f"let capacitance = imag(-i(vhold)) / (2 * pi * {capacitance_hz:g})",
+              "echo cap $&capacitance", "destroy all",
+              "ac dec 10 1e7 1e11", "let bn = mag(v(vbn))", "let bp = mag(v(vbp))", "wrdata bias.dat bn bp",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -476,12 +553,13 @@ def read_forces(log, force_hz=100e6):
 
 
 def trim_deck(header, netlist, vdd, trim_hz=1e6):
-    """Capacitance on trim with the dcc running, its trim held, and the receiver's trim input on it."""
+    """Capacitance on trim: the dcc running with its trim held, the receiver's trim input and the route,
+    which is all that front hangs on trim."""
     lines = ["* model bench: capacitance on trim", f".include {header}", f".include {netlist}",
              ".options rshunt=1e9", "vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
              "vph0 ph0 0 0", "vph4 ph4 0 {vdd}", f"vrxin rxin 0 {INPUT_CM}",
              "xdcc ph0 ph4 low high low trim vdd 0 dcc", "vtrim trim 0 dc {vdd/2} ac 1",
-             "xrx rxin rxin trim rxck rxckb vdd 0 rx", "ctrim trim 0 {1f*wire_scale}",
+             "xrx rxin rxin trim rxck rxckb vdd 0 rx", "croutetrim trim 0 {1f*wire_scale}",
              ".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}",
              ".control", "set num_threads=1", f"ac lin 1 {trim_hz:g} {trim_hz:g}",
              f"let capacitance = imag(-i(vtrim)) / (2 * pi * {trim_hz:g})",
@@ -496,31 +574,39 @@ def read_trim_capacitance(log):
     return number(found[1], "trim capacitance")
 
 
-def read_levels(log, levels):
-    """Up and down currents (A, into vctrl and out of it) and capacitance (F) at each level."""
+def read_levels(folder, log, levels):
+    """Up and down currents (A, into vctrl and out of it) at each level, from the sweeps in folder, and
+    the capacitance on vctrl (F) from the log."""
+    sweeps = {}
+    for state in PUMP_STATES:
+        columns = read_wrdata(Path(folder) / f"pump_{state}.dat")
+        names = list(columns)
+        if len(names) != 2:
+            raise BlockError(f"pump_{state}.dat holds {len(names)} columns, not a level and a current")
+        sweeps[state] = (columns[names[0]], columns[names[1]])
     rows = {}
     for level in levels:
-        key = f"{level:.5f}"
         row = {}
-        for state in ("idle", "up", "dn"):
-            found = re.search(rf"(?m)^pump {state} {key}\s+(\S+)\s*$", log)
-            if not found:
-                raise BlockError(f"no {state} current at {key} V")
+        for state, (swept, current) in sweeps.items():
+            if not swept[0] - 1e-6 <= level <= swept[-1] + 1e-6:
+                raise BlockError(f"the {state} sweep does not reach {level:.5f} V")
             # the source's current flows into its positive node, which is the pump's output
-            row[state] = number(found[1], "pump current")
-        found = re.search(rf"(?m)^cap {key}\s+(\S+)\s*$", log)
-        if not found:
-            raise BlockError(f"no capacitance at {key} V")
+            row[state] = float(np.interp(level, swept, current))
         row["up_a"] = row["up"] - row["idle"]
         row["down_a"] = row["idle"] - row["dn"]
-        row["capacitance_f"] = number(found[1], "capacitance")
-        if min(row["up_a"], row["down_a"]) < -LEAST_CURRENT or row["capacitance_f"] <= 0:
-            raise BlockError(f"pump or filter without sign at {key} V: {row}")
+        if min(row["up_a"], row["down_a"]) < -LEAST_CURRENT:
+            raise BlockError(f"pump without sign at {level:.5f} V: {row}")
 
         # below the window the bias and so the pump turn off
         row["up_a"], row["down_a"] = max(row["up_a"], 0.0), max(row["down_a"], 0.0)
         rows[level] = row
-    return rows
+    found = re.search(r"(?m)^cap\s+(\S+)\s*$", log)
+    if not found:
+        raise BlockError("the operating-point run printed no capacitance")
+    capacitance = number(found[1], "capacitance")
+    if capacitance <= 0:
+        raise BlockError(f"the capacitance on vctrl reads {capacitance:.3e} F")
+    return rows, capacitance
 
 
 def bias_corner(path):
@@ -545,16 +631,15 @@ def bias_corner(path):
 
 # duty correction
 
-def dcc_deck(header, netlist, vdd, period, mid_v, skew=2e-12, trim_step=0.05, cycles=8, max_step="2p"):
-    """The dcc's output current against the high-time difference of ph4 and ph0, and the receiver's
-    high time of ref against trim, each on the product's cells."""
+def dcc_deck(header, netlist, vdd, period, mid_v, skew=2e-12, trim_step=0.05, cycles=6, max_step="3p"):
+    """The dcc's output current against the high-time difference of ph4 and ph0, and that difference
+    against trim in the product's front, the trim held by a source in each."""
     start = 2 * period
     rises = [start + n * period for n in range(cycles)]
     stop = rises[-1] + period
-    lines = ["* model bench: duty correction", f".include {header}", f".include {netlist}",
+    lines = ["* model bench: duty correction", f".include {header}", f".include {netlist}", *front_includes(),
              ".options rshunt=1e9", "vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
-             f"vmidlevel vctrl 0 {mid_v:.5f}",
-             "xbias vctrl vbn vbp vbcp vdd 0 rbias", "cvbn vbn 0 {1f*wire_scale}", "cvbp vbp 0 {1f*wire_scale}"]
+             f"vmidlevel vctrl 0 {mid_v:.5f}", "vband band 0 0"]
     initial = []
 
     # the dcc against a long ph4 and a long ph0, trim held at the centre
@@ -564,37 +649,43 @@ def dcc_deck(header, netlist, vdd, period, mid_v, skew=2e-12, trim_step=0.05, cy
         lines += driven(f"ph0{name}", f"ph0{name}", [rise + high4 for rise in rises],
                         [period - high4] * cycles, vdd, stop)
         lines += [f"xdcc{name} ph0{name} ph4{name} low high low trim{name} vdd 0 dcc",
-                  f"vtrim{name} trim{name} 0 {{vdd/2}}",
-                  f"xrx{name} rxin rxin trim{name} rxck{name} rxckb{name} vdd 0 rx"]
-        initial += [f"v(xrx{name}.ya)=0", f"v(xrx{name}.yb)={{vdd}}",
-                    f"v(xdcc{name}.low0)={vdd * (1 - (period - high4) / period):.5f}",
+                  f"vtrim{name} trim{name} 0 {{vdd/2}}"]
+        initial += [f"v(xdcc{name}.low0)={vdd * (1 - (period - high4) / period):.5f}",
                     f"v(xdcc{name}.low4)={vdd * (1 - high4 / period):.5f}"]
-    lines += [f"vrxin rxin 0 {INPUT_CM}"]
 
-    # ref's high time at two trims, the receiver driving pre with its band loads
-    lines += ["vband band 0 0"]
+    # the front at two trims, its dcc held
+    nodesets = []
     for name, trim in (("under", -trim_step), ("over", trim_step)):
         lines += [f"vinp{name} inpsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period)})",
                   f"vinn{name} innsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period, True)})",
                   f"rinp{name} inpsource{name} inp{name} 50", f"rinn{name} innsource{name} inn{name} 50",
                   f"vtrim{name} trim{name} 0 {{vdd/2{trim:+.4f}}}",
-                  f"xrx{name} inp{name} inn{name} trim{name} ck{name} ckb{name} vdd 0 rx",
-                  f"xpre{name} ck{name} ckb{name} ref{name} refb{name} vbn vbp vdd 0 dstage",
-                  f"xloadref{name} ref{name} band band band 0 bandload",
-                  f"xloadrefb{name} refb{name} band band band 0 bandload",
-                  f"xbufref{name} ref{name} refd{name} vdd 0 detbuf",
-                  f"xbufrefb{name} refb{name} refbd{name} vdd 0 detbuf",
-                  f"cref{name} ref{name} 0 {{1f*wire_scale}}", f"crefb{name} refb{name} 0 {{1f*wire_scale}}"]
+                  front_instance(f"xfront{name}", name, vctrl="vctrl", band0="band", band1="band", band2="band",
+                                 dcc_hold="high", rel="low", force_mid="low")]
         initial += [f"v(ck{name})={{vdd}}", f"v(ckb{name})=0"]
-    lines += [".ic " + " ".join(initial)]
+        nodesets += front_nodesets(vdd, name)
+    lines += [".ic " + " ".join(initial)] + nodesets
+    saved = ["i(vtrimlong4)", "i(vtrimlong0)"] + [f"v({tap}{name})" for name in ("under", "over")
+                                                  for tap in ("ref", "ph4", "ph0")]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {max_step} {stop * 1e12:.1f}p 0 {max_step}",
-              "wrdata dcc.dat i(vtrimlong4) i(vtrimlong0) v(refunder) v(refover)", ".endc", ".end"]
+              "save " + " ".join(saved), f"tran {max_step} {stop * 1e12:.1f}p 0 {max_step}",
+              "wrdata dcc.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dcc_time_constant(capacitance, columns, vdd, period, skew=2e-12, trim_step=0.05, measure_cycles=4):
-    """Time constant (s) of the duty loop: trim capacitance over the dcc's gain times the receiver's."""
+def mean_high_time(time, value, vdd, begin, name):
+    rises = crossings(time, value, vdd / 2)
+    falls = crossings(time, value, vdd / 2, rising=False)
+    widths = [falls[falls > rise][0] - rise for rise in rises[rises >= begin] if np.any(falls > rise)]
+    if len(widths) < 2:
+        raise BlockError(f"{name} has under two whole pulses")
+    return float(np.mean(widths))
+
+
+def dcc_time_constant(capacitance, columns, vdd, period, skew=2e-12, trim_step=0.05, measure_cycles=3):
+    """Time constant (s) of the duty loop: trim capacitance over the dcc's gain times the change of the
+    high-time difference of ph4 and ph0 with trim. Also returns the capacitance, both gains and the
+    change of ref's high time with trim."""
     time = need(columns, "time")[0]
     begin = time[-1] - measure_cycles * period
     inside = time >= begin
@@ -605,19 +696,15 @@ def dcc_time_constant(capacitance, columns, vdd, period, skew=2e-12, trim_step=0
 
     # the source's current flows into its positive node, which is the dcc's output
     gain = (mean("i(vtrimlong4)") - mean("i(vtrimlong0)")) / (2 * skew)
-    highs = {}
-    for name in ("refunder", "refover"):
-        value = need(columns, f"v({name})")[0]
-        rises = crossings(time, value, vdd / 2)
-        falls = crossings(time, value, vdd / 2, rising=False)
-        rises = rises[rises >= begin - period]
-        widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-        if len(widths) < 2:
-            raise BlockError(f"{name} has under two whole pulses")
-        highs[name] = float(np.mean(widths))
-    duty_gain = (highs["refover"] - highs["refunder"]) / (2 * trim_step)
+    differences, ref_highs = {}, {}
+    for name in ("under", "over"):
+        highs = {tap: mean_high_time(time, need(columns, f"v({tap}{name})")[0], vdd, begin - period, f"{tap}{name}")
+                 for tap in ("ref", "ph4", "ph0")}
+        differences[name] = highs["ph4"] - highs["ph0"]
+        ref_highs[name] = highs["ref"]
+    duty_gain = (differences["over"] - differences["under"]) / (2 * trim_step)
+    ref_gain = (ref_highs["over"] - ref_highs["under"]) / (2 * trim_step)
     if capacitance <= 0 or gain >= 0 or duty_gain <= 0:
         raise BlockError(f"the duty loop has no negative feedback: C {capacitance:.3e} F, dcc {gain:.3e} A/s, "
-                         f"receiver {duty_gain:.3e} s/V")
-    # ph4's high time follows ref's and ph0's falls by as much, so their difference moves twice as far
-    return capacitance / (-gain * 2 * duty_gain), capacitance, gain, duty_gain
+                         f"front {duty_gain:.3e} s/V")
+    return capacitance / (-gain * duty_gain), capacitance, gain, duty_gain, ref_gain

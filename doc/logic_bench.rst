@@ -50,9 +50,14 @@ unknown value counts in ``unknown_outputs``, which fails the case.
 Cases
 -----
 
-A band is "the rule's band" when it is the slowest band whose delay at
-mid-window is below T/2 in the model's table, or band 0 when only its delay at
-the window top is below T/2. Lock limits are 2 us. Unless stated, the input is
+A band is "the rule's band" when the sequencer's search picks it on the
+model's tables: the slowest band whose early/late reading at the force_mid
+level is early, or band 0 when only its reading at the window top is early. The
+reading is D - T/2 plus the detector's offset and the dcc's balance, against
+the flop's own zero (the phase-domain model's band search). The dcc settles
+where ph4 and ph0 are high for equal times, which leaves ref with the fitted
+duty error ``dcc_balance_s`` (the dcc's balance), so its residual is measured
+from there. Lock limits are 2 us. Unless stated, the input is
 5 GHz with 50% duty, the tables are tt, and CTRL has enable, auto_band and
 auto_restart set.
 
@@ -78,12 +83,13 @@ auto_restart set.
        samples, then the model's value
      - the release takes the steady side (ref first) and locks (R23)
    * - search_band0_top
-     - ss tables, T/2 = 1.04 times band 0's delay at the window top
+     - ss tables, T/2 = 1.04 times the sum of band 0's delay at the window top
+       and the detector's shift against the flop's zero
      - no CAL_FAIL, the fallback read of band 0 at the top is made, lock in the
        rule's band (R6)
    * - search_band7_bottom
-     - ff tables, T/2 = 0.96 times band 7's delay at the lowest vctrl in the
-       window where it swings
+     - ff tables, T/2 = 0.96 times the sum of band 7's delay at the lowest
+       vctrl in the window where it swings and the same shift
      - no CAL_FAIL, lock in the rule's band, which reaches T/2 inside the window
        (R6)
    * - drift_in_lock
@@ -140,12 +146,13 @@ auto_restart set.
    * - dcc_duty_timeout
      - 52% input duty, the window bits forced out of window in the first
        ACQUIRE until it times out
-     - locked within 2 us, one time-out counted, the dcc's residual duty error
-       at lock at most 0.3 ps (R14, second review case 5)
+     - locked within 2 us, one time-out counted, ref's duty error at lock
+       within 0.3 ps of the dcc's balance (R14, second review case 5)
    * - dcc_large_start
      - 54.5% input duty (a 4.5% start), TIMING's dcc field set to the fitted
-       time constant times ln(9 ps / 0.3 ps)
-     - locked within 2 us with the dcc's residual at lock at most 0.3 ps (R14)
+       time constant times ln(|9 ps - balance| / 0.3 ps)
+     - locked within 2 us with ref's duty error at lock within 0.3 ps of the
+       dcc's balance (R14)
    * - input_2g5, input_6g
      - input at 2.5 GHz and at 6 GHz
      - CAL_FAIL reached, no cycle with locked set

@@ -125,7 +125,7 @@ Between table points D follows a monotone piecewise cubic through the points of 
 Fit
 ---
 
-Every parameter comes from transistor simulations at the corner that the bench itself runs, each on the block and its next stages with the product's own cells. No gain or capacitance is typed in.
+Every parameter comes from transistor simulations at the corner that the bench itself runs, each on the block and its next stages. The decks instantiate the product's own cells and take their wiring from the circuit files, so a change to ``front``, ``clkin`` or ``dll_core`` reaches the fit without a copy in the bench. No gain or capacitance is typed in.
 
 .. list-table::
    :header-rows: 1
@@ -134,32 +134,32 @@ Every parameter comes from transistor simulations at the corner that the bench i
    * - Parameter
      - Simulation
    * - line table
-     - one transient of the line with every tap loaded as in the product (receiver, dcc held, pre, line, bias, detector buffers, detector, interpolator, output buffers with 10 fF, the logic's input buffers on the detector outputs), vctrl and the band bits stepped between segments: every band at the force_mid level, band 0 at mid - 80 mV, halfway to the top and at the top, band 7 at the top. A second transient reads the searched band at its lock point and 15 mV above it.
+     - one transient of ``lulvane`` in which ``dll_core`` is read from its file and its divider, detector, retimer, pump and filter are left out. Every tap then carries the product's loads (``front`` with the dcc held, ``detect``, the interpolator, the output buffers with 10 fF, and the logic's input buffers on the detector outputs). vctrl and the band bits are stepped between segments: every band at the force_mid level, band 0 at mid - 80 mV, halfway to the top and at the top, band 7 at the top. The window transient below adds the searched band at its lock point, where the median of its reads within 6 ps of lock gives D.
    * - table fit
      - band 0's points give a curve A(v), band 7's excess over it is taken as k (A - d_x), and each band is placed between them by its point at mid-window. Measured points replace the fit where they lie. Below 0.2 V each band continues as a + b / I(v) through its two lowest points, with I the pump's current, which mirrors the bias, and a band is marked as not swinging where D would pass 2T.
    * - c, d_0
      - median over the bands at mid-window of the error at the taps minus D - T/2, and of minus half the high-time difference of ph4 and ph0
    * - e_lead, Delta_early, Delta_late
-     - the second transient's input duty is stepped by 2 ps a cycle from -24 to +24 ps, and each flop's edge lies midway between the two errors at the taps across which its output changes
+     - a second transient keeps the detector, retimer and pump of ``dll_core``, holds the dcc and vctrl at the lock point of the searched band, and changes the input's high time every cycle. The 32 steps run from -22 to +28.5 ps, 1 ps apart from -19 to -8 ps and 1.5 ps apart from +9 ps up, where the window edges lie, because ph0 moves about 1.4 ps for each picosecond of input duty on the early side and 0.85 ps on the late side. Each flop's edge lies midway between the two reads across which its output changes. The printed window edges are offsets of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs). The model compares the error at the taps, so it takes the same edges on that axis.
    * - pump charge
-     - detector, retimer and pump (reference from rbias) through the product's detector buffers with vctrl held at the mid-window level, offsets of 0, ±10 and ±40 ps, the source's current integrated over each cycle; the row is scaled to the other levels by the pump's up and down currents from operating points
+     - the same sweep with ``rel`` raised during its first cycle and ``lead_q`` high, so that the retimer pairs each fbd edge with its own refd edge. The source that holds vctrl takes the pump's net charge, which is integrated over one period around each pair of edges. A straight line through the reads within 5 ps of each of -20, -10, 0, 10 and 20 ps gives the row at the lock level, and the row is scaled to the other levels by the pump's up and down currents from operating points.
    * - force levels and time constant
      - operating points of the pump with each force on a free vctrl, and the admittance of vctrl there at 100 MHz (C over G, top force)
    * - C_f
-     - AC admittance of vctrl at 1 GHz with ``cfilt``, the idle pump, the bias and its starved cells and the route on it, at the mid-window level
+     - AC admittance of vctrl at 1 GHz with ``cfilt``, the idle pump, the route and both copies of ``rbias`` in ``front``, at the mid-window level
    * - tau_b
-     - -3 dB frequency of vbn and vbp against vctrl (the slower) at the mid-window level, with pre, the line and both window delay cells on the bias
+     - -3 dB frequency of vbn and vbp against vctrl (the slower) at the mid-window level
    * - tau_dcc
-     - C_trim / (G_dcc · 2 S_rx): the capacitance on trim (AC at 1 MHz), the dcc's output current against the high-time difference of ph4 and ph0 (±2 ps), and the change of ref's high time with trim through the receiver and pre (±50 mV)
+     - C_trim / (G_dcc · S_hd): the capacitance on trim (AC at 1 MHz on the dcc, the receiver and trim's route), the dcc's output current against the high-time difference of ph4 and ph0 (±2 ps, driven through 500 ohm), and the change of that difference with trim in two copies of ``front`` whose trims are held 50 mV either side of the centre
+
+The force, pump-current, C_f and tau_b decks hold ``front`` and ``clkin`` as element lines read from the circuit files, without the receiver, with ck held high and band 0. The receiver's inputs are coupled through capacitors, so without a clock it finds no operating point (see the failure note on the front's operating point). The transient decks keep it and hold ck and ckb with ``.ic`` at the start.
 
 The line reads are settled values. The bias settles with a decay ratio near 0.6 a cycle after a step of vctrl, so the first read of each segment is dropped and the last two are extrapolated with the ratio that the run's vctrl segments show (see the failure note on line reads after a step).
-
-The dcc's time constant reads about twice the rx bench's ``dcc_tau_ns`` (94.6 against 47.9 ns at tt). The capacitance and the receiver's gain agree with that bench (473 against 476 fF, 82 against 84 ps/V). The rx bench's loop cases set ph4's high time to T/2 plus the high-time difference that the receiver's gain gives for their trim offset, which is half the difference, so their conductance, and with it the loop bandwidth, comes out twice as large.
 
 Bench
 -----
 
-``benches/model.py`` is a command bench, and its decks are built by ``benches/model_blocks.py``. ``make model CORNER=ss`` runs it at one corner. It runs at most two ngspice processes at once, each with one thread in its own subfolder: the force, operating-point and trim runs first, then the line transient beside the pump and dcc transients, then the window transient, then the cold starts. A line run that aborts is run again with Sparse in place of KLU and then at a 1 ps ceiling, and a dcc run at a 1 ps ceiling. It prints these figures:
+``benches/model.py`` is a command bench, and its decks are built by ``benches/model_blocks.py``. ``make model CORNER=ss`` runs it at one corner. It runs one ngspice process at a time, with one thread, each deck in its own subfolder: the force, operating-point and trim runs, the dcc transient, the line transient, the window transient and then the cold starts. The two loaded-line transients run with a 3 ps ceiling on the time step. The line deck of run build/m_base_tt (the previous revision of this bench, 2 ps ceiling) was run again at 3 ps in a development folder that was not kept, and every segment's delay and error read within 0.2 ps of the 2 ps run for 13% less CPU. A 4 ps ceiling aborted at the first input edge. A line run that aborts is run again with Sparse in place of KLU, because KLU finds no operating point for the line run at ss, then at 2 ps and at 1 ps. A dcc run that aborts is run again at 2 ps and at 1 ps. It prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +175,16 @@ Bench
      - the band of the search rule, the level at which it was read and r_b there
    * - ``lock_vctrl_v``
      - the lock point in that band
-   * - ``window_early_ps``, ``window_late_ps``, ``lead_offset_ps``
-     - Delta_early, Delta_late and e_lead
+   * - ``window_early_ps``, ``window_late_ps``
+     - the window edges as offsets of fbd from refd, early edge positive
+   * - ``window_early_tap_ps``, ``window_late_tap_ps``, ``lead_offset_ps``
+     - Delta_early, Delta_late and e_lead, as errors at the taps
+   * - ``pump_offset_ps``
+     - error at the taps at which the fitted pump delivers no net charge, at the lock point
    * - ``force_top_v``, ``force_mid_v``, ``force_tau_ns``, ``detector_offset_ps``, ``dcc_balance_ps``, ``dcc_tau_ns``, ``bias_pole_mhz``
      - the other fitted parameters
+   * - ``dcc_trim_ff``, ``dcc_gain_na_per_ps``, ``dcc_duty_gain_ps_per_v``, ``ref_duty_gain_ps_per_v``
+     - the factors of tau_dcc, and the change of ref's high time with trim
    * - ``correct_starts``
      - of 64 cold starts, the number that end LOCKED with the right phase order and stay locked for 64 more clk625 periods
    * - ``restarted_starts``, ``search_bands``
@@ -192,12 +198,12 @@ Each start also prints its input frequency, delay scale, preset, band, restarts 
 
 The 64 starts spread what the logic sees, because RESET forces band 0 and the window top and would make every start the same. Forty forced starts take the input at 8 frequencies from 5 to 3 GHz, each with the line's delays scaled by 0.92, 0.96, 1.0, 1.04 and 1.08, so the search takes other paths and ends in other bands. Twenty-four start_preset starts at 5 GHz are released from vctrl levels evenly spaced from 0 V to vdd, in the band that the search chose. The lowest of them leave a line longer than one period, so the order samplers read a wrong order and the sequencer restarts. The input duty cycles through 48%, 50% and 52% and the reset release moves in 0.37 ns steps against clk625.
 
-The bench exits non-zero when an ngspice run fails or aborts, a wave file or figure cannot be read, a flop's output changes other than once over the sweep, the fit fails, or the cocotb run reports a failure.
+The bench exits non-zero when an ngspice run fails or aborts, a wave file or figure cannot be read, a flop's output changes other than once over the sweep, a knot of the pump row has under three reads within 5 ps or the row does not rise with the error, the fit fails, or the cocotb run reports a failure.
 
 Results
 -------
 
-The figures below come from one run of the model bench at each corner (``signoff sim`` of bench ``model``, run folders build/final3_tt, build/final3_ss and build/final3_ff): the model fitted to transistor simulations of the blocks from their schematics, with the RTL in the loop for the starts.
+The figures below come from one run of the model bench at each corner on this revision of the circuits (``signoff sim`` of bench ``model``, run folders build/m_fin_tt, build/m_fin_ss and build/m_fin_ff): the model fitted to transistor simulations of the blocks from their schematics, with the RTL in the loop for the starts.
 
 .. list-table::
    :header-rows: 1
@@ -208,72 +214,101 @@ The figures below come from one run of the model bench at each corner (``signoff
      - ss
      - ff
    * - ``bandwidth_mhz``
-     - 113.2
-     - 73.6
-     - 119.0
+     - 97.20
+     - 58.22
+     - 108.22
    * - ``loop_gain_a``
-     - 0.132
-     - 0.088
-     - 0.139
+     - 0.1148
+     - 0.0705
+     - 0.1270
    * - ``kdl_ns_per_v``, ``icp_ua``, ``cf_ff``
-     - 0.373, 38.7, 109.0
-     - 0.277, 27.8, 87.3
-     - 0.402, 50.0, 144.7
+     - 0.3850, 32.71, 109.66
+     - 0.2398, 25.77, 87.64
+     - 0.3814, 48.89, 146.83
    * - ``band``, ``band_level_v``, ``band_error_ps``
-     - 2, 0.355, -0.37
-     - 0, 0.337, -0.04
-     - 3, 0.373, -9.83
+     - 3, 0.3548, -2.33
+     - 1, 0.3368, -1.64
+     - 5, 0.3731, -0.58
    * - ``lock_vctrl_v``
-     - 0.326
-     - 0.293
-     - 0.325
+     - 0.3228
+     - 0.2965
+     - 0.3481
    * - ``window_early_ps``, ``window_late_ps``
-     - 18.65, 15.22
-     - 22.29, 15.85
-     - 15.25, 12.30
-   * - ``lead_offset_ps``, ``detector_offset_ps``, ``dcc_balance_ps``
-     - -8.32, -1.68, 1.70
-     - -12.06, -1.99, 2.21
-     - -4.80, -1.31, 1.31
+     - 17.71, 17.09
+     - 20.66, 21.38
+     - 14.33, 14.97
+   * - ``window_early_tap_ps``, ``window_late_tap_ps``
+     - 18.40, 17.73
+     - 21.32, 21.63
+     - 15.02, 15.60
+   * - ``lead_offset_ps``, ``detector_offset_ps``, ``pump_offset_ps``
+     - -7.27, -2.17, 0.61
+     - -7.63, -2.41, -0.35
+     - -6.48, -1.75, 0.92
    * - ``force_top_v``, ``force_mid_v``, ``force_tau_ns``
-     - 0.500, 0.355, 0.343
-     - 0.472, 0.337, 0.369
-     - 0.526, 0.373, 0.337
-   * - ``dcc_tau_ns``, ``bias_pole_mhz``
-     - 94.6, 384
-     - 77.9, 318
-     - 115, 441
+     - 0.4996, 0.3548, 0.344
+     - 0.4721, 0.3368, 0.370
+     - 0.5258, 0.3731, 0.338
+   * - ``dcc_balance_ps``, ``dcc_tau_ns``
+     - 1.91, 92.8
+     - 2.39, 71.4
+     - 1.61, 118.1
+   * - ``dcc_trim_ff``, ``dcc_gain_na_per_ps``
+     - 473, -30.55
+     - 372, -34.04
+     - 639, -30.44
+   * - ``dcc_duty_gain_ps_per_v``, ``ref_duty_gain_ps_per_v``
+     - 167.0, 89.8
+     - 152.9, 80.0
+     - 177.6, 94.5
+   * - ``bias_pole_mhz``
+     - 968
+     - 798
+     - 1109
    * - ``correct_starts``
      - 64
      - 64
      - 64
    * - ``restarted_starts``, ``search_bands``
-     - 4, 7
+     - 4, 6
      - 3, 8
-     - 4, 5
+     - 4, 4
    * - ``lock_time_us``
      - 1.720
-     - 1.926
-     - 0.933
+     - 1.720
+     - 1.721
    * - ``cpu_min``
-     - 6.58
-     - 6.60
-     - 7.01
+     - 5.52
+     - 5.85
+     - 7.71
 
-In every run the window run was made in the band that the final fit chose (``window_band``). The band reading lies within 0.4 ps of the flop's zero at tt and ss, which is less than the 2 ps step of the duty sweep, so the choice between two adjacent bands there rests on sub-picosecond figures.
+Each window edge reads 0.3 to 0.7 ps narrower as an offset of fbd than as an error at the taps, because fbd's offset from refd moves about 3% less than ph0's error over the sweep. The sweep's steps near the edges are 1.2 to 1.6 ps of offset wide, so each edge is known to within 0.8 ps. The early and late edges differ by 0.6 to 0.7 ps at every corner. The window is widest at ss (about 21 ps) and narrowest at ff (about 14.5 ps).
 
-At every corner the start_preset starts released from the lowest levels leave the line longer than one period (312, 266 and 220 ps at tt from 0, 0.03 and 0.06 V), the order samplers read a wrong order, and the sequencer restarts and locks after 0.91 us (1.11 us at ss). The worst lock time at tt and ss belongs to a preset start released with ph0 a few picoseconds early, which the early/late flop reads as late (see the failure note on preset starts released on the wrong side). The forced starts lock in bands 1 to 7 at tt, 0 to 7 at ss and 3 to 7 at ff, and the 3 GHz starts take band 7 (band 6 with the delays scaled by 1.08 at ss).
+The pump's charge in the window run rises by 32.7 uA at tt and 48.9 uA at ff for each second of error, about 91% of the mean of the up and down currents that the operating points give at the lock level (36.0 and 53.7 uA). The fit now takes the pump from the product's own refd and fbd edges at the lock level, where the previous fit drove the detector buffers from sources at the mid-window level, and the bandwidth is lower by about a sixth for that reason.
 
-The bench used 6.6 to 7.0 CPU minutes a corner while other benches loaded every core of the machine, against a share of 5 (the ``cpu_NAME_min`` lines of the same runs). The two line transients take about 4.7 minutes of it, the detector and pump run 0.6, the operating points 0.3, the dcc run 0.2 (0.4 more at ff, where the 2 ps run aborted and was run again at 1 ps) and the cold starts about 0.6. The previous revision, which swept the whole product at 56 line points, took 25 to 27 minutes.
+D falls by about 6 ps over the duty sweep, from 100.0 ps near lock to 93.8 ps at the sweep's late end at tt, although the input's duty moves ref's fall and not its rise. The cause is not studied, and only the reads within 6 ps of lock give D at the lock point.
+
+The duty loop's time constant is 92.8 ns at tt. The high-time difference of ph4 and ph0 changes 1.86 times as fast with trim as ref's own high time (167 and 89.8 ps/V). The previous bench took twice ref's change from a copy of the receiver and pre and read 92.6 ns on this revision of the circuits (run build/m_base_tt). The rx bench reads about half of this time constant (see the pending item on the dcc's closed-loop bandwidth).
+
+The search chose bands 3, 1 and 5 at tt, ss and ff, one or two bands above the previous revision's 2, 0 and 3, and the window run was made in the band that the final fit chose. The band's reading lies 0.6 to 2.3 ps below the flop's zero. The lock bench prints its own band, and the two have not been compared here.
+
+The starts lock in bands 2 to 7 at tt, 0 to 7 at ss and 4 to 7 at ff. At every corner the start_preset starts released from the lowest levels leave the line longer than one period, the order samplers read a wrong order, and the sequencer restarts and locks after 0.91 us. The worst lock time, 1.72 us at every corner, belongs to the preset start released just above the lock point (0.335 V at tt, against 0.323 V), which restarts once (see the failure note on preset starts released on the wrong side).
+
+The bench used 5.52, 5.85 and 7.71 CPU minutes at tt, ss and ff while other benches loaded the machine, against a share of 5 (an earlier run at tt with the same decks used 5.13). At tt the two loaded-line transients take 2.13 and 1.90 minutes, the dcc run 0.49, the operating points 0.38 and the cold starts about 0.6. At ss KLU finds no operating point for the line run, which is run again with Sparse at a cost of 0.2 minutes. At ff both loaded-line transients and the dcc run abort at a 3 ps ceiling within their first 0.2 ns and run again at 2 ps, which takes 7.7 minutes in all. The previous revision of the bench took 6.6 to 7.0 minutes a corner (runs build/final3_*) and 6.73 at tt on this revision of the circuits (run build/m_base_tt).
 
 Cold start at tt
 ----------------
 
 .. image:: plots/lock_from_reset_tt.png
 
-The figure shows one start from reset at tt with the input at 52% duty, drawn by ``scripts/plot_lock_from_reset.py`` from the parameter file of build/final3_tt with the RTL in the loop. The search reads bands 4, 2 and 3 at the mid-window force, one dwell each, and keeps band 2, because band 3 reads late against the flop's zero. START then forces vctrl to the window top, the detector is released on the ph0 side, and the error falls to the pump's offset in about 20 reference cycles. The locked flag follows 128 in-window samples later, at 0.56 us.
+The figure shows one start from reset at tt with the input at 52% duty, drawn by ``scripts/plot_lock_from_reset.py`` from the parameter file of build/final3_tt (the previous revision) with the RTL in the loop. It has not been drawn again from this revision's fit. The search reads bands 4, 2 and 3 at the mid-window force, one dwell each, and keeps band 2, because band 3 reads late against the flop's zero. START then forces vctrl to the window top, the detector is released on the ph0 side, and the error falls to the pump's offset in about 20 reference cycles. The locked flag follows 128 in-window samples later, at 0.56 us.
 
-The parameter files in ``tests/cases/model/``, which the logic bench reads, are still those of the previous revision of the bench, so the logic bench runs with a symmetric window, no detector or dcc offset and no bias lag. With the parameter files of the runs above in their place, 9 of its 26 cases failed in one ``make logic`` run (cold_start_ss, search_band0_top, clock_gap_in_search, clock_gap_in_false_lock, dcc_duty_timeout, dcc_large_start, input_2g5, false_lock_reported and status_cal_fail_reads), because their expected bands, presets and dcc residuals follow the search rule D < T/2 and a dcc that settles at zero duty error. The files stay until those cases follow the fitted detector.
+The parameter files in ``tests/cases/model/``, which the logic bench reads, are still those of the previous revision of the bench, so the logic bench runs with a symmetric window, no detector or dcc offset and no bias lag. Its cases now expect the band of the sequencer's rule and measure the dcc's residual from its balance, which changes nothing on those files (failures = 0 in one run of ``benches/logic.py``). With the parameter files of build/m_fin_tt, build/m_fin_ss and build/m_fin_ff in their place, one run of ``benches/logic.py`` failed 4 of the 26 cases:
+
+- false_lock_reported and clock_gap_in_false_lock start at a harmonic preset in band 7 at 0.070 V (D = 300 ps), which the new table reaches at 5 GHz, and the sequencer ends in LOCKED instead of FALSE_LOCK.
+- input_2g5 and status_cal_fail_reads expect CAL_FAIL at 2.5 GHz, but the new table has band 7 reach T/2 = 200 ps at 0.231 V, and the loop locks there.
+
+The new table extends band 7 below mid-window through the fit from band 0's curve, where the previous table marked band 7 as not swinging below 0.3 V, and neither has been checked against the line bench. The files therefore stay until these four cases are settled.
 
 Fault
 -----

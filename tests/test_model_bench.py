@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 from benches import model_blocks as blocks
-from benches.model import BenchError, below_window, fitted_table, read_starts, schedule, window_edges
-from benches.model_blocks import (BlockError, bias_corner, cycle_charges, cycle_reads, dcc_time_constant, decay_ratio,
-                                  edge_between, instance, ports, read_forces, read_levels, read_trim_capacitance, run,
-                                  settled)
+from benches.waves import WaveError
+from benches.model import (BenchError, below_window, current_at, fitted_table, lock_delay, read_starts, schedule,
+                           window_edges)
+from benches.model_blocks import (BlockError, bias_corner, cycle_reads, dcc_time_constant, decay_ratio, edge_between,
+                                  instance, ports, pump_row, read_forces, read_levels, read_trim_capacitance, run,
+                                  settled, sweep_charges)
 
 VDD = 0.7
 PERIOD = 200e-12
@@ -101,6 +103,8 @@ def test_cycle_reads_of_known_delay_error_and_path(error):
         assert read["delay_s"] == pytest.approx(97e-12, abs=0.05e-12)
         assert read["error_s"] == pytest.approx(error, abs=0.05e-12)
         assert read["detector_error_s"] - read["error_s"] == pytest.approx(1.5e-12, abs=0.05e-12)
+        assert read["refd_s"] == pytest.approx(read["ref_s"] + PERIOD + 20e-12, abs=0.05e-12)
+        assert read["fbd_s"] - read["refd_s"] == pytest.approx(read["detector_error_s"], abs=1e-18)
         assert read["high4_s"] - read["high0_s"] == pytest.approx(6e-12, abs=0.05e-12)
 
 
@@ -129,27 +133,31 @@ def test_edge_that_turns_twice_or_never_fails():
         edge_between([0, 1, 2], [1, 1, 1])
 
 
-def sweep_columns(edges, errors):
-    """Flop outputs across a duty sweep: early below edges[0], lead below edges[1], late above edges[2]."""
+def sweep_columns(edges, errors, path=0.0):
+    """Flop outputs across a duty sweep: early below edges[0], lead below edges[1], late above edges[2], each
+    an offset of fbd from refd, which lies path after the error at the taps."""
     time = np.arange(0, (len(errors) + 3) * PERIOD, STEP)
-    reads = [{"ref_s": 50e-12 + n * PERIOD, "error_s": error} for n, error in enumerate(errors)]
+    reads = [{"ref_s": 50e-12 + n * PERIOD, "error_s": error, "detector_error_s": error + path}
+             for n, error in enumerate(errors)]
     columns = {"time": time}
     for name, edge, below in (("v(xdut.xcore.xdetect.early)", edges[0], True), ("v(lead)", edges[1], True),
                               ("v(xdut.xcore.xdetect.late)", edges[2], False)):
         wave = np.zeros_like(time)
         for read in reads:
-            asserted = read["error_s"] < edge if below else read["error_s"] > edge
+            offset = read["detector_error_s"]
+            asserted = offset < edge if below else offset > edge
             inside = (time >= read["ref_s"] + PERIOD) & (time < read["ref_s"] + 2 * PERIOD)
             wave[inside] = VDD * asserted
         columns[name] = wave
     return columns, reads
 
 
-def test_window_edges_of_an_unequal_window():
+def test_window_edges_of_an_unequal_window_on_both_axes():
     errors = [shift * 1e-12 for shift in range(-26, 27, 2)]
-    columns, reads = sweep_columns((-15.2e-12, 1.1e-12, 19.3e-12), errors)
-    early, lead, late = window_edges(columns, reads, 0, VDD)
-    assert early == pytest.approx(-15e-12) and lead == pytest.approx(1e-12) and late == pytest.approx(19e-12)
+    columns, reads = sweep_columns((-15.2e-12, 1.1e-12, 19.3e-12), errors, path=0.7e-12)
+    taps, detector = window_edges(columns, reads, 0, VDD)
+    assert detector == pytest.approx((-14.3e-12, 1.7e-12, 19.7e-12), abs=1e-15)
+    assert taps == pytest.approx((-15e-12, 1e-12, 19e-12), abs=1e-15)
 
 
 def test_window_edges_swapped_fail():
@@ -161,25 +169,65 @@ def test_window_edges_swapped_fail():
         window_edges(columns, reads, 0, VDD)
 
 
+def test_window_edges_outside_the_sweep_fail():
+    errors = [shift * 1e-12 for shift in range(-12, 13, 2)]
+    columns, reads = sweep_columns((-15.2e-12, 1.1e-12, 9.3e-12), errors)
+    with pytest.raises(BlockError):
+        window_edges(columns, reads, 0, VDD)
+
+
 # pump charge
 
-def test_cycle_charges_of_a_pump_of_known_current():
-    offsets = [-20e-12, 0.0, 20e-12]
-    offset_list = [0.0, 0.0] + [offset for offset in offsets for _ in range(2)]
-    ref = [600e-12 + n * PERIOD for n in range(len(offset_list))]
-    time = np.arange(0, ref[-1] + 2 * PERIOD, STEP)
-    current = np.zeros_like(time)
-    for rise, offset in zip(ref, offset_list):
-        # 40 uA for as long as fb lags ref, the sign of a late line
-        start, stop = min(rise, rise + offset), max(rise, rise + offset)
-        current[(time >= start) & (time < stop)] = 40e-6 * np.sign(offset)
-    columns = {"time": time, "v(ref)": square(time, ref, PERIOD / 2),
-               "v(fb)": square(time, [rise + offset for rise, offset in zip(ref, offset_list)], PERIOD / 2),
-               "i(vhold)": current}
-    charges = cycle_charges(columns, VDD, ref, offset_list, offsets, PERIOD)
-    assert charges[20e-12] == pytest.approx(40e-6 * 20e-12, rel=0.02)
-    assert charges[-20e-12] == pytest.approx(-40e-6 * 20e-12, rel=0.02)
-    assert charges[0.0] == pytest.approx(0.0, abs=1e-18)
+def pump_columns(errors, current=40e-6, offset=0.0):
+    """ref rising every period, fb error later; the pump drives current for as long as the error less offset
+    lasts, with a 20 ps reset pulse of both sides that cancels."""
+    time = np.arange(0, (len(errors) + 3) * PERIOD, STEP)
+    flowing = np.zeros_like(time)
+    reads = []
+    for n, error in enumerate(errors):
+        ref = 300e-12 + n * PERIOD
+        fb = ref + error
+        reads.append({"ref_s": ref - PERIOD, "error_s": error, "refd_s": ref + 20e-12, "fbd_s": fb + 20e-12,
+                      "detector_error_s": error})
+        start, stop = sorted((ref + 20e-12, ref + 20e-12 + error - offset))
+        flowing[(time >= start) & (time < stop)] += current * np.sign(error - offset)
+    return {"time": time, "i(vctrl)": flowing}, reads
+
+
+def test_sweep_charges_of_a_pump_of_known_current():
+    errors = [-20e-12, -6e-12, 0.0, 8e-12, 20e-12]
+    columns, reads = pump_columns(errors)
+    found, charges = sweep_charges(columns, reads, PERIOD)
+    assert list(found) == errors
+    assert charges == pytest.approx([40e-6 * error for error in errors], abs=40e-6 * 0.3e-12)
+
+
+def test_sweep_charges_skip_cycles_without_edges_and_fail_off_the_wave():
+    columns, reads = pump_columns([-10e-12, 10e-12, 12e-12])
+    reads[1]["fbd_s"] = math.nan
+    assert list(sweep_charges(columns, reads, PERIOD)[0]) == [-10e-12, 12e-12]
+    reads[2]["refd_s"] = reads[2]["fbd_s"] = 6 * PERIOD
+    with pytest.raises(BlockError):
+        sweep_charges(columns, reads, PERIOD)
+    with pytest.raises(Exception):
+        sweep_charges({"time": columns["time"]}, reads, PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_row_on_knots_with_an_offset_in_both_orders(order):
+    errors = np.arange(-26e-12, 27e-12, 2e-12)[::order]
+    charges = 40e-6 * (errors - 1.5e-12) + np.where(np.arange(len(errors)) % 2, 1e-18, -1e-18)
+    row = pump_row(errors, charges, [-20e-12, 0.0, 20e-12], 5e-12)
+    assert row[0.0] == pytest.approx(-40e-6 * 1.5e-12, abs=2e-18)
+    assert row[20e-12] - row[-20e-12] == pytest.approx(40e-6 * 40e-12, rel=1e-3)
+
+
+def test_pump_row_short_or_falling_fails():
+    errors = np.arange(-10e-12, 11e-12, 2e-12)
+    with pytest.raises(BlockError):
+        pump_row(errors, 40e-6 * errors, [-20e-12, 0.0], 5e-12)
+    with pytest.raises(BlockError):
+        pump_row(errors, -40e-6 * errors, [-5e-12, 5e-12], 5e-12)
 
 
 # operating points
@@ -206,24 +254,41 @@ def test_forces_missing_garbled_or_negative_fail(text):
         read_forces(text)
 
 
-LEVELS = """pump idle 0.35000 -3e-09
-pump up 0.35000 4.2e-05
-pump dn 0.35000 -4.0e-05
-cap 0.35000 1.09e-13
-"""
+def write_sweeps(folder, currents, levels=(0.30, 0.35, 0.40)):
+    """Sweep files of the pump's idle, up and down states, each current given as a function of the level."""
+    for state, current in currents.items():
+        rows = "".join(f"{level:.6e} {current(level):.6e}\n" for level in levels)
+        (folder / f"pump_{state}.dat").write_text(" v-sweep i(vhold)\n" + rows)
 
 
-def test_pump_currents_and_capacitance_of_a_level():
-    row = read_levels(LEVELS, [0.35])[0.35]
-    assert row["up_a"] == pytest.approx(42.003e-6) and row["down_a"] == pytest.approx(39.997e-6)
-    assert row["capacitance_f"] == pytest.approx(109e-15)
+SWEEPS = {"idle": lambda level: -3e-9, "up": lambda level: 42e-6 + (level - 0.35) * 1e-4,
+          "dn": lambda level: -40e-6 - (level - 0.35) * 2e-4}
 
 
-@pytest.mark.parametrize("text", [LEVELS.replace("pump dn", "pump down"), LEVELS.replace("4.2e-05", "-4.2e-05"),
-                                  LEVELS.replace("cap 0.35000 1.09e-13", "")])
-def test_pump_levels_missing_or_without_sign_fail(text):
-    with pytest.raises(BlockError):
-        read_levels(text, [0.35])
+def test_pump_currents_between_sweep_points_and_capacitance(tmp_path):
+    write_sweeps(tmp_path, SWEEPS)
+    rows, capacitance = read_levels(tmp_path, "cap 1.09e-13\n", [0.35, 0.375])
+    assert rows[0.35]["up_a"] == pytest.approx(42.003e-6) and rows[0.35]["down_a"] == pytest.approx(39.997e-6)
+    assert rows[0.375]["up_a"] == pytest.approx(44.503e-6) and rows[0.375]["down_a"] == pytest.approx(44.997e-6)
+    assert capacitance == pytest.approx(109e-15)
+
+
+@pytest.mark.parametrize("change", ["swapped", "missing", "short", "cap", "level"])
+def test_pump_levels_missing_or_without_sign_fail(tmp_path, change):
+    sweeps, log, levels = dict(SWEEPS), "cap 1.09e-13\n", [0.35]
+    if change == "swapped":
+        sweeps["up"], sweeps["dn"] = SWEEPS["dn"], SWEEPS["up"]
+    write_sweeps(tmp_path, sweeps)
+    if change == "missing":
+        (tmp_path / "pump_dn.dat").unlink()
+    if change == "short":
+        (tmp_path / "pump_up.dat").write_text(" v-sweep\n0.3\n0.35\n")
+    if change == "cap":
+        log = "cap -1.09e-13\n"
+    if change == "level":
+        levels = [0.45]
+    with pytest.raises((BlockError, WaveError)):
+        read_levels(tmp_path, log, levels)
 
 
 def test_trim_capacitance_read_or_missing():
@@ -251,14 +316,27 @@ def test_bias_that_never_falls_fails(tmp_path):
 def test_dcc_time_constant_of_known_gains():
     time = np.arange(0, 1.6e-9, STEP)
     refs = [n * PERIOD for n in range(9)]
-    columns = {"time": time, "i(vtrimlong4)": np.full_like(time, -60e-9), "i(vtrimlong0)": np.full_like(time, 60e-9),
-               "v(refunder)": square(time, refs, 96e-12), "v(refover)": square(time, refs, 104e-12)}
-    tau, capacitance, gain, duty_gain = dcc_time_constant(470e-15, columns, VDD, PERIOD)
+    columns = {"time": time, "i(vtrimlong4)": np.full_like(time, -60e-9), "i(vtrimlong0)": np.full_like(time, 60e-9)}
+    # ref's high time moves 4 ps and the difference of ph4 and ph0 12 ps over the 0.1 V between the trims
+    for name, ref_high, difference in (("under", 98e-12, -6e-12), ("over", 102e-12, 6e-12)):
+        columns[f"v(ref{name})"] = square(time, refs, ref_high)
+        columns[f"v(ph4{name})"] = square(time, [rise + 50e-12 for rise in refs], PERIOD / 2 + difference / 2)
+        columns[f"v(ph0{name})"] = square(time, [rise + 150e-12 for rise in refs], PERIOD / 2 - difference / 2)
+    tau, capacitance, gain, duty_gain, ref_gain = dcc_time_constant(470e-15, columns, VDD, PERIOD)
     assert gain == pytest.approx(-30e-9 / 1e-12)
-    assert duty_gain == pytest.approx(8e-12 / 0.1, rel=1e-3)
-    assert tau == pytest.approx(470e-15 / (30e3 * 2 * 80e-12), rel=1e-3)
+    assert duty_gain == pytest.approx(12e-12 / 0.1, rel=1e-3)
+    assert ref_gain == pytest.approx(4e-12 / 0.1, rel=1e-3)
+    assert tau == pytest.approx(470e-15 / (30e3 * 120e-12), rel=1e-3)
     columns["i(vtrimlong4)"], columns["i(vtrimlong0)"] = columns["i(vtrimlong0)"], columns["i(vtrimlong4)"]
     with pytest.raises(BlockError):
+        dcc_time_constant(470e-15, columns, VDD, PERIOD)
+    columns["i(vtrimlong4)"], columns["i(vtrimlong0)"] = columns["i(vtrimlong0)"], columns["i(vtrimlong4)"]
+    for tap in ("ph4", "ph0"):
+        columns[f"v({tap}over)"], columns[f"v({tap}under)"] = columns[f"v({tap}under)"], columns[f"v({tap}over)"]
+    with pytest.raises(BlockError):
+        dcc_time_constant(470e-15, columns, VDD, PERIOD)
+    del columns["v(ph0over)"]
+    with pytest.raises(Exception):
         dcc_time_constant(470e-15, columns, VDD, PERIOD)
 
 
@@ -369,3 +447,94 @@ def test_a_run_that_aborts_is_run_again_and_the_last_failure_raised(tmp_path):
     assert (tmp_path / "deck.log").is_file() and (tmp_path / "deck_again.log").is_file()
     with pytest.raises(BlockError, match="deck_twice"):
         blocks.run_until_done(tmp_path, "deck", [("", bad), ("_twice", bad)])
+
+
+# decks on the product's cells
+
+def deck_instances(text):
+    return {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
+
+
+def test_line_deck_keeps_the_pump_only_when_released():
+    arguments = ("header.spice", "cells.spice", VDD, PERIOD, [PERIOD / 2] * 4, [(0.0, 0.35)], [(0.0, 3)],
+                 ["v(ref)"], "line.dat")
+    held = blocks.line_deck(*arguments)
+    released = blocks.line_deck(*arguments, release_at=500e-12)
+    for name in ("xpfd", "xretime", "xcp"):
+        assert name not in deck_instances(held) and name in deck_instances(released)
+    for text in (held, released):
+        assert {"xfront", "xdetect", "xdut"} <= deck_instances(text)
+        assert "xdiv" not in deck_instances(text) and "xfilter" not in deck_instances(text)
+    assert "vlead_q lead_qsource 0 0" in held and f"vlead_q lead_qsource 0 {VDD}" in released
+    assert "vrel relsource 0 pwl(0.000p 0.00000)" in held
+    assert "500.000p 0.00000 510.000p 0.70000" in released
+
+
+def test_static_decks_hold_the_product_front_without_its_receiver():
+    front = blocks.front_without_receiver()
+    names = {line.split()[0].lower() for line in front}
+    assert {"xline", "xbias", "xdcc", "xdummy", "xbiasaux", "xpre", "xbufref", "xbuffb"} <= names
+    assert not names & {"xclkin", "xrx"}
+    for text in (blocks.force_deck("h", "n", VDD), blocks.levels_deck("h", "n", VDD, 0.05, 0.5, 0.35)):
+        assert set(front) <= set(text.splitlines())
+    dcc = blocks.dcc_deck("h", "n", VDD, PERIOD, 0.35)
+    assert sum(line.split()[-1] == "front" for line in dcc.splitlines() if line[:1] == "x") == 2
+
+
+def test_subcircuit_body_without_a_cell_or_instance_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(BlockError):
+        blocks.subcircuit_body(path, "nocell")
+    with pytest.raises(BlockError):
+        blocks.subcircuit_body(blocks.FRONT, "front", ("xnone",))
+
+
+def test_pump_row_is_scaled_by_the_current_between_operating_points():
+    rows = {0.3: {"up_a": 30e-6, "down_a": 30e-6, "capacitance_f": 100e-15},
+            0.4: {"up_a": 50e-6, "down_a": 50e-6, "capacitance_f": 120e-15}}
+    assert current_at(rows, 0.35) == pytest.approx(40e-6)
+    assert current_at(rows, 0.4) == pytest.approx(50e-6)
+
+
+def test_lock_delay_takes_the_reads_near_lock():
+    reads = [{"error_s": k * 1e-12, "delay_s": 100e-12 - 0.1e-12 * k} for k in range(-29, 30, 2)]
+    assert lock_delay(reads) == pytest.approx(100e-12, abs=1e-18)
+    assert lock_delay(reads[::-1]) == pytest.approx(100e-12, abs=1e-18)
+    with pytest.raises(BenchError):
+        lock_delay([read for read in reads if abs(read["error_s"]) > 7e-12])
+    reads[14]["delay_s"] = math.nan
+    assert math.isfinite(lock_delay(reads))
+
+
+@pytest.mark.parametrize("failures, runs", [
+    ({}, ["deck 3p klu"]),
+    ({"deck": "op"}, ["deck 3p klu", "deck_3p_sparse 3p sparse"]),
+    ({"deck": "abort"}, ["deck 3p klu", "deck_2p 2p klu"]),
+    ({"deck": "op", "deck_3p_sparse": "abort"}, ["deck 3p klu", "deck_3p_sparse 3p sparse", "deck_2p_sparse 2p sparse"]),
+])
+def test_stepping_down_by_the_kind_of_failure(tmp_path, monkeypatch, failures, runs):
+    seen = []
+
+    def fake_run(folder, name, text):
+        seen.append(f"{name} {text}")
+        if name in failures:
+            message = ("doAnalyses: TRAN: Timestep too small; initial timepoint" if failures[name] == "op"
+                       else "doAnalyses: TRAN: Timestep too small; time = 1.3e-10")
+            (tmp_path / f"{name}.err").write_text(message)
+            raise BlockError(f"ngspice failed on {name}")
+        return "done"
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    deck = lambda step, klu: f"{step} {'klu' if klu else 'sparse'}"  # noqa: E731
+    assert blocks.run_stepping_down(tmp_path, "deck", deck) == "done"
+    assert seen == runs
+
+
+def test_stepping_down_past_the_last_step_raises(tmp_path, monkeypatch):
+    def fake_run(folder, name, text):
+        raise BlockError(f"ngspice failed on {name}")
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    with pytest.raises(BlockError, match="deck_1p"):
+        blocks.run_stepping_down(tmp_path, "deck", lambda step, klu: step)

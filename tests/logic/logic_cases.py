@@ -9,6 +9,8 @@ from cocotb.handle import HierarchyObject
 from cocotb.triggers import Timer
 
 from checks import boundaries_crossed, decode_code, gray_to_binary, held_recently, step_faults
+from model.fit import search_band as rule_band
+from model.fit import shift_of
 from model.loop import Loop
 from rig import (ACQUIRE, AUTO_BAND, AUTO_RESTART, BAND, CAL_FAIL, COUNT, CTRL, ENABLE,
                  FALSE_LOCK, ID, LOCKED, ORDER, PI, RELEASE, RESET, RESTART, SEARCH, START,
@@ -91,16 +93,12 @@ def elapsed_us(rig, sample):
 # what the tables say
 
 def search_band(loop):
-    """Band that the search rule picks on the model's own tables, or None for CAL_FAIL."""
+    """Band that the sequencer's rule picks on the model's own tables, or None for CAL_FAIL: the early/late
+    flop's reading at the force_mid level, with the dcc at its balance, against the flop's own zero."""
     params = loop.params
-    half = loop.period / 2
-    for band in range(7, -1, -1):
-        delay = loop.delay_at(band, params.force_mid_v)
-        if delay < half:
-            return band
-    if loop.delay_at(0, params.force_top_v) < half:
-        return 0
-    return None
+    found = rule_band(loop.delay_at, loop.period, params.force_mid_v, params.force_top_v, shift_of(params),
+                      params.lead_offset_s)
+    return None if found is None else found[0]
 
 
 def harmonic_preset(loop):
@@ -287,10 +285,12 @@ def brackets(loop, band, half):
 async def search_edge(dut, corner, band, ratio):
     probe = Loop(load_params(corner), period_s=PERIOD_S)
     params = probe.params
+    # the early/late flop compares T/2 with D plus the detector's shift, against its own zero
+    reach = shift_of(params) - params.lead_offset_s
     if band == 0:
-        period = 2 * ratio * probe.delay_at(0, params.force_top_v)
+        period = 2 * ratio * (probe.delay_at(0, params.force_top_v) + reach)
     else:
-        period = 2 * ratio * probe.delay_at(band, lowest_swinging(probe, band))
+        period = 2 * ratio * (probe.delay_at(band, lowest_swinging(probe, band)) + reach)
     loop = Loop(params, period_s=period)
     wanted = search_band(loop)
     cocotb.log.info("%s: period %.1f ps, rule picks band %s", corner, period * 1e12, wanted)
@@ -695,7 +695,9 @@ async def dcc_start(dut, duty, timeout_forced, dcc_units=None):
     lock = await rig.until(lambda sample: sample.locked, rig.cycles_in(4))
     checks = lock_checks(rig, lock)
     if lock is not None:
-        checks.append(at_most("dcc_error_at_lock_ps", abs(lock.dcc_error_s) * 1e12, DCC_RESIDUAL_S * 1e12))
+        # the dcc settles where ph4 and ph0 are high alike, which leaves ref's duty error at its balance
+        residual = lock.dcc_error_s - loop.params.dcc_balance_s
+        checks.append(at_most("dcc_error_at_lock_ps", abs(residual) * 1e12, DCC_RESIDUAL_S * 1e12))
     counts = await rig.counts()
     checks.append(equal("timeouts", counts["timeouts"], int(timeout_forced)))
     return checks
@@ -722,7 +724,7 @@ async def dcc_duty_timeout(dut):
 @case
 async def dcc_large_start(dut):
     params = load_params("tt")
-    settle_s = params.dcc_tau_s * math.log(0.045 * PERIOD_S / DCC_RESIDUAL_S)
+    settle_s = params.dcc_tau_s * math.log(abs(0.045 * PERIOD_S - params.dcc_balance_s) / DCC_RESIDUAL_S)
     needed = math.ceil(settle_s / (8 * PERIOD_S) / 32)
     units = min(15, needed)
     cocotb.log.info("dcc settling field %d (%d needed) for tau %.1f ns", units, needed, params.dcc_tau_s * 1e9)
