@@ -29,6 +29,10 @@ WINDOW_MARGIN = 0.2
 PRESET_ERROR = 40e-12
 TRIM_PROBE = 0.03
 MAX_READS = 6
+# the dcc's filter inputs are swept this far either side of their common level to find its zero
+DCC_SWEEP = 0.04
+DCC_SWEEP_STEP = 0.25e-3
+DCC_INPUTS = ["xdut.xcore.xfront.xdcc.ph0b", "xdut.xcore.xfront.xdcc.ph4b"]
 
 # every level settles within 0.5 ps in six cycles once its bias nets start at the bias solve
 FORCE_SETTLE = 7
@@ -48,6 +52,7 @@ PCLK_DELAY = 1e-9
 CMOS_EDGE = 20e-12
 RESET_RELEASE = 0.1e-9
 LOCK_STEP = "2p"
+SOLVER = "vntol=1e-5 abstol=1e-10 klu"
 PRESET_HOLD = 1e-9
 
 # The bench clock runs the logic until the release (56 of its cycles when the early/late flop
@@ -59,7 +64,7 @@ FAST_CYCLES = 200
 FAST_EDGE = 10e-12
 RELEASE_PLAN = 3.0e-9
 RELEASE_LATEST = 4.0e-9
-STOP_CYCLES = 160
+STOP_CYCLES = 150
 LOGIC = ROOT / "build" / "rtl" / "lock_logic.vvp"
 # ngspice lowercases the path in sim_args, so the image is copied into the run folder under this name
 LOGIC_COPY = "lock_logic.vvp"
@@ -103,6 +108,8 @@ FIGURES = {
     "preset_lock_vctrl_v": "{:.4f}",
     "preset_kdl_ns_per_v": "{:.3f}",
     "preset_trim_gain_ps_per_v": "{:.1f}",
+    "preset_dcc_zero_mv": "{:.2f}",
+    "preset_high_difference_ps": "{:.2f}",
     "preset_reads": "{:.0f}",
 }
 
@@ -121,6 +128,8 @@ class Reading:
     high_difference: float
     lead: float
     order_wrong: bool = False
+    dcc_input: float = math.nan
+    dcc_common: float = math.nan
 
     @property
     def early(self):
@@ -244,9 +253,10 @@ def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=()
     # one period more, so ph0 still rises in the run for a line up to two periods long
     stop = level_ends(len(steps), force)[-1] + PERIOD
     vectors = (["v(ref)"] + [f"v(xdut.ph{k})" for k in (0, 1, 2, 3, 4)] + ["v(vctrl)", "v(lead)"]
-               + [f"v(order{k})" for k in range(8)])
+               + [f"v(order{k})" for k in range(8)] + [f"v({node})" for node in DCC_INPUTS])
     lines += [
-        ".options klu",
+        ".save " + " ".join(vectors),
+        f".options {SOLVER}",
         f".tran 1p {stop * 1e12:.0f}p 0 {READ_STEP} uic",
         ".control",
         "set wr_singlescale",
@@ -327,9 +337,12 @@ HELD_BIAS = ["vbn", "vbp", "vbnaux", "vbpaux"]
 BIAS_RETRIES = (0.0, 5e-3, -5e-3, 10e-3, -10e-3)
 
 
-def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
+def bias_solve(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
+    """Operating point of the receiver, bias and pump, and the trim that it was solved at."""
     # The solve fails in narrow ranges of trim (0.379 to 0.381 V at tt), so a failed one is repeated
-    # a few millivolts away. The read still holds trim at its own level.
+    # a few millivolts away, and where it also converges as far the other way the two are averaged.
+    # The coupling node gp follows trim by about 0.4 V/V, so a single solve 5 mV away would start a
+    # read's duty about 0.9 ps off.
     for offset in BIAS_RETRIES:
         try:
             run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim + offset, duty, force))
@@ -337,8 +350,22 @@ def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
         except BenchError:
             if offset == BIAS_RETRIES[-1]:
                 raise
+    solve = read_raw(folder / "bias.raw")
+    if offset == 0:
+        return solve, trim
+    try:
+        run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, vctrl, trim - offset, duty, force))
+    except BenchError:
+        return solve, trim + offset
+    mirror = read_raw(folder / "bias.raw")
+    if mirror.keys() != solve.keys():
+        return solve, trim + offset
+    return {name: (value + mirror[name]) / 2 for name, value in solve.items()}, trim
+
+
+def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force="", shift=None):
     levels = {}
-    for name, value in read_raw(folder / "bias.raw").items():
+    for name, value in bias_solve(folder, header, netlist, vdd, vctrl, trim, duty, force)[0].items():
         if "#" in name:
             continue
         for prefix, targets in BIAS_BLOCKS.items():
@@ -353,7 +380,93 @@ def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
     missing = [net for net in BIAS_NETS.values() if net not in levels]
     if missing:
         raise BenchError("the bias solve has no level for " + ", ".join(missing))
+    for node, change in (shift or {}).items():
+        levels[BIAS_BLOCKS["xrx."][0] + node] += change
     return levels
+
+
+# the receiver's coupling nodes, whose mean under the switching input differs from their DC solve
+COUPLING_NODES = ["gp", "gn"]
+RECEIVER_RUN = 40e-9
+RECEIVER_MEASURE = 25
+RECEIVER_STEP = "2p"
+# gp and gn move apart by about 0.2 mV over 23 mV of trim, so the shift is solved again only past 20 mV
+RECEIVER_RESOLVE = 0.02
+
+
+def receiver_deck(header, netlist, vdd, trim, duty, solve):
+    """The receiver alone on the bench's input clock, from its DC solve, long enough for its coupling to settle."""
+    cells = Path(netlist)
+    lines = ["lulvane lock bench receiver settling", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
+    lines += input_clock(duty)
+    lines += [f"vtrim trim 0 {trim:.5f}"]
+    lines += instance("xrx", "rx", subckt_ports(cells, "rx"), {"vss": "0"})
+    state = {name: value for name, value in solve.items() if name.startswith("xrx.") and "#" not in name}
+    state.update({"inp": input_means(duty)[0], "inn": input_means(duty)[1], "vdd": vdd})
+    words = [f"v({node})={value:.6g}" for node, value in state.items()]
+    lines += [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+    vectors = " ".join(f"v(xrx.{node})" for node in COUPLING_NODES)
+    lines += [f".save {vectors}", f".options {SOLVER}",
+              f".tran 1p {RECEIVER_RUN * 1e12:.0f}p 0 {RECEIVER_STEP} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata receiver.dat {vectors}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def receiver_shift(folder, header, netlist, vdd, trim, duty=0.5):
+    """Mean of each coupling node over the receiver's last cycles, less its DC solve at the same trim."""
+    solve, solved_trim = bias_solve(folder, header, netlist, vdd, vdd / 2, trim, duty)
+    run_ngspice(folder, "receiver", receiver_deck(header, netlist, vdd, solved_trim, duty, solve))
+    try:
+        columns = read_wrdata(folder / "receiver.dat")
+        time = need(columns, "time")[0]
+        start = time[-1] - RECEIVER_MEASURE * PERIOD
+        return {node: float(lockmeas.mean_over(time, need(columns, f"v(xrx.{node})")[0], start, time[-1]))
+                - solve[f"xrx.{node}"] for node in COUPLING_NODES}
+    except (WaveError, KeyError) as error:
+        raise BenchError(f"receiver settling: {error}") from None
+
+
+def dcc_deck(header, netlist, vdd, trim, common, duty=0.5):
+    """The dcc running with its filter inputs at DC, ph0b swept about ph4b, and the receiver on trim."""
+    cells = Path(netlist)
+    nets = {"vss": "0", "ph0": "0", "ph4": "0", "hold": "0", "rel": "vdd", "search": "0"}
+    means = input_means(duty)
+    lines = ["lulvane lock bench dcc zero", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
+             f"vinp inp 0 {means[0]:.6f}", f"vinn inn 0 {means[1]:.6f}", f"vtrim trim 0 {trim:.5f}"]
+    lines += instance("xrx", "rx", subckt_ports(cells, "rx"), nets)
+    lines += instance("xdcc", "dcc", subckt_ports(cells, "dcc"), nets)
+    # the sources override the dcc's input inverters, whose inputs are tied low
+    lines += [f"vph4b xdcc.ph4b 0 {common:.6f}", f"vph0b xdcc.ph0b 0 {common:.6f}",
+              ".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}",
+              f".dc vph0b {common - DCC_SWEEP:.6f} {common + DCC_SWEEP:.6f} {DCC_SWEEP_STEP:.6g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata dcc.dat i(vtrim)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dcc_zero(folder, header, netlist, vdd, trim, common, duty=0.5):
+    """Difference of the dcc's filter inputs (ph0b minus ph4b) at which its output current is zero."""
+    # the receiver on trim fails to solve near some trims, as in the bias solve, so a failed sweep is
+    # repeated a few millivolts away, which moves the zero by at most 0.05 mV at tt
+    for offset in BIAS_RETRIES:
+        try:
+            run_ngspice(folder, "dcc", dcc_deck(header, netlist, vdd, trim + offset, common, duty))
+            break
+        except BenchError:
+            if offset == BIAS_RETRIES[-1]:
+                raise
+    try:
+        columns = read_wrdata(folder / "dcc.dat")
+        sweep, current = next(iter(columns.values())), need(columns, "i(vtrim)")[0]
+    except WaveError as error:
+        raise BenchError(f"dcc sweep: {error}") from None
+    change = np.nonzero(np.diff(np.sign(current)))[0]
+    if len(change) != 1:
+        raise BenchError(f"the dcc's output current changes sign {len(change)} times within "
+                         f"+/-{DCC_SWEEP * 1e3:.0f} mV of its inputs' common level")
+    k = change[0]
+    zero = sweep[k] - current[k] * (sweep[k + 1] - sweep[k]) / (current[k + 1] - current[k])
+    return float(zero - common)
 
 
 def definitions(texts):
@@ -453,7 +566,7 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
         "",
         "* logic cosimulated in icarus",
         "* d_cosim hands the first node of a vector to the verilog msb, so both vectors run from the top bit down",
-        ".options vntol=1e-5 abstol=1e-10 klu",
+        f".options {SOLVER}",
         ".model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)",
         f'.model lock_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC_COPY}"] delay=5p',
@@ -502,7 +615,7 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
         lines.append(f"let {name} = v({vector})")
     lines += ["let ivdd = -i(vdd)", "let locked_pin = v(locked_d)", "let configured = v(configured_d)",
               "let trim = v(xdut.xcore.trim)", "let hold = v(dcc_hold)",
-              "wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured", "trim", "hold"]),
+              "wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured", "hold"]),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -559,9 +672,14 @@ def analyse_read(columns, vdd, start, end, period=PERIOD):
         raise WaveError("no ref fall to sample the early/late flop at")
     lead_share = float(np.mean(np.interp(samples, time, lead) > level))
     wrong = all(np.mean(np.interp(samples, time, bit)) > level for bit in order)
+
+    # the dcc compares the means of its own inverters' outputs, which its filters settle to
+    inverted = [float(lockmeas.mean_over(time, wave, first, last))
+                for wave in need(columns, *[f"v({node})" for node in DCC_INPUTS])]
     return {"vctrl": float(np.mean(np.interp(np.linspace(first, last, 64), time, vctrl))),
             "delay": float(np.mean(delay[keep])), "error": float(np.mean(error[keep])),
-            "high_difference": high[0] - high[1], "lead": lead_share, "order_wrong": bool(wrong)}
+            "high_difference": high[0] - high[1], "lead": lead_share, "order_wrong": bool(wrong),
+            "dcc_input": inverted[0] - inverted[1], "dcc_common": inverted[1]}
 
 
 def high_time(time, value, level, start, end):
@@ -592,9 +710,9 @@ class Search:
     """Presets by the sequencer's band rule, in at most MAX_READS reads of the product.
 
     The first read takes the force_mid level from the pump itself, and the other band reads hold vctrl
-    there. The dcc runs through the search and settles each trial band's high times, so every band is
-    read at the trim of its balance, predicted from the read before. Band 4 is read twice, 0.03 V apart
-    in trim, which gives the trim's effect on the high times and on the error.
+    there. The dcc runs through the search and settles each trial band, so every band is read at the
+    trim where the dcc holds, predicted from the read before. Band 4 is read twice, 0.03 V apart in
+    trim, which gives the trim's effect on the dcc's inputs, on the high times and on the error.
     """
 
     def __init__(self, folder, header, netlist, vdd, duty):
@@ -605,6 +723,10 @@ class Search:
         self.trim_gain = math.nan
         self.error_gain = math.nan
         self.delay_gain = math.nan
+        self.dcc_gain = math.nan
+        self.zero = math.nan
+        self.lock_high_difference = math.nan
+        self.shift, self.shift_trim = {}, math.nan
 
     def read(self, band, trim, force="", steps=()):
         if self.reads == MAX_READS:
@@ -613,8 +735,9 @@ class Search:
         name = f"read{self.reads:02d}"
         self.reads += 1
         start = steps[0] if steps else self.vdd / 2
-        holds = [bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty, force)
-                 for vctrl in (steps or [start])]
+        self.settle_receiver(trim)
+        holds = [bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty, force,
+                             self.shift) for vctrl in (steps or [start])]
         levels = dict(holds[0])
         levels.update(band_state(self.netlist, self.vdd, band))
         deck = read_deck(self.header, self.netlist, self.vdd, self.duty, band, trim, levels, force, steps, holds)
@@ -638,26 +761,42 @@ class Search:
             readings.append(reading)
             print(f"lock: {name} band {band} {force or 'bench'} vctrl {reading.vctrl:.4f} trim {trim:.4f}: "
                   f"delay {reading.delay * 1e12:.2f} ps, error {reading.error * 1e12:+.2f} ps, "
-                  f"ph4 - ph0 high {reading.high_difference * 1e12:+.2f} ps, early {reading.lead:.2f}"
+                  f"ph4 - ph0 high {reading.high_difference * 1e12:+.2f} ps, "
+                  f"dcc input {reading.dcc_input * 1e3:+.2f} mV, early {reading.lead:.2f}"
                   f"{', order wrong' if reading.order_wrong else ''}", file=sys.stderr)
         self.readings += readings
         return readings
 
+    def settle_receiver(self, trim):
+        """Coupling nodes' shift from their DC solve, solved again when trim has moved far."""
+        if not abs(trim - self.shift_trim) <= RECEIVER_RESOLVE:
+            self.shift = receiver_shift(self.folder, self.header, self.netlist, self.vdd, trim, self.duty)
+            self.shift_trim = trim
+            print(f"lock: receiver coupling at trim {trim:.4f}: "
+                  + ", ".join(f"{node} {change * 1e3:+.2f} mV" for node, change in self.shift.items()), file=sys.stderr)
+
+    def dcc_zero(self, trim, common):
+        return dcc_zero(self.folder, self.header, self.netlist, self.vdd, trim, common, self.duty)
+
     def balance(self, reading):
-        return reading.trim - reading.high_difference / self.trim_gain
+        """Trim at which the dcc holds, from the reading's filter inputs and their measured gain."""
+        return reading.trim + (self.zero - reading.dcc_input) / self.dcc_gain
 
     def first_band(self):
-        """Band 4 under the force at vdd/2, where hold leaves trim, and again 0.03 V toward its balance."""
+        """Band 4 under the force at vdd/2, where hold leaves trim, and again 0.03 V toward the dcc's zero."""
         first = self.read(4, self.vdd / 2, "mid")[0]
         self.level = first.vctrl
-        step = -TRIM_PROBE if first.high_difference > 0 else TRIM_PROBE
+        self.zero = self.dcc_zero(first.trim, first.dcc_common)
+        step = -TRIM_PROBE if first.dcc_input > self.zero else TRIM_PROBE
         second = self.read(4, first.trim + step, "", [self.level])[0]
-        self.trim_gain = (second.high_difference - first.high_difference) / (second.trim - first.trim)
-        self.error_gain = (second.error - first.error) / (second.trim - first.trim)
-        if not self.trim_gain > 0:
-            raise BenchError("the high-time difference does not rise with trim, so the dcc has no balance")
-        # the read nearer the balance stands for the dcc's settled trim
-        return min((first, second), key=lambda reading: abs(reading.high_difference))
+        change = second.trim - first.trim
+        self.dcc_gain = (second.dcc_input - first.dcc_input) / change
+        self.trim_gain = (second.high_difference - first.high_difference) / change
+        self.error_gain = (second.error - first.error) / change
+        if not self.dcc_gain > 0:
+            raise BenchError("the dcc's input difference does not rise with trim, so the dcc has no balance")
+        # the read nearer the zero stands for the dcc's settled trim
+        return min((first, second), key=lambda reading: abs(reading.dcc_input - self.zero))
 
     def band(self):
         """The slowest band that reads early at the force_mid level by three steps, else band 0 at the top."""
@@ -692,15 +831,23 @@ class Search:
 
         # the search read, moved to this trim, is the first point
         shift = trim - chosen.trim
-        points = [(chosen.vctrl, chosen.error + self.error_gain * shift, chosen.high_difference + self.trim_gain * shift)]
-        points += [(reading.vctrl, reading.error, reading.high_difference) for reading in readings]
-        vctrl, error, high = (np.array(column) for column in zip(*points))
+        points = [(chosen.vctrl, chosen.error + self.error_gain * shift, chosen.dcc_input + self.dcc_gain * shift,
+                   chosen.dcc_common, chosen.high_difference + self.trim_gain * shift)]
+        points += [(reading.vctrl, reading.error, reading.dcc_input, reading.dcc_common, reading.high_difference)
+                   for reading in readings]
+        vctrl, error, inputs, common, high = (np.array(column) for column in zip(*points))
         if np.any(np.diff(error) <= 0):
             raise BenchError(f"the error does not rise at every lower vctrl step in band {band}")
 
-        # the balance at the lock point, then both points again at that trim
-        high_at_lock = float(np.interp(0.0, error, high))
-        lock_trim = trim - high_at_lock / self.trim_gain
+        # The dcc's zero at the lock point, solved again at the trim found, since its output devices
+        # see trim on their drains. Then every point is moved to that trim.
+        at_lock = float(np.interp(0.0, error, inputs))
+        common_at_lock = float(np.interp(0.0, error, common))
+        lock_trim = trim
+        for _ in range(2):
+            self.zero = self.dcc_zero(lock_trim, common_at_lock)
+            lock_trim = trim + (self.zero - at_lock) / self.dcc_gain
+        self.lock_high_difference = float(np.interp(0.0, error, high)) + self.trim_gain * (lock_trim - trim)
         error = error + self.error_gain * (lock_trim - trim)
         lock_vctrl = crossing(vctrl, error, 0.0)
         self.delay_gain = -1 / float(np.polyval(np.polyder(near(vctrl, error, 0.0)), 0.0))
@@ -782,6 +929,8 @@ def main(argv=None):
         "preset_lock_vctrl_v": preset["lock_vctrl"],
         "preset_kdl_ns_per_v": search.delay_gain * 1e9,
         "preset_trim_gain_ps_per_v": search.trim_gain * 1e12,
+        "preset_dcc_zero_mv": search.zero * 1e3,
+        "preset_high_difference_ps": search.lock_high_difference * 1e12,
         "preset_reads": search.reads,
     }
     if not args.presets_only:
@@ -789,7 +938,9 @@ def main(argv=None):
             if not LOGIC.is_file():
                 raise BenchError(f"{LOGIC} is missing; make rtl builds it")
             shutil.copy(LOGIC, folder / LOGIC_COPY)
-            levels = bias_levels(folder, header, netlist, vdd, preset["vctrl"], preset["trim"], args.duty / 100)
+            search.settle_receiver(preset["trim"])
+            levels = bias_levels(folder, header, netlist, vdd, preset["vctrl"], preset["trim"], args.duty / 100,
+                                 shift=search.shift)
             levels.update(band_state(netlist, vdd, band))
             stop = RELEASE_PLAN + args.cycles * PERIOD
             deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset["vctrl"], preset["trim"], levels,

@@ -16,7 +16,7 @@ from benches.waves import WaveError, crossings, finite, need, read_wrdata  # noq
 PHASES = [f"ph{k}" for k in range(8)]
 OUTPUTS = ["out0", "out2", "out4", "out6"]
 ORDER_BITS = [f"order{k}" for k in range(8)]
-COLUMNS = ["time", "ref", *PHASES, *OUTPUTS, "sclk", "vctrl", "ivdd", "rel", *ORDER_BITS]
+COLUMNS = ["time", "ref", *PHASES, *OUTPUTS, "sclk", "vctrl", "ivdd", "rel", *ORDER_BITS, "trim"]
 
 LAST_CYCLES = 50
 POWER_CYCLES = 48
@@ -36,6 +36,8 @@ FIGURES = {
     "tap_error_ps": "{:.3f}",
     "cycles": "{:.0f}",
     "release_ns": "{:.3f}",
+    "high_difference_ps": "{:.3f}",
+    "trim_drift_mv": "{:.3f}",
 }
 
 START_CYCLES = 3
@@ -154,6 +156,20 @@ def tap_error(time, columns, threshold, ref_edges, start, stop, period):
     return np.max(np.abs(delays - delays.mean()))
 
 
+def high_difference(time, columns, threshold, start, stop):
+    """Mean high time of ph4 minus that of ph0 over the rising edges in the span."""
+    highs = []
+    for name in ("ph4", "ph0"):
+        rises = window_edges(time, columns[name], threshold, start, stop)
+        falls = crossings(time, columns[name], threshold, rising=False)
+        index = np.searchsorted(falls, rises, side="right")
+        keep = index < len(falls)
+        if np.count_nonzero(keep) < LAST_CYCLES - 2:
+            raise WaveError(f"{name} has {np.count_nonzero(keep)} complete high pulses in the last {LAST_CYCLES} cycles")
+        highs.append(np.mean(falls[index[keep]] - rises[keep]))
+    return highs[0] - highs[1]
+
+
 def measure(columns, vdd, period=200e-12):
     """The lock run's figures in their units, plus the signed mean error (mean_error_ps) and the
     mean error of the last cycles before the release (start_error_ps)."""
@@ -201,6 +217,9 @@ def measure(columns, vdd, period=200e-12):
 
     order_ok = all(mean_over(time, columns[name], starts[-1], end) < threshold for name in ORDER_BITS)
 
+    # trim's movement over the last cycles, from its first to its last cycle mean
+    trim_means = mean_over(time, columns["trim"], starts[last][[0, -1]], stops[last][[0, -1]])
+
     ref_edges = crossings(time, ref, threshold)
     figures = {
         "locked": float(locked),
@@ -215,6 +234,8 @@ def measure(columns, vdd, period=200e-12):
         "mean_error_ps": tail.mean() * 1e12,
         "release_ns": release * 1e9,
         "start_error_ps": before.mean() * 1e12,
+        "high_difference_ps": high_difference(time, columns, threshold, first, end) * 1e12,
+        "trim_drift_mv": (trim_means[1] - trim_means[0]) * 1e3,
     }
     return {name: finite(float(value), name) for name, value in figures.items()}
 

@@ -37,6 +37,9 @@ def read_columns(delay, duty=0.5, skew=0.0, stop_ph0=None, lead=0.0, order=0.0, 
     if stop_ph0 is not None:
         ph0 = np.where(time < stop_ph0, ph0, 0.0)
     columns["v(xdut.ph0)"] = ph0
+    # the dcc's input inverters, ideal
+    columns["v(xdut.xcore.xfront.xdcc.ph0b)"] = VDD - ph0
+    columns["v(xdut.xcore.xfront.xdcc.ph4b)"] = VDD - ph4
     columns["v(lead)"] = np.full(time.shape, lead)
     columns["v(vctrl)"] = np.full(time.shape, vctrl)
     for k in range(8):
@@ -73,6 +76,14 @@ def test_high_time_difference_keeps_its_sign(skew):
     assert analyse(read_columns(100e-12, skew=skew))["high_difference"] == pytest.approx(-2 * skew, abs=0.05e-12)
 
 
+@pytest.mark.parametrize("skew", [1.5e-12, -1.5e-12])
+def test_dcc_input_follows_the_high_time_difference(skew):
+    # ideal inverters: ph0b's mean minus ph4b's is vdd times ph4's high time minus ph0's over the period
+    figures = analyse(read_columns(100e-12, skew=skew))
+    assert figures["dcc_input"] == pytest.approx(VDD * -2 * skew / PERIOD, abs=0.02e-3)
+    assert figures["dcc_common"] == pytest.approx(VDD / 2 + VDD * skew / PERIOD, abs=0.02e-3)
+
+
 def test_only_the_last_cycles_of_a_level_count():
     early, late = read_columns(90e-12), read_columns(120e-12)
     columns = {name: np.where(early["time"] < 5 * PERIOD, early[name], late[name]) for name in early}
@@ -104,7 +115,8 @@ def test_ph0_that_stops_fails():
         analyse(read_columns(100e-12, stop_ph0=100e-12))
 
 
-@pytest.mark.parametrize("name", ["v(xdut.ph2)", "v(lead)", "v(order5)", "v(vctrl)"])
+@pytest.mark.parametrize("name", ["v(xdut.ph2)", "v(lead)", "v(order5)", "v(vctrl)",
+                                  "v(xdut.xcore.xfront.xdcc.ph4b)"])
 def test_missing_column_fails(name):
     columns = read_columns(100e-12)
     del columns[name]
@@ -121,16 +133,24 @@ def test_level_shorter_than_its_measured_cycles_fails():
 
 TRIM_GAIN = 170e-12
 BASE = 0.3637
+# the dcc's filter inputs move 3.5 mV a picosecond of high-time difference
+DCC_SCALE = 3.5e-3 / 1e-12
 
 
 class ModelSearch(Search):
     """Bands that scale one convex delay curve; high times follow trim at 170 ps/V about a balance
     that moves with band and vctrl, and the error is D - T/2 plus half the high-time difference."""
 
-    def __init__(self, scales, trim_gain=TRIM_GAIN, order_wrong=()):
+    def __init__(self, scales, trim_gain=TRIM_GAIN, order_wrong=(), dcc_offset=0.0):
         super().__init__(Path("."), "", "", VDD, 0.5)
         self.scales, self.gain, self.wrong = scales, trim_gain, set(order_wrong)
+        self.dcc_offset = dcc_offset
         self.calls = []
+        self.zeros = []
+
+    def dcc_zero(self, trim, common):
+        self.zeros.append((trim, common))
+        return self.dcc_offset
 
     @staticmethod
     def curve(vctrl):
@@ -144,7 +164,8 @@ class ModelSearch(Search):
         delay = 100e-12 * self.scales[band] * self.curve(vctrl)
         high = self.gain * (trim - self.balance_at(band, vctrl))
         error = delay - PERIOD / 2 + high / 2
-        return Reading(band, trim, vctrl, delay, error, high, float(error < 0), band in self.wrong)
+        return Reading(band, trim, vctrl, delay, error, high, float(error < 0), band in self.wrong,
+                       dcc_input=DCC_SCALE * high, dcc_common=VDD / 2 - DCC_SCALE * high / 2)
 
     def read(self, band, trim, force="", steps=()):
         if self.reads == lock.MAX_READS:
@@ -234,6 +255,28 @@ def test_presets_on_a_model_line(first_late):
     assert search.delay_gain > 0
 
 
+@pytest.mark.parametrize("offset", [2.1e-3, -1.4e-3])
+def test_presets_where_the_dcc_holds(offset):
+    # a dcc that holds at a high-time difference of its own sets the trim of every read and the preset
+    search = ModelSearch(scales(8), dcc_offset=offset)
+    band, _, chosen = search.band()
+    for (read_band, _, _), (_, trim, _) in zip(search.calls[1:3], search.calls[2:4]):
+        assert search.point(read_band, trim, BASE).dcc_input == pytest.approx(offset, abs=1e-9)
+    preset = search.presets(band, chosen)
+    held = search.point(band, preset["trim"], preset["lock_vctrl"])
+    assert held.dcc_input == pytest.approx(offset, abs=0.02e-3)
+    assert held.high_difference == pytest.approx(offset / DCC_SCALE, abs=0.01e-12)
+    assert search.lock_high_difference == pytest.approx(offset / DCC_SCALE, abs=0.01e-12)
+    assert abs(held.error) < 0.5e-12
+
+
+def test_dcc_zero_is_solved_at_the_lock_trim():
+    search = ModelSearch(scales(8))
+    band, _, chosen = search.band()
+    preset = search.presets(band, chosen)
+    assert search.zeros[-1][0] == pytest.approx(preset["trim"], abs=1e-6)
+
+
 def test_presets_from_the_window_top():
     model = scales(0)
     model[0] = 0.75
@@ -269,6 +312,51 @@ def test_preset_error_out_of_reach_fails():
     band, _, chosen = search.band()
     with pytest.raises(BenchError, match="the reads span"):
         search.presets(band, chosen)
+
+
+# the dcc's zero
+
+CELLS = (".subckt rx inp inn trim ck ckb vdd vss\n.ends\n.subckt dcc ph0 ph4 hold rel search trim vdd vss\n.ends\n"
+         ".subckt rbias vctrl vbn vbp vbcp vdd vss\n.ends\n"
+         ".subckt cp up upb dn dnb vbcp force_top force_mid vctrl vdd vss\n.ends\n")
+
+
+def cells_file(folder):
+    (folder / "cells.spice").write_text(CELLS)
+    return str(folder / "cells.spice")
+
+
+def sweep_file(folder, current):
+    sweep = np.arange(0.31, 0.3901, 0.01)
+    lines = ["v-sweep i(vtrim)"] + [f"{v:.6e} {i:.6e}" for v, i in zip(sweep, current(sweep))]
+    (folder / "dcc.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("slope", [-9e-6, 9e-6])
+def test_dcc_zero_from_its_sweep(tmp_path, monkeypatch, slope):
+    monkeypatch.setattr(lock, "run_ngspice", lambda folder, name, text: sweep_file(folder, lambda v: slope * (v - 0.3561)))
+    assert lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.37, 0.35) == pytest.approx(6.1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("current", [lambda v: 1e-7 + 0 * v, lambda v: 1e-5 * (v - 0.33) * (v - 0.37)])
+def test_dcc_zero_needs_one_crossing(tmp_path, monkeypatch, current):
+    monkeypatch.setattr(lock, "run_ngspice", lambda folder, name, text: sweep_file(folder, current))
+    with pytest.raises(BenchError, match="changes sign"):
+        lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.37, 0.35)
+
+
+def test_garbled_dcc_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "run_ngspice",
+                        lambda folder, name, text: (folder / "dcc.dat").write_text("v-sweep i(vtrim)\n0.3 x\n0.4 1\n"))
+    with pytest.raises(BenchError, match="dcc sweep"):
+        lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.37, 0.35)
+
+
+def test_dcc_runs_in_its_sweep(tmp_path):
+    deck = lock.dcc_deck("header.spice", cells_file(tmp_path), VDD, 0.37, 0.35)
+    assert "xdcc 0 0 0 vdd 0 trim vdd 0 dcc" in deck
+    assert "xrx inp inn trim ck ckb vdd 0 rx" in deck
+    assert ".dc vph0b 0.310000 0.390000 0.00025" in deck
 
 
 def test_reads_past_six_fail():
@@ -572,3 +660,126 @@ def test_second_bias_is_held_at_the_line_bias_solve():
     deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, solved, steps=[0.3, 0.25])
     assert "vstartvbnaux startvbnaux 0 pwl(0 0.320000" in deck
     assert "sstartvbpaux startvbpaux xdut.xcore.vbpaux starthold 0 swstart" in deck
+
+
+# the receiver's coupling nodes under the switching input
+
+def raw_file(path, levels):
+    lines = ["Title: bias", f"No. Variables: {len(levels)}", "Variables:"]
+    lines += [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(levels)]
+    lines += ["Values:", " 0\t" + "\n\t".join(f"{value:.6e}" for value in levels.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def receiver_run(folder, gp, gn):
+    """A bias solve with gp at 0.305 V and gn at 0.310 V, then a receiver run whose coupling nodes end at the given means."""
+    raw_file(folder / "bias.raw", {"vdd": VDD, "xrx.gp": 0.305, "xrx.gn": 0.310})
+    time = np.arange(0.0, lock.RECEIVER_RUN + 1e-13, 1e-12)
+    ripple = 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    rows = [f"{t:.6e} {gp + r:.6e} {gn - r:.6e}" for t, r in zip(time, ripple)]
+    (folder / "receiver.dat").write_text("time v(xrx.gp) v(xrx.gn)\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("gp, gn", [(0.298, 0.301), (0.309, 0.303)])
+def test_receiver_shift_is_the_settled_mean_less_the_solve(tmp_path, monkeypatch, gp, gn):
+    monkeypatch.setattr(lock, "run_ngspice", lambda folder, name, text: receiver_run(folder, gp, gn))
+    shift = lock.receiver_shift(tmp_path, "", cells_file(tmp_path), VDD, 0.35)
+    assert shift["gp"] == pytest.approx(gp - 0.305, abs=2e-5)
+    assert shift["gn"] == pytest.approx(gn - 0.310, abs=2e-5)
+
+
+def test_receiver_run_without_its_nodes_fails(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        receiver_run(folder, 0.3, 0.3)
+        (folder / "receiver.dat").write_text("time v(xrx.gp)\n0 0.3\n1e-9 0.3\n2e-9 0.3\n")
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    with pytest.raises(BenchError, match="receiver settling"):
+        lock.receiver_shift(tmp_path, "", cells_file(tmp_path), VDD, 0.35)
+
+
+def test_receiver_run_starts_from_its_solve(tmp_path):
+    deck = lock.receiver_deck("header.spice", cells_file(tmp_path), VDD, 0.36, 0.47,
+                              {"xrx.gp": 0.305, "xrx.n1#t": 25.0, "vbn": 0.3})
+    assert "v(xrx.gp)=0.305" in deck and "#" not in deck.split(".ic", 1)[1].split("\n")[0]
+    assert "vbn" not in deck
+    assert f"v(inp)={lock.input_means(0.47)[0]:.6g}" in deck
+    assert "rinp inpsource inp {50*res_scale}" in deck
+
+
+def test_bias_levels_take_the_receiver_shift(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        raw_file(folder / "bias.raw", {name: 0.3 for name in list(lock.BIAS_NETS) + ["xrx.gp"]})
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    levels = lock.bias_levels(tmp_path, "", cells_file(tmp_path), VDD, 0.3, 0.36, shift={"gp": -4e-3})
+    assert levels["xdut.xcore.xfront.xclkin.xrx.gp"] == pytest.approx(0.296)
+    assert levels["xdut.xcore.vbn"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("trims, solves", [([0.35, 0.38, 0.37], [0.35, 0.38]), ([0.35, 0.34, 0.36], [0.35])])
+def test_receiver_is_settled_again_only_when_trim_moves_far(monkeypatch, trims, solves):
+    solved = []
+    monkeypatch.setattr(lock, "receiver_shift", lambda *args: solved.append(args[4]) or {"gp": 0.0})
+    search = Search(Path("."), "", "", VDD, 0.5)
+    for trim in trims:
+        search.settle_receiver(trim)
+    assert solved == solves
+
+
+def test_receiver_solve_is_repeated_beside_a_failed_trim(tmp_path, monkeypatch):
+    trims = []
+
+    def run(folder, name, text):
+        if name == "bias":
+            trims.append(float(next(line for line in text.splitlines() if line.startswith("vtrim")).split()[-1]))
+            if len(trims) == 1:
+                raise BenchError("no operating point")
+            raw_file(folder / "bias.raw", {"vdd": VDD, "xrx.gp": 0.305, "xrx.gn": 0.310})
+        else:
+            (folder / "receiver.sp").write_text(text)
+            receiver_run(folder, 0.3, 0.3)
+            raw_file(folder / "bias.raw", {"vdd": VDD, "xrx.gp": 0.305, "xrx.gn": 0.310})
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    lock.receiver_shift(tmp_path, "", cells_file(tmp_path), VDD, 0.38)
+    assert trims == [0.38, pytest.approx(0.385), pytest.approx(0.375)]
+    # the receiver runs at the trim of the averaged solve that it is compared with
+    assert "vtrim trim 0 0.38000" in (tmp_path / "receiver.sp").read_text()
+
+
+@pytest.mark.parametrize("failing, used, gp", [({0.38}, 0.38, 0.30), ({0.38, 0.375}, 0.385, 0.302)])
+def test_failed_solve_is_averaged_across_trim(tmp_path, monkeypatch, failing, used, gp):
+    def run(folder, name, text):
+        trim = float(next(line for line in text.splitlines() if line.startswith("vtrim")).split()[-1])
+        if any(abs(trim - bad) < 1e-9 for bad in failing):
+            raise BenchError("no operating point")
+        raw_file(folder / "bias.raw", {"vdd": VDD, "xrx.gp": 0.3 + 0.4 * (trim - 0.38)})
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    solve, trim = lock.bias_solve(tmp_path, "", cells_file(tmp_path), VDD, 0.3, 0.38)
+    assert trim == pytest.approx(used)
+    assert solve["xrx.gp"] == pytest.approx(gp)
+
+
+def test_failed_dcc_sweep_is_repeated_beside_its_trim(tmp_path, monkeypatch):
+    trims = []
+
+    def run(folder, name, text):
+        trims.append(float(next(line for line in text.splitlines() if line.startswith("vtrim")).split()[-1]))
+        if len(trims) < 3:
+            raise BenchError("no operating point")
+        sweep_file(folder, lambda v: -9e-6 * (v - 0.3561))
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    assert lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.41455, 0.35) == pytest.approx(6.1e-3, abs=1e-6)
+    assert trims == pytest.approx([0.41455, 0.41955, 0.40955])
+
+
+def test_dcc_sweep_that_never_solves_fails(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        raise BenchError("no operating point")
+
+    monkeypatch.setattr(lock, "run_ngspice", run)
+    with pytest.raises(BenchError):
+        lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.41455, 0.35)

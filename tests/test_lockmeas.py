@@ -32,7 +32,7 @@ def step(time, at, low=0.0, high=VDD):
 
 
 def synthetic(error=0.0, shift=None, taps=None, vctrl=None, ivdd=None, order=None, edges=EDGES,
-              release_edge=RELEASE_EDGE):
+              release_edge=RELEASE_EDGE, trim=None, highs=None):
     """A lock run built edge by edge: ph0 = ref + error, taps T/8 apart, outputs a buffer later."""
     steps = np.resize([1.5e-12, 2.0e-12, 2.5e-12], int((FIRST_EDGE + edges * PERIOD) / 2e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
@@ -42,9 +42,11 @@ def synthetic(error=0.0, shift=None, taps=None, vctrl=None, ivdd=None, order=Non
     taps = taps or {}
 
     columns = {"time": time, "ref": clock(time, ref)}
+    highs = highs or {}
     for k in range(8):
         name = f"ph{k}"
-        columns[name] = clock(time, ref + error + k * PERIOD / 8 + shift.get(name, 0.0))
+        columns[name] = clock(time, ref + error + k * PERIOD / 8 + shift.get(name, 0.0),
+                              highs.get(name, PERIOD / 2))
     for k in (0, 2, 4, 6):
         name = f"out{k}"
         columns[name] = clock(time, ref + error + k * PERIOD / 8 + BUFFER + taps.get(name, 0.0))
@@ -55,6 +57,7 @@ def synthetic(error=0.0, shift=None, taps=None, vctrl=None, ivdd=None, order=Non
     for k in range(8):
         name = f"order{k}"
         columns[name] = (order or {}).get(name, lambda t: np.zeros(t.shape))(time)
+    columns["trim"] = trim(time) if trim else np.full(time.shape, 0.37)
     return columns
 
 
@@ -243,6 +246,34 @@ def test_vctrl_ripple_inside_each_cycle_is_not_movement():
     assert figures["vctrl_v"] == pytest.approx(0.402, abs=2e-5)
 
 
+# duty correction at the end of the run
+
+@pytest.mark.parametrize("drift", [1.5e-3, -0.4e-3])
+def test_trim_drift_over_the_last_cycles(drift):
+    start = cycle_start(50)
+    trim = lambda t: 0.37 + drift * np.clip((t - start) / (50 * PERIOD), 0, 1)
+    figures = measure(synthetic(trim=trim), VDD, PERIOD)
+    # the first and last cycle means sit half a cycle inside the ramp's ends
+    assert figures["trim_drift_mv"] == pytest.approx(drift * 1e3 * 49 / 50, rel=1e-3)
+
+
+def test_trim_drift_before_the_last_cycles_is_not_counted():
+    start = cycle_start(60)
+    trim = lambda t: 0.37 + 5e-3 * np.clip((t - start) / (5 * PERIOD), 0, 1)
+    assert measure(synthetic(trim=trim), VDD, PERIOD)["trim_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ph4, ph0", [(101.5e-12, 100e-12), (100e-12, 101.5e-12)])
+def test_high_difference_keeps_its_sign(ph4, ph0):
+    figures = measure(synthetic(highs={"ph4": ph4, "ph0": ph0}), VDD, PERIOD)
+    assert figures["high_difference_ps"] == pytest.approx((ph4 - ph0) * 1e12, abs=1e-3)
+
+
+def test_high_difference_of_other_taps_is_not_counted():
+    figures = measure(synthetic(highs={"ph2": 103e-12, "ph6": 98e-12}), VDD, PERIOD)
+    assert figures["high_difference_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
 # order samplers
 
 @pytest.mark.parametrize("name", ["order0", "order7"])
@@ -297,11 +328,12 @@ def test_missing_file_fails(tmp_path, capsys):
     assert code != 0 and out == "" and "no such file" in err
 
 
-def test_missing_column_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["order3", "trim"])
+def test_missing_column_fails(tmp_path, capsys, name):
     columns = synthetic()
-    del columns["order3"]
+    del columns[name]
     code, out, err = run(capsys, "--data", write_data(tmp_path / "lock.dat", columns), "--vdd", VDD)
-    assert code != 0 and out == "" and "order3" in err
+    assert code != 0 and out == "" and name in err
 
 
 def test_garbled_line_fails(tmp_path, capsys):
