@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,19 +23,22 @@ INPUT_CM = 0.375
 CMOS_EDGE = 15e-12
 TRIM_MARGIN = 0.2
 GAIN_STEP = 0.05
-DCC_SKEW = 4e-12
-LOOP_STEP = 0.02
+DCC_SKEW = 8e-12
+LOOP_STEP = 0.005
 BAND = 0
+CLKIN = Path(__file__).resolve().parent.parent / "circuits" / "clkin.spice"
 
 RX_CYCLES = 8
 RX_SETTLE = 3
-RX_STEP = "1p"
-DCC_CYCLES = 120
-DCC_SETTLE = 80
-DCC_STEP = "2p"
-HOLD_SETTLE = 20
-RELEASE_CYCLE = 50
+RX_STEP = "2p"
+DCC_CYCLES = 150
+DCC_SETTLE = 110
+DCC_STEP = "5p"
+RELEASE_CYCLES = 80
+HOLD_SETTLE = 3
+RELEASE_CYCLE = 10
 RELEASE_WINDOW = 1e-9
+STIMULUS_TOLERANCE = 0.05e-12
 
 RX_CASES = [
     ("low", "trim_low", INPUT_CM),
@@ -54,9 +58,16 @@ DCC_CASES = [
     ("loop_lo", -LOOP_STEP, 0),
     ("loop_hi", LOOP_STEP, 0),
     ("free", None, 0),
-    ("release", None, 1),
     ("stopped", None, 0),
+    ("release", None, 1),
 ]
+# the release case needs a longer run than the others, so it has a deck of its own
+LONG_CASES = {"release"}
+# filter probes: a long ph4 and a long ph0, each with its filters started at two levels
+PROBES = {"p4": DCC_SKEW, "p0": -DCC_SKEW}
+PROBE_SHIFTS = {"a": 0.0, "b": -0.01}
+PROBE_CYCLES = 20
+PROBE_SETTLE = 8
 # cases run with rel and search low, as in START and RELEASE
 STOPPED = {"stopped"}
 
@@ -226,60 +237,119 @@ def cmos_clock(vdd, cycles, start, high=None, invert=False):
     return square(vdd / 2, vdd / 2, CMOS_EDGE, cycles, start, high, invert)
 
 
-def rx_deck(header, netlist, vdd, band=BAND):
-    lines = ["* rx bench: receivers with the product's next stages, and the buffers", f".include {header}", f".include {netlist}",
+def supply_devices(netlist, cell="rx"):
+    """Devices of cell that connect to its vdd pin, as (name, sign) with the supply current sign * ids.
+
+    The receiver shares the clock input cell's supply, so its own draw is taken from the channel
+    currents of these devices.
+    """
+    text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    match = re.search(rf"(?ims)^\.subckt {cell} (.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise WaveError(f"{netlist} holds no subcircuit {cell}")
+    ports = match.group(1).lower().split()
+    if "vdd" not in ports:
+        raise WaveError(f"{cell} has no vdd pin")
+    devices = []
+    for line in match.group(2).lower().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        kind = fields[0][0]
+        if kind == "c":
+            continue
+        if kind != "n":
+            if "vdd" in fields[1:3]:
+                raise WaveError(f"{fields[0]} of {cell} connects to vdd and is not a transistor")
+            continue
+        drain, source, model = fields[1], fields[3], fields[5]
+        if "vdd" not in (drain, source):
+            continue
+        if drain == source:
+            raise WaveError(f"{fields[0]} of {cell} has both ends on vdd")
+        devices.append((fields[0], 1 if drain == "vdd" else -1))
+        if not model.startswith(("nmos", "pmos")):
+            raise WaveError(f"{fields[0]} of {cell} has an unknown model {model}")
+    if not devices:
+        raise WaveError(f"no device of {cell} connects to vdd")
+    return devices
+
+
+def filter_levels(vdd, difference, states=None, joined=False):
+    """Starting levels of the dcc's filters (low4, low0) for a ph4 minus ph0 high time of difference.
+
+    Each filter settles at its inverter's mean output, vdd times the inverter input's low time plus
+    an offset from the inverter's own edges, and ripples about it. states gives, for the probes'
+    differences, the offsets (low0, low4) of the settled means and of the ripple at the run's start,
+    and is interpolated in difference. A filter pair joined by a switch starts at the mean of the two.
+    """
+    high4 = PERIOD / 2 + difference / 2
+    ideal4, ideal0 = vdd * (1 - high4 / PERIOD), vdd * high4 / PERIOD
+    if states is None:
+        return ideal4, ideal0
+    (first, low), (second, high) = sorted(states.items())
+    share = (difference - first) / (second - first)
+    offset0, offset4, ripple0, ripple4 = (a + share * (b - a) for a, b in zip(low, high))
+    if joined:
+        level = (ideal4 + offset4 + ideal0 + offset0) / 2
+        return level, level
+    return ideal4 + offset4 + ripple4, ideal0 + offset0 + ripple0
+
+
+def dcc_stimulus(name, difference, vdd, cycles, start=START):
+    """ph4 and its complement ph0 through 500 ohm, with ph4 minus ph0 high time equal to difference."""
+    high4 = PERIOD / 2 + difference / 2
+    return [
+        f"vph4_{name} s4_{name} 0 pwl({cmos_clock(vdd, cycles, start, high4)})",
+        f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, cycles, start, high4, invert=True)})",
+        f"r4_{name} s4_{name} ph4_{name} {{500*res_scale}}",
+        f"r0_{name} s0_{name} ph0_{name} {{500*res_scale}}",
+    ]
+
+
+def rx_deck(header, netlist, vdd, supply_list, band=BAND):
+    lines = ["* rx bench: receivers with the product's next stages, and the buffers", f".include {header}",
+             f".include {netlist}", f".include {CLKIN}",
              f".param trim_low={TRIM_MARGIN} trim_mid={{vdd/2}} trim_high={{vdd-{TRIM_MARGIN}}}",
              f".param trim_under={{vdd/2-{GAIN_STEP}}} trim_over={{vdd/2+{GAIN_STEP}}}",
-             "vload load 0 {vdd}"]
+             "vdd vdd 0 {vdd}", "vctrl vctrl 0 {vdd/2}"]
     start = START
 
-    # pre biased with vctrl held at mid-window, band bits from a driver of about 100 ohm
-    lines += ["vctrl vctrl 0 {vdd/2}", "xbias vctrl vbn vbp vbcp load 0 rbias",
-              "crouten vbn 0 {1f*wire_scale}", "croutep vbp 0 {1f*wire_scale}"]
+    # band bits from a driver of about 100 ohm
     for bit in range(3):
         lines += [f"vband{bit} bandsource{bit} 0 {vdd if band >> bit & 1 else 0}",
                   f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}"]
 
-    initial = []
+    initial, guesses = [], []
     for name, trim, cm in RX_CASES:
         lines += [
-            f"vdd_{name} vdd_{name} 0 {{vdd}}",
             f"vtrim_{name} trim_{name} 0 {{{trim}}}",
             f"vp_{name} sp_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start)})",
             f"vn_{name} sn_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start, invert=True)})",
-            f"rp_{name} sp_{name} inp_{name} 50",
-            f"rn_{name} sn_{name} inn_{name} 50",
-            f"xrx_{name} inp_{name} inn_{name} trim_{name} ck_{name} ckb_{name} vdd_{name} 0 rx",
-
-            # the product's next stages, with the divider's dummy buffer on ckb
-            f"xpre_{name} ck_{name} ckb_{name} ref_{name} refb_{name} vbn vbp load 0 dstage",
-            f"xloadref_{name} ref_{name} band0 band1 band2 0 bandload",
-            f"xloadrefb_{name} refb_{name} band0 band1 band2 0 bandload",
-            f"xbufref_{name} ref_{name} refd_{name} load 0 detbuf",
-            f"xbufrefb_{name} refb_{name} dummyb_{name} load 0 detbuf",
-            f"xdiv_{name} ck_{name} clk625_{name} load 0 div8",
-            f"xbufdiv_{name} ckb_{name} dummyd_{name} load 0 detbuf",
+            f"rp_{name} sp_{name} inp_{name} {{50*res_scale}}",
+            f"rn_{name} sn_{name} inn_{name} {{50*res_scale}}",
+            f"xclk_{name} inp_{name} inn_{name} trim_{name} vctrl band0 band1 band2 ck_{name} ckb_{name} "
+            f"ref_{name} refb_{name} refd_{name} vbnaux_{name} vbpaux_{name} vdd 0 clkin",
+            f"xdiv_{name} ck_{name} clk625_{name} vdd 0 div8",
+            f"cwireclk625_{name} clk625_{name} 0 {{0.15f*wire_scale}}",
         ]
-        for net in ("ck", "ckb", "ref", "refb", "refd"):
-            lines.append(f"croute{net}_{name} {net}_{name} 0 {{1f*wire_scale}}")
-        for net in ("clk625", "dummyb", "dummyd"):
-            lines.append(f"cwire{net}_{name} {net}_{name} 0 {{0.15f*wire_scale}}")
 
         # the divider's dynamic nodes and the receiver's latch leave the operating point unsolved
         # unless they start from a state
         initial += [f"v(xdiv_{name}.{node}{stage})=0" for stage in (1, 2, 3) for node in "qxy"]
-        initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}"]
+        initial += [f"v(xclk_{name}.xrx.ya)=0", f"v(xclk_{name}.xrx.yb)={vdd}"]
+        guesses.append(f"v(ref_{name})=0")
 
     # taps through 500 ohm with 15 ps edges
     for block, load in (("obuf", ["cout_obuf y_obuf 0 {10f*cap_scale}"]),
-                        ("detbuf", ["nfan_n y_detbuf fan_detbuf 0 0 nmos_rvt l=21n nfin=6",
-                                    "nfan_p y_detbuf fan_detbuf load load pmos_rvt l=21n nfin=6",
+                        ("detbuf", ["nfan_n fan_detbuf y_detbuf 0 0 nmos_rvt l=21n nfin=6",
+                                    "nfan_p fan_detbuf y_detbuf vdd vdd pmos_rvt l=21n nfin=6",
                                     "croute_detbuf y_detbuf 0 {1f*wire_scale}",
                                     "cfan_detbuf fan_detbuf 0 {1f*wire_scale}"])):
         lines += [
             f"vdd_{block} vdd_{block} 0 {{vdd}}",
             f"vtap_{block} s_{block} 0 pwl({cmos_clock(vdd, RX_CYCLES, start)})",
-            f"rtap_{block} s_{block} a_{block} 500",
+            f"rtap_{block} s_{block} a_{block} {{500*res_scale}}",
             f"ctap_{block} a_{block} 0 {{2f*wire_scale}}",
             f"x{block} a_{block} y_{block} vdd_{block} 0 {block}",
             *load,
@@ -288,13 +358,18 @@ def rx_deck(header, netlist, vdd, band=BAND):
     stop = start + RX_CYCLES * PERIOD
     vectors = []
     for name, _, _ in RX_CASES:
-        vectors += [f"ck_{name}", f"ckb_{name}", f"ref_{name}", f"inp_{name}", f"inn_{name}", f"i(vdd_{name})"]
-    for block in ("obuf", "detbuf"):
-        vectors += [f"a_{block}", f"y_{block}", f"i(vdd_{block})"]
+        vectors += [f"ck_{name}", f"ckb_{name}", f"ref_{name}"]
+    vectors += ["inp_mid", "inn_mid", "a_obuf", "y_obuf", "i(vdd_obuf)", "a_detbuf", "y_detbuf"]
+    vectors += [f"@n.xclk_mid.xrx.{device}[ids]" for device, _ in supply_list]
+    saved = ["vdd_obuf#branch" if vector == "i(vdd_obuf)" else vector for vector in vectors]
     lines += [
         ".ic " + " ".join(initial),
-        ".options method=trap",
-        f".tran {RX_STEP} {stop * 1e12:.0f}p",
+        ".nodeset " + " ".join(guesses),
+
+        # the samplers on ref and refb have floating nodes while their clocks rest
+        ".options method=trap klu rshunt=1e9",
+        ".save " + " ".join(saved),
+        f".tran 1p {stop * 1e12:.0f}p 0 {RX_STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -307,40 +382,37 @@ def rx_deck(header, netlist, vdd, band=BAND):
     return "\n".join(lines) + "\n"
 
 
-def dcc_cases(balance, slope):
-    """High-time difference (ph4 minus ph0) and held trim of each dcc case.
+def dcc_cases(balance, slope, names=None):
+    """ph4 minus ph0 high time and held trim of each dcc case.
 
     slope is the receiver's high-time difference per volt of trim, so the loop cases see what the
     receiver would give at their trim.
     """
     cases = {}
     for name, offset, hold in DCC_CASES:
-        if name == "long4":
-            difference = DCC_SKEW
-        elif name == "long0":
+        if names is not None and name not in names:
+            continue
+        if name == "long0":
             difference = -DCC_SKEW
-        elif offset is not None:
-            difference = slope * offset
-        else:
+        elif name == "long4" or offset is None:
             difference = DCC_SKEW
+        else:
+            difference = slope * offset
         trim = None if offset is None else balance + offset
         cases[name] = (difference, trim, hold)
     return cases
 
 
-def dcc_deck(header, netlist, vdd, balance, slope):
-    lines = ["* rx bench: duty-correction loop", f".include {header}", f".include {netlist}"]
+def dcc_deck(header, netlist, vdd, balance, slope, filters, names, cycles, output="dcc"):
+    """The dcc cases in names, each with its filters started where the probes found them to settle."""
+    lines = ["* rx bench: duty-correction loop", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
     start = START
     initial = []
-    for name, (difference, trim, hold) in dcc_cases(balance, slope).items():
-        high4 = PERIOD / 2 + difference
+    cases = dcc_cases(balance, slope, names)
+    for name, (difference, trim, hold) in cases.items():
+        lines += dcc_stimulus(name, difference, vdd, cycles, start)
         lines += [
-            f"vdd_{name} vdd_{name} 0 {{vdd}}",
-            f"vph4_{name} s4_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4)})",
-            f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, DCC_CYCLES, start, high4, invert=True)})",
-            f"r4_{name} s4_{name} ph4_{name} 500",
-            f"r0_{name} s0_{name} ph0_{name} 500",
-            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} rel_{name} search_{name} trim_{name} vdd_{name} 0 dcc",
+            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} rel_{name} search_{name} trim_{name} vdd 0 dcc",
             f"vrel_{name} rel_{name} 0 {0 if name in STOPPED else vdd}",
             f"vsearch_{name} search_{name} 0 0",
             f"croute_{name} trim_{name} 0 {{1f*wire_scale}}",
@@ -351,34 +423,34 @@ def dcc_deck(header, netlist, vdd, balance, slope):
         else:
             lines.append(f"vhold_{name} hold_{name} 0 {vdd * hold}")
 
-        # the receiver's follower gate is the product's load on trim
-        lines += [f"vrx_{name} rxin_{name} 0 {INPUT_CM}",
-                  f"xrx_{name} rxin_{name} rxin_{name} trim_{name} rxck_{name} rxckb_{name} vdd_{name} 0 rx"]
-        initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}"]
         if trim is None:
-            initial.append(f"v(trim_{name})={vdd / 2 if hold else balance:.5f}")
+            # a free trim carries the receiver's follower gate, its load in the core
+            lines += [f"vrx_{name} rxin_{name} 0 {INPUT_CM}",
+                      f"xrx_{name} rxin_{name} rxin_{name} trim_{name} rxck_{name} rxckb_{name} vdd 0 rx"]
+            initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}",
+                        f"v(trim_{name})={vdd / 2 if hold else balance:.5f}"]
         else:
             lines.append(f"vtrim_{name} trim_{name} 0 {trim:.5f}")
 
-        # start the averaging filters at their settled levels to shorten the run
-        initial.append(f"v(xdcc_{name}.low0)={vdd * high4 / PERIOD:.5f}")
-        initial.append(f"v(xdcc_{name}.low4)={vdd * (1 - high4 / PERIOD):.5f}")
+        # filters start where they settle, or at their common level where a switch joins them
+        low4, low0 = filter_levels(vdd, difference, filters, joined=bool(hold) or name in STOPPED)
+        initial += [f"v(xdcc_{name}.low0)={low0:.6f}", f"v(xdcc_{name}.low4)={low4:.6f}"]
 
-    stop = start + DCC_CYCLES * PERIOD
+    stop = start + cycles * PERIOD
     vectors = []
-    for name, (_, trim, _) in dcc_cases(balance, slope).items():
+    for name, (_, trim, _) in cases.items():
         vectors += [f"ph0_{name}", f"ph4_{name}"]
         vectors.append(f"trim_{name}" if trim is None else f"i(vtrim_{name})")
     lines += [
         ".ic " + " ".join(initial),
-        ".options method=trap",
-        f".tran {DCC_STEP} {stop * 1e12:.0f}p",
+        ".options method=trap klu",
+        f".tran 2p {stop * 1e12:.0f}p 0 {DCC_STEP}",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata dcc.dat " + " ".join(vectors),
+        f"wrdata {output}.dat " + " ".join(vectors),
         ".endc",
         ".end",
     ]
@@ -398,7 +470,7 @@ def crossing_level(levels, values, target):
     raise WaveError(f"the curve never reaches {target}")
 
 
-def rx_figures(columns, vdd):
+def rx_figures(columns, vdd, supply_list):
     time = need(columns, "time")[0]
     level = vdd / 2
     start = START + RX_SETTLE * PERIOD
@@ -408,9 +480,11 @@ def rx_figures(columns, vdd):
     for name in GAIN_CASES:
         duty_ref[name] = 100 * high_fraction(time, need(columns, f"ref_{name}")[0], level, start)
 
-    ck, ckb, inp, inn, current = need(columns, "ck_mid", "ckb_mid", "inp_mid", "inn_mid", "i(vdd_mid)")
+    ck, ckb, inp, inn = need(columns, "ck_mid", "ckb_mid", "inp_mid", "inn_mid")
     waves = need(columns, *[f"{side}_{name}" for name, _, _ in RX_CASES for side in ("ck", "ckb")])
-    rx_power = -vdd * mean_over(time, current, start, start + 4 * PERIOD)
+    channels = need(columns, *[f"@n.xclk_mid.xrx.{device}[ids]" for device, _ in supply_list])
+    current = sum(sign * channel for (_, sign), channel in zip(supply_list, channels))
+    rx_power = vdd * mean_over(time, current, start, start + 4 * PERIOD)
     if rx_power <= 0:
         raise WaveError("the receiver draws no supply current")
 
@@ -443,12 +517,100 @@ def rx_figures(columns, vdd):
     }
 
 
+def probe_deck(header, netlist, vdd):
+    lines = ["* rx bench: dcc filter probes", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
+             "vtrim trim 0 {vdd/2}"]
+    initial, vectors = [], []
+    for probe, difference in PROBES.items():
+        lines += dcc_stimulus(probe, difference, vdd, PROBE_CYCLES)
+        low4, low0 = filter_levels(vdd, difference)
+        vectors.append(f"ph4_{probe}")
+        for suffix, shift in PROBE_SHIFTS.items():
+            name = f"x{probe}{suffix}"
+            lines.append(f"{name} ph0_{probe} ph4_{probe} 0 vdd 0 trim vdd 0 dcc")
+            initial += [f"v({name}.low0)={low0 + shift:.6f}", f"v({name}.low4)={low4 + shift:.6f}"]
+            vectors += [f"{name}.{node}" for node in ("ph0b", "ph4b", "low0", "low4")]
+    lines += [
+        ".ic " + " ".join(initial),
+        ".options method=trap klu",
+        f".tran 2p {(START + PROBE_CYCLES * PERIOD) * 1e12:.0f}p 0 {DCC_STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata probe.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_states(columns, vdd):
+    """Offsets of the dcc filters' settled means and of their ripple at the run's start, by probe difference.
+
+    An inverter's mean output sags towards its filter's level through its own resistance, so the two
+    copies of each probe, whose filters start apart, give that dependence and the level at which filter
+    and inverter agree. The ripple offset is the filter's level at each rise of ph4 less its mean,
+    because a run's stimulus rests until its first rise and the filters hardly move before it.
+    """
+    time = need(columns, "time")[0]
+    states = {}
+    for probe, difference in PROBES.items():
+        ph4 = need(columns, f"ph4_{probe}")[0]
+        rises = crossings(time, ph4, vdd / 2)
+        rises = rises[rises >= START + PROBE_SETTLE * PERIOD]
+        if len(rises) < 3:
+            raise WaveError(f"probe {probe} has fewer than three rising edges of ph4 to average between")
+        first, last = rises[0], rises[-1]
+        ideal4, ideal0 = filter_levels(vdd, difference)
+        result = {}
+        for side, ideal in (("0", ideal0), ("4", ideal4)):
+            points = []
+            for suffix in PROBE_SHIFTS:
+                output, level = need(columns, f"x{probe}{suffix}.ph{side}b", f"x{probe}{suffix}.low{side}")
+                points.append((mean_over(time, level, first, last), mean_over(time, output, first, last),
+                               float(np.mean(np.interp(rises, time, level)))))
+            (level_a, output_a, start_a), (level_b, output_b, start_b) = points
+            if level_a == level_b:
+                raise WaveError("the probes' filters sit at one level, so the inverter's sag cannot be found")
+            sag = (output_a - output_b) / (level_a - level_b)
+            if not 0 <= sag < 0.5:
+                raise WaveError(f"the inverter's mean output moves by {sag:.2f} of its filter's level")
+            settled = (output_a - sag * level_a) / (1 - sag)
+            result[side] = (settled - ideal, (start_a - level_a + start_b - level_b) / 2)
+        states[difference] = (result["0"][0], result["4"][0], result["0"][1], result["4"][1])
+    return states
+
+
 def difference_per_volt(gain_pct_per_v):
-    """High-time difference of ph4 and ph0 per volt of trim, for a duty gain in % per volt."""
+    """ph4 minus ph0 high time per volt of trim, for a duty gain of ref in % per volt.
+
+    The line passes ref's high time on to ph4, and ph0 is its complement, so the difference moves by
+    twice the change in ref's high time.
+    """
     return 2 * PERIOD * gain_pct_per_v / 100
 
 
-def dcc_figures(columns, vdd, balance, gain_pct_per_v):
+def check_stimulus(columns, cases, vdd, start):
+    """The driven high times, so a garbled stimulus cannot pass as a sign test."""
+    time = need(columns, "time")[0]
+    for name, (difference, _, _) in cases.items():
+        ph4, ph0 = need(columns, f"ph4_{name}", f"ph0_{name}")
+        measured = (high_fraction(time, ph4, vdd / 2, start) - high_fraction(time, ph0, vdd / 2, start)) * PERIOD
+        if abs(measured - difference) > STIMULUS_TOLERANCE:
+            raise WaveError(f"ph4 of case {name} is high {measured * 1e12:+.2f} ps longer than ph0, "
+                            f"not {difference * 1e12:+.2f} ps")
+
+
+def window_slope(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError(f"fewer than three points between {start:.3e} and {stop:.3e} s")
+    return float(np.polyfit(time[inside], value[inside], 1)[0])
+
+
+def dcc_figures(columns, release_columns, vdd, balance, gain_pct_per_v):
     time = need(columns, "time")[0]
     start = START + DCC_SETTLE * PERIOD
     stop = START + (DCC_CYCLES - 1) * PERIOD
@@ -456,28 +618,19 @@ def dcc_figures(columns, vdd, balance, gain_pct_per_v):
     if slope <= 0:
         raise WaveError("the receiver's duty falls with trim, so the duty loop has no negative feedback")
     cases = dcc_cases(balance, slope)
+    check_stimulus(columns, {name: case for name, case in cases.items() if name not in LONG_CASES}, vdd, start)
 
     current = {}
     for name, (_, trim, _) in cases.items():
         if trim is not None:
             current[name] = mean_over(time, need(columns, f"i(vtrim_{name})")[0], start, stop)
 
-    # the driven high times, so a garbled stimulus cannot pass as a sign test
-    for name, (difference, _, _) in cases.items():
-        ph4 = need(columns, f"ph4_{name}")[0]
-        measured = high_fraction(time, ph4, vdd / 2, start) * PERIOD - PERIOD / 2
-        if abs(measured - difference) > 0.5e-12:
-            raise WaveError(f"ph4 of case {name} is high {measured * 1e12:+.2f} ps past T/2, "
-                            f"not {difference * 1e12:+.2f} ps")
-
     # ngspice gives a source's current flowing into its positive node, which is the dcc's output
     long4, long0 = current["long4"], current["long0"]
     gain = (long0 - long4) / (2 * DCC_SKEW)
 
     # the free case's slope at the same difference as long4 gives the integrating capacitance
-    free = need(columns, "trim_free")[0]
-    inside = (time >= start) & (time <= stop)
-    free_slope = np.polyfit(time[inside], free[inside], 1)[0]
+    free_slope = window_slope(time, need(columns, "trim_free")[0], start, stop)
     capacitance = long4 / free_slope if free_slope else -1.0
     if capacitance <= 0:
         raise WaveError("the free trim moves against the current of the held case")
@@ -492,19 +645,20 @@ def dcc_figures(columns, vdd, balance, gain_pct_per_v):
     settled = zero_crossing(low_trim, current["loop_lo"], high_trim, current["loop_hi"])
     residual = slope * (settled - balance)
 
+    # trim's drift with run low and the same long ph4 as the free case
+    stopped_slope = window_slope(time, need(columns, "trim_stopped")[0], start, stop)
+
     # trim while held against a long ph4, then any step at release beyond the integration
-    released = need(columns, "trim_release")[0]
+    time = need(release_columns, "time")[0]
+    release_stop = START + (RELEASE_CYCLES - 1) * PERIOD
+    check_stimulus(release_columns, {name: cases[name] for name in LONG_CASES}, vdd, START + HOLD_SETTLE * PERIOD)
+    released = need(release_columns, "trim_release")[0]
     edge = START + RELEASE_CYCLE * PERIOD
     hold_error = mean_over(time, released, START + HOLD_SETTLE * PERIOD, edge - PERIOD) - vdd / 2
     before = float(np.interp(edge, time, released))
     after = float(np.interp(edge + RELEASE_WINDOW, time, released))
     step = after - before - free_slope * RELEASE_WINDOW
-    late = (time >= edge + 5 * RELEASE_WINDOW) & (time <= stop)
-    release_slope = np.polyfit(time[late], released[late], 1)[0]
-
-    # trim's drift with run low and the same long ph4 as the free case
-    stopped = need(columns, "trim_stopped")[0]
-    stopped_slope = np.polyfit(time[inside], stopped[inside], 1)[0]
+    release_slope = window_slope(time, released, edge + 5 * RELEASE_WINDOW, release_stop)
 
     return {
         "dcc_sign_ok": sign_ok(long4, long0),
@@ -547,18 +701,20 @@ def run_deck(folder, name, text):
 
 
 def measure(folder, header, netlist, vdd, band=BAND):
-    """Every figure of the bench, from its two decks run in folder."""
+    """Every figure of the bench, from its three decks run in folder."""
     folder = Path(folder)
-    figures = rx_figures(run_deck(folder, "rx", rx_deck(header, netlist, vdd, band)), vdd)
-    deck = dcc_deck(header, netlist, vdd, figures["ref_balance_v"], difference_per_volt(figures["duty_gain_pct_per_v"]))
-    figures.update(dcc_figures(run_deck(folder, "dcc", deck), vdd, figures["ref_balance_v"],
-                               figures["duty_gain_pct_per_v"]))
+    supply_list = supply_devices(netlist)
+    columns = run_deck(folder, "rx", rx_deck(header, netlist, vdd, supply_list, band))
+    figures = rx_figures(columns, vdd, supply_list)
+    filters = filter_states(run_deck(folder, "probe", probe_deck(header, netlist, vdd)), vdd)
+    balance, gain = figures["ref_balance_v"], figures["duty_gain_pct_per_v"]
+    slope = difference_per_volt(gain)
+    short = [name for name, _, _ in DCC_CASES if name not in LONG_CASES]
+    main = run_deck(folder, "dcc", dcc_deck(header, netlist, vdd, balance, slope, filters, short, DCC_CYCLES))
+    release = run_deck(folder, "release", dcc_deck(header, netlist, vdd, balance, slope, filters, LONG_CASES,
+                                                   RELEASE_CYCLES, "release"))
+    figures.update(dcc_figures(main, release, vdd, balance, gain))
     return figures
-
-
-def settled_trim(folder, header, netlist, vdd, band=BAND):
-    """Trim at which the dcc settles at this corner, from a short transistor run (about a CPU minute)."""
-    return measure(folder, header, netlist, vdd, band)["dcc_balance_v"]
 
 
 def cpu_minutes():

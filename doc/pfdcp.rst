@@ -325,7 +325,7 @@ The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 
 
 Every row holds at the three corners with the deck. Against the earlier bench, the zero-charge offsets agree within 0.25 ps, the overlaps within 1.1 ps (the deck's largest overlap is about 1 ps higher at every corner, and 34.1 ps at ss leaves 0.9 ps to the 35 ps limit), the reset loop within 0.1 ps, the DC mismatch within 0.02 points, the forced levels within 0.1 mV and the tail headroom within 0.05 mV. The leakage offset differs by up to 0.03 ps, because the deck's DC points carry the 1 Gohm shunts (failure note "Pump operating points without the shunts"). The zero-charge offset stays within 0.75 ps over the window at every corner, and its worst point is -0.72 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route.
 
-The deck took 4.8, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients.
+The deck took 4.8, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients. On the current revision the deck took 4.53, 4.22 and 4.33 CPU minutes at tt, ss and ff at a load of 7 to 9 (runs build/h_rxpf/old_pfdcp_tt, old_pfdcp_ss and old_pfdcp_ff), against a share of 3, and gave the figures of the table within 0.03 ps and 0.1 mV. KLU and shorter offset runs were tried and not kept (failure notes "KLU did not shorten the pfdcp deck" and "Shorter offset runs moved the detector figures"). The transients evaluate the detector cell's order samplers and window holds and the static pump at every step, although none of them moves, so the deck can reach its share only with a smaller circuit in its transients.
 
 Limitations
 -----------

@@ -85,15 +85,19 @@ Ports
 rx bench
 --------
 
-The ``rx`` bench is a command (``python3 benches/rx.py``) that writes two decks, runs ngspice in its run folder and prints its figures, and ``cpu_min``, the CPU minutes of its two ngspice runs. Every block is transistors from the schematic netlists, with 0.15 fF on each inner net.
+The ``rx`` bench is a command (``python3 benches/rx.py``) that writes four decks, runs ngspice on them in its run folder and prints its figures, and ``cpu_min``, the CPU minutes of its ngspice runs. Every block is transistors from the schematic netlists, with 0.15 fF on each inner net. The receivers are the product's ``clkin`` cell, read from the clock input netlist, so the bench follows any change to the cell's wiring.
 
-The bench stays a script because the dcc deck's loop cases are placed at the balance and gain that the receiver deck finds at the corner being run. A single deck holding both parts cost more than the two decks, because the dcc needs about 16 ns of settling and every device of the receivers' part is evaluated at every step of that run (failure note "rx bench as a single deck").
+The bench stays a script because the dcc's loop cases are placed at the balance and gain that the receiver deck finds at the corner being run. A single deck holding both parts cost more than the separate decks, because the dcc needs several nanoseconds of settling and every receiver device is evaluated at every step of that run (failure note "rx bench as a single deck"). Every deck uses KLU, which cut the operating point of a deck of seven clock input cells and seven dccs from 15.6 s to 4.3 s at tt.
 
-The first deck runs seven receivers for 8 cycles at 5 GHz with a 1 ps step. Each input side swings ±100 mV with 30 ps edges through 50 ohm. Five receivers sit at a common mode of 0.375 V with trim at 0.2 V, vdd/2 - 0.05 V, vdd/2, vdd/2 + 0.05 V and vdd - 0.2 V, and two at vdd/2 with common modes of 0.30 V and 0.45 V. Each receiver carries the product's next stages as in the core: pre (a ``dstage`` biased by ``rbias`` with vctrl held at vdd/2) with a band load in band 0 and a detector buffer on each of ref and refb, ``div8`` on ck and a dummy detector buffer on ckb, with 1 fF of route on ck, ckb, ref and refb. The divider's nodes start from a state given by .ic, because the operating point has no solution otherwise. The same deck drives ``obuf`` (10 fF load) and ``detbuf`` (a 6+6-fin inverter and 1 fF) from a 15 ps clock through 500 ohm. Figures are taken after 3 cycles.
+The receiver deck runs seven ``clkin`` cells, each with the divider on ck, for 8 cycles at 5 GHz with a 2 ps step ceiling. Each input side swings ±100 mV with 30 ps edges through 50 ohm and rests at its mean until the first edge. Five cells sit at a common mode of 0.375 V with trim at 0.2 V, vdd/2 - 0.05 V, vdd/2, vdd/2 + 0.05 V and vdd - 0.2 V, and two at vdd/2 with common modes of 0.30 V and 0.45 V. The cell's own rbias copy is driven from vctrl held at vdd/2, and the band bits from 0 V through 100 ohm. The divider's nodes and the receiver's latch start from a state given by .ic, and every node carries a 1 Gohm shunt, because the samplers on ref and refb float while their clocks rest. The same deck drives ``obuf`` (10 fF load) and ``detbuf`` (a 6+6-fin inverter and 1 fF) from a 15 ps clock through 500 ohm. Figures are taken after 3 cycles.
 
-ref's duty against trim gives the trim at which ref is high half the time (ref_balance_v) and the local slope there. Twice the period times that slope is K, the difference of ph4's and ph0's high times per volt of trim, on the assumption that the line passes ref's duty on unchanged.
+ref's duty against trim gives the trim at which ref is high half the time (ref_balance_v) and the local slope there. Twice the period times that slope is K, the difference of ph4's and ph0's high times per volt of trim, because the line passes ref's high time on to ph4 and ph0 is its complement.
 
-The second deck runs six copies of ``dcc`` for 120 cycles with a 2 ps step, with ph4 and its complement ph0 driven through 500 ohm with 15 ps edges and each trim loaded by a receiver. The averaging filters start from initial conditions and the last 40 cycles are averaged. Every trim level is found from the first deck at the corner being run.
+The receiver shares the cell's supply with its loads, so its power is taken from the channel currents of its own devices on vdd, which the bench finds in the receiver's netlist. This reads 4% above the supply power of a lone receiver with the same loads on ck and ckb at every corner (0.0830 against 0.0795 mW at tt, runs build/h_rxpf/fin3_rx_tt and build/h_rxpf/old_rx_tt).
+
+The probe deck runs four copies of ``dcc`` for 20 cycles with a 5 ps ceiling: two on a long ph4 and two on a long ph0, each pair with its filters started 10 mV apart. Each inverter's mean output sags towards its filter's level, so the two copies give the level at which filter and inverter agree, and the offset of the filter's ripple at a rising edge of ph4, where the dcc runs begin (failure note "dcc cases started their filters off their settled levels").
+
+The dcc deck runs six copies of ``dcc`` for 150 cycles with a 5 ps ceiling, and a release deck runs the seventh for 80 cycles. ph4 and its complement ph0 are driven through 500 ohm with 15 ps edges, ph4 high for T/2 plus half the case's difference. Each free trim is loaded by a receiver, and each held trim by its source alone. The filters start at the levels found by the probes, interpolated in the case's difference. The held currents and the slopes of the free and stopped trims are taken over cycles 110 to 149, because the loop cases' currents still move with a time constant of about 7 ns after the start (failure note "dcc cases started their filters off their settled levels").
 
 .. list-table::
    :header-rows: 1
@@ -102,17 +106,20 @@ The second deck runs six copies of ``dcc`` for 120 cycles with a 2 ps step, with
      - ph4 high time minus ph0 high time
      - trim
    * - long4, long0
-     - +4 ps, -4 ps
+     - +8 ps, -8 ps
      - held at ref_balance_v
    * - loop_lo, loop_hi
-     - K times the trim offset (about -3 and +3 ps)
-     - held at ref_balance_v -0.02 V and +0.02 V
+     - K times the trim offset (about -0.9 and +0.9 ps at tt)
+     - held at ref_balance_v -5 mV and +5 mV
    * - free
-     - +4 ps
+     - +8 ps
+     - free, from ref_balance_v
+   * - stopped
+     - +8 ps, rel and search low
      - free, from ref_balance_v
    * - release
-     - +4 ps
-     - hold asserted for 50 cycles from vdd/2, then released
+     - +8 ps
+     - hold asserted for 10 cycles from vdd/2, then released
 
 The two loop cases see the high-time difference that the receiver would give at their trim, so the slope of the dcc's current between them is the loop's conductance, and its zero is the trim where the loop settles. The time constant is the capacitance over that conductance. The dcc cannot be waited for in a short run, so its settled state is solved in this way.
 
@@ -138,11 +145,11 @@ The two loop cases see the high-time difference that the receiver would give at 
    * - rx_delay_ps
      - input zero crossing to ck at vdd/2, mean of both edges
    * - rx_power_mw
-     - receiver supply power at trim = vdd/2, loads excluded
+     - receiver supply power at trim = vdd/2, loads excluded, from the channel currents of its devices on vdd
    * - dcc_sign_ok
      - 1 when the current into trim is negative in long4 and positive in long0
    * - dcc_long4_na, dcc_long0_na, dcc_gain_na_per_ps
-     - mean current that the dcc drives into trim in those cases, and their difference per ps
+     - mean current that the dcc drives into trim in those cases, and their difference per ps of ph4 minus ph0 high time
    * - dcc_cap_ff
      - long4's current over the free case's trim slope
    * - dcc_tau_ns, dcc_bw_mhz
@@ -152,11 +159,11 @@ The two loop cases see the high-time difference that the receiver would give at 
    * - dcc_residual_ps, dcc_duty_error_pct
      - ph4's high time minus ph0's there (K times dcc_balance_v - ref_balance_v), and the same as a duty error
    * - dcc_hold_error_mv
-     - trim minus vdd/2 while held, cycles 20 to 49 of the release case
+     - trim minus vdd/2 while held, cycles 3 to 9 of the release case
    * - dcc_release_step_mv
      - trim's change in the first nanosecond after release beyond the free case's slope
    * - dcc_release_slope_pct
-     - trim's slope from 5 ns after release as a share of the free case's
+     - trim's slope from 5 ns after release to the end of the release run (13.8 ns after release) as a share of the free case's
    * - dcc_stopped_rate_pct
      - trim's slope with rel and search low, against the free case's long ph4, as a share of the free case's
    * - obuf_delay_ps, obuf_edge_ps, obuf_power_uw
@@ -164,143 +171,154 @@ The two loop cases see the high-time difference that the receiver would give at 
    * - detbuf_delay_ps
      - delay at vdd/2 into its detector load
 
-The bench fails when ngspice reports an error or an aborted transient, when an expected edge is missing or the period varies by more than 10%, when ref's duty never reaches 50% over the trim range, when the driven high times of the dcc cases differ from those intended by more than 0.5 ps, and when the loop's conductance or the free case's capacitance comes out with the wrong sign.
-
-``benches/rx.py`` also serves other benches. ``measure(folder, header, netlist, vdd, band=0)`` runs both decks in folder and returns every figure, and ``settled_trim(folder, header, netlist, vdd, band=0)`` returns dcc_balance_v alone. The netlist must hold rx, dcc, detbuf, obuf, dstage, bandload, rbias and div8.
+The bench fails when ngspice reports an error or an aborted transient, when an expected edge is missing or the period varies by more than 10%, when ref's duty never reaches 50% over the trim range, when a dcc case's ph4 high time minus ph0's differs from the one intended by more than 0.05 ps, when the loop's conductance or the free case's capacitance comes out with the wrong sign, when the receiver's netlist holds a part other than a transistor on vdd, and when the probes' filters sit at one level or an inverter's mean output follows its filter by half or more.
 
 Results
 -------
 
-From ``signoff sim`` of the ``rx`` bench at each corner with the dcc's stop inputs in place (run folders build/s2/rx3_tt, build/s3/rx_ss and build/s3/rx_ff; transistors, schematic netlists with 0.15 fF on every inner net). A run takes 3.2 to 4.4 CPU minutes a corner (user time of ``signoff sim``, ngspice included, the higher figures on a loaded machine), of which the dcc deck takes about three quarters. The bench now also prints ``cpu_min``. Runs at each corner on the current netlists (build/rxc_tt, build/rxc_ss and build/rxc_ff, transistors) gave every figure of the table below again and 5.1, 5.1 and 5.2 CPU minutes with the machine at a load of 8 to 9.
+The table gives every figure from ``signoff sim`` of the ``rx`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C), in run folders build/h_rxpf/fin3_rx_tt, fin3_rx_ss and fin3_rx_ff (transistors, schematic netlists with 0.15 fF on every inner net). The figure in parentheses comes from the previous form of the bench on the same netlists (build/h_rxpf/old_rx_tt, old_rx_ss and old_rx_ff), which wrote its own copy of the receiver's next stages and drove the dcc with twice the intended difference.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss
      - ff
-   * - duty_pct
-     - 48.90
-     - 49.25
-     - 48.83
-   * - duty_span_pct
-     - 10.58
-     - 8.97
-     - 12.79
-   * - duty_cm030_pct, duty_cm045_pct
-     - 48.90, 48.90
-     - 49.25, 49.25
-     - 48.83, 48.83
-   * - duty_ref_pct
-     - 48.67
-     - 48.03
-     - 48.83
-   * - ref_balance_v
-     - 0.382
-     - 0.385
-     - 0.392
-   * - duty_gain_pct_per_v
-     - 42.0
-     - 41.1
-     - 46.8
-   * - edge_ps
-     - 4.51
-     - 6.34
-     - 3.63
-   * - skew_ps
-     - 0.27
-     - 0.78
-     - 0.37
-   * - rx_delay_ps
-     - 21.0
-     - 26.0
-     - 17.5
-   * - rx_power_mw
-     - 0.080
-     - 0.064
-     - 0.114
-   * - dcc_sign_ok
-     - 1
-     - 1
-     - 1
-   * - dcc_long4_na
-     - -220.5
-     - -219.2
-     - -252.2
-   * - dcc_long0_na
-     - 232.8
-     - 232.8
-     - 266.0
-   * - dcc_gain_na_per_ps
-     - 56.7
-     - 56.5
-     - 64.8
-   * - dcc_cap_ff
-     - 476
-     - 377
-     - 640
-   * - dcc_tau_ns
-     - 47.9
-     - 37.1
-     - 52.0
-   * - dcc_bw_mhz
-     - 3.32
-     - 4.29
-     - 3.06
-   * - dcc_balance_v
-     - 0.382
-     - 0.385
-     - 0.393
-   * - dcc_residual_ps
-     - 0.105
-     - 0.107
-     - 0.104
-   * - dcc_duty_error_pct
-     - 0.026
-     - 0.027
-     - 0.026
-   * - dcc_hold_error_mv
-     - -0.04
-     - -0.25
-     - -0.01
-   * - dcc_release_step_mv
-     - 0.45
-     - 0.85
-     - 0.36
-   * - dcc_release_slope_pct
-     - 70.6
-     - 65.0
-     - 81.8
-   * - dcc_stopped_rate_pct
-     - 1.57
-     - 1.89
-     - 0.96
-   * - obuf_delay_ps
-     - 22.3
-     - 31.0
-     - 17.1
-   * - obuf_edge_ps
-     - 13.4
-     - 21.8
-     - 8.6
-   * - obuf_power_uw
-     - 30.4
-     - 31.5
-     - 29.0
-   * - detbuf_delay_ps
-     - 10.8
-     - 13.2
-     - 9.0
+   * - ``duty_pct``
+     - 48.91 (48.899)
+     - 49.277 (49.253)
+     - 48.871 (48.834)
+   * - ``duty_span_pct``
+     - 10.548 (10.578)
+     - 8.959 (8.972)
+     - 12.807 (12.787)
+   * - ``duty_cm030_pct``
+     - 48.91 (48.899)
+     - 49.277 (49.253)
+     - 48.871 (48.834)
+   * - ``duty_cm045_pct``
+     - 48.91 (48.899)
+     - 49.277 (49.253)
+     - 48.871 (48.834)
+   * - ``edge_ps``
+     - 4.818 (4.52)
+     - 6.423 (6.351)
+     - 3.9 (3.652)
+   * - ``skew_ps``
+     - 0.223 (0.268)
+     - 0.84 (0.779)
+     - 0.314 (0.373)
+   * - ``rx_delay_ps``
+     - 21.047 (21.036)
+     - 26.059 (26.035)
+     - 17.545 (17.505)
+   * - ``rx_power_mw``
+     - 0.083 (0.0795)
+     - 0.0662 (0.0638)
+     - 0.119 (0.1142)
+   * - ``duty_ref_pct``
+     - 47.907 (48.461)
+     - 47.06 (47.794)
+     - 48.299 (48.674)
+   * - ``ref_balance_v``
+     - 0.3955 (0.3865)
+     - 0.4034 (0.39)
+     - 0.4018 (0.3956)
+   * - ``duty_gain_pct_per_v``
+     - 46.024 (42.208)
+     - 42.89 (40.936)
+     - 49.591 (47.192)
+   * - ``dcc_sign_ok``
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
+   * - ``dcc_long4_na``
+     - -223.95 (-220.98)
+     - -221.69 (-219.9)
+     - -237.57 (-252.64)
+   * - ``dcc_long0_na``
+     - 218.31 (232.29)
+     - 218.55 (231.84)
+     - 237.58 (265.73)
+   * - ``dcc_gain_na_per_ps``
+     - 27.641 (56.659)
+     - 27.515 (56.467)
+     - 29.697 (64.796)
+   * - ``dcc_cap_ff``
+     - 469.5 (475)
+     - 375.8 (376.2)
+     - 639.1 (639.7)
+   * - ``dcc_tau_ns``
+     - 82.14 (47.65)
+     - 61.81 (37.17)
+     - 111.16 (51.55)
+   * - ``dcc_bw_mhz``
+     - 1.938 (3.34)
+     - 2.575 (4.282)
+     - 1.432 (3.087)
+   * - ``dcc_balance_v``
+     - 0.3956 (0.387)
+     - 0.4036 (0.3906)
+     - 0.4051 (0.3961)
+   * - ``dcc_residual_ps``
+     - 0.026 (0.097)
+     - 0.034 (0.094)
+     - 0.659 (0.099)
+   * - ``dcc_duty_error_pct``
+     - 0.0065 (0.0242)
+     - 0.0085 (0.0236)
+     - 0.1649 (0.0249)
+   * - ``dcc_hold_error_mv``
+     - 0.004 (-0.038)
+     - 0.001 (-0.249)
+     - 0.003 (-0.01)
+   * - ``dcc_release_step_mv``
+     - 0.688 (0.446)
+     - 0.89 (0.855)
+     - 0.56 (0.366)
+   * - ``dcc_release_slope_pct``
+     - 68.2 (70.3)
+     - 64 (64.7)
+     - 86.2 (81.7)
+   * - ``dcc_stopped_rate_pct``
+     - 0.08 (1.61)
+     - 2.17 (1.96)
+     - 0.18 (0.98)
+   * - ``obuf_delay_ps``
+     - 22.327 (22.308)
+     - 31.015 (30.986)
+     - 17.079 (17.051)
+   * - ``obuf_edge_ps``
+     - 13.497 (13.432)
+     - 21.817 (21.769)
+     - 8.651 (8.55)
+   * - ``obuf_power_uw``
+     - 30.418 (30.406)
+     - 31.464 (31.46)
+     - 29.089 (29.035)
+   * - ``detbuf_delay_ps``
+     - 12.545 (10.765)
+     - 15.473 (13.235)
+     - 10.595 (8.97)
+   * - ``cpu_min``
+     - 1.41 (4.56)
+     - 2.84 (3.94)
+     - 2.8 (4.41)
 
-The loop's bandwidth stays between 3.0 and 4.3 MHz over the three corners, with 0.11 ps or less of high-time difference left where it settles. At release the filters start equal, so trim hardly moves in the first nanosecond and dcc_release_step_mv comes close to the free case's slope over that nanosecond. Trim then reaches 64 to 81% of the free rate over the last 9 ns of the run, as the filters separate. After hold is released at vdd/2, the loop starts about 5 ps from its settled point with a 50% input (K times dcc_balance_v - vdd/2), and 13 ps with a 52% input. These stay inside the transconductor's linear range (about 1 uA over dcc_gain_na_per_ps, 16 to 19 ps), so by calculation from these figures the loop reaches 0.3 ps within 4 tau of release, 210 ns at ff.
+The receiver's own figures agree with the previous bench within 0.04 points of duty, 0.06 ps of delay and skew, and 0.30 ps of edge time, and the buffers' within 0.10 ps. ref's duty, its balance and its gain differ more (up to 0.73 points of duty, 13.4 mV of balance and 3.8 % per volt of gain), because ref now carries the product's tap loads and is driven from the cell's own bias copy, which the previous bench's copy of the wiring lacked. The receiver's power reads about 4% higher, from the change of method. ``detbuf_delay_ps`` is longer because the stand-in detector load now takes its gates on the buffer's output (failure note "Detector buffer's stand-in load was wired backwards").
 
-An exploratory closed-loop run at tt, outside the bench, did not reach that. It ran the receiver with a 52% input, pre with its band-0 loads and detector buffers, the divider, and the dcc fed by ref and refb in place of ph4 and ph0, for 350 ns with a 2 ps step (transistors, about 16 CPU minutes). The run was made before N31 was added. Hold was released at 2 ns, before the averaging filters had left the levels of the operating point, where the input rests, so trim first rose by 17 mV. The difference of ref's and refb's high times at vdd/2 then fell from 5.3 ps at 40 ns to 0.69 ps at 340 ns, with a time constant near 80 ns and an extrapolated floor near 0.55 ps, while trim settled at 0.334 V. Two differences from the bench may explain it and have not been separated: trim settles 50 mV below ref_balance_v, where the receiver's duty gain is smaller, and ref's slow edges are judged at the threshold of the dcc's input inverters and not at vdd/2. The same run at ff stopped at 0.87 ns with a time step too small at vbp.
+The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. The loop's time constant is now 79.7, 55.7, 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86, 1.412 MHz is below the 2 MHz floor of ``dcc_bw`` at tt and ff, and the row is listed as pending. After a release from vdd/2 the loop starts several picoseconds from its settled point, so by calculation it reaches 0.3 ps within about 4 tau, 451 ns at ff, against the 0.3 us given to dcc settling in the lock-time budget (Lulvane architecture, Budgets). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with the bench. The residual is 0.232, -0.077 and 0.680 ps, so ``dcc_residual`` is missed at ff and is listed as pending. The held currents carry a numerical spread of about 10 to 16 nA, seen between two runs at ff whose long cases were alike and whose other cases differed, and at tt between the bench and an 80 ns run of the long cases alone, so the residual is uncertain by 0.3 to 0.5 ps (failure notes "dcc cases started their filters off their settled levels" and "dcc residual at ff above its row"). ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
+
+The bench took 2.78, 2.74, 2.9 CPU minutes at tt, ss and ff, against 4.56, 3.94, 4.41 for the previous bench, on a machine at a load of 7 to 9. The receiver deck takes about 0.9 minutes of that, the probes 0.1, the dcc deck about 1.6 and the release deck 0.15. Its share, with div8 and cosim, is 4 minutes.
+
+An exploratory closed-loop run at tt, outside the bench, ran the receiver with a 52% input, pre with its band-0 loads and detector buffers, the divider, and the dcc fed by ref and refb in place of ph4 and ph0, for 350 ns with a 2 ps step (transistors, about 16 CPU minutes). The run was made before N31 was added and before the clock input cell carried ref's tap loads. Hold was released at 2 ns, before the averaging filters had left the levels of the operating point, where the input rests, so trim first rose by 17 mV. The difference of ref's and refb's high times at vdd/2 then fell from 5.3 ps at 40 ns to 0.69 ps at 340 ns, with a time constant near 80 ns and an extrapolated floor near 0.55 ps, while trim settled at 0.334 V. The floor is above the bench's residual at tt, though within its uncertainty. Two differences from the bench may explain it and have not been separated: trim settles 50 mV below ref_balance_v, where the receiver's duty gain is smaller, and ref's slow edges are judged at the threshold of the dcc's input inverters and not at vdd/2. The same run at ff stopped at 0.87 ns with a time step too small at vbp.
 
 Corner crossings
 ----------------
 
-The bench was also run at four crossings of the specification's ranges (``signoff sim`` with corners added to a private copy of the configuration, transistors), before N31 was added. N31 is off in every case but release.
+The bench was also run at four crossings of the specification's ranges (``signoff sim`` with corners added to a private copy of the configuration, transistors), before N31 was added and before the dcc stimulus was corrected. N31 is off in every case but release. Those runs fed the loop cases twice the receiver's difference, so their bandwidths are twice the loop's (failure note "rx bench drove the dcc with twice the intended difference"), and their residuals half of it. Halved, the bandwidths are 3.5, 0.87, 1.25 and 1.8 MHz. The crossings were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -331,11 +349,11 @@ The bench was also run at four crossings of the specification's ranges (``signof
      - 0.198
      - 4.69
 
-The bandwidth leaves its window when the passives move against the transistors, because the transconductance follows R6 while the integrator's MOS capacitance follows the transistors. At ss with passives at 0.8 the loop runs at 7.0 MHz, still more than five times below the main loop's 40 MHz floor, and at ff with passives at 1.2 at 1.7 MHz, where settling from release takes about 4 tau (370 ns) by the same calculation as above. These two cases are listed and not mended. Holding the window there too would need a transconductance set by a capacitor and the clock (a switched-capacitor stage), so that it scales with an integrator of ideal capacitance.
+The bandwidth moves by a factor of four between these crossings, because the transconductance follows R6 while the integrator's MOS capacitance follows the transistors. With the correction, the loop runs at about 3.5 MHz at ss with passives at 0.8 and about 0.87 MHz at ff with passives at 1.2, where settling from release takes about 4 tau (740 ns). These cases are listed and not mended. Holding the window there too would need a transconductance set by a capacitor and the clock (a switched-capacitor stage), so that it scales with an integrator of ideal capacitance.
 
 Not yet run
 -----------
 
-The mismatch of these blocks has not been simulated. By the project's mismatch rule the receiver's input offset is about 2.7 mV sigma, which the dcc removes with the rest of the duty error. The dcc's own offset is estimated from the same rule. The preamplifier pair gives about 0.55 ps sigma of high-time difference (1.9 mV over 3.5 mV per ps). Each of the three output mirrors gives about 0.35 ps, because 16 fins leave 4% sigma of its 0.5 uA branch current after the source degeneration, against 55 nA per ps at tt. The transconductor pair adds little after the preamplifier's gain, so the dcc's offset is about 0.85 ps sigma in all. About half of that difference reaches the quadrature taps, which is above the 0.2 ps given to the receiver and the dcc in the tap error budget, so the mismatch bench must decide how far the preamplifier and the mirrors grow.
+The mismatch of these blocks has not been simulated. By the project's mismatch rule the receiver's input offset is about 2.7 mV sigma, which the dcc removes with the rest of the duty error. The dcc's own offset is estimated from the same rule. The preamplifier pair gives about 0.55 ps sigma of high-time difference (1.9 mV over 3.5 mV per ps). Each of the three output mirrors gives about 0.7 ps, because 16 fins leave 4% sigma of its 0.5 uA branch current after the source degeneration, against 28 nA per ps at tt. The transconductor pair adds little after the preamplifier's gain, so the dcc's offset is about 1.4 ps sigma in all. About half of that difference reaches the quadrature taps, which is above the 0.2 ps given to the receiver and the dcc in the tap error budget, so the mismatch bench must decide how far the preamplifier and the mirrors grow.
 
 The closed loop through the line has not been run with this dcc. The release after a clock gap, with N31, has not been run. Doubled wire loads have not been run on these blocks.

@@ -154,24 +154,43 @@ GAIN = 30.0
 SLOPE = 2 * PERIOD * GAIN / 100
 
 
-def dcc_columns(long4=-150e-9, long0=150e-9, loop_lo=60e-9, loop_hi=-20e-9, slope=-0.3e6, step=0.0,
-                extra=None, stopped=-0.003e6):
-    time = np.arange(0.0, rx.PERIOD * rx.DCC_CYCLES + rx.START, 1e-12)
+def dcc_waves(time, cases, cycles, extra=None):
+    """ph4 and its complement ph0, with ph4 high longer than ph0 by each case's difference."""
     columns = {"time": time}
-    for name, (skew, _, _) in rx.dcc_cases(BALANCE, SLOPE).items():
-        high = rx.PERIOD / 2 + (extra or {}).get(name, skew)
-        ph4 = clock(time, high=high, rise=15e-12, fall=15e-12, cycles=rx.DCC_CYCLES + 1, first=rx.START)
+    for name, (difference, _, _) in cases.items():
+        high = rx.PERIOD / 2 + (extra or {}).get(name, difference) / 2
+        ph4 = clock(time, high=high, rise=15e-12, fall=15e-12, cycles=cycles + 1, first=rx.START)
         columns[f"ph4_{name}"] = ph4
         columns[f"ph0_{name}"] = VDD - ph4
+    return columns
+
+
+def dcc_columns(long4=-150e-9, long0=150e-9, loop_lo=60e-9, loop_hi=-20e-9, slope=-0.3e6, extra=None,
+                stopped=-0.003e6):
+    time = np.arange(0.0, rx.PERIOD * rx.DCC_CYCLES + rx.START, 1e-12)
+    cases = {name: case for name, case in rx.dcc_cases(BALANCE, SLOPE).items() if name not in rx.LONG_CASES}
+    columns = dcc_waves(time, cases, rx.DCC_CYCLES, extra)
     currents = {"long4": long4, "long0": long0, "loop_lo": loop_lo, "loop_hi": loop_hi}
     for name, value in currents.items():
         columns[f"i(vtrim_{name})"] = np.full_like(time, value)
     columns["trim_free"] = BALANCE + slope * time
     columns["trim_stopped"] = BALANCE + stopped * time
+    return columns
+
+
+def release_columns(slope=-0.3e6, step=0.0, extra=None):
+    time = np.arange(0.0, rx.PERIOD * rx.RELEASE_CYCLES + rx.START, 1e-12)
+    cases = {name: rx.dcc_cases(BALANCE, SLOPE)[name] for name in rx.LONG_CASES}
+    columns = dcc_waves(time, cases, rx.RELEASE_CYCLES, extra)
     edge = rx.START + rx.RELEASE_CYCLE * rx.PERIOD
     after = np.clip(time - edge, 0.0, None)
     columns["trim_release"] = VDD / 2 + 2e-3 + slope * after + np.where(time > edge, step, 0.0)
     return columns
+
+
+def dcc_figures(columns=None, release=None, gain=GAIN):
+    return rx.dcc_figures(dcc_columns() if columns is None else columns,
+                          release_columns() if release is None else release, VDD, BALANCE, gain)
 
 
 def test_dcc_cases_follow_the_receiver():
@@ -181,6 +200,7 @@ def test_dcc_cases_follow_the_receiver():
     assert cases["loop_lo"][0] == pytest.approx(-SLOPE * rx.LOOP_STEP)
     assert cases["loop_hi"][1] == pytest.approx(BALANCE + rx.LOOP_STEP)
     assert cases["release"][1] is None and cases["release"][2] == 1
+    assert set(rx.dcc_cases(BALANCE, SLOPE, ["release"])) == {"release"}
 
 
 def test_difference_per_volt():
@@ -188,40 +208,50 @@ def test_difference_per_volt():
     assert rx.difference_per_volt(10.0) == pytest.approx(40e-12)
 
 
+def test_dcc_stimulus_gives_the_difference_once():
+    # ph4 is driven high by half the difference past T/2, and ph0 is its complement
+    text = "\n".join(rx.dcc_stimulus("case", 6e-12, VDD, 6))
+    source = re.search(r"vph4_case s4_case 0 pwl\((.*)\)", text).group(1)
+    corners, levels = pwl(source)
+    time = grid(stop=corners[-1])
+    ph4 = np.interp(time, corners, levels)
+    assert rx.high_fraction(time, ph4, VDD / 2, 60e-12) * PERIOD == pytest.approx(103e-12, abs=0.02e-12)
+
+
 def test_dcc_figures_of_a_right_sign():
-    figures = rx.dcc_figures(dcc_columns(), VDD, BALANCE, GAIN)
+    figures = dcc_figures()
     assert figures["dcc_sign_ok"] == 1
     assert figures["dcc_long4_na"] == pytest.approx(-150)
-    assert figures["dcc_gain_na_per_ps"] == pytest.approx(300 / 8)
+    assert figures["dcc_gain_na_per_ps"] == pytest.approx(300 / 16)
     assert figures["dcc_hold_error_mv"] == pytest.approx(2.0)
 
-    # 150 nA against 0.3 V/us is 0.5 pF; 80 nA over 40 mV is 2 uA/V, so tau is 250 ns
+    # 150 nA against 0.3 V/us is 0.5 pF, and the loop cases' 80 nA over twice LOOP_STEP sets tau
+    tau = 500e-15 / (80e-9 / (2 * rx.LOOP_STEP))
     assert figures["dcc_cap_ff"] == pytest.approx(500, rel=1e-6)
-    assert figures["dcc_tau_ns"] == pytest.approx(250, rel=1e-6)
-    assert figures["dcc_bw_mhz"] == pytest.approx(1e3 / (2 * np.pi * 250), rel=1e-6)
+    assert figures["dcc_tau_ns"] == pytest.approx(tau * 1e9, rel=1e-6)
+    assert figures["dcc_bw_mhz"] == pytest.approx(1e-6 / (2 * np.pi * tau), rel=1e-6)
 
-    # zero current 10 mV above the receiver's balance, where it gives 1.2 ps
-    assert figures["dcc_balance_v"] == pytest.approx(BALANCE + 0.01)
-    assert figures["dcc_residual_ps"] == pytest.approx(1.2)
-    assert figures["dcc_duty_error_pct"] == pytest.approx(0.3)
+    # zero current half a LOOP_STEP above the receiver's balance, where the receiver gives SLOPE times that
+    assert figures["dcc_balance_v"] == pytest.approx(BALANCE + rx.LOOP_STEP / 2)
+    assert figures["dcc_residual_ps"] == pytest.approx(SLOPE * rx.LOOP_STEP / 2 * 1e12)
+    assert figures["dcc_duty_error_pct"] == pytest.approx(SLOPE * rx.LOOP_STEP / 2 / (2 * PERIOD) * 100)
 
     assert figures["dcc_release_step_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["dcc_release_slope_pct"] == pytest.approx(100.0, abs=0.1)
 
 
 def test_dcc_balance_below_the_receiver_keeps_its_sign():
-    figures = rx.dcc_figures(dcc_columns(loop_lo=20e-9, loop_hi=-60e-9), VDD, BALANCE, GAIN)
-    assert figures["dcc_balance_v"] == pytest.approx(BALANCE - 0.01)
-    assert figures["dcc_residual_ps"] == pytest.approx(-1.2)
+    figures = dcc_figures(dcc_columns(loop_lo=20e-9, loop_hi=-60e-9))
+    assert figures["dcc_balance_v"] == pytest.approx(BALANCE - rx.LOOP_STEP / 2)
+    assert figures["dcc_residual_ps"] == pytest.approx(-SLOPE * rx.LOOP_STEP / 2 * 1e12)
 
 
 def test_dcc_stopped_rate():
-    figures = rx.dcc_figures(dcc_columns(), VDD, BALANCE, GAIN)
-    assert figures["dcc_stopped_rate_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert dcc_figures()["dcc_stopped_rate_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_dcc_stopped_rate_of_either_sign():
-    figures = rx.dcc_figures(dcc_columns(stopped=0.006e6), VDD, BALANCE, GAIN)
+    figures = dcc_figures(dcc_columns(stopped=0.006e6))
     assert figures["dcc_stopped_rate_pct"] == pytest.approx(2.0, rel=1e-6)
 
 
@@ -229,44 +259,61 @@ def test_dcc_stopped_trace_missing_fails():
     columns = dcc_columns()
     del columns["trim_stopped"]
     with pytest.raises(WaveError):
-        rx.dcc_figures(columns, VDD, BALANCE, GAIN)
+        dcc_figures(columns)
 
 
 def test_dcc_release_step_is_seen():
-    figures = rx.dcc_figures(dcc_columns(step=5e-3), VDD, BALANCE, GAIN)
+    figures = dcc_figures(release=release_columns(step=5e-3))
     assert figures["dcc_release_step_mv"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_dcc_wrong_sign_is_caught():
-    figures = rx.dcc_figures(dcc_columns(long4=150e-9, long0=-150e-9, slope=0.3e6), VDD, BALANCE, GAIN)
+    figures = dcc_figures(dcc_columns(long4=150e-9, long0=-150e-9, slope=0.3e6))
     assert figures["dcc_sign_ok"] == 0
 
 
 def test_dcc_positive_feedback_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(loop_lo=-20e-9, loop_hi=60e-9), VDD, BALANCE, GAIN)
+        dcc_figures(dcc_columns(loop_lo=-20e-9, loop_hi=60e-9))
 
 
 def test_dcc_with_a_falling_receiver_gain_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(), VDD, BALANCE, -GAIN)
+        dcc_figures(gain=-GAIN)
 
 
 def test_dcc_free_trim_against_the_held_current_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(slope=0.3e6), VDD, BALANCE, GAIN)
+        dcc_figures(dcc_columns(slope=0.3e6))
 
 
 def test_dcc_garbled_stimulus_fails():
     with pytest.raises(WaveError):
-        rx.dcc_figures(dcc_columns(extra={"long4": -rx.DCC_SKEW}), VDD, BALANCE, GAIN)
+        dcc_figures(dcc_columns(extra={"long4": -rx.DCC_SKEW}))
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_dcc_loop_case_at_a_wrong_difference_fails(factor):
+    # a loop case driven at twice or half the receiver's difference would scale tau by the same factor
+    difference = rx.dcc_cases(BALANCE, SLOPE)["loop_hi"][0]
+    with pytest.raises(WaveError):
+        dcc_figures(dcc_columns(extra={"loop_hi": factor * difference}))
+
+
+def test_dcc_garbled_release_stimulus_fails():
+    with pytest.raises(WaveError):
+        dcc_figures(release=release_columns(extra={"release": 2 * rx.DCC_SKEW}))
 
 
 def test_dcc_missing_column_fails():
     columns = dcc_columns()
     del columns["i(vtrim_loop_hi)"]
     with pytest.raises(WaveError):
-        rx.dcc_figures(columns, VDD, BALANCE, GAIN)
+        dcc_figures(columns)
+    release = release_columns()
+    del release["trim_release"]
+    with pytest.raises(WaveError):
+        dcc_figures(release=release)
 
 
 @pytest.mark.parametrize("values, level, gain", [([40, 45, 50, 55, 60], 0.35, 100.0),
@@ -291,17 +338,131 @@ def test_crossing_level_without_a_crossing_fails():
         rx.crossing_level([0.4, 0.3], [45.0, 55.0], 50.0)
 
 
+SUPPLY = [("n6", -1), ("n15", 1)]
+
+
 def test_rx_figures_without_ref_fail():
     columns = rx_columns({"low": 0.46, "under": 0.49, "over": 0.51, "high": 0.54})
     del columns["ref_over"]
     with pytest.raises(WaveError):
-        rx.rx_figures(columns, VDD)
+        rx.rx_figures(columns, VDD, SUPPLY)
 
 
 def test_rx_figures_missing_column_fails():
     time = grid()
     with pytest.raises(WaveError):
-        rx.rx_figures({"time": time, "ck_mid": clock(time)}, VDD)
+        rx.rx_figures({"time": time, "ck_mid": clock(time)}, VDD, SUPPLY)
+
+
+RX_NETLIST = """.subckt rx inp inn trim ck ckb vdd vss
+N1 xa gp tn vss nmos_lvt l=21n nfin=32
+N6 tp vb vdd vdd pmos_lvt l=21n nfin=24
+N15 vdd trim trimf vss nmos_slvt l=21n nfin=4
+R1 xa vb {10k*res_scale} m=1
+Cwire_xa xa vss {0.15f*wire_scale}
+.ends
+"""
+
+
+def test_supply_devices_of_a_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other a vdd vss\nN9 a a vdd vdd pmos_lvt l=21n nfin=1\n.ends\n" + RX_NETLIST)
+    assert rx.supply_devices(path) == [("n6", -1), ("n15", 1)]
+
+
+@pytest.mark.parametrize("text", [
+    RX_NETLIST.replace(".subckt rx", ".subckt rxx"),
+    RX_NETLIST.replace("R1 xa vb", "R1 vdd vb"),
+    RX_NETLIST.replace("N6 tp vb vdd vdd", "N6 tp vb vss vdd").replace("N15 vdd", "N15 vss"),
+])
+def test_supply_devices_of_a_garbled_netlist_fail(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        rx.supply_devices(path)
+
+
+def test_supply_devices_without_a_netlist_fail(tmp_path):
+    with pytest.raises(WaveError):
+        rx.supply_devices(tmp_path / "missing.spice")
+
+
+def probe_columns(offsets, sag=0.1, levels=(0.007, -0.003), ripple=(0.002, -0.0015)):
+    """Two copies of each probe, whose inverter outputs sag by sag times their filter's distance from
+    its settled level, and whose filters ripple by a cosine that peaks at each ph4 rise."""
+    time = grid(stop=rx.START + rx.PROBE_CYCLES * PERIOD)
+    columns = {"time": time}
+    for probe, difference in rx.PROBES.items():
+        high4 = PERIOD / 2 + difference / 2
+        ph4 = clock(time, high=high4, cycles=rx.PROBE_CYCLES + 1, first=rx.START)
+        columns[f"ph4_{probe}"] = ph4
+        ideal = {"4": VDD * (1 - high4 / PERIOD), "0": VDD * high4 / PERIOD}
+        waves = {"4": VDD - ph4, "0": ph4}
+        offset = dict(zip("04", offsets[difference]))
+        wobble = dict(zip("04", ripple))
+        for suffix, distance in zip(rx.PROBE_SHIFTS, levels):
+            for side in ("0", "4"):
+                settled = ideal[side] + offset[side]
+                phase = 2 * np.pi * (time - rx.START) / PERIOD
+                columns[f"x{probe}{suffix}.low{side}"] = settled + distance + wobble[side] * np.cos(phase)
+                columns[f"x{probe}{suffix}.ph{side}b"] = waves[side] + settled - ideal[side] + sag * distance
+    return columns
+
+
+OFFSETS = {8e-12: (-0.003, 0.005), -8e-12: (0.004, -0.002)}
+
+
+@pytest.mark.parametrize("offsets", [OFFSETS, {key: value[::-1] for key, value in OFFSETS.items()}])
+def test_filter_states_of_known_inverters(offsets):
+    states = rx.filter_states(probe_columns(offsets), VDD)
+    for difference, (offset0, offset4) in offsets.items():
+        assert states[difference] == pytest.approx((offset0, offset4, 0.002, -0.0015), abs=3e-5)
+
+
+def test_filter_states_without_sag():
+    states = rx.filter_states(probe_columns(OFFSETS, sag=0.0), VDD)
+    assert states[8e-12][:2] == pytest.approx(OFFSETS[8e-12], abs=3e-5)
+
+
+def test_filter_states_of_probes_at_one_level_fail():
+    with pytest.raises(WaveError):
+        rx.filter_states(probe_columns(OFFSETS, levels=(0.002, 0.002)), VDD)
+
+
+def test_filter_states_of_an_unloaded_filter_fail():
+    # an output that follows its filter fully means the probes read the filter, not the inverter
+    with pytest.raises(WaveError):
+        rx.filter_states(probe_columns(OFFSETS, sag=1.0), VDD)
+
+
+def test_filter_states_without_a_probe_fail():
+    columns = probe_columns(OFFSETS)
+    del columns["xp0b.low4"]
+    with pytest.raises(WaveError):
+        rx.filter_states(columns, VDD)
+    columns = probe_columns(OFFSETS)
+    columns["ph4_p4"] = np.zeros_like(columns["time"])
+    with pytest.raises(WaveError):
+        rx.filter_states(columns, VDD)
+
+
+def test_filter_levels_between_the_probes():
+    states = {8e-12: (-0.002, 0.003, 0.001, -0.001), -8e-12: (0.002, -0.001, 0.003, 0.001)}
+    low4, low0 = rx.filter_levels(VDD, 8e-12, states)
+    assert low4 == pytest.approx(VDD * 0.48 + 0.003 - 0.001)
+    assert low0 == pytest.approx(VDD * 0.52 - 0.002 + 0.001)
+    low4, low0 = rx.filter_levels(VDD, 0.0, states)
+    assert low4 == pytest.approx(VDD * 0.5 + 0.001 + 0.0)
+    assert low0 == pytest.approx(VDD * 0.5 + 0.0 + 0.002)
+    joined = rx.filter_levels(VDD, 8e-12, states, joined=True)
+    assert joined[0] == joined[1] == pytest.approx(VDD / 2 + 0.0005)
+
+
+def test_probe_deck_starts_its_filters_apart():
+    text = rx.probe_deck("header.spice", "cells.spice", VDD)
+    for probe in rx.PROBES:
+        assert f"xdcc" not in text and f"x{probe}a ph0_{probe} ph4_{probe}" in text
+    assert "v(xp4a.low4)=0.336000" in text and "v(xp4b.low4)=0.326000" in text
 
 
 def test_main_without_a_run_folder_fails(monkeypatch, capsys):
@@ -325,7 +486,7 @@ def test_run_deck_with_a_broken_deck_fails(tmp_path):
         rx.run_deck(tmp_path, "broken", "* broken\nx1 a b nothing\n.tran 1p 10p\n.end\n")
 
 
-def rx_columns(duties, current=-150e-6):
+def rx_columns(duties, current=150e-6):
     time = grid(stop=rx.START + rx.RX_CYCLES * PERIOD)
     columns = {"time": time}
     for name, _, _ in rx.RX_CASES:
@@ -336,7 +497,9 @@ def rx_columns(duties, current=-150e-6):
         difference = clock(time, cycles=9, first=rx.START, rise=30e-12, fall=30e-12) / VDD * 0.4 - 0.2
         columns[f"inp_{name}"] = 0.375 + difference / 2
         columns[f"inn_{name}"] = 0.375 - difference / 2
-        columns[f"i(vdd_{name})"] = np.full_like(time, current)
+    # a PMOS channel from vdd reads negative, an NMOS follower's drain on vdd positive
+    columns["@n.xclk_mid.xrx.n6[ids]"] = np.full_like(time, -current * 2 / 3)
+    columns["@n.xclk_mid.xrx.n15[ids]"] = np.full_like(time, current / 3)
     for block in ("obuf", "detbuf"):
         columns[f"a_{block}"] = clock(time, cycles=9, first=rx.START)
         columns[f"y_{block}"] = clock(time, cycles=9, first=rx.START, shift=12e-12)
@@ -346,7 +509,7 @@ def rx_columns(duties, current=-150e-6):
 
 def test_rx_figures_of_known_waves():
     duties = {"low": 0.46, "under": 0.49, "mid": 0.50, "over": 0.51, "high": 0.54}
-    figures = rx.rx_figures(rx_columns(duties), VDD)
+    figures = rx.rx_figures(rx_columns(duties), VDD, SUPPLY)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=1e-3)
     assert figures["duty_span_pct"] == pytest.approx(8.0, abs=1e-3)
     assert figures["edge_ps"] == pytest.approx(6.0, abs=1e-2)
@@ -362,7 +525,7 @@ def test_rx_figures_of_known_waves():
 
 def test_rx_balance_off_centre():
     duties = {"low": 0.46, "under": 0.47, "mid": 0.48, "over": 0.52, "high": 0.54}
-    figures = rx.rx_figures(rx_columns(duties), VDD)
+    figures = rx.rx_figures(rx_columns(duties), VDD, SUPPLY)
     assert figures["ref_balance_v"] == pytest.approx(VDD / 2 + 0.025, abs=1e-4)
     assert figures["duty_gain_pct_per_v"] == pytest.approx(80.0, rel=1e-3)
 
@@ -370,22 +533,34 @@ def test_rx_balance_off_centre():
 def test_rx_without_a_balance_fails():
     duties = {name: 0.45 for name in rx.GAIN_CASES}
     with pytest.raises(WaveError):
-        rx.rx_figures(rx_columns(duties), VDD)
+        rx.rx_figures(rx_columns(duties), VDD, SUPPLY)
 
 
 def test_rx_figures_of_a_reversed_trim_give_a_negative_gain():
     duties = {"low": 0.54, "under": 0.52, "mid": 0.50, "over": 0.49, "high": 0.46}
-    figures = rx.rx_figures(rx_columns(duties), VDD)
+    figures = rx.rx_figures(rx_columns(duties), VDD, SUPPLY)
     assert figures["duty_span_pct"] == pytest.approx(-8.0, abs=1e-3)
     assert figures["duty_gain_pct_per_v"] == pytest.approx(-20.0, rel=1e-3)
 
 
 def test_rx_figures_without_supply_current_fail():
     with pytest.raises(WaveError):
-        rx.rx_figures(rx_columns({}, current=0.0), VDD)
+        rx.rx_figures(rx_columns({}, current=0.0), VDD, SUPPLY)
+
+
+def test_rx_power_with_the_device_signs_swapped_fails():
+    with pytest.raises(WaveError):
+        rx.rx_figures(rx_columns({"low": 0.46, "under": 0.49, "over": 0.51, "high": 0.54}), VDD,
+                      [("n6", 1), ("n15", -1)])
 
 
 def test_cpu_minutes_count_the_children():
     before = rx.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(5_000_000))"], check=True)
     assert rx.cpu_minutes() > before
+
+
+def test_filter_levels_follow_the_low_times():
+    low4, low0 = rx.filter_levels(VDD, 8e-12)
+    assert low4 == pytest.approx(VDD * 0.48)
+    assert low0 == pytest.approx(VDD * 0.52)

@@ -7,4 +7,6 @@ The first ran everything in one transient of 20 cycles (4 ns) and averaged the d
 
 The second ran the receivers for 8 cycles and then the dcc for 80 cycles in a second transient with the receivers' inputs at rest. The receivers, pre stages and dividers stay in the circuit, so the first transient alone took 1.4 CPU minutes, and the second aborted with a time step too small at vbp about 20 ps after its start with step ceilings of 20, 10 and 50 ps, with trap and with gear (runs build/rx3_tt and build/rx4_tt, and a copy of the deck with the first transient left out). With a 5 ps ceiling 3 ns of the second transient took 64 s, so its 16 ns would take about 5.7 minutes.
 
-The dcc needs about 16 ns of settling before it is measured, and every device of the receivers' part is evaluated at every step of that run, whether its inputs move or not. The rx bench therefore keeps its two decks and its script, which runs the receiver deck first and places the dcc's loop cases at the balance and gain that it finds at the corner.
+A third form was run after the receivers were moved onto the product's clock input cell. One deck held seven ``clkin`` cells with their dividers and the seven dcc cases (1239 transistors), ran the receivers for 8 cycles, read ref's balance and duty slope with ``meas`` in its control block, and then set the loop cases and the filters' starting levels with ``alterparam`` and ran the dcc for 10 ns with the receivers' inputs at rest. The receiver run took 58 CPU seconds with a 2 ps ceiling and KLU, and the operating point 4.3 s (15.6 s with the default solver). The dcc run still evaluates every receiver device at every step, so 400 ps of it took 12 s with a 3 ps ceiling, and ceilings of 4 and 5 ps aborted with a time step too small at 52 to 54 ps (tt, transistors, runs build/h_rxpf/new1_tt and the decks in build/h_rxpf/dev). At that rate the dcc run alone would take about 5 CPU minutes.
+
+The dcc needs several nanoseconds of settling and a longer run for its release case, and every device of the receivers' part is evaluated at every step of that run, whether its inputs move or not. The rx bench therefore stays a script. It runs the receiver deck first, then a short deck of filter probes, and places the dcc's loop cases at the balance and gain that it finds at the corner.
