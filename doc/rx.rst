@@ -309,7 +309,7 @@ The table gives every figure from ``signoff sim`` of the ``rx`` bench at each co
 
 The receiver's own figures agree with the previous bench within 0.04 points of duty, 0.06 ps of delay and skew, and 0.30 ps of edge time, and the buffers' within 0.10 ps. ref's duty, its balance and its gain differ more (up to 0.73 points of duty, 13.4 mV of balance and 3.8% per volt of gain), because ref now carries the product's tap loads and is driven from the cell's own bias copy, which the previous bench's copy of the wiring lacked. The receiver's power reads about 4% higher, from the change of method. ``detbuf_delay_ps`` is longer because the stand-in detector load now takes its gates on the buffer's output (failure note "Detector buffer's stand-in load was wired backwards").
 
-The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. The loop's time constant is now 79.7, 55.7 and 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86 and 1.412 MHz is below the 2 MHz floor of ``dcc_bw`` at tt and ff, and the row is listed as pending. After a release from vdd/2 the loop starts several picoseconds from its settled point, so by calculation it reaches 0.3 ps within about 4 tau, 451 ns at ff, against the 0.3 us given to dcc settling in the lock-time budget (Lulvane architecture, Budgets). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with the bench. The residual is 0.232, -0.077 and 0.680 ps, so ``dcc_residual`` is missed at ff and is listed as pending. The held currents carry a numerical spread of about 10 to 16 nA, seen between two runs at ff whose long cases were alike and whose other cases differed, and at tt between the bench and an 80 ns run of the long cases alone, so the residual is uncertain by 0.3 to 0.5 ps (failure notes "dcc cases started their filters off their settled levels" and "dcc residual at ff above its row"). ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
+The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. The loop's time constant is now 79.7, 55.7 and 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86 and 1.412 MHz is below the 2 MHz floor of ``dcc_bw`` at tt and ff, and the row is listed as pending. After a release from vdd/2 the loop starts several picoseconds from its settled point, so by calculation it reaches 0.3 ps within about 4 tau, 451 ns at ff, against the 0.3 us given to dcc settling in the lock-time budget (Lulvane architecture, Budgets). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with the bench. The residual is 0.232, -0.077 and 0.680 ps, so ``dcc_residual`` is missed at ff and is listed as pending. The held currents carry a numerical spread of about 10 to 16 nA, seen between two runs at ff whose long cases were alike and whose other cases differed, and at tt between the bench and an 80 ns run of the long cases alone, so the residual is uncertain by 0.3 to 0.5 ps (failure notes "dcc cases started their filters off their settled levels" and "dcc residual at ff above its row"). The spread comes from the dcc deck's 5 ps step ceiling. With 1 ps the two runs at ff agreed within 0.4 nA and put the residual there at 0.28 to 0.30 ps, at the row's limit, but the bench has not been run that way at every corner. ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
 
 The bench took 2.78, 2.74 and 2.90 CPU minutes at tt, ss and ff, against 4.56, 3.94 and 4.41 for the previous bench, on a machine at a load of 7 to 9. The receiver deck takes about 0.9 minutes of that, the probes 0.1, the dcc deck about 1.6 and the release deck 0.15. Its share, with div8 and cosim, is 4 minutes.
 
