@@ -59,52 +59,65 @@ let top = supply - 0.2
 let middle = supply/2
 let target = 100e-12
 let tolerance = 0.2e-12
+let lead = 20e-12
+let ceiling = 2e-12
+
+* Levels run back to back in one transient, paused by a stop at every period, and the band bits
+* and vctrl change 25 ps ahead of an input edge. A pair therefore lies inside its level while D is
+* under T - 25 ps less the receiver and pre delay.
+let ahead = 25e-12
+
+* A bit switched off mid-run leaves its capacitor's inner node at vss, which then creeps back to the
+* output over nanoseconds and drags the delay. Such a level starts a new transient from its own
+* operating point, and the 3 GHz ends are read in chains where bits only switch on.
+compose chain_band values 0 0 1 1 3 3 7 7 2 2 6 6 4 4 5 5
+compose chain_top values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
+
+* periods a read, fewest at the top, where the rails settle fastest, and most after vctrl falls to the bottom
+compose chain_cycles values 5 3 3 5 4 3 3 5 5 3 3 5 5 3 3 5
 
 * reads: 16 band ends at 3 GHz, then band 0 at the top, the band search and the 100 ps search at 5 GHz
 let stage = 0
 let index = 0
 let period = 1/3e9
+let fresh = 1
+let done = 0
+let applied = 0
 let searched = 0
 let step = 4
 let last_v = 0
 let last_d = 0
 let slope = 0
 let top_delay = 1
-let level = middle
+let band = 0
+let level = bottom
 let failed = 0
 
 while stage < 6
   if stage = 0
-    let band = floor(index/2)
+    let band = chain_band[index]
+    let cycles = chain_cycles[index]
     let level = bottom
-    if index - 2*floor(index/2) = 1
+    if chain_top[index] = 1
       let level = top
     end
-    let cycles = 5
   end
   if stage = 1
-    * reset clears the analysis time, so the 3 GHz reads' time is printed first
-    rusage time
-    alterparam period=200p
-    reset
-    let period = 200e-12
     let band = 0
     let level = top
-    let cycles = 7
+    let fresh = 1
+    let period = 200e-12
   end
   if stage = 2
     let band = searched + step
     let level = middle
-    let cycles = 7
   end
   if stage = 3
     let band = 0
     let level = middle
-    let cycles = 7
   end
   if stage = 4
     let band = searched
-    let cycles = 7
     let level = last_v - (last_d - target)/slope
     if level < bottom
       let level = bottom
@@ -113,10 +126,48 @@ while stage < 6
       let level = top
     end
   end
+  if stage > 0
+    let cycles = 5
+  end
   if stage = 5
-    let cycles = 12
+    let cycles = 2
   end
 
+  * bits that switch off
+  let was = applied
+  let will = band
+  let k = 0
+  while k < 3
+    if was - 2*floor(was/2) > will - 2*floor(will/2)
+      let fresh = 1
+    end
+    let was = floor(was/2)
+    let will = floor(will/2)
+    let k = k + 1
+  end
+  let applied = band
+
+  * new transient from the operating point, with a stop at every period boundary
+  if fresh = 1
+    delete all
+    destroy all
+    if period < 300e-12
+      alterparam period=200p
+    end
+    reset
+    let done = 0
+    let cycles = 5
+    let periods = 60
+    let k = 1
+    while k < periods
+      let at = lead + (k + 0.5)*period - ahead
+      stop when time = $&at
+      let k = k + 1
+    end
+    let finish = lead + (periods + 0.5)*period - ahead
+  end
+
+  * run the level
   let bit0 = (band - 2*floor(band/2))*supply
   let bit1 = (floor(band/2) - 2*floor(band/4))*supply
   let bit2 = floor(band/4)*supply
@@ -124,16 +175,39 @@ while stage < 6
   alter vband1 dc = $&bit1
   alter vband2 dc = $&bit2
   alter vctrl dc = $&level
-  let stop = 20e-12 + (cycles + 0.75)*period
-  let first = cycles - 2
-  let from = 20e-12 + (first - 0.5)*period
-  tran 2p $&stop 0 2p
+  let run = 0
+  if fresh = 1
+    tran $&ceiling $&finish 0 $&ceiling
+    setplot const
+    let run = 1
+    let fresh = 0
+  end
+  while run < cycles
+    resume
+    setplot const
+    let run = run + 1
+  end
+  let done = done + cycles
+  let now = lead + (done + 0.5)*period - ahead - 1e-12
 
-  * swing of ref and ph4 over the last three cycles, then the delay of each of their rising pairs
-  meas tran refmax max v(xl.ref) from=$&from to=$&stop
-  meas tran refmin min v(xl.ref) from=$&from to=$&stop
-  meas tran tapmax max v(xl.ph4) from=$&from to=$&stop
-  meas tran tapmin min v(xl.ph4) from=$&from to=$&stop
+  * an aborted transient leaves the run short of the stop, and a resume would start it again
+  setplot tran1
+  let last = time[length(time) - 1]
+  setplot const
+  let reached = tran1.last
+  if reached < now
+    echo lineerror the transient stopped at $&reached s, short of $&now s
+    let failed = 1
+    break
+  end
+  let from = lead + (done - 2.5)*period
+
+  * swing of ref and ph4 over the last three periods, then their last three rising pairs
+  setplot tran1
+  meas tran refmax max v(xl.ref) from=$&from to=$&now
+  meas tran refmin min v(xl.ref) from=$&from to=$&now
+  meas tran tapmax max v(xl.ph4) from=$&from to=$&now
+  meas tran tapmin min v(xl.ph4) from=$&from to=$&now
   let swung = 1
   if refmax < 0.9*supply
     let swung = 0
@@ -147,30 +221,36 @@ while stage < 6
   if tapmin > 0.1*supply
     let swung = 0
   end
+  let inside = 1
   let pairs = vector(3)*0
   if swung = 1
+    meas tran lastrise when v(xl.ph4)=$&half rise=last from=$&from to=$&now
     let k = 0
     while k < 3
-      let edge = first + k
-      meas tran refrise when v(xl.ref)=$&half rise=$&edge
-      meas tran taprise when v(xl.ph4)=$&half rise=$&edge
-      let pairs[k] = taprise - refrise
+      let edge = lead + (done - 3 + k + 0.5)*period - 5e-12
+      meas tran refrise when v(xl.ref)=$&half rise=1 td=$&edge
+      if k < 2
+        meas tran taprise when v(xl.ph4)=$&half rise=1 td=$&refrise
+        let pairs[k] = taprise - refrise
+      else
+        let pairs[k] = lastrise - refrise
+        if lastrise < refrise
+          let inside = 0
+        end
+      end
       let k = k + 1
     end
   end
-  if stage = 5
-    wrdata lock_point.txt v(xl.ref) v(xl.refb) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.vbn) v(xl.vbp)
-  end
   setplot const
   let swings = tran1.swung
+  let whole = tran1.inside
   let delays = tran1.pairs
-  destroy all
   let first_pair = delays[0]
   let second_pair = delays[1]
   let third_pair = delays[2]
   let delay = third_pair
 
-  * the bias and the starved rails settle over a few cycles, so the delay is extrapolated geometrically
+  * the starved rails settle over a few periods after a step, so the delay is extrapolated geometrically
   let change = delay - second_pair
   let before = second_pair - first_pair
   if abs(before) > 10e-15
@@ -184,6 +264,17 @@ while stage < 6
   let frequency = 1e-9/period
   echo lineread $&stage $&frequency $&band $&level $&swings $&first_pair $&second_pair $&third_pair
 
+  * a pair cut by the next level is longer than T - 25 ps less ref's delay, so it reads late in the search
+  if whole = 0
+    if stage = 2
+      let swings = 0
+    else
+      echo lineerror band $&band at $&level V reads longer than a level allows
+      let failed = 1
+      break
+    end
+  end
+
   * next read
   let early = 0
   if swings = 1
@@ -193,6 +284,9 @@ while stage < 6
   end
   let next = stage
   if stage = 5
+    setplot tran1
+    wrdata lock_point.txt v(xl.ref) v(xl.refb) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.vbn) v(xl.vbp)
+    setplot const
     let next = 6
   end
   if stage = 4
@@ -257,6 +351,11 @@ while stage < 6
     let next = 2
   end
   if stage = 0
+    if swings = 0
+      echo lineerror band $&band does not swing at $&level V at 3 GHz
+      let failed = 1
+      break
+    end
     let index = index + 1
     if index > 15
       let next = 1
@@ -274,6 +373,8 @@ end
 if failed = 0
   echo linelock $&searched $&level $&slope
 end
-rusage time
+
+* rusage gives wall-clock times in this ngspice, so the process's CPU time is read from /proc
+shell python3 $ROOT/benches/cpu.py
 .endc
 .end

@@ -79,7 +79,10 @@ def parse_log(text):
 
 
 def analysis_seconds(text):
-    """CPU seconds of ngspice's analyses, the sum of every time printed, since a reset clears it."""
+    """Seconds of ngspice's analyses, the sum of every time printed, since a reset clears it.
+
+    This ngspice prints wall-clock time there, so the line deck takes its CPU time from /proc.
+    """
     found = re.findall(r"Total analysis time \(seconds\) = (" + NUMBER + ")", text)
     if not found:
         raise WaveError("no analysis time in the log")
@@ -217,7 +220,6 @@ def main():
         figures = line_figures(reads, lock, vdd)
         figures.update(tap_figures(read_wrdata(folder / "lock_point.txt"), vdd, 1 / (FAST_GHZ * 1e9)))
         figures["reads"] = len(reads)
-        figures["cpu_min"] = analysis_seconds(log) / 60
     except (OSError, WaveError) as error:
         raise SystemExit(f"line_post: {error}")
     for name, value in figures.items():

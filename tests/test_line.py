@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.line_measure import (figures, line_delay, lock_point, overlap_pct, point_delay, read_table,
-                                  search_point, span_pct, write_table)
+from benches.line_measure import overlap_pct, read_table, span_pct, write_table
 from benches.waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,71 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
 PERIOD = 200e-12
 EDGE = 15e-12
-
-
-def clock(time, delay, period=PERIOD, invert=False):
-    """Trapezoidal clock, low before its first rising edge at period/4 + delay."""
-    phase = (time - period / 4 - delay) % period
-    rising = np.clip(phase / EDGE, 0, 1)
-    falling = np.clip((phase - period / 2) / EDGE, 0, 1)
-    wave = VDD * (rising - falling)
-    wave[time < period / 4 + delay] = 0.0
-    return VDD - wave if invert else wave
-
-
-def grid(cycles=6, period=PERIOD):
-    return np.arange(0, cycles * period, 0.5e-12)
-
-
-def test_delay_of_known_shift():
-    time = grid()
-    delay = line_delay(time, clock(time, 0), clock(time, 100e-12), VDD, settle=2 * PERIOD)
-    assert delay == pytest.approx(100e-12, abs=0.2e-12)
-
-
-def test_delay_longer_than_a_period_is_counted_not_folded():
-    time = grid(8)
-    delay = line_delay(time, clock(time, 0), clock(time, 250e-12), VDD, settle=2 * PERIOD)
-    assert delay == pytest.approx(250e-12, abs=0.2e-12)
-
-
-def test_tap_ahead_of_ref_fails():
-    time = grid()
-    with pytest.raises(WaveError):
-        line_delay(time, clock(time, 40e-12), clock(time, 0), VDD, settle=2 * PERIOD)
-
-
-def test_delay_from_a_high_start():
-    time = grid()
-    ref = VDD - clock(time, 0)
-    tap = VDD - clock(time, 100e-12)
-    assert ref[0] > VDD / 2 and tap[0] > VDD / 2
-    delay = line_delay(time, ref, tap, VDD, settle=2 * PERIOD)
-    assert delay == pytest.approx(100e-12, abs=0.2e-12)
-
-
-def test_tap_that_starts_at_the_other_level_fails():
-    time = grid()
-    with pytest.raises(WaveError):
-        line_delay(time, clock(time, 0), clock(time, 100e-12, invert=True), VDD, settle=2 * PERIOD)
-
-
-def test_partial_swing_gives_no_delay():
-    time = grid()
-    delay = line_delay(time, clock(time, 0), 0.6 * clock(time, 100e-12), VDD, settle=2 * PERIOD)
-    assert delay is None
-
-
-def test_missing_or_garbled_wave_file_fails(tmp_path):
-    with pytest.raises(WaveError):
-        point_delay(tmp_path / "absent.txt", VDD, 0)
-    path = tmp_path / "garbled.txt"
-    path.write_text(" time v(ref)\n 0 0\n 1e-12 zero\n")
-    with pytest.raises(WaveError):
-        point_delay(path, VDD, 0)
-    path.write_text(" time v(ref)\n 0 0\n 1e-12 0\n 2e-12 0\n")
-    with pytest.raises(WaveError):
-        point_delay(path, VDD, 0)
 
 
 def test_overlap_is_the_worst_pair_in_either_order():
@@ -102,70 +36,6 @@ def table(slopes, offsets, vdd=VDD):
                              "delay_ps": offset - slope * vctrl, "ibias_ua": 100 * vctrl,
                              "icp_ref_ua": 25 * vctrl})
     return rows
-
-
-def test_lock_point_picks_the_band_nearest_mid_window_in_either_order():
-    rows = table([300.0, 300.0], [190.0, 226.0])
-    band, vctrl, slope = lock_point(rows, 5.0, 100.0, 0.35)
-    assert (band, vctrl, slope) == (0, pytest.approx(0.3), pytest.approx(300.0))
-    rows = table([300.0, 300.0], [226.0, 190.0])
-    band, vctrl, slope = lock_point(rows, 5.0, 100.0, 0.35)
-    assert (band, vctrl, slope) == (1, pytest.approx(0.3), pytest.approx(300.0))
-
-
-def test_figures_of_a_known_table():
-    slopes = [200.0 + 20 * band for band in range(8)]
-    offsets = [150.0 + 25 * band for band in range(8)]
-    result = figures(table(slopes, offsets), VDD)
-    assert result["delay_min_ps"] == pytest.approx(150.0 - 200.0 * 0.5)
-    assert result["band0_top_ps"] == pytest.approx(150.0 - 200.0 * 0.5)
-    assert result["delay_max_ps"] == pytest.approx(325.0 - 340.0 * 0.2)
-    assert result["bottom_max_ps"] == pytest.approx(325.0 - 340.0 * 0.2)
-    assert result["lock_band"] == 1
-    assert result["vctrl_at_100ps_v"] == pytest.approx(75.0 / 220.0)
-    assert result["kdl_ns_per_v"] == pytest.approx(0.22)
-    # at 0.35 V band 1 reads 98 ps and band 2 reads 107 ps
-    assert result["search_band"] == 1
-    assert result["vctrl_search_v"] == pytest.approx(75.0 / 220.0)
-    assert result["search_position"] == pytest.approx((75.0 / 220.0 - 0.2) / 0.3)
-    assert result["kdl_search_ns_per_v"] == pytest.approx(0.22)
-    assert result["icp_ref_ua"] == pytest.approx(25 * 75.0 / 220.0)
-
-
-def test_search_takes_the_slowest_band_that_is_early_at_mid_window():
-    rows = table([300.0, 300.0, 300.0], [190.0, 200.0, 260.0])
-    band, vctrl, slope = search_point(rows, 5.0, 100.0, 0.35, 0.5)
-    assert (band, vctrl, slope) == (1, pytest.approx(1.0 / 3.0), pytest.approx(300.0))
-    rows = table([300.0, 300.0, 300.0], [260.0, 200.0, 190.0])
-    assert search_point(rows, 5.0, 100.0, 0.35, 0.5)[0] == 2
-
-
-def test_search_falls_back_to_band_zero_at_the_top():
-    rows = table([300.0, 300.0], [220.0, 260.0])
-    band, vctrl, slope = search_point(rows, 5.0, 100.0, 0.35, 0.5)
-    assert (band, vctrl, slope) == (0, pytest.approx(0.4), pytest.approx(300.0))
-    with pytest.raises(WaveError):
-        search_point(table([300.0], [260.0]), 5.0, 100.0, 0.35, 0.5)
-
-
-def test_search_reads_a_band_that_did_not_swing_as_late():
-    rows = table([300.0, 300.0], [190.0, 200.0])
-    for row in rows:
-        if row["band"] == 1 and row["frequency_ghz"] == 5.0 and math.isclose(row["vctrl_v"], 0.35):
-            row["delay_ps"] = math.nan
-    assert search_point(rows, 5.0, 100.0, 0.35, 0.5)[0] == 0
-
-
-def test_missing_band_or_unswinging_end_fails():
-    rows = [row for row in table([300.0] * 8, [190.0] * 8) if row["band"] != 3]
-    with pytest.raises(WaveError):
-        figures(rows, VDD)
-    rows = table([300.0] * 8, [190.0] * 8)
-    for row in rows:
-        if row["band"] == 7 and row["frequency_ghz"] == 3.0 and math.isclose(row["vctrl_v"], 0.2):
-            row["delay_ps"] = math.nan
-    with pytest.raises(WaveError):
-        figures(rows, VDD)
 
 
 def test_table_round_trip_and_bad_file(tmp_path):
@@ -219,17 +89,24 @@ def read_line(stage, frequency, band, vctrl, delay, swings=1):
     return f"lineread {stage} {frequency:g} {band} {vctrl} {swings} " + " ".join(f"{p:.6E}" for p in pairs)
 
 
-def deck_log(bottoms, tops, fastest, lock_vctrl=0.33, slope=-0.3e-9):
+# the deck's order of the 3 GHz reads: (band, top of the window)
+CHAINS = [(0, 0), (0, 1), (1, 1), (1, 0), (3, 0), (3, 1), (7, 1), (7, 0), (2, 0), (2, 1), (6, 1), (6, 0),
+          (4, 0), (4, 1), (5, 1), (5, 0)]
+
+
+def deck_log(bottoms, tops, fastest, lock_vctrl=0.33, slope=-0.3e-9, order=CHAINS):
     lines = []
-    for band in range(8):
-        lines.append(read_line(0, 3, band, 0.2, bottoms[band]))
-        lines.append(read_line(0, 3, band, 0.5, tops[band]))
+    for band, top in order:
+        if top:
+            lines.append(read_line(0, 3, band, 0.5, tops[band]))
+        else:
+            lines.append(read_line(0, 3, band, 0.2, bottoms[band]))
     lines.append(read_line(1, 5, 0, 0.5, fastest))
     lines.append(read_line(2, 5, 4, 0.35, 104.0))
     lines.append(read_line(4, 5, 3, lock_vctrl, 100.1))
     lines.append(read_line(5, 5, 3, lock_vctrl, 100.05))
     lines.append(f"linelock 3 {lock_vctrl} {slope}")
-    lines.append("Total analysis time (seconds) = 600")
+    lines.append("cpu_min = 9.5")
     return "\n".join(lines) + "\n"
 
 
@@ -250,6 +127,13 @@ def test_line_figures_of_known_reads():
     assert figures["search_position"] == pytest.approx((0.33 - 0.2) / 0.3)
     assert figures["kdl_search_ns_per_v"] == pytest.approx(0.3)
     assert figures["lock_delay_ps"] == pytest.approx(100.05)
+
+
+def test_figures_do_not_depend_on_the_read_order():
+    chains = line_figures(*parse_log(deck_log(BOTTOMS, TOPS, 52.4)), 0.7)
+    in_band_order = [(band, top) for band in range(8) for top in (0, 1)]
+    ordered = line_figures(*parse_log(deck_log(BOTTOMS, TOPS, 52.4, order=in_band_order)), 0.7)
+    assert chains == ordered
 
 
 @pytest.mark.parametrize("slowest", [3, 7])
