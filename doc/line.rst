@@ -89,15 +89,17 @@ Line bench
 
 The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings").
 
-The deck's control block makes every read in one ngspice session, each from its own operating point. A read runs 5 periods at 3 GHz or 7 at 5 GHz. D is the time from a rising edge of ref to the matching rising edge of ph4 at vdd/2, paired by count, on each of the last three periods, and the read's delay is the limit of those three taken as a geometric series, because the starved rails take several periods to settle (failure note "Line reads short of the settled delay"). A read whose last two periods differ by more than 0.1 ps and that does not shrink by a steady ratio fails, and so does a read where ref or ph4 stays more than 10% of vdd away from a rail over its last three periods, except in the band search, where such a band reads late.
+The control block makes every read in one ngspice session. Reads follow one another in a running transient, which a stop at every period boundary pauses, so that the deck measures each read and sets the band bits and vctrl of the next one before it resumes. The settings change 25 ps before a rising input edge. A read whose band switches a bit off starts a new transient from its own operating point instead, because the capacitor whose bit went low drags the delay for nanoseconds (failure note "Stepped line reads dragged by a band bit switched off"). At 3 GHz a read lasts 3 periods at the top of the window, 4 at its bottom after a band step and 5 after vctrl falls to the bottom. At 5 GHz a read lasts 5 periods, and so does every read that starts from an operating point.
+
+D is the time from a rising edge of ref at vdd/2 to the next rising edge of ph4, on each of the last three periods of a read, and the read's delay is the limit of those three taken as a geometric series, because the starved rails take several periods to settle (failure note "Line reads short of the settled delay"). A read whose last two periods differ by more than 0.1 ps and that does not shrink by a steady ratio fails, and so does a read where ref or ph4 stays more than 10% of vdd away from a rail over its last three periods, except in the band search, where such a band reads late. A pair whose ph4 edge comes after the next read has begun (D above T - 25 ps less the delay from the input edge to ref) reads late in the band search and fails elsewhere. After every pause the deck checks that the transient reached it, because ngspice ends an aborted transient with exit code 0 and a resume would start it again.
 
 The reads, in order:
 
-* at 3 GHz, every band at vctrl = 0.2 V and at vdd - 0.2 V (16 reads)
-* at 5 GHz, band 0 at vdd - 0.2 V
+* at 3 GHz, every band at vctrl = 0.2 V and at vdd - 0.2 V (16 reads), in three chains in which bits only switch on: bands 0, 1, 3 and 7, then 2 and 6, then 4 and 5, each band at both ends of the window before the next
+* at 5 GHz, from a new operating point, band 0 at vdd - 0.2 V
 * the band search at vdd/2, by the sequencer's rule: a binary search of three reads for the slowest band under 100 ps, then band 0 at vdd/2 if no band was early (band 0 is then taken if it is early at the window top)
 * vctrl stepped by the secant rule in the chosen band until D is within 0.2 ps of 100 ps (the first step assumes 0.3 ns/V)
-* 12 periods at that vctrl, whose waveforms give the tap figures over the last whole period
+* 2 more periods at that vctrl, whose waveforms give the tap figures over the last whole period
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +123,7 @@ The reads, in order:
    * - kdl_search_ns_per_v
      - dD/dvctrl from the last two reads of the vctrl search
    * - lock_delay_ps
-     - D of the 12-period read at the lock point
+     - D of the last read, at the lock point
    * - tap_gap0_ps ... tap_gap7_ps
      - time from the rising edge of ph[k] to that of ph[k+1] (ph7 to ph0 last), against an even grid of 25 ps
    * - tap_grid_ps
@@ -133,12 +135,12 @@ The reads, in order:
    * - vbn_ripple_mv, vbp_ripple_mv
      - peak-to-peak of vbn and vbp over the last whole period at the lock point
    * - reads, cpu_min
-     - the number of reads, and CPU minutes of ngspice's analyses (operating points and transients), which leave out its start-up of about a second
+     - the number of reads, and the user and system CPU minutes of the ngspice process, read from /proc at the end of the deck
 
 Line bench results
 ------------------
 
-The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/h_lp/line_tt, build/h_lp/line_ss and build/h_lp/line_ff. No transient of these runs aborted at the 2 ps ceiling.
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/line_runs/new_tt3, build/line_runs/new_ss3 and build/line_runs/new_ff3. No transient of these runs aborted at the 2 ps ceiling, and no read failed the settling rule.
 
 .. list-table::
    :header-rows: 1
@@ -148,211 +150,447 @@ The figures below are from transistors on the schematic netlists (0.15 fF on eve
      - ss
      - ff
    * - delay_min_ps
-     - 52.43
-     - 70.01
-     - 40.6
+     - 51.55
+     - 69.18
+     - 40.06
    * - delay_max_ps
-     - 243.4
-     - 232.6
-     - 237.9
+     - 213.5
+     - 205.1
+     - 207.4
    * - overlap_pct
-     - 91.55
-     - 88.88
-     - 91.05
+     - 89.5
+     - 86.43
+     - 88.63
    * - span_min_pct
-     - 41.01
-     - 30.52
-     - 44.66
+     - 34.94
+     - 25.57
+     - 37.33
+   * - band0_top_ps
+     - 51.55
+     - 69.18
+     - 40.06
    * - bottom_max_ps
-     - 243.4
-     - 232.6
-     - 237.9
+     - 213.5
+     - 205.1
+     - 207.4
    * - search_band
+     - 3
      - 2
-     - 1
-     - 4
+     - 5
    * - vctrl_search_v
-     - 0.3289
-     - 0.3227
-     - 0.3595
+     - 0.3253
+     - 0.3313
+     - 0.3514
    * - search_position
-     - 0.4297
-     - 0.4631
-     - 0.4761
+     - 0.4175
+     - 0.4954
+     - 0.4518
    * - kdl_search_ns_per_v
-     - 0.3618
-     - 0.2771
-     - 0.3296
+     - 0.384
+     - 0.2294
+     - 0.3853
    * - lock_delay_ps
-     - 99.86
-     - 99.98
-     - 99.94
+     - 99.85
+     - 99.9
+     - 99.9
    * - tap_gap0_ps
-     - 25.63
-     - 24.22
-     - 26.74
+     - 25.12
+     - 24.06
+     - 26.06
    * - tap_gap1_ps
-     - 23.52
-     - 25.89
-     - 21.86
+     - 26.43
+     - 28.02
+     - 25.46
    * - tap_gap2_ps
-     - 27.67
-     - 25.43
-     - 29.06
+     - 23.9
+     - 22.86
+     - 24.47
    * - tap_gap3_ps
-     - 24.77
-     - 26.63
-     - 23.5
+     - 26.26
+     - 27.29
+     - 25.57
    * - tap_gap4_ps
-     - 22.27
-     - 20.04
-     - 24.12
+     - 22.31
+     - 20.13
+     - 23.52
    * - tap_gap5_ps
-     - 23.63
-     - 25.5
-     - 22.29
+     - 25.65
+     - 27.38
+     - 24.71
    * - tap_gap6_ps
-     - 27.47
-     - 25.94
-     - 28.33
+     - 24.38
+     - 23.18
+     - 24.93
    * - tap_gap7_ps
-     - 25.04
-     - 26.35
-     - 24.09
+     - 25.95
+     - 27.08
+     - 25.27
    * - tap_grid_ps
-     - 2.446
-     - 2.72
-     - 2.792
+     - 1.511
+     - 2.436
+     - 0.9728
    * - stage1_rise_ps
-     - 23.77
-     - 21.92
-     - 25.45
+     - 23.59
+     - 22
+     - 24.68
    * - stage1_fall_ps
-     - 20.18
-     - 22.83
-     - 18.33
+     - 26.57
+     - 28.48
+     - 25.29
    * - stage2_rise_ps
-     - 23.57
-     - 25.69
-     - 22.07
+     - 26.04
+     - 27.7
+     - 25.09
    * - stage2_fall_ps
-     - 27.18
-     - 24.91
-     - 29.25
+     - 23.79
+     - 22.41
+     - 24.63
    * - stage3_rise_ps
-     - 27.57
-     - 25.69
-     - 28.7
+     - 24.14
+     - 23.02
+     - 24.7
    * - stage3_fall_ps
-     - 24.34
-     - 26.21
-     - 22.66
+     - 25.84
+     - 27.09
+     - 25.05
    * - stage4_rise_ps
-     - 24.9
-     - 26.49
-     - 23.8
+     - 26.1
+     - 27.19
+     - 25.42
    * - stage4_fall_ps
-     - 26.89
-     - 25.72
-     - 27.54
+     - 24.57
+     - 23.79
+     - 24.99
    * - pair0_skew_ps
-     - 1.497
-     - -0.6701
-     - 4.091
+     - -1.134
+     - -2.44
+     - 0.9633
    * - pair1_skew_ps
-     - -1.117
-     - 0.1425
-     - -1.177
+     - 1.163
+     - 2.387
+     - 1.748
    * - pair2_skew_ps
-     - 2.844
-     - -0.9896
-     - 7.026
+     - -1.73
+     - -3.372
+     - 0.6419
    * - pair3_skew_ps
-     - -0.521
-     - 0.1791
-     - 0.2668
+     - 0.5045
+     - 1.075
+     - 1.511
    * - vbn_ripple_mv
-     - 10.74
-     - 8.967
-     - 15.56
+     - 3.093
+     - 2.909
+     - 3.56
    * - vbp_ripple_mv
-     - 12.35
-     - 9.891
-     - 14.61
+     - 2.208
+     - 3.002
+     - 1.924
    * - reads
      - 23
+     - 22
      - 23
-     - 23
-   * - cpu_min
-     - 15.25
-     - 23.89
-     - 16.64
 
 Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%, and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position.
 
-Settled, the slow end of each band at 3 GHz lies 2 to 8 ps above the reads 4.75 periods into a run, and at tt band 3 reads about 1.6 ps late at vdd/2, so the search takes band 2 at tt. At ss and ff it takes the same band as before, at a vctrl within 0.3 mV of the former 16-period reads of the interp bench.
+At tt and ss the tap gaps alternate. A gap that follows an odd tap is 25.7 to 26.4 ps at tt and 27.1 to 28.0 ps at ss, and one that follows an even tap is 22.3 to 25.1 ps and 20.1 to 24.1 ps, because each stage's rising and falling delays differ by up to 3.0 ps at tt and 6.5 ps at ss. At ff they differ by 0.6 ps at most, the gaps lie within 23.5 to 26.1 ps and no rising edge is more than 0.97 ps off an even grid. vbn and vbp ripple by 1.9 to 3.6 mV peak to peak at the lock point.
 
-The widest tap gaps follow the third stage, whose rising delay is 27.6 ps at tt and 28.7 ps at ff, and at ss the gap from ph4 to ph5 is 20.0 ps. The even pairs' complements fall 1.5 and 2.8 ps after their taps rise at tt and 4.1 and 7.0 ps at ff, against at most 1.2 ps for the odd pairs and for every pair at ss, because each stage's rising and falling delays differ by up to 7 ps at ff. vbn and vbp ripple by 9 to 16 mV peak to peak at the lock point.
+The bench takes 9.6, 11.4 and 9.7 CPU minutes at tt, ss and ff against its share of 4 (table in the next section). The 16 band ends at 3 GHz are 63 periods (21 ns) of the loaded line in three transients, and the reads at 5 GHz are 27 to 32 periods (5.4 to 6.4 ns) in two or three transients, each transient from an operating point. Every read needs at least three periods, so the share would need the loaded line to cost about half as much a nanosecond, which neither a larger step ceiling nor a looser ``reltol`` gave (failure note "Product deck aborts at 3 and 4 ps step ceilings").
 
-The bench takes 15 to 24 CPU minutes a corner against a share of 4, in 22 reads of 1.6 to 1.9 ns of the loaded line and one of 2.6 ns, each from its own operating point (about 8 s of CPU at tt). The 16 reads at 3 GHz take about two thirds of it. Reads must run until the starved rails settle, so a shorter read would need a preset of the rails that only a settled run can give.
-
-Comparison with the whole-product deck
+Stepped deck against the per-read deck
 --------------------------------------
 
-The former bench ran the same cells as the present deck (the whole product less the divider, detector, pump and filter), with 72 points, each read 3.75 periods into its run at 5 GHz and 4.75 at 3 GHz. The present deck gives the same delays when it is read at the same period: the table compares the former figures (section Results of the Lulvane overview, from the CI run of commit a60a6b8) with the same figures computed from the second of the present deck's three 3 GHz periods, which is period 4, the one that the former bench read. Band 0 at the top settles within 0.01 ps, so its settled read is compared. The stated tolerance is 1 ps.
+The deck before this one (commit 4cb9f9e) ran every read from its own operating point, 5 periods at 3 GHz and 7 at 5 GHz, and its lock read for 12 periods, with the same read rule and the same search. Both decks were run once at each corner on the same netlists. The per-read deck ran in build/line_runs/old_tt, old_ss and old_ff, the last from a copy of the configuration (build/line_runs/old.toml) that names the per-read deck and its post script. The stepped deck's runs are those of the results above.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, former
-     - tt, present
-     - ss, former
-     - ss, present
-     - ff, former
-     - ff, present
+     - tt, per read
+     - tt, stepped
+     - ss, per read
+     - ss, stepped
+     - ff, per read
+     - ff, stepped
    * - delay_min_ps
-     - 52.32
-     - 52.43
-     - 69.74
-     - 70.01
-     - 40.57
-     - 40.60
+     - 51.6
+     - 51.55
+     - 69.15
+     - 69.18
+     - 40.07
+     - 40.06
    * - delay_max_ps
-     - 236.2
-     - 236.23
-     - 224.8
-     - 224.80
-     - 232
-     - 231.99
+     - 213.9
+     - 213.5
+     - 205.4
+     - 205.1
+     - 207.8
+     - 207.4
    * - overlap_pct
-     - 91.3
-     - 91.28
-     - 88.4
-     - 88.40
-     - 90.8
-     - 90.84
+     - 89.46
+     - 89.5
+     - 86.43
+     - 86.43
+     - 88.56
+     - 88.63
    * - span_min_pct
-     - 39.8
-     - 39.77
-     - 29
-     - 28.99
-     - 44.1
-     - 44.10
+     - 34.96
+     - 34.94
+     - 25.58
+     - 25.57
+     - 37.36
+     - 37.33
+   * - band0_top_ps
+     - 51.6
+     - 51.55
+     - 69.15
+     - 69.18
+     - 40.07
+     - 40.06
    * - bottom_max_ps
-     - 236.2
-     - 236.23
-     - 224.8
-     - 224.80
-     - 232
-     - 231.99
+     - 213.9
+     - 213.5
+     - 205.4
+     - 205.1
+     - 207.8
+     - 207.4
+   * - search_band
+     - 3
+     - 3
+     - 2
+     - 2
+     - 5
+     - 5
+   * - vctrl_search_v
+     - 0.3254
+     - 0.3253
+     - 0.3312
+     - 0.3313
+     - 0.3514
+     - 0.3514
+   * - search_position
+     - 0.4179
+     - 0.4175
+     - 0.4953
+     - 0.4954
+     - 0.452
+     - 0.4518
+   * - kdl_search_ns_per_v
+     - 0.3771
+     - 0.384
+     - 0.2239
+     - 0.2294
+     - 0.3683
+     - 0.3853
+   * - lock_delay_ps
+     - 99.86
+     - 99.85
+     - 99.89
+     - 99.9
+     - 99.91
+     - 99.9
+   * - tap_gap0_ps
+     - 25.36
+     - 25.12
+     - 23.91
+     - 24.06
+     - 26.2
+     - 26.06
+   * - tap_gap1_ps
+     - 26.37
+     - 26.43
+     - 28.08
+     - 28.02
+     - 25.43
+     - 25.46
+   * - tap_gap2_ps
+     - 23.94
+     - 23.9
+     - 22.83
+     - 22.86
+     - 24.49
+     - 24.47
+   * - tap_gap3_ps
+     - 26.21
+     - 26.26
+     - 27.33
+     - 27.29
+     - 25.54
+     - 25.57
+   * - tap_gap4_ps
+     - 22.21
+     - 22.31
+     - 20.19
+     - 20.13
+     - 23.46
+     - 23.52
+   * - tap_gap5_ps
+     - 25.59
+     - 25.65
+     - 27.4
+     - 27.38
+     - 24.69
+     - 24.71
+   * - tap_gap6_ps
+     - 24.41
+     - 24.38
+     - 23.18
+     - 23.18
+     - 24.93
+     - 24.93
+   * - tap_gap7_ps
+     - 25.91
+     - 25.95
+     - 27.09
+     - 27.08
+     - 25.25
+     - 25.27
+   * - tap_grid_ps
+     - 1.564
+     - 1.511
+     - 2.412
+     - 2.436
+     - 1.003
+     - 0.9728
+   * - stage1_rise_ps
+     - 23.65
+     - 23.59
+     - 21.96
+     - 22
+     - 24.71
+     - 24.68
+   * - stage1_fall_ps
+     - 26.48
+     - 26.57
+     - 28.52
+     - 28.48
+     - 25.25
+     - 25.29
+   * - stage2_rise_ps
+     - 25.98
+     - 26.04
+     - 27.74
+     - 27.7
+     - 25.06
+     - 25.09
+   * - stage2_fall_ps
+     - 23.84
+     - 23.79
+     - 22.39
+     - 22.41
+     - 24.65
+     - 24.63
+   * - stage3_rise_ps
+     - 24.17
+     - 24.14
+     - 23
+     - 23.02
+     - 24.71
+     - 24.7
+   * - stage3_fall_ps
+     - 25.78
+     - 25.84
+     - 27.12
+     - 27.09
+     - 25.02
+     - 25.05
+   * - stage4_rise_ps
+     - 26.06
+     - 26.1
+     - 27.21
+     - 27.19
+     - 25.4
+     - 25.42
+   * - stage4_fall_ps
+     - 24.59
+     - 24.57
+     - 23.77
+     - 23.79
+     - 25
+     - 24.99
+   * - pair0_skew_ps
+     - -1.112
+     - -1.134
+     - -2.439
+     - -2.44
+     - 0.975
+     - 0.9633
+   * - pair1_skew_ps
+     - 1.092
+     - 1.163
+     - 2.438
+     - 2.387
+     - 1.71
+     - 1.748
+   * - pair2_skew_ps
+     - -1.67
+     - -1.73
+     - -3.424
+     - -3.372
+     - 0.6723
+     - 0.6419
+   * - pair3_skew_ps
+     - 0.4652
+     - 0.5045
+     - 1.101
+     - 1.075
+     - 1.491
+     - 1.511
+   * - vbn_ripple_mv
+     - 3.18
+     - 3.093
+     - 2.936
+     - 2.909
+     - 3.609
+     - 3.56
+   * - vbp_ripple_mv
+     - 2.351
+     - 2.208
+     - 2.968
+     - 3.002
+     - 2.008
+     - 1.924
+   * - reads
+     - 23
+     - 23
+     - 22
+     - 22
+     - 23
+     - 23
 
-Every figure lies within 0.27 ps or 0.04 percentage points of the former one, and at tt every one of the 16 band ends at 3 GHz lies within 0.27 ps of the former bench's delay table below.
+Every line delay of the stepped deck lies within 0.38 ps of the per-read deck's, over the 16 band ends at 3 GHz, band 0 at the top of the window and the search reads at 5 GHz. The largest difference is 0.37, 0.23 and 0.38 ps at tt, ss and ff, each at the bottom of band 7, which is read after vctrl falls from the top. Both decks chose the same band at every corner, with vctrl within 0.1 mV, and the tap figures agree within 0.24 ps. kdl_search_ns_per_v differs by 1.8% at tt, 2.5% at ss and 4.6% at ff, because it is the slope between the last two reads of the vctrl search, which start from slightly different delays.
+
+At ff the per-read deck's read of band 4 at vdd/2 (5 GHz) found no operating point ("Transient op failed, timestep too small"), so signoff voided that run. Its figures above were computed by running its post script by hand on the run's log (post_by_hand.log in its run folder). That deck also took the failed read as early with a delay of 0, because a failed measure keeps its old value, and reached band 5 through it (failure note "Per-read line deck misreads a failed operating point"). The stepped deck reads band 4 there at 85.9 ps in its running transient and takes the same band.
+
+.. list-table:: CPU minutes
+   :header-rows: 1
+
+   * - Deck
+     - tt
+     - ss
+     - ff
+   * - per read, printed cpu_min
+     - 15.76
+     - 25.14
+     - 17.07
+   * - per read, user and system time of signoff sim
+     - 15.53
+     - 23.54
+     - 15.92
+   * - stepped, printed cpu_min
+     - 9.60
+     - 11.40
+     - 9.68
+   * - stepped, user and system time of signoff sim
+     - 9.66
+     - 11.47
+     - 9.74
+
+The per-read deck printed the sum of ngspice's analysis times, which is wall-clock time in this ngspice (failure note "rusage gives wall-clock time"), and the stepped deck prints the user and system time of its ngspice process. The run at ss used the post script of the stepped deck, which no longer prints that sum, so its figure was summed from the run's log, and the figure at ff comes from the post script run by hand. The time of ``signoff sim`` includes signoff's own start and the post script, under 0.1 CPU minutes.
 
 Former bench's delay at tt
 --------------------------
 
-From the former bench's tt run, each point read 3.75 periods into its run at 5 GHz and 4.75 at 3 GHz (ps, transistors). A dash marks a point where the taps did not swing fully. ``scripts/plot_tuning.py`` plots such a table, which the model bench's sweep (``benches/line.py``) still writes, and ``doc/plots/tuning_tt.png`` was made from this run.
+From the former bench's tt run, each point read 3.75 periods into its run at 5 GHz and 4.75 at 3 GHz (ps, transistors). A dash marks a point where the taps did not swing fully. ``scripts/plot_tuning.py`` plots such a table, and ``doc/plots/tuning_tt.png`` was made from this run. No bench of the present revision writes the table.
 
 .. list-table::
    :header-rows: 1

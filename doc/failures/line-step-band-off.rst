@@ -12,3 +12,5 @@ Fix
 ---
 
 A read whose band switches a bit off now starts a transient of its own from its operating point. The 3 GHz band ends are read in three chains in which bits only switch on (bands 0, 1, 3 and 7, then 2 and 6, then 4 and 5), each band at both ends of the window before the next band, and the 5 GHz reads continue the running transient unless the band search or the vctrl search switches a bit off.
+
+With the chains, every band end at 3 GHz and every 5 GHz read lies within 0.38 ps of the same read from its own operating point at tt, ss and ff (runs build/line_runs/new_tt3, new_ss3 and new_ff3 against old_tt, old_ss and old_ff).
