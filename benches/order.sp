@@ -75,9 +75,9 @@ cwirelong5 long5_logic 0 {0.15f*wire_scale}
 cwirelong6 long6_logic 0 {0.15f*wire_scale}
 cwirelong7 long7_logic 0 {0.15f*wire_scale}
 
-* The receiver and the line find no operating point together unless the receiver's outputs are held.
-* They are held high and the input falls first, so the taps start at the levels they hold while ref is high.
-* The divider starts all low, one of the states that its own bench reaches.
+* the receiver and the line find no operating point together unless the receiver's outputs are held, so
+* they are held high and the input falls first, and the taps start at the levels they hold while ref is high
+* the divider starts all low, one of the states that its own bench reaches
 .ic v(xl.ck)={vdd} v(xl.ckb)=0
 .ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.x1)=0 v(xdiv.x2)=0 v(xdiv.x3)=0 v(xdiv.y1)=0 v(xdiv.y2)=0 v(xdiv.y3)=0
 .nodeset v(xl.ref)={vdd} v(xl.ph1)={vdd} v(xl.ph2)={vdd} v(xl.ph3)={vdd} v(xl.ph4)={vdd}
@@ -137,9 +137,10 @@ let periods[27] = 10e-12
 let periods[28] = -10e-12
 let periods[29] = 10e-12
 let periods[30] = -10e-12
-compose sweep_order values 7 0 6 1 5 2 4 3
-let sweep_step = 0.65e-12
-let sweep_low = 0.8e-12
+* the window edges lie 1.3 to 1.4 times the window delay from ref, so the sweep spans 1.15 to 1.55 times it
+compose sweep_order values 9 0 8 1 7 2 6 3 5 4
+let sweep_low = 1.15
+let sweep_step = 0.4/9
 
 let probe_cycles = 6
 let lock_cycles = 21
@@ -195,9 +196,9 @@ while stage < 5
     end
     let ahead = start - 6
     let k = 0
-    while k < 16
+    while k < 20
       let pair = floor(k/2)
-      let magnitude = wdelay + sweep_low + sweep_step*sweep_order[pair]
+      let magnitude = wdelay*(sweep_low + sweep_step*sweep_order[pair])
       let sign = 1 - 2*(k - 2*floor(k/2))
       let cycle = 4 + k
       if k > ahead - 1
@@ -207,7 +208,7 @@ while stage < 5
       let role[cycle] = 1
       let k = k + 1
     end
-    let main_end = start + 32 + 16 - ahead
+    let main_end = start + 32 + 20 - ahead
     let runs = main_end + 1
     let k = 1
     while k < runs

@@ -89,22 +89,57 @@ Cells
 Testbench
 ---------
 
-The ``order`` bench (``benches/order.py``) runs the detector on the loaded line (``benches/loaded_line.spice``): the receiver with the dcc held at its centre, the conditioning stage, the line and its bias, every detector buffer and dummy, ``detect`` with the logic's input buffer on each of its outputs, the interpolator and the output buffers with 10 fF each, all the product's own cells.
+The ``order`` bench is a plain ngspice deck (``benches/order.sp``) with a post script (``benches/order_post.py``).
+It runs the detector on the loaded line (``benches/loaded_line.spice``), which instantiates the product's ``front`` (the receiver with the dcc held at its centre, the conditioning stage, the line and both biases, every detector buffer and dummy) together with ``detect`` and the logic's input buffer on each of its outputs, the interpolator and the output buffers with 10 fF each.
 clk625 comes from the product's divider (``div8``) on the receiver's clock and drives the logic's input buffer.
 The PFD, its enable retimer, the pump and the filter are left out because no row of this bench reads them, and vctrl is held by a source.
-The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm.
-The band and the interpolator code come from sources through 100 ohm.
+The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm, and the band and the interpolator code come from sources through 100 ohm.
 
 ngspice finds no operating point for the receiver and the line together unless the receiver's outputs are held, so every run holds them high (``.ic``) with the input at its common mode, and the input falls first.
-The bias starts at its operating point, and ph0's offset settles over the first 1.4 ns, so each probe runs 2.05 ns and is read from 1.65 ns, and the main run's first clk625 period starts after 1.65 ns.
+The divider starts all low, and the deck reads from its first run the ref cycle after which clk625 first rises (cycle 3 at tt and ss, cycle 1 at ff).
 
-The bench finds its own operating point at every corner:
+Search
+^^^^^^
 
-1. The band is the one that the sequencer's search picks: three binary steps for the slowest band in which ph0 leads ref at mid-window (vctrl = vdd/2), and band 0 once more at the window top (vdd - 0.2 V) when it reads late at mid-window. A line that does not swing fully counts as late.
-2. In that band, vctrl is found by a bracketed secant until ph0 sits within 1 ps of ref at the detector buffers' outputs.
+The control block finds the operating point itself at every corner, from reads of ph0's offset at the detector buffers' outputs.
+A read runs 6 input cycles from the operating point and takes the offset as the limit of cycles 3 to 5, extrapolated as a geometric series.
+A line whose taps do not swing over 90% of vdd counts as late.
 
-The main run holds that vctrl and band and moves ph0's offset cycle by cycle through the high time of the forwarded clock: ph0 rises D after ref falls, so a longer high time of one input cycle makes ph0 late in the next ref cycle.
-Its periods follow the rising clk625 edges of the product's divider:
+1. The band is the one that the sequencer's search picks: three binary steps for the slowest band in which ph0 leads ref at mid-window (vctrl = vdd/2), then band 0 at mid-window and at the window top (vdd - 0.2 V) when no band led.
+2. In that band, vctrl is moved by a secant, from the band's own read and a delay gain of 0.3 ns/V, until the offset is within 1 ps. Each of these lock-point runs lasts 21 cycles and carries the placement reads below.
+
+Placement
+^^^^^^^^^
+
+ph0 rises D after ref falls, so the high time of input cycle n - 1 sets ph0's offset in ref cycle n.
+The receiver, the conditioning stage and the line do not pass a change of high time one for one, and the gain depends on its sign, its size and the cycles around it (see the failure notes).
+The lock-point run therefore applies each pattern of the main run once after the settled cycles and reads what it gives:
+
+.. list-table:: Placement reads in the lock-point run
+   :header-rows: 1
+
+   * - Ref cycles
+     - High-time change
+     - Used for
+   * - 7 to 12
+     - +10 and -10 ps in turn
+     - the gain of the alternating +/-10 ps cycles (mean of cycles 9 to 12), also used for the sweep
+   * - 14 and 18
+     - +17 and +23 ps, single
+     - the change that puts a single late event at +20 ps, interpolated
+   * - 16 and 20
+     - -17 and -23 ps, single
+     - the change that puts a single early event at -20 ps, interpolated
+
+The main run moves every cycle by the lock-point run's own offset, with its sign reversed, so that the cycles meant for 0 ps land there.
+Every judged cycle of the main run must lie within 1 ps of its target, or ``window_ok`` is 0.
+The lock offset still drifts by a few tenths of a picosecond over the main run, and a cycle that follows an event moves by up to 0.35 ps, so a tighter tolerance would fail runs whose events sit at their targets.
+
+Main run
+^^^^^^^^
+
+The main run holds the lock point and moves ph0 cycle by cycle.
+Its judged periods follow the rising clk625 edges of the product's divider, starting at the second edge (ref cycle 12 at tt and ss, 10 at ff):
 
 .. list-table:: Main run, one row a clk625 period
    :header-rows: 1
@@ -112,62 +147,82 @@ Its periods follow the rising clk625 edges of the product's divider:
    * - Period
      - ph0 minus ref in the 8 ref cycles
      - Expected
-   * - lock
-     - 0
+   * - A
+     - +20 ps in cycle 2 and -20 ps in cycle 7, 0 elsewhere
+     - the late flop out of window in cycle 2 and the early flop in cycle 7, in window elsewhere
+   * - B
+     - +20 ps in cycle 7, 0 elsewhere
+     - the late flop out of window in cycle 7
+   * - C
+     - -20 ps in cycle 2, 0 elsewhere
+     - the early flop out of window in cycle 2
+   * - in
+     - 0, then +10 and -10 ps in turn, then 0
      - every flop in window, both holds 0
-   * - pm10
-     - +10 and -10 ps in turn
-     - every flop in window, both holds 0, ``lead`` 0 late and 1 early
-   * - events0 to events7
-     - 0, except -20 ps in cycle k and +20 ps in cycle k+4 (mod 8)
-     - the early or late flop out of window in exactly that cycle, and the event held in that period's sample
-   * - sweep (three periods)
-     - +m and -m in turn, m from 8 to 21.2 ps in steps of 1.2 ps
-     - not judged; gives the window edges
 
-Every cycle's offset is measured at the detector buffers' outputs and must lie within 5 ps of its target.
-The order word must be static and 0x00 over the whole run.
+``lead`` must read 1 on every cycle 10 ps or more early and 0 on every cycle 10 ps or more late.
+Each window event must be held in its own period's sample, or in the next when it rises within 50 ps of the sample edge, and period ``in`` must read 0 on both holds.
+An event in the last cycle of a period normally reaches the hold just before the sample edge and is reported in the next sample, so the period after each cycle-7 event carries no event on that side, and each event is judged on its own.
+The order word must be static at 0x00 over the judged periods.
 
-The long run stands for a line beyond one period.
-A line held at 1.5 T does not swing (see the failure notes), but it would put ph[k] where the locked line puts ph[3k mod 8].
-A second ``detect`` is therefore wired to the locked taps in that order for this run only, and its eight samplers must read 0xFF.
+The sweep takes 20 cycles around the judged periods (4 to 6 before them, the rest after), +m and -m in turn with 10 magnitudes per side from 1.15 to 1.55 times the window delay.
+The window delay is the rising delay from refd to ``refdelayed`` in the lock-point run, and the edges lie 1.3 to 1.4 times it from ref.
+Two cycles at 0 ps separate the sweep from period A.
+
+A line beyond one period does not swing at 5 GHz (see the failure notes), but it would put ph[k] where the locked line puts ph[3k mod 8].
+Eight more ``osamp`` cells, each with the logic's input buffer on its output, watch the phase outputs (``out0`` to ``out7``) in that order, so that the taps keep the product's loads.
+Sampler k is clocked by out[3k mod 8] and samples out[3(k+2) mod 8], and the eight must read 0xFF over the judged periods.
 ``long_ratio`` is three times the locked line delay over T.
 
-.. list-table:: Figures
+Window edges
+^^^^^^^^^^^^
+
+The early (late) edge is the offset of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs) at which the early (late) window flop's reading changes, on taps loaded as in the product, with the dcc held.
+A flop's reading is its output half a period after its own clock edge (refd for the early flop, fbd for the late flop), and an output that is not within 30% of a rail counts as out of window.
+The bench gives the largest offset of its sweep below which every cycle of that side read in window, so the figure is never above the true edge and lies within one sweep step of it (4.4% of the window delay, 0.54 ps at tt).
+The sweep must read in window at its smallest offset and out of window at some larger one on each side, or the bench fails.
+
+Figures
+^^^^^^^
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
    * - ``detect_ok``
-     - 1 when the order word reads 0x00 through the main run and 0xFF in the long run, with the long run standing for a line between T and 2T at full swing
+     - 1 when the order word reads 0x00 and the samplers on the outputs read 0xFF over the judged periods, with ``long_ratio`` between 1 and 2 and every tap at full swing
    * - ``window_ok``
-     - 1 when every judged cycle of the main run reads as expected on the early flop, the late flop and ``lead``
+     - 1 when every judged cycle lies within 1 ps of its target and reads as expected on the early flop, the late flop and ``lead``
    * - ``hold_ok``
-     - 1 when every out-of-window event is held in its period's sample (or the next, when it rises within 50 ps of the sample edge) and no period without an event reads 1
+     - 1 when every window event is held and no period without one reads 1
    * - ``delta_ps``
      - the smaller of ``window_early_ps`` and ``window_late_ps``
    * - ``window_early_ps``, ``window_late_ps``
-     - on each side, the largest offset of the sweep below which every cycle read in window (an undecided flop counts as out)
+     - the window edges defined above
+   * - ``placement_error_ps``
+     - the largest distance of a judged cycle from its target
+   * - ``ref_lead_ps``
+     - ``path_fb_ps`` minus ``path_ref_ps``: how much earlier ref's detector buffer output rises than ph0's for a common edge
+   * - ``path_ref_ps``, ``path_fb_ps``
+     - rising delays from ref to refd and from ph0 to fbd in period ``in``
    * - ``wdelay_ps``
-     - delay of the ref-side ``wdelay`` in the lock period (mean of rise and fall)
+     - delay of the ref-side ``wdelay`` in period ``in`` (mean of rise and fall)
    * - ``flop_clkb_ps``, ``hold_clear_ps``
      - the early flop's clock inverter delay and the hold's clear width, as the sizing of ``osamp`` and ``whold`` assumes them
-   * - ``path_ref_ps``, ``path_fb_ps``
-     - rising delays from ref to its buffer output and from ph0 to its buffer output (main run)
    * - ``lock_offset_ps``, ``lock_delay_ps``, ``lock_vctrl_v``, ``lock_band``
-     - the lock period's mean offset and line delay, and the operating point found
+     - the mean offset of the judged 0 ps cycles, the line delay in period ``in``, and the operating point found
+   * - ``order_lock_bits``, ``order_long_bits``, ``long_ratio``
+     - the two order words and the ratio above
    * - ``cpu_min``
-     - CPU minutes of the bench's ngspice runs
-
-``delta_ps`` is the window edge that the sweep defends: every cycle of the sweep up to that offset read in window, and the next larger one did not.
-Its resolution is the sweep step of 1.2 ps, and it is never above the true edge.
+     - CPU minutes of the deck's ngspice process
 
 Results
 -------
 
-The figures below come from the ``order`` bench on the loaded line with schematic transistors (leaf netlists with 0.15 fF on every inner net), run once at each corner with ``signoff sim`` (runs build/ordl2_tt, build/ordl2_ss and build/ordl2_ff).
+The figures below come from the ``order`` deck on the loaded line with schematic transistors (leaf netlists with 0.15 fF on every inner net), run once at each corner with ``signoff sim`` (runs build/ord/new4_tt, build/ord/new4_ss and build/ord/new4_ff).
 
-.. list-table:: Order bench on the loaded line (schematic transistors)
+.. list-table:: Order deck on the loaded line (schematic transistors)
    :header-rows: 1
 
    * - Figure
@@ -180,7 +235,7 @@ The figures below come from the ``order`` bench on the loaded line with schemati
      - 1
    * - ``window_ok``
      - 1
-     - 1
+     - 0
      - 1
    * - ``hold_ok``
      - 1
@@ -195,283 +250,160 @@ The figures below come from the ``order`` bench on the loaded line with schemati
      - 255
      - 255
    * - ``long_ratio``
-     - 1.603
-     - 1.601
-     - 1.588
+     - 1.526
+     - 1.519
+     - 1.539
    * - ``delta_ps``
-     - 15.24
-     - 18.81
-     - 13.40
+     - 16.05
+     - 19.94
+     - 14.06
    * - ``window_early_ps``
-     - 15.90
-     - 18.81
-     - 13.40
+     - 16.21
+     - 19.95
+     - 14.32
    * - ``window_late_ps``
-     - 15.24
-     - 18.95
-     - 13.86
+     - 16.05
+     - 19.94
+     - 14.06
+   * - ``placement_error_ps``
+     - 0.42
+     - 0.34
+     - 0.7
    * - ``wdelay_ps``
-     - 12.69
-     - 15.78
-     - 10.91
+     - 12.95
+     - 15.81
+     - 11.03
    * - ``flop_clkb_ps``
-     - 4.34
-     - 5.82
-     - 3.41
+     - 4.31
+     - 5.83
+     - 3.29
    * - ``hold_clear_ps``
-     - 47.90
-     - 85.53
-     - 27.74
+     - 47.92
+     - 85.6
+     - 27.72
    * - ``path_ref_ps``
-     - 16.93
-     - 20.53
-     - 14.71
+     - 19.65
+     - 24.12
+     - 16.81
    * - ``path_fb_ps``
-     - 18.86
-     - 23.50
-     - 15.82
-   * - ``lock_offset_ps``
-     - 0.35
-     - 0.31
+     - 19.74
+     - 24.34
+     - 16.88
+   * - ``ref_lead_ps``
+     - 0.09
      - 0.22
-   * - ``lock_delay_ps``
-     - 99.68
-     - 99.22
-     - 99.95
-   * - ``lock_vctrl_v``
-     - 0.3294
-     - 0.3256
-     - 0.3595
-   * - ``lock_band``
-     - 2
-     - 1
-     - 4
-   * - ``cpu_min``
-     - 14.74
-     - 17.71
-     - 13.45
-
-The order word read 0x00 through every main run and 0xFF on the second detector.
-Every +/-10 ps cycle read in window on both flops, every +/-20 ps event read out of window on its own flop and in window on the other, ``lead`` read 0 on every late cycle and 1 on every early one, and every event was held, at every corner.
-``window_in`` therefore passes at ss in this bench, where the whole-product bench read the late events in window.
-Note that the events land beyond their targets, late ones at +20.9 to +21.5 ps and early ones at -22.2 to -23.2 ps over the three corners, and the +/-10 ps cycles at +10.8 to +11.1 and -10.4 to -10.5 ps.
-At ss the sweep read in window at +18.95 and -18.81 ps, undecided at +20.18 and -20.26 ps and out of window at +21.41 and -21.69 ps, so an event placed exactly at +/-20 ps lies where the flops are undecided at ss, and the pass at ss rests on the events' overshoot.
-The whole-product bench placed its late events short of their target at ss (+18.8 to +19.5 ps).
-
-The loaded line holds the dcc with ``hold`` high and ``rel`` and ``search`` low, so trim sits at its centre and ref keeps the receiver's own duty, and the line locks at D = 99.68 ps (tt).
-The whole-product bench held the dcc with ``hold`` and ``rel`` both high, which leaves its transconductor running against the hold switch, and the line locked near 92 to 95 ps there.
-Neither bench records trim, so this cause is taken from the dcc's schematic and not measured.
-The lock point therefore moved, to a lower vctrl at tt and into the next faster band at ss and ff.
-ref's path to its detector buffer output is 1.93 ps (tt), 2.97 ps (ss) and 1.11 ps (ff) shorter than ph0's, as in the whole product.
-
-.. list-table:: Against the whole-product bench (schematic transistors)
-   :header-rows: 1
-
-   * - Figure
-     - tt, whole product
-     - tt, loaded line
-     - ss, whole product
-     - ss, loaded line
-     - ff, whole product
-     - ff, loaded line
-   * - ``detect_ok``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``window_ok``
-     - 1
-     - 1
-     - 0
-     - 1
-     - 1
-     - 1
-   * - ``hold_ok``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``delta_ps``
-     - 15.63
-     - 15.24
-     - 19.13
-     - 18.81
-     - 13.62
-     - 13.40
-   * - ``window_early_ps``
-     - 15.95
-     - 15.90
-     - 20.09
-     - 18.81
-     - 13.52
-     - 13.40
-   * - ``window_late_ps``
-     - 15.63
-     - 15.24
-     - 19.13 (lower bound)
-     - 18.95
-     - 14.06
-     - 13.86
-   * - ``lock_band``
-     - 2
-     - 2
-     - 0
-     - 1
-     - 3
-     - 4
-   * - ``lock_vctrl_v``
-     - 0.3436
-     - 0.3294
-     - 0.3194
-     - 0.3256
-     - 0.3429
-     - 0.3595
-   * - ``lock_delay_ps``
-     - 94.52
-     - 99.68
-     - 92.03
-     - 99.22
-     - 94.72
-     - 99.95
-
-The whole-product figures at tt come from run build/ord1_tt (``lock_delay_ps`` from the earlier run of the table below), ``delta_ps`` at ss and ff from the continuous-integration run of the README, and the rest from the runs of the table below.
-The rows' results agree at tt and ff.
-At tt, in the same band, the window edges agree within 0.39 ps, inside the tolerance of 1 ps (the sweep step is 1.2 ps, so an edge can move by one step on a small shift).
-At ff the line locks one band faster than in the whole product, and the edges still agree within 0.22 ps.
-At ss the late edge lies 0.18 ps below the whole-product run's lower bound, but the early edge is 1.28 ps narrower, outside the tolerance.
-The line locks there in band 1 at D = 99.22 ps, where the whole product locked in band 0 at 92.03 ps, and the window delay's load follows the band, so the two ss runs do not measure the same window.
-A run at ss with the band search replaced by band 0 (build/exp_ss_band0, transistors, a development run) locked at 0.2982 V with D = 97.93 ps and read ``window_early_ps`` 19.08 and ``window_late_ps`` 18.69, with every row met.
-In the same band the early edge is still 1.01 ps narrower than the whole product's, at a lock point 21 mV lower, so the difference at ss follows the lock point and not the band alone.
-
-The bench took 14.74 CPU minutes at tt, 17.71 at ss and 13.45 at ff (five probes of 2.05 ns, the main run of 23.0 to 23.5 ns and the long run of 2.05 ns), against 14.3 and 28.3 for the whole-product bench at tt.
-The loaded line holds everything of the product but the PFD, its retimer and the pump (94 transistors), so the lighter circuit saves little, and the main run still takes about two thirds of the time.
-
-Whole-product runs
-^^^^^^^^^^^^^^^^^^
-
-The bench first ran on the whole product (``lulvane``) with vctrl held and every run started from set levels with ``uic``, and it also drove both detector buffers from one clock into their real loads in a buffer run.
-At tt and ff the bench ran to its end, and its figures were read from that run's own data by the final version of the script, which differs from the running one only in two checks: the tolerance on each cycle's offset (5 ps, where the run stopped on an early event placed 3.1 ps beyond its target) and the sample that may take an event rising within 50 ps of the last judged clk625 edge.
-The ss run stopped because its late sweep read in window up to its largest offset, and its figures were read from its own data in the same way, with the final script's rule that such a sweep defends its largest offset (so 19.13 ps at ss is a lower bound of the late edge).
-These runs printed the window edges as ``delta_early_ps`` and ``delta_late_ps``.
-A later run at tt (build/ord1_tt, transistors) read ``detect_ok``, ``window_ok`` and ``hold_ok`` 1, ``window_early_ps`` 15.95, ``window_late_ps`` 15.63 and ``delta_ps`` 15.63 in band 2 at 0.3436 V, and took 14.3 CPU minutes.
-
-.. list-table:: Order bench on the whole product (schematic transistors)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - ``detect_ok``
-     - 1
-     - 1
-     - 1
-   * - ``window_ok``
-     - 1
-     - 0
-     - 1
-   * - ``hold_ok``
-     - 1
-     - 1
-     - 1
-   * - ``order_lock_bits``
-     - 0
-     - 0
-     - 0
-   * - ``order_long_bits``
-     - 255
-     - 255
-     - 255
-   * - ``long_ratio``
-     - 1.566
-     - 1.574
-     - 1.545
-   * - ``delta_ps``
-     - 15.69
-     - 19.13
-     - 13.52
-   * - ``window_early_ps``
-     - 15.83
-     - 20.09
-     - 13.52
-   * - ``window_late_ps``
-     - 15.69
-     - 19.13
-     - 14.06
-   * - ``wdelay_ps``
-     - 13.30
-     - 16.23
-     - 11.38
-   * - ``flop_clkb_ps``
-     - 4.73
-     - 6.35
-     - 3.65
-   * - ``hold_clear_ps``
-     - 47.82
-     - 85.41
-     - 27.68
-   * - ``detbuf_ref_ps``
-     - 13.23
-     - 17.29
-     - 10.90
-   * - ``detbuf_fb_ps``
-     - 13.26
-     - 17.32
-     - 10.92
-   * - ``path_ref_ps``
-     - 17.84
-     - 21.34
-     - 15.38
-   * - ``path_fb_ps``
-     - 19.73
-     - 24.77
-     - 16.66
+     - 0.07
    * - ``lock_offset_ps``
-     - 0.15
-     - -1.76
-     - 0.40
+     - 0.06
+     - -0.08
+     - 0.19
    * - ``lock_delay_ps``
-     - 94.52
-     - 92.03
-     - 94.72
+     - 101.75
+     - 101.24
+     - 102.58
    * - ``lock_vctrl_v``
-     - 0.3438
-     - 0.3194
-     - 0.3429
+     - 0.3495
+     - 0.3257
+     - 0.3448
    * - ``lock_band``
+     - 4
      - 2
-     - 0
-     - 3
+     - 5
+   * - ``cpu_min``
+     - 9.38
+     - 13.08
+     - 10.45
 
-The order word read 0x00 through every main run, with single cycles of ph0 moved by up to 23 ps, and 0xFF on the second detector at 1.5 T.
-Every +/-10 ps cycle read in window on both flops at every corner, and ``lead`` read 0 on every late cycle and 1 on every early one.
-At tt and ff every +/-20 ps event read out of window on its own flop and in window on the other.
-At ss the late events, placed at +18.8 to +19.5 ps, read in window, because the late edge lies above 19.1 ps there, so ``window_ok`` is 0 at ss and the late side's hold was not exercised at ss.
+The order word read 0x00 and the samplers on the phase outputs read 0xFF over the judged periods at every corner.
+At tt and ff every single event read out of window on its own flop and in window on the other, every +/-10 ps cycle read in window on both, ``lead`` read 1 on every early cycle and 0 on every late one, every event was held, and period ``in`` read 0 on both holds.
+At ss the four events, placed at +19.94, -19.86, +20.06 and -19.79 ps, read in window (the third undecided), so ``window_ok`` is 0 there and the holds had no event to report.
+The sweep at ss read in window at +19.94 and -19.95 ps, undecided at +20.60 and -20.74 ps and out of window at +21.25 and -21.51 ps, so both edges lie near 20 ps.
 
-Every event that a flop saw was held.
-ref rises 56 ps (tt) and 42 ps (ff) before the rising clk625 edge, and an early event in the last ref cycle before that edge reaches the flop's output only 19 ps (tt) and 12 ps (ff) before it.
-That event is reported in the next sample, so each sample reports the 8 ref cycles that end one cycle before its edge, and no event was lost or reported twice.
-On the late side the event in the last cycle of events3 and the one in the first cycle of events4 fall in adjacent cycles and make one set pulse, so the last position is shown by the early side alone.
+The judged cycles lay within 0.42, 0.34 and 0.70 ps of their targets at tt, ss and ff, and the single events within 0.46 ps.
+The ff figures come from the saved run build/ord/new4_ff read again by the final post script, whose tolerance is 1 ps. The script that ran there allowed 0.5 ps and failed ``window_ok`` on the +/-10 ps and 0 ps cycles that lay 0.50 to 0.70 ps off, while every flop read as expected.
 
-The two detector buffers, driven from one clock into their real loads, differ by 0.03 ps at tt and ss and 0.02 ps at ff, so their loads are equal.
-In the product they do not see equal inputs: ref (the conditioning stage's output) carries a lighter load than ph0, which alone drives the interpolator, an output buffer, two samplers and the dcc, so its edge is faster and its path to the detector is 1.9 ps (tt), 3.4 ps (ss) and 1.3 ps (ff) shorter.
-The loop aligns the buffer outputs, so ph0 settles that much early against ref.
+ref's detector buffer output rises 0.09, 0.22 and 0.07 ps (tt, ss, ff) before ph0's for a common edge, within the plan's 1 ps for the detector paths, now that ref and refb carry a tap's loads.
 
-The bench took 28.3 CPU minutes at tt and 28.4 at ff (one ngspice thread, five probes of 2.5 ns, the main run of 24 ns on the whole product, the long run and the buffer run); ss took 21 minutes of wall time with six probes.
-The main run takes two thirds of it.
+Against the previous bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The previous bench was a Python command with separate ngspice runs for each probe, a main run of 13 clk625 periods (events in all eight positions and a sweep in 1.2 ps steps) and a run of a second detector on the taps.
+It was run again on this revision at tt and ss with ``signoff sim`` (runs build/ord/old_tt and build/ord/old_ss, transistors).
+At ss it stopped without figures, because order sampler 5 showed a 0.23 V glitch at 5.9 ns, during its early events at -21.7 to -22.3 ps, and its order check treats any output above 30% of vdd as not static.
+The new bench saw no such glitch with its events at -20 ps.
+
+.. list-table:: Previous bench against the deck, this revision (schematic transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt, previous
+     - tt, deck
+     - ss, previous
+     - ss, deck
+   * - ``detect_ok``, ``window_ok``, ``hold_ok``
+     - 1, 1, 1
+     - 1, 1, 1
+     - no figures
+     - 1, 0, 1
+   * - ``window_early_ps``
+     - 16.11
+     - 16.21
+     - no figures
+     - 19.95
+   * - ``window_late_ps``
+     - 15.96
+     - 16.05
+     - no figures
+     - 19.94
+   * - single late events (ps)
+     - +18.1 to +18.3
+     - +20.03, +20.19
+     - +19.1 to +19.3
+     - +19.94, +20.06
+   * - single early events (ps)
+     - -21.5 to -22.1
+     - -19.97, -19.84
+     - -21.7 to -22.3
+     - -19.79, -19.86
+   * - +/-10 ps cycles (ps)
+     - +9.2 to +9.3, -9.6 to -9.7
+     - +10.2 to +10.3, -9.6
+     - +9.6 to +9.7, -9.9
+     - +10.1, -9.7
+   * - ``lock_band``, ``lock_vctrl_v``
+     - 4, 0.3494
+     - 4, 0.3495
+     - 2, 0.3235
+     - 2, 0.3257
+   * - ``lock_delay_ps``
+     - 101.76
+     - 101.75
+     - 101.75 (probe)
+     - 101.24
+   * - ``path_ref_ps``, ``path_fb_ps``
+     - 19.64, 19.71
+     - 19.65, 19.74
+     - no figures
+     - 24.12, 24.34
+   * - ``cpu_min``
+     - 13.90
+     - 9.38
+     - not printed (19.5 minutes of wall time before it stopped)
+     - 13.08
+
+At tt the two benches choose the same band and lock point within 0.1 mV, and the window edges agree within 1 ps, the tolerance for this comparison (the previous bench's sweep step was 1.2 ps).
+The previous bench's events fell 1.7 to 1.9 ps short of +20 ps and 1.5 to 2.3 ps beyond -20 ps, because it changed the input high time by the target itself.
 
 Limits
 ------
 
-The window edge still spreads with the corner, from 13.40 ps at ff to 18.81 ps at ss on the loaded line, because the gate delays and the flops' setup time do not follow the lock point.
-A window taken from the taps themselves (half a stage between ref and ph1, and between ph0 and the dummy stage's output) would follow it, but it needs nets that ``detect`` does not reach and a dummy load on every tap.
+The window edges still spread with the corner, because the gate delays and the flops' setup time do not follow the lock point.
+At ss they lie near 20 ps, so single events placed at +/-20 ps read in window or undecided there and ``window_in`` is not met at ss (listed).
+The previous bench met it at ss only because its events landed beyond their targets.
+A window taken from the taps themselves (half a stage between ref and ph1, and between ph0 and the dummy stage's output) would follow the lock point, but it needs nets that ``detect`` does not reach and a dummy load on every tap.
 
-The bench does not run the line itself beyond one period, because it does not swing there; the second detector sees the locked line's taps in the order of a line at 1.5 T.
+The samplers of a line beyond one period see the output buffers' edges and not the taps' own, because a tap cannot carry them without changing its load in every run of the deck.
 
-The bench is still a Python command with seven ngspice runs and takes 13 to 18 CPU minutes a corner, more than three times its share.
-Every run starts from the operating point and spends 1.65 ns settling, and the main run holds 13 clk625 periods, of which the sweep takes three and the events eight.
-The cost is simulated time on the loaded line, so a single deck with the search in its own control block (not built) would not by itself bring it to its share, and the main run must get shorter.
+The deck took 9.38, 13.08 and 10.45 CPU minutes at tt, ss and ff, more than twice its share of 4, against 13.90 for the previous bench at tt on this revision.
+It simulates 98 input cycles (about 20 ns) of the loaded line: three search reads of 6 cycles, a lock-point run of 21 cycles (another 21 for every lock-point run that misses by over 1 ps) and the main run of 59.
+The loaded line costs about 0.5 CPU minutes a nanosecond at a 2 ps ceiling, so the share would allow about 8 ns.

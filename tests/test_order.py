@@ -157,11 +157,14 @@ def test_ph0_that_lags_its_buffer_path_shows_as_a_ref_lead():
 
 def test_an_event_short_of_its_target_fails_the_window_alone():
     offsets = placed()
-    offsets[14] = 19.3e-12
+    offsets[14] = 18.8e-12
     figures, failures = run_main(offsets)
     assert figures["window_ok"] == 0 and figures["hold_ok"] == 1 and figures["detect_ok"] == 1
-    assert figures["placement_error_ps"] == pytest.approx(0.7, abs=0.01)
+    assert figures["placement_error_ps"] == pytest.approx(1.2, abs=0.01)
     assert any("cycle 14" in text for text in failures)
+    offsets[14] = 19.3e-12
+    figures, failures = run_main(offsets)
+    assert figures["window_ok"] == 1 and figures["placement_error_ps"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_swapped_early_and_late_flops_fail_the_window():
