@@ -316,7 +316,7 @@ The figures below come from the ``order`` deck on the loaded line with schematic
 
 The order word read 0x00 and the samplers on the phase outputs read 0xFF over the judged periods at every corner.
 At tt and ff every single event read out of window on its own flop and in window on the other, every +/-10 ps cycle read in window on both, ``lead`` read 1 on every early cycle and 0 on every late one, every event was held, and period ``in`` read 0 on both holds.
-At ss the four events, placed at +19.94, -19.86, +20.06 and -19.79 ps, read in window (the third undecided), so ``window_ok`` is 0 there and the holds had no event to report.
+At ss the four events, placed at +19.94, -19.86, +20.06 and -19.79 ps, read in window (the third undecided), so ``window_ok`` is 0 there, while ``hold_ok`` is 1.
 The sweep at ss read in window at +19.94 and -19.95 ps, undecided at +20.60 and -20.74 ps and out of window at +21.25 and -21.51 ps, so both edges lie near 20 ps.
 
 The judged cycles lay within 0.42, 0.34 and 0.70 ps of their targets at tt, ss and ff, and the single events within 0.46 ps.
@@ -329,8 +329,8 @@ Against the previous bench
 
 The previous bench was a Python command with separate ngspice runs for each probe, a main run of 13 clk625 periods (events in all eight positions and a sweep in 1.2 ps steps) and a run of a second detector on the taps.
 It was run again on this revision at tt and ss with ``signoff sim`` (runs build/ord/old_tt and build/ord/old_ss, transistors).
-At ss it stopped without figures, because order sampler 5 showed a 0.23 V glitch at 5.9 ns, during its early events at -21.7 to -22.3 ps, and its order check treats any output above 30% of vdd as not static.
-The new bench saw no such glitch with its events at -20 ps.
+At ss it stopped without figures, because order sampler 5 showed a 0.23 V glitch at 5.9 ns, in the cycle of its first early event (-22.3 ps), and its order check treats any output above 30% of vdd as not static.
+The deck's order word stayed static over its judged periods, whose early events lie at -20 ps.
 
 .. list-table:: Previous bench against the deck, this revision (schematic transistors)
    :header-rows: 1
@@ -366,7 +366,7 @@ The new bench saw no such glitch with its events at -20 ps.
      - -21.7 to -22.3
      - -19.79, -19.86
    * - +/-10 ps cycles (ps)
-     - +9.2 to +9.3, -9.6 to -9.7
+     - +9.2 to +9.3, -9.6
      - +10.2 to +10.3, -9.6
      - +9.6 to +9.7, -9.9
      - +10.1, -9.7
@@ -392,7 +392,7 @@ The new bench saw no such glitch with its events at -20 ps.
      - 13.08
 
 At tt the two benches choose the same band and lock point within 0.1 mV, and the window edges agree within 1 ps, the tolerance for this comparison (the previous bench's sweep step was 1.2 ps).
-The previous bench's events fell 1.7 to 1.9 ps short of +20 ps and 1.5 to 2.3 ps beyond -20 ps, because it changed the input high time by the target itself.
+The previous bench's events fell 0.7 to 1.9 ps short of +20 ps and 1.5 to 2.3 ps beyond -20 ps, because it changed the input high time by the target itself.
 
 Limits
 ------

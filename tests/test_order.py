@@ -146,6 +146,15 @@ def test_a_main_run_that_reads_right_passes_and_gives_its_edges(right):
     assert figures["flop_clkb_ps"] == pytest.approx(4.0, abs=0.1)
 
 
+def test_delta_is_the_narrower_side_in_either_order():
+    offsets = placed()
+    figures, failures = run_main(offsets, reads_from(offsets, early_edge=15.2e-12, late_edge=14.0e-12))
+    assert failures == []
+    assert figures["window_early_ps"] == pytest.approx(14.7, abs=0.01)
+    assert figures["window_late_ps"] == pytest.approx(13.7, abs=0.01)
+    assert figures["delta_ps"] == pytest.approx(13.7, abs=0.01)
+
+
 def test_ph0_that_lags_its_buffer_path_shows_as_a_ref_lead():
     offsets = placed()
     columns = main_columns(offsets, reads_from(offsets))
