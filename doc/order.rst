@@ -328,7 +328,7 @@ Against the previous bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The previous bench was a Python command with separate ngspice runs for each probe, a main run of 13 clk625 periods (events in all eight positions and a sweep in 1.2 ps steps) and a run of a second detector on the taps.
-It was run again on this revision at tt and ss with ``signoff sim`` (runs build/ord/old_tt and build/ord/old_ss, transistors).
+It was run again on this revision at each corner with ``signoff sim`` (runs build/ord/old_tt, build/ord/old_ss and build/ord/old_ff, transistors).
 At ss it stopped without figures, because order sampler 5 showed a 0.23 V glitch at 5.9 ns, in the cycle of its first early event (-22.3 ps), and its order check treats any output above 30% of vdd as not static.
 The deck's order word stayed static over its judged periods, whose early events lie at -20 ps.
 
@@ -340,59 +340,82 @@ The deck's order word stayed static over its judged periods, whose early events 
      - tt, deck
      - ss, previous
      - ss, deck
+     - ff, previous
+     - ff, deck
    * - ``detect_ok``, ``window_ok``, ``hold_ok``
      - 1, 1, 1
      - 1, 1, 1
      - no figures
      - 1, 0, 1
+     - 1, 1, 1
+     - 1, 1, 1
    * - ``window_early_ps``
      - 16.11
      - 16.21
      - no figures
      - 19.95
+     - 13.49
+     - 14.32
    * - ``window_late_ps``
      - 15.96
      - 16.05
      - no figures
      - 19.94
+     - 13.26
+     - 14.06
    * - single late events (ps)
      - +18.1 to +18.3
      - +20.03, +20.19
      - +19.1 to +19.3
      - +19.94, +20.06
+     - +17.3 to +17.6
+     - +20.23, +20.46
    * - single early events (ps)
      - -21.5 to -22.1
      - -19.97, -19.84
      - -21.7 to -22.3
      - -19.79, -19.86
+     - -21.9 to -22.4
+     - -20.14, -19.94
    * - +/-10 ps cycles (ps)
      - +9.2 to +9.3, -9.6
      - +10.2 to +10.3, -9.6
      - +9.6 to +9.7, -9.9
      - +10.1, -9.7
+     - +8.9 to +9.0, -9.6
+     - +10.4 to +10.5, -9.5
    * - ``lock_band``, ``lock_vctrl_v``
      - 4, 0.3494
      - 4, 0.3495
      - 2, 0.3235
      - 2, 0.3257
+     - 5, 0.3473
+     - 5, 0.3448
    * - ``lock_delay_ps``
      - 101.76
      - 101.75
      - 101.75 (probe)
      - 101.24
+     - 101.46
+     - 102.58
    * - ``path_ref_ps``, ``path_fb_ps``
      - 19.64, 19.71
      - 19.65, 19.74
      - no figures
      - 24.12, 24.34
+     - 16.71, 16.77
+     - 16.81, 16.88
    * - ``cpu_min``
      - 13.90
      - 9.38
      - not printed (19.5 minutes of wall time before it stopped)
      - 13.08
+     - 13.99
+     - 10.45
 
-At tt the two benches choose the same band and lock point within 0.1 mV, and the window edges agree within 1 ps, the tolerance for this comparison (the previous bench's sweep step was 1.2 ps).
-The previous bench's events fell 0.7 to 1.9 ps short of +20 ps and 1.5 to 2.3 ps beyond -20 ps, because it changed the input high time by the target itself.
+At tt and ff the two benches choose the same band, and the window edges agree within 1 ps, the tolerance for this comparison (the deck's edges lie 0.09 to 0.83 ps higher, and the previous bench's sweep step was 1.2 ps).
+At ff the deck's lock point is 2.5 mV lower, because its lock-point read stopped 0.74 ps from ref, inside the 1 ps tolerance, and its main run moves the input's high time to remove that offset.
+The previous bench's events fell 0.7 to 2.7 ps short of +20 ps and 1.5 to 2.4 ps beyond -20 ps, because it changed the input high time by the target itself.
 
 Limits
 ------
@@ -404,6 +427,6 @@ A window taken from the taps themselves (half a stage between ref and ph1, and b
 
 The samplers of a line beyond one period see the output buffers' edges and not the taps' own, because a tap cannot carry them without changing its load in every run of the deck.
 
-The deck took 9.38, 13.08 and 10.45 CPU minutes at tt, ss and ff, more than twice its share of 4, against 13.90 for the previous bench at tt on this revision.
+The deck took 9.38, 13.08 and 10.45 CPU minutes at tt, ss and ff, more than twice its share of 4, against 13.90 and 13.99 for the previous bench at tt and ff on this revision.
 It simulates 98 input cycles (about 20 ns) of the loaded line: three search reads of 6 cycles, a lock-point run of 21 cycles (another 21 for every lock-point run that misses by over 1 ps) and the main run of 59.
 The loaded line costs about 0.5 CPU minutes a nanosecond at a 2 ps ceiling, so the share would allow about 8 ns.
