@@ -126,12 +126,12 @@ The code sources are written by ``benches/interp_codes.py`` into ``benches/inter
    * - line_delay_ps
      - median delay from ref to ph4 over the sweep
    * - reads, cpu_min
-     - reads made before the sweep, and CPU minutes of ngspice's analyses (operating points and transients), which leave out its start-up of about a second
+     - reads made before the sweep, and the sum of ngspice's analysis times (operating points and transients). That time is wall-clock time in this ngspice (failure note "rusage gives wall-clock times"), so on a loaded machine it reads above the CPU time
 
 Results
 ~~~~~~~
 
-The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml interp --corner CORNER -j 1`` in the run folders build/h_lp/interp_tt2, build/h_lp/interp_ss and build/h_lp/interp_ff. No transient of these runs aborted at the 2 ps ceiling.
+The figures below are from transistors on the schematic netlists of this revision (second rbias, NMOS starving current 1.5 times the PMOS current, tap loads on ref; 0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml interp --corner CORNER -j 1`` in the run folders build/interp_base_tt, build/interp_base_ss and build/interp_base_ff. No transient of these runs aborted at the 2 ps ceiling.
 
 .. list-table:: ``interp`` bench
    :header-rows: 1
@@ -141,68 +141,68 @@ The figures below are from transistors on the schematic netlists (0.15 fF on eve
      - ss
      - ff
    * - line_band
+     - 3
      - 2
-     - 1
-     - 4
+     - not run
    * - vctrl_v
-     - 0.3289
-     - 0.3227
-     - 0.3595
+     - 0.3253
+     - 0.3311
+     - not run
    * - lock_read_ps
-     - 99.97
-     - 100
-     - 100
-   * - line_delay_ps
-     - 99.78
      - 99.88
-     - 99.87
+     - 99.9
+     - not run
+   * - line_delay_ps
+     - 99.73
+     - 99.77
+     - not run
    * - inl_lsb
-     - 1.084
-     - 0.8828
-     - 1.223
+     - 0.604
+     - 0.9122
+     - not run
    * - dnl_lsb
-     - 0.5128
-     - 0.8754
-     - 0.6278
+     - 0.576
+     - 1.057
+     - not run
    * - min_step_lsb
-     - 0.4872
-     - 0.1903
-     - 0.3722
+     - 0.424
+     - 0.08634
+     - not run
    * - max_step_lsb
-     - 1.411
-     - 1.637
-     - 1.549
+     - 1.351
+     - 1.764
+     - not run
    * - max_held_step_lsb
-     - 1.411
-     - 1.637
-     - 1.549
+     - 1.351
+     - 1.764
+     - not run
    * - sweep_gap_lsb
-     - 0.6247
-     - 0.8735
-     - 0.4168
+     - 0.5519
+     - 1.034
+     - not run
    * - tap_grid_ps
-     - 1.88
-     - 2.496
-     - 2.394
+     - 1.345
+     - 2.161
+     - not run
    * - sum_edge_ps
-     - 54.04
-     - 63.23
-     - 44.85
+     - 53.01
+     - 62.4
+     - not run
    * - reads
      - 5
-     - 5
-     - 5
+     - 4
+     - not run
    * - cpu_min
-     - 21.6
-     - 25.91
-     - 24.7
+     - 21.05
+     - 23.87
+     - not run
 
-With settled reads the band search takes band 2 at tt, band 1 at ss and band 4 at ff. Band 3, which the former bench chose at tt from reads 3.75 periods into their runs, reads about 1.6 ps late at vdd/2 once settled.
+On the previous revision the search took band 2 at tt, band 1 at ss and band 4 at ff, with an INL of 1.084, 0.883 and 1.223 LSB, a smallest step of 0.487, 0.190 and 0.372 LSB and a largest step of 1.411, 1.637 and 1.549 LSB (build/h_lp/interp_tt2, interp_ss and interp_ff).
 
 Comparison with the whole-product deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The former bench ran the same circuit as the present deck, and swept the same codes at the same pace, but found its operating point from reads 3.75 periods into their runs. To compare like with like at tt, the present deck was run with its search replaced by the former bench's operating point (band 3 at 0.3542 V), and its sweep was measured by the former bench's measurement code (build/h_lp/interp_full_tt, transistors). At ss and ff the bench's own search lands within 0.3 mV of the former operating point (band 1 at 0.3227 V against 0.3225 V at ss, band 4 at 0.3595 V against 0.3592 V at ff), so its own runs are compared there. The stated tolerance is 0.1 LSB for INL. Every INL lies within 0.012 LSB of the former figure and every line delay within 0.08 ps.
+On the previous revision of the circuits, the former bench ran the same circuit as the present deck, and swept the same codes at the same pace, but found its operating point from reads 3.75 periods into their runs. To compare like with like at tt, the present deck was run with its search replaced by the former bench's operating point (band 3 at 0.3542 V), and its sweep was measured by the former bench's measurement code (build/h_lp/interp_full_tt, transistors). At ss and ff the bench's own search lands within 0.3 mV of the former operating point (band 1 at 0.3227 V against 0.3225 V at ss, band 4 at 0.3595 V against 0.3592 V at ff), so its own runs are compared there. The stated tolerance is 0.1 LSB for INL. Every INL lies within 0.012 LSB of the former figure and every line delay within 0.08 ps.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,83 @@ The former bench ran the same circuit as the present deck, and swept the same co
      - 99.95
      - 99.87
 
+Bench cost
+~~~~~~~~~~
+
+The bench printed 21.1 (tt), 23.9 (ss) and @@FFCPU@@ (ff) minutes of analysis time, against a share of 4 CPU minutes. The loaded line costs about 20 s of analysis for each nanosecond at the 2 ps ceiling (2 ns at tt took 1128 time points, 4414 iterations and 40.5 s, run e1 in build/exp), so a share of 4 CPU minutes pays for about 11 ns of it. The sweep is 54.5 ns, and the five lock reads of 7 periods about 8 ns. Reading 64 codes in both directions takes 128 periods of the line however the reads are placed, about 8.5 CPU minutes, so the share cannot be met by a deck that reads every code on the product's single pi at transistor level. Three levers were measured and none was taken.
+
+* A 4 ps ceiling aborted at 348.75 ps on the same deck ("timestep too small" at ``inp``, run e2).
+* Seven more pi instances on the taps cost 2.5 times as much for each nanosecond and slowed the line by 24.4 ps at a fixed vctrl, so the sequencer's band and the taps' bias would no longer be the product's (failure note "Interpolators sharing one line").
+* A sweep of one period a code, each code changed 160 ps ahead of its own output edge and read once, with 5-period lock reads, cut the bench to 14.0, 14.9 and 14.5 CPU minutes (process CPU time) at tt, ss and ff. Its INL agreed with the two-period sweep within 0.1 LSB at tt but not at ss, and its largest step at ss was 0.41 LSB smaller, so it would have eased the pi_max_step row by measuring less settled steps (failure note "Interpolator INL with one period a code"). Its lock reads found the same band and a vctrl within 0.04 mV of the 7-period reads at every corner.
+
+The sweep of one period a code gave the figures below (build/interp_cut160_tt, build/interp_cut160_ss and build/interp_cut160_ff, transistors, the same netlists).
+
+.. list-table:: Sweep of one period a code
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - line_band
+     - 3
+     - 2
+     - 5
+   * - vctrl_v
+     - 0.3253
+     - 0.3312
+     - 0.3514
+   * - lock_read_ps
+     - 99.88
+     - 99.91
+     - 99.94
+   * - line_delay_ps
+     - 99.73
+     - 99.77
+     - 99.8
+   * - inl_lsb
+     - 0.6808
+     - 1.077
+     - 0.7217
+   * - dnl_lsb
+     - 0.762
+     - 1.1
+     - 0.6048
+   * - min_step_lsb
+     - 0.4986
+     - 0.1436
+     - 0.4708
+   * - max_step_lsb
+     - 1.283
+     - 1.357
+     - 1.414
+   * - max_held_step_lsb
+     - 1.283
+     - 1.357
+     - 1.414
+   * - sweep_gap_lsb
+     - 0.9743
+     - 1.452
+     - 0.7079
+   * - tap_grid_ps
+     - 1.371
+     - 2.199
+     - 0.8287
+   * - sum_edge_ps
+     - 53
+     - 62.39
+     - 44.39
+   * - reads
+     - 5
+     - 4
+     - 5
+   * - cpu_min
+     - 14.025
+     - 14.851
+     - 14.57
+
+A code change kicks the summing nodes, and the first edge after it is displaced until the kick has died away. In the two-period sweep at tt the first edge of a window differed from the second by 0.92 LSB on average when it came within 50 ps of the change, 0.32 LSB at 50 to 100 ps, 0.15 LSB at 100 to 150 ps and 0.07 LSB at 150 to 200 ps (build/interp_base_tt). Beyond the kick, the pi's self-biased output stage settles with a time constant of about 4.5 periods (at code 0 after the operating point, the output edge still moved 0.13 ps a period after 16 periods), and this slow settling is what separates the up and down sweeps.
+
 Code step
 ~~~~~~~~~
 
@@ -250,7 +327,7 @@ The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A 
 
 The pi alone on inverter taps separated the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB before the attempts and an even-odd path difference of only 0.03 ps, so the mux paths are matched. With six periods a code, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB before attempt 3, and 0.76 to 0.99 LSB after it. Two periods a code leave part of each step unsettled (the up and down sweeps of a short sweep differed by 0.41 LSB at two periods and 0.24 LSB at six), and the product holds a code for 32 periods, so the bench's figure is the harsher one.
 
-On the loaded line the smallest and largest steps are 0.4872 and 1.411 LSB at tt, 0.1903 and 1.637 LSB at ss, 0.3722 and 1.549 LSB at ff. The aim of every step between 0.5 and 1.5 LSB is missed at every corner. The smallest step lies under 0.5 LSB at tt, ss and ff, and the largest above 1.5 LSB at ss and ff. A segment as wide as the widest tap gap (27.7 ps at tt, 26.6 ps at ss, 29.1 ps at ff, line bench) gives steps of 1.07 to 1.16 LSB on average, and the rest of the spread comes from the pi's weighting and from steps still settling after two periods (dnl_lsb of 0.51 to 0.88).
+On the loaded line of this revision the smallest and largest steps are 0.424 and 1.351 LSB at tt, 0.0863 and 1.764 LSB at ss, @@FFSTEPS@@ at ff. The aim of every step between 0.5 and 1.5 LSB is missed. The smallest step lies under 0.5 LSB at tt and ss@@FFMIN@@, and the largest above 1.5 LSB at ss@@FFMAX@@. The line's uneven tap gaps set most of the spread (tap_grid_ps of 1.35 to 2.2 ps), and the rest comes from the pi's weighting and from steps still settling after two periods.
 
 Not yet covered
 ~~~~~~~~~~~~~~~
@@ -259,7 +336,7 @@ Not yet covered
 * No mismatch run has been made, so the effect of unit-source mismatch (2 and 3 fins at 42 nm) on INL is not known.
 * The controls follow the testbench's timing, two periods a code, not the logic's clk625 timing of one code every 32 periods.
 * The corner crossings (slow and cold, fast and hot at low supply) have not been run.
-* The bench takes about 22 to 26 CPU minutes a corner, against a share of 4. The sweep of 129 codes after 16 periods of settling is 55 ns of the loaded line and takes most of them. Several pi instances on one line would shorten it, but each adds two 6-fin gates to every tap, about a fifth of a tap's gate load outside its band load, so the taps would no longer be the product's.
+* The bench takes 21 to 24 minutes of analysis time a corner, against a share of 4 (see Bench cost).
 
 
 Divide-by-8

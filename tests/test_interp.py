@@ -94,8 +94,11 @@ def test_worst_error_of_either_sign(sign):
     assert inl == pytest.approx(1.2 - 0.4 / CODES, abs=1e-9)
 
 
-def sweep(sequence, code_delay, glitch=None):
-    """Taps 25 ps apart, and out rising code_delay(code) after ph0 in every code window."""
+def sweep(sequence, code_delay, glitch=None, extra=None):
+    """Taps 25 ps apart, and out rising code_delay(code) after ph0 in every code window.
+
+    extra(index) adds to the delay in the window of that index.
+    """
     _, windows = control_events(sequence)
     stop = windows[-1][1] + PERIOD
     time = np.arange(0, stop, STEP)
@@ -105,9 +108,10 @@ def sweep(sequence, code_delay, glitch=None):
     for k in range(8):
         columns[f"tap{k}"] = square(time, ph0 + k * PERIOD / 8)
     rises = []
-    for start, end, code in windows:
-        for edge in ph0[(ph0 >= start - code_delay(code)) & (ph0 < end - code_delay(code))]:
-            rises.append(edge + code_delay(code))
+    for index, (start, end, code) in enumerate(windows):
+        delay = code_delay(code) + (extra(index) if extra else 0.0)
+        for edge in ph0[(ph0 >= start - delay) & (ph0 < end - delay)]:
+            rises.append(edge + delay)
     if glitch is not None:
         rises.append(glitch)
     columns["piout"] = square(time, sorted(rises), width=PERIOD / 4)
@@ -169,6 +173,20 @@ def test_measure_of_a_full_sweep():
     assert figures["min_step_lsb"] < 0.95
     assert figures["line_delay_ps"] == pytest.approx(100, abs=0.5)
     assert figures["tap_grid_ps"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_inl_is_the_worse_sweep(order):
+    def delay(code):
+        return 10e-12 + code * LSB
+
+    up_window = 1 + 20
+    down_window = CODES + 1 + (CODES - 1 - 40)
+    larger, smaller = (up_window, down_window) if order == 1 else (down_window, up_window)
+    bumps = {larger: 1.0 * LSB, smaller: 0.5 * LSB}
+    figures = measure(sweep(code_sequence(), delay, extra=lambda index: bumps.get(index, 0.0)), VDD)
+    assert figures["inl_lsb"] == pytest.approx(1.0 * (1 - 1 / CODES), abs=0.01)
+    assert figures["sweep_gap_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_summing_edge_of_a_known_ramp():
