@@ -143,59 +143,59 @@ The figures below are from transistors on the schematic netlists of this revisio
    * - line_band
      - 3
      - 2
-     - not run
+     - 5
    * - vctrl_v
      - 0.3253
      - 0.3311
-     - not run
+     - 0.3514
    * - lock_read_ps
      - 99.88
      - 99.9
-     - not run
+     - 99.94
    * - line_delay_ps
      - 99.73
      - 99.77
-     - not run
+     - 99.81
    * - inl_lsb
      - 0.604
      - 0.9122
-     - not run
+     - 0.6976
    * - dnl_lsb
      - 0.576
      - 1.057
-     - not run
+     - 0.5639
    * - min_step_lsb
      - 0.424
      - 0.08634
-     - not run
+     - 0.4361
    * - max_step_lsb
      - 1.351
      - 1.764
-     - not run
+     - 1.398
    * - max_held_step_lsb
      - 1.351
      - 1.764
-     - not run
+     - 1.398
    * - sweep_gap_lsb
      - 0.5519
      - 1.034
-     - not run
+     - 0.3988
    * - tap_grid_ps
      - 1.345
      - 2.161
-     - not run
+     - 0.8216
    * - sum_edge_ps
      - 53.01
      - 62.4
-     - not run
+     - 44.38
    * - reads
      - 5
      - 4
-     - not run
+     - 5
    * - cpu_min
      - 21.05
      - 23.87
-     - not run
+     - 23.09
 
 On the previous revision the search took band 2 at tt, band 1 at ss and band 4 at ff, with an INL of 1.084, 0.883 and 1.223 LSB, a smallest step of 0.487, 0.190 and 0.372 LSB and a largest step of 1.411, 1.637 and 1.549 LSB (build/h_lp/interp_tt2, interp_ss and interp_ff).
 
@@ -246,11 +246,11 @@ On the previous revision of the circuits, the former bench ran the same circuit 
 Bench cost
 ~~~~~~~~~~
 
-The bench printed 21.1 (tt) and 23.9 (ss) minutes of analysis time (the ff run did not finish in time), against a share of 4 CPU minutes. The loaded line costs about 20 s of analysis for each nanosecond at the 2 ps ceiling (2 ns at tt took 1128 time points, 4414 iterations and 40.5 s, run e1 in build/exp), so a share of 4 CPU minutes pays for about 11 ns of it. The sweep is 54.5 ns, and the five lock reads of 7 periods about 8 ns. Reading 64 codes in both directions takes 128 periods of the line however the reads are placed, about 8.5 CPU minutes, so the share cannot be met by a deck that reads every code on the product's single pi at transistor level. Three levers were measured and none was taken.
+The bench printed 21.1 (tt), 23.9 (ss) and 23.1 (ff) minutes of analysis time, against a share of 4 CPU minutes. The loaded line costs about 20 s of analysis for each nanosecond at the 2 ps ceiling (2 ns at tt took 1128 time points, 4414 iterations and 40.5 s, run e1 in build/exp), so a share of 4 CPU minutes pays for about 11 ns of it. The sweep is 54.5 ns, and the five lock reads of 7 periods about 8 ns. Reading 64 codes in both directions takes 128 periods of the line however the reads are placed, about 8.5 CPU minutes, so the share cannot be met by a deck that reads every code on the product's single pi at transistor level. Three levers were measured and none was taken.
 
 * A 4 ps ceiling aborted at 348.75 ps on the same deck ("timestep too small" at ``inp``, run e2).
 * Seven more pi instances on the taps cost 2.5 times as much for each nanosecond and slowed the line by 24.4 ps at a fixed vctrl, so the sequencer's band and the taps' bias would no longer be the product's (failure note "Interpolators sharing one line").
-* A sweep of one period a code, each code changed 160 ps ahead of its own output edge and read once, with 5-period lock reads, cut the bench to 14.0, 14.9 and 14.5 CPU minutes (process CPU time) at tt, ss and ff. Its INL agreed with the two-period sweep within 0.1 LSB at tt but not at ss, and its largest step at ss was 0.41 LSB smaller, so it would have eased the pi_max_step row by measuring less settled steps (failure note "Interpolator INL with one period a code"). Its lock reads found the same band and a vctrl within 0.04 mV of the 7-period reads at tt and ss.
+* A sweep of one period a code, each code changed 160 ps ahead of its own output edge and read once, with 5-period lock reads, cut the bench to 14.0, 14.9 and 14.5 CPU minutes (process CPU time) at tt, ss and ff. Its INL agreed with the two-period sweep within 0.1 LSB at tt and ff but not at ss, and its largest step at ss was 0.41 LSB smaller, so it would have eased the pi_max_step row by measuring less settled steps (failure note "Interpolator INL with one period a code"). Its lock reads found the same band and a vctrl within 0.04 mV of the 7-period reads at every corner.
 
 The sweep of one period a code gave the figures below (build/interp_cut160_tt, build/interp_cut160_ss and build/interp_cut160_ff, transistors, the same netlists).
 
@@ -327,7 +327,7 @@ The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A 
 
 The pi alone on inverter taps separated the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB before the attempts and an even-odd path difference of only 0.03 ps, so the mux paths are matched. With six periods a code, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB before attempt 3, and 0.76 to 0.99 LSB after it. Two periods a code leave part of each step unsettled (the up and down sweeps of a short sweep differed by 0.41 LSB at two periods and 0.24 LSB at six), and the product holds a code for 32 periods, so the bench's figure is the harsher one.
 
-On the loaded line of this revision the smallest and largest steps are 0.424 and 1.351 LSB at tt, 0.0863 and 1.764 LSB at ss, and the ff run did not finish in time. The aim of every step between 0.5 and 1.5 LSB is missed. The smallest step lies under 0.5 LSB at tt and ss, and the largest above 1.5 LSB at ss. The line's uneven tap gaps set most of the spread (tap_grid_ps of 1.35 to 2.2 ps), and the rest comes from the pi's weighting and from steps still settling after two periods.
+On the loaded line of this revision the smallest and largest steps are 0.424 and 1.351 LSB at tt, 0.0863 and 1.764 LSB at ss, 0.4361 and 1.398 LSB at ff. The aim of every step between 0.5 and 1.5 LSB is missed. The smallest step lies under 0.5 LSB at tt, ss and ff, and the largest above 1.5 LSB at ss. The line's uneven tap gaps set most of the spread (tap_grid_ps of 0.82 to 2.2 ps), and the rest comes from the pi's weighting and from steps still settling after two periods.
 
 Not yet covered
 ~~~~~~~~~~~~~~~

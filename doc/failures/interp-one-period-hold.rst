@@ -27,9 +27,9 @@ To bring the interp bench nearer its CPU share, a deck was built that held each 
      - 1.452 (1.034)
      - build/interp_cut160_ss, build/interp_base_ss
    * - ff, 160 ps
-     - 0.7217 (not run)
-     - 1.414 (not run)
-     - 0.7079 (not run)
+     - 0.7217 (0.6976)
+     - 1.414 (1.398)
+     - 0.7079 (0.3988)
      - build/interp_cut160_ff, build/interp_base_ff
 
 Each cell gives the one-period figure and, in parentheses, the two-period figure.
