@@ -33,7 +33,8 @@ RX_SETTLE = 3
 RX_STEP = "2p"
 DCC_CYCLES = 150
 DCC_SETTLE = 110
-DCC_STEP = "5p"
+# a 5 ps ceiling moved the held currents by 15 to 30 nA, 0.3 to 0.5 ps of residual
+DCC_STEP = "2p"
 RELEASE_CYCLES = 80
 HOLD_SETTLE = 3
 RELEASE_CYCLE = 10

@@ -23,7 +23,7 @@ Duty-correction loop
 
 ph0 and ph4 each drive a 1-fin inverter, so the taps see a light load. Each inverter output is averaged by 100 kohm and 50 fF. The averaged levels (low0, low4) are vdd times the low time of ph0 and ph4, so their difference is 3.5 mV for each ps of difference in high time.
 
-A resistor-loaded preamplifier (N12, N13, slvt, 128 fins) drives a transconductor (N17, N18) whose sources are joined by R6 (680 kohm). The transconductor's two drain currents are mirrored to trim, one through a PMOS mirror (N22, N24) and one through a PMOS and an NMOS mirror (N23, N25, N26, N27), so the output can swing from 0.2 V to vdd - 0.2 V. It integrates on the gate capacitance of N28 and N29 (1600 fins each, 84 nm). Trim falls when ph4 is high longer than ph0.
+A resistor-loaded preamplifier (N12, N13, slvt, 128 fins) drives a transconductor (N17, N18) whose sources are joined by R6 (330 kohm). The transconductor's two drain currents are mirrored to trim, one through a PMOS mirror (N22, N24) and one through a PMOS and an NMOS mirror (N23, N25, N26, N27), so the output can swing from 0.2 V to vdd - 0.2 V. It integrates on the gate capacitance of N28 and N29 (1600 fins each, 84 nm). Trim falls when ph4 is high longer than ph0.
 
 The loop's time constant is C / (G x K), where G is the current per ps of high-time difference, K the receiver's high-time difference per volt of trim and C the integrating capacitance. The bias core (N5 to N8, R3) sets the devices' transconductance near ln(4)/R3, so the preamplifier's gain is a ratio of resistors and the transconductor's conductance follows R6. The integrator is a MOS capacitance and not an ideal capacitor, because its value falls at ss and rises at ff, as R6 rises and falls with the corner's res_scale. An ideal capacitor with cap_scale would move the bandwidth by the square of the scale (1.44 to 0.64). The start-up devices (N9 to N11) pull the bias out of its zero-current state and sit off once it runs.
 
@@ -95,9 +95,9 @@ ref's duty against trim gives the trim at which ref is high half the time (ref_b
 
 The receiver shares the cell's supply with its loads, so its power is taken from the channel currents of its own devices on vdd, which the bench finds in the receiver's netlist. This reads 4% above the supply power of a lone receiver with the same loads on ck and ckb at every corner (0.0830 against 0.0795 mW at tt, runs build/h_rxpf/fin3_rx_tt and build/h_rxpf/old_rx_tt).
 
-The probe deck runs four copies of ``dcc`` for 20 cycles with a 5 ps ceiling: two on a long ph4 and two on a long ph0, each pair with its filters started 10 mV apart. Each inverter's mean output sags towards its filter's level, so the two copies give the level at which filter and inverter agree, and the offset of the filter's ripple at a rising edge of ph4, where the dcc runs begin (failure note "dcc cases started their filters off their settled levels").
+The probe deck runs four copies of ``dcc`` for 20 cycles with a 2 ps ceiling: two on a long ph4 and two on a long ph0, each pair with its filters started 10 mV apart. Each inverter's mean output sags towards its filter's level, so the two copies give the level at which filter and inverter agree, and the offset of the filter's ripple at a rising edge of ph4, where the dcc runs begin (failure note "dcc cases started their filters off their settled levels").
 
-The dcc deck runs six copies of ``dcc`` for 150 cycles with a 5 ps ceiling, and a release deck runs the seventh for 80 cycles. ph4 and its complement ph0 are driven through 500 ohm with 15 ps edges, ph4 high for T/2 plus half the case's difference. Each free trim is loaded by a receiver, and each held trim by its source alone. The filters start at the levels found by the probes, interpolated in the case's difference. The held currents and the slopes of the free and stopped trims are taken over cycles 110 to 149, because the loop cases' currents still move with a time constant of about 7 ns after the start (failure note "dcc cases started their filters off their settled levels").
+The dcc deck runs six copies of ``dcc`` for 150 cycles with a 2 ps ceiling, and a release deck runs the seventh for 80 cycles. ph4 and its complement ph0 are driven through 500 ohm with 15 ps edges, ph4 high for T/2 plus half the case's difference. Each free trim is loaded by a receiver, and each held trim by its source alone. The filters start at the levels found by the probes, interpolated in the case's difference. The held currents and the slopes of the free and stopped trims are taken over cycles 110 to 149, because the loop cases' currents still move with a time constant of about 7 ns after the start (failure note "dcc cases started their filters off their settled levels").
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ The table gives every figure from ``signoff sim`` of the ``rx`` bench at each co
 
 The receiver's own figures agree with the previous bench within 0.04 points of duty, 0.06 ps of delay and skew, and 0.30 ps of edge time, and the buffers' within 0.10 ps. ref's duty, its balance and its gain differ more (up to 0.73 points of duty, 13.4 mV of balance and 3.8% per volt of gain), because ref now carries the product's tap loads and is driven from the cell's own bias copy, which the previous bench's copy of the wiring lacked. The receiver's power reads about 4% higher, from the change of method. ``detbuf_delay_ps`` is longer because the stand-in detector load now takes its gates on the buffer's output (failure note "Detector buffer's stand-in load was wired backwards").
 
-The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. The loop's time constant is now 79.7, 55.7 and 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86 and 1.412 MHz is below the 2 MHz floor of ``dcc_bw`` at tt and ff, and the row is listed as pending. After a release from vdd/2 the loop starts several picoseconds from its settled point, so by calculation it reaches 0.3 ps within about 4 tau, 451 ns at ff, against the 0.3 us given to dcc settling in the lock-time budget (Lulvane architecture, Budgets). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with the bench. The residual is 0.232, -0.077 and 0.680 ps, so ``dcc_residual`` is missed at ff and is listed as pending. The held currents carry a numerical spread of about 10 to 16 nA, seen between two runs at ff whose long cases were alike and whose other cases differed, and at tt between the bench and an 80 ns run of the long cases alone, so the residual is uncertain by 0.3 to 0.5 ps (failure notes "dcc cases started their filters off their settled levels" and "dcc residual at ff above its row"). The spread comes from the dcc deck's 5 ps step ceiling. With 1 ps the two runs at ff agreed within 0.4 nA and put the residual there at 0.28 to 0.30 ps, at the row's limit, but the bench has not been run that way at every corner. ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
+The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. With the dcc of that revision the loop's time constant was 79.7, 55.7 and 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86 and 1.412 MHz was below the 2 MHz floor of ``dcc_bw`` at tt and ff, and its residual at ff read 0.68 ps with the deck's former 5 ps ceiling (runs build/h_rxpf/fin3_rx_*). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with that bench. The transconductor's degeneration R6 was then lowered from 680 to 330 kohm and the dcc deck's ceiling from 5 to 2 ps (failure note "Duty loop bandwidth below its row once the bench fed the right difference"). The bench now reads 3.191, 4.711 and 2.344 MHz and a residual of 0.217, 0.127 and 0.281 ps at tt, ss and ff (runs build/d2s_tt, d2s_ss, d2s_ff of the development worktree, transistors). A 1 ps ceiling at ff gave 2.367 MHz and 0.206 ps (build/d2p_ff). The residual at ff and the bandwidth at ss stay close to their limits. ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
 
 The bench took 2.78, 2.74 and 2.90 CPU minutes at tt, ss and ff, against 4.56, 3.94 and 4.41 for the previous bench, on a machine at a load of 7 to 9. The receiver deck takes about 0.9 minutes of that, the probes 0.1, the dcc deck about 1.6 and the release deck 0.15. Its share, with div8 and cosim, is 4 minutes.
 
@@ -349,7 +349,7 @@ The bench was also run at four crossings of the specification's ranges (``signof
      - 0.198
      - 4.69
 
-The bandwidth moves by a factor of four between these crossings, because the transconductance follows R6 while the integrator's MOS capacitance follows the transistors. With the correction, the loop runs at about 3.5 MHz at ss with passives at 0.8 and about 0.87 MHz at ff with passives at 1.2, where settling from release takes about 4 tau (740 ns). These cases are listed and not mended. Holding the window there too would need a transconductance set by a capacitor and the clock (a switched-capacitor stage), so that it scales with an integrator of ideal capacitance.
+The bandwidth moves by a factor of four between these crossings, because the transconductance follows R6 while the integrator's MOS capacitance follows the transistors. With the correction and the former R6 of 680 kohm, the loop runs at about 3.5 MHz at ss with passives at 0.8 and about 0.87 MHz at ff with passives at 1.2, where settling from release takes about 4 tau (740 ns). These cases are listed and not mended. Holding the window there too would need a transconductance set by a capacitor and the clock (a switched-capacitor stage), so that it scales with an integrator of ideal capacitance.
 
 Not yet run
 -----------

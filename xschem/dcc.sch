@@ -140,7 +140,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l84 lab=pb}
 C {lab_pin.sym} 20 1430 0 1 {name=l85 lab=qb}
 C {lab_pin.sym} 20 1400 0 1 {name=l86 lab=vss}
 T {matches N17} 60 1390 0 0 0.15 0.15 {}
-C {res.sym} 400 1400 0 0 {name=R6 value="\{680k*res_scale\}"}
+C {res.sym} 400 1400 0 0 {name=R6 value="\{330k*res_scale\}"}
 C {lab_pin.sym} 400 1370 0 1 {name=l87 lab=qa}
 C {lab_pin.sym} 400 1430 0 1 {name=l88 lab=qb}
 T {degeneration sets the integrator's transconductance} 460 1390 0 0 0.15 0.15 {}
