@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import lockmeas  # noqa: E402
+from benches.cpu import children_minutes  # noqa: E402
 from benches.waves import WaveError, crossings, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
@@ -888,11 +888,6 @@ def spice_init(folder):
     raise BenchError("no .spiceinit from signoff above the run folder")
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock bench.")
     parser.add_argument("--duty", type=float, default=50.0, help="input clock duty in percent")
@@ -960,7 +955,7 @@ def main(argv=None):
     for name, form in FIGURES.items():
         if not (args.presets_only and name == "preset_error_ps"):
             print(f"{name} = {form.format(figures[name])}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {children_minutes():.2f}")
     return 0
 
 

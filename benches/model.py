@@ -5,7 +5,6 @@ of the RTL around it."""
 import json
 import math
 import os
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model_blocks as blocks  # noqa: E402
+from benches.cpu import children_minutes  # noqa: E402
 from benches.waves import WaveError, read_wrdata  # noqa: E402
 from model import cosim  # noqa: E402
 from model.curves import Curve, PumpCharge  # noqa: E402
@@ -96,11 +96,6 @@ def own_folder(folder, name):
     path.mkdir(exist_ok=True)
     shutil.copy(folder / ".spiceinit", path / ".spiceinit")
     return path
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 # operating points and the duty loop
@@ -451,7 +446,7 @@ def main():
         print(f"{name} = {form.format(figures[name])}")
     for name, seconds in sorted(blocks.CPU_SECONDS.items()):
         print(f"cpu_{name}_min = {seconds / 60:.2f}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {children_minutes():.2f}")
 
 
 if __name__ == "__main__":

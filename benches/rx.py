@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.cpu import children_minutes  # noqa: E402
 from benches.waves import WaveError, crossings, finite, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
@@ -371,16 +371,14 @@ def rx_deck(header, netlist, vdd, supply_list, band=BAND):
         ".options method=trap klu rshunt=1e9",
         ".save " + " ".join(saved),
         f".tran 1p {stop * 1e12:.0f}p 0 {RX_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata rx.dat " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    ] + control("rx.dat", vectors)
     return "\n".join(lines) + "\n"
+
+
+def control(data, vectors):
+    """Control block of a deck: one thread, run, and the vectors written to data."""
+    return [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
 
 
 def dcc_cases(balance, slope, names=None):
@@ -446,15 +444,7 @@ def dcc_deck(header, netlist, vdd, balance, slope, filters, names, cycles, outpu
         ".ic " + " ".join(initial),
         ".options method=trap klu",
         f".tran 2p {stop * 1e12:.0f}p 0 {DCC_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {output}.dat " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    ] + control(f"{output}.dat", vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -535,15 +525,7 @@ def probe_deck(header, netlist, vdd):
         ".ic " + " ".join(initial),
         ".options method=trap klu",
         f".tran 2p {(START + PROBE_CYCLES * PERIOD) * 1e12:.0f}p 0 {DCC_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata probe.dat " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    ] + control("probe.dat", vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -718,12 +700,6 @@ def measure(folder, header, netlist, vdd, band=BAND):
     return figures
 
 
-def cpu_minutes():
-    """CPU minutes of the two ngspice runs, which are this script's children."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def main():
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", ""))
@@ -738,7 +714,7 @@ def main():
 
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(finite(float(figures[name]), name))}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {children_minutes():.2f}")
     return 0
 
 

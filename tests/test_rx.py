@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -552,12 +550,6 @@ def test_rx_power_with_the_device_signs_swapped_fails():
     with pytest.raises(WaveError):
         rx.rx_figures(rx_columns({"low": 0.46, "under": 0.49, "over": 0.51, "high": 0.54}), VDD,
                       [("n6", 1), ("n15", -1)])
-
-
-def test_cpu_minutes_count_the_children():
-    before = rx.cpu_minutes()
-    subprocess.run([sys.executable, "-c", "sum(range(5_000_000))"], check=True)
-    assert rx.cpu_minutes() > before
 
 
 def test_filter_levels_follow_the_low_times():
