@@ -242,6 +242,8 @@ if failed = 0
   tran 2p $&stop 0 2p
   wrdata sweep.txt v(xl.ref) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.piout) v(xl.xpi.sump)
 end
-rusage time
+
+* rusage gives wall-clock times in this ngspice, so the process's CPU time is read from /proc
+shell python3 $ROOT/benches/cpu.py
 .endc
 .end

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.interp_codes import CODES, PERIOD, adjacent, code_sequence, control_events  # noqa: E402
-from benches.line_post import NUMBER, analysis_seconds, settled  # noqa: E402
+from benches.line_post import NUMBER, settled  # noqa: E402
 from benches.waves import WaveError, crossings, need, read_wrdata  # noqa: E402
 
 LSB = PERIOD / CODES
@@ -210,7 +210,6 @@ def main():
         figures = {"line_band": lock["band"], "vctrl_v": lock["vctrl_v"], "lock_read_ps": lock["delay_ps"],
                    "reads": len(reads)}
         figures.update(measure(columns_by_name(read_wrdata(folder / "sweep.txt")), vdd))
-        figures["cpu_min"] = analysis_seconds(log) / 60
     except (OSError, WaveError) as error:
         raise SystemExit(f"interp_post: {error}")
     for name, value in figures.items():

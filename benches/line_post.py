@@ -78,17 +78,6 @@ def parse_log(text):
     return reads, lock
 
 
-def analysis_seconds(text):
-    """Seconds of ngspice's analyses, the sum of every time printed, since a reset clears it.
-
-    This ngspice prints wall-clock time there, so the line deck takes its CPU time from /proc.
-    """
-    found = re.findall(r"Total analysis time \(seconds\) = (" + NUMBER + ")", text)
-    if not found:
-        raise WaveError("no analysis time in the log")
-    return sum(float(value) for value in found)
-
-
 def read_delay(read):
     if not read["swings"]:
         return math.nan

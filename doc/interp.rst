@@ -126,7 +126,7 @@ The code sources are written by ``benches/interp_codes.py`` into ``benches/inter
    * - line_delay_ps
      - median delay from ref to ph4 over the sweep
    * - reads, cpu_min
-     - reads made before the sweep, and the sum of ngspice's analysis times (operating points and transients). That time is wall-clock time in this ngspice (failure note "rusage gives wall-clock times"), so on a loaded machine it reads above the CPU time
+     - reads made before the sweep, and the ngspice process's CPU minutes, read from /proc by ``benches/cpu.py`` at the end of the deck. The runs of the results table below printed the sum of ngspice's analysis times instead, which is wall-clock time in this ngspice (failure note "rusage gives wall-clock times")
 
 Results
 ~~~~~~~

@@ -213,7 +213,7 @@ def test_tap_positions_and_grid_of_one_late_tap():
 LOG = """interpread 2 4 0.35 1 9.8E-11 9.9E-11 9.95E-11
 interpread 4 3 0.34 1 9.96E-11 9.98E-11 9.99E-11
 interplock 3 0.34
-Total analysis time (seconds) = 120
+cpu_min = 2.000
 """
 
 

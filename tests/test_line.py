@@ -64,7 +64,7 @@ def test_plot_needs_a_table(tmp_path):
 
 # figures of the line deck (benches/line.sp and benches/line_post.py)
 
-from benches.line_post import analysis_seconds, line_figures, parse_log, settled, tap_figures  # noqa: E402
+from benches.line_post import line_figures, parse_log, settled, tap_figures  # noqa: E402
 
 
 def test_settled_limit_of_a_geometric_series():
@@ -162,14 +162,6 @@ def test_garbled_or_incomplete_log_fails(change):
     with pytest.raises(WaveError):
         reads, lock = parse_log(change(deck_log(BOTTOMS, TOPS, 52.4)))
         line_figures(reads, lock, 0.7)
-
-
-def test_analysis_time():
-    assert analysis_seconds("x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
-    text = "Total analysis time (seconds) = 500\nx\nTotal analysis time (seconds) = 250.5\n"
-    assert analysis_seconds(text) == pytest.approx(750.5)
-    with pytest.raises(WaveError):
-        analysis_seconds("no time here\n")
 
 
 def lock_waves(gaps_ps, fall_shifts_ps=None, ripple_mv=2.0):
