@@ -23,9 +23,17 @@ xlogiclead 0 vdd lead logiclead BUFx2_ASAP7_75t_R
 xlogicearly 0 vdd win_early logicearly BUFx2_ASAP7_75t_R
 xlogiclate 0 vdd win_late logiclate BUFx2_ASAP7_75t_R
 
-* interpolator and output buffers
+* interpolator
 xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel_even0 sel_even1 sel_odd0 sel_odd1 w0 w1 w2 w3 w4 w5 w6 w7
 + piout pioutb vdd vss pi
+
+* interpolator dummy
+* a selected pair loads its taps more than an idle one, so a second interpolator on the same code
+* takes its inputs two taps on, and each quadrature tap carries exactly one selected pair at every code
+xpidummy ph2 ph3 ph4 ph5 ph6 ph7 ph0 ph1 sel_even0 sel_even1 sel_odd0 sel_odd1 w0 w1 w2 w3 w4 w5 w6 w7
++ pidummy pidummyb vdd vss pi
+
+* output buffers
 xout0 ph0 out0 vdd vss obuf
 xout1 ph1 out1 vdd vss obuf
 xout2 ph2 out2 vdd vss obuf
@@ -49,6 +57,8 @@ cout7 out7 vss {10f*cap_scale}
 croutevctrl vctrl vss {1f*wire_scale}
 croutepi piout vss {1f*wire_scale}
 croutepib pioutb vss {1f*wire_scale}
+croutepidummy pidummy vss {1f*wire_scale}
+croutepidummyb pidummyb vss {1f*wire_scale}
 cwirelogic0 logic0 vss {0.15f*wire_scale}
 cwirelogic1 logic1 vss {0.15f*wire_scale}
 cwirelogic2 logic2 vss {0.15f*wire_scale}

@@ -33,6 +33,10 @@ xbufref ref refd vdd vss detbuf
 xbufrefb refb dummyb vdd vss detbuf
 xbufdiv ckb dummyd vdd vss detbuf
 
+* dummies of the dcc's buffers, which every tap carries
+xdccbufref ref dccdummyref vdd vss detbuf
+xdccbufrefb refb dccdummyrefb vdd vss detbuf
+
 * route loads
 crouteref ref vss {2f*wire_scale}
 crouterefb refb vss {2f*wire_scale}
@@ -44,6 +48,8 @@ croutevbcpaux vbcpaux vss {0.15f*wire_scale}
 croutedetref refd vss {1f*wire_scale}
 cwireb dummyb vss {0.15f*wire_scale}
 cwired dummyd vss {0.15f*wire_scale}
+cwiredccref dccdummyref vss {0.15f*wire_scale}
+cwiredccrefb dccdummyrefb vss {0.15f*wire_scale}
 cwireobufref obufref vss {0.15f*wire_scale}
 cwireobufrefb obufrefb vss {0.15f*wire_scale}
 croutesampref sampref vss {1f*wire_scale}

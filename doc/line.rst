@@ -1,7 +1,7 @@
 Delay line
 ==========
 
-The line (``dline``) is four differential current-starved stages (``dstage``) in series, followed by a dummy stage that loads ph4 and ph0 as every other tap is loaded by its next stage. Stage k drives ph[k] on its true output and ph[k+4] on its complement, so ph4 is the input delayed by D and ph0 is its inverse. Every stage output, the dummy's included, carries a band load (``bandload``). The replica bias (``rbias``) turns vctrl into the starving gate voltages vbn and vbp and into the pump reference vbcp. A higher vctrl gives more current and a shorter delay.
+The line (``dline``) is four differential current-starved stages (``dstage``) in series. A dummy stage in ``front`` loads ph4 and ph0 as every other tap is loaded by its next stage. Its outputs carry a fixed band capacitor and 2 fF of route besides their band load, because a stage whose outputs switch early draws more charge from its inputs through its inverters' gate-drain capacitance (failure note "ph0 and ph4 loaded more than the other taps"). Stage k drives ph[k] on its true output and ph[k+4] on its complement, so ph4 is the input delayed by D and ph0 is its inverse. Every stage output, the dummy's included, carries a band load (``bandload``). The replica bias (``rbias``) turns vctrl into the starving gate voltages vbn and vbp and into the pump reference vbcp. A higher vctrl gives more current and a shorter delay.
 
 Stage
 -----
@@ -85,7 +85,7 @@ Ports
 Line bench
 ----------
 
-``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, a detector buffer (the real one on ref and ph0, a dummy elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, an ``obuf`` with 10 fF on each tap, the dcc inputs on ph0 and ph4 and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
+``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, two detector buffers (the phase detector's, real on ref and ph0, and the dcc's, real on ph0 and ph4, with dummies elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, the pi's dummy two taps on, an ``obuf`` with 10 fF on each tap and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
 
 The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings").
 
@@ -138,7 +138,7 @@ The reads, in order:
 Line bench results
 ------------------
 
-The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/h_lp/line_tt, build/h_lp/line_ss and build/h_lp/line_ff. No transient of these runs aborted at the 2 ps ceiling.
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/taps_line_tt, build/taps_line_ss and build/taps_line_ff, with every tap carrying the dcc's buffers and the interpolator's dummy.
 
 .. list-table::
    :header-rows: 1
@@ -148,153 +148,156 @@ The figures below are from transistors on the schematic netlists (0.15 fF on eve
      - ss
      - ff
    * - delay_min_ps
-     - 52.43
-     - 70.01
-     - 40.6
+     - 56.48
+     - 75.43
+     - 43.92
    * - delay_max_ps
-     - 243.4
-     - 232.6
-     - 237.9
+     - 222.7
+     - 215.3
+     - 215.9
    * - overlap_pct
-     - 91.55
-     - 88.88
-     - 91.05
+     - 90.59
+     - 87.71
+     - 89.88
    * - span_min_pct
-     - 41.01
-     - 30.52
-     - 44.66
+     - 35.85
+     - 26.24
+     - 38.46
+   * - band0_top_ps
+     - 56.48
+     - 75.43
+     - 43.92
    * - bottom_max_ps
-     - 243.4
-     - 232.6
-     - 237.9
+     - 222.7
+     - 215.3
+     - 215.9
    * - search_band
-     - 2
+     - 3
      - 1
      - 4
    * - vctrl_search_v
-     - 0.3289
-     - 0.3227
-     - 0.3595
+     - 0.3443
+     - 0.3255
+     - 0.3436
    * - search_position
-     - 0.4297
-     - 0.4631
-     - 0.4761
+     - 0.481
+     - 0.4736
+     - 0.4286
    * - kdl_search_ns_per_v
-     - 0.3618
-     - 0.2771
-     - 0.3296
+     - 0.3232
+     - 0.2344
+     - 0.3868
    * - lock_delay_ps
-     - 99.86
-     - 99.98
-     - 99.94
+     - 100.1
+     - 100
+     - 99.82
    * - tap_gap0_ps
-     - 25.63
-     - 24.22
-     - 26.74
+     - 25.12
+     - 23.62
+     - 26.19
    * - tap_gap1_ps
-     - 23.52
-     - 25.89
-     - 21.86
+     - 26.65
+     - 28.39
+     - 25.62
    * - tap_gap2_ps
-     - 27.67
-     - 25.43
-     - 29.06
+     - 24.14
+     - 22.98
+     - 24.62
    * - tap_gap3_ps
-     - 24.77
-     - 26.63
-     - 23.5
-   * - tap_gap4_ps
-     - 22.27
-     - 20.04
-     - 24.12
-   * - tap_gap5_ps
-     - 23.63
-     - 25.5
-     - 22.29
-   * - tap_gap6_ps
-     - 27.47
      - 25.94
-     - 28.33
-   * - tap_gap7_ps
-     - 25.04
-     - 26.35
-     - 24.09
-   * - tap_grid_ps
-     - 2.446
-     - 2.72
-     - 2.792
-   * - stage1_rise_ps
-     - 23.77
-     - 21.92
-     - 25.45
-   * - stage1_fall_ps
-     - 20.18
-     - 22.83
-     - 18.33
-   * - stage2_rise_ps
-     - 23.57
-     - 25.69
-     - 22.07
-   * - stage2_fall_ps
-     - 27.18
+     - 27.12
+     - 25.24
+   * - tap_gap4_ps
+     - 21.95
+     - 19.91
+     - 23.41
+   * - tap_gap5_ps
+     - 25.96
+     - 27.76
      - 24.91
-     - 29.25
+   * - tap_gap6_ps
+     - 24.56
+     - 23.32
+     - 25.05
+   * - tap_gap7_ps
+     - 25.67
+     - 26.9
+     - 24.97
+   * - tap_grid_ps
+     - 1.537
+     - 2.687
+     - 1.035
+   * - stage1_rise_ps
+     - 23.67
+     - 21.81
+     - 24.61
+   * - stage1_fall_ps
+     - 26.69
+     - 28.63
+     - 25.44
+   * - stage2_rise_ps
+     - 26.31
+     - 28.07
+     - 25.26
+   * - stage2_fall_ps
+     - 23.97
+     - 22.57
+     - 24.7
    * - stage3_rise_ps
-     - 27.57
-     - 25.69
-     - 28.7
+     - 24.35
+     - 23.15
+     - 24.84
    * - stage3_fall_ps
-     - 24.34
-     - 26.21
-     - 22.66
+     - 26.08
+     - 27.41
+     - 25.19
    * - stage4_rise_ps
-     - 24.9
-     - 26.49
-     - 23.8
+     - 25.81
+     - 27.01
+     - 25.1
    * - stage4_fall_ps
-     - 26.89
-     - 25.72
-     - 27.54
+     - 24.56
+     - 23.74
+     - 24.91
    * - pair0_skew_ps
-     - 1.497
-     - -0.6701
-     - 4.091
+     - -0.9638
+     - -3.146
+     - 0.2815
    * - pair1_skew_ps
-     - -1.117
-     - 0.1425
-     - -1.177
+     - 1.089
+     - 1.566
+     - 0.9072
    * - pair2_skew_ps
-     - 2.844
-     - -0.9896
-     - 7.026
+     - -1.802
+     - -4.409
+     - -0.2662
    * - pair3_skew_ps
-     - -0.521
-     - 0.1791
-     - 0.2668
+     - 0.3885
+     - 0.2284
+     - 0.5812
    * - vbn_ripple_mv
-     - 10.74
-     - 8.967
-     - 15.56
+     - 3.095
+     - 2.806
+     - 3.464
    * - vbp_ripple_mv
-     - 12.35
-     - 9.891
-     - 14.61
-   * - reads
-     - 23
-     - 23
-     - 23
+     - 2.594
+     - 3.494
+     - 1.72
    * - cpu_min
-     - 15.25
-     - 23.89
-     - 16.64
+     - 25.45
+     - 29.49
+     - 18.16
 
-Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%, and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position.
+Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%, and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position. Band 0 at the ss window top is the closest, 75.43 ps against 80 ps, because the dcc's buffers and the interpolator's dummy add load to every tap.
 
-Settled, the slow end of each band at 3 GHz lies 2 to 8 ps above the reads 4.75 periods into a run, and at tt band 3 reads about 1.6 ps late at vdd/2, so the search takes band 2 at tt. At ss and ff it takes the same band as before, at a vctrl within 0.3 mV of the former 16-period reads of the interp bench.
+Settled, the slow end of each band at 3 GHz lies 2 to 8 ps above the reads 4.75 periods into a run.
 
-The widest tap gaps follow the third stage, whose rising delay is 27.6 ps at tt and 28.7 ps at ff, and at ss the gap from ph4 to ph5 is 20.0 ps. The even pairs' complements fall 1.5 and 2.8 ps after their taps rise at tt and 4.1 and 7.0 ps at ff, against at most 1.2 ps for the odd pairs and for every pair at ss, because each stage's rising and falling delays differ by up to 7 ps at ff. vbn and vbp ripple by 9 to 16 mV peak to peak at the lock point.
+Gaps
+~~~~
 
-The bench takes 15 to 24 CPU minutes a corner against a share of 4, in 22 reads of 1.6 to 1.9 ns of the loaded line and one of 2.6 ns, each from its own operating point (about 8 s of CPU at tt). The 16 reads at 3 GHz take about two thirds of it. Reads must run until the starved rails settle, so a shorter read would need a preset of the rails that only a settled run can give.
+The gaps alternate between 20 to 24 ps after an even tap and 27 to 28 ps after an odd one at ss (22 to 25 ps and 26 to 27 ps at tt), because each stage's rising and falling delays differ by up to 6.8 ps at ss and 3.0 ps at tt, and a stage turns a skew between its inputs into the opposite skew between its outputs. Each quadrature tap is reached through alternate transitions, so the pairs of gaps that separate ph0, ph2, ph4 and ph6 differ much less. Those pair sums also carry the receiver's duty error, because the dcc is held at its centre trim in this bench. The even pairs' complements fall 1.0 and 1.8 ps before their taps rise at tt and 3.1 and 4.4 ps at ss, and within 0.3 ps of them at ff, where the stages' rise and fall differ by 0.8 ps at most. vbn and vbp ripple by 1.7 to 3.5 mV peak to peak at the lock point.
+
+The bench takes 18 to 30 CPU minutes a corner against a share of 4, in 22 or 23 reads of the loaded line, each from its own operating point. The 16 reads at 3 GHz take about two thirds of it. Reads must run until the starved rails settle, so a shorter read would need a preset of the rails that only a settled run can give.
 
 Comparison with the whole-product deck
 --------------------------------------
