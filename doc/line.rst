@@ -1,7 +1,7 @@
 Delay line
 ==========
 
-The line (``dline``) is four differential current-starved stages (``dstage``) in series, followed by a dummy stage that loads ph4 and ph0 as every other tap is loaded by its next stage. Stage k drives ph[k] on its true output and ph[k+4] on its complement, so ph4 is the input delayed by D and ph0 is its inverse. Every stage output, the dummy's included, carries a band load (``bandload``). The replica bias (``rbias``) turns vctrl into the starving gate voltages vbn and vbp and into the pump reference vbcp. A higher vctrl gives more current and a shorter delay.
+The line (``dline``) is four differential current-starved stages (``dstage``) in series. A dummy stage in ``front`` loads ph4 and ph0 as every other tap is loaded by its next stage. Its outputs carry a fixed band capacitor and 2 fF of route besides their band load, because a stage whose outputs switch early draws more charge from its inputs through its inverters' gate-drain capacitance (failure note "ph0 and ph4 loaded more than the other taps"). Stage k drives ph[k] on its true output and ph[k+4] on its complement, so ph4 is the input delayed by D and ph0 is its inverse. Every stage output, the dummy's included, carries a band load (``bandload``). The replica bias (``rbias``) turns vctrl into the starving gate voltages vbn and vbp and into the pump reference vbcp. A higher vctrl gives more current and a shorter delay.
 
 Stage
 -----
@@ -85,7 +85,7 @@ Ports
 Line bench
 ----------
 
-``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, a detector buffer (the real one on ref and ph0, a dummy elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, an ``obuf`` with 10 fF on each tap, the dcc inputs on ph0 and ph4 and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
+``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, two detector buffers (the phase detector's, real on ref and ph0, and the dcc's, real on ph0 and ph4, with dummies elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, the pi's dummy two taps on, an ``obuf`` with 10 fF on each tap and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
 
 The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings").
 
@@ -140,7 +140,7 @@ The reads, in order:
 Line bench results
 ------------------
 
-The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/line_runs/new_tt3, build/line_runs/new_ss3 and build/line_runs/new_ff3. No transient of these runs aborted at the 2 ps ceiling, and no read failed the settling rule.
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/line_runs/new_tt3, build/line_runs/new_ss3 and build/line_runs/new_ff3. No transient of these runs aborted at the 2 ps ceiling, and no read failed the settling rule. These runs were made before the taps were loaded alike (failure note "ph0 and ph4 loaded more than the other taps"); the runs on the present circuit follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,14 @@ Every row that the specification binds here is met at the three corners: delay_m
 
 At tt and ss the tap gaps alternate. A gap that follows an odd tap is 25.7 to 26.4 ps at tt and 27.1 to 28.0 ps at ss, and one that follows an even tap is 22.3 to 25.1 ps and 20.1 to 24.1 ps, because each stage's rising and falling delays differ by up to 3.0 ps at tt and 6.5 ps at ss. At ff they differ by 0.6 ps at most, the gaps lie within 23.5 to 26.1 ps and no rising edge is more than 0.97 ps off an even grid. vbn and vbp ripple by 1.9 to 3.6 mV peak to peak at the lock point.
 
-The bench takes 9.6, 11.4 and 9.7 CPU minutes at tt, ss and ff against its share of 4 (table in the next section). The 16 band ends at 3 GHz are 63 periods (21 ns) of the loaded line in three transients, and the reads at 5 GHz are 27 to 32 periods (5.4 to 6.4 ns) in two or three transients, each transient from an operating point. Every read needs at least three periods, so the share would need the loaded line to cost about half as much a nanosecond, which neither a larger step ceiling nor a looser ``reltol`` gave (failure note "Product deck aborts at 3 and 4 ps step ceilings").
+The bench takes 9.6, 11.4 and 9.7 CPU minutes at tt, ss and ff against its share of 4 (table in the section on the stepped deck against the per-read deck). The 16 band ends at 3 GHz are 63 periods (21 ns) of the loaded line in three transients, and the reads at 5 GHz are 27 to 32 periods (5.4 to 6.4 ns) in two or three transients, each transient from an operating point. Every read needs at least three periods, so the share would need the loaded line to cost about half as much a nanosecond, which neither a larger step ceiling nor a looser ``reltol`` gave (failure note "Product deck aborts at 3 and 4 ps step ceilings").
+
+Runs with the taps loaded alike
+-------------------------------
+
+With the dcc fed through detector buffers, the interpolator's dummy and the dummy stage's tap load, the per-read deck of commit 4cb9f9e read, at tt, ss and ff: delay_min_ps 56.48, 75.43 and 43.92, delay_max_ps 222.7, 215.3 and 215.9, overlap 90.59, 87.71 and 89.88%, span 35.85, 26.24 and 38.46%, search position 0.481, 0.4736 and 0.4286, and tap_grid_ps 1.537, 2.687 and 1.035 (transistors, runs build/taps_line_tt, taps_line_ss and taps_line_ff of the development worktree, 18 to 30 CPU minutes). Every line row is met. Band 0 at the ss window top is the closest, 75.43 ps against 80 ps, because the dcc's buffers and the interpolator's dummy add load to every tap.
+
+The gaps alternate between 20 to 24 ps after an even tap and 27 to 28 ps after an odd one at ss (22 to 25 ps and 26 to 27 ps at tt), because each stage's rising and falling delays differ by up to 6.8 ps at ss and 3.0 ps at tt, and a stage turns a skew between its inputs into the opposite skew between its outputs. Each quadrature tap is reached through alternate transitions, so the pairs of gaps that separate ph0, ph2, ph4 and ph6 differ much less. Those pair sums also carry the receiver's duty error, because the dcc is held at its centre trim in this bench. The even pairs' complements fall 1.0 and 1.8 ps before their taps rise at tt and 3.1 and 4.4 ps at ss, and within 0.3 ps of them at ff, where the stages' rise and fall differ by 0.8 ps at most. vbn and vbp ripple by 1.7 to 3.5 mV peak to peak at the lock point.
 
 Stepped deck against the per-read deck
 --------------------------------------

@@ -14,4 +14,30 @@ Attempts, in order:
 3. Lock runs of the revision on the previous lock bench (build/h_taps/lock_tt, lock_ss and lock_ff, transistors) read 0.642, 0.846 and 0.623 ps. Near the lock points the 5 GHz ripple was 0.41 to 0.57 mV on vbn and 0.56 to 0.62 mV on vbp, and the detector buffer on ref switched 0.35 to 0.65 ps early against 1.07 to 2.97 ps before. In those runs the dcc had not settled: ph4 was high 1.4 to 1.5 ps longer than ph0, and trim still fell by about 0.1 mV a nanosecond.
 4. The unsettled dcc came from the bench. Its reads started the receiver's coupling nodes at their DC solve, so they put the preset trim about 1.7 ps of high-time difference away from where the dcc holds in lock, and the dcc's time constant of about 100 ns outlasts the run (failure note on the trim preset). With the bench mended, the lock runs of this revision read 0.635, 0.778 and 0.525 ps (runs build/runs/rev_tt, fin_ss and rev_ff, transistors), with ph4 high 0.71 to 0.79 ps longer than ph0 and trim falling 0.23 to 0.34 mV over the last 50 cycles, against 1.77 ps and 1.01 mV in the previous bench's run at tt.
 
-ph0 and ph4 carry the dcc's input inverters and, at code 0, the interpolator's selected pair. In the runs of attempt 3 their rising edges took 37.6 to 38.0 ps from 20 to 80% against 35.0 to 36.1 ps on the other taps. The selected pair's load moves with the code, so no fixed dummy on the other taps matches it. The row stays on the pending list.
+5. ph0 and ph4 got the same loads as the other taps (failure note "ph0 and ph4 loaded more than the other taps"): the dcc is fed through detector buffers with a dummy on every other tap, a second interpolator on the same code takes its inputs two taps on, and the dummy stage's outputs carry a tap's fixed load. Probes of the loaded line near 100 ps cut the part of the output error that moves out0 and out4 against out2 and out6 from 0.50, 0.60 and 0.25 ps to 0.10, 0.05 and 0.07 ps (tt, ss, ff). The lock runs, made with the lock bench before the trim preset of attempt 4 (build/taps_lock_tt, taps_lock_ss and taps_lock_ff, transistors), read 0.576, 0.434 and 0.398 ps, with static errors of 1.43, 0.77 and 1.01 ps and power 1.050 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tap_error_ps
+     - out0 and out4 against out2 and out6
+     - out0 against out4, each way
+     - ph4 high minus ph0 high
+   * - tt
+     - 0.576
+     - 0.245 ps
+     - 0.31 ps
+     - 1.79 ps
+   * - ss
+     - 0.434
+     - 0.125 ps
+     - 0.31 ps
+     - 1.66 ps
+   * - ff
+     - 0.398
+     - 0.126 ps
+     - 0.27 ps
+     - 1.53 ps
+
+The parts were taken from each run's waveforms over its last 50 cycles. The last two columns come from the dcc, which had not settled by the end of the runs (trim still falling by about 0.1 mV a nanosecond). The remaining quadrature part sits in the taps themselves, not in their output buffers, and follows the stages' unequal rise and fall. The best figure is 0.398 ps at ff, and the row stays on the pending list.
