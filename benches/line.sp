@@ -171,17 +171,23 @@ while stage < 6
   let bit0 = (band - 2*floor(band/2))*supply
   let bit1 = (floor(band/2) - 2*floor(band/4))*supply
   let bit2 = floor(band/4)*supply
-  alter vband0 dc = $&bit0
-  alter vband1 dc = $&bit1
-  alter vband2 dc = $&bit2
   alter vctrl dc = $&level
   let run = 0
+
+  * The operating point is found with every band capacitor off and the read's bits switch on at the
+  * first stop, because at ff it found no operating point with band 4 on.
   if fresh = 1
+    alter vband0 dc = 0
+    alter vband1 dc = 0
+    alter vband2 dc = 0
     tran $&ceiling $&finish 0 $&ceiling
     setplot const
     let run = 1
     let fresh = 0
   end
+  alter vband0 dc = $&bit0
+  alter vband1 dc = $&bit1
+  alter vband2 dc = $&bit2
   while run < cycles
     resume
     setplot const
@@ -194,6 +200,7 @@ while stage < 6
   setplot tran1
   let last = time[length(time) - 1]
   setplot const
+  let reached = 0
   let reached = tran1.last
   if reached < now
     echo lineerror the transient stopped at $&reached s, short of $&now s
