@@ -1,7 +1,7 @@
 Receiver, duty correction and buffers
 =====================================
 
-The receiver (``rx``) squares the forwarded differential clock into the full-swing pair ck and ckb that drives the first line stage. A slow duty-correction loop (``dcc``) compares the high times of ph4 and ph0 and moves the receiver's trim input until they are equal, because the loop locks at D = T - t_high and every 1% of duty error moves the quadrature taps by up to 1.5 ps. The detector buffer (``detbuf``) and the output buffer (``obuf``) are two-inverter CMOS buffers.
+The receiver (``rx``) squares the forwarded differential clock into the full-swing pair ck and ckb that drives the first line stage. A slow duty-correction loop (``dcc``) compares the high times of ph4 and ph0, each taken through a detector buffer so that the dcc loads them like every other tap, and moves the receiver's trim input until they are equal, because the loop locks at D = T - t_high and every 1% of duty error moves the quadrature taps by up to 1.5 ps. The detector buffer (``detbuf``) and the output buffer (``obuf``) are two-inverter CMOS buffers.
 
 Receiver
 --------
