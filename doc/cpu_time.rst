@@ -11,7 +11,7 @@ A chain of 200 inverters (400 BSIM-CMG instances) ran 2 ns at tt with a 1 ps max
 Bench times
 -----------
 
-Every bench prints cpu_min, the CPU minutes of its own simulations, except the logic bench and the reset test, which print none yet. The table gives each bench's share of CPU minutes a corner from the Benches table of the architecture, and what each printed in the CI run below (fresh clone of commit ff33796, ``signoff run -j 8``, one ngspice thread a process). Wall minutes are those of each run folder, from its first to its last file.
+Every bench prints cpu_min, the CPU minutes of its own simulations: the ngspice process of a deck, read from /proc at the end of its control block (ngspice's rusage gives wall-clock time here), and the waited-for child processes of a command bench. The table gives each bench's share of CPU minutes a corner from the Benches table of the architecture, and what each printed in the CI run below (fresh clone of commit 44e6e0b, ``signoff run -j 8``, one ngspice thread a process).
 
 .. list-table::
    :header-rows: 1
@@ -24,64 +24,82 @@ Every bench prints cpu_min, the CPU minutes of its own simulations, except the l
      - Form
    * - lock
      - 15
-     - 22.9
-     - 23.4
-     - 23.7
-     - command: at most six preset reads, release at 3.0 ns, stop 160 cycles later (35 ns)
+     - 24.2
+     - 24.1
+     - 24.8
+     - command: at most six preset reads, the receiver settled first, release at 3.0 ns, stop 150 cycles later
    * - lock47
      - 15
-     - 23.1
+     - 22.5
      -
      -
-     - the same at 47% duty
+     - the same at 47% duty, tt
    * - line
      - 4
-     - 14.4
-     - 23.2
-     - 15.0
-     - plain deck and post script, 23 settled reads on the loaded line
+     - 10.0
+     - 13.2
+     - 11.1
+     - plain deck and post script, levels read back to back in stepped transients
    * - order
      - 4
-     - 13.3
-     - 16.0
-     - 13.6
-     - command on the loaded line with the product's divider
+     - 10.5
+     - 14.2
+     - 10.5
+     - plain deck and post script, search in the deck's control block
    * - pfdcp
      - 3
-     - 4.9
-     - 5.0
-     - 5.1
+     - 3.0
+     - 3.4
+     - 3.5
      - plain deck and post script
-   * - rx, div8, cosim
-     - 4 together
-     - 5.0, 0.8, 1.8
-     - 4.7, 0.7, 1.7
-     - 5.2, 0.7, 1.8
-     - rx a command, div8 and cosim plain decks
+   * - rx
+     - 4 with div8 and cosim
+     - 2.8
+     - 2.9
+     - 3.5
+     - command on the product's clkin and dcc, four decks
+   * - div8
+     -
+     - 0.5
+     - 0.4
+     - 0.6
+     - plain deck
+   * - cosim
+     -
+     - 1.6
+     - 1.8
+     - 1.5
+     - plain deck
    * - interp
      - 4
-     - 24.1
-     - 27.2
-     - 25.9
+     - 21.5
+     - 25.4
+     - 23.3
      - plain deck and post script, every code up and down
    * - model
      - 5
-     - 6.7
-     - 6.6
-     - 6.8
-     - command on its own block decks
-   * - logic, reset
-     - 5, 1
-     - 3.4, 0.0 (wall)
+     - 5.7
+     - 6.1
+     - 7.2
+     - command on the product's cells, one ngspice process at a time
+   * - logic
+     - 5
+     - 1.8
      -
      -
-     - cocotb on Icarus, the reset test in Icarus
+     - cocotb on Icarus, tt only
+   * - reset
+     - 1
+     - 0.0
+     -
+     -
+     - Icarus, tt only
 
-The benches printed about 326 CPU minutes in all, and the faults about 26 (the model bench at every corner for the filter fault, 6.7 to 7.0 each, and the logic bench once for the order-bit fault, 5.3 minutes of wall time). That is about 350 CPU minutes against the architecture's 240. The lock, line, order and interp benches are over their shares. The line and interp decks are not lighter per instance than the whole-product decks that they replace, because the loaded line holds every cell on a tap, and their saving comes from fewer reads. A settled read costs about 8 s of operating point and 1.6 to 1.9 ns of the loaded line at a 2 ps ceiling, and ceilings of 4 and 5 ps aborted. The lock bench's 35 ns run is set by the ss run, which starts 40 ps long from below the pump's window and settles about 80 cycles after the release. The pending list carries this as cpu_time.
+The benches printed 281.7 CPU minutes in all, and the faults 22.2 (the model bench at every corner for the filter fault, 5.6, 5.5 and 7.6, and the logic bench once for the order-bit fault, 3.5). That is about 304 CPU minutes against the architecture's 240, from about 350 in the previous CI run. The lock, line, order, interp, model, pfdcp and rx benches are over their shares, and the run is over the architecture's 240 CPU minutes (pending cpu_time). Against the previous CI run (commit ff33796) line fell from 14 to 23 to 10 to 13 minutes a corner, order from 13 to 16 to 10 to 14, pfdcp from 5 to 3.0 to 3.5, and rx from 5 to 3. The taps now carry the dcc's buffers and a second interpolator, so a nanosecond of the loaded line costs more than before, and the lock and interp benches did not fall. The lock bench's time is set by its 33 ns run at a 2 ps ceiling, since the product deck aborts at ff above 2 ps and the ss run needs about 145 cycles after the release (failure notes on the step ceiling and the lock run's stop). The interp deck reads all 64 codes both ways, at least 128 periods of the loaded line, which costs about 20 s of analysis a nanosecond, so its share of 4 minutes would buy about 11 ns (interpolator notes, Bench cost).
 
 CI run
 ------
 
-``.ci/run`` on a fresh clone of commit ff33796 with an empty HOME and CI=true took 3689 s (61 minutes) of wall time on this machine (8 cores): installing its Python packages, building the netlists and the RTL, 473 unit tests, then ``signoff run -j 8``, which ended in SIGNOFF OPEN lulvane (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt. The spec check took 3184 s and passed 48 of 62 items, every failing item on the pending list. The faults check took 441 s and caught both faults. The previous revision's CI run took 98 minutes with 18 workers on the same machine.
+``.ci/run`` on a fresh clone of commit 44e6e0b with an empty HOME and CI=true took 3364 s (56 minutes) of wall time on this machine (8 cores): installing its Python packages, building the netlists and the RTL, 519 unit tests, then ``signoff run -j 8``, which ended in SIGNOFF OPEN lulvane (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt. The spec check took 2823 s and passed 47 of 62 items, every failing item on the pending list. The faults check took 462 s and caught both faults. The previous CI run (commit ff33796) took 61 minutes.
 
-signoff queues the benches in the order of their rows, so lock47, whose row is the project's own, starts last. In this run it started about 28 minutes into the spec check, its lock run about 37 minutes in, and it ended at about 54 minutes, last of the spec check.
+signoff queues the benches in the order of their rows, so lock47, whose row is the project's own, starts late. In this run it started about 24 minutes into the spec check and ended at about 47 minutes, last of the spec check, and the faults ran after it. A first run of this revision (commit 00a37a1) was stopped after about 40 minutes, once its line deck at ff had found no operating point (failure note "Stepped line deck without an operating point at ff").

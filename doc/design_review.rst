@@ -202,29 +202,29 @@ After the logic, the model and the corner repairs landed, the landed netlists, d
      - vbn and vbp carry only the starving gates, and pre and the dummy stage share them, so the bias ripples at 10 GHz and each stage switches at a bias of its own. With the bias made quiet the stages' rise and fall still differ by about 4 ps and the skew alternates down the line. The noiseless lock runs read tap errors of 0.97, 0.66 and 1.22 ps.
      - high
      - Only the four line stages on the line's bias, pre and the dummy stage biased apart, ripple under about 1 mV, each stage's rise and fall equal, ref loaded like a tap.
-     - Still open. The ``line`` bench now prints the ripple (10.7 / 9.0 / 15.6 mV peak-to-peak on vbn at tt / ss / ff, runs build/h_lp/line_*), the eight tap gaps, each stage's rise and fall delay and the four pair skews. The row ``lock_tap_error`` (lock run, at most 0.3 ps) reads 1.06 / 0.61 / 1.65 ps and stands on the pending list. A revision with the bias split, a 1.5 current ratio and tap loads on ref read 0.64 / 0.85 / 0.62 ps and was not taken in (failure note "Quadrature error of the noiseless lock run above 0.3 ps").
+     - Partly fixed. Only the four line stages share vbn and vbp; pre, the dummy stage and the window delays take a second rbias in ``clkin``. ref and refb carry a tap's loads, so ref's detector buffer output is within 0.05 ps of ph0's at every corner (order bench's ref_lead_ps, CI run of 44e6e0b) against 1.11 to 2.97 ps before, and ``ref_path_loading`` is closed. The dcc's inputs come through detector buffers with a dummy on every other tap, a dummy interpolator on the same code gives every quadrature tap one selected pair, and the dummy stage's outputs carry a tap's load (failure note "ph0 and ph4 loaded more than the other taps"). The NMOS starving current is 1.5 times the PMOS current. The ``lock`` bench reads tap_error_ps 0.419 / 0.315 / 0.270 ps at tt / ss / ff (CI run of 44e6e0b, transistors) against 1.051 / 0.602 / 1.624 before, so ``lock_tap_error`` is met at ff and stays pending at tt and ss with five recorded attempts. Still open: the ``line`` bench reads 3.0 / 2.8 mV of vbn ripple and 2.6 / 3.5 mV of vbp ripple at tt / ss (pending ``bias_ripple``, against about 1 mV), and each stage's rise and fall still differ by up to 3.1 ps at tt and 6.9 ps at ss (pending ``stage_rise_fall``).
    * - R25
      - The model's lock window is one delay, read on the delay cell alone, a third narrower than the detector's on loaded taps, and the early and late edges differ.
      - medium
      - Separate early and late edges, measured with detbuf, wdelay and the flop on taps loaded as in the product.
-     - ``model`` bench prints ``window_early_ps`` and ``window_late_ps`` from a duty sweep on the loaded line: 18.65 / 15.22 ps at tt, 22.29 / 15.85 ps at ss, 15.25 / 12.30 ps at ff (build/final3_*). The ``order`` bench's offset sweep on the loaded line reads 15.90 / 15.24, 18.81 / 18.95 and 13.40 / 13.86 ps (build/ordl2_*), so the two differ by up to 3.5 ps against 1 ps, and the agreement stands on the pending list (window_agreement).
+     - Partly fixed. The ``model`` bench and the ``order`` bench measure the window edges by one definition (fbd's offset from the nearest refd rise at which each window flop's reading changes, dcc held, taps loaded as in the product). Early / late edges (CI run of 44e6e0b, transistors): model 16.98 / 16.51, 20.16 / 20.14 and 14.25 / 14.35 ps, order 15.50 / 15.71, 19.23 / 18.88 and 14.12 / 13.92 ps at tt / ss / ff. They differ by up to 1.48 ps at tt and 1.26 ps at ss against 1 ps, so ``window_agreement`` stays pending. The model takes its edges from a duty sweep with the detector and pump released, the order bench from single events placed by input high times.
    * - R26
      - The 64 cold starts were one start repeated: RESET forces band 0 and the window top, so lock_time read 0.562 us at every corner and a slow loop moved nothing.
      - medium
      - The starts spread the input period over 3 to 5 GHz, the line's delay scale and start_preset levels over the whole range, D > T included.
-     - ``model`` bench: starts lock in 7 / 8 / 5 different bands and 4 / 3 / 4 restart on a wrong order (tt / ss / ff); lock_time 1.720 / 1.926 / 0.933 us, start_order 64 at every corner. Tests: a loop with a fifth of the gain lengthens lock_time by its extra settling cycles, and a preset with D > T restarts.
+     - Fixed. ``model`` bench (CI run of 44e6e0b): 64 correct starts at every corner, the forced starts locking in 7 / 8 / 5 bands and 4 / 3 / 4 starts restarting on a wrong order at tt / ss / ff; lock_time 1.721 / 1.924 / 1.721 us. Tests: a loop with a fifth of the gain lengthens lock_time by its extra settling cycles, and a preset with D > T restarts.
    * - R27
      - The lock bench, the model and the sequencer chose the band by three rules, so the transistor rows at ff came from a band that the product would not choose.
      - medium
      - The lock bench and the model choose by the sequencer's rule, the early/late flop at the force_mid level with the trim where the dcc holds it.
-     - ``lock`` and ``model`` benches print band, level and error read. Both choose bands 2 / 0 / 3 at tt / ss / ff (loop notes, runs build/runs/f_* and build/final3_*).
+     - Fixed. The ``lock`` and ``model`` benches print band, level and error read, and both choose bands 2 / 0 / 4 at tt / ss / ff (CI run of 44e6e0b; band 0 at ss from the window top). ``doc/loop.rst`` shows them side by side.
    * - R28
      - The sign-off run took 98 of CI's 120 minutes, because every block bench simulated the whole product and the filter fault reran the whole model bench at every corner.
      - high
      - A CPU share for every bench, the whole run within 240 CPU minutes, block benches on the block and its next stages with only the points their rows need.
-     - Partly met. Every bench prints cpu_min, and the CI run's figures are in the CPU time notes. line, interp, pfdcp, div8 and cosim are plain decks. The lock bench fell from about 34 to about 20 CPU minutes a corner, the model bench from 25 to 27 to about 7, pfdcp from 12 to 5. The order bench runs on the loaded line in place of the whole product. line (15 to 24), interp (22 to 26) and order (13 to 18) stay over their shares of 4, and rx and order are command benches, not yet plain decks (pending ``cpu_time``).
+     - Partly met. Every bench prints cpu_min, and the CPU time notes compare the CI run with the shares. line, order, interp, pfdcp, div8 and cosim are plain decks; rx stays a command on the product's ``clkin`` and ``dcc`` (its dcc decks are placed from its receiver deck), with three recorded attempts at one deck. The figures of the CI run are in the CPU time notes: the lock, line, order, interp, model, pfdcp and rx benches stay over their shares, and the run is over 240 CPU minutes (pending ``cpu_time``).
    * - R29
      - The plan's aim of a largest interpolator step of 1 LSB cannot be met, since the mean step is exactly 1 LSB.
      - low
      - The row ``pi_step`` stays as written and unmet, with three attempt records; rows of the project's own hold every step between 0.5 and 1.5 LSB.
-     - Attempt records ``pi_step`` 1 to 3 in ``doc/attempts``. ``interp`` bench prints ``min_step_lsb`` and ``max_step_lsb``: 0.487 / 0.190 / 0.372 and 1.411 / 1.637 / 1.549 LSB at tt / ss / ff (build/h_lp/interp_*), so rows ``pi_min_step`` and ``pi_max_step`` stand on the pending list.
+     - Attempt records ``pi_step`` 1 to 3 in ``doc/attempts``. ``interp`` bench (CI run of 44e6e0b): min_step_lsb 0.433 / 0.105 / 0.433 and max_step_lsb 1.306 / 1.755 / 1.361 at tt / ss / ff, INL 0.645 / 0.909 / 0.672 LSB, so ``pi_min_step`` and ``pi_max_step`` stay on the pending list.

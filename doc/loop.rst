@@ -220,7 +220,7 @@ From ``signoff sim`` of bench lock at each corner and of bench lock47 at tt on t
      - 5
      - 5
 
-The early/late flop reads early only well ahead of zero detector error. At tt band 4 read -1.11 ps at trim 0.35 V and +1.15 ps at 0.38 V, both late, band 2 read -17.96 ps and band 3 -9.65 ps, both early. At ss band 2 read -1.23 ps and late, and band 1 -9.76 ps and early. At ff band 4 read early at both trims (-16.60 and -14.50 ps), band 6 +1.74 ps and late, and band 5 -7.17 ps and early. The chosen bands differ from the previous revision's (2, 0 from the window top, and 3), because the line's bias and loads changed. At ss band 1 reaches only +39.6 ps at 0.1 V, so the ss run starts at the preset floor. The model bench has not been run on this revision, so its bands are not compared here.
+The early/late flop reads early only well ahead of zero detector error. At tt band 4 read -1.11 ps at trim 0.35 V and +1.15 ps at 0.38 V, both late, band 2 read -17.96 ps and band 3 -9.65 ps, both early. At ss band 2 read -1.23 ps and late, and band 1 -9.76 ps and early. At ff band 4 read early at both trims (-16.60 and -14.50 ps), band 6 +1.74 ps and late, and band 5 -7.17 ps and early. The chosen bands differ from the previous revision's (2, 0 from the window top, and 3), because the line's bias and loads changed. At ss band 1 reaches only +39.6 ps at 0.1 V, so the ss run starts at the preset floor. These reads were made before every tap was loaded alike; the sign-off run's bands, beside the model's, are in the section on the sign-off run.
 
 Lock runs
 ---------
@@ -348,6 +348,75 @@ The previous revision's runs of the previous bench (CI run of commit ff33796, st
      - 23.1
 
 The tap error is systematic, since the run is noiseless. At tt the previous bench's run of this revision (build/runs/base_tt) read a tap error of 0.699 ps, a static error of 0.504 ps and dj of 0.121 ps, with ph4 high 1.770 ps longer than ph0 and trim falling 1.008 mV over the last 50 cycles. The runs above start the receiver's coupling at its settled level and set trim where the dcc holds, so the dcc is far nearer its hold at the end of the run. It still moves trim by about 0.3 mV over the last 50 cycles, toward the 0.22 to 0.41 ps that the reads predict. In the tt run the phase error also rose by 0.13 ps over the last 50 cycles while vctrl fell 0.5 mV, which the previous bench's run did not show, and that drift is most of its dj of 0.279 ps. Its cause is not found. A row of 0.3 ps on the tap error at every corner is not met by these circuits. The static errors are untrimmed, and the run is noiseless, so dj_pp_ps is deterministic jitter and not random jitter.
+
+Sign-off run
+------------
+
+The CI run of 44e6e0b ran the lock bench at every corner and lock47 at tt on the circuit in which every tap is loaded alike (the dcc fed through detector buffers, the interpolator's dummy and the dummy stage's tap load) and the dcc's R6 is 330 kohm, with the model bench beside it (transistors, schematic netlists; model rows from the model fitted to transistor block runs). The lock bench and the model choose the same band at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt at 47% duty
+   * - band, lock bench (1 when band 0 came from the window top)
+     - 2, 0
+     - 0, 1
+     - 4, 0
+     - 2, 0
+   * - band, model bench
+     - 2
+     - 0
+     - 4
+     -
+   * - search level (V), lock / model
+     - 0.3548 / 0.3548
+     - 0.4721 / 0.3368
+     - 0.3731 / 0.3731
+     - 0.3548
+   * - locked, order right
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - static error (ps)
+     - 1.342
+     - 0.759
+     - 0.869
+     - 0.956
+   * - dj, noiseless (ps)
+     - 0.103
+     - 0.242
+     - 0.166
+     - 0.136
+   * - tap error (ps)
+     - 0.419
+     - 0.315
+     - 0.270
+     - 0.334
+   * - ph4 minus ph0 high time, last 50 cycles (ps)
+     - 0.756
+     - 0.635
+     - 0.711
+     - 0.828
+   * - trim drift, last 50 cycles (mV)
+     - -0.609
+     - -0.446
+     - -0.389
+     - -0.747
+   * - power (mW)
+     - 1.0499
+     - 0.8797
+     - 1.3793
+     - 1.0503
+   * - cpu_min
+     - 24.25
+     - 24.06
+     - 24.81
+     - 22.47
 
 Release with a distorted input clock
 ------------------------------------
