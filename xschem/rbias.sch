@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l20 lab=vss}
-T {4 fins: NMOS starvers at 1.5 times the PMOS current, rise and fall within about 1 ps at the tt and ff lock points} 470 190 0 0 0.15 0.15 {}
+T {4 fins: NMOS starvers at 1.5 times the PMOS current, rise and fall within 1 ps at ff and 3.1 ps at tt at the lock point} 470 190 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 800 200 0 0 {name=N5 model=pmos_lvt l=42n nfin=5}
 C {lab_pin.sym} 820 170 0 1 {name=l21 lab=vbcp}
 C {lab_pin.sym} 780 200 0 0 {name=l22 lab=vbp}
