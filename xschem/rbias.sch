@@ -19,7 +19,7 @@ T {6 fins: control input} 70 -10 0 0 0.15 0.15 {}
 C {res.sym} 400 0 0 0 {name=R1 value="\{6.67k*res_scale\}"}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=source}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vss}
-T {degeneration: K_DL 0.21 to 0.35 ns/V at the lock point} 440 -10 0 0 0.15 0.15 {}
+T {degeneration: K_DL 0.24 to 0.40 ns/V at the lock point} 440 -10 0 0 0.15 0.15 {}
 C {res.sym} 800 0 0 0 {name=R2 value="\{73.3k*res_scale\}"}
 C {lab_pin.sym} 800 -30 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 800 30 0 1 {name=l8 lab=vss}
