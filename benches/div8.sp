@@ -30,9 +30,11 @@ cyc yc 0 {1f*cap_scale}
 .ic v(xb.q1)={vdd} v(xb.q2)=0 v(xb.q3)={vdd} v(xb.x1)=0 v(xb.x2)={vdd} v(xb.x3)=0 v(xb.y1)={vdd} v(xb.y2)=0 v(xb.y3)={vdd}
 .ic v(xc.q1)={vdd} v(xc.q2)={vdd} v(xc.q3)={vdd} v(xc.x1)={vdd} v(xc.x2)={vdd} v(xc.x3)={vdd} v(xc.y1)=0 v(xc.y2)=0 v(xc.y3)=0 v(xc.m1a)={vdd} v(xc.m2a)={vdd} v(xc.m3a)={vdd}
 
-.tran 1p 10n
+* the fifth rise of the slowest divider, the last edge read, comes at 8.06 ns at ss
+.tran 1p 8.8n
 
 .control
+set num_threads=1
 run
 meas tran tref trig v(ref) val=0.35 rise=20 targ v(ref) val=0.35 rise=36
 let supply = mean(v(vdd))

@@ -85,19 +85,21 @@ Ports
 rx bench
 --------
 
-The ``rx`` bench is a command (``python3 benches/rx.py``) that writes four decks, runs ngspice on them in its run folder and prints its figures, and ``cpu_min``, the CPU minutes of its ngspice runs. Every block is transistors from the schematic netlists, with 0.15 fF on each inner net. The receivers are the product's ``clkin`` cell, read from the clock input netlist, so the bench follows any change to the cell's wiring.
+The ``rx`` bench is a plain deck (``benches/rx.sp``) with a post script (``benches/rx_post.py``). Every block is transistors from the schematic netlists, with 0.15 fF on each inner net, and the receivers are the product's ``clkin`` cell.
 
-The bench stays a script because the dcc's loop cases are placed at the balance and gain that the receiver deck finds at the corner being run. A single deck holding both parts cost more than the separate decks, because the dcc needs several nanoseconds of settling and every receiver device is evaluated at every step of that run (failure note "rx bench as a single deck"). Every deck uses KLU, which cut the operating point of a deck of seven clock input cells and seven dccs from 15.6 s to 4.3 s at tt.
+The deck holds four circuits in ``.if`` blocks selected by the parameter ``part``: the receivers and buffers, the filter probes, the dcc cases and the release case. The control block runs them in that order and rebuilds the circuit with ``alterparam`` and ``reset`` before each later part, so that no dcc run evaluates a receiver device (failure note "rx bench as a single deck"). It places the dcc cases at the balance and gain that the receiver part finds at the corner being run, and starts their filters where the probes find them to settle. Every part uses KLU, which cut the operating point of seven clock input cells and seven dccs from 15.6 s to 4.3 s at tt. Every clock is a ``pulse`` source in series with a ramp that holds it at its mean until its first edge (failure note "Repeating pwl sources dropped a point").
 
-The receiver deck runs seven ``clkin`` cells, each with the divider on ck, for 8 cycles at 5 GHz with a 2 ps step ceiling. Each input side swings ±100 mV with 30 ps edges through 50 ohm and rests at its mean until the first edge. Five cells sit at a common mode of 0.375 V with trim at 0.2 V, vdd/2 - 0.05 V, vdd/2, vdd/2 + 0.05 V and vdd - 0.2 V, and two at vdd/2 with common modes of 0.30 V and 0.45 V. The cell's own rbias copy is driven from vctrl held at vdd/2, and the band bits from 0 V through 100 ohm. The divider's nodes and the receiver's latch start from a state given by .ic, and every node carries a 1 Gohm shunt, because the samplers on ref and refb float while their clocks rest. The same deck drives ``obuf`` (10 fF load) and ``detbuf`` (a 6+6-fin inverter and 1 fF) from a 15 ps clock through 500 ohm. Figures are taken after 3 cycles.
+The deck prints its placement on lines that begin with ``rxplace`` (balance and duty gain), ``rxstate`` (each probe's filter offsets and ripple) and ``rxcases`` (balance, K and the filters' starting levels), and writes the waveforms of each part to ``rx.txt``, ``probe.txt``, ``dcc.txt`` and ``release.txt``. The post script takes the balance, the gain and the filter states again from those waveforms and fails when the deck's differ by more than 0.1 mV, 0.05 %/V or 0.05 mV (failure note "rx deck placed the dcc away from its own waveforms"). The deck prints ``cpu_min`` from its ngspice process.
+
+The receiver part runs seven ``clkin`` cells, each with the divider on ck, for 8 cycles at 5 GHz with a 2 ps step ceiling. Each input side swings ±100 mV with 30 ps edges through 50 ohm and rests at its mean until the first edge. Five cells sit at a common mode of 0.375 V with trim at 0.2 V, vdd/2 - 0.05 V, vdd/2, vdd/2 + 0.05 V and vdd - 0.2 V, and two at vdd/2 with common modes of 0.30 V and 0.45 V. The cell's own rbias copy is driven from vctrl held at vdd/2, and the band bits from 0 V through 100 ohm. The divider's nodes and the receiver's latch start from a state given by .ic, and every node carries a 1 Gohm shunt, because the samplers on ref and refb float while their clocks rest. ngspice applies options to every part, so the control block sets the shunts to 1e30 ohm after each later ``reset``. The same part drives ``obuf`` (10 fF load) and ``detbuf`` (a 6+6-fin inverter and 1 fF) from a 15 ps clock through 500 ohm. Figures are taken after 3 cycles.
 
 ref's duty against trim gives the trim at which ref is high half the time (ref_balance_v) and the local slope there. Twice the period times that slope is K, the difference of ph4's and ph0's high times per volt of trim, because the line passes ref's high time on to ph4 and ph0 is its complement.
 
-The receiver shares the cell's supply with its loads, so its power is taken from the channel currents of its own devices on vdd, which the bench finds in the receiver's netlist. This reads 4% above the supply power of a lone receiver with the same loads on ck and ckb at every corner (0.0830 against 0.0795 mW at tt, runs build/h_rxpf/fin3_rx_tt and build/h_rxpf/old_rx_tt).
+The receiver shares the cell's supply with its loads, so its power is taken from the channel currents of its own devices on vdd. This reads 4% above the supply power of a lone receiver with the same loads on ck and ckb at every corner (0.0830 against 0.0795 mW at tt, runs build/h_rxpf/fin3_rx_tt and build/h_rxpf/old_rx_tt). The deck saves the currents of the nine devices on vdd, and the post script fails when the receiver's netlist has others.
 
-The probe deck runs four copies of ``dcc`` for 20 cycles with a 2 ps ceiling: two on a long ph4 and two on a long ph0, each pair with its filters started 10 mV apart. Each inverter's mean output sags towards its filter's level, so the two copies give the level at which filter and inverter agree, and the offset of the filter's ripple at a rising edge of ph4, where the dcc runs begin (failure note "dcc cases started their filters off their settled levels").
+The probe part runs four copies of ``dcc`` for 20 cycles with a 2 ps ceiling: two on a long ph4 and two on a long ph0, each pair with its filters started 10 mV apart. Each inverter's mean output sags towards its filter's level, so the two copies give the level at which filter and inverter agree, and the offset of the filter's ripple at a rising edge of ph4, where the dcc runs begin (failure note "dcc cases started their filters off their settled levels").
 
-The dcc deck runs six copies of ``dcc`` for 150 cycles with a 2 ps ceiling, and a release deck runs the seventh for 80 cycles. ph4 and its complement ph0 are driven through 500 ohm with 15 ps edges, ph4 high for T/2 plus half the case's difference. Each free trim is loaded by a receiver, and each held trim by its source alone. The filters start at the levels found by the probes, interpolated in the case's difference. The held currents and the slopes of the free and stopped trims are taken over cycles 110 to 149, because the loop cases' currents still move with a time constant of about 7 ns after the start (failure note "dcc cases started their filters off their settled levels").
+The dcc part runs six copies of ``dcc`` for 150 cycles with a 2 ps ceiling, and the release part runs the seventh for 80 cycles. ph4 and its complement ph0 are driven through 500 ohm with 15 ps edges, ph4 high for T/2 plus half the case's difference. Each free trim is loaded by a receiver, and each held trim by its source alone. The filters start at the levels found by the probes, interpolated in the case's difference. The held currents and the slopes of the free and stopped trims are taken over cycles 110 to 149, because the loop cases' currents still move with a time constant of about 7 ns after the start (failure note "dcc cases started their filters off their settled levels").
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +173,12 @@ The two loop cases see the high-time difference that the receiver would give at 
    * - detbuf_delay_ps
      - delay at vdd/2 into its detector load
 
-The bench fails when ngspice reports an error or an aborted transient, when an expected edge is missing or the period varies by more than 10%, when ref's duty never reaches 50% over the trim range, when a dcc case's ph4 high time minus ph0's differs from the one intended by more than 0.05 ps, when the loop's conductance or the free case's capacitance comes out with the wrong sign, when the receiver's netlist holds a part other than a transistor on vdd, and when the probes' filters sit at one level or an inverter's mean output follows its filter by half or more.
+The bench fails when ngspice reports an error or an aborted transient, when an expected edge is missing or the period varies by more than 10%, when ref's duty never reaches 50% over the trim range, when a dcc case's ph4 high time minus ph0's differs from the one intended by more than 0.05 ps, when the loop's conductance or the free case's capacitance comes out with the wrong sign, when the receiver's netlist holds a part other than a transistor on vdd or a device on vdd that the deck does not save, when the probes' filters sit at one level or an inverter's mean output follows its filter by half or more, and when the deck's placement differs from its waveforms.
 
 Results
 -------
 
-The table gives every figure from ``signoff sim`` of the ``rx`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C), in run folders build/h_rxpf/fin3_rx_tt, fin3_rx_ss and fin3_rx_ff (transistors, schematic netlists with 0.15 fF on every inner net). The figure in parentheses comes from the previous form of the bench on the same netlists (build/h_rxpf/old_rx_tt, old_rx_ss and old_rx_ff), which wrote its own copy of the receiver's next stages and drove the dcc with twice the intended difference.
+The table gives every figure of the deck from ``signoff sim`` of the ``rx`` bench at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C), in run folders build/d4_tt, build/d4_ss and build/d4_ff (transistors, schematic netlists with 0.15 fF on every inner net). The figure in parentheses comes from the command bench that the deck replaced, in the CI run of commit 44e6e0b, whose netlists are the same.
 
 .. list-table::
    :header-rows: 1
@@ -187,133 +189,164 @@ The table gives every figure from ``signoff sim`` of the ``rx`` bench at each co
      - ss
      - ff
    * - ``duty_pct``
-     - 48.91 (48.899)
-     - 49.277 (49.253)
-     - 48.871 (48.834)
+     - 48.910 (48.910)
+     - 49.277 (49.277)
+     - 48.872 (48.872)
    * - ``duty_span_pct``
-     - 10.548 (10.578)
-     - 8.959 (8.972)
-     - 12.807 (12.787)
+     - 10.548 (10.548)
+     - 8.959 (8.959)
+     - 12.806 (12.806)
    * - ``duty_cm030_pct``
-     - 48.91 (48.899)
-     - 49.277 (49.253)
-     - 48.871 (48.834)
+     - 48.910 (48.910)
+     - 49.277 (49.277)
+     - 48.872 (48.872)
    * - ``duty_cm045_pct``
-     - 48.91 (48.899)
-     - 49.277 (49.253)
-     - 48.871 (48.834)
+     - 48.910 (48.910)
+     - 49.277 (49.277)
+     - 48.872 (48.872)
    * - ``edge_ps``
-     - 4.818 (4.52)
-     - 6.423 (6.351)
-     - 3.9 (3.652)
+     - 4.815 (4.815)
+     - 6.419 (6.419)
+     - 3.898 (3.898)
    * - ``skew_ps``
-     - 0.223 (0.268)
-     - 0.84 (0.779)
-     - 0.314 (0.373)
+     - 0.223 (0.223)
+     - 0.840 (0.840)
+     - 0.313 (0.313)
    * - ``rx_delay_ps``
-     - 21.047 (21.036)
-     - 26.059 (26.035)
-     - 17.545 (17.505)
+     - 21.048 (21.048)
+     - 26.059 (26.059)
+     - 17.545 (17.545)
    * - ``rx_power_mw``
-     - 0.083 (0.0795)
-     - 0.0662 (0.0638)
-     - 0.119 (0.1142)
+     - 0.0830 (0.0830)
+     - 0.0662 (0.0662)
+     - 0.1190 (0.1190)
    * - ``duty_ref_pct``
-     - 47.907 (48.461)
-     - 47.06 (47.794)
-     - 48.299 (48.674)
+     - 47.802 (47.802)
+     - 46.925 (46.925)
+     - 48.204 (48.204)
    * - ``ref_balance_v``
-     - 0.3955 (0.3865)
-     - 0.4034 (0.39)
-     - 0.4018 (0.3956)
+     - 0.3980 (0.3980)
+     - 0.4066 (0.4066)
+     - 0.4036 (0.4036)
    * - ``duty_gain_pct_per_v``
-     - 46.024 (42.208)
-     - 42.89 (40.936)
-     - 49.591 (47.192)
+     - 45.796 (45.796)
+     - 42.991 (42.991)
+     - 49.761 (49.761)
    * - ``dcc_sign_ok``
      - 1 (1)
      - 1 (1)
      - 1 (1)
    * - ``dcc_long4_na``
-     - -223.95 (-220.98)
-     - -221.69 (-219.9)
-     - -237.57 (-252.64)
+     - -337.186 (-337.186)
+     - -337.983 (-337.983)
+     - -385.196 (-385.196)
    * - ``dcc_long0_na``
-     - 218.31 (232.29)
-     - 218.55 (231.84)
-     - 237.58 (265.73)
+     - 352.484 (352.484)
+     - 349.829 (349.828)
+     - 403.377 (403.376)
    * - ``dcc_gain_na_per_ps``
-     - 27.641 (56.659)
-     - 27.515 (56.467)
-     - 29.697 (64.796)
+     - 43.104 (43.104)
+     - 42.988 (42.988)
+     - 49.286 (49.286)
    * - ``dcc_cap_ff``
-     - 469.5 (475)
-     - 375.8 (376.2)
-     - 639.1 (639.7)
+     - 474.9 (474.9)
+     - 376.3 (376.3)
+     - 640.0 (640.0)
    * - ``dcc_tau_ns``
-     - 82.14 (47.65)
-     - 61.81 (37.17)
-     - 111.16 (51.55)
+     - 50.06 (50.06)
+     - 33.68 (33.68)
+     - 67.65 (67.59)
    * - ``dcc_bw_mhz``
-     - 1.938 (3.34)
-     - 2.575 (4.282)
-     - 1.432 (3.087)
+     - 3.179 (3.179)
+     - 4.725 (4.726)
+     - 2.353 (2.355)
    * - ``dcc_balance_v``
-     - 0.3956 (0.387)
-     - 0.4036 (0.3906)
-     - 0.4051 (0.3961)
+     - 0.3992 (0.3992)
+     - 0.4073 (0.4073)
+     - 0.4050 (0.4050)
    * - ``dcc_residual_ps``
-     - 0.026 (0.097)
-     - 0.034 (0.094)
-     - 0.659 (0.099)
+     - 0.213 (0.213)
+     - 0.119 (0.119)
+     - 0.277 (0.277)
    * - ``dcc_duty_error_pct``
-     - 0.0065 (0.0242)
-     - 0.0085 (0.0236)
-     - 0.1649 (0.0249)
+     - 0.0531 (0.0531)
+     - 0.0297 (0.0297)
+     - 0.0694 (0.0693)
    * - ``dcc_hold_error_mv``
-     - 0.004 (-0.038)
-     - 0.001 (-0.249)
-     - 0.003 (-0.01)
+     - 0.004 (0.004)
+     - 0.001 (0.001)
+     - 0.003 (0.003)
    * - ``dcc_release_step_mv``
-     - 0.688 (0.446)
-     - 0.89 (0.855)
-     - 0.56 (0.366)
+     - 0.904 (0.904)
+     - 1.187 (1.187)
+     - 0.754 (0.754)
    * - ``dcc_release_slope_pct``
-     - 68.2 (70.3)
-     - 64 (64.7)
-     - 86.2 (81.7)
+     - 73.4 (73.4)
+     - 68.9 (68.9)
+     - 84.8 (84.8)
    * - ``dcc_stopped_rate_pct``
-     - 0.08 (1.61)
-     - 2.17 (1.96)
-     - 0.18 (0.98)
+     - 0.06 (0.06)
+     - 1.51 (1.51)
+     - 0.10 (0.10)
    * - ``obuf_delay_ps``
-     - 22.327 (22.308)
-     - 31.015 (30.986)
-     - 17.079 (17.051)
+     - 22.327 (22.327)
+     - 31.015 (31.015)
+     - 17.079 (17.079)
    * - ``obuf_edge_ps``
-     - 13.497 (13.432)
-     - 21.817 (21.769)
-     - 8.651 (8.55)
+     - 13.497 (13.497)
+     - 21.817 (21.817)
+     - 8.651 (8.651)
    * - ``obuf_power_uw``
-     - 30.418 (30.406)
-     - 31.464 (31.46)
-     - 29.089 (29.035)
+     - 30.418 (30.418)
+     - 31.464 (31.464)
+     - 29.089 (29.089)
    * - ``detbuf_delay_ps``
-     - 12.545 (10.765)
-     - 15.473 (13.235)
-     - 10.595 (8.97)
-   * - ``cpu_min``
-     - 1.41 (4.56)
-     - 2.84 (3.94)
-     - 2.8 (4.41)
+     - 12.545 (12.545)
+     - 15.473 (15.473)
+     - 10.595 (10.595)
 
-The receiver's own figures agree with the previous bench within 0.04 points of duty, 0.06 ps of delay and skew, and 0.30 ps of edge time, and the buffers' within 0.10 ps. ref's duty, its balance and its gain differ more (up to 0.73 points of duty, 13.4 mV of balance and 3.8% per volt of gain), because ref now carries the product's tap loads and is driven from the cell's own bias copy, which the previous bench's copy of the wiring lacked. The receiver's power reads about 4% higher, from the change of method. ``detbuf_delay_ps`` is longer because the stand-in detector load now takes its gates on the buffer's output (failure note "Detector buffer's stand-in load was wired backwards").
+Every figure agrees at its printed precision except four dcc figures in their last digits: ``dcc_long0_na`` by 1 pA at ss and ff, ``dcc_bw_mhz`` by 0.001 MHz at ss and 0.002 MHz at ff, ``dcc_tau_ns`` by 0.06 ns and ``dcc_duty_error_pct`` by 0.0001% at ff. The command bench wrote the held trims to 10 uV and the stimulus's edge times to 1 fs, and the deck takes both unrounded. A run of the command bench at tt on this machine (build/old_rx_tt) printed the same figures as the CI run.
 
-The dcc figures differ for two reasons. The previous bench fed the loop cases twice the receiver's difference, so its gain, time constant, bandwidth and residual were off by two (failure note "rx bench drove the dcc with twice the intended difference"), and its filters had not settled where it averaged (failure note "dcc cases started their filters off their settled levels"). The integrating capacitance agrees within 0.1%. With the dcc of that revision the loop's time constant was 79.7, 55.7 and 112.7 ns at tt, ss and ff, so its bandwidth of 1.996, 2.86 and 1.412 MHz was below the 2 MHz floor of ``dcc_bw`` at tt and ff, and its residual at ff read 0.68 ps with the deck's former 5 ps ceiling (runs build/h_rxpf/fin3_rx_*). The model bench's time constants (94.6, 77.9 and 115 ns on the previous revision's receiver) were right, and the exploratory closed-loop run below, with its time constant near 80 ns, agrees with that bench. The transconductor's degeneration R6 was then lowered from 680 to 330 kohm and the dcc deck's ceiling from 5 to 2 ps (failure note "Duty loop bandwidth below its row once the bench fed the right difference"). The bench now reads 3.191, 4.711 and 2.344 MHz and a residual of 0.217, 0.127 and 0.281 ps at tt, ss and ff (runs build/d2s_tt, d2s_ss, d2s_ff of the development worktree, transistors). A 1 ps ceiling at ff gave 2.367 MHz and 0.206 ps (build/d2p_ff). The residual at ff and the bandwidth at ss stay close to their limits. ``dcc_hold_error_mv``, ``dcc_release_slope_pct`` and ``dcc_stopped_rate_pct`` are taken over other windows than before (cycles 3 to 9 while held, and cycles 110 to 149), and stay within their rows.
-
-The bench took 2.78, 2.74 and 2.90 CPU minutes at tt, ss and ff, against 4.56, 3.94 and 4.41 for the previous bench, on a machine at a load of 7 to 9. The receiver deck takes about 0.9 minutes of that, the probes 0.1, the dcc deck about 1.6 and the release deck 0.15. Its share, with div8 and cosim, is 4 minutes.
+The residual at ff and the bandwidth at ss stay close to their limits. On an earlier revision of the clock input cell a 1 ps ceiling at ff gave 2.367 MHz and 0.206 ps against 2.344 MHz and 0.281 ps at 2 ps (command bench, runs build/d2p_ff and build/d2s_ff of the development worktree), so the residual at ff is known to about 0.08 ps.
 
 An exploratory closed-loop run at tt, outside the bench, ran the receiver with a 52% input, pre with its band-0 loads and detector buffers, the divider, and the dcc fed by ref and refb in place of ph4 and ph0, for 350 ns with a 2 ps step (transistors, about 16 CPU minutes). The run was made before N31 was added and before the clock input cell carried ref's tap loads. Hold was released at 2 ns, before the averaging filters had left the levels of the operating point, where the input rests, so trim first rose by 17 mV. The difference of ref's and refb's high times at vdd/2 then fell from 5.3 ps at 40 ns to 0.69 ps at 340 ns, with a time constant near 80 ns and an extrapolated floor near 0.55 ps, while trim settled at 0.334 V. The floor is above the bench's residual at tt, though within its uncertainty. Two differences from the bench may explain it and have not been separated: trim settles 50 mV below ref_balance_v, where the receiver's duty gain is smaller, and ref's slow edges are judged at the threshold of the dcc's input inverters and not at vdd/2. The same run at ff stopped at 0.87 ns with a time step too small at vbp.
+
+CPU time
+--------
+
+The ``rx``, ``div8`` and ``cosim`` benches share 4 CPU minutes a corner. The table gives the ``cpu_min`` that each printed in the CI run of commit 44e6e0b (``signoff run -j 8``, command bench and previous decks) and in the runs of the final decks named above and in build/e1_div8_tt, e1_div8_ss, e1_div8_ff, e1_cosim_tt, e1_cosim_ss and e1_cosim_ff. The final decks ran one at a time while the machine carried a load of 8 to 9 from other runs, which inflates CPU time. Runs of the previous forms at tt in the same conditions printed 3.91 (command, build/old_rx_tt), 0.601 (build/old_div8_tt) and 1.353 (build/old_cosim_tt), against 3.749, 0.610 and 0.168 for the final decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - rx
+     - 3.749 (2.84)
+     - 3.823 (2.85)
+     - 3.969 (3.53)
+   * - div8
+     - 0.610 (0.475)
+     - 0.410 (0.445)
+     - 0.525 (0.564)
+   * - cosim
+     - 0.168 (1.646)
+     - 0.151 (1.847)
+     - 0.154 (1.543)
+   * - together
+     - 4.53 (4.96)
+     - 4.38 (5.14)
+     - 4.65 (5.64)
+
+The rx deck runs the same circuits, stimulus and time steps as the four decks of the command bench, and costs about as much. On an earlier revision those decks took about 0.9 CPU minutes for the receivers, 0.1 for the probes, 1.6 for the dcc cases and 0.15 for the release case at tt. Fewer dcc cycles or a coarser step ceiling would move the dcc's figures (failure notes "dcc cases started their filters off their settled levels" and "Duty loop bandwidth below its row once the bench fed the right difference"), so neither was cut.
+
+The div8 run ends at 8.8 ns in place of 10 ns. The last edge that a figure reads is the fifth rise of the slowest divider, at 8.06 ns at ss, and the time steps before it are the same, so every figure is unchanged in every printed digit at every corner. The run takes 12% fewer time points (9352 against 10628 at tt), which is within the spread of CPU time on a loaded machine.
+
+In the cosim deck a kit buffer on each of the 39 logic outputs took about seven eighths of its time. Only the three timed outputs (force_top, force_mid and dcc_hold) now pass through kit buffers into 1 fF, and the output word is read at the bridge outputs. The three delays, the word and ``cosim_ok`` are unchanged at every corner.
+
+In these runs the three benches together printed 4.38 to 4.65 CPU minutes a corner, above their share. The same decks have not been run in CI conditions. There the command bench printed 2.84 to 3.53 minutes and the previous cosim deck 1.5 to 1.8, so the three would come to about 3.4 minutes at tt and ss and about 4.2 at ff if rx printed what the command did, which is not shown.
 
 Corner crossings
 ----------------

@@ -1,13 +1,13 @@
-import re
-
 import numpy as np
 import pytest
 
-from benches import rx
+from benches import rx_post as rx
 from benches.waves import WaveError
 
 VDD = 0.7
 PERIOD = 200e-12
+RX_CYCLES = 8
+PROBE_CYCLES = 20
 
 
 def clock(time, high=PERIOD / 2, rise=10e-12, fall=10e-12, shift=0.0, cycles=10, first=100e-12):
@@ -122,31 +122,6 @@ def test_zero_crossing():
         rx.zero_crossing(0.3, 1e-9, 0.4, 1e-9)
 
 
-def pwl(text):
-    numbers = re.findall(r"([-0-9.e]+)p ([-0-9.e]+)", text)
-    time = np.array([float(t) * 1e-12 for t, _ in numbers])
-    return time, np.array([float(v) for _, v in numbers])
-
-
-@pytest.mark.parametrize("high, invert, share", [(104e-12, False, 0.52), (104e-12, True, 0.48),
-                                                 (96e-12, False, 0.48)])
-def test_stimulus_high_time(high, invert, share):
-    corners, levels = pwl(rx.cmos_clock(VDD, 6, 40e-12, high, invert))
-    time = grid(stop=corners[-1])
-    value = np.interp(time, corners, levels)
-    assert rx.high_fraction(time, value, VDD / 2, 60e-12) == pytest.approx(share, abs=1e-4)
-    assert levels[0] == pytest.approx(VDD / 2)
-
-
-def test_stimulus_edge_time():
-    corners, levels = pwl(rx.square(0.375, 0.1, 30e-12, 4, 40e-12))
-    time = grid(stop=corners[-1], step=0.1e-12)
-    value = np.interp(time, corners, levels)
-    rise, fall = rx.transitions(time, value, 0.275 + 0.02, 0.475 - 0.02, 100e-12)
-    assert rise == pytest.approx(30e-12, rel=1e-2)
-    assert fall == pytest.approx(30e-12, rel=1e-2)
-
-
 BALANCE = 0.35
 GAIN = 30.0
 SLOPE = 2 * PERIOD * GAIN / 100
@@ -204,16 +179,6 @@ def test_dcc_cases_follow_the_receiver():
 def test_difference_per_volt():
     # 10 % of duty a volt moves each high time by 20 ps, so their difference by 40 ps
     assert rx.difference_per_volt(10.0) == pytest.approx(40e-12)
-
-
-def test_dcc_stimulus_gives_the_difference_once():
-    # ph4 is driven high by half the difference past T/2, and ph0 is its complement
-    text = "\n".join(rx.dcc_stimulus("case", 6e-12, VDD, 6))
-    source = re.search(r"vph4_case s4_case 0 pwl\((.*)\)", text).group(1)
-    corners, levels = pwl(source)
-    time = grid(stop=corners[-1])
-    ph4 = np.interp(time, corners, levels)
-    assert rx.high_fraction(time, ph4, VDD / 2, 60e-12) * PERIOD == pytest.approx(103e-12, abs=0.02e-12)
 
 
 def test_dcc_figures_of_a_right_sign():
@@ -388,11 +353,11 @@ def test_supply_devices_without_a_netlist_fail(tmp_path):
 def probe_columns(offsets, sag=0.1, levels=(0.007, -0.003), ripple=(0.002, -0.0015)):
     """Two copies of each probe, whose inverter outputs sag by sag times their filter's distance from
     its settled level, and whose filters ripple by a cosine that peaks at each ph4 rise."""
-    time = grid(stop=rx.START + rx.PROBE_CYCLES * PERIOD)
+    time = grid(stop=rx.START + PROBE_CYCLES * PERIOD)
     columns = {"time": time}
     for probe, difference in rx.PROBES.items():
         high4 = PERIOD / 2 + difference / 2
-        ph4 = clock(time, high=high4, cycles=rx.PROBE_CYCLES + 1, first=rx.START)
+        ph4 = clock(time, high=high4, cycles=PROBE_CYCLES + 1, first=rx.START)
         columns[f"ph4_{probe}"] = ph4
         ideal = {"4": VDD * (1 - high4 / PERIOD), "0": VDD * high4 / PERIOD}
         waves = {"4": VDD - ph4, "0": ph4}
@@ -456,38 +421,10 @@ def test_filter_levels_between_the_probes():
     assert joined[0] == joined[1] == pytest.approx(VDD / 2 + 0.0005)
 
 
-def test_probe_deck_starts_its_filters_apart():
-    text = rx.probe_deck("header.spice", "cells.spice", VDD)
-    for probe in rx.PROBES:
-        assert f"xdcc" not in text and f"x{probe}a ph0_{probe} ph4_{probe}" in text
-    assert "v(xp4a.low4)=0.336000" in text and "v(xp4b.low4)=0.326000" in text
-
-
-def test_main_without_a_run_folder_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert rx.main() == 1
-    assert "must be set" in capsys.readouterr().err
-
-
-def test_main_with_a_bad_supply_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "x")
-    assert rx.main() == 1
-
-
-def test_run_deck_with_a_broken_deck_fails(tmp_path):
-    with pytest.raises(WaveError):
-        rx.run_deck(tmp_path, "broken", "* broken\nx1 a b nothing\n.tran 1p 10p\n.end\n")
-
-
 def rx_columns(duties, current=150e-6):
-    time = grid(stop=rx.START + rx.RX_CYCLES * PERIOD)
+    time = grid(stop=rx.START + RX_CYCLES * PERIOD)
     columns = {"time": time}
-    for name, _, _ in rx.RX_CASES:
+    for name in rx.RX_CASES:
         high = PERIOD * duties.get(name, 0.5)
         columns[f"ck_{name}"] = clock(time, high=high, shift=20e-12, cycles=9, first=rx.START)
         columns[f"ref_{name}"] = clock(time, high=high, shift=45e-12, cycles=9, first=rx.START)
@@ -556,3 +493,116 @@ def test_filter_levels_follow_the_low_times():
     low4, low0 = rx.filter_levels(VDD, 8e-12)
     assert low4 == pytest.approx(VDD * 0.48)
     assert low0 == pytest.approx(VDD * 0.52)
+
+
+STATES = {8e-12: (-0.002, 0.003, 0.001, -0.001), -8e-12: (0.002, -0.001, 0.003, 0.001)}
+
+
+def placement_log(balance=BALANCE, gain=GAIN, states=STATES, starts=None, extra=""):
+    slope = rx.difference_per_volt(gain)
+    if starts is None:
+        cases = rx.dcc_cases(balance, slope)
+        starts = []
+        for name in ("long4", "long0", "loop_lo", "loop_hi"):
+            low4, low0 = rx.filter_levels(VDD, cases[name][0], states)
+            starts += [low0, low4]
+        starts.append(rx.filter_levels(VDD, rx.DCC_SKEW, states, joined=True)[0])
+    lines = [f"duty_first          =  2.4e-10", f"rxplace {balance:.6g} {gain:.6g}"]
+    for probe, difference in rx.PROBES.items():
+        lines.append(f"rxstate {probe} " + " ".join(f"{value:.6g}" for value in states[difference]))
+    lines.append("rxcases " + " ".join(f"{value:.6g}" for value in [balance, slope, *starts]))
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_parse_log_reads_the_placement():
+    placement = rx.parse_log(placement_log())
+    assert placement["balance"] == pytest.approx(BALANCE)
+    assert placement["gain"] == pytest.approx(GAIN)
+    assert placement["states"][-8e-12] == pytest.approx(STATES[-8e-12])
+    assert placement["cases"][1] == pytest.approx(SLOPE, rel=1e-5)
+    assert len(placement["cases"]) == 11
+
+
+@pytest.mark.parametrize("text", [
+    placement_log(extra="rxerror ref's duty never reaches 50% over the trim sweep\n"),
+    placement_log().replace("rxplace", "rxplaced"),
+    placement_log(extra="doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-22\n"),
+    placement_log(extra="Error: no such function as sum,\n"),
+    placement_log().replace("rxstate p0", "rxstate p1"),
+    placement_log().replace("rxcases 0.35", "rxcases x0.35"),
+    "\n".join(placement_log().splitlines()[:-1]),
+    "",
+])
+def test_parse_log_of_a_garbled_or_failed_run_fails(text):
+    with pytest.raises(WaveError):
+        rx.parse_log(text)
+
+
+def placement_figures(balance=BALANCE, gain=GAIN):
+    return {"ref_balance_v": balance, "duty_gain_pct_per_v": gain}
+
+
+def test_check_placement_of_a_consistent_deck():
+    rx.check_placement(rx.parse_log(placement_log()), placement_figures(), STATES, VDD)
+
+
+@pytest.mark.parametrize("figures", [placement_figures(balance=BALANCE + 0.2e-3),
+                                     placement_figures(balance=BALANCE - 0.2e-3),
+                                     placement_figures(gain=GAIN * 1.01)])
+def test_check_placement_against_other_waves_fails(figures):
+    with pytest.raises(WaveError):
+        rx.check_placement(rx.parse_log(placement_log()), figures, STATES, VDD)
+
+
+def test_check_placement_with_a_moved_probe_fails():
+    moved = {8e-12: STATES[8e-12], -8e-12: (0.0021, -0.001, 0.003, 0.001)}
+    with pytest.raises(WaveError):
+        rx.check_placement(rx.parse_log(placement_log()), placement_figures(), moved, VDD)
+
+
+@pytest.mark.parametrize("swap", [(2, 3), (6, 8)])
+def test_check_placement_with_swapped_starts_fails(swap):
+    starts = rx.parse_log(placement_log())["cases"][2:]
+    first, second = swap[0] - 2, swap[1] - 2
+    starts[first], starts[second] = starts[second], starts[first]
+    with pytest.raises(WaveError):
+        rx.check_placement(rx.parse_log(placement_log(starts=starts)), placement_figures(), STATES, VDD)
+
+
+def test_check_placement_at_twice_the_slope_fails():
+    text = placement_log().replace(f"rxcases {BALANCE:.6g} {SLOPE:.6g}", f"rxcases {BALANCE:.6g} {2 * SLOPE:.6g}")
+    with pytest.raises(WaveError):
+        rx.check_placement(rx.parse_log(text), placement_figures(), STATES, VDD)
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_measure_with_other_supply_devices_fails(tmp_path):
+    (tmp_path / "run.log").write_text(placement_log())
+    (tmp_path / "cells.spice").write_text(RX_NETLIST)
+    columns = rx_columns({"low": 0.46, "under": 0.49, "over": 0.51, "high": 0.54})
+    columns["@n.xclk_mid.xrx.n1[ids]"] = columns.pop("@n.xclk_mid.xrx.n15[ids]")
+    write_columns(tmp_path / "rx.txt", columns)
+    with pytest.raises(WaveError, match="channel currents"):
+        rx.measure(tmp_path, VDD)
+
+
+def test_measure_without_the_run_log_fails(tmp_path):
+    with pytest.raises(WaveError):
+        rx.measure(tmp_path, VDD)
+
+
+def test_main_without_a_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rx.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_main_with_a_bad_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "x")
+    assert rx.main() == 1

@@ -1,7 +1,7 @@
 Duty loop bandwidth below its row once the bench fed the right difference
 =========================================================================
 
-Once the rx bench fed the dcc the receiver's own high-time difference, and not twice it (failure note "dcc bench fed twice the difference"), the dcc loop read 1.996, 2.86 and 1.412 MHz at tt, ss and ff (runs build/h_rxpf/fin3_rx_*, transistors), under 2 MHz at tt and ff. The residual at ff read 0.68 ps, of which 0.3 to 0.5 ps came from the dcc deck's 5 ps step ceiling (failure note "dcc residual at ff above its row").
+Once the rx bench fed the dcc the receiver's own high-time difference, and not twice it (failure note "rx bench drove the dcc with twice the intended difference"), the dcc loop read 1.996, 2.86 and 1.412 MHz at tt, ss and ff (runs build/h_rxpf/fin3_rx_*, transistors), under 2 MHz at tt and ff. The residual at ff read 0.68 ps, of which 0.3 to 0.5 ps came from the dcc deck's 5 ps step ceiling (failure note "dcc residual at ff above its row").
 
 The transconductor's degeneration R6 was lowered to raise the integrator's gain. The bandwidth spread from ss to ff is about 2.1, inside the row's 2.5, so the gain was placed near the geometric middle of the window. The dcc deck's step ceiling went from 5 to 2 ps.
 

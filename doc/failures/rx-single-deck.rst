@@ -9,4 +9,6 @@ The second ran the receivers for 8 cycles and then the dcc for 80 cycles in a se
 
 A third form was run after the receivers were moved onto the product's clock input cell. One deck held seven ``clkin`` cells with their dividers and the seven dcc cases (1239 transistors), ran the receivers for 8 cycles, read ref's balance and duty slope with ``meas`` in its control block, and then set the loop cases and the filters' starting levels with ``alterparam`` and ran the dcc for 10 ns with the receivers' inputs at rest. The receiver run took 58 CPU seconds with a 2 ps ceiling and KLU, and the operating point 4.3 s (15.6 s with the default solver). The dcc run still evaluates every receiver device at every step, so 400 ps of it took 12 s with a 3 ps ceiling, and ceilings of 4 and 5 ps aborted with a time step too small at 52 to 54 ps (tt, transistors, runs build/h_rxpf/new1_tt and the decks in build/h_rxpf/dev). At that rate the dcc run alone would take about 5 CPU minutes.
 
-The dcc needs several nanoseconds of settling and a longer run for its release case, and every device of the receivers' part is evaluated at every step of that run, whether its inputs move or not. The rx bench therefore stays a script. It runs the receiver deck first, then a short deck of filter probes, and places the dcc's loop cases at the balance and gain that it finds at the corner.
+The dcc needs several nanoseconds of settling and a longer run for its release case, and in one circuit every device of the receivers' part is evaluated at every step of that run, whether its inputs move or not. The bench stayed a script with four decks until the deck could hold four circuits.
+
+The bench is now one deck whose netlist is split into four parts by ``.if`` blocks on a parameter: the receivers and buffers, the filter probes, the dcc cases and the release case. The control block runs the receivers, finds ref's balance and duty gain with ``meas``, then sets the parameter and the dcc placement with ``alterparam`` and rebuilds the circuit with ``reset`` before each later part, so that a dcc run holds only the dcc cases. ngspice applies ``.options`` whatever the part, so the control block sets ``rshunt`` to 1e30 ohm after each ``reset`` to lift the receivers' 1 Gohm shunts from the dcc parts.

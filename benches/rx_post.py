@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Receiver, duty-correction and buffer bench."""
+"""Figures of the rx bench from the waveforms and placement lines that benches/rx.sp writes."""
 
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,44 +11,30 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.cpu import children_minutes  # noqa: E402
 from benches.waves import WaveError, crossings, finite, need, read_wrdata, supply  # noqa: E402
 
 PERIOD = 200e-12
 START = 40e-12
-INPUT_SWING = 0.1
-INPUT_EDGE = 30e-12
-INPUT_CM = 0.375
-CMOS_EDGE = 15e-12
 TRIM_MARGIN = 0.2
 GAIN_STEP = 0.05
 DCC_SKEW = 8e-12
 LOOP_STEP = 0.005
-BAND = 0
-CLKIN = Path(__file__).resolve().parent.parent / "circuits" / "clkin.spice"
-
-RX_CYCLES = 8
 RX_SETTLE = 3
-RX_STEP = "2p"
 DCC_CYCLES = 150
 DCC_SETTLE = 110
-# a 5 ps ceiling moved the held currents by 15 to 30 nA, 0.3 to 0.5 ps of residual
-DCC_STEP = "2p"
 RELEASE_CYCLES = 80
 HOLD_SETTLE = 3
 RELEASE_CYCLE = 10
 RELEASE_WINDOW = 1e-9
 STIMULUS_TOLERANCE = 0.05e-12
 
-RX_CASES = [
-    ("low", "trim_low", INPUT_CM),
-    ("under", "trim_under", INPUT_CM),
-    ("mid", "trim_mid", INPUT_CM),
-    ("over", "trim_over", INPUT_CM),
-    ("high", "trim_high", INPUT_CM),
-    ("cm030", "trim_mid", 0.30),
-    ("cm045", "trim_mid", 0.45),
-]
+# the deck places the dcc cases from its own meas; the same figures from the saved waves must agree
+BALANCE_TOLERANCE = 0.1e-3
+GAIN_TOLERANCE = 0.05
+STATE_TOLERANCE = 0.05e-3
+ABORTS = ("timestep too small", "simulation interrupted", "aborted")
+
+RX_CASES = ["low", "under", "mid", "over", "high", "cm030", "cm045"]
 GAIN_CASES = ["low", "under", "mid", "over", "high"]
 
 # name, trim held at the balance plus this offset (None leaves trim free), hold
@@ -62,15 +47,12 @@ DCC_CASES = [
     ("stopped", None, 0),
     ("release", None, 1),
 ]
-# the release case needs a longer run than the others, so it has a deck of its own
+# the release case runs fewer cycles than the others, in a part of its own
 LONG_CASES = {"release"}
 # filter probes: a long ph4 and a long ph0, each with its filters started at two levels
 PROBES = {"p4": DCC_SKEW, "p0": -DCC_SKEW}
 PROBE_SHIFTS = {"a": 0.0, "b": -0.01}
-PROBE_CYCLES = 20
 PROBE_SETTLE = 8
-# cases run with rel and search low, as in START and RELEASE
-STOPPED = {"stopped"}
 
 FIGURES = {
     "duty_pct": "{:.3f}",
@@ -213,29 +195,6 @@ def zero_crossing(low_v, low_i, high_v, high_i):
     return low_v - low_i * (high_v - low_v) / (high_i - low_i)
 
 
-def square(cm, amplitude, edge, cycles, start, high=None, invert=False):
-    """PWL points of a clock that rests at its mean until its first rising crossing at start.
-
-    Edges are linear with edge as the 10-90% time. The clock is high for high (T/2 by default)
-    in every period; invert mirrors it about cm, which gives the complement with the same edges.
-    """
-    high = PERIOD / 2 if high is None else high
-    ramp = edge / 0.8
-    sign = -1 if invert else 1
-    points = [(0.0, cm), (start, cm)]
-    cross = start
-    for k in range(2 * cycles):
-        level = 1 if k % 2 == 0 else -1
-        if k:
-            points.append((cross - ramp / 2, cm - level * amplitude))
-        points.append((cross + ramp / 2, cm + level * amplitude))
-        cross += high if level > 0 else PERIOD - high
-    return " ".join(f"{t * 1e12:.3f}p {cm + sign * (v - cm):.5f}" for t, v in points)
-
-
-def cmos_clock(vdd, cycles, start, high=None, invert=False):
-    """A full-swing clock as a PWL about vdd/2."""
-    return square(vdd / 2, vdd / 2, CMOS_EDGE, cycles, start, high, invert)
 
 
 def supply_devices(netlist, cell="rx"):
@@ -297,88 +256,7 @@ def filter_levels(vdd, difference, states=None, joined=False):
     return ideal4 + offset4 + ripple4, ideal0 + offset0 + ripple0
 
 
-def dcc_stimulus(name, difference, vdd, cycles, start=START):
-    """ph4 and its complement ph0 through 500 ohm, with ph4 minus ph0 high time equal to difference."""
-    high4 = PERIOD / 2 + difference / 2
-    return [
-        f"vph4_{name} s4_{name} 0 pwl({cmos_clock(vdd, cycles, start, high4)})",
-        f"vph0_{name} s0_{name} 0 pwl({cmos_clock(vdd, cycles, start, high4, invert=True)})",
-        f"r4_{name} s4_{name} ph4_{name} {{500*res_scale}}",
-        f"r0_{name} s0_{name} ph0_{name} {{500*res_scale}}",
-    ]
 
-
-def rx_deck(header, netlist, vdd, supply_list, band=BAND):
-    lines = ["* rx bench: receivers with the product's next stages, and the buffers", f".include {header}",
-             f".include {netlist}", f".include {CLKIN}",
-             f".param trim_low={TRIM_MARGIN} trim_mid={{vdd/2}} trim_high={{vdd-{TRIM_MARGIN}}}",
-             f".param trim_under={{vdd/2-{GAIN_STEP}}} trim_over={{vdd/2+{GAIN_STEP}}}",
-             "vdd vdd 0 {vdd}", "vctrl vctrl 0 {vdd/2}"]
-    start = START
-
-    # band bits from a driver of about 100 ohm
-    for bit in range(3):
-        lines += [f"vband{bit} bandsource{bit} 0 {vdd if band >> bit & 1 else 0}",
-                  f"rband{bit} bandsource{bit} band{bit} {{100*res_scale}}"]
-
-    initial, guesses = [], []
-    for name, trim, cm in RX_CASES:
-        lines += [
-            f"vtrim_{name} trim_{name} 0 {{{trim}}}",
-            f"vp_{name} sp_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start)})",
-            f"vn_{name} sn_{name} 0 pwl({square(cm, INPUT_SWING, INPUT_EDGE, RX_CYCLES, start, invert=True)})",
-            f"rp_{name} sp_{name} inp_{name} {{50*res_scale}}",
-            f"rn_{name} sn_{name} inn_{name} {{50*res_scale}}",
-            f"xclk_{name} inp_{name} inn_{name} trim_{name} vctrl band0 band1 band2 ck_{name} ckb_{name} "
-            f"ref_{name} refb_{name} refd_{name} vbnaux_{name} vbpaux_{name} vdd 0 clkin",
-            f"xdiv_{name} ck_{name} clk625_{name} vdd 0 div8",
-            f"cwireclk625_{name} clk625_{name} 0 {{0.15f*wire_scale}}",
-        ]
-
-        # the divider's dynamic nodes and the receiver's latch leave the operating point unsolved
-        # unless they start from a state
-        initial += [f"v(xdiv_{name}.{node}{stage})=0" for stage in (1, 2, 3) for node in "qxy"]
-        initial += [f"v(xclk_{name}.xrx.ya)=0", f"v(xclk_{name}.xrx.yb)={vdd}"]
-        guesses.append(f"v(ref_{name})=0")
-
-    # taps through 500 ohm with 15 ps edges
-    for block, load in (("obuf", ["cout_obuf y_obuf 0 {10f*cap_scale}"]),
-                        ("detbuf", ["nfan_n fan_detbuf y_detbuf 0 0 nmos_rvt l=21n nfin=6",
-                                    "nfan_p fan_detbuf y_detbuf vdd vdd pmos_rvt l=21n nfin=6",
-                                    "croute_detbuf y_detbuf 0 {1f*wire_scale}",
-                                    "cfan_detbuf fan_detbuf 0 {1f*wire_scale}"])):
-        lines += [
-            f"vdd_{block} vdd_{block} 0 {{vdd}}",
-            f"vtap_{block} s_{block} 0 pwl({cmos_clock(vdd, RX_CYCLES, start)})",
-            f"rtap_{block} s_{block} a_{block} {{500*res_scale}}",
-            f"ctap_{block} a_{block} 0 {{2f*wire_scale}}",
-            f"x{block} a_{block} y_{block} vdd_{block} 0 {block}",
-            *load,
-        ]
-
-    stop = start + RX_CYCLES * PERIOD
-    vectors = []
-    for name, _, _ in RX_CASES:
-        vectors += [f"ck_{name}", f"ckb_{name}", f"ref_{name}"]
-    vectors += ["inp_mid", "inn_mid", "a_obuf", "y_obuf", "i(vdd_obuf)", "a_detbuf", "y_detbuf"]
-    vectors += [f"@n.xclk_mid.xrx.{device}[ids]" for device, _ in supply_list]
-    saved = ["vdd_obuf#branch" if vector == "i(vdd_obuf)" else vector for vector in vectors]
-    lines += [
-        ".ic " + " ".join(initial),
-        ".nodeset " + " ".join(guesses),
-
-        # the samplers on ref and refb have floating nodes while their clocks rest
-        ".options method=trap klu rshunt=1e9",
-        ".save " + " ".join(saved),
-        f".tran 1p {stop * 1e12:.0f}p 0 {RX_STEP}",
-    ] + control("rx.dat", vectors)
-    return "\n".join(lines) + "\n"
-
-
-def control(data, vectors):
-    """Control block of a deck: one thread, run, and the vectors written to data."""
-    return [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
 
 
 def dcc_cases(balance, slope, names=None):
@@ -402,51 +280,6 @@ def dcc_cases(balance, slope, names=None):
     return cases
 
 
-def dcc_deck(header, netlist, vdd, balance, slope, filters, names, cycles, output="dcc"):
-    """The dcc cases in names, each with its filters started where the probes found them to settle."""
-    lines = ["* rx bench: duty-correction loop", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
-    start = START
-    initial = []
-    cases = dcc_cases(balance, slope, names)
-    for name, (difference, trim, hold) in cases.items():
-        lines += dcc_stimulus(name, difference, vdd, cycles, start)
-        lines += [
-            f"xdcc_{name} ph0_{name} ph4_{name} hold_{name} rel_{name} search_{name} trim_{name} vdd 0 dcc",
-            f"vrel_{name} rel_{name} 0 {0 if name in STOPPED else vdd}",
-            f"vsearch_{name} search_{name} 0 0",
-            f"croute_{name} trim_{name} 0 {{1f*wire_scale}}",
-        ]
-        if name == "release":
-            edge = (start + RELEASE_CYCLE * PERIOD) * 1e12
-            lines.append(f"vhold_{name} hold_{name} 0 pwl(0 {vdd} {edge:.1f}p {vdd} {edge + 15:.1f}p 0)")
-        else:
-            lines.append(f"vhold_{name} hold_{name} 0 {vdd * hold}")
-
-        if trim is None:
-            # a free trim carries the receiver's follower gate, its load in the core
-            lines += [f"vrx_{name} rxin_{name} 0 {INPUT_CM}",
-                      f"xrx_{name} rxin_{name} rxin_{name} trim_{name} rxck_{name} rxckb_{name} vdd 0 rx"]
-            initial += [f"v(xrx_{name}.ya)=0", f"v(xrx_{name}.yb)={vdd}",
-                        f"v(trim_{name})={vdd / 2 if hold else balance:.5f}"]
-        else:
-            lines.append(f"vtrim_{name} trim_{name} 0 {trim:.5f}")
-
-        # filters start where they settle, or at their common level where a switch joins them
-        low4, low0 = filter_levels(vdd, difference, filters, joined=bool(hold) or name in STOPPED)
-        initial += [f"v(xdcc_{name}.low0)={low0:.6f}", f"v(xdcc_{name}.low4)={low4:.6f}"]
-
-    stop = start + cycles * PERIOD
-    vectors = []
-    for name, (_, trim, _) in cases.items():
-        vectors += [f"ph0_{name}", f"ph4_{name}"]
-        vectors.append(f"trim_{name}" if trim is None else f"i(vtrim_{name})")
-    lines += [
-        ".ic " + " ".join(initial),
-        ".options method=trap klu",
-        f".tran 2p {stop * 1e12:.0f}p 0 {DCC_STEP}",
-    ] + control(f"{output}.dat", vectors)
-    return "\n".join(lines) + "\n"
-
 
 def crossing_level(levels, values, target):
     """First level at which a piecewise-linear curve through (levels, values) meets target, and its slope there."""
@@ -466,13 +299,13 @@ def rx_figures(columns, vdd, supply_list):
     level = vdd / 2
     start = START + RX_SETTLE * PERIOD
     duty, duty_ref = {}, {}
-    for name, _, _ in RX_CASES:
+    for name in RX_CASES:
         duty[name] = 100 * high_fraction(time, need(columns, f"ck_{name}")[0], level, start)
     for name in GAIN_CASES:
         duty_ref[name] = 100 * high_fraction(time, need(columns, f"ref_{name}")[0], level, start)
 
     ck, ckb, inp, inn = need(columns, "ck_mid", "ckb_mid", "inp_mid", "inn_mid")
-    waves = need(columns, *[f"{side}_{name}" for name, _, _ in RX_CASES for side in ("ck", "ckb")])
+    waves = need(columns, *[f"{side}_{name}" for name in RX_CASES for side in ("ck", "ckb")])
     channels = need(columns, *[f"@n.xclk_mid.xrx.{device}[ids]" for device, _ in supply_list])
     current = sum(sign * channel for (_, sign), channel in zip(supply_list, channels))
     rx_power = vdd * mean_over(time, current, start, start + 4 * PERIOD)
@@ -507,26 +340,6 @@ def rx_figures(columns, vdd, supply_list):
         "detbuf_delay_ps": delay(time, a_det, y_det, level, level, start) * 1e12,
     }
 
-
-def probe_deck(header, netlist, vdd):
-    lines = ["* rx bench: dcc filter probes", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
-             "vtrim trim 0 {vdd/2}"]
-    initial, vectors = [], []
-    for probe, difference in PROBES.items():
-        lines += dcc_stimulus(probe, difference, vdd, PROBE_CYCLES)
-        low4, low0 = filter_levels(vdd, difference)
-        vectors.append(f"ph4_{probe}")
-        for suffix, shift in PROBE_SHIFTS.items():
-            name = f"x{probe}{suffix}"
-            lines.append(f"{name} ph0_{probe} ph4_{probe} 0 vdd 0 trim vdd 0 dcc")
-            initial += [f"v({name}.low0)={low0 + shift:.6f}", f"v({name}.low4)={low4 + shift:.6f}"]
-            vectors += [f"{name}.{node}" for node in ("ph0b", "ph4b", "low0", "low4")]
-    lines += [
-        ".ic " + " ".join(initial),
-        ".options method=trap klu",
-        f".tran 2p {(START + PROBE_CYCLES * PERIOD) * 1e12:.0f}p 0 {DCC_STEP}",
-    ] + control("probe.dat", vectors)
-    return "\n".join(lines) + "\n"
 
 
 def filter_states(columns, vdd):
@@ -661,60 +474,110 @@ def dcc_figures(columns, release_columns, vdd, balance, gain_pct_per_v):
     }
 
 
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    data = folder / f"{name}.dat"
-    data.unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
+def parse_log(text):
+    """Placement that the deck printed: ref's balance and gain, the probes' filter states and the dcc case starts."""
+    errors, place, states, starts = [], None, {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
 
-    # ngspice can abort a transient and still exit 0, so the log decides too
-    lowered = text.lower()
-    failed = [line for line in lowered.splitlines() if line.startswith("error")]
-    for sign in ("simulation interrupted", "timestep too small", "aborted"):
-        if sign in lowered:
-            failed.append(sign)
-    if result.returncode != 0 or failed:
-        raise WaveError(f"ngspice failed on {deck} ({failed[0] if failed else 'exit code'}), see {log}")
-    return read_wrdata(data)
+        # ngspice can abort a transient and still go on with the control block
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(sign in lowered for sign in ABORTS):
+            errors.append(line.strip())
+            continue
+        if fields[0] == "rxerror":
+            errors.append(" ".join(fields[1:]))
+            continue
+        if fields[0] not in ("rxplace", "rxstate", "rxcases"):
+            continue
+        try:
+            if fields[0] == "rxstate":
+                if len(fields) != 6 or fields[1] not in PROBES:
+                    raise ValueError
+                states[PROBES[fields[1]]] = tuple(float(value) for value in fields[2:])
+                continue
+            values = [float(value) for value in fields[1:]]
+        except ValueError:
+            raise WaveError(f"unparsed placement line: {line.strip()}") from None
+        if fields[0] == "rxplace" and len(values) == 2:
+            place = tuple(values)
+        elif fields[0] == "rxcases" and len(values) == 11:
+            starts = values
+        else:
+            raise WaveError(f"unparsed placement line: {line.strip()}")
+    if errors:
+        raise WaveError("; ".join(errors))
+    if place is None:
+        raise WaveError("the deck printed no balance")
+    if set(states) != set(PROBES.values()):
+        raise WaveError("the deck printed no filter state for every probe")
+    if starts is None:
+        raise WaveError("the deck printed no dcc case starts")
+    return {"balance": place[0], "gain": place[1], "states": states, "cases": starts}
 
 
-def measure(folder, header, netlist, vdd, band=BAND):
-    """Every figure of the bench, from its three decks run in folder."""
-    folder = Path(folder)
-    supply_list = supply_devices(netlist)
-    columns = run_deck(folder, "rx", rx_deck(header, netlist, vdd, supply_list, band))
-    figures = rx_figures(columns, vdd, supply_list)
-    filters = filter_states(run_deck(folder, "probe", probe_deck(header, netlist, vdd)), vdd)
-    balance, gain = figures["ref_balance_v"], figures["duty_gain_pct_per_v"]
+def check_placement(placement, figures, states, vdd):
+    """The deck's placement against the same figures taken from its saved waves."""
+    balance, gain = placement["balance"], placement["gain"]
+    if abs(balance - figures["ref_balance_v"]) > BALANCE_TOLERANCE:
+        raise WaveError(f"the deck placed the dcc at {balance:.5f} V, the waves give {figures['ref_balance_v']:.5f} V")
+    if abs(gain - figures["duty_gain_pct_per_v"]) > GAIN_TOLERANCE:
+        raise WaveError(f"the deck took a duty gain of {gain:.3f} %/V, the waves give "
+                        f"{figures['duty_gain_pct_per_v']:.3f} %/V")
+    for difference, state in states.items():
+        if any(abs(a - b) > STATE_TOLERANCE for a, b in zip(placement["states"][difference], state)):
+            raise WaveError(f"the deck's filter state at {difference * 1e12:+.0f} ps differs from its probes' waves")
+
+    # case starts as the deck wrote them: balance, slope, then low0 and low4 of long4, long0, loop_lo, loop_hi, joined
+    written = placement["cases"]
     slope = difference_per_volt(gain)
-    short = [name for name, _, _ in DCC_CASES if name not in LONG_CASES]
-    main = run_deck(folder, "dcc", dcc_deck(header, netlist, vdd, balance, slope, filters, short, DCC_CYCLES))
-    release = run_deck(folder, "release", dcc_deck(header, netlist, vdd, balance, slope, filters, LONG_CASES,
-                                                   RELEASE_CYCLES, "release"))
-    figures.update(dcc_figures(main, release, vdd, balance, gain))
+    if abs(written[0] - balance) > 1e-6 or abs(written[1] - slope) > 1e-3 * abs(slope):
+        raise WaveError("the deck's dcc cases are not placed at its own balance and gain")
+    cases = dcc_cases(balance, slope)
+    expected = []
+    for name in ("long4", "long0", "loop_lo", "loop_hi"):
+        low4, low0 = filter_levels(vdd, cases[name][0], placement["states"])
+        expected += [low0, low4]
+    expected.append(filter_levels(vdd, DCC_SKEW, placement["states"], joined=True)[0])
+    if any(abs(a - b) > STATE_TOLERANCE for a, b in zip(written[2:], expected)):
+        raise WaveError("the deck started the dcc filters away from its probes' levels")
+
+
+def measure(folder, vdd):
+    """Every figure of the bench from a run folder of benches/rx.sp."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveError(f"{log}: no such file")
+    placement = parse_log(log.read_text())
+    supply_list = supply_devices(folder / "cells.spice")
+    columns = read_wrdata(folder / "rx.txt")
+    saved = {name[len("@n.xclk_mid.xrx."):-len("[ids]")] for name in columns if name.startswith("@n.xclk_mid.xrx.")}
+    if saved != {device for device, _ in supply_list}:
+        raise WaveError("the deck saves the channel currents of " + ", ".join(sorted(saved)) +
+                        ", the receiver's devices on vdd are " + ", ".join(sorted(d for d, _ in supply_list)))
+    figures = rx_figures(columns, vdd, supply_list)
+    states = filter_states(read_wrdata(folder / "probe.txt"), vdd)
+    check_placement(placement, figures, states, vdd)
+    figures.update(dcc_figures(read_wrdata(folder / "dcc.txt"), read_wrdata(folder / "release.txt"), vdd,
+                               placement["balance"], placement["gain"]))
     return figures
 
 
 def main():
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not (header and netlist and folder.is_dir()):
-            raise WaveError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        figures = measure(folder, header, netlist, supply())
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder or not Path(folder).is_dir():
+            raise WaveError("SIGNOFF_DIR must name the run folder")
+        figures = measure(folder, supply())
     except WaveError as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1
 
     for name, form in FIGURES.items():
         print(f"{name} = {form.format(finite(float(figures[name]), name))}")
-    print(f"cpu_min = {children_minutes():.2f}")
     return 0
 
 
