@@ -47,6 +47,13 @@ csclkb sclkb 0 {10f*cap_scale}
 * the samplers' clocked nodes float at dc
 .options rshunt=1e9 itl4=100
 
+* KLU is asked for here because at ss Sparse found most operating points only by source stepping,
+* at about 0.6 CPU minutes each against 0.15 to 0.26 with KLU.
+.options klu
+
+.save v(xl.ref) v(xl.refb) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7)
++ v(xl.vbn) v(xl.vbp)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -75,6 +82,9 @@ compose chain_top values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
 
 * periods a read, fewest at the top, where the rails settle fastest, and most after vctrl falls to the bottom
 compose chain_cycles values 5 3 3 5 4 3 3 5 5 3 3 5 5 3 3 5
+
+* A read that has not settled by the post script's rule runs on a period at a time, up to this count.
+let most_extra = 6
 
 * reads: 16 band ends at 3 GHz, then band 0 at the top, the band search and the 100 ps search at 5 GHz
 let stage = 0
@@ -157,7 +167,7 @@ while stage < 6
     reset
     let done = 0
     let cycles = 5
-    let periods = 60
+    let periods = 100
     let k = 1
     while k < periods
       let at = lead + (k + 0.5)*period - ahead
@@ -172,10 +182,10 @@ while stage < 6
   let bit1 = (floor(band/2) - 2*floor(band/4))*supply
   let bit2 = floor(band/4)*supply
   alter vctrl dc = $&level
-  let run = 0
 
   * The operating point is found with every band capacitor off and the read's bits switch on at the
   * first stop, because at ff it found no operating point with band 4 on.
+  let run = 0
   if fresh = 1
     alter vband0 dc = 0
     alter vband1 dc = 0
@@ -183,90 +193,119 @@ while stage < 6
     tran $&ceiling $&finish 0 $&ceiling
     setplot const
     let run = 1
+    let done = 1
     let fresh = 0
   end
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
   alter vband2 dc = $&bit2
-  while run < cycles
-    resume
+  let extra = 0
+  let measuring = 1
+  while measuring = 1
+    while run < cycles
+      resume
+      setplot const
+      let run = run + 1
+      let done = done + 1
+    end
+    let now = lead + (done + 0.5)*period - ahead - 1e-12
+
+    * an aborted transient leaves the run short of the stop, and a resume would start it again
+    setplot tran1
+    let last = time[length(time) - 1]
     setplot const
-    let run = run + 1
-  end
-  let done = done + cycles
-  let now = lead + (done + 0.5)*period - ahead - 1e-12
+    let reached = 0
+    let reached = tran1.last
+    if reached < now
+      echo lineerror the transient stopped at $&reached s, short of $&now s
+      let failed = 1
+      break
+    end
+    let from = lead + (done - 2.5)*period
 
-  * an aborted transient leaves the run short of the stop, and a resume would start it again
-  setplot tran1
-  let last = time[length(time) - 1]
-  setplot const
-  let reached = 0
-  let reached = tran1.last
-  if reached < now
-    echo lineerror the transient stopped at $&reached s, short of $&now s
-    let failed = 1
-    break
-  end
-  let from = lead + (done - 2.5)*period
+    * swing of ref and ph4 over the last three periods, then their last three rising pairs
+    setplot tran1
+    meas tran refmax max v(xl.ref) from=$&from to=$&now
+    meas tran refmin min v(xl.ref) from=$&from to=$&now
+    meas tran tapmax max v(xl.ph4) from=$&from to=$&now
+    meas tran tapmin min v(xl.ph4) from=$&from to=$&now
+    let swung = 1
+    if refmax < 0.9*supply
+      let swung = 0
+    end
+    if tapmax < 0.9*supply
+      let swung = 0
+    end
+    if refmin > 0.1*supply
+      let swung = 0
+    end
+    if tapmin > 0.1*supply
+      let swung = 0
+    end
+    let inside = 1
+    let pairs = vector(3)*0
+    if swung = 1
+      meas tran lastrise when v(xl.ph4)=$&half rise=last from=$&from to=$&now
+      let k = 0
+      while k < 3
+        let edge = lead + (done - 3 + k + 0.5)*period - 5e-12
+        meas tran refrise when v(xl.ref)=$&half rise=1 td=$&edge
+        if k < 2
+          meas tran taprise when v(xl.ph4)=$&half rise=1 td=$&refrise
+          let pairs[k] = taprise - refrise
+        else
+          let pairs[k] = lastrise - refrise
+          if lastrise < refrise
+            let inside = 0
+          end
+        end
+        let k = k + 1
+      end
+    end
+    setplot const
+    let swings = tran1.swung
+    let whole = tran1.inside
+    let delays = tran1.pairs
+    let first_pair = delays[0]
+    let second_pair = delays[1]
+    let third_pair = delays[2]
+    let delay = third_pair
 
-  * swing of ref and ph4 over the last three periods, then their last three rising pairs
-  setplot tran1
-  meas tran refmax max v(xl.ref) from=$&from to=$&now
-  meas tran refmin min v(xl.ref) from=$&from to=$&now
-  meas tran tapmax max v(xl.ph4) from=$&from to=$&now
-  meas tran tapmin min v(xl.ph4) from=$&from to=$&now
-  let swung = 1
-  if refmax < 0.9*supply
-    let swung = 0
-  end
-  if tapmax < 0.9*supply
-    let swung = 0
-  end
-  if refmin > 0.1*supply
-    let swung = 0
-  end
-  if tapmin > 0.1*supply
-    let swung = 0
-  end
-  let inside = 1
-  let pairs = vector(3)*0
-  if swung = 1
-    meas tran lastrise when v(xl.ph4)=$&half rise=last from=$&from to=$&now
-    let k = 0
-    while k < 3
-      let edge = lead + (done - 3 + k + 0.5)*period - 5e-12
-      meas tran refrise when v(xl.ref)=$&half rise=1 td=$&edge
-      if k < 2
-        meas tran taprise when v(xl.ph4)=$&half rise=1 td=$&refrise
-        let pairs[k] = taprise - refrise
-      else
-        let pairs[k] = lastrise - refrise
-        if lastrise < refrise
-          let inside = 0
+    * the starved rails settle over a few periods after a step, so the delay is extrapolated geometrically
+    let change = delay - second_pair
+    let before = second_pair - first_pair
+    let still = 1
+    if abs(change) <= 0.1e-12
+      let still = 0
+    end
+    if abs(before) > 10e-15
+      let ratio = change/before
+      if ratio > 0
+        if ratio < 0.85
+          let delay = delay + change*ratio/(1 - ratio)
+          let still = 0
         end
       end
-      let k = k + 1
     end
-  end
-  setplot const
-  let swings = tran1.swung
-  let whole = tran1.inside
-  let delays = tran1.pairs
-  let first_pair = delays[0]
-  let second_pair = delays[1]
-  let third_pair = delays[2]
-  let delay = third_pair
 
-  * the starved rails settle over a few periods after a step, so the delay is extrapolated geometrically
-  let change = delay - second_pair
-  let before = second_pair - first_pair
-  if abs(before) > 10e-15
-    let ratio = change/before
-    if ratio > 0
-      if ratio < 0.85
-        let delay = delay + change*ratio/(1 - ratio)
+    * one more period while the read neither settles nor fails
+    let measuring = 0
+    if swings = 1
+      if whole = 1
+        if still = 1
+          if extra < most_extra
+            if done < periods - 2
+              let measuring = 1
+              let cycles = cycles + 1
+              let extra = extra + 1
+            end
+          end
+        end
       end
     end
+  end
+  if failed = 1
+    break
   end
   let frequency = 1e-9/period
   echo lineread $&stage $&frequency $&band $&level $&swings $&first_pair $&second_pair $&third_pair

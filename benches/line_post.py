@@ -22,6 +22,9 @@ SLOW_GHZ = 3.0
 # a read whose last two cycles differ by more than this and that does not settle geometrically fails
 SETTLED_PS = 0.1
 LARGEST_RATIO = 0.85
+LOCK_PERIODS = 2
+HARMONICS = (1, 2)
+SAMPLES_PER_PERIOD = 4000
 
 STAGES = [("ref", "refb", "ph1", "ph5"), ("ph1", "ph5", "ph2", "ph6"), ("ph2", "ph6", "ph3", "ph7"),
           ("ph3", "ph7", "ph4", "ph0")]
@@ -146,6 +149,31 @@ def wrapped(value, period):
     return (value + period / 2) % period - period / 2
 
 
+def amplitudes(time, wave, period, periods, harmonics):
+    """Peak amplitude of each harmonic of 1/period over the last whole periods of a waveform.
+
+    The waveform is resampled evenly by linear interpolation, and each amplitude is the Fourier sum
+    over exactly that many periods, so no leakage reaches one harmonic from another.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise WaveError("time and value differ in length or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise WaveError("a waveform value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time does not rise")
+    start = time[-1] - periods * period
+    if start < time[0]:
+        raise WaveError(f"the waveform holds under {periods} periods")
+    count = periods * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) * (periods * period / count)
+    samples = np.interp(grid, time, wave)
+    phase = 2 * np.pi * np.arange(count) / count
+    return [float(2 * abs(np.sum(samples * np.exp(-1j * periods * harmonic * phase))) / count)
+            for harmonic in harmonics]
+
+
 def tap_figures(columns, vdd, period):
     """Tap gaps, stage rise and fall delays, pair skews and bias ripple over the last whole period."""
     names = ["ref", "refb"] + TAPS
@@ -191,6 +219,9 @@ def tap_figures(columns, vdd, period):
     inside = (time >= window[0]) & (time <= window[1])
     for name in ("vbn", "vbp"):
         figures[f"{name}_ripple_mv"] = float(np.ptp(wave[name][inside])) * 1e3
+        fundamental, second = amplitudes(time, wave[name], period, LOCK_PERIODS, HARMONICS)
+        figures[f"{name}_ripple_5ghz_mv"] = fundamental * 1e3
+        figures[f"{name}_ripple_10ghz_mv"] = second * 1e3
     return figures
 
 

@@ -87,9 +87,9 @@ Line bench
 
 ``benches/line.sp`` is a plain ngspice deck with ``benches/line_post.py`` as its post script. It runs the loaded line (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim (hold high, release and search low), pre with its band loads, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, two detector buffers (the phase detector's, real on ref and ph0, and the dcc's, real on ph0 and ph4, with dummies elsewhere), the samplers and window flops of ``detect`` with each output into a kit ``BUFx2_ASAP7_75t_R``, the pi at code 4 with an ``obuf`` and 10 fF on each output, the pi's dummy two taps on, an ``obuf`` with 10 fF on each tap and the route loads. The divider, the phase detector and its release retimer, the pump and the filter are left out, because they hang on ck, refd and fbd and never on a tap. vctrl is held by a source.
 
-The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings").
+The forwarded clock is 200 mV peak differential about 0.375 V, driven through 50 ohm with 37.5 ps ramps (30 ps from 10% to 90%). It starts at its common mode, so the receiver's coupling capacitors hold their average charge from t = 0, and falls first. The band bits and the pi's code come through 100 ohm. The receiver's outputs are held high by ``.ic`` during the operating point, the taps get nodesets at the levels they hold while ref is high, the detector outputs get nodesets at 0, and every node carries 1 Gohm to ground (failure note "Line bench found no operating point with the product's cells"). Transients use trap with a 2 ps step ceiling (failure note "Product deck aborts at 3 and 4 ps step ceilings"). The deck asks for KLU, because with Sparse most operating points at ss were found only by source stepping at about 0.6 CPU minutes each (failure note "Line deck operating points at ss found only by source stepping"). Only the taps, ref, refb, vbn and vbp are saved.
 
-The control block makes every read in one ngspice session. Reads follow one another in a running transient, which a stop at every period boundary pauses, so that the deck measures each read and sets the band bits and vctrl of the next one before it resumes. The settings change 25 ps before a rising input edge. A read whose band switches a bit off starts a new transient from its own operating point instead, because the capacitor whose bit went low drags the delay for nanoseconds (failure note "Stepped line reads dragged by a band bit switched off"). At 3 GHz a read lasts 3 periods at the top of the window, 4 at its bottom after a band step and 5 after vctrl falls to the bottom. At 5 GHz a read lasts 5 periods, and so does every read that starts from an operating point.
+The control block makes every read in one ngspice session. Reads follow one another in a running transient, which a stop at every period boundary pauses, so that the deck measures each read and sets the band bits and vctrl of the next one before it resumes. The settings change 25 ps before a rising input edge. A read whose band switches a bit off starts a new transient from its own operating point instead, because the capacitor whose bit went low drags the delay for nanoseconds (failure note "Stepped line reads dragged by a band bit switched off"). At 3 GHz a read lasts 3 periods at the top of the window, 4 at its bottom after a band step and 5 after vctrl falls to the bottom. At 5 GHz a read lasts 5 periods, and so does every read that starts from an operating point, counting the period in which its bits switch on. A read that has not settled by the rule below at the end of its periods runs on one period at a time, up to 6 more, so a bias that settles more slowly lengthens the reads instead of failing them.
 
 D is the time from a rising edge of ref at vdd/2 to the next rising edge of ph4, on each of the last three periods of a read, and the read's delay is the limit of those three taken as a geometric series, because the starved rails take several periods to settle (failure note "Line reads short of the settled delay"). A read whose last two periods differ by more than 0.1 ps and that does not shrink by a steady ratio fails, and so does a read where ref or ph4 stays more than 10% of vdd away from a rail over its last three periods, except in the band search, where such a band reads late. A pair whose ph4 edge comes after the next read has begun (D above T - 25 ps less the delay from the input edge to ref) reads late in the band search and fails elsewhere. After every pause the deck checks that the transient reached it, because ngspice ends an aborted transient with exit code 0 and a resume would start it again.
 
@@ -134,179 +134,356 @@ The reads, in order:
      - time from the rising edge of ph[k] to the falling edge of ph[k+4], wrapped to ±100 ps
    * - vbn_ripple_mv, vbp_ripple_mv
      - peak-to-peak of vbn and vbp over the last whole period at the lock point
+   * - vbn_ripple_5ghz_mv, vbn_ripple_10ghz_mv, vbp_ripple_5ghz_mv, vbp_ripple_10ghz_mv
+     - amplitude of the 5 GHz and 10 GHz components of vbn and vbp, a Fourier sum over the last two periods at the lock point
    * - reads, cpu_min
      - the number of reads, and the user and system CPU minutes of the ngspice process, read from /proc at the end of the deck
+
+Bias ripple
+-----------
+
+The design review (case R24) asks that the line's bias be held so that its ripple is under about 1 mV. It names no frequency, and its finding gives the ripple as the swing of vbn and vbp over each period, with the 10 GHz part quoted beside it. The 1 mV therefore applies to the peak-to-peak figures, vbn_ripple_mv and vbp_ripple_mv, and the components at 5 and 10 GHz show where that swing sits. The line's eight stage edges a period kick the bias at 40 GHz, which every stage meets at the same level. A component that is not a multiple of 40 GHz, such as the 10 GHz part that pre and the dummy stage gave when they shared the bias, puts each stage's edges at a bias of their own.
+
+The components are taken over the last two periods of the lock read, which stay at one vctrl and one band. The waveform is resampled evenly at 4000 points a period and summed against each harmonic over exactly two periods, so no other harmonic leaks in. A component is the amplitude of its sine, half of its own peak-to-peak swing.
 
 Line bench results
 ------------------
 
-The figures below are from transistors on the schematic netlists (0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in the run folders build/line_runs/new_tt3, build/line_runs/new_ss3 and build/line_runs/new_ff3. No transient of these runs aborted at the 2 ps ceiling, and no read failed the settling rule. These runs were made before the taps were loaded alike (failure note "ph0 and ph4 loaded more than the other taps"); the runs on the present circuit follow in the next section.
+The figures below are from transistors on the schematic netlists (0.15 fF on every inner net). The CI run is the fresh-clone sign-off run of 44e6e0b (``signoff run -j 8``), whose deck had neither KLU nor the read extension. The cut deck ran once at each corner with ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in build/line_cut_tt2, build/line_cut_ss2 and build/line_cut_ff2, on netlists that differ from 44e6e0b only in two text labels of rbias. The CI run printed no ripple components, so its components in the table come from this post script run on that run's lock-point waveform. No transient aborted, and no read of the cut deck needed a period beyond its base count.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt, CI run
+     - tt, cut deck
+     - ss, CI run
+     - ss, cut deck
+     - ff, CI run
+     - ff, cut deck
+   * - delay_min_ps
+     - 56.49
+     - 56.49
+     - 75.45
+     - 75.45
+     - 43.91
+     - 43.91
+   * - delay_max_ps
+     - 222.2
+     - 222.2
+     - 215
+     - 215
+     - 215.4
+     - 215.4
+   * - overlap_pct
+     - 90.62
+     - 90.62
+     - 87.71
+     - 87.71
+     - 89.85
+     - 89.85
+   * - span_min_pct
+     - 35.85
+     - 35.85
+     - 26.24
+     - 26.24
+     - 38.48
+     - 38.48
+   * - band0_top_ps
+     - 56.49
+     - 56.49
+     - 75.45
+     - 75.45
+     - 43.91
+     - 43.91
+   * - bottom_max_ps
+     - 222.2
+     - 222.2
+     - 215
+     - 215
+     - 215.4
+     - 215.4
+   * - search_band
+     - 3
+     - 3
+     - 1
+     - 1
+     - 4
+     - 4
+   * - vctrl_search_v
+     - 0.3443
+     - 0.3443
+     - 0.3254
+     - 0.3254
+     - 0.3432
+     - 0.3432
+   * - search_position
+     - 0.4809
+     - 0.4809
+     - 0.4732
+     - 0.4732
+     - 0.4274
+     - 0.4274
+   * - kdl_search_ns_per_v
+     - 0.3192
+     - 0.3192
+     - 0.2261
+     - 0.2261
+     - 0.3389
+     - 0.3389
+   * - lock_delay_ps
+     - 100.1
+     - 100.1
+     - 100
+     - 100
+     - 99.96
+     - 99.96
+   * - tap_gap0_ps
+     - 25.01
+     - 25.01
+     - 23.53
+     - 23.53
+     - 25.95
+     - 25.95
+   * - tap_gap1_ps
+     - 26.68
+     - 26.68
+     - 28.42
+     - 28.42
+     - 25.69
+     - 25.69
+   * - tap_gap2_ps
+     - 24.12
+     - 24.12
+     - 22.97
+     - 22.97
+     - 24.64
+     - 24.64
+   * - tap_gap3_ps
+     - 25.96
+     - 25.96
+     - 27.14
+     - 27.14
+     - 25.3
+     - 25.3
+   * - tap_gap4_ps
+     - 22
+     - 22
+     - 19.94
+     - 19.94
+     - 23.36
+     - 23.36
+   * - tap_gap5_ps
+     - 25.99
+     - 25.99
+     - 27.77
+     - 27.77
+     - 24.97
+     - 24.97
+   * - tap_gap6_ps
+     - 24.54
+     - 24.54
+     - 23.33
+     - 23.33
+     - 25.07
+     - 25.07
+   * - tap_gap7_ps
+     - 25.69
+     - 25.69
+     - 26.91
+     - 26.91
+     - 25.02
+     - 25.02
+   * - tap_grid_ps
+     - 1.508
+     - 1.508
+     - 2.671
+     - 2.671
+     - 0.9846
+     - 0.9846
+   * - stage1_rise_ps
+     - 23.64
+     - 23.64
+     - 21.8
+     - 21.8
+     - 24.61
+     - 24.61
+   * - stage1_fall_ps
+     - 26.72
+     - 26.72
+     - 28.66
+     - 28.66
+     - 25.52
+     - 25.52
+   * - stage2_rise_ps
+     - 26.34
+     - 26.34
+     - 28.1
+     - 28.1
+     - 25.33
+     - 25.33
+   * - stage2_fall_ps
+     - 23.95
+     - 23.95
+     - 22.56
+     - 22.56
+     - 24.71
+     - 24.71
+   * - stage3_rise_ps
+     - 24.33
+     - 24.33
+     - 23.15
+     - 23.15
+     - 24.86
+     - 24.86
+   * - stage3_fall_ps
+     - 26.1
+     - 26.1
+     - 27.43
+     - 27.43
+     - 25.26
+     - 25.26
+   * - stage4_rise_ps
+     - 25.83
+     - 25.83
+     - 27.03
+     - 27.03
+     - 25.16
+     - 25.16
+   * - stage4_fall_ps
+     - 24.54
+     - 24.54
+     - 23.73
+     - 23.73
+     - 24.93
+     - 24.93
+   * - pair0_skew_ps
+     - -0.9719
+     - -0.9719
+     - -3.15
+     - -3.15
+     - 0.267
+     - 0.267
+   * - pair1_skew_ps
+     - 1.123
+     - 1.123
+     - 1.592
+     - 1.592
+     - 0.9454
+     - 0.9454
+   * - pair2_skew_ps
+     - -1.831
+     - -1.831
+     - -4.434
+     - -4.434
+     - -0.3067
+     - -0.3067
+   * - pair3_skew_ps
+     - 0.407
+     - 0.407
+     - 0.2418
+     - 0.2418
+     - 0.5967
+     - 0.5967
+   * - vbn_ripple_mv
+     - 3.037
+     - 3.037
+     - 2.788
+     - 2.788
+     - 3.437
+     - 3.437
+   * - vbn_ripple_5ghz_mv
+     - 0.3326
+     - 0.3326
+     - 0.3808
+     - 0.3808
+     - 0.3152
+     - 0.3152
+   * - vbn_ripple_10ghz_mv
+     - 0.1775
+     - 0.1775
+     - 0.2894
+     - 0.2894
+     - 0.05299
+     - 0.05299
+   * - vbp_ripple_mv
+     - 2.557
+     - 2.557
+     - 3.465
+     - 3.465
+     - 1.615
+     - 1.615
+   * - vbp_ripple_5ghz_mv
+     - 0.4496
+     - 0.4496
+     - 0.555
+     - 0.555
+     - 0.3952
+     - 0.3952
+   * - vbp_ripple_10ghz_mv
+     - 0.1847
+     - 0.1847
+     - 0.3216
+     - 0.3216
+     - 0.0378
+     - 0.0378
+   * - reads
+     - 22
+     - 22
+     - 23
+     - 23
+     - 24
+     - 24
+   * - cpu_min
+     - 9.985
+     - 9.592
+     - 13.229
+     - 9.318
+     - 11.112
+     - 10.832
+
+Every read of the cut deck lies within 2 fs of the same read of the CI run, over the 16 band ends at 3 GHz, band 0 at the top of the window and the search reads at 5 GHz, so every figure is the same to the digits printed. Every row that the specification binds here is met at the three corners (delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps, overlap_pct at least 10%), and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position. Band 0 at the ss window top is the closest, 75.45 ps against 80 ps.
+
+The gaps alternate between 19.9 and 23.5 ps after an even tap and 26.9 to 28.4 ps after an odd one at ss (22.0 to 25.0 ps and 25.7 to 26.7 ps at tt), because each stage's rising and falling delays differ by up to 6.9 ps at ss and 3.1 ps at tt, and a stage turns a skew between its inputs into the opposite skew between its outputs. At ff they differ by 0.9 ps at most and no rising edge is more than 0.98 ps off an even grid. The even pairs' complements fall 0.97 and 1.83 ps before their taps rise at tt and 3.15 and 4.43 ps at ss, and within 0.31 ps of them at ff.
+
+vbn and vbp swing by 1.6 to 3.5 mV peak to peak at the lock point, so the ripple that R24 bounds at about 1 mV is not met at any corner. Their components at 5 GHz are 0.32 to 0.56 mV and those at 10 GHz 0.04 to 0.32 mV. An exploratory Fourier sum of harmonics 1 to 16 over the same two periods of the tt run put the largest component of vbn at 40 GHz (1.06 mV), the rate of the line's own eight edges, and those of vbp at 5 GHz and 40 GHz (0.45 and 0.44 mV).
+
+CPU time
+--------
+
+.. list-table:: CPU minutes of the line bench (cpu_min)
+   :header-rows: 1
+
+   * - Deck
      - tt
      - ss
      - ff
-   * - delay_min_ps
-     - 51.55
-     - 69.18
-     - 40.06
-   * - delay_max_ps
-     - 213.5
-     - 205.1
-     - 207.4
-   * - overlap_pct
-     - 89.5
-     - 86.43
-     - 88.63
-   * - span_min_pct
-     - 34.94
-     - 25.57
-     - 37.33
-   * - band0_top_ps
-     - 51.55
-     - 69.18
-     - 40.06
-   * - bottom_max_ps
-     - 213.5
-     - 205.1
-     - 207.4
-   * - search_band
-     - 3
-     - 2
-     - 5
-   * - vctrl_search_v
-     - 0.3253
-     - 0.3313
-     - 0.3514
-   * - search_position
-     - 0.4175
-     - 0.4954
-     - 0.4518
-   * - kdl_search_ns_per_v
-     - 0.384
-     - 0.2294
-     - 0.3853
-   * - lock_delay_ps
-     - 99.85
-     - 99.9
-     - 99.9
-   * - tap_gap0_ps
-     - 25.12
-     - 24.06
-     - 26.06
-   * - tap_gap1_ps
-     - 26.43
-     - 28.02
-     - 25.46
-   * - tap_gap2_ps
-     - 23.9
-     - 22.86
-     - 24.47
-   * - tap_gap3_ps
-     - 26.26
-     - 27.29
-     - 25.57
-   * - tap_gap4_ps
-     - 22.31
-     - 20.13
-     - 23.52
-   * - tap_gap5_ps
-     - 25.65
-     - 27.38
-     - 24.71
-   * - tap_gap6_ps
-     - 24.38
-     - 23.18
-     - 24.93
-   * - tap_gap7_ps
-     - 25.95
-     - 27.08
-     - 25.27
-   * - tap_grid_ps
-     - 1.511
-     - 2.436
-     - 0.9728
-   * - stage1_rise_ps
-     - 23.59
-     - 22
-     - 24.68
-   * - stage1_fall_ps
-     - 26.57
-     - 28.48
-     - 25.29
-   * - stage2_rise_ps
-     - 26.04
-     - 27.7
-     - 25.09
-   * - stage2_fall_ps
-     - 23.79
-     - 22.41
-     - 24.63
-   * - stage3_rise_ps
-     - 24.14
-     - 23.02
-     - 24.7
-   * - stage3_fall_ps
-     - 25.84
-     - 27.09
-     - 25.05
-   * - stage4_rise_ps
-     - 26.1
-     - 27.19
-     - 25.42
-   * - stage4_fall_ps
-     - 24.57
-     - 23.79
-     - 24.99
-   * - pair0_skew_ps
-     - -1.134
-     - -2.44
-     - 0.9633
-   * - pair1_skew_ps
-     - 1.163
-     - 2.387
-     - 1.748
-   * - pair2_skew_ps
-     - -1.73
-     - -3.372
-     - 0.6419
-   * - pair3_skew_ps
-     - 0.5045
-     - 1.075
-     - 1.511
-   * - vbn_ripple_mv
-     - 3.093
-     - 2.909
-     - 3.56
-   * - vbp_ripple_mv
-     - 2.208
-     - 3.002
-     - 1.924
-   * - reads
-     - 23
-     - 22
-     - 23
+   * - CI run of 44e6e0b (Sparse)
+     - 9.99
+     - 13.23
+     - 11.11
+   * - cut deck (KLU)
+     - 9.59
+     - 9.32
+     - 10.83
 
-Every row that the specification binds here is met at the three corners: delay_min_ps at most 100 ps, delay_max_ps at least 166.7 ps and overlap_pct at least 10%, and so are the project's rows on band 0 at the window top, the slow end, the bottom, the span and the search position.
+The CI run ran eight simulations at once, and the cut deck's runs shared the machine with about eight simulations of other work, so a difference of a few percent lies within the spread of CPU time. The cut at ss comes from the operating points (failure note "Line deck operating points at ss found only by source stepping"). The share of 4 CPU minutes is not reached at any corner.
 
-At tt and ss the tap gaps alternate. A gap that follows an odd tap is 25.7 to 26.4 ps at tt and 27.1 to 28.0 ps at ss, and one that follows an even tap is 22.3 to 25.1 ps and 20.1 to 24.1 ps, because each stage's rising and falling delays differ by up to 3.0 ps at tt and 6.5 ps at ss. At ff they differ by 0.6 ps at most, the gaps lie within 23.5 to 26.1 ps and no rising edge is more than 0.97 ps off an even grid. vbn and vbp ripple by 1.9 to 3.6 mV peak to peak at the lock point.
+The loaded line costs 23 to 25 s of CPU a nanosecond at the 2 ps ceiling (exploratory runs build/exp/a3 and c1 at tt, a3 with 1176 time points for 2.16 ns, 3.75 Newton iterations a point and 85% of the time in device evaluation). The 16 band ends at 3 GHz take 63 periods (21 ns) and the 5 GHz reads 27 to 37 periods, and neither the read counts nor the order can be cut without reading some point less settled:
 
-The bench takes 9.6, 11.4 and 9.7 CPU minutes at tt, ss and ff against its share of 4 (table in the section on the stepped deck against the per-read deck). The 16 band ends at 3 GHz are 63 periods (21 ns) of the loaded line in three transients, and the reads at 5 GHz are 27 to 32 periods (5.4 to 6.4 ns) in two or three transients, each transient from an operating point. Every read needs at least three periods, so the share would need the loaded line to cost about half as much a nanosecond, which neither a larger step ceiling nor a looser ``reltol`` gave (failure note "Product deck aborts at 3 and 4 ps step ceilings").
+* A read needs three periods for the settling rule. A top read settles within the first of them, so its three are the least.
+* A bottom read after a band step still moved 0.2 ps between its third and fourth periods (band 1 at 0.2 V after band 0, build/exp/c1), and one after vctrl falls moved 1.2 ps between its fourth and fifth periods, the last two that the deck reads (band 7, build/exp/c2).
+* A bottom read from an operating point ran about one period ahead of one after a fall (band 7 at 0.2 V, build/exp/a3 against c2), which its operating point and the period before its bits switch cost again. Chains without falls need six transients instead of three, so they gain nothing.
+* Switching a fresh transient's bits on one period earlier read band 0 at 0.2 V at 115.78, 117.90 and 118.46 ps against 117.90, 118.46 and 118.60 ps, one period less settled, because the line settles from the start of the transient and not from the switch (build/line_cut_tt1, stopped after three reads). It was not kept.
+* A 4 ps ceiling with KLU aborted at ff at 235 ps with the trouble at inp, and again at 422 ps with 20 fF on each input node (build/exp/f4 and f4c), as in the failure note on step ceilings.
+* ``abstol=1e-10``, ``vntol=1e-5``, the default ``itl4`` and ``bypass=1`` each left the Newton iterations at 3029 to 3063 for 816 time points (build/exp/p_abstol, p_vntol, p_itl4 and p_byp).
 
-Runs with the taps loaded alike
--------------------------------
-
-With the dcc fed through detector buffers, the interpolator's dummy and the dummy stage's tap load, the per-read deck of commit 4cb9f9e read, at tt, ss and ff: delay_min_ps 56.48, 75.43 and 43.92, delay_max_ps 222.7, 215.3 and 215.9, overlap 90.59, 87.71 and 89.88%, span 35.85, 26.24 and 38.46%, search position 0.481, 0.4736 and 0.4286, and tap_grid_ps 1.537, 2.687 and 1.035 (transistors, runs build/taps_line_tt, taps_line_ss and taps_line_ff of the development worktree, 18 to 30 CPU minutes). Every line row is met. Band 0 at the ss window top is the closest, 75.43 ps against 80 ps, because the dcc's buffers and the interpolator's dummy add load to every tap.
-
-The gaps alternate between 20 to 24 ps after an even tap and 27 to 28 ps after an odd one at ss (22 to 25 ps and 26 to 27 ps at tt), because each stage's rising and falling delays differ by up to 6.8 ps at ss and 3.0 ps at tt, and a stage turns a skew between its inputs into the opposite skew between its outputs. Each quadrature tap is reached through alternate transitions, so the pairs of gaps that separate ph0, ph2, ph4 and ph6 differ much less. Those pair sums also carry the receiver's duty error, because the dcc is held at its centre trim in this bench. The even pairs' complements fall 1.0 and 1.8 ps before their taps rise at tt and 3.1 and 4.4 ps at ss, and within 0.3 ps of them at ff, where the stages' rise and fall differ by 0.8 ps at most. vbn and vbp ripple by 1.7 to 3.5 mV peak to peak at the lock point.
+The share therefore needs the loaded line to cost less than half as much a nanosecond, or fewer cells on its taps, which the bench must keep.
 
 Stepped deck against the per-read deck
 --------------------------------------
 
-The deck before this one (commit 4cb9f9e) ran every read from its own operating point, 5 periods at 3 GHz and 7 at 5 GHz, and its lock read for 12 periods, with the same read rule and the same search. Both decks were run once at each corner on the same netlists. The per-read deck ran in build/line_runs/old_tt, old_ss and old_ff, the last from a copy of the configuration (build/line_runs/old.toml) that names the per-read deck and its post script. The stepped deck's runs are those of the results above.
+The deck before this one (commit 4cb9f9e) ran every read from its own operating point, 5 periods at 3 GHz and 7 at 5 GHz, and its lock read for 12 periods, with the same read rule and the same search. Both decks were run once at each corner on the same netlists. The per-read deck ran in build/line_runs/old_tt, old_ss and old_ff, the last from a copy of the configuration (build/line_runs/old.toml) that names the per-read deck and its post script. The stepped deck ran in build/line_runs/new_tt3, new_ss3 and new_ff3, before the taps were loaded alike.
 
 .. list-table::
    :header-rows: 1

@@ -64,7 +64,7 @@ def test_plot_needs_a_table(tmp_path):
 
 # figures of the line deck (benches/line.sp and benches/line_post.py)
 
-from benches.line_post import line_figures, parse_log, settled, tap_figures  # noqa: E402
+from benches.line_post import amplitudes, line_figures, parse_log, settled, tap_figures  # noqa: E402
 
 
 def test_settled_limit_of_a_geometric_series():
@@ -221,3 +221,53 @@ def test_lock_wave_without_a_bias_column_fails():
     del columns["v(xl.vbp)"]
     with pytest.raises(WaveError):
         tap_figures(columns, VDD, PERIOD)
+
+
+def uneven_time(periods=5):
+    steps = np.tile([0.7e-12, 2e-12, 1.3e-12, 0.2e-12], 400)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= periods * PERIOD + 3.1e-12]
+
+
+@pytest.mark.parametrize("harmonic", [1, 2])
+def test_amplitude_of_a_known_sine_at_each_frequency(harmonic):
+    time = uneven_time()
+    wave = 0.33 + 0.7e-3 * np.sin(2 * np.pi * harmonic * time / PERIOD + 0.4)
+    fundamental, second = amplitudes(time, wave, PERIOD, 2, (1, 2))
+    found, other = (fundamental, second) if harmonic == 1 else (second, fundamental)
+    assert found == pytest.approx(0.7e-3, rel=0.01)
+    assert other < 0.01e-3
+
+
+def test_amplitude_is_half_the_swing_and_follows_the_sine():
+    time = uneven_time()
+    wave = 0.33 + 1.4e-3 * np.sin(2 * np.pi * time / PERIOD) + 0.5e-3 * np.cos(4 * np.pi * time / PERIOD)
+    fundamental, second = amplitudes(time, wave, PERIOD, 2, (1, 2))
+    assert fundamental == pytest.approx(1.4e-3, rel=0.01)
+    assert second == pytest.approx(0.5e-3, rel=0.01)
+    doubled = amplitudes(time, 2 * wave, PERIOD, 2, (1, 2))
+    assert doubled == pytest.approx([2.8e-3, 1.0e-3], rel=0.01)
+
+
+def test_ripple_components_of_the_lock_waves():
+    figures = tap_figures(lock_waves(GAPS, ripple_mv=2.0), VDD, PERIOD)
+    assert figures["vbn_ripple_10ghz_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["vbn_ripple_5ghz_mv"] < 0.01
+    assert figures["vbp_ripple_5ghz_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "length"])
+def test_garbled_bias_wave_fails(change):
+    time = uneven_time()
+    wave = 0.33 + 1e-3 * np.sin(2 * np.pi * time / PERIOD)
+    if change == "short":
+        time, wave = time[time < 1.5 * PERIOD], wave[time < 1.5 * PERIOD]
+    elif change == "nan":
+        wave[len(wave) // 2] = np.nan
+    elif change == "backwards":
+        time = time.copy()
+        time[len(time) // 2] = time[len(time) // 2 - 2]
+    else:
+        wave = wave[:-1]
+    with pytest.raises(WaveError):
+        amplitudes(time, wave, PERIOD, 2, (1, 2))
