@@ -151,6 +151,8 @@ Line bench results
 
 The figures below are from transistors on the schematic netlists (0.15 fF on every inner net). The CI run is the fresh-clone sign-off run of 44e6e0b (``signoff run -j 8``), whose deck had neither KLU nor the read extension. The cut deck ran once at each corner with ``signoff sim signoff/lulvane.toml line --corner CORNER -j 1`` in build/line_cut_tt2, build/line_cut_ss2 and build/line_cut_ff2, on netlists that differ from 44e6e0b only in two text labels of rbias. The CI run printed no ripple components, so its components in the table come from this post script run on that run's lock-point waveform. No transient aborted, and no read of the cut deck needed a period beyond its base count.
 
+The extension was tried on a copy of the tt deck with a base count of 3 and the ratio bound lowered to 0.1, so that most reads had to run on. Reads then ran 3 to 4 periods longer until their last two periods agreed within 0.1 ps, and each next read continued from the right period (build/exttest, run2.log, stopped after five reads).
+
 .. list-table::
    :header-rows: 1
 
@@ -472,6 +474,7 @@ The CI run ran eight simulations at once, and the cut deck's runs shared the mac
 The loaded line costs 23 to 25 s of CPU a nanosecond at the 2 ps ceiling (exploratory runs build/exp/a3 and c1 at tt, a3 with 1176 time points for 2.16 ns, 3.75 Newton iterations a point and 85% of the time in device evaluation). The 16 band ends at 3 GHz take 63 periods (21 ns) and the 5 GHz reads 27 to 37 periods, and neither the read counts nor the order can be cut without reading some point less settled:
 
 * A read needs three periods for the settling rule. A top read settles within the first of them, so its three are the least.
+* With three periods for every read, the geometric rule still accepted the bottom reads, but a first period far from the settled delay made the limit short. Band 2 at 0.2 V from its operating point read 108.66, 144.56 and 150.41 ps, a limit of 151.54 ps against 153.42 ps in the CI run (copy of the tt deck in build/exttest, stopped after ten reads).
 * A bottom read after a band step still moved 0.2 ps between its third and fourth periods (band 1 at 0.2 V after band 0, build/exp/c1), and one after vctrl falls moved 1.2 ps between its fourth and fifth periods, the last two that the deck reads (band 7, build/exp/c2).
 * A bottom read from an operating point ran about one period ahead of one after a fall (band 7 at 0.2 V, build/exp/a3 against c2), which its operating point and the period before its bits switch cost again. Chains without falls need six transients instead of three, so they gain nothing.
 * Switching a fresh transient's bits on one period earlier read band 0 at 0.2 V at 115.78, 117.90 and 118.46 ps against 117.90, 118.46 and 118.60 ps, one period less settled, because the line settles from the start of the transient and not from the switch (build/line_cut_tt1, stopped after three reads). It was not kept.
