@@ -6,7 +6,8 @@ order bench: samplers and window flops on the loaded line at T/2, beyond T and w
 .include benches/loaded_line.spice
 
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {vdd/2}
+vctrl vctrlsource 0 {vdd/2}
+rvctrl vctrlsource vctrl {1*res_scale}
 
 * forwarded clock, 200 mV peak differential through 50 ohm
 * the control block writes both waveforms before every run
@@ -31,6 +32,20 @@ xl inp inn vctrl band0 band1 band2 codelow codelow codelow codelow codehigh code
 + codelow codelow codelow codelow clk625 sclk sclkb vdd 0 loaded_line
 csclk sclk 0 {10f*cap_scale}
 csclkb sclkb 0 {10f*cap_scale}
+
+* detector, release and pump on the detector buffers, as in the core
+* the pump's charge flows into the source that holds vctrl
+vrel relsource 0 0
+vleadq leadqsource 0 {vdd}
+vforcetop forcetopsource 0 0
+vforcemid forcemidsource 0 0
+rrel relsource rel {100*res_scale}
+rleadq leadqsource leadq {100*res_scale}
+rforcetop forcetopsource forcetop {100*res_scale}
+rforcemid forcemidsource forcemid {100*res_scale}
+xpfd xl.refd xl.fbd enref enfb up upb dn dnb vdd 0 pfd
+xretime xl.refd xl.fbd rel leadq enref enfb vdd 0 retime
+xcp up upb dn dnb xl.vbcp forcetop forcemid vctrl vdd 0 cp
 
 * the product's divider on the receiver's clock, into the logic's input buffer
 xdiv xl.ck clk625 vdd 0 div8
@@ -66,6 +81,16 @@ cwireband1 band1 0 {0.15f*wire_scale}
 cwireband2 band2 0 {0.15f*wire_scale}
 cwirecodehigh codehigh 0 {0.15f*wire_scale}
 cwirecodelow codelow 0 {0.15f*wire_scale}
+cwireup up 0 {0.15f*wire_scale}
+cwireupb upb 0 {0.15f*wire_scale}
+cwiredn dn 0 {0.15f*wire_scale}
+cwirednb dnb 0 {0.15f*wire_scale}
+cwireenref enref 0 {0.15f*wire_scale}
+cwireenfb enfb 0 {0.15f*wire_scale}
+cwirerel rel 0 {0.15f*wire_scale}
+cwireleadq leadq 0 {0.15f*wire_scale}
+cwireforcetop forcetop 0 {0.15f*wire_scale}
+cwireforcemid forcemid 0 {0.15f*wire_scale}
 cwirelong0 long0_logic 0 {0.15f*wire_scale}
 cwirelong1 long1_logic 0 {0.15f*wire_scale}
 cwirelong2 long2_logic 0 {0.15f*wire_scale}
@@ -86,19 +111,38 @@ cwirelong7 long7_logic 0 {0.15f*wire_scale}
 + v(xl.order6)=0 v(xl.order7)=0 v(xl.lead)=0 v(xl.win_early)=0 v(xl.win_late)=0
 
 * the samplers' clocked nodes float at dc
-.options rshunt=1e9 itl4=100
+.options rshunt=1e9 itl4=100 klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xl.ref xl.refd xl.fbd clk625 xl.ph0 xl.ph1 xl.ph2 xl.ph3 xl.ph4 xl.ph5 xl.ph6 xl.ph7 xl.xdetect.early xl.xdetect.late xl.xdetect.refdelayed xl.win_early xl.win_late xl.lead xl.order0 xl.order1 xl.order2 xl.order3 xl.order4 xl.order5 xl.order6 xl.order7 long0 long1 long2 long3 long4 long5 long6 long7 xl.xdetect.xearly.clkb xl.xdetect.xholdearly.ckb xl.xdetect.xholdearly.ckd
+save vctrl xl.ref xl.refd xl.fbd clk625 xl.ph0 xl.ph1 xl.ph2 xl.ph3 xl.ph4 xl.ph5 xl.ph6 xl.ph7 xl.xdetect.early xl.xdetect.late xl.xdetect.refdelayed xl.win_early xl.win_late xl.lead xl.order0 xl.order1 xl.order2 xl.order3 xl.order4 xl.order5 xl.order6 xl.order7 long0 long1 long2 long3 long4 long5 long6 long7 xl.xdetect.xearly.clkb xl.xdetect.xholdearly.ckb xl.xdetect.xholdearly.ckd
 
 let supply = @vdd[dc]
 let half = supply/2
-let bottom = 0.2
-let top = supply - 0.2
-let middle = supply/2
+
+* search levels as the pump's own forces set them, read with the source let go
+let source_ohms = @rvctrl[resistance]
+alter rvctrl = 1e12
+alter vforcemid dc = $&supply
+tran 1p 2p 0 1p
+let forced = v(vctrl)[0]
+setplot const
+let forced_mid = tran1.forced
+destroy all
+alter vforcemid dc = 0
+alter vforcetop dc = $&supply
+tran 1p 2p 0 1p
+let forced = v(vctrl)[0]
+setplot const
+let forced_top = tran1.forced
+destroy all
+alter vforcetop dc = 0
+alter rvctrl = $&source_ohms
+let middle = forced_mid
+let top = forced_top
+echo orderforce $&middle $&top
 
 * forwarded clock: input cycle n rises at first + n period and its fall moves by shift[n],
 * which sets ph0's offset in ref cycle n + 1
@@ -137,9 +181,9 @@ let periods[27] = 10e-12
 let periods[28] = -10e-12
 let periods[29] = 10e-12
 let periods[30] = -10e-12
-* the window edges lie 1.3 to 1.4 times the window delay from ref, so the sweep spans 1.15 to 1.55 times it
-compose sweep_order values 9 0 8 1 7 2 6 3 5 4
-let sweep_low = 1.15
+* the window edges lie 1.36 to 1.39 times the window delay from ref, so the sweep spans 1.25 to 1.52 times it
+compose sweep_order values 6 0 5 1 4 2 3
+let sweep_low = 1.25
 let sweep_step = 0.4/9
 
 let probe_cycles = 6
@@ -164,9 +208,9 @@ let gains = vector(4)*0 + 1
 let main_end = 0
 let runs = probe_cycles
 
-* stages: 0 band search, 1 band 0 at mid-window, 2 band 0 at the window top, 3 lock point with the
-* placement reads, 4 main run
-while stage < 5
+* stages: 0 band search, 1 band 0 at mid-window, 2 band 0 at the window top, 3 probe near the lock
+* point, 4 lock point with the placement reads, 5 main run
+while stage < 6
 
   * band and vctrl
   let bit0 = (band - 2*floor(band/2))*supply
@@ -177,14 +221,21 @@ while stage < 5
   alter vband2 dc = $&bit2
   alter vctrl dc = $&level
 
+  * the detector runs only at the lock point, as the sequencer releases it after the search
+  let release = 0
+  if stage > 2
+    let release = supply
+  end
+  alter vrel dc = $&release
+
   * targets of this run
   let target = target*0
   let role = role*0
   let runs = probe_cycles
-  if stage = 3
+  if stage = 4
     let runs = lock_cycles
   end
-  if stage = 4
+  if stage = 5
     * the judged periods start at the second clk625 edge, the sweep fills the cycles around them
     let start = clock_cycle + 9
     let k = 0
@@ -196,7 +247,7 @@ while stage < 5
     end
     let ahead = start - 6
     let k = 0
-    while k < 20
+    while k < 14
       let pair = floor(k/2)
       let magnitude = wdelay*(sweep_low + sweep_step*sweep_order[pair])
       let sign = 1 - 2*(k - 2*floor(k/2))
@@ -208,7 +259,7 @@ while stage < 5
       let role[cycle] = 1
       let k = k + 1
     end
-    let main_end = start + 32 + 20 - ahead
+    let main_end = start + 32 + 14 - ahead
     let runs = main_end + 1
     let k = 1
     while k < runs
@@ -221,7 +272,7 @@ while stage < 5
 
   * input shifts: the placement reads' shift for each level, and in the main run the lock point's own offset
   let shift = shift*0
-  if stage = 3
+  if stage = 4
     let k = 0
     while k < 14
       let cycle = k + 6
@@ -229,7 +280,7 @@ while stage < 5
       let k = k + 1
     end
   end
-  if stage = 4
+  if stage = 5
     let k = 1
     while k < runs
       let goal = target[k]
@@ -320,6 +371,7 @@ while stage < 5
 
   * ph0's offset at the detector buffers in each ref cycle
   let offsets = vector(runs)*0
+  let lead_read = 0
   if swung = 1
     let k = 1
     while k < runs
@@ -332,6 +384,11 @@ while stage < 5
       let offsets[k] = fb_rise - ref_rise
       let k = k + 1
     end
+
+    * the early/late flop after the last ref edge, which is what the sequencer's search reads
+    let lead_at = ref_rise + period/2
+    meas tran lead_level find v(xl.lead) at=$&lead_at
+    let lead_read = lead_level
   end
 
   * the first clk625 edge and the ref cycle before it
@@ -352,7 +409,7 @@ while stage < 5
 
   * the window delay, refd to refdelayed, in the last cycle before the placement reads
   let window_delay = 0
-  if stage = 3
+  if stage = 4
     let window_from = first + (probe_cycles - 1)*period
     let window_to = window_from + period
     meas tran delay_from when v(xl.refd)=$&half rise=1 from=$&window_from to=$&window_to
@@ -360,12 +417,13 @@ while stage < 5
     let window_delay = delay_to - delay_from
   end
 
-  if stage = 4
+  if stage = 5
     wrdata main.txt v(xl.ref) v(xl.refd) v(xl.fbd) v(clk625) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.xdetect.early) v(xl.xdetect.late) v(xl.xdetect.refdelayed) v(xl.win_early) v(xl.win_late) v(xl.lead) v(xl.order0) v(xl.order1) v(xl.order2) v(xl.order3) v(xl.order4) v(xl.order5) v(xl.order6) v(xl.order7) v(long0) v(long1) v(long2) v(long3) v(long4) v(long5) v(long6) v(long7) v(xl.xdetect.xearly.clkb) v(xl.xdetect.xholdearly.ckb) v(xl.xdetect.xholdearly.ckd)
   end
 
   setplot const
   let swings = tran1.swung
+  let lead_value = tran1.lead_read
   let read = tran1.offsets
   let found_clock = tran1.clock_found
   let measured_delay = tran1.window_delay
@@ -398,20 +456,20 @@ while stage < 5
       end
     end
   end
-  echo orderread $&stage $&band $&level $&swings $&first_read $&second_read $&third_read
+  echo orderread $&stage $&band $&level $&swings $&lead_value $&first_read $&second_read $&third_read
 
   * next run
   let early = 0
   if swings = 1
-    if settled < 0
+    if lead_value > half
       let early = 1
     end
   end
   let next = stage
-  if stage = 4
-    let next = 5
+  if stage = 5
+    let next = 6
   end
-  if stage = 3
+  if stage = 4
     if swings = 0
       echo ordererror band $&band does not swing at $&level V
       let failed = 1
@@ -459,7 +517,7 @@ while stage < 5
       break
     end
     if abs(settled) < tolerance
-      let next = 4
+      let next = 5
     else
       let slope = (settled - last_offset)/(level - last_level)
       if slope > -10e-12
@@ -477,6 +535,23 @@ while stage < 5
         break
       end
     end
+  end
+  if stage = 3
+    if swings = 0
+      echo ordererror band $&band does not swing at $&level V
+      let failed = 1
+      break
+    end
+    let slope = (settled - last_offset)/(level - last_level)
+    if slope > -10e-12
+      echo ordererror the offset of band $&band does not fall as vctrl rises
+      let failed = 1
+      break
+    end
+    let last_level = level
+    let last_offset = settled
+    let level = level - settled/slope
+    let next = 4
   end
   if stage = 2
     if early = 0
@@ -517,7 +592,8 @@ while stage < 5
     end
   end
 
-  * the lock point is approached from the chosen band's early read with a typical delay gain
+  * a probe at a typical delay gain from the chosen band's read, then a secant through both, so that
+  * the long lock-point run rarely has to be repeated
   if next = 3
     if stage < 3
       let last_level = found_level

@@ -38,7 +38,7 @@ def numbers(fields, count, line):
 
 def parse_log(text):
     """Reads, placement reads, the plan of the main run and the lock point that the deck printed."""
-    found = {"reads": [], "cal": [], "plan": {}, "lock": None, "clock": None}
+    found = {"reads": [], "cal": [], "plan": {}, "lock": None, "clock": None, "force": None}
     errors = []
     for line in text.splitlines():
         fields = line.split()
@@ -48,9 +48,12 @@ def parse_log(text):
         if key == "ordererror":
             errors.append(" ".join(values))
         elif key == "orderread":
-            stage, band, level, swings, *offsets = numbers(values, 7, line)
+            stage, band, level, swings, lead, *offsets = numbers(values, 8, line)
             found["reads"].append({"stage": int(stage), "band": int(band), "vctrl_v": level,
-                                   "swings": swings == 1, "offsets": offsets})
+                                   "swings": swings == 1, "lead_v": lead, "offsets": offsets})
+        elif key == "orderforce":
+            middle, top = numbers(values, 2, line)
+            found["force"] = {"mid_v": middle, "top_v": top}
         elif key == "ordercal":
             level, offset, wdelay, *gains = numbers(values, 7, line)
             found["cal"].append({"vctrl_v": level, "offset": offset, "wdelay": wdelay, "gains": gains})
@@ -64,7 +67,7 @@ def parse_log(text):
             found["lock"] = {"band": int(band), "vctrl_v": level, "offset": offset}
     if errors:
         raise WaveError("; ".join(errors))
-    for name in ("lock", "clock"):
+    for name in ("force", "lock", "clock"):
         if found[name] is None:
             raise WaveError(f"the deck printed no {name} line")
     if not found["plan"]:
@@ -132,6 +135,11 @@ def reads_after(time, wave, edges, vdd):
             for edge in edges]
 
 
+def volts_after(time, wave, edges):
+    """A flop's output in volts half a period after each of its clock edges."""
+    return [float(np.interp(edge + PERIOD / 2, time, wave)) for edge in edges]
+
+
 def delay(time, source, output, vdd, start, stop, inverting=False):
     """Rising and falling delays from source to output, as the mean of each over the edges in a span."""
     delays = []
@@ -167,27 +175,34 @@ def line_delay(time, ref, taps, vdd, start):
     return total
 
 
-def window_edge(offsets, reads):
-    """Largest offset magnitude below which every cycle of a one-sided sweep reads in window.
+def window_edge(offsets, levels, vdd):
+    """Offset magnitude at which a window flop's output, half a period after its clock, crosses vdd/2.
 
-    offsets carry one sign, reads are 0 (in window), 1 or None (undecided). The sweep must bracket
-    the edge: its smallest offset reads in window and some larger one does not.
+    offsets carry one sign and levels are the flop's output in volts. Ordered by magnitude, the output
+    must cross vdd/2 exactly once, upwards, inside the sweep; the edge is interpolated between the two
+    cycles on either side of it.
     """
-    if len(offsets) != len(reads) or not len(offsets):
-        raise WaveError("sweep offsets and reads differ in length or are empty")
+    if len(offsets) != len(levels) or len(offsets) < 2:
+        raise WaveError("sweep offsets and levels differ in length or hold under two cycles")
     offsets = np.asarray(offsets, dtype=float)
     if np.any(np.sign(offsets) != np.sign(offsets[0])):
         raise WaveError("a window sweep must stay on one side of ref")
-    magnitudes = np.abs(offsets)
-    defended = None
-    for index in np.argsort(magnitudes):
-        if reads[index] != 0:
-            if defended is None:
-                raise WaveError(f"the sweep reads out of window at its smallest offset, "
-                                f"{magnitudes.min() * 1e12:.2f} ps")
-            return float(defended)
-        defended = magnitudes[index]
-    raise WaveError(f"the sweep reads in window up to its largest offset, {magnitudes.max() * 1e12:.2f} ps")
+    order = np.argsort(np.abs(offsets))
+    magnitudes = np.abs(offsets)[order]
+    values = np.asarray(levels, dtype=float)[order]
+    if not np.all(np.isfinite(values)):
+        raise WaveError("a sweep level is not a number")
+    out = values >= vdd / 2
+    if out[0]:
+        raise WaveError(f"the sweep reads out of window at its smallest offset, {magnitudes[0] * 1e12:.2f} ps")
+    if not out[-1]:
+        raise WaveError(f"the sweep reads in window at its largest offset, {magnitudes[-1] * 1e12:.2f} ps")
+    changes = np.flatnonzero(out[1:] != out[:-1])
+    if len(changes) != 1:
+        raise WaveError(f"the flop's reading changes {len(changes)} times over the sweep, not once")
+    below = changes[0]
+    low, high = values[below], values[below + 1]
+    return float(magnitudes[below] + (vdd / 2 - low) * (magnitudes[below + 1] - magnitudes[below]) / (high - low))
 
 
 def hold_check(edges, events, held):
@@ -267,9 +282,10 @@ def read_main(columns, plan, vdd):
     offsets = fbs - refs
     reads = {"early": reads_after(time, early, refs, vdd), "late": reads_after(time, late, fbs, vdd),
              "lead": reads_after(time, lead, refs, vdd)}
+    volts = {"early": volts_after(time, early, refs), "late": volts_after(time, late, fbs)}
     rows = [{"cycle": cycle, "target": plan[cycle][0], "role": plan[cycle][1], "offset": float(offset),
              "early": reads["early"][index], "late": reads["late"][index], "lead": reads["lead"][index],
-             "ref": float(refs[index])}
+             "early_v": volts["early"][index], "late_v": volts["late"][index], "ref": float(refs[index])}
             for index, (cycle, offset) in enumerate(zip(cycles, offsets))]
 
     # judged periods, each between two rising clk625 edges
@@ -341,8 +357,8 @@ def judge(main, vdd):
     sweep = [row for row in main["rows"] if row["role"] == SWEEP]
     late = [row for row in sweep if row["target"] > 0]
     early = [row for row in sweep if row["target"] < 0]
-    edges = {"late": window_edge([row["offset"] for row in late], [row["late"] for row in late]),
-             "early": window_edge([row["offset"] for row in early], [row["early"] for row in early])}
+    edges = {"late": window_edge([row["offset"] for row in late], [row["late_v"] for row in late], vdd),
+             "early": window_edge([row["offset"] for row in early], [row["early_v"] for row in early], vdd)}
 
     if None in main["orders"] or word(main["orders"]) != 0x00:
         order_failures.append(f"order samplers read {main['orders']} at D = T/2")

@@ -91,22 +91,29 @@ Testbench
 
 The ``order`` bench is a plain ngspice deck (``benches/order.sp``) with a post script (``benches/order_post.py``).
 It runs the detector on the loaded line (``benches/loaded_line.spice``), which instantiates the product's ``front`` (the receiver with the dcc held at its centre, the conditioning stage, the line and both biases, every detector buffer and dummy) together with ``detect`` and the logic's input buffer on each of its outputs, the interpolator and the output buffers with 10 fF each.
+The detector buffers' outputs also drive the PFD and its enable retimer, as in the core, and the pump drives vctrl, which a source holds through 1 ohm, so the pump's charge flows into the source.
+Only the filter is left out.
+The PFD is disabled (``rel`` low) in the search reads, as the sequencer holds it during its search, and released on the ph0 side (``rel`` and ``lead_q`` high) in every run at the lock point.
 clk625 comes from the product's divider (``div8``) on the receiver's clock and drives the logic's input buffer.
-The PFD, its enable retimer, the pump and the filter are left out because no row of this bench reads them, and vctrl is held by a source.
-The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm, and the band and the interpolator code come from sources through 100 ohm.
+The forwarded clock is a pair of piecewise-linear sources of 200 mV peak differential with 37.5 ps ramps, each through 50 ohm, and the band, the interpolator code and the detector's controls come from sources through 100 ohm.
 
 ngspice finds no operating point for the receiver and the line together unless the receiver's outputs are held, so every run holds them high (``.ic``) with the input at its common mode, and the input falls first.
 The divider starts all low, and the deck reads from its first run the ref cycle after which clk625 first rises (cycle 3 at tt and ss, cycle 1 at ff).
 
+The deck solves with KLU.
+On a 15-cycle run of the same circuit at tt, KLU took the same 1786 time points and 7021 Newton iterations as Sparse for 1.31 against 1.62 CPU minutes (runs build/ordx/e2k_tt and build/ordx/e2s_tt).
+
 Search
 ^^^^^^
 
-The control block finds the operating point itself at every corner, from reads of ph0's offset at the detector buffers' outputs.
-A read runs 6 input cycles from the operating point and takes the offset as the limit of cycles 3 to 5, extrapolated as a geometric series.
+The control block finds the operating point itself at every corner.
+It first reads the pump's two force levels from the operating point of a 2 ps transient, with the source that holds vctrl let go through 1 Tohm and ``force_mid`` or ``force_top`` asserted.
+A read then runs 6 input cycles from the operating point.
+It gives ph0's offset at the detector buffers as the limit of cycles 3 to 5, extrapolated as a geometric series, and the early/late flop's output half a period after the last refd rise.
 A line whose taps do not swing over 90% of vdd counts as late.
 
-1. The band is the one that the sequencer's search picks: three binary steps for the slowest band in which ph0 leads ref at mid-window (vctrl = vdd/2), then band 0 at mid-window and at the window top (vdd - 0.2 V) when no band led.
-2. In that band, vctrl is moved by a secant, from the band's own read and a delay gain of 0.3 ns/V, until the offset is within 1 ps. Each of these lock-point runs lasts 21 cycles and carries the placement reads below.
+1. The band is chosen by the sequencer's rule: three binary steps for the slowest band in which the early/late flop reads ph0 early (``lead`` above vdd/2) with vctrl at the force_mid level, then band 0 at the force_mid and force_top levels when no band reads early.
+2. A probe in that band at the vctrl that a delay gain of 0.3 ns/V gives from the band's own read, then a secant through both reads, sets vctrl for the lock-point run. A lock-point run that reads ph0 more than 1 ps from ref is repeated after another secant step. The lock-point run lasts 21 cycles and carries the placement reads below.
 
 Placement
 ^^^^^^^^^
@@ -165,8 +172,8 @@ Each window event must be held in its own period's sample, or in the next when i
 An event in the last cycle of a period normally reaches the hold just before the sample edge and is reported in the next sample, so the period after each cycle-7 event carries no event on that side, and each event is judged on its own.
 The order word must be static at 0x00 over the judged periods.
 
-The sweep takes 20 cycles around the judged periods (4 to 6 before them, the rest after), +m and -m in turn with 10 magnitudes per side from 1.15 to 1.55 times the window delay.
-The window delay is the rising delay from refd to ``refdelayed`` in the lock-point run, and the edges lie 1.3 to 1.4 times it from ref.
+The sweep takes 14 cycles around the judged periods (4 to 6 before them, the rest after), +m and -m in turn with 7 magnitudes per side from 1.25 to 1.52 times the window delay, 4.4% of it apart.
+The window delay is the rising delay from refd to ``refdelayed`` in the lock-point run, and the edges lie 1.36 to 1.39 times it from ref at every corner.
 Two cycles at 0 ps separate the sweep from period A.
 
 A line beyond one period does not swing at 5 GHz (see the failure notes), but it would put ph[k] where the locked line puts ph[3k mod 8].
@@ -177,10 +184,16 @@ Sampler k is clocked by out[3k mod 8] and samples out[3(k+2) mod 8], and the eig
 Window edges
 ^^^^^^^^^^^^
 
-The early (late) edge is the offset of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs) at which the early (late) window flop's reading changes, on taps loaded as in the product, with the dcc held.
-A flop's reading is its output half a period after its own clock edge (refd for the early flop, fbd for the late flop), and an output that is not within 30% of a rail counts as out of window.
-The bench gives the largest offset of its sweep below which every cycle of that side read in window, so the figure is never above the true edge and lies within one sweep step of it (4.4% of the window delay, 0.54 ps at tt).
-The sweep must read in window at its smallest offset and out of window at some larger one on each side, or the bench fails.
+The early (late) edge is the offset of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs) at which the early (late) window flop's output, half a period after its own clock edge (refd for the early flop, fbd for the late flop), crosses vdd/2, on taps loaded as in the product, with the dcc held.
+Ordered by offset, the sweep's outputs on each side must cross vdd/2 exactly once, upwards and inside the sweep, or the bench fails.
+The edge is interpolated linearly in the output level between the two cycles on either side of the crossing.
+
+The C2MOS flop does not regenerate, so its output rises through levels that are neither rail over about 1 ps of offset (0.17 V at -16.49 ps and 0.56 V at -17.04 ps at tt).
+What the logic sees is whether the hold sets, and the hold sets within that range.
+In run build/ordx/e1_tt (tt, band 3 at 0.3393 V, transistors), single events one per clk625 period set the early hold at -17.04 ps and not at -16.49 ps, and the late hold at +16.96 ps (0.48 V) and not at +16.46 ps (0.12 V), while the vdd/2 crossings lay at -16.74 and +16.78 ps.
+In the same run alternating +/-m cycles, a monotonic ramp on each side and single events gave crossings within 0.12 ps of one another, so the edge does not depend on the cycles around it.
+
+The per-cycle reads that judge ``window_ok`` still need an output within 30% of a rail, because an undecided output may or may not set the hold.
 
 Figures
 ^^^^^^^
@@ -199,7 +212,7 @@ Figures
    * - ``delta_ps``
      - the smaller of ``window_early_ps`` and ``window_late_ps``
    * - ``window_early_ps``, ``window_late_ps``
-     - the window edges defined above
+     - the window edges defined above (vdd/2 crossings)
    * - ``placement_error_ps``
      - the largest distance of a judged cycle from its target
    * - ``ref_lead_ps``
@@ -220,24 +233,37 @@ Figures
 Results
 -------
 
-The figures below come from the ``order`` deck on the loaded line with schematic transistors (leaf netlists with 0.15 fF on every inner net), run once at each corner with ``signoff sim`` (runs build/ord/new4_tt, build/ord/new4_ss and build/ord/new4_ff).
+The figures come from the ``order`` deck on the loaded line with schematic transistors (leaf netlists with 0.15 fF on every inner net), run once at each corner with ``signoff sim`` (runs build/ordx/f2_tt, build/ordx/f2_ss and build/ordx/f2_ff).
+The previous deck's figures come from the CI run of 44e6e0b, whose cell netlists are the same as this revision's.
 
-.. list-table:: Order deck on the loaded line (schematic transistors)
+.. list-table:: Previous deck against this deck on the same netlists (schematic transistors)
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt, previous
+     - tt, this deck
+     - ss, previous
+     - ss, this deck
+     - ff, previous
+     - ff, this deck
    * - ``detect_ok``
+     - 1
+     - 1
+     - 1
      - 1
      - 1
      - 1
    * - ``window_ok``
      - 1
+     - 1
+     - 0
      - 0
      - 1
+     - 1
    * - ``hold_ok``
+     - 1
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -245,188 +271,196 @@ The figures below come from the ``order`` deck on the loaded line with schematic
      - 0
      - 0
      - 0
+     - 0
+     - 0
+     - 0
    * - ``order_long_bits``
      - 255
      - 255
      - 255
+     - 255
+     - 255
+     - 255
    * - ``long_ratio``
-     - 1.526
-     - 1.519
-     - 1.539
+     - 1.530
+     - 1.527
+     - 1.515
+     - 1.540
+     - 1.527
+     - 1.525
    * - ``delta_ps``
-     - 16.05
-     - 19.94
-     - 14.06
+     - 15.50
+     - 16.29
+     - 18.88
+     - 20.08
+     - 13.92
+     - 14.41
    * - ``window_early_ps``
-     - 16.21
-     - 19.95
-     - 14.32
+     - 15.50
+     - 16.29
+     - 19.23
+     - 20.21
+     - 14.12
+     - 14.42
    * - ``window_late_ps``
-     - 16.05
-     - 19.94
-     - 14.06
+     - 15.71
+     - 16.45
+     - 18.88
+     - 20.08
+     - 13.92
+     - 14.41
    * - ``placement_error_ps``
-     - 0.42
-     - 0.34
-     - 0.7
+     - 0.38
+     - 0.35
+     - 0.32
+     - 0.37
+     - 0.40
+     - 0.39
    * - ``wdelay_ps``
-     - 12.95
-     - 15.81
-     - 11.03
+     - 12.54
+     - 13.05
+     - 15.38
+     - 16.08
+     - 10.87
+     - 11.30
    * - ``flop_clkb_ps``
      - 4.31
+     - 4.70
      - 5.83
-     - 3.29
+     - 6.34
+     - 3.31
+     - 3.59
    * - ``hold_clear_ps``
      - 47.92
-     - 85.6
-     - 27.72
+     - 47.91
+     - 85.49
+     - 85.60
+     - 27.73
+     - 27.74
    * - ``path_ref_ps``
      - 19.65
-     - 24.12
-     - 16.81
+     - 20.99
+     - 23.88
+     - 25.85
+     - 16.64
+     - 17.76
    * - ``path_fb_ps``
-     - 19.74
-     - 24.34
-     - 16.88
+     - 19.64
+     - 21.03
+     - 23.89
+     - 25.91
+     - 16.59
+     - 17.75
    * - ``ref_lead_ps``
-     - 0.09
-     - 0.22
-     - 0.07
+     - -0.01
+     - 0.05
+     - 0.01
+     - 0.05
+     - -0.05
+     - -0.01
    * - ``lock_offset_ps``
-     - 0.06
-     - -0.08
-     - 0.19
+     - 0.04
+     - -0.02
+     - -0.15
+     - -0.01
+     - 0.05
+     - -0.00
    * - ``lock_delay_ps``
-     - 101.75
-     - 101.24
-     - 102.58
+     - 101.97
+     - 101.81
+     - 101.02
+     - 102.67
+     - 101.82
+     - 101.65
    * - ``lock_vctrl_v``
-     - 0.3495
-     - 0.3257
-     - 0.3448
+     - 0.3393
+     - 0.3160
+     - 0.3215
+     - 0.2852
+     - 0.3624
+     - 0.3391
    * - ``lock_band``
-     - 4
+     - 3
      - 2
+     - 1
+     - 0
      - 5
+     - 4
    * - ``cpu_min``
-     - 9.38
-     - 13.08
-     - 10.45
+     - 10.47
+     - 9.63
+     - 14.18
+     - 11.26
+     - 10.47
+     - 10.84
 
 The order word read 0x00 and the samplers on the phase outputs read 0xFF over the judged periods at every corner.
+The deck now locks in the band that the sequencer chooses (bands 2, 0 and 4, as in the model bench), where the previous deck locked one band slower.
 At tt and ff every single event read out of window on its own flop and in window on the other, every +/-10 ps cycle read in window on both, ``lead`` read 1 on every early cycle and 0 on every late one, every event was held, and period ``in`` read 0 on both holds.
-At ss the four events, placed at +19.94, -19.86, +20.06 and -19.79 ps, read in window (the third undecided), so ``window_ok`` is 0 there, while ``hold_ok`` is 1.
-The sweep at ss read in window at +19.94 and -19.95 ps, undecided at +20.60 and -20.74 ps and out of window at +21.25 and -21.51 ps, so both edges lie near 20 ps.
+The judged cycles lay within 0.35, 0.37 and 0.39 ps of their targets at tt, ss and ff.
 
-The judged cycles lay within 0.42, 0.34 and 0.70 ps of their targets at tt, ss and ff, and the single events within 0.46 ps.
-The ff figures come from the saved run build/ord/new4_ff read again by the final post script, whose tolerance is 1 ps. The script that ran there allowed 0.5 ps and failed ``window_ok`` on the +/-10 ps and 0 ps cycles that lay 0.50 to 0.70 ps off, while every flop read as expected.
+The detector buffers' delays grew by about 1.1 to 2.0 ps with the PFD and the retimer on their outputs, and ref's buffer output still rises within 0.05 ps of ph0's for a common edge.
 
-ref's detector buffer output rises 0.09, 0.22 and 0.07 ps (tt, ss, ff) before ph0's for a common edge, within the plan's 1 ps for the detector paths, now that ref and refb carry a tap's loads.
+Edges against the model bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Against the previous bench
-^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-The previous bench was a Python command with separate ngspice runs for each probe, a main run of 13 clk625 periods (events in all eight positions and a sweep in 1.2 ps steps) and a run of a second detector on the taps.
-It was run again on this revision at each corner with ``signoff sim`` (runs build/ord/old_tt, build/ord/old_ss and build/ord/old_ff, transistors).
-At ss it stopped without figures, because order sampler 5 showed a 0.23 V glitch at 5.9 ns, in the cycle of its first early event (-22.3 ps), and its order check treats any output above 30% of vdd as not static.
-The deck's order word stayed static over its judged periods, whose early events lie at -20 ps.
-
-.. list-table:: Previous bench against the deck, this revision (schematic transistors)
+.. list-table:: Window edges, early / late (ps, schematic transistors)
    :header-rows: 1
 
-   * - Figure
-     - tt, previous
-     - tt, deck
-     - ss, previous
-     - ss, deck
-     - ff, previous
-     - ff, deck
-   * - ``detect_ok``, ``window_ok``, ``hold_ok``
-     - 1, 1, 1
-     - 1, 1, 1
-     - no figures
-     - 1, 0, 1
-     - 1, 1, 1
-     - 1, 1, 1
-   * - ``window_early_ps``
-     - 16.11
-     - 16.21
-     - no figures
-     - 19.95
-     - 13.49
-     - 14.32
-   * - ``window_late_ps``
-     - 15.96
-     - 16.05
-     - no figures
-     - 19.94
-     - 13.26
-     - 14.06
-   * - single late events (ps)
-     - +18.1 to +18.3
-     - +20.03, +20.19
-     - +19.1 to +19.3
-     - +19.94, +20.06
-     - +17.3 to +17.6
-     - +20.23, +20.46
-   * - single early events (ps)
-     - -21.5 to -22.1
-     - -19.97, -19.84
-     - -21.7 to -22.3
-     - -19.79, -19.86
-     - -21.9 to -22.4
-     - -20.14, -19.94
-   * - +/-10 ps cycles (ps)
-     - +9.2 to +9.3, -9.6
-     - +10.2 to +10.3, -9.6
-     - +9.6 to +9.7, -9.9
-     - +10.1, -9.7
-     - +8.9 to +9.0, -9.6
-     - +10.4 to +10.5, -9.5
-   * - ``lock_band``, ``lock_vctrl_v``
-     - 4, 0.3494
-     - 4, 0.3495
-     - 2, 0.3235
-     - 2, 0.3257
-     - 5, 0.3473
-     - 5, 0.3448
-   * - ``lock_delay_ps``
-     - 101.76
-     - 101.75
-     - 101.75 (probe)
-     - 101.24
-     - 101.46
-     - 102.58
-   * - ``path_ref_ps``, ``path_fb_ps``
-     - 19.64, 19.71
-     - 19.65, 19.74
-     - no figures
-     - 24.12, 24.34
-     - 16.71, 16.77
-     - 16.81, 16.88
-   * - ``cpu_min``
-     - 13.90
-     - 9.38
-     - not printed (19.5 minutes of wall time before it stopped)
-     - 13.08
-     - 13.99
-     - 10.45
+   * - Corner
+     - this deck
+     - model bench, CI run
+     - previous deck, CI run
+     - previous deck's waveforms at vdd/2
+   * - tt
+     - 16.29 / 16.45
+     - 16.98 / 16.51
+     - 15.50 / 15.71
+     - 16.12 / 16.23
+   * - ss
+     - 20.21 / 20.08
+     - 20.16 / 20.14
+     - 19.23 / 18.88
+     - 19.75 / 19.92
+   * - ff
+     - 14.42 / 14.41
+     - 14.25 / 14.35
+     - 14.12 / 13.92
+     - 14.35 / 14.18
 
-At tt and ff the two benches choose the same band, and the window edges agree within 1 ps, the tolerance for this comparison (the deck's edges lie 0.09 to 0.83 ps higher, and the previous bench's sweep step was 1.2 ps).
-At ff the deck's lock point is 2.5 mV lower, because its lock-point read stopped 0.74 ps from ref, inside the 1 ps tolerance, and its main run moves the input's high time to remove that offset.
-The previous bench's events fell 0.7 to 2.7 ps short of +20 ps and 1.5 to 2.4 ps beyond -20 ps, because it changed the input high time by the target itself.
+The deck's edges agree with the model bench's within 1 ps at every corner.
+The previous deck's edges lay up to 1.48 ps below the model bench's.
+At tt, 0.62 ps of that came from reading the edge as the last swept offset under 30% of vdd, and about 0.7 ps from the PFD and retimer that its detector buffers did not drive (see the failure note on the window reading).
+The model bench reads its edges as the midpoint between two sweep cycles about 1.3 to 1.4 ps of offset apart, so its own figures carry up to about 0.7 ps of that step.
+
+CPU time
+--------
+
+The deck took 9.63, 11.26 and 10.84 CPU minutes at tt, ss and ff, against 10.47, 14.18 and 10.47 for the previous deck in the CI run of 44e6e0b, and against the plan's share of 4.
+At ff it took more than the previous deck, although both simulate 98 cycles there and KLU saves more than the added transistors cost. These runs shared the machine at a load of about 8, as the CI run did, and no run was repeated to measure that spread.
+Three changes cut it:
+
+- KLU in place of Sparse saves a fifth of every run at the same time points.
+- A 6-cycle probe before the lock-point run makes its secant land within 1 ps, where the previous deck repeated the 21-cycle lock-point run whenever its first guess of the delay gain missed. At tt the first guess missed by 1.10 ps, and the development run build/ordx/n1_tt took 11.69 CPU minutes without the probe against 10.73 for build/ordx/f1_tt with it, for the same lock point and the same figures.
+- The sweep has 7 magnitudes a side at the same step instead of 10, because the edges lie 1.36 to 1.39 times the window delay from ref at every corner (runs build/ordx/f1_tt, build/ordx/f1_ss and build/ordx/f1_ff, with 10 magnitudes a side, gave the same edges within 0.04 ps).
+
+The corrections in the failure notes add to it: the PFD, the retimer and the pump raise the deck from 949 to 1043 transistors, and the force levels take two operating points.
+
+Almost all of the time is device evaluation.
+In a 15-cycle run at tt, 89% of the transient time went to loading the matrix, at 119 time points a cycle (mostly set by the 2 ps ceiling) and 3.9 Newton iterations a time point, so a cycle of the loaded line costs 5 to 6 CPU seconds at tt and 17 to 35% more at ss.
+The deck simulates 98 input cycles: three search reads of 6 cycles, the probe of 6, the lock-point run of 21 and the main run of 53 (four judged clk625 periods, 14 sweep cycles, and the settling before the first judged period, which holds 4 to 6 of the sweep cycles).
+The share holds about 40 cycles at tt and 35 at ss.
+It can be met only by dropping a judged period, the sweep or the placement reads, or by a coarser time step, and each of these drops a figure or measures it less accurately, so none was done.
 
 Limits
 ------
 
 The window edges still spread with the corner, because the gate delays and the flops' setup time do not follow the lock point.
-At ss they lie near 20 ps, so single events placed at +/-20 ps read in window or undecided there and ``window_in`` is not met at ss (listed).
-The previous bench met it at ss only because its events landed beyond their targets.
+At ss they lie at 20.21 / 20.08 ps, on the +/-20 ps at which single events must read out of window, so ``window_in`` is not met at ss (listed).
+There the four events, placed at +20.11, -19.96, +20.29 and -19.83 ps, left the flops' outputs at 0.31, 0.29, 0.38 and 0.22 V.
+The holds took none of the early ones, took the late event at +20.29 ps (0.38 V) and not the one at +20.11 ps (0.31 V), so the hold sets near vdd/2 at ss too.
 A window taken from the taps themselves (half a stage between ref and ph1, and between ph0 and the dummy stage's output) would follow the lock point, but it needs nets that ``detect`` does not reach and a dummy load on every tap.
 
-The samplers of a line beyond one period see the output buffers' edges and not the taps' own, because a tap cannot carry them without changing its load in every run of the deck.
+The search holds vctrl at the pump's force levels through the bench's source, not through the force dividers and the filter, so vctrl's ripple during the search reads differs from the product's.
 
-The deck took 9.38, 13.08 and 10.45 CPU minutes at tt, ss and ff, more than twice its share of 4, against 13.90 and 13.99 for the previous bench at tt and ff on this revision.
-It simulates 98 input cycles (about 20 ns) of the loaded line: three search reads of 6 cycles, a lock-point run of 21 cycles (another 21 for every lock-point run that misses by over 1 ps) and the main run of 59.
-The loaded line costs about 0.5 CPU minutes a nanosecond at a 2 ps ceiling, so the share would allow about 8 ns.
+The samplers of a line beyond one period see the output buffers' edges and not the taps' own, because a tap cannot carry them without changing its load in every run of the deck.

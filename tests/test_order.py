@@ -133,9 +133,9 @@ def test_a_main_run_that_reads_right_passes_and_gives_its_edges(right):
     figures, failures = right
     assert failures == []
     assert figures["detect_ok"] == 1 and figures["window_ok"] == 1 and figures["hold_ok"] == 1
-    assert figures["window_late_ps"] == pytest.approx(14.7, abs=0.01)
-    assert figures["window_early_ps"] == pytest.approx(13.7, abs=0.01)
-    assert figures["delta_ps"] == pytest.approx(13.7, abs=0.01)
+    assert figures["window_late_ps"] == pytest.approx(15.1, abs=0.01)
+    assert figures["window_early_ps"] == pytest.approx(13.95, abs=0.01)
+    assert figures["delta_ps"] == pytest.approx(13.95, abs=0.01)
     assert figures["placement_error_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["wdelay_ps"] == pytest.approx(12.0, abs=0.05)
     assert figures["path_ref_ps"] == pytest.approx(BUFFER * 1e12, abs=0.05)
@@ -150,9 +150,9 @@ def test_delta_is_the_narrower_side_in_either_order():
     offsets = placed()
     figures, failures = run_main(offsets, reads_from(offsets, early_edge=15.2e-12, late_edge=14.0e-12))
     assert failures == []
-    assert figures["window_early_ps"] == pytest.approx(14.7, abs=0.01)
-    assert figures["window_late_ps"] == pytest.approx(13.7, abs=0.01)
-    assert figures["delta_ps"] == pytest.approx(13.7, abs=0.01)
+    assert figures["window_early_ps"] == pytest.approx(15.1, abs=0.01)
+    assert figures["window_late_ps"] == pytest.approx(13.95, abs=0.01)
+    assert figures["delta_ps"] == pytest.approx(13.95, abs=0.01)
 
 
 def test_ph0_that_lags_its_buffer_path_shows_as_a_ref_lead():
@@ -235,24 +235,28 @@ def test_a_period_that_does_not_fit_between_clk625_edges_is_an_error():
         post.read_main(main_columns(offsets, reads_from(offsets)), moved, VDD)
 
 
-def test_window_edge_is_the_last_in_window_offset_below_the_first_out():
-    offsets = [8e-12, 12e-12, 9e-12, 11e-12, 10e-12, 13e-12]
-    reads = [0, 1, 0, 0, 0, 1]
-    assert post.window_edge(offsets, reads) == pytest.approx(11e-12)
-    assert post.window_edge([-offset for offset in offsets], reads) == pytest.approx(11e-12)
-    assert post.window_edge(offsets[::-1], reads[::-1]) == pytest.approx(11e-12)
-    assert post.window_edge([8e-12, 9e-12, 10e-12, 11e-12], [0, None, 0, 1]) == pytest.approx(8e-12)
+def test_window_edge_is_where_the_flop_output_crosses_half_the_supply():
+    offsets = [11e-12, 8e-12, 12e-12, 10e-12, 9e-12]
+    levels = [0.5, 0.0, 0.7, 0.2, 0.05]
+    assert post.window_edge(offsets, levels, VDD) == pytest.approx(10.5e-12)
+    assert post.window_edge([-offset for offset in offsets], levels, VDD) == pytest.approx(10.5e-12)
+    assert post.window_edge(offsets[::-1], levels[::-1], VDD) == pytest.approx(10.5e-12)
+    assert post.window_edge([8e-12, 9e-12, 10e-12], [0.3, 0.32, 0.4], VDD) == pytest.approx(9.25e-12)
 
 
 def test_window_edge_outside_the_sweep_or_garbled_is_an_error():
     with pytest.raises(WaveError):
-        post.window_edge([8e-12, 9e-12], [1, 1])
+        post.window_edge([8e-12, 9e-12], [0.7, 0.7], VDD)
     with pytest.raises(WaveError):
-        post.window_edge([8e-12, 9e-12], [0, 0])
+        post.window_edge([8e-12, 9e-12], [0.0, 0.0], VDD)
     with pytest.raises(WaveError):
-        post.window_edge([8e-12, -9e-12], [0, 1])
+        post.window_edge([8e-12, -9e-12], [0.0, 0.7], VDD)
     with pytest.raises(WaveError):
-        post.window_edge([8e-12], [0, 1])
+        post.window_edge([8e-12], [0.0, 0.7], VDD)
+    with pytest.raises(WaveError):
+        post.window_edge([8e-12, 9e-12, 10e-12, 11e-12], [0.0, 0.5, 0.1, 0.6], VDD)
+    with pytest.raises(WaveError):
+        post.window_edge([8e-12, 9e-12], [0.0, float("nan")], VDD)
 
 
 EDGES = [1e-9, 2.6e-9, 4.2e-9, 5.8e-9]
@@ -318,8 +322,9 @@ def test_line_delay_sums_the_four_stages():
         post.line_delay(TIME, clock(0.0), taps, VDD, 0.3e-9)
 
 
-LOG = """orderclock 3
-orderread 0 4 0.35 1 -6.504E-13 -4.05E-13 -2.81E-13
+LOG = """orderforce 0.354815 0.499601
+orderclock 3
+orderread 0 4 0.354815 1 0.69 -6.504E-13 -4.05E-13 -2.81E-13
 ordercal 0.349486 -3.9918E-15 1.2186E-11 1.01 0.92 0.89 1.12
 orderplan 1 0 0
 orderplan 4 1.7E-11 1
@@ -334,6 +339,8 @@ def test_log_lines_are_read_by_their_keys():
     assert found["lock"]["vctrl_v"] == pytest.approx(0.349486)
     assert found["plan"][4] == (pytest.approx(17e-12), post.SWEEP)
     assert found["reads"][0]["offsets"][2] == pytest.approx(-0.281e-12)
+    assert found["reads"][0]["lead_v"] == pytest.approx(0.69)
+    assert found["force"] == {"mid_v": pytest.approx(0.354815), "top_v": pytest.approx(0.499601)}
     assert found["cal"][0]["gains"] == pytest.approx([1.01, 0.92, 0.89, 1.12])
 
 
@@ -341,6 +348,8 @@ def test_log_lines_are_read_by_their_keys():
     LOG + "ordererror band 0 reads late at the window top\n",
     LOG.replace("orderlock 4 0.349486 -3.9918E-15\n", ""),
     LOG.replace("orderplan 4 1.7E-11 1", "orderplan 4 1.7E-11"),
+    LOG.replace("orderforce 0.354815 0.499601\n", ""),
+    LOG.replace(" 1 0.69 ", " 1 "),
     LOG.replace("0.349486 -3.9918E-15 1.2186E-11", "0.349486 nan 1.2186E-11"),
     "",
 ])
@@ -387,7 +396,12 @@ def test_deck_loads_the_line_with_scaled_passives_and_clocks_the_detector_from_t
     assert "xdiv xl.ck clk625 vdd 0 div8" in lines
     assert any(line.startswith("xl ") for line in lines)
     assert any(line.startswith("+ ") and line.split()[-1] == "loaded_line" for line in lines)
-    assert not any(" pfd" in line or " cp" in line or "lulvane" in line for line in lines)
+    assert not any("lulvane" in line or " cfilt" in line for line in lines)
+
+    # the detector buffers drive the detector and its release as in the core, and the pump drives vctrl
+    cells = {line.split()[-1]: line.split()[1:-1] for line in lines if line[:1] == "x"}
+    assert cells["pfd"][:2] == ["xl.refd", "xl.fbd"] and cells["retime"][:2] == ["xl.refd", "xl.fbd"]
+    assert cells["cp"][4] == "xl.vbcp" and cells["cp"][7] == "vctrl"
     for line in lines:
         if line[:1] == "r":
             assert "res_scale" in line, line
