@@ -437,7 +437,7 @@ CPU time
 --------
 
 The deck took 9.63, 11.26 and 10.84 CPU minutes at tt, ss and ff, against 10.47, 14.18 and 10.47 for the previous deck in the CI run of 44e6e0b, and against the plan's share of 4.
-At ff it took more than the previous deck, although both simulate 98 cycles there and KLU saves more than the added transistors cost. These runs shared the machine at a load of about 8, as the CI run did, and no run was repeated to measure that spread.
+A second run of the same deck at ff (build/ordx/f3_ff) printed the same figures in 9.34 CPU minutes against 10.84, with the shared machine at a load of about 5.5 against 8, so these CPU figures carry a spread of about 15% from the machine's load.
 Three changes cut it:
 
 - KLU in place of Sparse saves a fifth of every run at the same time points.
