@@ -33,6 +33,7 @@ MAX_READS = 6
 DCC_SWEEP = 0.04
 DCC_SWEEP_STEP = 0.25e-3
 DCC_INPUTS = ["xdut.xcore.xfront.xdcc.ph0b", "xdut.xcore.xfront.xdcc.ph4b"]
+DCC_COLUMNS = ["ph0b", "ph4b"]
 
 # every level settles within 0.5 ps in six cycles once its bias nets start at the bias solve
 FORCE_SETTLE = 7
@@ -60,7 +61,9 @@ PRESET_HOLD = 1e-9
 # count of reference cycles after that.
 FAST_PERIOD = 50e-12
 FAST_START = 0.2e-9
-FAST_CYCLES = 200
+# Every corner of the fast clock is a breakpoint that cuts the time step, so the clock stops at 4.2 ns,
+# just after the latest release that the bench accepts.
+FAST_CYCLES = 80
 FAST_EDGE = 10e-12
 RELEASE_PLAN = 3.0e-9
 RELEASE_LATEST = 4.0e-9
@@ -80,7 +83,7 @@ LOGIC_OUT = (["force_top", "force_mid", "rel", "lead_q", "dcc_hold", "band0", "b
 SUBCKT = ROOT / "circuits" / "lulvane.spice"
 INCLUDES = ["dline.spice", "clkin.spice", "front.spice", "detect.spice", "dll_core.spice", "lulvane.spice"]
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
-TIE = {0: "TIELOx1_ASAP7_75t_R", 1: "TIEHIx1_ASAP7_75t_R"}
+RAIL = {0: "0", 1: "vddl"}
 OUTPUT_PORTS = [f"out{k}" for k in range(8)] + ["sclk", "sclkb"]
 CONTROL_PORTS = (["force_top", "force_mid", "rel", "lead_q", "dcc_hold", "band0", "band1", "band2",
                   "sel_even0", "sel_even1", "sel_odd0", "sel_odd1"] + [f"w{k}" for k in range(8)])
@@ -199,19 +202,17 @@ def staircase(steps):
 
 def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=(), holds=()):
     """A read of the product with the detector held: vctrl forced by the pump, or held by the bench in steps."""
-    nets = {"vdd": "vdd", "vss": "0"}
-    lines = ["lulvane lock bench preset read", ""] + common(header, netlist, vdd, duty, nets)
-
-    # logic controls from kit tie cells and buffers: detector held, code 0, band and force from straps
+    # Static controls are tied to the rails: detector held, code 0, band and force. Kit tie cells and
+    # buffers in their place moved the first read by under 0.01 ps and cost over a quarter of its CPU.
     ties = {port: 0 for port in CONTROL_PORTS}
     for bit in range(3):
         ties[f"band{bit}"] = band >> bit & 1
     if force:
         ties[f"force_{force}"] = 1
-    lines.append("* controls from kit tie cells and buffers, as the logic would drive them")
-    for port, level in ties.items():
-        lines.append(f"xtie{port} 0 vddl {port}_tie {TIE[level]}")
-        lines.append(f"xbuf{port} 0 vddl {port}_tie {port} {KIT_BUFFER}")
+    nets = {"vdd": "vdd", "vss": "0"} | {port: RAIL[level] for port, level in ties.items()}
+    lines = ["lulvane lock bench preset read", ""] + common(header, netlist, vdd, duty, nets)
+
+    lines.append("* detector bits into the logic's input buffers")
     for port in DETECTOR_PORTS:
         lines.append(f"xbufin{port} 0 vddl {port} {port}_l {KIT_BUFFER}")
 
@@ -296,7 +297,10 @@ def bias_deck(header, netlist, vdd, vctrl, trim, duty=0.5, force=""):
     lines += instance("xcp", "cp", subckt_ports(cells, "cp"), nets)
     # the receiver's keepers make a latch with no unique rest state, so the solve is started on one side
     lines += [".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}"]
-    lines += [".op", ".control", "run", "set filetype=ascii", "write bias.raw", ".endc", ".end"]
+    # Without the transient operating point a solve that has none fails in about 2 s, not 17, and is
+    # retried nearby. Batch mode would run the .op once more after the control block, so it quits.
+    lines += [".op", ".control", "optran 1 1 1 0 0 0", "run", "set filetype=ascii", "write bias.raw", "quit", ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -440,7 +444,8 @@ def dcc_deck(header, netlist, vdd, trim, common, duty=0.5):
     lines += [f"vph4b xdcc.ph4b 0 {common:.6f}", f"vph0b xdcc.ph0b 0 {common:.6f}",
               ".nodeset v(xrx.ya)=0 v(xrx.yb)={vdd}",
               f".dc vph0b {common - DCC_SWEEP:.6f} {common + DCC_SWEEP:.6f} {DCC_SWEEP_STEP:.6g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata dcc.dat i(vtrim)", ".endc", ".end"]
+              ".control", "optran 1 1 1 0 0 0", "set wr_singlescale", "set wr_vecnames", "run", "wrdata dcc.dat i(vtrim)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -539,27 +544,22 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
 
     edge = CMOS_EDGE * 1e12
     width = PCLK_PERIOD * 1e12 / 2 - edge
+    # reset, bus clock and straps reach only the logic's bridges, so they need no kit cells
     lines += [
-        "* reset and bus clock through kit buffers",
-        f"vreset resetsource 0 pwl(0 0 {RESET_RELEASE * 1e12:.0f}p 0 {RESET_RELEASE * 1e12 + edge:.0f}p {{vdd}})",
-        "rreset resetsource resetin {100*res_scale}",
-        f"xbufreset 0 vddl resetin rst_n_l {KIT_BUFFER}",
-        f"vpclk pclksource 0 pulse(0 {{vdd}} {PCLK_DELAY * 1e12:.0f}p {edge:.0f}p {edge:.0f}p {width:.0f}p "
+        "* reset and bus clock",
+        f"vreset rst_n_l 0 pwl(0 0 {RESET_RELEASE * 1e12:.0f}p 0 {RESET_RELEASE * 1e12 + edge:.0f}p {{vdd}})",
+        f"vpclk pclk_l 0 pulse(0 {{vdd}} {PCLK_DELAY * 1e12:.0f}p {edge:.0f}p {edge:.0f}p {width:.0f}p "
         f"{PCLK_PERIOD * 1e12:.0f}p)",
-        "rpclk pclksource pclkin {100*res_scale}",
-        f"xbufpclk 0 vddl pclkin pclk_l {KIT_BUFFER}",
         "",
         "* the bench's fast clock for the logic's start",
         f"vfastclk fast_clk_l 0 pwl({fast_clock()})",
         "",
-        "* straps from kit tie cells",
+        "* detector bits through kit buffers",
     ]
-    for name, level in straps(band).items():
-        lines.append(f"xstrap{name} 0 vddl {name}_l {TIE[level]}")
-    lines += ["", "* detector bits through kit buffers"]
     lines += [f"xbufin{port} 0 vddl {port} {port}_l {KIT_BUFFER}" for port in DETECTOR_PORTS]
 
-    inputs = [f"{name}_l" for name in LOGIC_IN]
+    rails = {name: RAIL[level] for name, level in straps(band).items()}
+    inputs = [rails.get(name, f"{name}_l") for name in LOGIC_IN]
     outputs = [f"{name}_d" for name in LOGIC_OUT]
     count_in, count_out = len(LOGIC_IN), len(LOGIC_OUT)
     lines += [
@@ -601,7 +601,8 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
                   f"sstart{net} start{net} {BIAS_NETS[net]} starthold 0 swpreset"]
     saved = " ".join(f"v({name})" for name in SAVED)
     lines += [
-        f".save {saved} v(locked_d) v(configured_d) v(xdut.xcore.trim) v(dcc_hold) i(vdd)",
+        f".save {saved} v(locked_d) v(configured_d) v(xdut.xcore.trim) v(dcc_hold) i(vdd) "
+        + " ".join(f"v({node})" for node in DCC_INPUTS),
         f".tran 1p {stop * 1e12:.0f}p 0 {LOCK_STEP} uic",
         ".control",
         "set wr_singlescale",
@@ -614,8 +615,9 @@ def lock_deck(header, netlist, vdd, duty, band, vctrl, trim, levels, stop):
     for name, vector in zip(names, SAVED):
         lines.append(f"let {name} = v({vector})")
     lines += ["let ivdd = -i(vdd)", "let locked_pin = v(locked_d)", "let configured = v(configured_d)",
-              "let trim = v(xdut.xcore.trim)", "let hold = v(dcc_hold)",
-              "wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured", "hold"]),
+              "let trim = v(xdut.xcore.trim)", "let hold = v(dcc_hold)"]
+    lines += [f"let {name} = v({node})" for name, node in zip(DCC_COLUMNS, DCC_INPUTS)]
+    lines += ["wrdata lock.dat " + " ".join(lockmeas.COLUMNS[1:] + ["locked_pin", "configured", "hold"] + DCC_COLUMNS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -692,12 +694,24 @@ def high_time(time, value, level, start, end):
     return float(np.nanmean(widths))
 
 
+def final_dcc_input(columns, vdd):
+    """Mean of ph0b minus that of ph4b over the lock run's last cycles."""
+    _, starts, stops, _ = lockmeas.lock_trace(columns, vdd, PERIOD)
+    if len(starts) < lockmeas.LAST_CYCLES:
+        raise WaveError(f"the lock run has {len(starts)} reference cycles")
+    time, inverted0, inverted4 = need(columns, "time", *DCC_COLUMNS)
+    first, end = starts[-lockmeas.LAST_CYCLES], stops[-1]
+    return float(lockmeas.mean_over(time, inverted0, first, end) - lockmeas.mean_over(time, inverted4, first, end))
+
+
 def run_ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
+    before = children_minutes()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    print(f"lock: {name} took {(children_minutes() - before) * 60:.1f} s of CPU", file=sys.stderr)
     text = log.read_text(errors="replace").lower()
     # ngspice can abort a transient and still exit 0, and a singular matrix that gmin stepping cures is a warning
     bad = [sign for sign in ("timestep too small", "aborted", "simulation interrupted", "error:", "fatal",
@@ -941,7 +955,8 @@ def main(argv=None):
             deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset["vctrl"], preset["trim"], levels,
                              stop)
             run_ngspice(folder, "lock", deck)
-            measured = lockmeas.measure(read_wrdata(folder / "lock.dat"), vdd, PERIOD)
+            columns = read_wrdata(folder / "lock.dat")
+            measured = lockmeas.measure(columns, vdd, PERIOD)
             if measured["release_ns"] > RELEASE_LATEST * 1e9:
                 raise BenchError(f"the release came at {measured['release_ns']:.2f} ns, after "
                                  f"{RELEASE_LATEST * 1e9:.1f} ns, so the early/late flop did not read one side")
@@ -949,6 +964,14 @@ def main(argv=None):
             print(f"lock: {error}", file=sys.stderr)
             return 1
         figures["preset_error_ps"] = measured["start_error_ps"]
+        try:
+            settled = final_dcc_input(columns, vdd)
+        except WaveError as error:
+            print(f"lock: {error}", file=sys.stderr)
+            return 1
+        print(f"lock: dcc input over the last {lockmeas.LAST_CYCLES} cycles {settled * 1e3:+.2f} mV against its zero of "
+              f"{search.zero * 1e3:+.2f} mV, so the dcc holds {(search.zero - settled) / search.dcc_gain * 1e3:+.2f} mV "
+              f"of trim away", file=sys.stderr)
         for name, form in lockmeas.FIGURES.items():
             print(f"{name} = {form.format(measured[name])}")
 

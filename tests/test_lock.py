@@ -451,8 +451,26 @@ def test_logic_vectors_run_from_the_top_bit_down():
     inputs, outputs = [part.split("]")[0].split() for part in cosim.split("[")[1:]]
     assert inputs[0] == f"din{len(lock.LOGIC_IN) - 1}" and inputs[-1] == "din0"
     assert outputs[0] == f"dout{len(lock.LOGIC_OUT) - 1}" and outputs[-1] == "dout0"
-    assert "xstrapband0 0 vddl band0_l TIEHIx1_ASAP7_75t_R" in deck
-    assert "xstrapband2 0 vddl band2_l TIELOx1_ASAP7_75t_R" in deck
+
+
+def test_straps_reach_the_logic_from_the_rails():
+    deck = lock.lock_deck("header.spice", "cells.spice", VDD, 0.5, 3, 0.25, 0.4, SOLVED, 10e-9)
+    bridge = next(line for line in deck.splitlines() if line.startswith("aadc"))
+    nodes = dict(zip(lock.LOGIC_IN, bridge.split("[")[1].split("]")[0].split()))
+    assert (nodes["band0"], nodes["band1"], nodes["band2"]) == ("vddl", "vddl", "0")
+    assert (nodes["enable"], nodes["auto_band"], nodes["code5"]) == ("vddl", "0", "0")
+    assert nodes["rst_n"] == "rst_n_l" and nodes["lead"] == "lead_l"
+    assert any(line.startswith("vreset rst_n_l 0 pwl(") for line in deck.splitlines())
+
+
+def test_fast_clock_stops_after_the_latest_release():
+    points = lock.fast_clock().split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in points[::2]]
+    levels = points[1::2]
+    rises = [time for time, level, before in zip(times[1:], levels[1:], levels) if level != "0" and before == "0"]
+    assert len(rises) == lock.FAST_CYCLES
+    # the wrapper releases after 56 cycles when the flop reads one side
+    assert rises[55] < lock.RELEASE_PLAN < lock.RELEASE_LATEST < times[-1] < lock.RELEASE_LATEST + 0.5e-9
 
 
 def test_logic_image_is_named_without_a_path():
@@ -540,6 +558,13 @@ def test_band_capacitors_start_by_their_bits(band, levels):
     assert state["xdut.xcore.xfront.xclkin.xloadref.x1"] == pytest.approx(levels[1])
 
 
+def top_nodes(deck):
+    """The nodes on the product top's ports in a deck."""
+    text = deck.replace("\n+", " ")
+    words = next(line for line in text.splitlines() if line.startswith("xdut ")).split()[1:-1]
+    return dict(zip(subckt_ports(lock.SUBCKT, "lulvane"), words))
+
+
 def test_read_starts_from_the_bias_solve():
     solved = {"xdut.xcore.xrx.gp": 0.305, "xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
     deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, solved, steps=[0.3, 0.25])
@@ -547,8 +572,9 @@ def test_read_starts_from_the_bias_solve():
     assert "v(xdut.xcore.xrx.gp)=0.305" in initial
     assert "v(vctrl)=0.3 " in initial + " " and "v(xdut.xcore.trim)=0.36" in initial
     assert "v(band1)" not in initial
-    assert "xtieband1 0 vddl band1_tie TIEHIx1_ASAP7_75t_R" in deck
-    assert "xtieforce_mid 0 vddl force_mid_tie TIELOx1_ASAP7_75t_R" in deck
+    nodes = top_nodes(deck)
+    assert (nodes["band0"], nodes["band1"], nodes["band2"]) == ("0", "vddl", "0")
+    assert (nodes["force_mid"], nodes["force_top"], nodes["rel"], nodes["w3"]) == ("0", "0", "0", "0")
     assert "vstartvbn startvbn 0 pwl(0 0.320000" in deck
     assert "sstartvbp startvbp xdut.xcore.vbp starthold 0 swstart" in deck
     assert "sstartvctrl" not in deck
@@ -577,8 +603,8 @@ def test_each_step_holds_its_own_bias_solve():
 def test_forced_read_leaves_vctrl_to_the_pump():
     solved = {"vctrl": 0.3637, "xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
     deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 4, 0.35, solved, force="mid")
-    assert "xtieforce_mid 0 vddl force_mid_tie TIEHIx1_ASAP7_75t_R" in deck
-    assert "xtieforce_top 0 vddl force_top_tie TIELOx1_ASAP7_75t_R" in deck
+    nodes = top_nodes(deck)
+    assert (nodes["force_mid"], nodes["force_top"], nodes["band2"], nodes["band0"]) == ("vddl", "0", "vddl", "0")
     assert not any(line.startswith("vvctrl") for line in deck.splitlines())
     assert "v(vctrl)=0.3637" in deck
     assert "vstartvctrl startvctrl 0 pwl(0 0.363700" in deck
@@ -783,3 +809,46 @@ def test_dcc_sweep_that_never_solves_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "run_ngspice", run)
     with pytest.raises(BenchError):
         lock.dcc_zero(tmp_path, "", cells_file(tmp_path), VDD, 0.41455, 0.35)
+
+
+# the dcc at the end of the lock run
+
+def run_columns(inverted0, inverted4, cycles=60):
+    time = np.arange(0.0, cycles * PERIOD, 1e-12)
+    rises = 50e-12 + PERIOD * np.arange(cycles)
+    ref = clock(time, rises, PERIOD / 2)
+    return {"time": time, "ref": ref, "ph0": ref.copy(), "rel": np.where(time > 1e-9, VDD, 0.0),
+            "ph0b": inverted0(time), "ph4b": inverted4(time)}
+
+
+@pytest.mark.parametrize("first, second", [(0.36, 0.35), (0.35, 0.36)])
+def test_final_dcc_input_is_ph0b_less_ph4b(first, second):
+    columns = run_columns(lambda t: first + 0 * t, lambda t: second + 0 * t)
+    assert lock.final_dcc_input(columns, VDD) == pytest.approx(first - second, abs=1e-9)
+
+
+def test_final_dcc_input_takes_only_the_last_cycles():
+    # ph0b steps up 20 mV ten cycles before the last ref rise, so the last 50 cycles average 4 mV above ph4b
+    step = 50e-12 + 49 * PERIOD
+    columns = run_columns(lambda t: np.where(t < step, 0.35, 0.37), lambda t: 0.35 + 0 * t)
+    assert lock.final_dcc_input(columns, VDD) == pytest.approx(0.004, abs=2e-5)
+
+
+def test_final_dcc_input_needs_its_columns_and_cycles():
+    columns = run_columns(lambda t: 0.35 + 0 * t, lambda t: 0.35 + 0 * t)
+    del columns["ph4b"]
+    with pytest.raises(WaveError):
+        lock.final_dcc_input(columns, VDD)
+    with pytest.raises(WaveError):
+        lock.final_dcc_input(run_columns(lambda t: 0.35 + 0 * t, lambda t: 0.35 + 0 * t, cycles=30), VDD)
+
+
+def test_operating_points_skip_the_transient_fallback(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt rx inp inn trim ck ckb vdd vss\n.ends\n.subckt rbias vctrl vbn vbp vbcp vdd vss\n.ends\n"
+                     ".subckt cp up upb dn dnb vbcp force_top force_mid vctrl vdd vss\n.ends\n"
+                     ".subckt dcc ph0 ph4 hold rel search trim vdd vss\n.ends\n")
+    bias = lock.bias_deck("header.spice", str(cells), VDD, 0.35, 0.38).splitlines()
+    assert bias.index("optran 1 1 1 0 0 0") < bias.index("run") < bias.index("quit") < bias.index(".endc")
+    dcc = lock.dcc_deck("header.spice", str(cells), VDD, 0.38, 0.35).splitlines()
+    assert dcc.index("optran 1 1 1 0 0 0") < dcc.index("run")
