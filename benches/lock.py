@@ -254,7 +254,8 @@ def read_deck(header, netlist, vdd, duty, band, trim, levels, force="", steps=()
     # one period more, so ph0 still rises in the run for a line up to two periods long
     stop = level_ends(len(steps), force)[-1] + PERIOD
     vectors = (["v(ref)"] + [f"v(xdut.ph{k})" for k in (0, 1, 2, 3, 4)] + ["v(vctrl)", "v(lead)"]
-               + [f"v(order{k})" for k in range(8)] + [f"v({node})" for node in DCC_INPUTS])
+               + [f"v(order{k})" for k in range(8)] + [f"v({node})" for node in DCC_INPUTS]
+               + [f"v({RECEIVER}{node})" for node in COUPLING_NODES])
     lines += [
         ".save " + " ".join(vectors),
         f".options {SOLVER}",
@@ -332,6 +333,7 @@ BIAS_BLOCKS = {"xrx.": ("xdut.xcore.xfront.xclkin.xrx.",), "xcp.": ("xdut.xcore.
 BIAS_NETS = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbcp": "xdut.xcore.vbcp",
              "ck": "xdut.xcore.ck", "ckb": "xdut.xcore.ckb", "inp": "inp", "inn": "inn", "vctrl": "vctrl",
              "vbnaux": "xdut.xcore.vbnaux", "vbpaux": "xdut.xcore.vbpaux", "vbcpaux": "xdut.xcore.xfront.xclkin.vbcpaux"}
+RECEIVER = BIAS_BLOCKS["xrx."][0]
 # each net of the second rbias and the net of the solve that it copies
 BIAS_COPIES = {"vbnaux": "vbn", "vbpaux": "vbp", "vbcpaux": "vbcp"}
 # nets that the bench switches hold at a level's solve
@@ -385,7 +387,7 @@ def bias_levels(folder, header, netlist, vdd, vctrl, trim, duty=0.5, force="", s
     if missing:
         raise BenchError("the bias solve has no level for " + ", ".join(missing))
     for node, change in (shift or {}).items():
-        levels[BIAS_BLOCKS["xrx."][0] + node] += change
+        levels[RECEIVER + node] += change
     return levels
 
 
@@ -396,6 +398,11 @@ RECEIVER_MEASURE = 25
 RECEIVER_STEP = "2p"
 # gp and gn move apart by about 0.2 mV over 23 mV of trim, so the shift is solved again only past 20 mV
 RECEIVER_RESOLVE = 0.02
+# Under uic the product's first edges lift gp and gn by 13 to 15 mV, and they fall back over about 6 ns,
+# longer than a read. The first read measures that kick over its first two cycles, and every later run
+# starts the coupling nodes that much lower.
+KICK_START = 0.25 * PERIOD
+KICK_END = 2.25 * PERIOD
 
 
 def receiver_deck(header, netlist, vdd, trim, duty, solve):
@@ -694,6 +701,18 @@ def high_time(time, value, level, start, end):
     return float(np.nanmean(widths))
 
 
+def start_kick(columns, levels):
+    """Mean of each coupling node over a run's first cycles less the level that it started from."""
+    time = need(columns, "time")[0]
+    kick = {}
+    for node in COUPLING_NODES:
+        wave = need(columns, f"v({RECEIVER}{node})")[0]
+        if time[-1] < KICK_END:
+            raise WaveError("the run is shorter than the cycles that show the coupling nodes' kick")
+        kick[node] = float(lockmeas.mean_over(time, wave, KICK_START, KICK_END)) - levels[RECEIVER + node]
+    return kick
+
+
 def final_dcc_input(columns, vdd):
     """Mean of ph0b minus that of ph4b over the lock run's last cycles."""
     _, starts, stops, _ = lockmeas.lock_trace(columns, vdd, PERIOD)
@@ -741,6 +760,7 @@ class Search:
         self.zero = math.nan
         self.lock_high_difference = math.nan
         self.shift, self.shift_trim = {}, math.nan
+        self.kick = {}
 
     def read(self, band, trim, force="", steps=()):
         if self.reads == MAX_READS:
@@ -751,7 +771,7 @@ class Search:
         start = steps[0] if steps else self.vdd / 2
         self.settle_receiver(trim)
         holds = [bias_levels(self.folder, self.header, self.netlist, self.vdd, vctrl, trim, self.duty, force,
-                             self.shift) for vctrl in (steps or [start])]
+                             self.start_shift()) for vctrl in (steps or [start])]
         levels = dict(holds[0])
         levels.update(band_state(self.netlist, self.vdd, band))
         deck = read_deck(self.header, self.netlist, self.vdd, self.duty, band, trim, levels, force, steps, holds)
@@ -759,6 +779,11 @@ class Search:
         path = self.folder / "read.dat"
         columns = read_wrdata(path)
         path.rename(self.folder / f"{name}.dat")
+        if not self.kick:
+            self.kick = start_kick(columns, levels)
+            print("lock: the first edges lift the coupling nodes by "
+                  + ", ".join(f"{node} {change * 1e3:+.2f} mV" for node, change in self.kick.items())
+                  + ", so later runs start them that much lower", file=sys.stderr)
 
         readings = []
         ends = level_ends(len(steps), force)
@@ -788,6 +813,10 @@ class Search:
             self.shift_trim = trim
             print(f"lock: receiver coupling at trim {trim:.4f}: "
                   + ", ".join(f"{node} {change * 1e3:+.2f} mV" for node, change in self.shift.items()), file=sys.stderr)
+
+    def start_shift(self):
+        """Coupling nodes' start levels from their DC solve: the settled shift less the first edges' kick."""
+        return {node: change - self.kick.get(node, 0.0) for node, change in self.shift.items()}
 
     def dcc_zero(self, trim, common):
         return dcc_zero(self.folder, self.header, self.netlist, self.vdd, trim, common, self.duty)
@@ -949,7 +978,7 @@ def main(argv=None):
             shutil.copy(LOGIC, folder / LOGIC_COPY)
             search.settle_receiver(preset["trim"])
             levels = bias_levels(folder, header, netlist, vdd, preset["vctrl"], preset["trim"], args.duty / 100,
-                                 shift=search.shift)
+                                 shift=search.start_shift())
             levels.update(band_state(netlist, vdd, band))
             stop = RELEASE_PLAN + args.cycles * PERIOD
             deck = lock_deck(header, netlist, vdd, args.duty / 100, band, preset["vctrl"], preset["trim"], levels,

@@ -852,3 +852,54 @@ def test_operating_points_skip_the_transient_fallback(tmp_path):
     assert bias.index("optran 1 1 1 0 0 0") < bias.index("run") < bias.index("quit") < bias.index(".endc")
     dcc = lock.dcc_deck("header.spice", str(cells), VDD, 0.38, 0.35).splitlines()
     assert dcc.index("optran 1 1 1 0 0 0") < dcc.index("run")
+
+
+# the coupling nodes' kick at the start of a run
+
+GP, GN = lock.RECEIVER + "gp", lock.RECEIVER + "gn"
+
+
+def kick_columns(gp, gn):
+    time = np.arange(0.0, 4 * PERIOD, 1e-12)
+    ripple = 0.09 * np.sin(2 * np.pi * time / PERIOD)
+    return {"time": time, f"v({GP})": gp(time) + ripple, f"v({GN})": gn(time) - ripple}
+
+
+@pytest.mark.parametrize("first, second", [(0.013, 0.015), (0.015, -0.002)])
+def test_kick_is_the_mean_over_the_first_cycles_less_the_start(first, second):
+    columns = kick_columns(lambda t: 0.300 + first + 0 * t, lambda t: 0.302 + second + 0 * t)
+    kick = lock.start_kick(columns, {GP: 0.300, GN: 0.302})
+    assert kick["gp"] == pytest.approx(first, abs=1e-5)
+    assert kick["gn"] == pytest.approx(second, abs=1e-5)
+
+
+def test_kick_ignores_the_cycles_after_its_window():
+    # gn falls 10 mV after its window, which must not count
+    columns = kick_columns(lambda t: 0.313 + 0 * t, lambda t: np.where(t < lock.KICK_END, 0.317, 0.307))
+    kick = lock.start_kick(columns, {GP: 0.300, GN: 0.302})
+    assert kick["gn"] == pytest.approx(0.015, abs=1e-4)
+
+
+def test_kick_needs_its_nodes_and_cycles():
+    columns = kick_columns(lambda t: 0.3 + 0 * t, lambda t: 0.3 + 0 * t)
+    del columns[f"v({GN})"]
+    with pytest.raises(WaveError):
+        lock.start_kick(columns, {GP: 0.3, GN: 0.3})
+    short = {name: wave[:200] for name, wave in kick_columns(lambda t: 0.3 + 0 * t, lambda t: 0.3 + 0 * t).items()}
+    with pytest.raises(WaveError):
+        lock.start_kick(short, {GP: 0.3, GN: 0.3})
+
+
+def test_later_runs_start_below_the_settled_shift_by_the_kick():
+    search = Search(Path("."), "", "", VDD, 0.5)
+    search.shift = {"gp": -6.75e-3, "gn": -10.89e-3}
+    assert search.start_shift() == pytest.approx({"gp": -6.75e-3, "gn": -10.89e-3})
+    search.kick = {"gp": 13.4e-3, "gn": 15.3e-3}
+    assert search.start_shift() == pytest.approx({"gp": -20.15e-3, "gn": -26.19e-3})
+
+
+def test_reads_save_the_coupling_nodes():
+    solved = {"xdut.xcore.vbn": 0.32, "xdut.xcore.vbp": 0.354}
+    deck = lock.read_deck("header.spice", "cells.spice", VDD, 0.5, 2, 0.36, solved, steps=[0.3])
+    saved = next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert f"v({GP})" in saved and f"v({GN})" in saved
