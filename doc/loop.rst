@@ -11,7 +11,7 @@ The lock bench (``benches/lock.py``) is a command bench. At whatever corner it r
 Preset reads
 ~~~~~~~~~~~~
 
-In a read, the logic's outputs come from kit tie cells through kit buffers, so the detector is held, the interpolator code is 0, and the band bits and the force are those of the read. trim is held by a bench source. vctrl is either left to the pump under force_mid or force_top, or held by a bench source at one or more levels in turn. Each level is measured over its last two cycles:
+In a read, the logic's outputs are tied to the rails, so the detector is held, the interpolator code is 0, and the band bits and the force are those of the read. The detector bits drive the logic's input buffers (kit buffers), as in the lock run. trim is held by a bench source. vctrl is either left to the pump under force_mid or force_top, or held by a bench source at one or more levels in turn. Each level is measured over its last two cycles:
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The deck still runs with ``uic``. The band loads now have an operating point, bu
    * - nodes of the receiver, both replica biases and the pump
      - an operating point of the receiver, one replica bias and the pump alone, solved by the bench at the run's vctrl and trim with each clock input at its own mean level for the run's duty; the input nodes start there too, so the coupling capacitors carry the charge of the mean input
    * - the receiver's coupling nodes (gp and gn)
-     - the DC solve moved by the shift that a 40 ns run of the receiver alone on the bench's input clock gives them (their mean over its last 25 cycles less their DC solve), solved at the first read's trim and again wherever trim has moved more than 20 mV
+     - the DC solve moved by the shift that a 40 ns run of the receiver alone on the bench's input clock gives them (their mean over its last 25 cycles less their DC solve), solved at the first read's trim and again wherever trim has moved more than 20 mV, then lowered by the kick that the product's first edges give them, which the first read measures as their mean over its first two cycles less their start
    * - channel nodes of the band capacitors (line, conditioning stage and window delays)
      - 0 V for a bit that is on, vdd/2 (a tap's mean level) for a bit that is off
    * - the dcc's averaging filters
@@ -108,14 +108,14 @@ The deck still runs with ``uic``. The band loads now have an operating point, bu
    * - the divider's nine dynamic nodes
      - 0 V, one of the start states from which the div8 bench shows it dividing by 8
 
-Every other node starts at 0 V and settles within the first cycles, long before the release. Under the switching input the coupling nodes settle 7 and 11 mV below their DC solve (tt, trim 0.35 V), 4.3 mV apart, with a time constant near 6 ns. Started at the DC solve, a read at the lock point showed a high-time difference 1.7 ps below the one that the lock run settled to (failure note on the trim preset).
+Every other node starts at 0 V and settles within the first cycles, long before the release. Under the switching input the coupling nodes settle 7 and 11 mV below their DC solve (tt, trim 0.35 V), 4.3 mV apart, with a time constant near 6 ns. Started at the DC solve, a read at the lock point showed a high-time difference 1.7 ps below the one that the lock run settled to (failure note on the trim preset). The product's first edges also lift both nodes by 11 to 15 mV, from which they fall back with the same time constant, so a read started at their settled levels still measured the dcc's input 1.5 to 2 mV low (failure note on the coupling nodes' kick).
 
 Lock run
 ~~~~~~~~
 
-The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps come from kit tie cells: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.1 ns. pclk runs at 800 MHz from its own source, asynchronous to clk625, and reaches the logic through 100 ohm and a kit buffer, as do the detector bits. Every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes.
+The logic is the bench-side wrapper ``lock_logic`` (``benches/lock_logic.sv``, built by ``make rtl``) cosimulated in Icarus through d_cosim. It contains the product top ``lulvane_logic`` and a bus master that writes BAND, PI and CTRL from its straps after reset. The straps are tied to the rails at the logic's bridge: enable, auto_band off, auto_restart on, start_preset on, the band found by the reads and code 0. rst_n rises at 0.1 ns. pclk runs at 800 MHz from its own source, asynchronous to clk625. The straps, rst_n and pclk reach only the logic, so they pass through no kit cell. The detector bits reach the logic through kit buffers, and every logic output reaches the analog blocks through a kit buffer. With the start_preset strap the wrapper holds force_top, force_mid, dcc_hold and rel low until the product has left RESET. This is bench behaviour, standing for presets loaded before the run, and it keeps the preset vctrl and trim through the register writes.
 
-Under start_preset nothing that the logic drives reaches the analog blocks before the release. The wrapper therefore runs the logic on a bench clock of 20 GHz that the deck supplies from 0.2 ns, through the register writes, RESET with its control transfer, the 16 cycles of START and RELEASE. In RELEASE it passes one edge in four, so the 4 equal consecutive samples that decide the side are 200 ps apart and each sees a fresh decision of the early/late flop on transistors. Once rel rises, clk625 and pclk pass to the divider's output and the bus clock, each on a falling edge of its own clock while the bench clock is gated low, so neither sees a runt. With the flop reading one side throughout, the release comes 56 bench cycles after the clock starts, at 3.0 ns. The RTL testbench of the wrapper checks the 16 cycles of START, the four samples 200 ps apart and the release within 5 ns. The product's own timing of RESET and START is judged by the logic bench and the RTL testbenches, not here.
+Under start_preset nothing that the logic drives reaches the analog blocks before the release. The wrapper therefore runs the logic on a bench clock of 20 GHz that the deck supplies for 80 cycles from 0.2 ns, through the register writes, RESET with its control transfer, the 16 cycles of START and RELEASE. In RELEASE it passes one edge in four, so the 4 equal consecutive samples that decide the side are 200 ps apart and each sees a fresh decision of the early/late flop on transistors. Once rel rises, clk625 and pclk pass to the divider's output and the bus clock, each on a falling edge of its own clock while the bench clock is gated low, so neither sees a runt. With the flop reading one side throughout, the release comes 56 bench cycles after the clock starts, at 3.0 ns. The clock stops at 4.2 ns, just after the latest release that the bench accepts, because each of its corners is a breakpoint that cuts ngspice's time step. The RTL testbench of the wrapper checks the 16 cycles of START, the four samples 200 ps apart and the release within 5 ns. The product's own timing of RESET and START is judged by the logic bench and the RTL testbenches, not here.
 
 The run stops 150 reference cycles after the planned release of 3.0 ns, 33 ns in all, with a 2 ps ceiling. The ss run, which starts lowest, is within 5 ps about 60 cycles after the release, but its vctrl still moves more than 1 mV over 50 cycles until about cycle 95, and the last 50 cycles must come after that (failure note on the lock run's stop). A release later than 4.0 ns fails the bench, because the flop then did not read one side. Until the release the dcc keeps trim at its preset, because it integrates only in the search and while the detector runs (see the receiver and dcc notes). The figures are taken from the waveforms by ``benches/lockmeas.py``. The locked figure is 1 when the per-cycle phase error stays within +/-5 ps over the last 50 cycles and vctrl, averaged per cycle, moves less than 1 mV over them. The window bits and the logic's own lock counter play no part in it. Two figures show the dcc at the end of the run: high_difference_ps is the mean high time of ph4 minus that of ph0 over the last 50 cycles, and trim_drift_mv is trim's mean over the last cycle minus that over the first of them.
 
@@ -124,9 +124,9 @@ The run uses a 2 ps ceiling, not the 1 ps step that the Benches section of the a
 CPU time
 ~~~~~~~~
 
-On this revision the previous bench took 22.48 CPU minutes at tt (run build/runs/base_tt), about 7.4 of them in its five reads with their bias solves and 15 in the 35 ns lock run (from the run folder's file times). The bias solves and the dcc sweeps take about 1 s each. The lock run costs about 630 time points a nanosecond at the 2 ps ceiling, which sets nearly every step, with about 3.6 Newton iterations a point.
+The lock run sets the bench's time: 33 ns of the whole DLL at the 2 ps ceiling, which sets nearly every time step (about 570 time points a nanosecond after the bench clock stops, 3.6 Newton iterations a point). Device evaluation takes nearly all of it, and a 0.6 ns piece of the first read spent 17.4 of its 20.0 s of analysis loading the matrix (build/exp/prof). The run cannot be shorter, because the ss run reads locked with its figures settled only from about 142 cycles after the release (failure note on the lock run's stop), and the ceiling cannot rise, because the product deck aborts at ff above 2 ps (failure note on the step ceiling).
 
-The bench was cut where it could be without losing a corner, a row or a figure:
+The bench was cut against the CI run of 44e6e0b, which ran the previous bench on the same netlists:
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +134,117 @@ The bench was cut where it could be without losing a corner, a row or a figure:
    * - Change
      - Work saved
      - Effect on the figures
-   * - reads save only the vectors that they measure
-     - about 6% of a read's CPU
-     - none, the first read's figures were identical (build/exp/r4)
-   * - reads use the lock run's tolerances
-     - 6% of the first read's Newton iterations
-     - 0.004 ps on its error and 0.005 ps on its high-time difference (build/exp/r4)
-   * - the run stops 150 cycles after the release, not 160
-     - 1134 of 21892 time points at tt (5%)
-     - the last 50 cycles come 2 ns earlier, and the ss run still locks (failure note on the lock run's stop)
+   * - the reads' static controls (detector held, code 0, band and force) are tied to the rails, in place of 20 kit tie cells and 20 kit buffers with their extracted networks (160 of the read deck's 1077 transistors)
+     - the five reads at tt took 261 s of CPU against 364 s (runs build/runs/c1_tt and build/runs/p0_tt)
+     - the first read moved by 0.003 ps in delay, 0.002 ps in error, 0.006 ps in high-time difference and 0.01 mV at the dcc input (build/exp/prof)
+   * - the bias solve and the dcc sweep run without ngspice's transient operating point, and the bias deck runs its ``.op`` once
+     - a failed solve takes 2.4 s, not 35 s (two fail at tt, failure note on the bias solve), and one that converges 0.3 s, not 0.6 s
+     - none, the solution is the same
+   * - the bench clock stops at 4.2 ns, not 10.2 ns
+     - 1178 of the lock run's 20757 time points at tt, since each corner of that clock was a breakpoint (765 time points a nanosecond while it ran, 568 after)
+     - within the table below
+   * - the straps, rst_n and pclk reach the logic's bridges without kit cells
+     - 38 of the lock run's 1075 transistors
+     - within the table below
 
-The plan's 4 ps ceiling would have saved about a quarter of every run, but the product deck aborts at ff above 2 ps (failure note on the step ceiling). The receiver's settling adds one to three runs of the receiver alone (about 15 s each) and the dcc's zero three DC sweeps. The runs below printed cpu_min of 23.65, 22.12 and 24.74 (tt, ss, ff) and 24.57 at 47% duty, with the machine's eight cores loaded throughout by other benches, which lengthens each time point: the tt lock run took 19.2 minutes of wall time for 20757 time points, against 17.1 minutes for 21892 in the previous bench's run. The bench stays over the 15 CPU minutes that the architecture's Benches table allots to it. The ss run, which needs about 145 cycles after the release, sets the length of every run.
+Every figure of the bench on the same netlists (transistors) is given below three times: from the CI run of 44e6e0b, from the bench with the cuts above (runs build/runs/c1_tt, c1_ss, c1_ff and c1_47), and from the bench that also starts the receiver's coupling nodes below their settled levels by the first read's kick (runs build/runs/c2_tt, c2_ss, c2_ff and c2_47, failure note on the coupling nodes' kick). The CI run does not print where the dcc holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt at 47% duty
+   * - locked
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+   * - lock time after the release (ns)
+     - 5.078 / 5.078 / 5.078
+     - 12.082 / 12.082 / 12.082
+     - 3.675 / 3.675 / 3.875
+     - 5.075 / 5.075 / 5.075
+   * - static error (ps)
+     - 1.342 / 1.344 / 1.319
+     - 0.759 / 0.759 / 0.761
+     - 0.869 / 0.870 / 0.859
+     - 0.956 / 0.955 / 0.946
+   * - dj, noiseless (ps pp)
+     - 0.103 / 0.102 / 0.068
+     - 0.242 / 0.241 / 0.278
+     - 0.166 / 0.167 / 0.160
+     - 0.136 / 0.139 / 0.117
+   * - power (mW)
+     - 1.0499 / 1.0499 / 1.0499
+     - 0.8797 / 0.8798 / 0.8797
+     - 1.3793 / 1.3793 / 1.3792
+     - 1.0503 / 1.0503 / 1.0503
+   * - order right
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+   * - tap error (ps)
+     - 0.419 / 0.420 / 0.402
+     - 0.315 / 0.317 / 0.308
+     - 0.270 / 0.271 / 0.258
+     - 0.334 / 0.333 / 0.327
+   * - ph4 minus ph0 high time, last 50 cycles (ps)
+     - 0.756 / 0.765 / 0.652
+     - 0.635 / 0.648 / 0.562
+     - 0.711 / 0.721 / 0.630
+     - 0.828 / 0.819 / 0.781
+   * - trim drift, last 50 cycles (mV)
+     - -0.609 / -0.610 / -0.441
+     - -0.446 / -0.468 / -0.272
+     - -0.389 / -0.393 / -0.299
+     - -0.747 / -0.749 / -0.658
+   * - trim where the dcc holds, less trim at the end (mV)
+     - not printed / -3.17 / -2.43
+     - not printed / -1.96 / -1.49
+     - not printed / -3.62 / -2.81
+     - not printed / -3.75 / -3.48
+   * - band
+     - 2 / 2 / 2
+     - 0 / 0 / 0
+     - 4 / 4 / 4
+     - 2 / 2 / 2
+   * - preset vctrl (V)
+     - 0.2089 / 0.2089 / 0.2080
+     - 0.1000 / 0.1000 / 0.1000
+     - 0.2408 / 0.2408 / 0.2401
+     - 0.2091 / 0.2091 / 0.2084
+   * - preset trim (V)
+     - 0.3670 / 0.3670 / 0.3662
+     - 0.3510 / 0.3511 / 0.3507
+     - 0.3830 / 0.3830 / 0.3822
+     - 0.4136 / 0.4136 / 0.4133
+   * - preset error before the release (ps)
+     - 42.60 / 42.61 / 42.50
+     - 36.95 / 36.96 / 36.76
+     - 44.10 / 44.10 / 43.98
+     - 42.52 / 42.52 / 42.44
+   * - reference cycles
+     - 164 / 164 / 164
+     - 164 / 164 / 164
+     - 164 / 164 / 164
+     - 164 / 164 / 164
+   * - cpu_min
+     - 24.25 / 21.38 / 20.24
+     - 24.06 / 22.67 / 20.55
+     - 24.81 / 21.81 / 20.65
+     - 22.47 / 22.30 / 19.57
+
+In the final runs the presets took 5.2, 5.9, 5.6 and 5.4 CPU minutes (tt, ss, ff, and tt at 47% duty) against 7.8 at tt with the previous bench (run build/runs/p0_tt, presets alone), and the lock run 15.0, 14.6, 15.0 and 14.1 minutes. The same lock runs, with the same 19580 time points at tt, took 16.3 to 16.6 minutes in the runs c1_*, made while the machine carried more load, so CPU time a time point varies by about a tenth with the load. The CI run does not print the lock run's own time, but 24.25 minutes less the previous presets' 7.8 leaves about 16.4 at tt for 20757 time points.
+
+The bench, at 19.6 to 20.7 CPU minutes a corner, stays over the 15 that the architecture's Benches table allots to it, because the lock run alone takes 14 to 17. These cuts were measured and not made:
+
+* A stop 110 cycles after the release, which would save about 8 ns of the run, reads locked = 0 at ss and dj 6.0 ps there (failure note on the lock run's stop).
+* Reads on a deck without the detector, retimer, pump, filter and divider would drop 123 of the product's 845 transistors, about a tenth of a read. The detector and retimer load refd and fbd, which the early/late flop samples, and the divider loads ck, so the reads would no longer see the product's loads.
+* The plan's 4 ps ceiling aborts at ff (failure note on the step ceiling).
 
 Search and presets found
 ------------------------

@@ -41,3 +41,43 @@ Attempts, in order:
      - 1.53 ps
 
 The parts were taken from each run's waveforms over its last 50 cycles. The last two columns come from the dcc, which had not settled by the end of the runs (trim still falling by about 0.1 mV a nanosecond). The remaining quadrature part sits in the taps themselves, not in their output buffers, and follows the stages' unequal rise and fall. The best figure is 0.398 ps at ff, and the row stays on the pending list.
+
+6. In the CI run of commit 44e6e0b the lock runs read 0.419, 0.315 and 0.270 ps (tt, ss, ff) and 0.334 ps at 47% duty, with ph4 high 0.64 to 0.83 ps longer than ph0 and trim still falling 0.39 to 0.75 mV over the last 50 cycles. The lock run now prints where the dcc holds, and that lay 2.0 to 3.8 mV of trim below the end of each run (runs build/runs/c1_*, transistors). The reads measured the dcc's input 1.5 to 2 mV low, because the receiver's coupling nodes are lifted by about 14 mV at the start of every run and take about 6 ns to fall back (failure note on the coupling nodes' kick). Bench switches that held gp and gn until the input's first mean crossing left them 13 to 20 mV apart, and were dropped.
+
+7. The first read now measures that kick, and every later read and the lock run start the coupling nodes that much lower, so the reads set trim nearer where the dcc holds. Over the last 50 cycles of the lock runs (transistors, before in runs build/runs/c1_*, after in build/runs/c2_*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - preset trim (V)
+     - trim where the dcc holds, less trim at the end (mV)
+     - trim drift (mV)
+     - ph4 minus ph0 high time (ps)
+     - tap_error_ps
+   * - tt
+     - 0.3670 / 0.3662
+     - -3.17 / -2.43
+     - -0.610 / -0.441
+     - 0.765 / 0.652
+     - 0.420 / 0.402
+   * - ss
+     - 0.3511 / 0.3507
+     - -1.96 / -1.49
+     - -0.468 / -0.272
+     - 0.648 / 0.562
+     - 0.317 / 0.308
+   * - ff
+     - 0.3830 / 0.3822
+     - -3.62 / -2.81
+     - -0.393 / -0.299
+     - 0.721 / 0.630
+     - 0.271 / 0.258
+   * - tt at 47% duty
+     - 0.4136 / 0.4133
+     - -3.75 / -3.48
+     - -0.749 / -0.658
+     - 0.819 / 0.781
+     - 0.333 / 0.327
+
+The drift fell by 12 to 42%, and the tap error by 0.006 to 0.018 ps. The kick that the first read measures moves gp and gn against each other by only -0.4 to -0.7 mV, against -1.9 mV in a read at the tt lock point, so most of the trim error remains. The tap error stays above 0.3 ps at tt and ss.
