@@ -44,6 +44,9 @@ csclkb sclkb 0 {10f*cap_scale}
 * the samplers' clocked nodes float at dc
 .options rshunt=1e9 itl4=100
 
+* only what the reads and the sweep use
+.save v(xl.ref) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.piout)
++ v(xl.xpi.sump)
 
 .control
 set num_threads=1
@@ -58,9 +61,17 @@ let middle = supply/2
 let target = 100e-12
 let tolerance = 0.2e-12
 let period = 200e-12
+let lead = 20e-12
+let ceiling = 2e-12
+let sweep_stop = @vsweepstop[dc]
 
-* reads at code 0: the band search at mid-window, band 0 at the top if it reads late there,
-* then vctrl for 100 ps; the sweep runs last, from its own operating point
+* Band reads run back to back in one transient, paused by a stop at every period, and the band bits
+* change 25 ps ahead of an input edge. The code sources leave code 0 at 16 periods, so a chain of band
+* reads starts afresh rather than run past 15.
+let ahead = 25e-12
+let chain_limit = 15
+
+* reads: the band search at mid-window, band 0 at the top if it reads late there, then vctrl for 100 ps
 let stage = 2
 let index = 0
 let searched = 0
@@ -69,10 +80,12 @@ let last_v = 0
 let last_d = 0
 let slope = 0
 let level = middle
+let fresh = 1
+let done = 0
+let applied = 0
 let failed = 0
 
 while stage < 5 | stage > 5
-  let cycles = 7
   if stage = 2
     let band = searched + step
     let level = middle
@@ -95,24 +108,106 @@ while stage < 5 | stage > 5
       let level = top
     end
   end
-
   let bit0 = (band - 2*floor(band/2))*supply
   let bit1 = (floor(band/2) - 2*floor(band/4))*supply
   let bit2 = floor(band/4)*supply
-  alter vband0 dc = $&bit0
-  alter vband1 dc = $&bit1
-  alter vband2 dc = $&bit2
-  alter vctrl dc = $&level
-  let stop = 20e-12 + (cycles + 0.75)*period
-  let first = cycles - 2
-  let from = 20e-12 + (first - 0.5)*period
-  tran 2p $&stop 0 2p
 
-  * swing of ref and ph4 over the last three cycles, then the delay of each of their rising pairs
-  meas tran refmax max v(xl.ref) from=$&from to=$&stop
-  meas tran refmin min v(xl.ref) from=$&from to=$&stop
-  meas tran tapmax max v(xl.ph4) from=$&from to=$&stop
-  meas tran tapmin min v(xl.ph4) from=$&from to=$&stop
+  if stage = 4
+    * A vctrl read starts from its own operating point and runs on into the sweep once it lands
+    * within the tolerance, so the sweep's code 0 holds for 16 periods from the operating point.
+    delete all
+    destroy all
+    reset
+    let read_stop = lead + 7.75*period
+    stop when time = $&read_stop
+    alter vband0 dc = $&bit0
+    alter vband1 dc = $&bit1
+    alter vband2 dc = $&bit2
+    alter vctrl dc = $&level
+    tran $&ceiling $&sweep_stop 0 $&ceiling
+    setplot tran1
+    let last = time[length(time) - 1]
+    setplot const
+    let reached = tran1.last
+    if reached < read_stop - 1e-12
+      echo interperror the read at $&level V stopped at $&reached s
+      let failed = 1
+      break
+    end
+    let from = lead + 4.5*period
+    let first_edge = 5
+  else
+    * bits that switch off, or a chain that would reach the sweep's codes, start a new transient
+    let was = applied
+    let will = band
+    let k = 0
+    while k < 3
+      if was - 2*floor(was/2) > will - 2*floor(will/2)
+        let fresh = 1
+      end
+      let was = floor(was/2)
+      let will = floor(will/2)
+      let k = k + 1
+    end
+    if done + 5 > chain_limit
+      let fresh = 1
+    end
+    let applied = band
+    alter vband0 dc = $&bit0
+    alter vband1 dc = $&bit1
+    alter vband2 dc = $&bit2
+    alter vctrl dc = $&level
+    let run = 0
+    if fresh = 1
+      delete all
+      destroy all
+      reset
+      let done = 0
+      let k = 1
+      while k < chain_limit + 1
+        let at = lead + (k + 0.5)*period - ahead
+        stop when time = $&at
+        let k = k + 1
+      end
+      alter vband0 dc = $&bit0
+      alter vband1 dc = $&bit1
+      alter vband2 dc = $&bit2
+      alter vctrl dc = $&level
+      let finish = lead + (chain_limit + 1.5)*period - ahead
+      tran $&ceiling $&finish 0 $&ceiling
+      setplot const
+      let run = 1
+      let fresh = 0
+    end
+    while run < 5
+      resume
+      setplot const
+      let run = run + 1
+    end
+    let done = done + 5
+    let now = lead + (done + 0.5)*period - ahead - 1e-12
+
+    * an aborted transient leaves the run short of the stop, and a resume would start it again
+    setplot tran1
+    let last = time[length(time) - 1]
+    setplot const
+    let reached = tran1.last
+    if reached < now
+      echo interperror the band read stopped at $&reached s, short of $&now s
+      let failed = 1
+      break
+    end
+    let from = lead + (done - 2.5)*period
+    let first_edge = 0
+  end
+
+  * swing of ref and ph4 over the last three periods, then the delay of each of their rising pairs
+  setplot tran1
+  let read_end = time[length(time) - 1]
+  meas tran refmax max v(xl.ref) from=$&from to=$&read_end
+  meas tran refmin min v(xl.ref) from=$&from to=$&read_end
+  meas tran tapmax max v(xl.ph4) from=$&from to=$&read_end
+  meas tran tapmin min v(xl.ph4) from=$&from to=$&read_end
   let swung = 1
   if refmax < 0.9*supply
     let swung = 0
@@ -126,21 +221,41 @@ while stage < 5 | stage > 5
   if tapmin > 0.1*supply
     let swung = 0
   end
+  let inside = 1
   let pairs = vector(3)*0
   if swung = 1
-    let k = 0
-    while k < 3
-      let edge = first + k
-      meas tran refrise when v(xl.ref)=$&half rise=$&edge
-      meas tran taprise when v(xl.ph4)=$&half rise=$&edge
-      let pairs[k] = taprise - refrise
-      let k = k + 1
+    if first_edge > 0
+      let k = 0
+      while k < 3
+        let edge = first_edge + k
+        meas tran refrise when v(xl.ref)=$&half rise=$&edge
+        meas tran taprise when v(xl.ph4)=$&half rise=$&edge
+        let pairs[k] = taprise - refrise
+        let k = k + 1
+      end
+    else
+      meas tran lastrise when v(xl.ph4)=$&half rise=last from=$&from to=$&read_end
+      let k = 0
+      while k < 3
+        let edge = lead + (done - 3 + k + 0.5)*period - 5e-12
+        meas tran refrise when v(xl.ref)=$&half rise=1 td=$&edge
+        if k < 2
+          meas tran taprise when v(xl.ph4)=$&half rise=1 td=$&refrise
+          let pairs[k] = taprise - refrise
+        else
+          let pairs[k] = lastrise - refrise
+          if lastrise < refrise
+            let inside = 0
+          end
+        end
+        let k = k + 1
+      end
     end
   end
   setplot const
   let swings = tran1.swung
+  let whole = tran1.inside
   let delays = tran1.pairs
-  destroy all
   let first_pair = delays[0]
   let second_pair = delays[1]
   let third_pair = delays[2]
@@ -158,6 +273,11 @@ while stage < 5 | stage > 5
     end
   end
   echo interpread $&stage $&band $&level $&swings $&first_pair $&second_pair $&third_pair
+
+  * a pair cut by the next band read is too long for the search and reads late
+  if whole = 0
+    let swings = 0
+  end
 
   * next read
   let early = 0
@@ -235,12 +355,20 @@ while stage < 5 | stage > 5
   let stage = next
 end
 
-* the sweep at the lock point
+* the sweep, on from the last read
 if failed = 0
   echo interplock $&searched $&level
-  let stop = @vsweepstop[dc]
-  tran 2p $&stop 0 2p
-  wrdata sweep.txt v(xl.ref) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.piout) v(xl.xpi.sump)
+  resume
+  setplot tran1
+  let last = time[length(time) - 1]
+  setplot const
+  let reached = tran1.last
+  if reached < sweep_stop - 1e-12
+    echo interperror the sweep stopped at $&reached s
+  else
+    setplot tran1
+    wrdata sweep.txt v(xl.ref) v(xl.ph0) v(xl.ph1) v(xl.ph2) v(xl.ph3) v(xl.ph4) v(xl.ph5) v(xl.ph6) v(xl.ph7) v(xl.piout) v(xl.xpi.sump)
+  end
 end
 
 * rusage gives wall-clock times in this ngspice, so the process's CPU time is read from /proc

@@ -95,7 +95,9 @@ Testbench
 
 ``benches/interp.sp`` is a plain ngspice deck with ``benches/interp_post.py`` as its post script. It runs the loaded line of the line bench (``loaded_line`` in ``benches/loaded_line.spice``): the receiver with its dcc held at the centre trim, pre, the line and rbias, and on every tap the product's own loads, which are the next stage and its band load, the detector buffer or its dummy, the samplers and window flops of ``detect`` (each output into a kit ``BUFx2_ASAP7_75t_R``), the pi, an ``obuf`` with 10 fF and the route loads. ``sclk`` and ``sclkb`` each carry 10 fF behind their own ``obuf``. The forwarded clock is 200 mV peak differential about 0.375 V through 50 ohm with 37.5 ps edges, starting at its common mode. The band bits and the pi's selects and weights come through 100 ohm.
 
-The deck finds its own operating point at whatever corner it runs, by the sequencer's rule, in its control block. A binary search of three reads at vdd/2 takes the slowest band whose delay from ref to ph4 is under 100 ps (a band that does not swing reads late). When no band is early there, band 0 is read again at the window top and taken if it is early. vctrl is then stepped by the secant rule until the band's delay is within 0.2 ps of 100 ps. Each read is a transient of 7 periods from its own operating point, and its delay is the limit of the last three periods' delays taken as a geometric series (failure note "Line reads short of the settled delay"). The sweep then runs from the operating point at the vctrl found.
+The deck finds its own operating point at whatever corner it runs, by the sequencer's rule, in its control block. A binary search of three reads at vdd/2 takes the slowest band whose delay from ref to ph4 is under 100 ps (a band that does not swing reads late). When no band is early there, band 0 is read again at the window top and taken if it is early. The band reads run back to back in one transient, 5 periods each, with a stop at every period, and the band bits change 25 ps ahead of an input edge, as in the line bench. A read that switches a band bit off starts a new transient from its own operating point (failure note "Stepped line reads dragged by a band bit switched off"), and so does a read that would run past 15 periods, because the code sources leave code 0 at 16 periods.
+
+vctrl is then stepped by the secant rule until the band's delay is within 0.2 ps of 100 ps. Each vctrl read is a transient of 7 periods from its own operating point. The read that lands within 0.2 ps is not run again. Its transient goes on into the sweep, so the sweep starts from the operating point at the vctrl found with 16 periods at code 0, as it did when the sweep was a run of its own. The delay of every read is the limit of the last three periods' delays taken as a geometric series (failure note "Line reads short of the settled delay"). Only the vectors that the reads and the sweep use are saved.
 
 The code sources are written by ``benches/interp_codes.py`` into ``benches/interp_codes.spice``. The sweep holds code 0 for 16 periods, steps up through all 64 codes and round the wrap, and then down through all 64 codes back to 0, two periods a code, so every segment boundary is crossed both ways. Controls switch 60 ps after a period boundary with 15 ps edges, and a select moves only while its side carries no weight, half a period after the weights going up and half a period before them otherwise. The delay of each ``out`` rising edge is taken from the last rising edge of ph0, and each code's delay is that of the last edge while the code is held.
 
@@ -126,12 +128,12 @@ The code sources are written by ``benches/interp_codes.py`` into ``benches/inter
    * - line_delay_ps
      - median delay from ref to ph4 over the sweep
    * - reads, cpu_min
-     - reads made before the sweep, and the ngspice process's CPU minutes, read from /proc by ``benches/cpu.py`` at the end of the deck. The runs of the results table below printed the sum of ngspice's analysis times instead, which is wall-clock time in this ngspice (failure note "rusage gives wall-clock times")
+     - reads made to find the operating point (the last goes on into the sweep), and the ngspice process's CPU minutes, read from /proc by ``benches/cpu.py`` at the end of the deck
 
 Results
 ~~~~~~~
 
-The figures below are from transistors on the schematic netlists of this revision (second rbias, NMOS starving current 1.5 times the PMOS current, tap loads on ref; 0.15 fF on every inner net), from ``signoff sim signoff/lulvane.toml interp --corner CORNER -j 1`` in the run folders build/interp_base_tt, build/interp_base_ss and build/interp_base_ff. No transient of these runs aborted at the 2 ps ceiling.
+The figures below are from transistors on the schematic netlists of this revision, from ``signoff sim signoff/lulvane.toml interp --corner CORNER -j 1`` in the run folders build/cut_tt, build/cut_ss and build/cut_ff. No transient of these runs aborted at the 2 ps ceiling.
 
 .. list-table:: ``interp`` bench
    :header-rows: 1
@@ -142,60 +144,60 @@ The figures below are from transistors on the schematic netlists of this revisio
      - ff
    * - line_band
      - 3
-     - 2
-     - 5
+     - 1
+     - 4
    * - vctrl_v
-     - 0.3253
-     - 0.3311
-     - 0.3514
+     - 0.3443
+     - 0.3255
+     - 0.3436
    * - lock_read_ps
-     - 99.88
-     - 99.9
-     - 99.94
+     - 100.1
+     - 100
+     - 99.86
    * - line_delay_ps
-     - 99.73
-     - 99.77
-     - 99.81
+     - 99.99
+     - 99.89
+     - 99.69
    * - inl_lsb
-     - 0.604
-     - 0.9122
-     - 0.6976
+     - 0.6456
+     - 0.9089
+     - 0.6719
    * - dnl_lsb
-     - 0.576
-     - 1.057
-     - 0.5639
+     - 0.5674
+     - 1.027
+     - 0.5671
    * - min_step_lsb
-     - 0.424
-     - 0.08634
-     - 0.4361
+     - 0.4326
+     - 0.1046
+     - 0.4329
    * - max_step_lsb
-     - 1.351
-     - 1.764
-     - 1.398
+     - 1.305
+     - 1.755
+     - 1.361
    * - max_held_step_lsb
-     - 1.351
-     - 1.764
-     - 1.398
+     - 1.305
+     - 1.755
+     - 1.361
    * - sweep_gap_lsb
-     - 0.5519
-     - 1.034
-     - 0.3988
+     - 0.53
+     - 1.032
+     - 0.4006
    * - tap_grid_ps
-     - 1.345
-     - 2.161
-     - 0.8216
+     - 1.316
+     - 2.448
+     - 0.8681
    * - sum_edge_ps
-     - 53.01
-     - 62.4
-     - 44.38
+     - 52.71
+     - 62.21
+     - 43.86
    * - reads
-     - 5
      - 4
      - 5
+     - 5
    * - cpu_min
-     - 21.05
-     - 23.87
-     - 23.09
+     - 21.859
+     - 25.084
+     - 23.897
 
 On the previous revision the search took band 2 at tt, band 1 at ss and band 4 at ff, with an INL of 1.084, 0.883 and 1.223 LSB, a smallest step of 0.487, 0.190 and 0.372 LSB and a largest step of 1.411, 1.637 and 1.549 LSB (build/h_lp/interp_tt2, interp_ss and interp_ff).
 
@@ -246,9 +248,112 @@ On the previous revision of the circuits, the former bench ran the same circuit 
 Bench cost
 ~~~~~~~~~~
 
-The bench printed 21.1 (tt), 23.9 (ss) and 23.1 (ff) minutes of analysis time, against a share of 4 CPU minutes. The loaded line costs about 20 s of analysis for each nanosecond at the 2 ps ceiling (2 ns at tt took 1128 time points, 4414 iterations and 40.5 s, run e1 in build/exp), so a share of 4 CPU minutes pays for about 11 ns of it. The sweep is 54.5 ns, and the five lock reads of 7 periods about 8 ns. Reading 64 codes in both directions takes 128 periods of the line however the reads are placed, about 8.5 CPU minutes, so the share cannot be met by a deck that reads every code on the product's single pi at transistor level. Three levers were measured and none was taken.
+Nearly all of the bench's time goes into the sweep. Its 16 periods at code 0 and 129 code windows of two periods are 54.46 ns of the loaded line (31377 time points at the 2 ps ceiling at tt). The loaded line costs 21 to 25 CPU seconds a nanosecond on this machine, so the sweep alone takes 19 to 23 CPU minutes against a share of 4 minutes a corner. A window cannot be shortened without reading its step less settled (see Output stage settling), and a sweep read in one direction only moves the figures (failure note "Interpolator INL read from one direction only"). The sweep is therefore kept as it is, and only the reads around it are cut.
 
-* A 4 ps ceiling aborted at 348.75 ps on the same deck ("timestep too small" at ``inp``, run e2).
+The previous deck ran every read as a fresh transient of 7.75 periods from its own operating point and then ran the sweep from a further operating point. The present deck runs the band reads back to back and lets the vctrl read that lands go on into the sweep (see Testbench). The table compares the two decks on the same netlists (transistors). The previous deck's figures come from the CI run of 44e6e0b (its run folders build/signoff/lulvane/spec/interp/CORNER), and the present deck's from build/cut_tt, build/cut_ss and build/cut_ff.
+
+.. list-table:: Previous and present deck
+   :header-rows: 1
+
+   * - Figure
+     - tt, previous
+     - tt, present
+     - ss, previous
+     - ss, present
+     - ff, previous
+     - ff, present
+   * - line_band
+     - 3
+     - 3
+     - 1
+     - 1
+     - 4
+     - 4
+   * - vctrl found (V)
+     - 0.344321
+     - 0.344279
+     - 0.325491
+     - 0.325461
+     - 0.343596
+     - 0.343598
+   * - reads
+     - 4
+     - 4
+     - 5
+     - 5
+     - 5
+     - 5
+   * - operating points
+     - 5
+     - 3
+     - 6
+     - 5
+     - 6
+     - 4
+   * - loaded line simulated (ns)
+     - 60.74
+     - 57.65
+     - 62.31
+     - 59.32
+     - 62.31
+     - 59.22
+   * - inl_lsb
+     - 0.6448
+     - 0.6456
+     - 0.9086
+     - 0.9089
+     - 0.6718
+     - 0.6719
+   * - dnl_lsb
+     - 0.5673
+     - 0.5674
+     - 1.028
+     - 1.027
+     - 0.5671
+     - 0.5671
+   * - min_step_lsb
+     - 0.4327
+     - 0.4326
+     - 0.1047
+     - 0.1046
+     - 0.4329
+     - 0.4329
+   * - max_step_lsb
+     - 1.306
+     - 1.305
+     - 1.755
+     - 1.755
+     - 1.361
+     - 1.361
+   * - sweep_gap_lsb
+     - 0.5296
+     - 0.53
+     - 1.031
+     - 1.032
+     - 0.4006
+     - 0.4006
+   * - cpu_min
+     - 21.484
+     - 21.859
+     - 25.361
+     - 25.084
+     - 23.316
+     - 23.897
+   * - CPU seconds a simulated ns
+     - 21.2
+     - 22.8
+     - 24.4
+     - 25.4
+     - 22.5
+     - 24.2
+
+Every figure agrees within 0.001 LSB, because both sweeps start from the operating point in the same band at a vctrl within 0.05 mV, with the same 16 periods at code 0. The present deck simulates about 3 ns less of the loaded line and one or two fewer operating points, about 5% of the work. The printed CPU time did not fall with it, since these runs took 4 to 8% more CPU time for each simulated nanosecond than the CI run, with seven or eight other simulations on the machine's eight cores. The saving is therefore within the spread between runs.
+
+A share of 4 CPU minutes buys about 10 ns of the loaded line, about 50 periods. Every deck that reads the present figures on the product's single pi needs the sweep's 274 periods, so the share cannot be reached with the present pi. With an output stage that settles within a period, the up and down sweeps should agree, and an up sweep of one period a code with the eight segment boundaries crossed back down (80 code windows) could then stand in for the present sweep once shown to agree with it. With the reads that is about 100 periods, or 7 to 8 CPU minutes, so the share would still be missed unless the loaded line itself became cheaper to simulate. Several pi instances on one line do not help, because each costs about a fifth of the loaded line's time and slows the line by about 3.5 ps (failure note "Interpolators sharing one line"). The fault on the interpolator pair, once built, reruns this bench at every corner and adds the same time again.
+
+Three other levers were measured on the previous revision and not taken.
+
+* A 4 ps ceiling aborted at 348.75 ps on the same deck ("timestep too small" at ``inp``, development deck build/exp/e2.sp).
 * Seven more pi instances on the taps cost 2.5 times as much for each nanosecond and slowed the line by 24.4 ps at a fixed vctrl, so the sequencer's band and the taps' bias would no longer be the product's (failure note "Interpolators sharing one line").
 * A sweep of one period a code, each code changed 160 ps ahead of its own output edge and read once, with 5-period lock reads, cut the bench to 14.0, 14.9 and 14.5 CPU minutes (process CPU time) at tt, ss and ff. Its INL agreed with the two-period sweep within 0.1 LSB at tt and ff but not at ss, and its largest step at ss was 0.41 LSB smaller, so it would have eased the pi_max_step row by measuring less settled steps (failure note "Interpolator INL with one period a code"). Its lock reads found the same band and a vctrl within 0.04 mV of the 7-period reads at every corner.
 
@@ -318,7 +423,7 @@ The sweep of one period a code gave the figures below (build/interp_cut160_tt, b
      - 14.851
      - 14.57
 
-A code change kicks the summing nodes, and the first edge after it is displaced until the kick has died away. In the two-period sweep at tt the first edge of a window differed from the second by 0.92 LSB on average when it came within 50 ps of the change, 0.32 LSB at 50 to 100 ps, 0.15 LSB at 100 to 150 ps and 0.07 LSB at 150 to 200 ps (build/interp_base_tt). Beyond the kick, the pi's self-biased output stage settles with a time constant of about 4.5 periods (at code 0 after the operating point, the output edge still moved 0.13 ps a period after 16 periods), and this slow settling is what separates the up and down sweeps.
+A code change kicks the summing nodes, and the first edge after it is displaced until the kick has died away. In the two-period sweep at tt the first edge of a window differed from the second by 0.92 LSB on average when it came within 50 ps of the change, 0.32 LSB at 50 to 100 ps, 0.15 LSB at 100 to 150 ps and 0.07 LSB at 150 to 200 ps (build/interp_base_tt). Beyond the kick, the pi's self-biased output stage settles with a time constant of 3 to 5 periods (see Output stage settling), and this slow settling is what separates the up and down sweeps.
 
 Code step
 ~~~~~~~~~
@@ -327,7 +432,7 @@ The 64 steps of a sweep add up to one period, so their mean is exactly 1 LSB. A 
 
 The pi alone on inverter taps separated the pi's share from the line's. On ideal taps at tt it gave a largest step of 1.405 LSB before the attempts and an even-odd path difference of only 0.03 ps, so the mux paths are matched. With six periods a code, the steps inside a segment were 0.83 to 1.06 LSB and the step into a new segment 1.13 to 1.28 LSB before attempt 3, and 0.76 to 0.99 LSB after it. Two periods a code leave part of each step unsettled (the up and down sweeps of a short sweep differed by 0.41 LSB at two periods and 0.24 LSB at six), and the product holds a code for 32 periods, so the bench's figure is the harsher one.
 
-On the loaded line of this revision the smallest and largest steps are 0.424 and 1.351 LSB at tt, 0.0863 and 1.764 LSB at ss, 0.4361 and 1.398 LSB at ff. The aim of every step between 0.5 and 1.5 LSB is missed. The smallest step lies under 0.5 LSB at tt, ss and ff, and the largest above 1.5 LSB at ss. The line's uneven tap gaps set most of the spread (tap_grid_ps of 0.82 to 2.2 ps), and the rest comes from the pi's weighting and from steps still settling after two periods.
+On the loaded line of this revision the smallest and largest steps are 0.4326 and 1.305 LSB at tt, 0.1046 and 1.755 LSB at ss, 0.4329 and 1.361 LSB at ff (build/cut_tt, build/cut_ss and build/cut_ff). The aim of every step between 0.5 and 1.5 LSB is missed. The smallest step lies under 0.5 LSB at tt, ss and ff, and the largest above 1.5 LSB at ss. The line's uneven tap gaps set most of the spread (tap_grid_ps of 0.87 to 2.4 ps), and the rest comes from the pi's weighting and from steps still settling after two periods.
 
 Not yet covered
 ~~~~~~~~~~~~~~~
@@ -336,7 +441,7 @@ Not yet covered
 * No mismatch run has been made, so the effect of unit-source mismatch (2 and 3 fins at 42 nm) on INL is not known.
 * The controls follow the testbench's timing, two periods a code, not the logic's clk625 timing of one code every 32 periods.
 * The corner crossings (slow and cold, fast and hot at low supply) have not been run.
-* The bench takes 21 to 24 minutes of analysis time a corner, against a share of 4 (see Bench cost).
+* The bench takes 22 to 25 CPU minutes a corner, against a share of 4 (see Bench cost).
 
 
 Divide-by-8
