@@ -423,7 +423,49 @@ The sweep of one period a code gave the figures below (build/interp_cut160_tt, b
      - 14.851
      - 14.57
 
-A code change kicks the summing nodes, and the first edge after it is displaced until the kick has died away. In the two-period sweep at tt the first edge of a window differed from the second by 0.92 LSB on average when it came within 50 ps of the change, 0.32 LSB at 50 to 100 ps, 0.15 LSB at 100 to 150 ps and 0.07 LSB at 150 to 200 ps (build/interp_base_tt). Beyond the kick, the pi's self-biased output stage settles with a time constant of 3 to 5 periods (see Output stage settling), and this slow settling is what separates the up and down sweeps.
+A code change kicks the summing nodes, and the first edge after it is displaced until the kick has died away. In the two-period sweep at tt the first edge of a window differed from the second by 0.92 LSB on average when it came within 50 ps of the change, 0.32 LSB at 50 to 100 ps, 0.15 LSB at 100 to 150 ps and 0.07 LSB at 150 to 200 ps (build/interp_base_tt). Beyond the kick, the pi's self-biased output stage settles with a time constant of 2.4 to 4.7 periods (see Output stage settling), and this slow settling is what separates the up and down sweeps.
+
+Output stage settling
+~~~~~~~~~~~~~~~~~~~~~
+
+Each summing node drives its first output inverter through 4 fF, and a 400 kohm resistor from that inverter's output to its input holds the input where its mean equals the output's mean. That level depends on the shape of the summing node's waveform, which changes with the code, and it moves slowly. From the operating point at code 0, the delay from ph0 to ``out`` rose from 13.4 ps in the first period to 31.0 ps in the fifteenth at tt, from 14.6 to 43.7 ps at ss and from 10.5 to 21.3 ps at ff (build/cut_tt, build/cut_ss and build/cut_ff, transistors). Each period's change was about 0.77, 0.81 and 0.66 times the one before, time constants of 3.9, 4.7 and 2.4 periods.
+
+This is a weakness for placing a sampling clock. After a code step the phase keeps moving for three to four time constants, 7 to 19 periods, which is a large part of the 32 periods that the logic holds a code. In the two-period sweep the same lag leaves the up and down sweeps 0.53, 1.03 and 0.40 LSB apart at tt, ss and ff. A stop of the forwarded clock that outlasts a few time constants lets the inverter's input relax to its static trip point, the state of the deck's operating point. When the clock returns, the sampling clock would therefore drift by about 18 ps at tt and 29 ps at ss over the first 15 periods. That case was inferred from the start of these runs and has not been run with a clock stop.
+
+A copy of the cell with both feedback resistors at 100 kohm was swept at tt on the same loaded line, band 3 at 0.344279 V (build/exp/pifix_100k_full, transistors, the present deck's sweep from the operating point without the reads). The table sets it beside the cell's own figures from build/cut_tt. It settled four times faster and brought the two sweeps closer, but it raised the INL and put the largest step above 1.5 LSB, so a smaller resistor alone is not the remedy.
+
+.. list-table:: Feedback resistor at tt
+   :header-rows: 1
+
+   * - Figure
+     - 400 kohm (the cell)
+     - 100 kohm (a copy)
+   * - delay from ph0 to out, first and fifteenth period at code 0 (ps)
+     - 13.4, 31.0
+     - 20.4, 22.9
+   * - ratio of successive periods' changes
+     - 0.77
+     - 0.32
+   * - time constant (periods)
+     - 3.9
+     - 0.9
+   * - inl_lsb
+     - 0.6456
+     - 0.8449
+   * - min_step_lsb
+     - 0.4326
+     - 0.4159
+   * - max_step_lsb
+     - 1.305
+     - 1.557
+   * - sweep_gap_lsb
+     - 0.53
+     - 0.3757
+   * - sum_edge_ps
+     - 52.71
+     - 50.98
+
+The threshold of each inverter follows the mean of its own summing node, which is why it moves with the code. A stage that switches where ``sump`` and ``sumn`` cross, such as an NMOS pair on the two summing nodes with a PMOS mirror load and a tail from the pi's own bias, followed by the two inverters, would have no node slower than the summing nodes and a threshold that does not depend on the code. It has not been built. It changes the pi's delay, load and current, so every interp figure would have to be run again at every corner.
 
 Code step
 ~~~~~~~~~

@@ -6,7 +6,7 @@ The interp bench printed 21.5, 25.4 and 23.3 CPU minutes at tt, ss and ff in the
 Cause
 -----
 
-Nearly all of the time goes into the sweep. Its 16 periods at code 0 and 129 code windows of two periods are 54.46 ns of the loaded line (31377 time points at the 2 ps ceiling at tt), and the loaded line costs 21 to 25 CPU seconds a nanosecond. A window cannot be shortened without reading the step less settled, because the pi's self-biased output stage settles with a time constant of 3 to 5 periods and each code is read at the last edge of its window (failure note "Interpolator INL with one period a code"). A sweep read in one direction only moves the figures, because the two sweeps lag in opposite directions (failure note "Interpolator INL read from one direction only").
+Nearly all of the time goes into the sweep. Its 16 periods at code 0 and 129 code windows of two periods are 54.46 ns of the loaded line (31377 time points at the 2 ps ceiling at tt), and the loaded line costs 21 to 25 CPU seconds a nanosecond. A window cannot be shortened without reading the step less settled, because the pi's self-biased output stage settles with a time constant of 2.4 to 4.7 periods and each code is read at the last edge of its window (failure note "Interpolator INL with one period a code"). A sweep read in one direction only moves the figures, because the two sweeps lag in opposite directions (failure note "Interpolator INL read from one direction only").
 
 Fix
 ---
