@@ -347,7 +347,7 @@ The previous deck ran every read as a fresh transient of 7.75 periods from its o
      - 22.5
      - 24.2
 
-Every figure agrees within 0.001 LSB, because both sweeps start from the operating point in the same band at a vctrl within 0.05 mV, with the same 16 periods at code 0. The present deck simulates about 3 ns less of the loaded line and one or two fewer operating points, about 5% of the work. The printed CPU time did not fall with it, since these runs took 4 to 8% more CPU time for each simulated nanosecond than the CI run, with seven or eight other simulations on the machine's eight cores. The saving is therefore within the spread between runs.
+Every figure agrees within 0.001 LSB, because both sweeps start from the operating point in the same band at a vctrl within 0.05 mV, with the same 16 periods at code 0. The present deck simulates about 3 ns less of the loaded line and one or two fewer operating points, about 5% of the work. The printed CPU time did not fall with it, since these runs took 4 to 8% more CPU time for each simulated nanosecond than the CI run, with seven or eight other simulations on the machine's eight cores. The previous deck, run again at tt on this machine about an hour after build/cut_tt (build/prev_tt), gave the CI run's figures to the last digit and printed 22.35 CPU minutes against the present deck's 21.86, a saving of 2%. The saving is therefore within the spread between runs.
 
 A share of 4 CPU minutes buys about 10 ns of the loaded line, about 50 periods. Every deck that reads the present figures on the product's single pi needs the sweep's 274 periods, so the share cannot be reached with the present pi. With an output stage that settles within a period, the up and down sweeps should agree, and an up sweep of one period a code with the eight segment boundaries crossed back down (80 code windows) could then stand in for the present sweep once shown to agree with it. With the reads that is about 100 periods, or 7 to 8 CPU minutes, so the share would still be missed unless the loaded line itself became cheaper to simulate. Several pi instances on one line do not help, because each costs about a fifth of the loaded line's time and slows the line by about 3.5 ps (failure note "Interpolators sharing one line"). The fault on the interpolator pair, once built, reruns this bench at every corner and adds the same time again.
 
