@@ -30,9 +30,11 @@ BAND_CYCLES = 3
 LEVEL_CYCLES = 4
 BELOW_MID = 0.08
 LOW_LEVELS = (0.05, 0.1, 0.15)
-# ph0 moves about 1.4 ps a picosecond of input duty on the early side and 0.85 on the late side, so the
-# steps are finer there, and coarse near zero, where only the lead flop's edge and the pump's zero lie
-SWEEP_PS = [-22.0] + list(np.arange(-19.0, -7.5, 1.0)) + [-5.0, -2.0, 0.0, 3.0, 6.0] + list(np.arange(9.0, 29.0, 1.5))
+# over the corners the window edges lie at -13.5 to -17.5 ps of input duty on the early side and +18.5 to
+# +25 ps on the late side, where ph0 moves about 1.4 and 0.75 ps a picosecond, so the steps there are 0.6 and
+# 1.1 ps. The coarse steps between them serve the lead flop's edge and the pump's knots.
+SWEEP_PS = (list(np.arange(-19.0, -12.1, 0.6)) + [-10.5, -8.5, -5.5, -2.5, 0.0, 3.0, 6.0, 9.0, 12.0]
+            + list(np.arange(15.0, 27.2, 1.1)))
 SWEEP_SETTLE = 1
 LOCK_READS = 6e-12
 PARAMS_FILE = "model_params.json"
@@ -389,8 +391,10 @@ def main():
         first = cycles + SWEEP_SETTLE
         delay = lock_delay(reads[first:])
         (early, lead, late), (detector_early, _, detector_late) = window_edges(columns, reads, first, vdd)
-        # the last read's pump pulse lies past the end of the run
-        charges = blocks.pump_row(*blocks.sweep_charges(columns, reads[first:-1], PERIOD), PUMP_KNOTS, PUMP_REACH)
+        # the release can cut the first read's pump pulse (no charge at ss), and the last read's pulse lies
+        # past the end of the run
+        charges = blocks.pump_row(*blocks.sweep_charges(columns, reads[first + 1:-1], PERIOD), PUMP_KNOTS,
+                                  PUMP_REACH)
 
         points[(window_band, lock)] = delay
         grid = sorted(set(grid) | {lock})

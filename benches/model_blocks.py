@@ -91,6 +91,12 @@ def pwl(points):
     return " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in points)
 
 
+def clock_source(name, node, points):
+    """A behavioural source that follows points. A pwl voltage source sets a breakpoint at every corner,
+    and each one cuts the time step to a tenth and restarts it with backward Euler."""
+    return f"b{name} {node} 0 v = pwl(time, " + ", ".join(pwl(points).split()) + ")"
+
+
 def held(steps, ramp=10e-12):
     """PWL points of a level that steps to each (time, value) in turn with a short ramp."""
     points = [(0.0, steps[0][1])]
@@ -110,7 +116,7 @@ def forwarded_clock(high_times, period, invert=False):
         rise = INPUT_START + (n + 0.5) * period
         points += [(rise - INPUT_RAMP / 2, low), (rise + INPUT_RAMP / 2, high),
                    (rise + width - INPUT_RAMP / 2, high), (rise + width + INPUT_RAMP / 2, low)]
-    return pwl(points)
+    return points
 
 
 def first_rise(period):
@@ -135,9 +141,12 @@ def line_deck(header, netlist, vdd, period, high_times, vctrl_steps, band_steps,
     lines += ["vdd vdd 0 {vdd}", f"vctrl vctrl 0 pwl({pwl(held(vctrl_steps))})", ""]
 
     # forwarded clock through 50 ohm
-    lines += [f"vinp inpsource 0 pwl({forwarded_clock(high_times, period)})",
-              f"vinn innsource 0 pwl({forwarded_clock(high_times, period, invert=True)})",
-              "rinp inpsource inp 50", "rinn innsource inn 50", ""]
+    # a behavioural source would save the breakpoints at the input's corners, but the receiver then needs
+    # more Newton iterations at each step, and the run took 13% more CPU
+    lines += [f"vinp inpsource 0 pwl({pwl(forwarded_clock(high_times, period))})",
+              f"vinn innsource 0 pwl({pwl(forwarded_clock(high_times, period, invert=True))})",
+              "rinp inpsource inp {50*res_scale}", "rinn innsource inn {50*res_scale}",
+              "cwireinp inp 0 {0.15f*wire_scale}", "cwireinn inn 0 {0.15f*wire_scale}", ""]
 
     # band bits and static controls through about 100 ohm
     static = {"force_top": 0, "force_mid": 0, "lead_q": int(release_at is not None), "dcc_hold": 1}
@@ -361,13 +370,14 @@ def clock_pwl(rises, highs, vdd, stop):
                               (rise + high + EDGE / 2, 0.0)):
             if moment > points[-1][0]:
                 points.append((moment, level))
-    points.append((stop, points[-1][1]))
-    return pwl(points)
+    if stop > points[-1][0]:
+        points.append((stop, points[-1][1]))
+    return points
 
 
 def driven(name, node, rises, highs, vdd, stop, ohms=500):
-    return [f"v{name} {name}source 0 pwl({clock_pwl(rises, highs, vdd, stop)})",
-            f"r{name} {name}source {node} {ohms}"]
+    return [clock_source(name, f"{name}source", clock_pwl(rises, highs, vdd, stop)),
+            f"r{name} {name}source {node} {{{ohms}*res_scale}}", f"cwire{node} {node} 0 {{0.15f*wire_scale}}"]
 
 
 # pump charge from the window run
@@ -656,9 +666,13 @@ def dcc_deck(header, netlist, vdd, period, mid_v, skew=2e-12, trim_step=0.05, cy
     # the front at two trims, its dcc held
     nodesets = []
     for name, trim in (("under", -trim_step), ("over", trim_step)):
-        lines += [f"vinp{name} inpsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period)})",
-                  f"vinn{name} innsource{name} 0 pwl({forwarded_clock([period / 2] * (cycles + 2), period, True)})",
-                  f"rinp{name} inpsource{name} inp{name} 50", f"rinn{name} innsource{name} inn{name} 50",
+        highs = [period / 2] * (cycles + 2)
+        lines += [clock_source(f"inp{name}", f"inpsource{name}", forwarded_clock(highs, period)),
+                  clock_source(f"inn{name}", f"innsource{name}", forwarded_clock(highs, period, True)),
+                  f"rinp{name} inpsource{name} inp{name} {{50*res_scale}}",
+                  f"rinn{name} innsource{name} inn{name} {{50*res_scale}}",
+                  f"cwireinp{name} inp{name} 0 {{0.15f*wire_scale}}",
+                  f"cwireinn{name} inn{name} 0 {{0.15f*wire_scale}}",
                   f"vtrim{name} trim{name} 0 {{vdd/2{trim:+.4f}}}",
                   front_instance(f"xfront{name}", name, vctrl="vctrl", band0="band", band1="band", band2="band",
                                  dcc_hold="high", rel="low", force_mid="low")]

@@ -5,13 +5,18 @@ pfdcp detector and pump at 5 GHz, offset sweeps over the window, pump currents a
 * the detector cell's flops and the pump's amplifiers leave nodes with no DC path
 .option rshunt=1e9
 
-.param offset=0 level={vdd/2} lead=0 release=110p
+.param offset=0 level={vdd/2} lead=0 release=110p running=0
 
 vsupply vdd 0 {vdd}
 
 * ref and fb with 15 ps edges through the product's detector buffers
-vrefsrc refsrc 0 pulse(0 {vdd} 92.5p 15p 15p 85p 200p)
-vfbsrc fbsrc 0 pulse(0 {vdd} {92.5p+offset+(offset<0)*200p} 15p 15p 85p 200p)
+* behavioural sources, because a pulse source's breakpoint at every corner cuts the time step to a tenth
+* a dc sweep hands its swept value to time, so run holds every behavioural source low until the transients
+.func phase(t) {t - 200p*floor(t/200p)}
+.func clock(t) {vdd*u(t)*max(0, min(1, min(phase(t)/15p, (115p - phase(t))/15p)))}
+vrun run 0 {running}
+bref refsrc 0 v = v(run)*clock(time - 92.5p)
+bfb fbsrc 0 v = v(run)*clock(time - 92.5p - {offset + (offset < 0)*200p})
 rrefsrc refsrc refin {500*res_scale}
 rfbsrc fbsrc fbin {500*res_scale}
 xbufref refin ref vdd 0 detbuf
@@ -22,7 +27,7 @@ cref ref 0 {1f*wire_scale}
 cfb fb 0 {1f*wire_scale}
 
 * release and lead through two inverters each, as the logic drives them
-vrelsrc relsrc 0 pwl(0 0 {release} 0 {release+15p} {vdd})
+brelsrc relsrc 0 v = v(run)*{vdd}*max(0, min(1, (time - {release})/15p))
 vleadsrc leadsrc 0 {lead*vdd}
 rrelsrc relsrc relg {500*res_scale}
 rleadsrc leadsrc leadg {500*res_scale}
@@ -148,6 +153,7 @@ alter vstatic dc = $&half
 
 * offset sweeps, each run released at one of four phases after a ref edge, with lead on the leading side
 save v(ref) v(fb) v(up) v(dn) v(rel) i(vhold)
+alterparam running = 1
 setplot const
 let count = 0
 foreach place 0 1 2

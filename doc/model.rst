@@ -140,9 +140,9 @@ Every parameter comes from transistor simulations at the corner that the bench i
    * - c, d_0
      - median over the bands at mid-window of the error at the taps minus D - T/2, and of minus half the high-time difference of ph4 and ph0
    * - e_lead, Delta_early, Delta_late
-     - a second transient keeps the detector, retimer and pump of ``dll_core``, holds the dcc and vctrl at the lock point of the searched band, and changes the input's high time every cycle. The 32 steps run from -22 to +28.5 ps, 1 ps apart from -19 to -8 ps and 1.5 ps apart from +9 ps up, where the window edges lie, because ph0 moves about 1.4 ps for each picosecond of input duty on the early side and 0.85 ps on the late side. Each flop's edge lies midway between the two reads across which its output changes. The printed window edges are offsets of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs). The model compares the error at the taps, so it takes the same edges on that axis.
+     - a second transient keeps the detector, retimer and pump of ``dll_core``, holds the dcc and vctrl at the lock point of the searched band, and changes the input's high time every cycle. The 33 steps run from -19 to +27.1 ps, 0.6 ps apart from -19 to -12.4 ps and 1.1 ps apart from +15 ps up, where the window edges lie at every corner. ph0 moves about 1.4 ps for each picosecond of input duty on the early side and 0.75 ps on the late side, so each edge lies between two reads 0.6 to 0.9 ps apart. Nine coarser steps between them serve the lead flop's edge and the pump's knots. Each flop's edge lies midway between the two reads across which its output changes. The printed window edges are offsets of fbd's rise from the nearest refd rise (fbd minus refd, the detector buffers' outputs). The model compares the error at the taps, so it takes the same edges on that axis.
    * - pump charge
-     - the same sweep with ``rel`` raised during its first cycle and ``lead_q`` high, so that the retimer pairs each fbd edge with its own refd edge. The source that holds vctrl takes the pump's net charge, which is integrated over one period around each pair of edges. A straight line through the reads within 5 ps of each of -20, -10, 0, 10 and 20 ps gives the row at the lock level, and the row is scaled to the other levels by the pump's up and down currents from operating points.
+     - the same sweep with ``rel`` raised during its first cycle and ``lead_q`` high, so that the retimer pairs each fbd edge with its own refd edge. The source that holds vctrl takes the pump's net charge, which is integrated over one period around each pair of edges. The first read after the release is left out, because the release can cut its pulse. A straight line through the reads within 5 ps of each of -20, -10, 0, 10 and 20 ps gives the row at the lock level, and the row is scaled to the other levels by the pump's up and down currents from operating points.
    * - force levels and time constant
      - operating points of the pump with each force on a free vctrl, and the admittance of vctrl there at 100 MHz (C over G, top force)
    * - C_f
@@ -159,7 +159,11 @@ The line reads are settled values. The bias settles with a decay ratio near 0.6 
 Bench
 -----
 
-``benches/model.py`` is a command bench, and its decks are built by ``benches/model_blocks.py``. ``make model CORNER=ss`` runs it at one corner. It runs one ngspice process at a time, with one thread, each deck in its own subfolder: the force, operating-point and trim runs, the dcc transient, the line transient, the window transient and then the cold starts. The two loaded-line transients run with a 3 ps ceiling on the time step. The line deck of run build/m_base_tt (the previous revision of this bench, 2 ps ceiling) was run again at 3 ps in a development folder that was not kept, and every segment's delay and error read within 0.2 ps of the 2 ps run for 13% less CPU. A 4 ps ceiling aborted at the first input edge. A line run that aborts is run again with Sparse in place of KLU, because KLU finds no operating point for the line run at ss, then at 2 ps and at 1 ps. A dcc run that aborts is run again at 2 ps and at 1 ps. It prints these figures:
+``benches/model.py`` is a command bench, and its decks are built by ``benches/model_blocks.py``. ``make model CORNER=ss`` runs it at one corner. It runs one ngspice process at a time, with one thread, each deck in its own subfolder: the force, operating-point and trim runs, the dcc transient, the line transient, the window transient and then the cold starts. The two loaded-line transients run with a 3 ps ceiling on the time step. The line deck of run build/m_base_tt (an earlier revision of this bench, 2 ps ceiling) was run again at 3 ps in a development folder that was not kept, and every segment's delay and error read within 0.2 ps of the 2 ps run for 13% less CPU. A 4 ps ceiling aborted at the first input edge. A line run that aborts is run again with Sparse in place of KLU, because KLU finds no operating point for the line run at ss, then at 2 ps and at 1 ps. A dcc run that aborts is run again at 2 ps and at 1 ps.
+
+The dcc run takes its clocks from behavioural sources that follow the same corner points as a pwl source. A pwl voltage source sets a breakpoint at every corner, where ngspice cuts the step to a tenth and restarts it with backward Euler, and with such sources the dcc's duty gain at a 3 ps ceiling lay 4.6% from a run at 1 ps. The loaded-line runs keep pwl sources for the forwarded clock, because with behavioural ones the line run took 13% more CPU (failure note "Behavioural forwarded clock slowed the line run"). Each clock reaches its node through 50 ohm (500 ohm for the dcc's test clocks) scaled by res_scale, and each of those nodes carries 0.15 fF of wire.
+
+It prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -203,98 +207,198 @@ The bench exits non-zero when an ngspice run fails or aborts, a wave file or fig
 Results
 -------
 
-The figures below come from one run of the model bench at each corner on this revision of the circuits (``signoff sim`` of bench ``model``, run folders build/m_fin_tt, build/m_fin_ss and build/m_fin_ff): the model fitted to transistor simulations of the blocks from their schematics, with the RTL in the loop for the starts.
+The figures below come from one run of the model bench at each corner (``signoff sim`` of bench ``model``, runs build/runs/fin3_model_tt, build/runs/fin3_model_ss and build/runs/fin3_model_ff): the model fitted to transistor simulations of the blocks from their schematics, with the RTL in the loop for the starts. The figure in parentheses is that of the previous revision of the bench on the same netlists, from the CI run of 44e6e0b (run folders build/signoff/lulvane/spec/model/tt, ss and ff of that clone).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss
      - ff
    * - ``bandwidth_mhz``
-     - 97.20
-     - 58.22
-     - 108.22
+     - 90.58 (91.27)
+     - 57.05 (57.01)
+     - 106.13 (106.24)
    * - ``loop_gain_a``
-     - 0.1148
-     - 0.0705
-     - 0.1270
-   * - ``kdl_ns_per_v``, ``icp_ua``, ``cf_ff``
-     - 0.3850, 32.71, 109.66
-     - 0.2398, 25.77, 87.64
-     - 0.3814, 48.89, 146.83
-   * - ``band``, ``band_level_v``, ``band_error_ps``
-     - 3, 0.3548, -2.33
-     - 1, 0.3368, -1.64
-     - 5, 0.3731, -0.58
+     - 0.1075 (0.1082)
+     - 0.0692 (0.0691)
+     - 0.1247 (0.1248)
+   * - ``kdl_ns_per_v``
+     - 0.3725 (0.3747)
+     - 0.2432 (0.2433)
+     - 0.3971 (0.3965)
+   * - ``icp_ua``
+     - 31.64 (31.68)
+     - 24.92 (24.90)
+     - 46.10 (46.22)
+   * - ``cf_ff``
+     - 109.66 (109.66)
+     - 87.64 (87.64)
+     - 146.83 (146.83)
+   * - ``band``
+     - 2 (2)
+     - 0 (0)
+     - 4 (4)
+   * - ``band_level_v``
+     - 0.3548 (0.3548)
+     - 0.3368 (0.3368)
+     - 0.3731 (0.3731)
+   * - ``band_error_ps``
+     - -3.87 (-4.24)
+     - -1.62 (-2.03)
+     - -6.17 (-3.37)
    * - ``lock_vctrl_v``
-     - 0.3228
-     - 0.2965
-     - 0.3481
-   * - ``window_early_ps``, ``window_late_ps``
-     - 17.71, 17.09
-     - 20.66, 21.38
-     - 14.33, 14.97
-   * - ``window_early_tap_ps``, ``window_late_tap_ps``
-     - 18.40, 17.73
-     - 21.32, 21.63
-     - 15.02, 15.60
-   * - ``lead_offset_ps``, ``detector_offset_ps``, ``pump_offset_ps``
-     - -7.27, -2.17, 0.61
-     - -7.63, -2.41, -0.35
-     - -6.48, -1.75, 0.92
-   * - ``force_top_v``, ``force_mid_v``, ``force_tau_ns``
-     - 0.4996, 0.3548, 0.344
-     - 0.4721, 0.3368, 0.370
-     - 0.5258, 0.3731, 0.338
-   * - ``dcc_balance_ps``, ``dcc_tau_ns``
-     - 1.91, 92.8
-     - 2.39, 71.4
-     - 1.61, 118.1
-   * - ``dcc_trim_ff``, ``dcc_gain_na_per_ps``
-     - 473, -30.55
-     - 372, -34.04
-     - 639, -30.44
-   * - ``dcc_duty_gain_ps_per_v``, ``ref_duty_gain_ps_per_v``
-     - 167.0, 89.8
-     - 152.9, 80.0
-     - 177.6, 94.5
+     - 0.3178 (0.3172)
+     - 0.2926 (0.2926)
+     - 0.3395 (0.3396)
+   * - ``window_early_ps``
+     - 16.19 (16.98)
+     - 19.28 (20.16)
+     - 14.40 (14.25)
+   * - ``window_late_ps``
+     - 16.82 (16.51)
+     - 20.66 (20.14)
+     - 14.65 (14.35)
+   * - ``window_early_tap_ps``
+     - 16.96 (17.75)
+     - 19.92 (20.74)
+     - 15.06 (14.92)
+   * - ``window_late_tap_ps``
+     - 17.67 (17.33)
+     - 21.31 (20.80)
+     - 15.39 (15.09)
+   * - ``lead_offset_ps``
+     - -7.28 (-6.91)
+     - -8.03 (-7.61)
+     - -3.71 (-6.52)
+   * - ``detector_offset_ps``
+     - -2.25 (-2.25)
+     - -2.60 (-2.60)
+     - -1.65 (-1.67)
+   * - ``pump_offset_ps``
+     - 0.71 (0.88)
+     - 0.25 (0.25)
+     - 1.28 (1.22)
+   * - ``force_top_v``
+     - 0.4996 (0.4996)
+     - 0.4721 (0.4721)
+     - 0.5258 (0.5258)
+   * - ``force_mid_v``
+     - 0.3548 (0.3548)
+     - 0.3368 (0.3368)
+     - 0.3731 (0.3731)
+   * - ``force_tau_ns``
+     - 0.344 (0.344)
+     - 0.370 (0.370)
+     - 0.338 (0.338)
+   * - ``dcc_balance_ps``
+     - 2.00 (2.00)
+     - 2.61 (2.61)
+     - 1.57 (1.58)
+   * - ``dcc_tau_ns``
+     - 58.9 (56.2)
+     - 40.8 (40.8)
+     - 74.7 (75.9)
+   * - ``dcc_trim_ff``
+     - 473 (473)
+     - 372 (372)
+     - 639 (639)
+   * - ``dcc_gain_na_per_ps``
+     - -47.36 (-47.37)
+     - -55.13 (-55.16)
+     - -47.57 (-47.55)
+   * - ``dcc_duty_gain_ps_per_v``
+     - 169.5 (177.7)
+     - 165.3 (164.9)
+     - 179.7 (177.0)
+   * - ``ref_duty_gain_ps_per_v``
+     - 90.9 (95.1)
+     - 82.5 (81.5)
+     - 95.5 (95.3)
    * - ``bias_pole_mhz``
-     - 968
-     - 798
-     - 1109
+     - 968 (968)
+     - 798 (798)
+     - 1109 (1109)
    * - ``correct_starts``
-     - 64
-     - 64
-     - 64
-   * - ``restarted_starts``, ``search_bands``
-     - 4, 6
-     - 3, 8
-     - 4, 4
+     - 64 (64)
+     - 64 (64)
+     - 64 (64)
+   * - ``restarted_starts``
+     - 4 (4)
+     - 3 (3)
+     - 4 (4)
+   * - ``search_bands``
+     - 7 (7)
+     - 8 (8)
+     - 5 (5)
    * - ``lock_time_us``
-     - 1.720
-     - 1.720
-     - 1.721
+     - 1.721 (1.721)
+     - 1.924 (1.924)
+     - 1.721 (1.721)
    * - ``cpu_min``
-     - 5.52
-     - 5.85
-     - 7.71
+     - 6.09 (5.70)
+     - 6.31 (6.07)
+     - 7.74 (7.25)
 
-Each window edge reads 0.3 to 0.7 ps narrower as an offset of fbd than as an error at the taps, because fbd's offset from refd moves about 3% less than ph0's error over the sweep. The sweep's steps near the edges are 1.2 to 1.6 ps of offset wide, so each edge is known to within 0.8 ps. The early and late edges differ by 0.6 to 0.7 ps at every corner. The window is widest at ss (about 21 ps) and narrowest at ff (about 14.5 ps).
+Every row holds at every corner, and the band, the search levels, the forces, C_f, the bias pole, the line reads and every start are as before, as are the detector offset and the dcc's balance within 0.02 ps. The bandwidth moves by -0.8%, +0.1% and -0.1% at tt, ss and ff, because the pump's knots are fitted to reads at other offsets and the first read after the release is left out, and the pump's zero moves by 0.17 ps, less than 0.01 ps and 0.06 ps. The window edges move because the sweep now steps finer near them. At tt the early flop changes between 15.73 and 16.65 ps in this run, and the previous run read 16.30 ps in window and 17.67 ps out of window, so both place the edge between 16.30 and 16.65 ps. At ss the early flop reads 0.361 V at 19.71 ps, 29 mV above its threshold, so the edge lies close to that read and 0.4 ps above the printed figure. The lead flop's edge is found between reads 3 ps apart. At ff it reads 0.394 V at -4.98 ps, 27 mV above its threshold, where the previous run read 0.128 V at -4.69 ps, so both place the edge near -4.9 ps, but the printed figure, midway to the next read, moves from -6.52 to -3.71 ps and the band's reading with it. At tt and ss it moves by up to 0.42 ps. The duty loop's time constant at tt is 4.8% longer, because the high-time difference of ph4 and ph0 changes 169.5 ps/V with trim against 177.7 before. Both dcc decks run again at a 1 ps ceiling read 169.8 and 169.6 ps/V and 58.8 and 58.9 ns (previous and present deck, development runs in build/probe/dcc1p), so the present figure is the settled one and the breakpoints had put the previous deck 4.6% off at 3 ps. At ss and ff the time constant moves by less than 1.6%.
 
-The pump's charge in the window run rises by 32.7 uA at tt and 48.9 uA at ff for each second of error, about 91% of the mean of the up and down currents that the operating points give at the lock level (36.0 and 53.7 uA). The fit now takes the pump from the product's own refd and fbd edges at the lock level, where the previous fit drove the detector buffers from sources at the mid-window level, and the bandwidth is lower by about a sixth for that reason.
+The bench printed 6.09, 6.31 and 7.74 CPU minutes at tt, ss and ff with the machine at a load of 2 to 6, against 5.70, 6.07 and 7.25 in the CI run at a load of about 8 and 6.66 for the previous bench at tt (build/runs/base_model_tt, load 6 to 8). The CPU time of one deck varied by up to 45% between runs on this machine (the window run at tt took 1.68 minutes in build/runs/fin1_model_tt and 2.43 in build/runs/fin_model_tt), so these figures show no cut beyond that spread. The cold starts took 21 s of wall time at tt against 35 s, because the model's curves are evaluated with plain floats and the bisect module in place of numpy scalars, with results equal to the last bit (a check of 3,000 random points and 300 clk625 periods on the parameter file of build/runs/base_model_tt). That saves about 0.25 CPU minutes at every corner, and the window run's one more read costs about 0.05. The two loaded-line runs take about 80% of the bench, at the 3 ps ceiling that keeps their reads within 0.2 ps of a 2 ps run, and a behavioural forwarded clock made them slower (failure note "Behavioural forwarded clock slowed the line run"). At ff every loaded-line run and the dcc run still abort at 3 ps and run again at 2 ps (failure note "Loaded-line runs abort at a 3 ps ceiling at ff"). The bench therefore does not reach its share of 5 minutes, at ff by about half.
 
-D falls by about 6 ps over the duty sweep, from 100.0 ps near lock to 93.8 ps at the sweep's late end at tt, although the input's duty moves ref's fall and not its rise. The cause is not studied, and only the reads within 6 ps of lock give D at the lock point.
+Each window edge reads 0.6 to 0.85 ps narrower as an offset of fbd than as an error at the taps, because fbd's offset from refd moves about 3% less than ph0's error over the sweep. The window is widest at ss (about 20 ps) and narrowest at ff (about 14.5 ps).
 
-The duty loop's time constant is 92.8 ns at tt. The high-time difference of ph4 and ph0 changes 1.86 times as fast with trim as ref's own high time (167 and 89.8 ps/V). The previous bench took twice ref's change from a copy of the receiver and pre and read 92.6 ns on this revision of the circuits (run build/m_base_tt). The rx bench reads about half of this time constant (see the pending item on the dcc's closed-loop bandwidth).
+D falls by about 5 ps over the late side of the duty sweep, from 100.0 ps near lock to 94.8 ps at +21.1 ps of error at tt (build/runs/fin3_model_tt), although the input's duty moves ref's fall and not its rise. The cause is not studied, and only the reads within 6 ps of lock give D at the lock point.
 
-The search chose bands 3, 1 and 5 at tt, ss and ff, one or two bands above the previous revision's 2, 0 and 3, and the window run was made in the band that the final fit chose. The band's reading lies 0.6 to 2.3 ps below the flop's zero. The lock bench prints its own band, and the two have not been compared here.
+The search chose bands 2, 0 and 4 at tt, ss and ff, the bands that the lock bench chose in the CI run of 44e6e0b, and the window run was made in that band at its lock point. The band's reading lies 1.6 to 3.9 ps below the flop's zero.
 
-The starts lock in bands 2 to 7 at tt, 0 to 7 at ss and 4 to 7 at ff. At every corner the start_preset starts released from the lowest levels leave the line longer than one period, the order samplers read a wrong order, and the sequencer restarts and locks after 0.91 us. The worst lock time, 1.72 us at every corner, belongs to the preset start released just above the lock point (0.335 V at tt, against 0.323 V), which restarts once (see the failure note on preset starts released on the wrong side).
+The starts lock in bands 1 to 7 at tt, 0 to 7 at ss and 3 to 7 at ff. At every corner the start_preset starts released from the lowest levels leave the line longer than one period, the order samplers read a wrong order, and the sequencer restarts and locks after 0.91 us (1.11 us at ss). The worst lock time, 1.721, 1.924 and 1.721 us, belongs to the preset start released just above the lock point (0.335 V at tt, against 0.318 V), which restarts once (see the failure note on preset starts released on the wrong side).
 
-The bench used 5.52, 5.85 and 7.71 CPU minutes at tt, ss and ff while other benches loaded the machine, against a share of 5 (an earlier run at tt with the same decks used 5.13). At tt the two loaded-line transients take 2.13 and 1.90 minutes, the dcc run 0.49, the operating points 0.38 and the cold starts about 0.6. At ss KLU finds no operating point for the line run, which is run again with Sparse at a cost of 0.2 minutes. At ff both loaded-line transients and the dcc run abort at a 3 ps ceiling within their first 0.2 ns and run again at 2 ps, which takes 7.7 minutes in all. The previous revision of the bench took 6.6 to 7.0 minutes a corner (runs build/final3_*) and 6.73 at tt on this revision of the circuits (run build/m_base_tt).
+Window edges against the order bench
+------------------------------------
+
+In the product the window flops are read while the detector is released, in ACQUIRE and LOCKED, so refd and fbd then carry the detector and the retimer and their switching as well as the detector cell. The model's window run has the same loads, releases the detector and is made in the sequencer's band, and only vctrl is held by a source. The order bench leaves the detector, the retimer and the pump out of its deck and chose band 3 at 0.3393 V at tt, one band slower than the sequencer's rule. In the CI run of 44e6e0b it read the edges at 15.50 / 15.71, 19.23 / 18.88 and 14.12 / 13.92 ps (early / late at tt, ss and ff).
+
+The causes were separated at tt by development runs of the previous revision of the window deck in band 3 at 0.3393 V, each with one change.
+
+.. list-table:: Window edges at tt (transistors)
+   :header-rows: 1
+   :widths: 40 18 18 12 12
+
+   * - Run
+     - Detector, retimer and pump
+     - Input pattern
+     - Early (ps)
+     - Late (ps)
+   * - build/runs/fin3_model_tt, band 2 at 0.3178 V
+     - released
+     - duty sweep
+     - 16.19
+     - 16.82
+   * - build/probe/win/band3
+     - released
+     - duty sweep
+     - 17.07
+     - 16.84
+   * - build/probe/win/nopump3
+     - left out
+     - duty sweep
+     - 15.70
+     - 16.78
+   * - build/probe/win/single3
+     - released
+     - single events
+     - 17.2
+     - 17.1
+   * - order bench, CI run of 44e6e0b
+     - left out
+     - single events
+     - 15.50
+     - 15.71
+
+The three development runs step 1.1 to 1.4 ps of offset near the edges, so each of their sweep edges is known within 0.7 ps. The single events were 14 cycles at -16 to -17.2 ps and +18 to +19.8 ps of input duty, each between cycles at 0 ps, and their edges are the offsets at which the flop's read crosses vdd/2. Over those events the reads rise from 0.26 to 0.38 V (early flop) and from 0.06 to 0.47 V (late flop), so a flop near its edge is not yet resolved half a period after its clock edge.
+
+In band 3 the detector, the retimer and the pump move the early edge out by 1.4 ps and the late edge by less than 0.5 ps, and single events read within 0.3 ps of the sweep. The band moves the edges as well. In band 2 the early flop changes between 15.73 and 16.65 ps and the late flop between 16.44 and 17.20 ps (build/runs/fin3_model_tt), against about 17.1 ps for both in band 3. The order bench therefore reads its window in a band that the sequencer does not choose and without the detector, and on the early side the two effects partly cancel. The edges that the sequencer's window flops see are those of the model's window run, so the model's reading is kept, with the finer sweep of failure note "Window edge moved by one sweep step". The cause of the detector's effect within the cells was not studied. The two benches can agree within 1 ps only once the order bench reads the window in the sequencer's band with refd and fbd loaded by the detector, the retimer and the pump.
 
 Cold start at tt
 ----------------

@@ -113,7 +113,7 @@ Ports
 Testbench
 ---------
 
-The ``pfdcp`` bench is a plain ngspice deck (``benches/pfdcp.sp``) whose post script (``benches/pfdcp_post.py``) reads the deck's log and wave files and prints the figures. It runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks come from pulse sources with 15 ps edges through 500 ohm into the product's detector buffers (``detbuf``), whose outputs drive the detector, the retimer and the product's detector cell (``detect``, with its tap inputs and band bits held low), with 1 fF of route on each. The retimer enables the detector as in the product, with ``rel`` and ``lead`` each driven through two inverters. The pump's reference comes from the product's rbias, whose input is the vctrl under test, so the pump current follows vctrl as it does in the loop. The deck sets rshunt to 1 Gohm, because the flops of the detector cell have nodes with no DC path (failure note "No operating point with the detector cell").
+The ``pfdcp`` bench is a plain ngspice deck (``benches/pfdcp.sp``) whose post script (``benches/pfdcp_post.py``) reads the deck's log and wave files and prints the figures. It runs the cells as transistors from their schematics, with the estimated wire load on every inner net. Both clocks are 5 GHz trapezoids with 15 ps edges from behavioural sources, through 500 ohm into the product's detector buffers (``detbuf``), whose outputs drive the detector, the retimer and the product's detector cell (``detect``, with its tap inputs and band bits held low), with 1 fF of route on each. The retimer enables the detector as in the product, with ``rel`` and ``lead`` each driven through two inverters. The pump's reference comes from the product's rbias, whose input is the vctrl under test, so the pump current follows vctrl as it does in the loop. The deck sets rshunt to 1 Gohm, because the flops of the detector cell have nodes with no DC path (failure note "No operating point with the detector cell").
 
 A second copy of the pump and rbias, with ``cfilt`` on its vctrl, has its switches and force inputs on static sources and serves the DC points. The control block runs:
 
@@ -123,6 +123,8 @@ A second copy of the pump and rbias, with ``cfilt`` on its vctrl, has its switch
 - 23 transients of 1.3 ns, one for each offset of ``fb`` against ``ref``: 0, ±5, ±20, ±50 and ±90 ps with vctrl held at vdd/2, and 0, ±5, ±50 and ±90 ps at 0.2 V and at vdd - 0.2 V. Each run starts from the operating point with the detector disabled and raises ``rel`` 10, 60, 110 or 160 ps after a ``ref`` edge (in turn from run to run), with ``lead`` set to the input that leads. The detector's first cycle falls at 0.7 ns, and the last two whole cycles are measured, with the current of the holding source integrated over each.
 
 Every transient starts from its own operating point, so the pump does not carry the state of the previous offset, and the release of every run with an offset of 20 ps or more is judged. The 2 ps step ceiling is needed for the zero-charge offset (failure note "Detector sweep at a 4 ps step ceiling").
+
+The clocks and ``rel`` are behavioural sources because a pulse source sets a breakpoint at each of its corners, eight a cycle here, and ngspice cuts the step to a tenth after each one. The transients then run at the 2 ps ceiling almost throughout (659 time points in a run of 1.3 ns, against 728 to 793 with pulse sources). A behavioural source's ``time`` holds the swept value during a DC sweep, so every behavioural source is multiplied by ``v(run)``, which the parameter ``running`` raises only after the DC section (failure note "Behavioural clocks broke the pfdcp deck's DC sweeps"). The circuit is still reloaded before each run, because an operating point sought from the previous run's end took twice the iterations (failure note "pfdcp runs without a reset").
 
 Figures
 -------
@@ -192,7 +194,7 @@ Figures
 Results
 -------
 
-The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics, with ``signoff sim`` (run folders build/pfd2_tt, build/pfd_ss and build/pfd_ff). The figure in parentheses is that of the earlier bench (``benches/pfdcp.py``) on the same netlists, which ran the sweeps as long transients with the offsets one after another, the forced levels as transients into ``cfilt`` and the releases in a transient of their own.
+The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 0.7 V and 25 C, ss at 0.665 V and 100 C, ff at 0.735 V and 0 C) on transistors from the schematics, with ``signoff sim`` (runs build/runs/fin2_pfdcp_tt, build/runs/fin2_pfdcp_ss and build/runs/fin2_pfdcp_ff). The figure in parentheses is that of the previous deck, with pulse sources and a reset before every offset run, on the same netlists in the CI run of 44e6e0b (run folders build/signoff/lulvane/spec/pfdcp/tt, ss and ff of that clone).
 
 .. list-table::
    :header-rows: 1
@@ -211,121 +213,121 @@ The figures below come from one run of the ``pfdcp`` deck at each corner (tt at 
      - 1 (1)
      - 1 (1)
    * - ``overlap_min_ps``
-     - 19.7 (19.6)
-     - 25.7 (25.6)
-     - 15.7 (15.5)
+     - 19.68 (19.68)
+     - 25.73 (25.72)
+     - 15.72 (15.71)
    * - ``overlap_max_ps``
-     - 25.3 (24.5)
-     - 34.1 (33.1)
-     - 19.6 (18.7)
+     - 25.35 (25.35)
+     - 34.11 (34.11)
+     - 19.61 (19.60)
    * - ``overlap_window_min_ps``
-     - 15.9 (15.8)
-     - 21.9 (21.8)
-     - 12.2 (11.9)
+     - 15.88 (15.88)
+     - 21.93 (21.93)
+     - 12.17 (12.17)
    * - ``overlap_window_max_ps``
-     - 27.4 (27.2)
-     - 36.8 (36.6)
-     - 21.4 (21.2)
+     - 27.37 (27.38)
+     - 36.81 (36.81)
+     - 21.41 (21.41)
    * - ``reset_loop_ps``
-     - 46.2 (46.1)
-     - 61.5 (61.4)
-     - 36.8 (36.8)
+     - 46.21 (46.21)
+     - 61.49 (61.50)
+     - 36.83 (36.84)
    * - ``zero_offset_low_ps``
-     - -0.40 (-0.51)
-     - -0.72 (-0.685)
-     - -0.00 (-0.181)
+     - -0.393 (-0.396)
+     - -0.658 (-0.695)
+     - 0.023 (0.009)
    * - ``zero_offset_mid_ps``
-     - 0.49 (0.406)
-     - -0.42 (-0.306)
-     - 0.36 (0.575)
+     - 0.469 (0.497)
+     - -0.379 (-0.404)
+     - 0.416 (0.377)
    * - ``zero_offset_high_ps``
-     - 0.22 (0.364)
-     - 0.39 (0.423)
-     - 0.59 (0.658)
+     - 0.214 (0.221)
+     - 0.386 (0.388)
+     - 0.532 (0.589)
    * - ``zero_offset_ps``
-     - 0.49 (-0.51)
-     - -0.72 (-0.685)
-     - 0.59 (0.658)
+     - 0.469 (0.497)
+     - -0.658 (-0.695)
+     - 0.532 (0.589)
    * - ``cp_mismatch_pct``
-     - 0.68 (0.691)
-     - 1.49 (1.5)
-     - 0.68 (0.683)
+     - 0.682 (0.682)
+     - 1.49 (1.49)
+     - 0.676 (0.676)
    * - ``cp_low_ua``
-     - 18.8 (18.8)
-     - 16.7 (16.7)
-     - 24.4 (24.4)
+     - 18.75 (18.75)
+     - 16.69 (16.69)
+     - 24.40 (24.40)
    * - ``cp_mid_ua``
-     - 41.8 (41.9)
-     - 32.8 (32.8)
-     - 59.8 (59.8)
+     - 41.85 (41.85)
+     - 32.76 (32.76)
+     - 59.79 (59.79)
    * - ``cp_high_ua``
-     - 78.0 (78.0)
-     - 54.5 (54.5)
-     - 114.9 (114.9)
+     - 77.96 (77.96)
+     - 54.51 (54.51)
+     - 114.87 (114.87)
    * - ``cp_up_ua``
-     - 45.0 (45.4)
-     - 36.8 (36.7)
-     - 63.6 (63.8)
+     - 45.11 (44.98)
+     - 36.77 (36.87)
+     - 63.87 (63.68)
    * - ``cp_dn_ua``
-     - 46.7 (45.8)
-     - 37.9 (36.7)
-     - 65.7 (63.0)
+     - 47.09 (46.65)
+     - 37.97 (37.93)
+     - 64.51 (65.67)
    * - ``cp_slope_mismatch_pct``
-     - 13.1 (14.3)
-     - 10.7 (11.3)
-     - 12.7 (12.8)
+     - 12.99 (12.91)
+     - 10.86 (10.50)
+     - 12.15 (12.44)
    * - ``tail_headroom_mv``
-     - 16.6 (16.6)
-     - 36.4 (36.4)
-     - 12.2 (12.2)
+     - 16.62 (16.62)
+     - 36.41 (36.41)
+     - 12.24 (12.24)
    * - ``source_headroom_mv``
-     - 25.3 (23.8)
-     - -6.1 (-8.66)
-     - 33.2 (31.8)
+     - 25.26 (25.26)
+     - -6.13 (-6.13)
+     - 33.17 (33.17)
    * - ``leak_offset_ps``
-     - 0.0156 (0.0099)
-     - 0.0983 (0.125)
-     - 0.0143 (0.00484)
+     - 0.016 (0.016)
+     - 0.098 (0.098)
+     - 0.014 (0.014)
    * - ``cf_min_ff``
-     - 90.4 (90.4)
-     - 77.5 (77.5)
-     - 111.9 (111.9)
+     - 90.38 (90.38)
+     - 77.48 (77.48)
+     - 111.93 (111.93)
    * - ``cf_mid_ff``
-     - 104.0 (104.0)
-     - 85.9 (85.9)
-     - 133.7 (133.7)
+     - 103.96 (103.96)
+     - 85.93 (85.93)
+     - 133.72 (133.72)
    * - ``cf_max_ff``
-     - 104.0 (104.0)
-     - 85.9 (85.9)
-     - 133.7 (133.7)
+     - 103.96 (103.96)
+     - 85.93 (85.93)
+     - 133.72 (133.72)
    * - ``force_top_v``
-     - 0.500 (0.5)
+     - 0.500 (0.500)
      - 0.472 (0.472)
      - 0.526 (0.526)
    * - ``force_error_mv``
-     - -0.4 (-0.317)
-     - 7.1 (7.17)
-     - -9.2 (-9.22)
+     - -0.399 (-0.399)
+     - 7.09 (7.09)
+     - -9.22 (-9.22)
    * - ``force_mid_v``
      - 0.355 (0.355)
      - 0.337 (0.337)
      - 0.373 (0.373)
    * - ``force_mid_error_mv``
-     - 4.8 (4.79)
-     - 4.3 (4.31)
-     - 5.6 (5.64)
+     - 4.82 (4.82)
+     - 4.29 (4.29)
+     - 5.63 (5.63)
    * - ``retime_ok``
      - 1 (1)
      - 1 (1)
      - 1 (1)
    * - ``cpu_min``
-     - 4.8
-     - 4.8
-     - 4.9
+     - 3.43 (3.03)
+     - 3.28 (3.42)
+     - 2.90 (3.52)
 
-Every row holds at the three corners with the deck. Against the earlier bench, the zero-charge offsets agree within 0.25 ps, the overlaps within 1.1 ps (the deck's largest overlap is about 1 ps higher at every corner, and 34.1 ps at ss leaves 0.9 ps to the 35 ps limit), the reset loop within 0.1 ps, the DC mismatch within 0.02 points, the forced levels within 0.1 mV and the tail headroom within 0.05 mV. The leakage offset differs by up to 0.03 ps, because the deck's DC points carry the 1 Gohm shunts (failure note "Pump operating points without the shunts"). The zero-charge offset stays within 0.75 ps over the window at every corner, and its worst point is -0.72 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route.
+Every row holds at the three corners. Against the previous deck the zero-charge offsets agree within 0.06 ps, the overlaps and the reset loop within 0.01 ps, and every DC figure is unchanged. The currents from the charge slopes move by up to 1.8% (``cp_dn_ua`` at ff) and their difference by up to 0.4 points, because each slope is taken from two reads 40 ps of offset apart. The zero-charge offset stays within 0.7 ps over the window at every corner, and its worst point is -0.66 ps at 0.2 V at ss. The capacitance on vctrl includes the pump's and rbias's inputs and the route.
 
-The deck took 4.8, 4.8 and 4.9 CPU minutes at tt, ss and ff with the machine at a load of 8 to 9, against 11.7 to 13 minutes for the earlier bench on a similar load. About a tenth of it is the DC section and the rest the 23 transients. On the current revision the deck took 4.53, 4.22 and 4.33 CPU minutes at tt, ss and ff at a load of 7 to 9 (runs build/h_rxpf/old_pfdcp_tt, old_pfdcp_ss and old_pfdcp_ff), against a share of 3, and gave the figures of the table within 0.03 ps and 0.1 mV. KLU and shorter offset runs were tried and not kept (failure notes "KLU did not shorten the pfdcp deck" and "Shorter offset runs moved the detector figures"). The transients evaluate the detector cell's order samplers and window holds and the static pump at every step, although none of them moves, so the deck can reach its share only with a smaller circuit in its transients.
+The 23 transients hold 15157 time points in all at every corner against 18008 with pulse sources. A run of 1.3 ns took about 2300 Newton iterations against about 2650 (three offsets at tt, development runs in build/probe/pfd). The deck printed 3.43, 3.28 and 2.90 CPU minutes at tt, ss and ff with the machine at a load of 5 to 6, against 3.03, 3.43 and 3.52 in the CI run at a load of about 8. The CPU time of one deck varied by about a fifth between runs on this machine, and the previous deck took 3.68 minutes at tt on a similar load ten minutes earlier (build/probe/pair/old), so the deck saves about 7%. The transients evaluate the detector cell's order samplers and window holds and the static pump at every step, although none of them moves, so the deck can reach its share at every corner only with a smaller circuit in its transients. KLU and shorter offset runs were tried before and not kept (failure notes "KLU did not shorten the pfdcp deck" and "Shorter offset runs moved the detector figures").
 
 Limitations
 -----------

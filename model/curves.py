@@ -1,5 +1,6 @@
 """Smooth curves through the fitted tables: line delay D(vctrl) and pump charge Q(error, vctrl)."""
 
+import bisect
 import math
 
 import numpy as np
@@ -41,6 +42,8 @@ class Curve:
         if len(self.x) < 2 or np.any(np.diff(self.x) <= 0):
             raise ValueError("a curve needs two or more points in rising x")
         self.slopes = hermite_slopes(self.x, self.y)
+        # plain floats, because the cold starts evaluate the curves a million times with scalars
+        self.points = (self.x.tolist(), self.y.tolist(), self.slopes.tolist())
 
     def __call__(self, x):
         return self._evaluate(x)[0]
@@ -49,14 +52,15 @@ class Curve:
         return self._evaluate(x)[1]
 
     def _evaluate(self, x):
-        if x <= self.x[0]:
-            return self.y[0] + self.slopes[0] * (x - self.x[0]), self.slopes[0]
-        if x >= self.x[-1]:
-            return self.y[-1] + self.slopes[-1] * (x - self.x[-1]), self.slopes[-1]
-        k = int(np.searchsorted(self.x, x)) - 1
-        h = self.x[k + 1] - self.x[k]
-        t = (x - self.x[k]) / h
-        y0, y1, d0, d1 = self.y[k], self.y[k + 1], self.slopes[k] * h, self.slopes[k + 1] * h
+        xs, ys, slopes = self.points
+        if x <= xs[0]:
+            return ys[0] + slopes[0] * (x - xs[0]), slopes[0]
+        if x >= xs[-1]:
+            return ys[-1] + slopes[-1] * (x - xs[-1]), slopes[-1]
+        k = bisect.bisect_left(xs, x) - 1
+        h = xs[k + 1] - xs[k]
+        t = (x - xs[k]) / h
+        y0, y1, d0, d1 = ys[k], ys[k + 1], slopes[k] * h, slopes[k + 1] * h
         value = ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * d0
                  + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * d1)
         slope = ((6 * t**2 - 6 * t) * y0 + (3 * t**2 - 4 * t + 1) * d0
@@ -99,6 +103,17 @@ class LineDelay:
         return (low + high) / 2
 
 
+def between(x, y, value):
+    """Linear interpolation inside x, as numpy's interp does it, for a scalar."""
+    k = bisect.bisect_right(x, value) - 1
+    if k < 0:
+        return float(y[0])
+    if k >= len(x) - 1:
+        return float(y[-1])
+    slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    return float(slope * (value - x[k]) + y[k])
+
+
 class PumpCharge:
     """Net charge into vctrl over one cycle, linear in the error between points and across levels."""
 
@@ -106,20 +121,28 @@ class PumpCharge:
         self.levels = np.asarray(levels, dtype=float)
         self.errors = np.asarray(errors, dtype=float)
         self.charges = np.asarray(charges, dtype=float)
+        self.lists = (self.levels.tolist(), self.errors.tolist(), self.charges.tolist())
 
     def _row(self, row, error):
-        e, q = self.errors, row
+        e, q = self.lists[1], row
         if error <= e[0]:
             return q[0] + (q[1] - q[0]) / (e[1] - e[0]) * (error - e[0])
         if error >= e[-1]:
             return q[-1] + (q[-1] - q[-2]) / (e[-1] - e[-2]) * (error - e[-1])
-        return float(np.interp(error, e, q))
+        return between(e, q, error)
 
     def __call__(self, error, vctrl):
-        values = [self._row(row, error) for row in self.charges]
-        if len(values) == 1:
-            return values[0]
-        return float(np.interp(vctrl, self.levels, values))
+        levels, _, rows = self.lists
+        if len(rows) == 1:
+            return self._row(rows[0], error)
+
+        # only the two rows around vctrl, held at the end rows outside the levels
+        if vctrl <= levels[0]:
+            return self._row(rows[0], error)
+        if vctrl >= levels[-1]:
+            return self._row(rows[-1], error)
+        k = bisect.bisect_right(levels, vctrl) - 1
+        return between(levels[k:k + 2], [self._row(rows[k], error), self._row(rows[k + 1], error)], vctrl)
 
     def slope(self, vctrl, span_s=20e-12):
         """Least-squares slope dQ/de (A) over |e| <= span_s at vctrl, the pump current I_cp."""

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.fit import bandwidth, line_table, loop_gain, magnitude, pump_table, search_band, searched_band
-from model.curves import LineDelay
+from model.curves import LineDelay, PumpCharge, between
 from model.loop import Controls, Loop, order_word
 from model.params import CornerParams
 from tests.model_synthetic import CF, ICP, KDL, PERIOD, synthetic
@@ -249,6 +249,21 @@ def test_preset_is_loaded_where_start_holds_it():
     assert loop.preset == 0.25
     loop.reference_cycle(Controls(force_top=0, force_mid=0, rel=0, band=1))
     assert loop.preset is None and loop.vctrl == 0.25
+
+
+@pytest.mark.parametrize("x", [[0.2, 0.35, 0.5], [-3e-11, 0.0, 1e-11, 4e-11]])
+def test_between_matches_numpy_inside_and_beyond_the_points(x):
+    y = [3.0, -1.0, 2.5, 7.0][:len(x)]
+    for value in np.linspace(x[0] - 0.1 * (x[-1] - x[0]), x[-1] + 0.1 * (x[-1] - x[0]), 41):
+        assert between(x, y, float(value)) == pytest.approx(float(np.interp(value, x, y)), abs=1e-15)
+
+
+def test_pump_charge_between_levels_and_held_at_the_end_rows():
+    errors = [-20e-12, 0.0, 20e-12]
+    pump = PumpCharge([0.2, 0.5], errors, [[-1e-15, 0.0, 1e-15], [-3e-15, 0.0, 5e-15]])
+    assert pump(10e-12, 0.35) == pytest.approx((0.5e-15 + 2.5e-15) / 2)
+    assert pump(10e-12, 0.1) == pytest.approx(0.5e-15) and pump(10e-12, 0.6) == pytest.approx(2.5e-15)
+    assert pump(40e-12, 0.5) == pytest.approx(10e-15) and pump(-40e-12, 0.5) == pytest.approx(-6e-15)
 
 
 def test_line_rows_with_a_band_missing_fail():

@@ -449,6 +449,32 @@ def test_a_run_that_aborts_is_run_again_and_the_last_failure_raised(tmp_path):
         blocks.run_until_done(tmp_path, "deck", [("", bad), ("_twice", bad)])
 
 
+def test_clock_source_follows_its_corners_in_ngspice(tmp_path):
+    points = blocks.forwarded_clock([90e-12, 110e-12], PERIOD)
+    measures = ["meas tran rise when v(a)=0.375 rise=1", "meas tran fall when v(a)=0.375 fall=2",
+                "meas tran late when v(a)=0.375 rise=2"]
+    deck = "\n".join(["* clock source", blocks.clock_source("clock", "a", points), "r1 a 0 1k", ".control",
+                      "tran 1p 600p 0 3p", *measures, "echo times $&rise $&fall $&late", ".endc", ".end"])
+    log = blocks.run(tmp_path, "clock", deck + "\n")
+    rise, fall, late = (float(value) for value in log.split("times")[-1].split()[:3])
+    first = blocks.first_rise(PERIOD)
+    assert rise == pytest.approx(first, abs=0.05e-12)
+    assert fall == pytest.approx(first + 90e-12, abs=0.05e-12)
+    assert late == pytest.approx(first + PERIOD, abs=0.05e-12)
+
+
+def test_driven_clock_ascends_when_its_last_fall_passes_the_stop():
+    points = blocks.clock_pwl([100e-12, 300e-12], [150e-12, 150e-12], VDD, 450e-12)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[-1] == pytest.approx((300e-12 + 150e-12 + blocks.EDGE / 2, 0.0))
+
+
+def test_clock_source_has_no_breakpoints():
+    text = blocks.clock_source("inp", "inpsource", [(0.0, 0.3), (20e-12, 0.3), (40e-12, 0.5)])
+    assert text == "binp inpsource 0 v = pwl(time, 0.000p, 0.30000, 20.000p, 0.30000, 40.000p, 0.50000)"
+
+
 # decks on the product's cells
 
 def deck_instances(text):
@@ -467,6 +493,9 @@ def test_line_deck_keeps_the_pump_only_when_released():
         assert "xdiv" not in deck_instances(text) and "xfilter" not in deck_instances(text)
     assert "vlead_q lead_qsource 0 0" in held and f"vlead_q lead_qsource 0 {VDD}" in released
     assert "vrel relsource 0 pwl(0.000p 0.00000)" in held
+    for text in (held, released):
+        assert "vinp inpsource 0 pwl(0.000p 0.37500 20.000p 0.37500" in text
+        assert "rinp inpsource inp {50*res_scale}" in text and "cwireinp inp 0 {0.15f*wire_scale}" in text
     assert "500.000p 0.00000 510.000p 0.70000" in released
 
 
