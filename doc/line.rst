@@ -101,7 +101,7 @@ vbn follows vctrl through two poles (vbp, then vbn through N3), so it is the slo
      - 311, 465
      - 782, 1139
 
-At the lock points the bias pole lies 4.1 to 6.5 times above the loop bandwidth (91, 57 and 106 MHz at tt, ss and ff), inside ten times it, so the model carries it as a first-order lag that the model bench measures by the same kind of .ac at each corner. A transient of the loaded line at the tt lock point with a 2 mV step of vctrl confirms the figure: the line delay made 31, 60, 78 and 89% of its final change of 0.64 ps in the four periods after the step, close to a single pole at 430 MHz (transistors, build/dev/fin16_tt and fin16s_tt). The earlier bias made 51, 84 and 96% (build/dev/base_tt and step_tt).
+At the lock points the bias pole lies 4.1 to 6.5 times above the loop bandwidth (91, 57 and 106 MHz at tt, ss and ff), inside ten times it, so the model carries it as a first-order lag that the model bench measures by the same kind of .ac at each corner (432 MHz at tt, run build/bias_model_tt2). A transient of the loaded line at the tt lock point with a 2 mV step of vctrl confirms the figure: the line delay made 31, 60, 78 and 89% of its final change of 0.64 ps in the four periods after the step, close to a single pole at 430 MHz (transistors, build/dev/fin16_tt and fin16s_tt). The earlier bias made 51, 84 and 96% (build/dev/base_tt and step_tt).
 
 The ripple at the lock point of the line bench, before and after, is given below as the peak-to-peak value over the last period and the amplitudes of its 5 GHz and 10 GHz components, from a Fourier sum over the last two whole periods (transistors, line bench runs of the CI run of commit 44e6e0b and build/bias_line_tt, bias_line_ss and bias_line_ff).
 
@@ -132,9 +132,9 @@ The ripple at the lock point of the line bench, before and after, is given below
 
 The largest component on vbn is at 40 GHz, the rate of the eight evenly spaced stage edges, which every stage sees alike. In development runs at the tt lock point an ideal 1 pF on each net took the tap grid error from 1.55 to 1.33 ps and the present bias to 1.46 ps (build/dev/base_tt, ideal_tt and s2_250_tt), so the ripple that remains costs about 0.15 ps, and the rest comes from the stages' unequal rise and fall.
 
-Note that a read of the line bench after a large vctrl step now settles over more periods. After vctrl falls from the top to the bottom of the window at tt, band 7's three reads moved by 16.4 and 8.2 ps against 5.0 and 1.2 ps before, and the deck's extrapolation gave 224.9 ps where a read from a fresh operating point settles at 224.5 ps (build/dev/b7_new). The first read of the vctrl search at ff was left 0.4 ps short, so kdl_search_ns_per_v read 0.443 ns/V where two reads from fresh operating points give 0.366 ns/V (build/dev/kdl_ff_*). Settled delays rose by about 1% at both ends of the range (band 7 at 0.2 V from 222.6 to 224.5 ps at tt, both from fresh operating points), although no DC level changed. The cause was not isolated. The likely one is that the kicks had raised the starving devices' average current.
+Note that a read of the line bench after a large vctrl step now settles over more periods. After vctrl falls from the top to the bottom of the window at tt, band 7's three reads moved by 16.4 and 8.2 ps against 5.0 and 1.2 ps before, and the deck's extrapolation gave 224.9 ps where a read from a fresh operating point settles at 224.5 ps (build/dev/b7_new). At ff kdl_search_ns_per_v read 0.443 ns/V (0.339 before) from two reads only 1.4 mV apart, where reads from fresh operating points 10 mV apart give 0.366 ns/V (build/dev/kdl_ff_*). The model bench's fit moved too, probably because its reads four periods after a vctrl step are cut short in the same way. At tt it read K_DL as 0.317 ns/V and the bandwidth as 84.8 MHz, against 0.375 ns/V and 91.3 MHz before, while the lock bench's own reads give 0.404 ns/V (0.398 before). Settled delays rose by about 1% at both ends of the range (band 7 at 0.2 V from 222.6 to 224.5 ps at tt, both from fresh operating points), although no DC level changed. The cause was not isolated. The likely one is that the kicks had raised the starving devices' average current.
 
-With this bias the line bench meets every row at tt, ss and ff (runs build/bias_line_tt, bias_line_ss and bias_line_ff). Band 0 at the ss window top reads 75.75 ps against 80 ps (75.45 ps before), and the tap grid error reads 1.33, 2.54 and 1.06 ps at tt, ss and ff (1.51, 2.67 and 0.98 ps before). A lock run at tt locked with a static error of 1.34 ps, 0.083 ps of deterministic jitter, 1.08 mW and a tap error of 0.34 ps, against 1.34 ps, 0.103 ps, 1.05 mW and 0.42 ps before (lock bench, transistors, run build/bias_lock_tt).
+With this bias the line bench meets every row at tt, ss and ff (runs build/bias_line_tt, bias_line_ss and bias_line_ff). Band 0 at the ss window top reads 75.75 ps against 80 ps (75.45 ps before), and the tap grid error reads 1.33, 2.54 and 1.06 ps at tt, ss and ff (1.51, 2.67 and 0.98 ps before). A lock run at tt locked with a static error of 1.34 ps, 0.083 ps of deterministic jitter, 1.08 mW and a tap error of 0.34 ps, against 1.34 ps, 0.103 ps, 1.05 mW and 0.42 ps before (lock bench, transistors, run build/bias_lock_tt). The interpolator bench at tt read an INL of 0.60 LSB and steps of 0.43 to 1.30 LSB, against 0.64 LSB and 0.43 to 1.31 LSB before (run build/bias_interp_tt).
 
 Ports
 -----
