@@ -134,7 +134,7 @@ The largest component on vbn is at 40 GHz, the rate of the eight evenly spaced s
 
 Note that a read of the line bench after a large vctrl step now settles over more periods. After vctrl falls from the top to the bottom of the window at tt, band 7's three reads moved by 16.4 and 8.2 ps against 5.0 and 1.2 ps before, and the deck's extrapolation gave 224.9 ps where a read from a fresh operating point settles at 224.5 ps (build/dev/b7_new). At ff kdl_search_ns_per_v read 0.443 ns/V (0.339 before) from two reads only 1.4 mV apart, where reads from fresh operating points 10 mV apart give 0.366 ns/V (build/dev/kdl_ff_*). The model bench's fit moved too, probably because its reads four periods after a vctrl step are cut short in the same way. At tt it read K_DL as 0.317 ns/V and the bandwidth as 84.8 MHz, against 0.375 ns/V and 91.3 MHz before, while the lock bench's own reads give 0.404 ns/V (0.398 before). Settled delays rose by about 1% at both ends of the range (band 7 at 0.2 V from 222.6 to 224.5 ps at tt, both from fresh operating points), although no DC level changed. The cause was not isolated. The likely one is that the kicks had raised the starving devices' average current.
 
-With this bias the line bench meets every row at tt, ss and ff (runs build/bias_line_tt, bias_line_ss and bias_line_ff). Band 0 at the ss window top reads 75.75 ps against 80 ps (75.45 ps before), and the tap grid error reads 1.33, 2.54 and 1.06 ps at tt, ss and ff (1.51, 2.67 and 0.98 ps before). A lock run at tt locked with a static error of 1.34 ps, 0.083 ps of deterministic jitter, 1.08 mW and a tap error of 0.34 ps, against 1.34 ps, 0.103 ps, 1.05 mW and 0.42 ps before (lock bench, transistors, run build/bias_lock_tt). The interpolator bench at tt read an INL of 0.60 LSB and steps of 0.43 to 1.30 LSB, against 0.64 LSB and 0.43 to 1.31 LSB before (run build/bias_interp_tt).
+With this bias the line bench meets every row at tt, ss and ff (runs build/bias_line_tt, bias_line_ss and bias_line_ff). Band 0 at the ss window top reads 75.75 ps against 80 ps (75.45 ps before), and the tap grid error reads 1.33, 2.54 and 1.06 ps at tt, ss and ff (1.51, 2.67 and 0.98 ps before). A lock run at tt locked with a static error of 1.34 ps, 0.083 ps of deterministic jitter, 1.08 mW and a tap error of 0.34 ps, against 1.34 ps, 0.103 ps, 1.05 mW and 0.42 ps before (lock bench, transistors, run build/bias_lock_tt). At ff it locked with 0.97 ps, 0.186 ps and a tap error of 0.19 ps, against 0.87 ps, 0.166 ps and 0.27 ps before (run build/bias_lock_ff). The interpolator bench at tt read an INL of 0.60 LSB and steps of 0.43 to 1.30 LSB, against 0.64 LSB and 0.43 to 1.31 LSB before (run build/bias_interp_tt).
 
 Ports
 -----
