@@ -132,7 +132,7 @@ make test          # unit tests, then signoff run signoff/lulvane.toml
 | `xschem/` | leaf cells as xschem schematics and the ASAP7 device symbols |
 | `circuits/` | hand-written SPICE above the leaves: `clkin`, `dline`, `front`, `detect`, `dll_core`, `lulvane` |
 | `rtl/` | control logic in SystemVerilog |
-| `benches/` | ngspice decks with their post scripts, and the command benches that search or solve between runs (lock, model, rx) |
+| `benches/` | ngspice decks with their post scripts, and the command benches that search or solve between runs (lock, model) |
 | `scripts/` | netlisting and plots |
 | `tests/` | unit tests, RTL testbenches, test cases |
 | `doc/` | block notes, design review, failure notes, plots |
