@@ -56,85 +56,7 @@ Band 0 (all bits low) is the fastest. A MOS capacitor was chosen over an ideal o
 Bias
 ----
 
-N1 (vctrl on its gate, 3.335 kohm in its source) sinks the reference current from the diode N2, which sets vbp. A 36.65 kohm resistor from vbp to vss adds a floor current, so the slowest band still switches at the bottom of the window. N3 copies the reference into the diode N4, which sets vbn. N2 has 12 fins and N4 has 8, so a 60-fin starving device carries five times the reference on the PMOS side and 7.5 times on the NMOS side, and the NMOS starvers run at 1.5 times the PMOS current (failure note "Stage rise and fall unequal"). N5 (5 fins) copies 5/12 of the reference into the pump reference, the diode-connected N6 (nmos_rvt, 4 fins, L = 42 nm) whose gate and drain are vbcp. The stages off the line (pre, the dummy stage and the window delays) take a second copy of rbias in ``clkin``, so the line's vbn and vbp carry the four line stages alone.
-
-Every stage edge kicks vbn and vbp through the starving devices' gate-drain capacitance, and a stage that always switches at the same point of that ripple gets a delay of its own. Two measures hold the ripple under 1 mV peak to peak. Both legs carry twice the current of the earlier bias in twice the fins, which halves the output resistance and keeps every DC level, and each net carries a MOS capacitor of 250 fins at L = 168 nm (nmos_slvt from vbn to vss, pmos_slvt from vbp to vdd), about 75 fF at the lock point. vbp is decoupled to vdd because the PMOS starvers' gate drive is taken from vdd. rbias draws 61 uA at the tt lock point (36 uA before), slightly above the 60 uA budget of the architecture notes (Blocks and ports). Like the band capacitors, the MOS capacitors leave ngspice a singular internal node, and the operating point is found by gmin or source stepping.
-
-vbn follows vctrl through two poles (vbp, then vbn through N3), so it is the slower of the two nets. The table gives the output resistance and the whole capacitance of each net from an .ac analysis of rbias with the four line stages held static, and the -3 dB frequency of each net against vctrl (transistors, run build/dev/ac, files pole_new_* and pole_old_*).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, vctrl
-     - R vbn, vbp (kohm)
-     - C vbn, vbp (fF)
-     - -3 dB vbn, vbp (MHz)
-     - Before: -3 dB vbn, vbp (MHz)
-   * - tt, 0.344 V
-     - 2.42, 2.51
-     - 95, 101
-     - 423, 626
-     - 946, 1374
-   * - ss, 0.325 V
-     - 3.45, 3.76
-     - 73, 79
-     - 372, 533
-     - 777, 1093
-   * - ff, 0.343 V
-     - 1.81, 1.82
-     - 127, 134
-     - 432, 652
-     - 1046, 1545
-   * - tt, 0.2 V
-     - 3.80, 3.91
-     - 86, 92
-     - 299, 441
-     - 690, 993
-   * - ss, 0.2 V
-     - 5.06, 5.41
-     - 67, 74
-     - 278, 400
-     - 592, 832
-   * - ff, 0.2 V
-     - 2.80, 2.84
-     - 113, 121
-     - 311, 465
-     - 782, 1139
-
-At the lock points the bias pole lies 4.1 to 6.5 times above the loop bandwidth (91, 57 and 106 MHz at tt, ss and ff), inside ten times it, so the model carries it as a first-order lag that the model bench measures by the same kind of .ac at each corner (432 MHz at tt, run build/bias_model_tt2). A transient of the loaded line at the tt lock point with a 2 mV step of vctrl confirms the figure: the line delay made 31, 60, 78 and 89% of its final change of 0.64 ps in the four periods after the step, close to a single pole at 430 MHz (transistors, build/dev/fin16_tt and fin16s_tt). The earlier bias made 51, 84 and 96% (build/dev/base_tt and step_tt).
-
-The ripple at the lock point of the line bench, before and after, is given below as the peak-to-peak value over the last period and the amplitudes of its 5 GHz and 10 GHz components, from a Fourier sum over the last two whole periods (transistors, line bench runs of the CI run of commit 44e6e0b and build/bias_line_tt, bias_line_ss and bias_line_ff).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net, corner
-     - Before: pp, 5 GHz, 10 GHz (mV)
-     - After: pp, 5 GHz, 10 GHz (mV)
-   * - vbn, tt
-     - 3.04, 0.33, 0.18
-     - 0.71, 0.067, 0.007
-   * - vbn, ss
-     - 2.79, 0.38, 0.29
-     - 0.68, 0.088, 0.046
-   * - vbn, ff
-     - 3.44, 0.32, 0.053
-     - 0.78, 0.071, 0.029
-   * - vbp, tt
-     - 2.56, 0.45, 0.18
-     - 0.56, 0.12, 0.026
-   * - vbp, ss
-     - 3.46, 0.56, 0.32
-     - 0.86, 0.15, 0.073
-   * - vbp, ff
-     - 1.61, 0.40, 0.038
-     - 0.36, 0.10, 0.035
-
-The largest component on vbn is at 40 GHz, the rate of the eight evenly spaced stage edges, which every stage sees alike. In development runs at the tt lock point an ideal 1 pF on each net took the tap grid error from 1.55 to 1.33 ps and the present bias to 1.46 ps (build/dev/base_tt, ideal_tt and s2_250_tt), so the ripple that remains costs about 0.15 ps, and the rest comes from the stages' unequal rise and fall.
-
-Note that a read of the line bench after a large vctrl step now settles over more periods. After vctrl falls from the top to the bottom of the window at tt, band 7's three reads moved by 16.4 and 8.2 ps against 5.0 and 1.2 ps before, and the deck's extrapolation gave 224.9 ps where a read from a fresh operating point settles at 224.5 ps (build/dev/b7_new). At ff kdl_search_ns_per_v read 0.443 ns/V (0.339 before) from two reads only 1.4 mV apart, where reads from fresh operating points 10 mV apart give 0.366 ns/V (build/dev/kdl_ff_*). The model bench's fit moved too, probably because its reads four periods after a vctrl step are cut short in the same way. At tt it read K_DL as 0.317 ns/V and the bandwidth as 84.8 MHz, against 0.375 ns/V and 91.3 MHz before, while the lock bench's own reads give 0.404 ns/V (0.398 before). Settled delays rose by about 1% at both ends of the range (band 7 at 0.2 V from 222.6 to 224.5 ps at tt, both from fresh operating points), although no DC level changed. The cause was not isolated. The likely one is that the kicks had raised the starving devices' average current.
-
-With this bias the line bench meets every row at tt, ss and ff (runs build/bias_line_tt, bias_line_ss and bias_line_ff). Band 0 at the ss window top reads 75.75 ps against 80 ps (75.45 ps before), and the tap grid error reads 1.33, 2.54 and 1.06 ps at tt, ss and ff (1.51, 2.67 and 0.98 ps before). A lock run at tt locked with a static error of 1.34 ps, 0.083 ps of deterministic jitter, 1.08 mW and a tap error of 0.34 ps, against 1.34 ps, 0.103 ps, 1.05 mW and 0.42 ps before (lock bench, transistors, run build/bias_lock_tt). At ff it locked with 0.97 ps, 0.186 ps and a tap error of 0.19 ps, against 0.87 ps, 0.166 ps and 0.27 ps before (run build/bias_lock_ff). The interpolator bench at tt read an INL of 0.60 LSB and steps of 0.43 to 1.30 LSB, against 0.64 LSB and 0.43 to 1.31 LSB before (run build/bias_interp_tt).
+N1 (vctrl on its gate, 6.67 kohm in its source) sinks the reference current from the diode N2, which sets vbp. A 73.3 kohm resistor from vbp to vss adds a floor current, so the slowest band still switches at the bottom of the window. N3 copies half the current into the diode N4, which sets vbn. N2 and N4 are 1/10 and 1/20 of a 60-fin starving device, so the PMOS and NMOS starving currents match at ten times N2's current. N5 copies the current into the pump reference, the diode-connected N6 (nmos_rvt, 4 fins, L = 42 nm) whose gate and drain are vbcp.
 
 Ports
 -----
@@ -153,7 +75,7 @@ Ports
      - 6 transistors, 3 resistors
    * - rbias
      - vctrl vbn vbp vbcp vdd vss
-     - 8 transistors, 2 resistors
+     - 6 transistors, 2 resistors
    * - dline
      - ckp ckn vbn vbp band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
      - 5 dstage, 10 bandload, route capacitors

@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {60 fins: five rbias diodes, band 0 under 80 ps at the ss window top} 70 -10 0 0 0.15 0.15 {}
+T {60 fins: ten rbias diodes, band 0 under 80 ps at the ss window top} 70 -10 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 400 0 0 0 {name=N2 model=nmos_lvt l=42n nfin=60}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=sn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {60 fins: 7.5 times the vbn diode, which carries the whole reference, so 1.5 times N1's current} 470 -10 0 0 0.15 0.15 {}
+T {60 fins: twenty times the vbn diode, which carries half the reference, so it matches N1} 470 -10 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 800 0 0 0 {name=N3 model=pmos_lvt l=21n nfin=10}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=inn}

@@ -10,38 +10,38 @@ C {opin.sym} -300 -140 0 0 {name=p3 lab=vbp}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=vbcp}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vss}
-C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=12}
+C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=6}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=source}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {12 fins: control input} 70 -10 0 0 0.15 0.15 {}
-C {res.sym} 400 0 0 0 {name=R1 value="\{3.335k*res_scale\}"}
+T {6 fins: control input} 70 -10 0 0 0.15 0.15 {}
+C {res.sym} 400 0 0 0 {name=R1 value="\{6.67k*res_scale\}"}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=source}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vss}
 T {degeneration: K_DL 0.24 to 0.40 ns/V at the lock point} 440 -10 0 0 0.15 0.15 {}
-C {res.sym} 800 0 0 0 {name=R2 value="\{36.65k*res_scale\}"}
+C {res.sym} 800 0 0 0 {name=R2 value="\{73.3k*res_scale\}"}
 C {lab_pin.sym} 800 -30 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 800 30 0 1 {name=l8 lab=vss}
 T {floor current: slowest band under 2T} 840 -10 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1200 0 0 0 {name=N2 model=pmos_lvt l=42n nfin=12}
+C {asap7/pfet.sym} 1200 0 0 0 {name=N2 model=pmos_lvt l=42n nfin=6}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {12 fins: 1/5 of a starver, at twice the current of a 6-fin diode to halve the output resistance} 1270 -10 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 200 0 0 {name=N3 model=pmos_lvt l=42n nfin=12}
+T {6 fins: 1/10 of a starver} 1270 -10 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 200 0 0 {name=N3 model=pmos_lvt l=42n nfin=6}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vbn}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
-T {12 fins: copies the reference once into N4} 70 190 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 200 0 0 {name=N4 model=nmos_lvt l=42n nfin=8}
+T {6 fins: copies the reference once into N4} 70 190 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 200 0 0 {name=N4 model=nmos_lvt l=42n nfin=4}
 C {lab_pin.sym} 420 170 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 420 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l20 lab=vss}
-T {8 fins: NMOS starvers at 1.5 times the PMOS current, rise and fall within 0.2 ps at ff, 2.5 ps at tt and 6.7 ps at ss at the lock point} 470 190 0 0 0.15 0.15 {}
+T {4 fins: NMOS starvers at 1.5 times the PMOS current, rise and fall within 1 ps at ff and 3.1 ps at tt at the lock point} 470 190 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 800 200 0 0 {name=N5 model=pmos_lvt l=42n nfin=5}
 C {lab_pin.sym} 820 170 0 1 {name=l21 lab=vbcp}
 C {lab_pin.sym} 780 200 0 0 {name=l22 lab=vbp}
@@ -54,15 +54,3 @@ C {lab_pin.sym} 1180 200 0 0 {name=l26 lab=vbcp}
 C {lab_pin.sym} 1220 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l28 lab=vss}
 T {4 fins, 42 nm: pump mirrors it by 4} 1270 190 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 400 0 0 {name=N7 model=nmos_slvt l=168n nfin=250}
-C {lab_pin.sym} 20 370 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 20 430 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l32 lab=vss}
-T {250 fins, 168 nm: about 75 fF that hold the stages' kicks on vbn under 1 mV peak to peak} 70 390 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 400 400 0 0 {name=N8 model=pmos_slvt l=168n nfin=250}
-C {lab_pin.sym} 420 370 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 380 400 0 0 {name=l34 lab=vbp}
-C {lab_pin.sym} 420 430 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 420 400 0 1 {name=l36 lab=vdd}
-T {250 fins, 168 nm: the same for vbp, returned to vdd like the starvers' sources} 470 390 0 0 0.15 0.15 {}
