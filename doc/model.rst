@@ -36,7 +36,7 @@ The bandwidth is taken from the loop without the bias pole, a z^-1 / (1 - (1 - a
 
    f_{-3dB} = \frac{f_{ref}}{2\pi} \arccos \frac{1 + (1-a)^2 - 2a^2}{2(1-a)}
 
-which is close to a f_ref / 2 pi only for small a. A loop whose magnitude stays above -3 dB up to f_ref / 2 is given f_ref / 2, and a loop with a of 2 or more is unstable and has no bandwidth. The bias pole lies between 318 and 441 MHz (table below), within ten times the loop bandwidth, so it is in the per-cycle model and therefore in the cold starts. It is not in the bandwidth figure.
+which is close to a f_ref / 2 pi only for small a. A loop whose magnitude stays above -3 dB up to f_ref / 2 is given f_ref / 2, and a loop with a of 2 or more is unstable and has no bandwidth. The bias pole lies at 968, 798 and 1109 MHz at tt, ss and ff (table below), 10.6, 14 and 10.5 times the loop bandwidth, so it only just lies outside ten times the bandwidth at tt and ff. It is kept in the per-cycle model and therefore in the cold starts, but not in the bandwidth figure.
 
 The detector pairs edges from its release on. With ``lead_q`` = 1 the first edge it sees is ph0's, so a ph0 that is late by e is paired with the next ref edge and reads e - T. With ``lead_q`` = 0 an early ph0 reads e + T. After the release the paired error follows every change of e and slips by one period when it passes ±T. This is how a line released on the wrong side runs to 3T/2 in the model as it does on transistors.
 
