@@ -202,12 +202,12 @@ After the logic, the model and the corner repairs landed, the landed netlists, d
      - vbn and vbp carry only the starving gates, and pre and the dummy stage share them, so the bias ripples at 10 GHz and each stage switches at a bias of its own. With the bias made quiet the stages' rise and fall still differ by about 4 ps and the skew alternates down the line. The noiseless lock runs read tap errors of 0.97, 0.66 and 1.22 ps.
      - high
      - Only the four line stages on the line's bias, pre and the dummy stage biased apart, ripple under about 1 mV, each stage's rise and fall equal, ref loaded like a tap.
-     - Partly fixed. Only the four line stages share vbn and vbp; pre, the dummy stage and the window delays take a second rbias in ``clkin``. ref and refb carry a tap's loads, so ref's detector buffer output is within 0.05 ps of ph0's at every corner (order bench's ref_lead_ps, CI run of 44e6e0b) against 1.11 to 2.97 ps before, and ``ref_path_loading`` is closed. The dcc's inputs come through detector buffers with a dummy on every other tap, a dummy interpolator on the same code gives every quadrature tap one selected pair, and the dummy stage's outputs carry a tap's load (failure note "ph0 and ph4 loaded more than the other taps"). The NMOS starving current is 1.5 times the PMOS current. The ``lock`` bench reads tap_error_ps 0.419 / 0.315 / 0.270 ps at tt / ss / ff (CI run of 44e6e0b, transistors) against 1.051 / 0.602 / 1.624 before, so ``lock_tap_error`` is met at ff and stays pending at tt and ss with five recorded attempts. Still open: the ``line`` bench reads 3.0 / 2.8 mV of vbn ripple and 2.6 / 3.5 mV of vbp ripple at tt / ss (pending ``bias_ripple``, against about 1 mV), and each stage's rise and fall still differ by up to 3.1 ps at tt and 6.9 ps at ss (pending ``stage_rise_fall``).
+     - Partly fixed. Only the four line stages share vbn and vbp; pre, the dummy stage and the window delays take a second rbias in ``clkin``. ref and refb carry a tap's loads, so ref's detector buffer output is within 0.05 ps of ph0's at every corner, and ``ref_path_loading`` is closed. The dcc's inputs come through detector buffers with a dummy on every other tap, a dummy interpolator on the same code gives every quadrature tap one selected pair, and the dummy stage's outputs carry a tap's load. The NMOS starving current is 1.5 times the PMOS current. The ``lock`` bench reads tap_error_ps 0.402 / 0.308 / 0.258 ps at tt / ss / ff (CI run of 954bd71, transistors) against 1.051 / 0.602 / 1.624 at the review, so ``lock_tap_error`` is met at ff and stays pending at tt and ss with seven recorded attempts. The ``line`` deck now prints the 5 GHz component of the bias ripple, 0.33 / 0.38 / 0.32 mV on vbn and 0.45 / 0.56 / 0.40 mV on vbp, under 1 mV, while the swing stays 1.6 to 3.5 mV (pending ``bias_ripple``). A bias with twice the current and a MOS capacitor on each net held the swing under 0.9 mV but was reverted (failure note "Decoupled line bias not taken in"). Each stage's rise and fall still differ by up to 3.1 ps at tt and 6.9 ps at ss (pending ``stage_rise_fall``), and the ratio of starving currents that balances a stage was found at each corner (1.0, 1.33 and 1.5 at ss, tt and ff).
    * - R25
      - The model's lock window is one delay, read on the delay cell alone, a third narrower than the detector's on loaded taps, and the early and late edges differ.
      - medium
      - Separate early and late edges, measured with detbuf, wdelay and the flop on taps loaded as in the product.
-     - Partly fixed. The ``model`` bench and the ``order`` bench measure the window edges by one definition (fbd's offset from the nearest refd rise at which each window flop's reading changes, dcc held, taps loaded as in the product). Early / late edges (CI run of 44e6e0b, transistors): model 16.98 / 16.51, 20.16 / 20.14 and 14.25 / 14.35 ps, order 15.50 / 15.71, 19.23 / 18.88 and 14.12 / 13.92 ps at tt / ss / ff. They differ by up to 1.48 ps at tt and 1.26 ps at ss against 1 ps, so ``window_agreement`` stays pending. The model takes its edges from a duty sweep with the detector and pump released, the order bench from single events placed by input high times.
+     - Fixed. The ``model`` bench and the ``order`` deck read the window edges in the sequencer's band with the detector, the enable retimer and the pump on refd and fbd, and at the flop output's vdd/2 crossing. Early / late edges (CI run of 954bd71, transistors): model 16.19 / 16.82, 19.28 / 20.66 and 14.40 / 14.65 ps, order 16.29 / 16.45, 20.21 / 20.08 and 14.42 / 14.41 ps at tt / ss / ff, within 0.93 ps of each other, so ``window_agreement`` is closed. The order deck had left the detector and retimer off refd and fbd, read one band slower than the sequencer and took its edge one sweep step early (failure notes "Order deck read the window edges low" and "Order deck locked one band slower than the sequencer").
    * - R26
      - The 64 cold starts were one start repeated: RESET forces band 0 and the window top, so lock_time read 0.562 us at every corner and a slow loop moved nothing.
      - medium
@@ -222,7 +222,7 @@ After the logic, the model and the corner repairs landed, the landed netlists, d
      - The sign-off run took 98 of CI's 120 minutes, because every block bench simulated the whole product and the filter fault reran the whole model bench at every corner.
      - high
      - A CPU share for every bench, the whole run within 240 CPU minutes, block benches on the block and its next stages with only the points their rows need.
-     - Partly met. Every bench prints cpu_min, and the CPU time notes compare the CI run with the shares. line, order, interp, pfdcp, div8 and cosim are plain decks; rx stays a command on the product's ``clkin`` and ``dcc`` (its dcc decks are placed from its receiver deck), with three recorded attempts at one deck. The figures of the CI run are in the CPU time notes: the lock, line, order, interp, model, pfdcp and rx benches stay over their shares, and the run is over 240 CPU minutes (pending ``cpu_time``).
+     - Partly met. Every bench prints cpu_min, and the CPU time notes compare the CI run with the shares. Every block bench is now a plain deck: line, order, interp, pfdcp, rx, div8 and cosim. The CI run of 954bd71 printed about 272 CPU minutes with its faults against 240 (304 in the run before) and took 50 minutes of wall time. The lock, line, order, interp, model and pfdcp benches stay over their shares, because a nanosecond of the loaded line costs 20 to 25 CPU seconds at the 2 ps ceiling and the decks abort at 4 ps (pending ``cpu_time``).
    * - R29
      - The plan's aim of a largest interpolator step of 1 LSB cannot be met, since the mean step is exactly 1 LSB.
      - low

@@ -807,11 +807,13 @@ bus from kit tie cells (lead high, the rest low). It prints ``cosim_ok = 1``
 when force_top and dcc_hold fall and force_mid rises within 400 ps after the
 6th clk625 edge after reset, which is where RESET is left for SEARCH, and
 the 39 outputs at the end of the 14 ns run form the expected word
-(force_mid, trial band 4, pready).
+(force_mid, trial band 4, pready). The word is read at the bridge outputs, and
+only the three timed outputs drive kit buffers.
 
 The delays below are from the clock buffer's output to the output buffers'
-outputs, through the bridges and the logic, in ``signoff sim`` runs of the
-cosim bench with the kit cells as schematics.
+outputs, through the bridges and the logic, in the CI run of 954bd71 (the
+cosim bench with the kit cells as schematics). The CPU column is the deck's
+cpu_min.
 
 .. list-table::
    :header-rows: 1
@@ -827,19 +829,19 @@ cosim bench with the kit cells as schematics.
      - 31.8
      - 30.4
      - 31.8
-     - 1.7 min
+     - 0.19 min
    * - ss
      - 1
      - 39.3
      - 36.4
      - 39.3
-     - 1.7 min
+     - 0.18 min
    * - ff
      - 1
      - 25.1
      - 24.4
      - 25.1
-     - 1.6 min
+     - 0.18 min
 
 Not built yet
 -------------

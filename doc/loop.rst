@@ -452,7 +452,7 @@ The tap error is systematic, since the run is noiseless. At tt the previous benc
 Sign-off run
 ------------
 
-The CI run of 44e6e0b ran the lock bench at every corner and lock47 at tt on the circuit in which every tap is loaded alike (the dcc fed through detector buffers, the interpolator's dummy and the dummy stage's tap load) and the dcc's R6 is 330 kohm, with the model bench beside it (transistors, schematic netlists; model rows from the model fitted to transistor block runs). The lock bench and the model choose the same band at every corner.
+The CI run of 954bd71 ran the lock bench at every corner and lock47 at tt on the same circuit as the CI run of 44e6e0b, on the cut lock bench (static controls tied to the rails in the reads, and the receiver's coupling nodes started lower by the lift that the first read measures), and the model bench beside it (transistors, schematic netlists; model rows from the model fitted to transistor block runs). The lock bench and the model choose the same band at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -483,40 +483,40 @@ The CI run of 44e6e0b ran the lock bench at every corner and lock47 at tt on the
      - 1, 1
      - 1, 1
    * - static error (ps)
-     - 1.342
-     - 0.759
-     - 0.869
-     - 0.956
+     - 1.319
+     - 0.761
+     - 0.859
+     - 0.946
    * - dj, noiseless (ps)
-     - 0.103
-     - 0.242
-     - 0.166
-     - 0.136
+     - 0.068
+     - 0.278
+     - 0.160
+     - 0.117
    * - tap error (ps)
-     - 0.419
-     - 0.315
-     - 0.270
-     - 0.334
+     - 0.402
+     - 0.308
+     - 0.258
+     - 0.327
    * - ph4 minus ph0 high time, last 50 cycles (ps)
-     - 0.756
-     - 0.635
-     - 0.711
-     - 0.828
+     - 0.652
+     - 0.562
+     - 0.630
+     - 0.781
    * - trim drift, last 50 cycles (mV)
-     - -0.609
-     - -0.446
-     - -0.389
-     - -0.747
+     - -0.441
+     - -0.272
+     - -0.299
+     - -0.658
    * - power (mW)
      - 1.0499
      - 0.8797
-     - 1.3793
+     - 1.3792
      - 1.0503
    * - cpu_min
-     - 24.25
-     - 24.06
-     - 24.81
-     - 22.47
+     - 20.35
+     - 21.47
+     - 20.49
+     - 20.73
 
 Release with a distorted input clock
 ------------------------------------
