@@ -36,7 +36,7 @@ The bandwidth is taken from the loop without the bias pole, a z^-1 / (1 - (1 - a
 
    f_{-3dB} = \frac{f_{ref}}{2\pi} \arccos \frac{1 + (1-a)^2 - 2a^2}{2(1-a)}
 
-which is close to a f_ref / 2 pi only for small a. A loop whose magnitude stays above -3 dB up to f_ref / 2 is given f_ref / 2, and a loop with a of 2 or more is unstable and has no bandwidth. The bias pole lies at 968, 798 and 1109 MHz at tt, ss and ff (table below), 10.6, 14 and 10.5 times the loop bandwidth, so it only just lies outside ten times the bandwidth at tt and ff. It is kept in the per-cycle model and therefore in the cold starts, but not in the bandwidth figure.
+which is close to a f_ref / 2 pi only for small a. A loop whose magnitude stays above -3 dB up to f_ref / 2 is given f_ref / 2, and a loop with a of 2 or more is unstable and has no bandwidth. The bias pole lies at 968, 798 and 1109 MHz at tt, ss and ff (model bench's .ac of rbias on transistors, CI run of 954bd71), 10.6, 14 and 10.5 times the loop bandwidth, so it only just lies outside ten times the bandwidth at tt and ff. It is kept in the per-cycle model and therefore in the cold starts, but not in the bandwidth figure.
 
 The detector pairs edges from its release on. With ``lead_q`` = 1 the first edge it sees is ph0's, so a ph0 that is late by e is paired with the next ref edge and reads e - T. With ``lead_q`` = 0 an early ph0 reads e + T. After the release the paired error follows every change of e and slips by one period when it passes ±T. This is how a line released on the wrong side runs to 3T/2 in the model as it does on transistors.
 
@@ -398,7 +398,7 @@ The causes were separated at tt by development runs of the previous revision of 
 
 The three development runs step 1.1 to 1.4 ps of offset near the edges, so each of their sweep edges is known within 0.7 ps. The single events were 14 cycles at -16 to -17.2 ps and +18 to +19.8 ps of input duty, each between cycles at 0 ps, and their edges are the offsets at which the flop's read crosses vdd/2. Over those events the reads rise from 0.26 to 0.38 V (early flop) and from 0.06 to 0.47 V (late flop), so a flop near its edge is not yet resolved half a period after its clock edge.
 
-In band 3 the detector, the retimer and the pump move the early edge out by 1.4 ps and the late edge by less than 0.5 ps, and single events read within 0.3 ps of the sweep. The band moves the edges as well. In band 2 the early flop changes between 15.73 and 16.65 ps and the late flop between 16.44 and 17.20 ps (build/runs/fin3_model_tt), against about 17.1 ps for both in band 3. The order bench therefore reads its window in a band that the sequencer does not choose and without the detector, and on the early side the two effects partly cancel. The edges that the sequencer's window flops see are those of the model's window run, so the model's reading is kept, with the finer sweep of failure note "Window edge moved by one sweep step". The cause of the detector's effect within the cells was not studied. The two benches can agree within 1 ps only once the order bench reads the window in the sequencer's band with refd and fbd loaded by the detector, the retimer and the pump.
+In band 3 the detector, the retimer and the pump move the early edge out by 1.4 ps and the late edge by less than 0.5 ps, and single events read within 0.3 ps of the sweep. The band moves the edges as well. In band 2 the early flop changes between 15.73 and 16.65 ps and the late flop between 16.44 and 17.20 ps (build/runs/fin3_model_tt), against about 17.1 ps for both in band 3. The order bench therefore reads its window in a band that the sequencer does not choose and without the detector, and on the early side the two effects partly cancel. The edges that the sequencer's window flops see are those of the model's window run, so the model's reading is kept, with the finer sweep of failure note "Window edge moved by one sweep step". The cause of the detector's effect within the cells was not studied. The two benches can agree within 1 ps only once the order bench reads the window in the sequencer's band with refd and fbd loaded by the detector, the retimer and the pump. The order deck was mended in this way, and in the CI run of 954bd71 (transistors) the two benches read early / late edges of 16.19 / 16.82 and 16.29 / 16.45 ps at tt, 19.28 / 20.66 and 20.21 / 20.08 ps at ss, and 14.40 / 14.65 and 14.42 / 14.41 ps at ff, within 0.93 ps of each other.
 
 Cold start at tt
 ----------------

@@ -27,7 +27,7 @@ To hold vbn and vbp against the four stages' kicks, rbias was built with both le
      -
      - 0.27, 0.19
 
-The ripple comes from line deck runs, the poles from an .ac analysis of rbias with the stages held static, and the tap errors from lock runs at tt and ff (transistors, development runs of the bias work; the ss lock run was not completed). The line, lock and interpolator rows stayed met where they were run.
+The ripple comes from line deck runs, the poles from an .ac analysis of rbias with the stages held static, and the tap errors from lock runs at tt and ff (transistors, development runs build/bias_line_tt, bias_line_ss and bias_line_ff, build/dev/ac, build/bias_lock_tt and bias_lock_ff of the bias worktree, and build/t2_model_tt, t2_model_ss and t2_model_ff for the model's K_DL; the ss lock run was stopped before it ended). The line, lock and interpolator rows stayed met where they were run.
 
 Cause
 -----
